@@ -1,0 +1,39 @@
+"""Shared helpers of WOOL's tests: build a primitive in Magic with given
+parameters into a private folder, and read what it said."""
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def magicrc():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise RuntimeError("PDK_ROOT is not set")
+    return str(Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc")
+
+
+def build_cell(cell, args, outdir, top=None):
+    """Run lib/build.tcl for CELL with the Tcl list ARGS; the GDS goes to
+    OUTDIR. Returns (returncode, stdout + stderr, gds path)."""
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    gds = outdir / f"{top or cell}.gds"
+    env = dict(os.environ, WOOL_CELL=cell, WOOL_ARGS=args, WOOL_GDS=str(gds),
+               WOOL_TOP=top or cell)
+    p = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", magicrc(),
+         str(ROOT / "lib" / "build.tcl")],
+        cwd=outdir, env=env, stdin=subprocess.DEVNULL,
+        capture_output=True, text=True, timeout=300)
+    return p.returncode, p.stdout + p.stderr, gds
+
+
+@pytest.fixture
+def build(tmp_path):
+    def _build(cell, args="", top=None):
+        return build_cell(cell, args, tmp_path, top)
+    return _build
