@@ -1,6 +1,8 @@
 # WOOL: Magic Tcl layout primitives on SKY130, their schematics and sign-off.
 #   make          every GDS and netlist of the sign-off library, into build/
-#   make test     pytest, then the whole sign-off (signoff run signoff/wool.toml)
+#   make test     pytest, the own structure check, then the whole sign-off
+#                 (signoff run signoff/wool.toml)
+#   make check-structures  guard rings closed around every device (checks/)
 #   make figures  the extracted R and C figures of docs/primitives.md
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set: it must name the folder that holds sky130A)
@@ -9,6 +11,8 @@ PDK       ?= sky130A
 MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON    ?= python3
+# KLayout's Python (the tool set's; python3 with the klayout module will do).
+PYTHON_EXE ?= python3
 # xschem wants a ~/.xschem folder; CI runs with an empty HOME.
 XSCHEM    := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
@@ -16,10 +20,14 @@ XSCHEM    := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type me
 CELLS     := wool_guard_ring wool_res_array wool_mim_array
 LIBTCL    := lib/wool.tcl lib/build.tcl $(wildcard lib/wool_*.tcl)
 
+# The own structure check: GDS:CELL:NET of each cell with a guard ring.
+STRUCTURES := build/gds/wool_guard_ring.gds:wool_guard_ring:ring \
+              build/gds/wool_res_array.gds:wool_res_array:sub
+
 GDS       := $(CELLS:%=build/gds/%.gds)
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all gds netlists test pytest signoff figures clean
+.PHONY: all gds netlists test pytest check-structures signoff figures kit-res-tc clean
 all: gds netlists
 
 gds: $(GDS)
@@ -38,13 +46,27 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON_EXE) checks/structures.py $(STRUCTURES)
 	signoff run signoff/wool.toml
+
+check-structures: gds
+	$(PYTHON_EXE) checks/structures.py $(STRUCTURES)
 
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/wool.toml
+
+# Issue 6 case 1: R(T) of one res_xhigh_po unit in the kit's two model sets.
+kit-res-tc:
+	@rm -rf build/kit_res_tc && mkdir -p build/kit_res_tc
+	cp benches/kit_res_tc/r_combined.sp benches/kit_res_tc/r_ngspice.sp benches/kit_res_tc/.spiceinit build/kit_res_tc/
+	cd build/kit_res_tc && for s in combined ngspice; do \
+	  ngspice -b r_$$s.sp >r_$$s.out 2>&1 || { cat r_$$s.out; exit 1; }; \
+	  test "$$(grep -cE '^r_[a-z]+_(m40|27|125) = [0-9][0-9.e+]*$$' r_$$s.out)" = 3 \
+	    || { echo "r_$$s.out: not three R figures"; cat r_$$s.out; exit 1; }; \
+	  grep -E '^r_' r_$$s.out; done
 
 clean:
 	rm -rf build

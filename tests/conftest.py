@@ -1,6 +1,7 @@
 """Shared helpers of WOOL's tests: build a primitive in Magic with given
 parameters into a private folder, and read what it said."""
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -16,9 +17,9 @@ def magicrc():
     return str(Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc")
 
 
-def build_cell(cell, args, outdir, top=None):
-    """Run lib/build.tcl for CELL with the Tcl list ARGS; the GDS goes to
-    OUTDIR. Returns (returncode, stdout + stderr, gds path)."""
+def build_cell(cell, args, outdir, top=None, root=ROOT):
+    """Run ROOT/lib/build.tcl for CELL with the Tcl list ARGS; the GDS goes
+    to OUTDIR. Returns (returncode, stdout + stderr, gds path)."""
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     gds = outdir / f"{top or cell}.gds"
@@ -26,7 +27,7 @@ def build_cell(cell, args, outdir, top=None):
                WOOL_TOP=top or cell)
     p = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", magicrc(),
-         str(ROOT / "lib" / "build.tcl")],
+         str(Path(root) / "lib" / "build.tcl")],
         cwd=outdir, env=env, stdin=subprocess.DEVNULL,
         capture_output=True, text=True, timeout=300)
     return p.returncode, p.stdout + p.stderr, gds
@@ -37,3 +38,16 @@ def build(tmp_path):
     def _build(cell, args="", top=None):
         return build_cell(cell, args, tmp_path, top)
     return _build
+
+
+def patched_copy(patch, dest):
+    """A copy of lib/ under DEST with the deliberate test bug PATCH applied
+    (patch -p1). Returns DEST."""
+    dest = Path(dest)
+    shutil.copytree(ROOT / "lib", dest / "lib")
+    p = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i",
+                        str(ROOT / "tests" / "faults" / patch)],
+                       cwd=dest, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise RuntimeError(f"{patch} does not apply: {p.stdout}{p.stderr}")
+    return dest

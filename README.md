@@ -1,0 +1,67 @@
+# WOOL
+
+WOOL is a Magic Tcl library of analog layout primitives on SKY130 and the
+blocks built from them, with xschem schematics and ngspice benches. Its first
+block, `wool_vco`, is a temperature-stable relaxation voltage-to-frequency
+converter for sensor interfaces, after "A Design of CMOS VCO Using Bandgap
+Voltage Reference" (Choi, 2003; Korean, title translated):
+
+    f = Vin / (2 R C (Vref1 - Vref2))
+
+The specification is `signoff/wool.limits.toml` (a locked copy, never edited
+here); what is not met or not built yet is listed in `signoff/pending`.
+
+## What is built
+
+| cell | kind | file | default instance |
+|---|---|---|---|
+| `wool_guard_ring` | primitive | `lib/wool_guard_ring.tcl` | p+ substrate tap ring around a 20 x 20 um box |
+| `wool_res_array` | primitive | `lib/wool_res_array.tcl` | 32 res_xhigh_po units (w 1.41, l 21 um) in series, about 0.99 MOhm, taps every 4 units, dummies at the row ends, in a guard ring |
+| `wool_mim_array` | primitive | `lib/wool_mim_array.tcl` | 4 x 6 cap_mim_m3_1 units of 10 x 10 um, about 4.95 pF, in a ring of dummy units |
+
+Each primitive is a Tcl proc with named parameters and defaults
+(`wool_res_array -units 16 -l 10`), drawing devices with Magic's own kit
+generators and adding its own wiring, dummies and rings; a parameter outside
+the kit's rules stops the script with an error naming the parameter. Each
+default instance is a cell of the sign-off library, with an xschem schematic
+and symbol in `xschem/` written apart from the layout. Figures of the cells
+against hand calculation are in `docs/primitives.md`.
+
+## Set-up
+
+WOOL needs, on PATH: Magic, Netgen, xschem, ngspice, KLayout (its Python
+module), GNU make and patch, Python 3 with the packages of `requirements.txt`,
+and the sign-off tool **`signoff`**, which judges what the project builds
+(DRC, LVS, extraction, the specification rows, the planted faults). Only a
+last line of **SIGNOFF PASS** from `signoff run signoff/wool.toml` is signed
+off; SIGNOFF OPEN means that everything that failed is on the pending list,
+which is not a sign-off.
+
+`PDK_ROOT` must name the folder that holds `sky130A`.
+
+    python3 -m pip install -r requirements.txt
+
+## The two commands
+
+    make         # every GDS (build/gds/) and netlist (build/netlist/) from source
+    make test    # pytest, the own structure check, then signoff run signoff/wool.toml
+
+Other targets: `make check-structures` (every guard ring closed around all
+devices: `checks/structures.py`), `make figures` (the extracted R and C figures
+of `docs/primitives.md`), `make kit-res-tc` (the resistor's temperature
+behaviour in the kit's two model sets; `doc/design_review.rst`).
+
+CI is `bash .ci/run`: it installs what it uses, builds everything from source,
+runs `make test`, prints `signoff/pending` and its own wall time
+(`docs/ci.md`).
+
+## Layout of the repository
+
+    lib/       Magic Tcl primitives, one cell per file; wool.tcl (helpers), build.tcl (driver)
+    xschem/    schematics and symbols; xschemrc
+    checks/    own layout-structure check (guard rings)
+    benches/   ngspice decks and figure scripts
+    signoff/   wool.toml, wool.limits.toml (locked copy), pending
+    tests/     pytest; tests/cases/ own inputs, tests/faults/ deliberate test bugs
+    docs/      figures, review table, CI budget
+    doc/       design review of the plan (cases and what became of them)
