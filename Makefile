@@ -58,6 +58,13 @@ pytest: all
 signoff: all
 	signoff run signoff/wool.toml
 
+# Figures of docs/primitives.md: R and C of the arrays from the netlists that
+# signoff extracts (build/extracted/), by ngspice, against hand values.
+figures: gds netlists
+	signoff extract signoff/wool.toml wool_res_array wool_mim_array
+	$(PYTHON) benches/res_array_r.py
+	$(PYTHON) benches/mim_array_c.py
+
 # Issue 6 case 1: R(T) of one res_xhigh_po unit in the kit's two model sets.
 kit-res-tc:
 	@rm -rf build/kit_res_tc && mkdir -p build/kit_res_tc

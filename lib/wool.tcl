@@ -10,7 +10,6 @@ namespace eval wool {
     variable libdir [file dirname [file normalize [info script]]]
     # Kit limits used by the parameter checks (sky130A, Magic device generators).
     variable xhigh_widths {0.35 0.69 1.41 2.85 5.73}
-    variable xhigh_lmin 0.50
     variable mim_min 2.00
     variable mim_max 30.0
 }

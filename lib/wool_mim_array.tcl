@@ -157,7 +157,7 @@ proc wool_mim_array {args} {
     # Ports: top on the met4 bar, bot on the met3 strip.
     wool::pin $top metal4 $bx0 [expr {$ylo - $wb / 2.0}] $bx1 [expr {$yhi + $wb / 2.0}] 1
     wool::pin $bot metal3 [expr {-$sw}] 0 0 $Y1 2
-    puts "$me: $nact active and $ndum dummy units of $w x $l um, pitch $px x $py um"
+    puts "$me: $nact active and $ndum dummy units of $w x $l um, pitch [format %.3f $px] x [format %.3f $py] um"
 
     set by0 [expr {$ylo - $wb / 2.0 < 0 ? $ylo - $wb / 2.0 : 0}]
     set by1 [expr {$yhi + $wb / 2.0 > $Y1 ? $yhi + $wb / 2.0 : $Y1}]

@@ -6,13 +6,15 @@
 #
 #   -w        width of every unit, a kit res_xhigh_po width:
 #             0.35 0.69 1.41 2.85 5.73 (default 1.41)
-#   -l        length of every unit's body, at least the kit's 0.50 um, on the
+#   -l        length of every unit's body, at least 0.505 um (the kit's 0.50 um
+#             draws a body that fails Magic's DRC), on the
 #             0.005 um grid (default 21.0: about 31.07 kOhm a unit at 2 kOhm/sq)
 #   -units    active units in series, at least 1 (default 32)
 #   -per_row  active units in a row, at least 1 (default 8; at most -units)
 #   -taps     the unit boundaries brought out as ports, whole numbers from 0
 #             (the string's start) to -units (its end), no repeats; port tK
-#             is boundary taps[K] (default every 4 units: 0 4 8 ... 32)
+#             is boundary taps[K] (default "every4": every 4 units from 0,
+#             and the end, so 0 4 8 ... 32 for 32 units)
 #   -sub      the port name of the ring, which ties the substrate and the
 #             dummies (default sub)
 #
@@ -67,7 +69,7 @@ proc wool_res_array::place {cell inst x y} {
 proc wool_res_array {args} {
     set me wool_res_array
     set p [wool::params $me {
-        w 1.41 l 21.0 units 32 per_row 8 taps {0 4 8 12 16 20 24 28 32} sub sub
+        w 1.41 l 21.0 units 32 per_row 8 taps every4 sub sub
     } $args]
 
     # ---- parameter checks ----------------------------------------------
@@ -79,12 +81,21 @@ proc wool_res_array {args} {
     if {!$wok} {
         error "$me: parameter 'w' = $w is not a kit res_xhigh_po width (one of [join $wool::xhigh_widths {, }])"
     }
-    set l [wool::range $me l [dict get $p l] $wool::xhigh_lmin {}]
+    # The kit's least length is 0.50 um, but Magic's generator then draws a
+    # 0.34 um wide body that its own DRC flags (P+ poly.1a): the least
+    # length drawn clean is 0.505 um.
+    set l [wool::range $me l [dict get $p l] 0.505 {} " (the kit's 0.50 um draws a body that fails P+ poly.1a)"]
     wool::ongrid $me l $l
     set units [wool::int $me units [dict get $p units] 1]
     set per_row [wool::int $me per_row [dict get $p per_row] 1]
     if {$per_row > $units} { set per_row $units }
     set taps [dict get $p taps]
+    if {$taps eq "every4"} {
+        # the default: every 4 units from the start, and the end
+        set taps {}
+        for {set b 0} {$b < $units} {incr b 4} { lappend taps $b }
+        lappend taps $units
+    }
     if {[catch {llength $taps}]} {
         error "$me: parameter 'taps' is not a list of whole numbers: '$taps'"
     }
@@ -135,8 +146,8 @@ proc wool_res_array {args} {
 
     # Sort the taps into channels.  Channel c lies below row c (channel
     # nrows above the last row).  Groups: lo (tabs up from row c-1), link,
-    # hi (tabs down from row c).  Each entry: {port column-position kind}
-    # where the position is in column units (x.5 for a strap).
+    # hi (tabs down from row c).  Each entry: {port position}, the position
+    # in column units (x.5 for a strap).
     for {set c 0} {$c <= $nrows} {incr c} {
         set ch($c,lo) {}; set ch($c,link) {}; set ch($c,hi) {}
     }
@@ -175,9 +186,13 @@ proc wool_res_array {args} {
     set gc [wool_res_array::gencell $w]
     set first [wool::device $gc R0 0 0 [list w $w l $l m 1 nx 1 guard 0]]
     set H [expr {[lindex $first 4] - [lindex $first 2]}]
-    set cell [lindex [cellname list children [cellname list self]] 0]
+    # The cell that the generator drew: all other units are instances of it.
+    set cell {}
     foreach c [cellname list children [cellname list self]] {
         if {[string match ${gc}_* $c]} { set cell $c }
+    }
+    if {$cell eq {}} {
+        error "$me: the kit generator $gc drew no cell"
     }
 
     # Vertical plan: channel heights, rows' lower edges, track centres.

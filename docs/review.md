@@ -16,7 +16,7 @@ that is not covered yet says so.
 | DR7 | PTAT op-amp offset is multiplied into the window | sizing study: window sensitivity in % of f per mV; mc bench (mc_spread, 30 seeds) | sizing study (issue 3), wool_ref (plan step 4) | not covered yet |
 | DR8 | eq6 could not read models from a deck's post script | transfer is a `command` bench that writes its own decks and reads R and C from the extracted netlist | wool_vco benches (plan step 9) | not covered yet |
 | DR9 | the trim range's low end was too high | sizing study: lowest code <= 0.355 V from the kit's full corner expressions (R +-15 %, MiM ca +-11.5 % and dw +-0.095 um) plus measured losses | sizing study (issue 3), wool_dac6 (plan step 7) | not covered yet |
-| DR10 | planted faults could crash instead of failing a row | `vc` and `vr` metal-labelled in wool_vco's top cell; design-change faults patch layout and schematic together (`-units` of wool_mim_array and wool_res_array, `ratio` of wool_pnp_cc8); each fault run with `signoff run --only faults` when added | wool_pnp_cc8 (issue 4), wool_vco (plan step 9) | not covered yet: the arrays of issue 2 take `-units` / `-rows -cols` parameters, on which the half-array faults will be built |
+| DR10 | planted faults could crash instead of failing a row | `vc` and `vr` metal-labelled in wool_vco's top cell; design-change faults patch layout and schematic together (`-rows`, `-cols` of wool_mim_array, `-units` of wool_res_array, `ratio` of wool_pnp_cc8); each fault run with `signoff run --only faults` when added | wool_pnp_cc8 (issue 4), wool_vco (plan step 9) | not covered yet: the arrays of issue 2 take `-units` / `-rows -cols` parameters, on which the half-array faults will be built |
 | I6.1 | the signed-off window cancels a model artefact: the sign-off's model set simulates the resistor flat in T | `make kit-res-tc` (both model sets); a drift check with the kit's applied resistor TC, standing in for the drift row | sizing study (issue 3), drift bench (plan step 9) | not built yet; the drift row has a `tool:` pending row |
 | I6.2 | no bench powers the circuit up | power-up bench on the extracted wool_vco: VDD ramps from 0 V (fast and slow), no `.ic` or nodeset, every corner plus wool_ref mismatch samples; fout must reach its settled frequency | wool_ref and wool_vco (plan steps 4, 9) | not built yet; the rule stands in the reason of `brief:cell:wool_vco` |
 | I6.3 | the supply row had no trim code | supply bench at the code trimmed for the corner's process, R and C at 1.80 V, held for all three supplies; the drift bench's code stated likewise | wool_vco benches (plan step 9) | not built yet; the rule stands in the reason of `wool:spec:supply_sensitivity*` |
