@@ -24,72 +24,26 @@ netlist is missing or has no capacitor device line, or when ngspice fails or
 prints no value.  The deck and log are kept in build/benches/mim_array_c/.
 """
 import argparse
-import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+HERE = str(Path(__file__).resolve().parent)
+if HERE not in sys.path:            # loaded from its file (the tests): find spice.py
+    sys.path.insert(0, HERE)
+from spice import (ROOT, SEED, SPICEINIT, BenchError, logical_lines,    # noqa: E402
+                   pct, rel, run_ngspice, spice_number)
+
 DEFAULT_NETLIST = "build/extracted/wool_mim_array.spice"
 RUN_DIR = "build/benches/mim_array_c"
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 FREQ = 1e6          # Hz
 VAC = 1.0           # V
-SEED = 1
-
-SPICEINIT = """* one thread, fixed seed (WOOL's rule for every ngspice run)
-set ngbehavior=hsa
-set num_threads=1
-set rndseed={seed}
-""".format(seed=SEED)
-
-
-class BenchError(Exception):
-    """A failure with a message that names the file at fault."""
+VALUES = ("c_tb", "c_top", "c_units")   # what the deck prints
 
 
 # ---- (a) the netlist ---------------------------------------------------------
-
-_SUFFIX = [("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3),
-           ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15),
-           ("a", 1e-18)]
-
-
-def spice_number(text):
-    """A SPICE number (1.5e-13, 10, 2.5u, 3meg); ValueError if garbled."""
-    t = text.strip().lower()
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)", t)
-    if not m:
-        raise ValueError(f"not a number: '{text}'")
-    value = float(m.group(1))
-    unit = m.group(2)
-    if unit:
-        for s, f in _SUFFIX:
-            if unit.startswith(s):
-                return value * f
-        # letters that are no scale factor (e.g. 'F', 'ohm') are a unit name
-    return value
-
-
-def _logical_lines(path, text):
-    """Lines of a SPICE file with '+' continuations joined and comments
-    dropped, each with the number of its first physical line."""
-    out = []
-    for no, raw in enumerate(text.splitlines(), 1):
-        line = raw.split("$ ", 1)[0].rstrip()
-        s = line.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if not out:
-                raise BenchError(f"{path}:{no}: a continuation line with nothing before it")
-            out[-1] = (out[-1][0], out[-1][1] + " " + s[1:].strip())
-        else:
-            out.append((no, s))
-    return out
-
 
 def parse_netlist(path, cell=None):
     """Read an extracted netlist.  Returns a dict with subckt, ports, units
@@ -109,7 +63,7 @@ def parse_netlist(path, cell=None):
     units = []
     wiring = []
     inside = False
-    for no, line in _logical_lines(path, text):
+    for no, line in logical_lines(path, text):
         words = line.split()
         key = words[0].lower()
         if key == ".subckt":
@@ -138,8 +92,8 @@ def parse_netlist(path, cell=None):
                 if "=" not in p:
                     raise BenchError(f"{path}:{no}: garbled parameter '{p}' in: {line}")
                 name, value = p.split("=", 1)
-                try:
-                    params[name.lower()] = spice_number(value)
+                try:    # letters that are no scale factor (e.g. 'ohm') are a unit name
+                    params[name.lower()] = spice_number(value, strict=False)
                 except ValueError as e:
                     raise BenchError(f"{path}:{no}: parameter '{name}' is {e}: {line}")
             for need in ("w", "l"):
@@ -152,7 +106,7 @@ def parse_netlist(path, cell=None):
             if len(words) < 4:
                 raise BenchError(f"{path}:{no}: garbled capacitor line: {line}")
             try:
-                value = spice_number(words[3].split("=")[-1])
+                value = spice_number(words[3].split("=")[-1], strict=False)
             except ValueError as e:
                 raise BenchError(f"{path}:{no}: capacitor value {e}: {line}")
             wiring.append((words[0], words[1], words[2], value))
@@ -281,46 +235,7 @@ quit
     return deck
 
 
-def run_ngspice(deck):
-    deck = Path(deck)
-    log = deck.with_suffix(".log")
-    try:
-        p = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                           capture_output=True, text=True, timeout=600,
-                           stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise BenchError(f"{deck}: ngspice is not on the PATH")
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck}: ngspice ran past 600 s")
-    log.write_text(p.stdout + p.stderr)
-    if p.returncode != 0:
-        raise BenchError(f"{deck}: ngspice failed (exit {p.returncode}); see {log}")
-    values = {}
-    for m in re.finditer(r"^\s*(c_tb|c_top|c_units)\s*=\s*([-+0-9.eE]+)\s*$",
-                         p.stdout, re.M):
-        values[m.group(1)] = float(m.group(2))
-    missing = [k for k in ("c_tb", "c_top", "c_units") if k not in values]
-    if missing:
-        raise BenchError(f"{deck}: ngspice printed no value for {', '.join(missing)}; see {log}")
-    if re.search(r"^\s*error", p.stdout + p.stderr, re.M | re.I):
-        raise BenchError(f"{deck}: ngspice reported an error; see {log}")
-    version = re.search(r"ngspice-(\S+)", p.stdout + p.stderr)
-    return values, (version.group(1) if version else "?")
-
-
 # ---- the table ---------------------------------------------------------------
-
-def _rel(path):
-    path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
-
-
-def pct(sim, hand):
-    return 100.0 * (sim - hand) / hand
-
 
 def table(net, values, ca, dw, version, deck):
     act = active_units(net)
@@ -338,7 +253,7 @@ def table(net, values, ca, dw, version, deck):
     ]
     out = [
         f"Generated by `python3 benches/mim_array_c.py`: run of ngspice-{version}, "
-        f"deck {_rel(deck)}, on {net['path']} "
+        f"deck {rel(deck)}, on {net['path']} "
         f"(kit tt corner, 27 C, AC {FREQ / 1e6:g} MHz, {VAC:g} V).",
         "",
         f"{units:g} active units of {size} ({dummies:g} shorted dummies); "
@@ -371,7 +286,7 @@ def main(argv=None):
         ca, dw = kit_ca_dw()
         deck = write_deck(net, ROOT / a.rundir if not Path(a.rundir).is_absolute() else Path(a.rundir),
                           os.environ["PDK_ROOT"])
-        values, version = run_ngspice(deck)
+        values, version = run_ngspice(deck, VALUES)
         print(table(net, values, ca, dw, version, deck))
     except BenchError as e:
         print(f"mim_array_c: {e}", file=sys.stderr)

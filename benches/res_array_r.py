@@ -28,25 +28,24 @@ fails or prints no value.  The deck and log stay in build/benches/res_array_r/.
 import argparse
 import os
 import re
-import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+HERE = str(Path(__file__).resolve().parent)
+if HERE not in sys.path:            # loaded from its file (the tests): find spice.py
+    sys.path.insert(0, HERE)
+import spice                                                            # noqa: E402
+from spice import (ROOT, SEED, SPICEINIT, BenchError, logical_lines,    # noqa: E402
+                   pct, rel, spice_number)
+
 DEFAULT_NETLIST = "build/extracted/wool_res_array.spice"
 DEFAULT_CELL = "wool_res_array"
 RUN_DIR = "build/benches/res_array_r"
 MODEL_RE = re.compile(r"^sky130_fd_pr__res_xhigh_po(?:_(\d+)p(\d+))?$", re.I)
 VTEST = 0.01        # V across the resistor under test
 TEMP = 27.0         # C
-SEED = 1
-
-SPICEINIT = f"""* one thread, fixed seed (WOOL's rule for every ngspice run)
-set ngbehavior=hsa
-set num_threads=1
-set rndseed={SEED}
-"""
+VALUES = ("r_unit", "r_string")     # what the deck prints
 
 # The model card's constants (checked against the kit's file by kit_card()).
 RS_TT = 2000.0      # ohm/sq, sw_sky130_fd_pr__res_xhigh_po_rs at tt
@@ -59,32 +58,7 @@ CROWD = 0.0672      # weff - CROWD max(0.69 - w, 0) for narrow units
 CROWD_W = 0.69
 
 
-class BenchError(Exception):
-    """A failure with a message that names the file at fault."""
-
-
 # ---- (a) the netlist ---------------------------------------------------------
-
-_SCALE = [("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3),
-          ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15)]
-
-
-def spice_number(text):
-    """A SPICE number (21, 2.1e1, 21u, 1.5k); ValueError if garbled (also
-    for letters that are no scale factor, such as 2x)."""
-    t = text.strip().lower()
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)", t)
-    if not m:
-        raise ValueError(f"not a number: '{text}'")
-    value, unit = float(m.group(1)), m.group(2)
-    if not unit:
-        return value
-    for s, f in _SCALE:
-        if unit.startswith(s):
-            return value * f
-    # a letter that is no scale factor: Magic writes none, so it is garbled
-    raise ValueError(f"not a number: '{text}'")
-
 
 def lengths_um(path, no, name, value):
     """A length as the kit's netlists give it: in microns (the kit's decks
@@ -94,22 +68,6 @@ def lengths_um(path, no, name, value):
     if not value >= 0.01:
         raise BenchError(f"{path}:{no}: {name} = {value:g} is no length in microns")
     return value
-
-
-def logical_lines(path, text):
-    """(line number, text) with '+' continuations joined, comments dropped."""
-    out = []
-    for no, raw in enumerate(text.splitlines(), 1):
-        s = raw.split("$ ", 1)[0].strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if not out:
-                raise BenchError(f"{path}:{no}: a continuation line with nothing before it")
-            out[-1] = (out[-1][0], out[-1][1] + " " + s[1:].strip())
-        else:
-            out.append((no, s))
-    return out
 
 
 def parse_netlist(path, cell=DEFAULT_CELL):
@@ -157,8 +115,8 @@ def parse_netlist(path, cell=DEFAULT_CELL):
             if "=" not in p:
                 raise BenchError(f"{path}:{no}: garbled parameter '{p}' in: {line}")
             name, value = p.split("=", 1)
-            try:
-                params[name.lower()] = spice_number(value)
+            try:        # strict: a letter that is no scale factor is garbled (Magic writes none)
+                params[name.lower()] = spice_number(value, strict=True)
             except ValueError as e:
                 raise BenchError(f"{path}:{no}: parameter '{name}' is {e}: {line}")
         if "l" not in params:
@@ -320,48 +278,16 @@ quit
 
 
 def run_ngspice(deck):
-    deck = Path(deck)
-    log = deck.with_suffix(".log")
-    try:
-        p = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                           capture_output=True, text=True, timeout=600,
-                           stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise BenchError(f"{deck}: ngspice is not on the PATH")
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck}: ngspice ran past 600 s")
-    out = p.stdout + p.stderr
-    log.write_text(out)
-    if p.returncode != 0:
-        raise BenchError(f"{deck}: ngspice failed (exit {p.returncode}); see {log}")
-    if re.search(r"^\s*error", out, re.M | re.I):
-        raise BenchError(f"{deck}: ngspice reported an error; see {log}")
-    values = {}
-    for m in re.finditer(r"^\s*(r_unit|r_string)\s*=\s*([-+0-9.eE]+)\s*$", p.stdout, re.M):
-        values[m.group(1)] = float(m.group(2))
-    missing = [k for k in ("r_unit", "r_string") if k not in values]
-    if missing:
-        raise BenchError(f"{deck}: ngspice printed no value for {', '.join(missing)}; see {log}")
+    """spice.run_ngspice for VALUES; each must be a resistance (> 0)."""
+    values, version = spice.run_ngspice(deck, VALUES)
     for k, v in values.items():
         if not v > 0:
+            log = Path(deck).with_suffix(".log")
             raise BenchError(f"{deck}: {k} = {v:g} is no resistance; see {log}")
-    version = re.search(r"ngspice-(\S+)", out)
-    return values, (version.group(1) if version else "?")
+    return values, version
 
 
 # ---- the table ---------------------------------------------------------------
-
-def _rel(path):
-    path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
-
-
-def pct(sim, hand):
-    return 100.0 * (sim - hand) / hand
-
 
 def ohms(v):
     return f"{v:,.0f}".replace(",", " ")
@@ -387,7 +313,7 @@ def table(net, values, card, version, deck):
     ]
     out = [
         f"Generated by `python3 benches/res_array_r.py`: run of {when}, ngspice-{version}, "
-        f"deck {_rel(deck)}, on {net['path']} (kit tt corner, {TEMP:g} C, "
+        f"deck {rel(deck)}, on {net['path']} (kit tt corner, {TEMP:g} C, "
         f"{VTEST * 1e3:g} mV, 1 thread, seed {SEED}).",
         "",
         "| figure | simulated (ohm) | hand (ohm) | difference % |",

@@ -7,6 +7,8 @@
 #   -inner  the box the ring encloses, in microns; the ring's inner tap edge
 #           lies on it (default {0 0 20 20})
 #   -kind   p: p+ tap on the substrate (default); n: n+ tap in an n-well ring
+#           (the n-well reaches 0.18 um or more past the tap on both sides,
+#           into the inner box too, and is at least 0.84 um wide)
 #   -net    the port name of the ring (default "ring")
 #   -width  width of the tap band, at least 0.41 um (licon 0.17 um with
 #           0.12 um of tap on each side) (default 0.47)
@@ -86,8 +88,9 @@ proc wool_guard_ring {args} {
     }
     set outer [list $X0 $Y0 $X1 $Y1]
     if {$kind eq "n"} {
-        # The n-well covers the band with 0.18 um to spare on each side.
-        set e 0.18
+        # The n-well covers the band with at least 0.18 um to spare on each
+        # side, and is at least 0.84 um wide (nwell.1).
+        set e [expr {max(0.18, 0.005 * ceil((0.84 - $w) / 2.0 / 0.005 - 1e-9))}]
         set N0 [expr {$X0 - $e}]; set M0 [expr {$Y0 - $e}]
         set N1 [expr {$X1 + $e}]; set M1 [expr {$Y1 + $e}]
         set a0 [expr {$x0 + $e}]; set b0 [expr {$y0 + $e}]

@@ -98,3 +98,44 @@ def test_bad_argument_fails(arg):
 def test_no_argument_fails():
     rc, out = run()
     assert rc == 2
+
+
+def _two_rings(path, small_first, small_left):
+    """A copy-free case: two closed tap rings with met1 and li1 rings and
+    contacts drawn as plain boxes, a poly device inside the large ring only,
+    the label on the large ring.  The check must take the large ring, in
+    whichever order and place the two are."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("two_rings")
+
+    def ring(x0, y0, x1, y1, w):
+        outer = db.Region(db.Box(x0 - w, y0 - w, x1 + w, y1 + w))
+        return outer - db.Region(db.Box(x0, y0, x1, y1))
+
+    def draw(x0, y0, x1, y1):
+        top.shapes(ly.layer(65, 44)).insert(ring(x0, y0, x1, y1, 470))
+        top.shapes(ly.layer(67, 20)).insert(ring(x0 - 70, y0 - 70, x1 + 70, y1 + 70, 330))
+        top.shapes(ly.layer(68, 20)).insert(ring(x0 - 60, y0 - 60, x1 + 60, y1 + 60, 350))
+        for (a, b) in [((x0 + x1) // 2, y0 - 235), ((x0 + x1) // 2, y1 + 235),
+                       (x0 - 235, (y0 + y1) // 2), (x1 + 235, (y0 + y1) // 2)]:
+            top.shapes(ly.layer(66, 44)).insert(db.Box(a - 85, b - 85, a + 85, b + 85))
+            top.shapes(ly.layer(67, 44)).insert(db.Box(a - 85, b - 85, a + 85, b + 85))
+
+    big = (0, 0, 20000, 20000)
+    small = (2000, 2000, 5000, 5000) if small_left else (15000, 15000, 18000, 18000)
+    for b in ([small, big] if small_first else [big, small]):
+        draw(*b)
+    top.shapes(ly.layer(66, 20)).insert(db.Box(8000, 8000, 9000, 12000))
+    top.shapes(ly.layer(68, 5)).insert(db.Text("sub", db.Trans(db.Point(-235, 10000))))
+    ly.write(str(path))
+
+
+@pytest.mark.parametrize("small_first", [True, False])
+@pytest.mark.parametrize("small_left", [True, False])
+def test_largest_ring_is_taken(tmp_path, small_first, small_left):
+    g = tmp_path / "two_rings.gds"
+    _two_rings(g, small_first, small_left)
+    rc, out = run(f"{g}:two_rings:sub")
+    assert rc == 0, out

@@ -26,7 +26,7 @@ when the bench is added:
 | supply | 30 s | 7 corners | 3.5 |
 | dac | 10 s | 7 corners | 1.2 |
 | mc | 15 s | 30 samples | 7.5 |
-| faults (4, each its row at 7 corners, with re-extraction) | 40 s | 28 | 18.7 |
+| faults (4, each its row at 7 corners, with re-extraction) | 40 s (the row's bench) | 28 | 18.7 |
 
 That is about 40 core-minutes of benches, about 20 minutes of wall time on 2
 cores, on top of the 47 s measured here and the extraction of wool_vco. Each

@@ -67,3 +67,21 @@ probably counts part of it twice: the +6.4 % is a likely overestimate of the
 real array. For the VCO, C is read from the extracted netlist (eq6_agreement),
 so this does not bias that row; it does move the untrimmed f by the same
 6 %, which the trim range must cover (DR9).
+
+## Variants outside the sign-off library
+
+Only the default instances are cells of the sign-off library, so only they
+are judged by every CI run. Other parameter sets were run once through the
+same sign-off checks from private configurations (`--only drc,lvs,pex` or
+`--only drc`, 2026-12-24; neither the configurations nor their GDS are
+committed):
+
+- wool_guard_ring `-kind n` (default and `-width 0.8`): drc and pex pass,
+  after the n-well band was widened to 0.84 um (nwell.1 failed at 0.83 um).
+- wool_res_array: all five kit widths, odd and even `-per_row`, a short last
+  row, `-per_row 1`, unordered taps, taps on row links and `-sub vss`: drc and
+  lvs pass against netlists written for each; `-l 0.5` (the kit's least
+  length) fails P+ poly.1a in Magic's generator, so the primitive refuses
+  lengths under 0.505 um.
+- wool_mim_array: 2 x 2 um 1 x 1, 30 x 30 um 1 x 2, no dummies, 10.005 x
+  7.335 um 3 x 2: drc and lvs pass.
