@@ -7,11 +7,12 @@ CI must end within 60 minutes on a 2-core machine (the plan allows about 40).
 
 | run | what it did | wall time |
 |---|---|---|
-| 2026-12-24, clean clone of main beside a read-only copy of shared/, `HOME` an empty folder, `taskset -c 0,1 bash .ci/run` (2 cores of this machine) | installs (all present), builds 3 GDS and 3 netlists, pytest (101 tests, 36 s), structure check, `signoff run signoff/wool.toml` whole (drc, lvs, pex, lock, spec; SIGNOFF OPEN) | **47 s** |
+| 2026-12-24, clean clone of main beside a read-only copy of shared/, `HOME` an empty folder, `taskset -c 0,1 bash .ci/run` (2 cores of this machine) | installs (all present), builds 3 GDS and 3 netlists, pytest (105 tests, 46 s), structure check, `signoff run signoff/wool.toml` whole (drc, lvs, pex, lock, spec; SIGNOFF OPEN) | **60 s** |
 
-Of the 47 s, pytest takes 36 s, most of it in the Magic builds of the
-parameter tests (about 0.6 s each); the sign-off takes about 10 s (DRC 7 s of
-it); the builds of `make` take about 1 s.
+Of the 60 s, pytest takes 46 s, most of it in the Magic builds of the
+parameter tests (about 0.6 s each); the sign-off takes about 12 s (DRC 8 s of
+it); the builds of `make` take about 1 s. An earlier run of the same kind on
+the commit before (101 tests) took 47 s.
 
 ## Ceilings for the benches still to come
 
