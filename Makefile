@@ -1,6 +1,8 @@
 # WOOL: Magic Tcl layout primitives on SKY130, their schematics and sign-off.
 #   make          every GDS and netlist of the sign-off library, into build/
-#   make test     pytest, the own structure check, then the whole sign-off
+#   make sizing   the sizing study: sizing/design.json, docs/sizing.md
+#   make test     pytest, the own structure check, the sizing study (its
+#                 committed files must come out the same), then the whole sign-off
 #                 (signoff run signoff/wool.toml)
 #   make check-structures  guard rings closed around every device (checks/)
 #   make figures  the extracted R and C figures of docs/primitives.md
@@ -27,7 +29,7 @@ STRUCTURES := build/gds/wool_guard_ring.gds:wool_guard_ring:ring \
 GDS       := $(CELLS:%=build/gds/%.gds)
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all gds netlists test pytest check-structures signoff figures kit-res-tc clean
+.PHONY: all gds netlists test pytest check-structures signoff figures kit-res-tc sizing sizing-check clean
 all: gds netlists
 
 gds: $(GDS)
@@ -47,6 +49,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 test: all
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON_EXE) checks/structures.py $(STRUCTURES)
+	$(MAKE) sizing-check
 	signoff run signoff/wool.toml
 
 check-structures: gds
@@ -57,6 +60,19 @@ pytest: all
 
 signoff: all
 	signoff run signoff/wool.toml
+
+# Sizing study (issue 3): kit TCs by ngspice, the window, full scale and trim.
+# Writes the committed sizing/design.json, docs/sizing.md and
+# docs/sizing_drift.png; deterministic, so a clean clone writes them anew
+# byte for byte (make sizing-check).
+SIZING_OUT := sizing/design.json docs/sizing.md docs/sizing_drift.png
+sizing:
+	$(PYTHON) sizing/extract.py --kit $(PDK) --out build/sizing/extract.json
+	$(PYTHON) sizing/loop.py --vin 0.5 --units-r 32 --l 21 --units-c 24 --dv 0.5 --json build/sizing/loop.json
+	$(PYTHON) sizing/solve.py --extract build/sizing/extract.json --loop build/sizing/loop.json --paper
+
+sizing-check: sizing
+	git diff --exit-code -- $(SIZING_OUT) || { echo "make sizing changed committed files"; exit 1; }
 
 # Figures of docs/primitives.md: R and C of the arrays from the netlists that
 # signoff extracts (build/extracted/), by ngspice, against hand values.

@@ -46,6 +46,12 @@ which is not a sign-off.
     make         # every GDS (build/gds/) and netlist (build/netlist/) from source
     make test    # pytest, the own structure check, then signoff run signoff/wool.toml
 
+The sizing study, `make sizing` (`sizing/`: the kit's temperature behaviour
+by ngspice, the reference paper's equations (5) to (7) and (18), (19) in
+sympy, the window, full scale and trim), writes `sizing/design.json` and
+`docs/sizing.md`; `make test` reruns it and fails when the committed files
+would change.
+
 Other targets: `make check-structures` (every guard ring closed around all
 devices: `checks/structures.py`), `make figures` (the extracted R and C figures
 of `docs/primitives.md`), `make kit-res-tc` (the resistor's temperature
@@ -59,6 +65,7 @@ runs `make test`, prints `signoff/pending` and its own wall time
 
     lib/       Magic Tcl primitives, one cell per file; wool.tcl (helpers), build.tcl (driver)
     xschem/    schematics and symbols; xschemrc
+    sizing/    sizing study (extract.py, solve.py, loop.py, paper.py); design.json (generated)
     checks/    own layout-structure check (guard rings)
     benches/   ngspice decks and figure scripts
     signoff/   wool.toml, wool.limits.toml (locked copy), pending
