@@ -433,6 +433,11 @@ def solve(ex, limits, loop=None):
         "kit": ex.get("kit", "sky130A"),
         "tc": {k: {"about": sources[k][0], "tc1": tcs[k][1], "tc2": tcs[k][2]} for k in sources},
         "tc_c": {"tc1": tc_c[1], "tc2": tc_c[2]},
+        "r_sim_tt": {"m40_ohm": float(d["r_unit"][temps.index(-40.0)]), "t27_ohm": r27,
+                     "t125_ohm": float(d["r_unit"][temps.index(125.0)]),
+                     "spread_pct": float(100 * (max(d["r_unit"]) - min(d["r_unit"])) / r27),
+                     "older_125_over_27": float(r_old[temps.index(125.0)]),
+                     "older_m40_over_27": float(r_old[temps.index(-40.0)])},
         "window": {"tc_source": choice, "x_ptat_share": x, "x_slope_condition": x_slope,
                    "x_for_each_source": xs, "aP": aP, "aC": aC,
                    "R1_units": r1_units, "R2_units": r2_units,
@@ -527,6 +532,13 @@ def report(design, temps, drift, sources, paper_md=None):
              "applies tc1 and tc2 on the instance; the card states a larger tc1, here at the "
              "nominal sheet resistance (2 kOhm/sq; it scales with the corner's). "
              "(`doc/design_review.rst`, case 1.) The MiM model has no TC.")
+    rs_ = d["r_sim_tt"]
+    L.append("")
+    L.append(f"The plan's model finding, reproduced: one unit in the sign-off's set is "
+             f"{rs_['m40_ohm']:.1f}, {rs_['t27_ohm']:.1f} and {rs_['t125_ohm']:.1f} Ohm at -40, 27 "
+             f"and 125 C, a spread of {rs_['spread_pct']:.3f} % (the plan wrote about 0.03 %; the "
+             "plan's own three values span 0.08 %); in the older set R(125)/R(27) = "
+             f"{rs_['older_125_over_27']:.4f} and R(-40)/R(27) = {rs_['older_m40_over_27']:.4f}.")
     L.append("")
     L.append("## The window")
     L.append("")

@@ -15,6 +15,8 @@ Equations: "A Design of CMOS VCO Using Bandgap Voltage Reference", section II, e
 
 The sign-off's model set simulates the resistor flat (its body is a voltage-dependent resistor, whose `.model` TC ngspice does not apply); the older set applies tc1 and tc2 on the instance; the card states a larger tc1, here at the nominal sheet resistance (2 kOhm/sq; it scales with the corner's). (`doc/design_review.rst`, case 1.) The MiM model has no TC.
 
+The plan's model finding, reproduced: one unit in the sign-off's set is 31064.3, 31067.8 and 31044.4 Ohm at -40, 27 and 125 C, a spread of 0.077 % (the plan wrote about 0.03 %; the plan's own three values span 0.08 %); in the older set R(125)/R(27) = 0.8828 and R(-40)/R(27) = 1.1098.
+
 ## The window
 
 | resistor TC cancelled | x (PTAT share of dV at 27 C) |
