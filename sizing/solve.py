@@ -69,14 +69,19 @@ class SizingError(Exception):
 
 # ---- inputs --------------------------------------------------------------------
 
-def load_extract(path):
+def read_json(path, what, how):
+    """A JSON file, or a SizingError naming it (missing: WHAT is missing, run HOW)."""
     path = Path(path)
     if not path.is_file():
-        raise SizingError(f"{path}: the extraction is missing (run: python3 sizing/extract.py)")
+        raise SizingError(f"{path}: {what} is missing (run: {how})")
     try:
-        ex = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except json.JSONDecodeError as e:
         raise SizingError(f"{path}:{e.lineno}: not JSON: {e.msg}")
+
+
+def load_extract(path):
+    ex = read_json(path, "the extraction", "python3 sizing/extract.py")
     for key in ("temps", "corners", "data", "r_unit_older_set_tt", "card"):
         if key not in ex:
             raise SizingError(f"{path}: no '{key}' in the extraction")
@@ -710,13 +715,7 @@ def main(argv=None):
         limits = load_limits(a.limits)
         loop = None
         if a.loop:
-            lp = Path(a.loop)
-            if not lp.is_file():
-                raise SizingError(f"{lp}: the second simulation's result is missing")
-            try:
-                loop = json.loads(lp.read_text())
-            except json.JSONDecodeError as e:
-                raise SizingError(f"{lp}:{e.lineno}: not JSON: {e.msg}")
+            loop = read_json(a.loop, "the second simulation's result", "python3 sizing/loop.py --json")
         paper_md = None
         if a.paper:
             sys.path.insert(0, str(Path(__file__).resolve().parent))
