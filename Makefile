@@ -4,7 +4,8 @@
 #   make test     pytest, the own structure check, the sizing study (its
 #                 committed files must come out the same), then the whole sign-off
 #                 (signoff run signoff/wool.toml)
-#   make check-structures  guard rings closed around every device (checks/)
+#   make check-structures  guard rings closed around every device, dummies at
+#                 every row end (checks/structures.py)
 #   make figures  the extracted R and C figures of docs/primitives.md
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set: it must name the folder that holds sky130A)
@@ -23,8 +24,10 @@ CELLS     := wool_guard_ring wool_res_array wool_mim_array
 LIBTCL    := lib/wool.tcl lib/build.tcl $(wildcard lib/wool_*.tcl)
 
 # The own structure check: GDS:CELL:NET of each cell with a guard ring.
+# NET '-': no guard ring by design (the MiM array lies on met3/met4).
 STRUCTURES := build/gds/wool_guard_ring.gds:wool_guard_ring:ring \
-              build/gds/wool_res_array.gds:wool_res_array:sub
+              build/gds/wool_res_array.gds:wool_res_array:sub \
+              build/gds/wool_mim_array.gds:wool_mim_array:-
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)

@@ -4,18 +4,30 @@
     $PYTHON_EXE checks/structures.py GDS:CELL:NET [GDS:CELL:NET ...]
 
 For each cell it reads the GDS and fails, naming the cell and what is
-missing, unless the cell has a guard ring that is
-  - a closed tap ring (one tap polygon with a hole),
-  - with licon on each of its four sides,
-  - closed in li1 and in met1 over it, with mcon on each of the four sides,
-  - labelled NET on met1, the label lying on the ring's met1,
-and every device layer (diff, poly, MiM) of the cell lies inside the ring.
+missing, unless
+  (1) the cell has a guard ring (skipped where NET is '-', for a cell drawn
+      without one by design, such as the MiM array on met3/met4) that is
+      - a closed tap ring (one tap polygon with a hole),
+      - with licon on each of its four sides,
+      - closed in li1 and in met1 over it, with mcon on each of the four sides,
+      - labelled NET on met1, the label lying on the ring's met1,
+      and every device layer (diff, poly, MiM) of the cell lies inside it;
+  (2) in Magic's extraction of the GDS (flattened), the devices stand in rows
+      (one row: one y of the device's reference point) and the first and the
+      last device of every row is a dummy: a device whose terminals are all
+      on one net (a resistor's body node aside).  A cell with no device (the
+      guard ring alone) has no row to judge, and says so.
 
 Exit 0 when every cell passes, 1 when any fails, 2 when an input can't be
 read (a missing or garbled GDS, an unknown cell, a bad argument): a check
 that can't run never passes.
 """
+import os
+import re
+import shlex
+import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 try:
@@ -148,6 +160,117 @@ def check_cell(gds, cellname, net):
     return faults
 
 
+# ---- (2) dummies at the row ends, from Magic's extraction ---------------------
+
+MAGIC_TIMEOUT = 600  # s
+
+
+def magic_extract(gds, cellname, workdir):
+    """Flatten CELL of GDS in Magic and extract it; returns the .ext text."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise InputError("PDK_ROOT is not set: Magic's extraction needs the kit")
+    rc = Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not rc.is_file():
+        raise InputError(f"{rc}: no Magic rc file of the kit")
+    flat = f"{cellname}_wool_flat"
+    script = Path(workdir) / "extract.tcl"
+    script.write_text(
+        "if {[catch {\n"
+        f"  gds read {{{Path(gds).resolve()}}}\n"
+        f"  if {{[lsearch [cellname list allcells] {{{cellname}}}] < 0}} {{ error \"no cell {cellname}\" }}\n"
+        f"  load {{{cellname}}}\n"
+        f"  flatten -nolabels {{{flat}}}\n"
+        f"  load {{{flat}}}\n"
+        "  extract no all\n"
+        "  extract all\n"
+        "} msg]} { puts stderr \"EXTRACT-ERROR: $msg\"; exit 1 }\n"
+        "quit -noprompt\n")
+    try:
+        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+                           cwd=workdir, capture_output=True, text=True,
+                           timeout=MAGIC_TIMEOUT, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise InputError("magic is not on PATH")
+    except subprocess.TimeoutExpired:
+        raise InputError(f"{gds}: Magic's extraction ran past {MAGIC_TIMEOUT} s")
+    ext = Path(workdir) / f"{flat}.ext"
+    if p.returncode != 0 or not ext.is_file():
+        msg = [l for l in (p.stdout + p.stderr).splitlines() if "EXTRACT-ERROR" in l]
+        raise InputError(f"{gds}: Magic's extraction of {cellname} failed"
+                         + (f" ({msg[0].split(':', 1)[1].strip()})" if msg else f" (exit {p.returncode})"))
+    return ext.read_text()
+
+
+def parse_ext(text, source="ext"):
+    """Devices of a flat .ext file: a list of dicts (cls, model, x, y, nets),
+    nets being the terminal nodes after 'equiv' merging (the substrate
+    node first unless it is None; a resistor's body node dropped)."""
+    parent = {}
+
+    def find(n):
+        while parent.get(n, n) != n:
+            n = parent[n]
+        return n
+
+    devices = []
+    for no, line in enumerate(text.splitlines(), 1):
+        if line.startswith("equiv "):
+            try:
+                a, b = shlex.split(line)[1:3]
+            except ValueError:
+                raise InputError(f"{source}:{no}: garbled equiv line")
+            parent[find(a)] = find(b)
+        elif line.startswith("device "):
+            try:
+                words = shlex.split(line)
+                cls, model = words[1], words[2]
+                x, y = int(words[3]), int(words[4])
+            except (ValueError, IndexError):
+                raise InputError(f"{source}:{no}: garbled device line")
+            quoted = re.findall(r'"([^"]*)"', line)
+            if not quoted:
+                raise InputError(f"{source}:{no}: a device line without nodes")
+            subs, terms = quoted[0], quoted[1:]
+            if cls == "rsubckt" and terms:
+                terms = terms[1:]          # the resistor's body node
+            if len(terms) < 2:
+                raise InputError(f"{source}:{no}: a device line with fewer than two terminals")
+            nets = ([] if subs == "None" else [subs]) + terms
+            devices.append({"cls": cls, "model": model, "x": x, "y": y, "nets": nets, "line": no})
+    for d in devices:
+        d["nets"] = [find(n) for n in d["nets"]]
+        d["dummy"] = len(set(d["nets"])) == 1
+    return devices
+
+
+def row_end_faults(cellname, devices):
+    """Faults of the rows: every row's first and last device (least and
+    greatest x) must be a dummy."""
+    rows = {}
+    for d in devices:
+        rows.setdefault(d["y"], []).append(d)
+    faults = []
+    for i, y in enumerate(sorted(rows)):
+        row = sorted(rows[y], key=lambda d: d["x"])
+        for end, d in (("first", row[0]), ("last", row[-1])):
+            if not d["dummy"]:
+                faults.append(f"{cellname}: row {i + 1} (of {len(rows)}, from the bottom) has no "
+                              f"dummy at its {end} end ({d['model']} there has terminals on "
+                              f"{len(set(d['nets']))} nets)")
+            if len(row) == 1:
+                break
+    return faults
+
+
+def check_dummies(gds, cellname):
+    """Returns (faults, number of devices)."""
+    with tempfile.TemporaryDirectory(prefix="wool-structures-") as tmp:
+        text = magic_extract(gds, cellname, tmp)
+    devices = parse_ext(text, f"{cellname} (Magic extraction)")
+    return row_end_faults(cellname, devices), len(devices)
+
+
 def main(argv):
     if not argv or any(a in ("-h", "--help") for a in argv):
         print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
@@ -162,16 +285,20 @@ def main(argv):
     failed = 0
     for gds, cellname, net in specs:
         try:
-            faults = check_cell(gds, cellname, net)
+            faults = [] if net == "-" else check_cell(gds, cellname, net)
+            dfaults, ndev = check_dummies(gds, cellname)
         except InputError as e:
             print(f"ERROR {cellname}: {e}")
             return 2
+        faults += dfaults
         if faults:
             failed += 1
             for f in faults:
                 print(f"FAIL {f}")
         else:
-            print(f"PASS {cellname}: closed guard ring '{net}' around all devices")
+            ring = "no guard ring by design" if net == "-" else f"closed guard ring '{net}' around all devices"
+            rows = f"dummies at both ends of every row of its {ndev} devices" if ndev else "no device, so no row to judge"
+            print(f"PASS {cellname}: {ring}; {rows}")
     print(f"structures: {len(specs)} cells checked, {failed} failed")
     return 1 if failed else 0
 

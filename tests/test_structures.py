@@ -139,3 +139,97 @@ def test_largest_ring_is_taken(tmp_path, small_first, small_left):
     _two_rings(g, small_first, small_left)
     rc, out = run(f"{g}:two_rings:sub")
     assert rc == 0, out
+
+
+# ---- dummies at the row ends (Magic's extraction) ------------------------------
+
+sys.path.insert(0, str(ROOT / "checks"))
+import structures  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def res_gds(tmp_path_factory):
+    d = tmp_path_factory.mktemp("res")
+    rc, out, gds = build_cell("wool_res_array", "", d)
+    assert rc == 0, out
+    return gds
+
+
+def test_clean_res_array_passes(res_gds):
+    rc, out = run(f"{res_gds}:wool_res_array:sub")
+    assert rc == 0, out
+    assert "dummies at both ends of every row of its 40 devices" in out
+
+
+def test_mim_array_without_ring_by_design_passes(tmp_path):
+    rc, out, gds = build_cell("wool_mim_array", "", tmp_path)
+    assert rc == 0, out
+    rc, out = run(f"{gds}:wool_mim_array:-")
+    assert rc == 0, out
+    assert "no guard ring by design" in out
+
+
+def test_res_array_with_a_dummy_left_out_fails(tmp_path):
+    copy = patched_copy("res_array_dummy_missing.patch", tmp_path / "copy")
+    rc, out, gds = build_cell("wool_res_array", "", tmp_path / "out", root=copy)
+    assert rc == 0, out
+    rc, out = run(f"{gds}:wool_res_array:sub")
+    assert rc == 1
+    assert "row 1 (of 4, from the bottom) has no dummy at its first end" in out
+
+
+def test_res_array_without_its_ring_fails(tmp_path):
+    copy = patched_copy("res_array_ring_missing.patch", tmp_path / "copy")
+    rc, out, gds = build_cell("wool_res_array", "", tmp_path / "out", root=copy)
+    assert rc == 0, out
+    rc, out = run(f"{gds}:wool_res_array:sub")
+    assert rc == 1
+    assert "no closed tap ring" in out
+
+
+def test_unknown_cell_fails_in_the_extraction_too(res_gds):
+    rc, out = run(f"{res_gds}:wool_nocell:-")
+    assert rc == 2
+    assert "no cell wool_nocell" in out
+
+
+def test_extraction_without_the_kit_fails(res_gds):
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    p = subprocess.run([PY, CHECK, f"{res_gds}:wool_res_array:sub"], env=env,
+                       capture_output=True, text=True, timeout=120)
+    assert p.returncode == 2
+    assert "PDK_ROOT is not set" in p.stdout + p.stderr
+
+
+EXT = '''device rsubckt sky130_fd_pr__res_xhigh_po_1p41 10 5 11 6 l=4168 "sub" "body1" 0 0 "sub" 1 1 "sub" 0 0
+device rsubckt sky130_fd_pr__res_xhigh_po_1p41 20 5 21 6 l=4168 "sub" "body2" 0 0 "a" 1 1 "b" 0 0
+device rsubckt sky130_fd_pr__res_xhigh_po_1p41 30 5 31 6 l=4168 "sub" "body3" 0 0 "c" 1 1 "d" 0 0
+equiv "c" "sub"
+equiv "d" "c"
+'''
+
+
+def test_parse_ext_drops_the_body_and_merges_equivs():
+    devs = structures.parse_ext(EXT)
+    assert [d["dummy"] for d in devs] == [True, False, True]
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0], [1, 2, 0]])
+def test_row_ends_are_the_least_and_greatest_x_in_any_order(order):
+    devs = structures.parse_ext(EXT)
+    assert structures.row_end_faults("c", [devs[i] for i in order]) == []
+    # move the active device to the right end: the last end fails, whatever the order
+    devs[1]["x"] = 40
+    faults = structures.row_end_faults("c", [devs[i] for i in order])
+    assert len(faults) == 1 and "last end" in faults[0]
+
+
+@pytest.mark.parametrize("line", [
+    'device rsubckt model ten 5 11 6 "sub" "b" 0 0 "sub" 0 0 "sub" 0 0',   # a garbled x
+    'device rsubckt model 10 5 11 6',                                       # no nodes
+    'device msubckt model 10 5 11 6 "sub" "g" 0 0',                          # one terminal
+    'device rsubckt model 10 5 11 6 "sub" "b 0 0',                          # an open quote
+])
+def test_garbled_ext_fails(line):
+    with pytest.raises(structures.InputError):
+        structures.parse_ext(line + "\n")
