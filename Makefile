@@ -6,7 +6,7 @@
 #                 (signoff run signoff/wool.toml)
 #   make check-structures  guard rings closed around every device, dummies at
 #                 every row end (checks/structures.py)
-#   make figures  the extracted R and C figures of docs/primitives.md
+#   make figures  the extracted R, C and VBE-difference figures of docs/primitives.md
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set: it must name the folder that holds sky130A)
 endif
@@ -20,7 +20,7 @@ PYTHON_EXE ?= python3
 XSCHEM    := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
 # The cells of the sign-off library: default instances of the primitives.
-CELLS     := wool_guard_ring wool_res_array wool_mim_array wool_diffpair_cc
+CELLS     := wool_guard_ring wool_res_array wool_mim_array wool_diffpair_cc wool_pnp_cc8
 LIBTCL    := lib/wool.tcl lib/build.tcl $(wildcard lib/wool_*.tcl)
 
 # The own structure check: GDS:CELL:NET of each cell with a guard ring.
@@ -28,7 +28,8 @@ LIBTCL    := lib/wool.tcl lib/build.tcl $(wildcard lib/wool_*.tcl)
 STRUCTURES := build/gds/wool_guard_ring.gds:wool_guard_ring:ring \
               build/gds/wool_res_array.gds:wool_res_array:sub \
               build/gds/wool_mim_array.gds:wool_mim_array:- \
-              build/gds/wool_diffpair_cc.gds:wool_diffpair_cc:b
+              build/gds/wool_diffpair_cc.gds:wool_diffpair_cc:b \
+              build/gds/wool_pnp_cc8.gds:wool_pnp_cc8:c
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
@@ -81,9 +82,10 @@ sizing-check: sizing
 # Figures of docs/primitives.md: R and C of the arrays from the netlists that
 # signoff extracts (build/extracted/), by ngspice, against hand values.
 figures: gds netlists
-	signoff extract signoff/wool.toml wool_res_array wool_mim_array
+	signoff extract signoff/wool.toml wool_res_array wool_mim_array wool_pnp_cc8
 	$(PYTHON) benches/res_array_r.py
 	$(PYTHON) benches/mim_array_c.py
+	$(PYTHON) benches/pnp_dvbe.py
 
 # Issue 6 case 1: R(T) of one res_xhigh_po unit in the kit's two model sets.
 kit-res-tc:
