@@ -20,7 +20,8 @@ PYTHON_EXE ?= python3
 XSCHEM    := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
 # The cells of the sign-off library: default instances of the primitives.
-CELLS     := wool_guard_ring wool_res_array wool_mim_array wool_diffpair_cc wool_pnp_cc8
+CELLS     := wool_guard_ring wool_res_array wool_mim_array wool_diffpair_cc wool_pnp_cc8 \
+             wool_mirror
 LIBTCL    := lib/wool.tcl lib/build.tcl $(wildcard lib/wool_*.tcl)
 
 # The own structure check: GDS:CELL:NET of each cell with a guard ring.
@@ -29,7 +30,8 @@ STRUCTURES := build/gds/wool_guard_ring.gds:wool_guard_ring:ring \
               build/gds/wool_res_array.gds:wool_res_array:sub \
               build/gds/wool_mim_array.gds:wool_mim_array:- \
               build/gds/wool_diffpair_cc.gds:wool_diffpair_cc:b \
-              build/gds/wool_pnp_cc8.gds:wool_pnp_cc8:c
+              build/gds/wool_pnp_cc8.gds:wool_pnp_cc8:c \
+              build/gds/wool_mirror.gds:wool_mirror:b
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)

@@ -1,0 +1,107 @@
+"""Parameter checks of wool_mirror: a case just past each limit, a garbled
+and a missing value each stop the script with an error naming the parameter,
+and write no GDS; the limits themselves, the options and the default build;
+the row order is the documented one; the own structure check passes on the
+default and on a cascoded nfet instance."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+PY = os.environ.get("PYTHON_EXE", sys.executable)
+
+
+def test_default_builds(build):
+    rc, out, gds = build("wool_mirror")
+    assert rc == 0, out
+    assert gds.stat().st_size > 0
+    # default: pfet_01v8_lvt, 1:1:2, order D C A B C D (branch indices)
+    assert "pfet_01v8_lvt w 2 l 4, ratio 1:1:2, cascode 0" in out, out
+    assert "row order D 2 0 1 2 D" in out, out
+
+
+@pytest.mark.parametrize("args", [
+    "-flavour nfet_01v8_lvt -w 0.42 -l 0.15",   # the generator's wmin, lmin
+    "-flavour nfet_01v8 -w 0.42 -l 0.15 -ratio {1 1}",
+    "-flavour pfet_01v8_lvt -w 0.42 -l 0.35",   # lvt pfet: lmin 0.35
+    "-w 100 -l 0.35 -ratio {1 1}",              # the models' largest w ...
+    "-w 0.42 -l 100 -ratio {1 1}",              # ... and l
+    "-flavour nfet_01v8_lvt -w 0.42 -l 0.15 -ratio {32 32}",   # 64 units, the most
+    "-ratio 1",                                  # one branch: a diode alone
+    "-ratio {3 1 2 1} -cascode 1",
+    "-flavour nfet_01v8_lvt -cascode 1",
+    "-b vdd",
+])
+def test_limits_build(build, args):
+    rc, out, gds = build("wool_mirror", args)
+    assert rc == 0, out
+    assert gds.stat().st_size > 0
+
+
+@pytest.mark.parametrize("args, words", [
+    ("-flavour pfet_01v8", ["'flavour'", "not one of", "lvt only"]),  # no plain pfet
+    ("-flavour nfet_01v8_hvt", ["'flavour'", "not one of"]),
+    ("-flavour", ["'-flavour'", "no value"]),                # missing value
+    ("-w 0.415", ["'w'", "below", "0.42"]),                   # just under wmin
+    ("-flavour nfet_01v8 -w 0.415 -l 0.15", ["'w'", "below"]),
+    ("-w 100.005", ["'w'", "above"]),
+    ("-w 2x", ["'w'", "not a number"]),                       # garbled
+    ("-w", ["'-w'", "no value"]),
+    ("-w {}", ["'w'", "empty"]),
+    ("-w 2.003", ["'w'", "grid"]),
+    ("-l 0.345", ["'l'", "below", "0.35"]),                   # pfet lvt under 0.35
+    ("-flavour nfet_01v8_lvt -l 0.145", ["'l'", "below", "0.15"]),
+    ("-flavour nfet_01v8 -l 0.145", ["'l'", "below", "0.15"]),
+    ("-l 100.005", ["'l'", "above"]),
+    ("-l 4y", ["'l'", "not a number"]),
+    ("-l", ["'-l'", "no value"]),
+    ("-ratio {}", ["'ratio'", "empty"]),
+    ("-ratio { }", ["'ratio'", "empty"]),
+    ("-ratio {1 0 2}", ["'ratio'", "below"]),                 # an entry of 0
+    ("-ratio {1 -1}", ["'ratio'", "below"]),
+    ("-ratio {1 1.5}", ["'ratio'", "not a whole number"]),
+    ("-ratio {1 2x}", ["'ratio'", "not a whole number"]),     # garbled
+    ("-ratio {1 \"2}", ["'ratio'"]),                          # not a list
+    ("-ratio {33 32}", ["'ratio'", "above", "64"]),           # 65 units
+    ("-ratio", ["'-ratio'", "no value"]),
+    ("-cascode 2", ["'cascode'", "0 or 1"]),
+    ("-cascode yes", ["'cascode'", "0 or 1"]),
+    ("-cascode", ["'-cascode'", "no value"]),
+    ("-b 9x", ["'b'", "not a port name"]),
+    ("-b s", ["'b'", "clashes"]),
+    ("-b d_out0", ["'b'", "clashes"]),
+    ("-b", ["'-b'", "no value"]),
+    ("-size 3", ["'-size'", "unknown"]),
+])
+def test_bad_parameter_fails(build, args, words):
+    rc, out, gds = build("wool_mirror", args)
+    assert rc != 0
+    for w in words:
+        assert w in out, out
+    assert not gds.exists()
+
+
+@pytest.mark.parametrize("ratio, order", [
+    ("{1 1 2}", "2 0 1 2"),
+    ("{2 2 4}", "2 0 1 2 2 1 0 2"),
+    ("{1 4}", "1 1 0 1 1"),
+    ("{3 1 2 1}", "0 2 0 1 3 2 0"),
+])
+def test_row_order(build, ratio, order):
+    rc, out, gds = build("wool_mirror", f"-ratio {ratio} -flavour nfet_01v8 -w 0.42 -l 0.15")
+    assert rc == 0, out
+    assert f"row order D {order} D" in out, out
+
+
+@pytest.mark.parametrize("args", ["", "-flavour nfet_01v8_lvt -cascode 1 -b vss"])
+def test_structures_pass(build, args):
+    rc, out, gds = build("wool_mirror", args)
+    assert rc == 0, out
+    net = "vss" if "vss" in args else "b"
+    p = subprocess.run([PY, str(ROOT / "checks" / "structures.py"), f"{gds}:wool_mirror:{net}"],
+                       capture_output=True, text=True, timeout=300)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert "PASS wool_mirror" in p.stdout

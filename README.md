@@ -18,9 +18,12 @@ here); what is not met or not built yet is listed in `signoff/pending`.
 | `wool_guard_ring` | primitive | `lib/wool_guard_ring.tcl` | p+ substrate tap ring around a 20 x 20 um box |
 | `wool_res_array` | primitive | `lib/wool_res_array.tcl` | 32 res_xhigh_po units (w 1.41, l 21 um) in series, about 0.99 MOhm, taps every 4 units, dummies at the row ends, in a guard ring |
 | `wool_mim_array` | primitive | `lib/wool_mim_array.tcl` | 4 x 6 cap_mim_m3_1 units of 10 x 10 um, about 4.95 pF, in a ring of dummy units |
+| `wool_pnp_cc8` | primitive | `lib/wool_pnp_cc8.tcl` | 3 x 3 pnp_05v5_W3p40L3p40, centre the 1x device, the ring of eight the 8x device (`-ratio 4`: the four edge centres), a ring of 16 dummy units, in a guard ring |
+| `wool_mirror` | primitive | `lib/wool_mirror.tcl` | pfet_01v8_lvt mirror 1:1:2 of w 2, l 4 units, interdigitated, a dummy at each row end, optional cascode row, in an n-well ring |
+| `wool_diffpair_cc` | primitive | `lib/wool_diffpair_cc.tcl` | nfet_01v8_lvt pair, two rows A B B A / B A A B of w 4, l 1 units, dummies at the row ends, tail brought out, in a guard ring (`-flavour p` for pfet_01v8_lvt) |
 
 Each primitive is a Tcl proc with named parameters and defaults
-(`wool_res_array -units 16 -l 10`), drawing devices with Magic's own kit
+(`wool_res_array -units 16 -l 10`, `wool_pnp_cc8 -ratio 4`), drawing devices with Magic's own kit
 generators and adding its own wiring, dummies and rings; a parameter outside
 the kit's rules stops the script with an error naming the parameter. Each
 default instance is a cell of the sign-off library, with an xschem schematic
@@ -53,7 +56,8 @@ sympy, the window, full scale and trim), writes `sizing/design.json` and
 would change.
 
 Other targets: `make check-structures` (every guard ring closed around all
-devices: `checks/structures.py`), `make figures` (the extracted R and C figures
+devices, and a dummy at both ends of every row of devices:
+`checks/structures.py`), `make figures` (the extracted R and C figures
 of `docs/primitives.md`), `make kit-res-tc` (the resistor's temperature
 behaviour in the kit's two model sets; `doc/design_review.rst`).
 
