@@ -32,8 +32,8 @@ from pathlib import Path
 HERE = str(Path(__file__).resolve().parent)
 if HERE not in sys.path:            # loaded from its file (the tests): find spice.py
     sys.path.insert(0, HERE)
-from spice import (ROOT, SEED, SPICEINIT, BenchError, logical_lines,    # noqa: E402
-                   pct, rel, run_ngspice, spice_number)
+from spice import (ROOT, SEED, SPICEINIT, BenchError, pct, rel,         # noqa: E402
+                   run_ngspice, spice_number, subckt_body)
 
 DEFAULT_NETLIST = "build/extracted/wool_mim_array.spice"
 RUN_DIR = "build/benches/mim_array_c"
@@ -51,36 +51,11 @@ def parse_netlist(path, cell=None):
     farads).  Raises BenchError naming PATH when the file is missing, has no
     .subckt, no capacitor device line, or a garbled device line."""
     path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: the extracted netlist is missing "
-                         f"(run: make figures)")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as e:
-        raise BenchError(f"{path}: cannot read the netlist: {e}")
-    subckt = None
-    ports = []
+    subckt, ports, body = subckt_body(path, cell)
     units = []
     wiring = []
-    inside = False
-    for no, line in logical_lines(path, text):
-        words = line.split()
+    for no, line, words in body:
         key = words[0].lower()
-        if key == ".subckt":
-            if len(words) < 2:
-                raise BenchError(f"{path}:{no}: a .subckt line without a name")
-            if cell is None or words[1] == cell:
-                if subckt is not None:
-                    raise BenchError(f"{path}:{no}: a second .subckt {words[1]}")
-                subckt = words[1]
-                ports = [w for w in words[2:] if "=" not in w]
-                inside = True
-            continue
-        if key == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
         if key[0] == "x" and any(w.lower() == MIM_MODEL for w in words[1:]):
             k = [w.lower() for w in words].index(MIM_MODEL)
             nodes = words[1:k]
@@ -110,8 +85,6 @@ def parse_netlist(path, cell=None):
             except ValueError as e:
                 raise BenchError(f"{path}:{no}: capacitor value {e}: {line}")
             wiring.append((words[0], words[1], words[2], value))
-    if subckt is None:
-        raise BenchError(f"{path}: no .subckt{' ' + cell if cell else ''} in the netlist")
     if len(ports) < 2:
         raise BenchError(f"{path}: .subckt {subckt} has {len(ports)} ports; two are needed (top bot)")
     if not units:

@@ -5,8 +5,7 @@ currents, from the extracted netlist, against the hand value Vt ln N.
     python3 benches/pnp_dvbe.py [--netlist build/extracted/wool_pnp_cc8.spice]
 
 Run from the project root after
-    signoff extract build/try_wool_pnp_cc8.toml wool_pnp_cc8
-(or the same with the project's configuration once the cell is listed there),
+    make figures (signoff extract signoff/wool.toml wool_pnp_cc8)
 which writes build/extracted/wool_pnp_cc8.spice.  It
   (a) reads the extracted netlist: its .subckt and ports (e1 e8 b c), and its
       PNP unit devices (sky130_fd_pr__pnp_05v5_*, terminals c b e) with their
@@ -31,8 +30,8 @@ from pathlib import Path
 HERE = str(Path(__file__).resolve().parent)
 if HERE not in sys.path:            # loaded from its file (the tests): find spice.py
     sys.path.insert(0, HERE)
-from spice import (ROOT, SEED, SPICEINIT, BenchError, logical_lines,    # noqa: E402
-                   pct, rel, run_ngspice, spice_number)
+from spice import (ROOT, SEED, SPICEINIT, BenchError, pct, rel,         # noqa: E402
+                   run_ngspice, spice_number, subckt_body)
 
 DEFAULT_NETLIST = "build/extracted/wool_pnp_cc8.spice"
 RUN_DIR = "build/benches/pnp_dvbe"
@@ -53,34 +52,10 @@ def parse_netlist(path, cell=None):
     when the file is missing, has no .subckt, no PNP device line, or a
     garbled one."""
     path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: the extracted netlist is missing "
-                         f"(run: signoff extract build/try_wool_pnp_cc8.toml wool_pnp_cc8)")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as e:
-        raise BenchError(f"{path}: cannot read the netlist: {e}")
-    subckt = None
-    ports = []
+    subckt, ports, body = subckt_body(path, cell)
     units = []
-    inside = False
-    for no, line in logical_lines(path, text):
-        words = line.split()
-        key = words[0].lower()
-        if key == ".subckt":
-            if len(words) < 2:
-                raise BenchError(f"{path}:{no}: a .subckt line without a name")
-            if cell is None or words[1] == cell:
-                if subckt is not None:
-                    raise BenchError(f"{path}:{no}: a second .subckt {words[1]}")
-                subckt = words[1]
-                ports = [w for w in words[2:] if "=" not in w]
-                inside = True
-            continue
-        if key == ".ends":
-            inside = False
-            continue
-        if not inside or key[0] != "x":
+    for no, line, words in body:
+        if words[0][0].lower() != "x":
             continue
         k = next((i for i, w in enumerate(words[1:], 1)
                   if w.lower().startswith(PNP_PREFIX)), None)
@@ -104,8 +79,6 @@ def parse_netlist(path, cell=None):
             raise BenchError(f"{path}:{no}: m = {m:g} is not a positive count: {line}")
         units.append(dict(name=words[0], model=words[k], c=nodes[0], b=nodes[1],
                           e=nodes[2], m=m))
-    if subckt is None:
-        raise BenchError(f"{path}: no .subckt{' ' + cell if cell else ''} in the netlist")
     if not units:
         raise BenchError(f"{path}: no pnp device line ({PNP_PREFIX}*) in .subckt {subckt}")
     return dict(path=str(path), subckt=subckt, ports=ports, units=units)

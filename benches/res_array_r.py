@@ -36,8 +36,8 @@ HERE = str(Path(__file__).resolve().parent)
 if HERE not in sys.path:            # loaded from its file (the tests): find spice.py
     sys.path.insert(0, HERE)
 import spice                                                            # noqa: E402
-from spice import (ROOT, SEED, SPICEINIT, BenchError, logical_lines,    # noqa: E402
-                   pct, rel, spice_number)
+from spice import (ROOT, SEED, SPICEINIT, BenchError, pct, rel,         # noqa: E402
+                   spice_number, subckt_body)
 
 DEFAULT_NETLIST = "build/extracted/wool_res_array.spice"
 DEFAULT_CELL = "wool_res_array"
@@ -76,31 +76,10 @@ def parse_netlist(path, cell=DEFAULT_CELL):
     Raises BenchError naming PATH when the file is missing or unreadable,
     has no .subckt CELL, no resistor line, or a garbled resistor line."""
     path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: the extracted netlist is missing "
-                         f"(run: make figures)")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as e:
-        raise BenchError(f"{path}: cannot read the netlist: {e}")
-    subckt, ports, res, inside = None, [], [], False
-    for no, line in logical_lines(path, text):
-        words = line.split()
-        key = words[0].lower()
-        if key == ".subckt":
-            if len(words) < 2:
-                raise BenchError(f"{path}:{no}: a .subckt line without a name")
-            if words[1] == cell:
-                if subckt is not None:
-                    raise BenchError(f"{path}:{no}: a second .subckt {cell}")
-                subckt = cell
-                ports = [w for w in words[2:] if "=" not in w]
-                inside = True
-            continue
-        if key.startswith(".ends"):
-            inside = False
-            continue
-        if not inside or key[0] != "x":
+    subckt, ports, body = subckt_body(path, cell)
+    res = []
+    for no, line, words in body:
+        if words[0][0].lower() != "x":
             continue
         k = next((i for i, w in enumerate(words[1:], 1) if MODEL_RE.match(w)), None)
         if k is None:
@@ -132,8 +111,6 @@ def parse_netlist(path, cell=DEFAULT_CELL):
                         model=model, w=w, l=lengths_um(path, no, "l", params["l"]),
                         m=params.get("m", 1.0) * params.get("mult", 1.0),
                         params=words[k + 1:], line=no))
-    if subckt is None:
-        raise BenchError(f"{path}: no .subckt {cell} in the netlist")
     if not res:
         raise BenchError(f"{path}: no resistor line (sky130_fd_pr__res_xhigh_po_*) "
                          f"in .subckt {cell}")

@@ -1,6 +1,6 @@
 """What the figure scripts of benches/ share: the ngspice set-up (.spiceinit,
-seed), the reading of SPICE numbers and of a netlist's logical lines, one
-batch run of ngspice, and the table's small helpers.
+seed), the reading of SPICE numbers, of a netlist's logical lines and of the
+body of its .subckt, one batch run of ngspice, and the table's small helpers.
 
 The scripts run as `python3 benches/X.py` (their folder is then on sys.path)
 and are loaded by the tests from their file; each puts its own folder on
@@ -68,6 +68,45 @@ def logical_lines(path, text):
         else:
             out.append((no, s))
     return out
+
+
+def subckt_body(path, cell, how="make figures"):
+    """Read the extracted netlist PATH and find its .subckt CELL (with CELL
+    None, the one .subckt it holds).  Returns (name, ports, body): ports are
+    the words of the .subckt line after the name without an '=' (parameters
+    left out), body the (line number, line, words) of the logical lines
+    between it and its .ends.  Raises BenchError naming PATH when the file is
+    missing (with the hint "(run: HOW)"), unreadable, has a .subckt line
+    without a name, a second .subckt CELL, or no .subckt CELL."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: the extracted netlist is missing (run: {how})")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        raise BenchError(f"{path}: cannot read the netlist: {e}")
+    name, ports, body, inside = None, [], [], False
+    for no, line in logical_lines(path, text):
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            if len(words) < 2:
+                raise BenchError(f"{path}:{no}: a .subckt line without a name")
+            if cell is None or words[1] == cell:
+                if name is not None:
+                    raise BenchError(f"{path}:{no}: a second .subckt {words[1]}")
+                name = words[1]
+                ports = [w for w in words[2:] if "=" not in w]
+                inside = True
+            continue
+        if key.startswith(".ends"):
+            inside = False
+            continue
+        if inside:
+            body.append((no, line, words))
+    if name is None:
+        raise BenchError(f"{path}: no .subckt{' ' + cell if cell else ''} in the netlist")
+    return name, ports, body
 
 
 # ---- ngspice -----------------------------------------------------------------

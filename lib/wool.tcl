@@ -124,6 +124,12 @@ proc wool::via {kind x0 y0 x1 y1} {
 proc wool::device {gencell inst x y params} {
     wool::setbox $x $y $x $y
     magic::gencell sky130::$gencell $inst {*}$params
+    return [list $inst {*}[wool::moveto $inst $x $y]]
+}
+
+# Move a placed instance so that its bounding box's lower left corner is at
+# (x, y) microns; returns the new bounding box in microns.
+proc wool::moveto {inst x y} {
     select cell $inst
     set b [magic::box values]
     set dx [expr {[wool::i $x] - [lindex $b 0]}]
@@ -134,7 +140,7 @@ proc wool::device {gencell inst x y params} {
     select clear
     set um {}
     foreach v $b { lappend um [expr {$v * 0.005}] }
-    return [list $inst {*}$um]
+    return $um
 }
 
 # ---- build -----------------------------------------------------------------

@@ -185,17 +185,6 @@ proc wool_mirror::place {cell inst x y} {
     select clear
 }
 
-# Move an already placed instance so that its bbox lower left is at (x, y).
-proc wool_mirror::moveto {inst x y} {
-    select cell $inst
-    set b [magic::box values]
-    set dx [expr {[wool::i $x] - [lindex $b 0]}]
-    set dy [expr {[wool::i $y] - [lindex $b 1]}]
-    move e ${dx}i
-    move n ${dy}i
-    select clear
-}
-
 # A via1 (0.26 x 0.32) centred at x on a strip, bottom-aligned at y0 or
 # top-aligned at y1 (the other given as {}).
 proc wool_mirror::via1 {x y0 y1} {
@@ -348,7 +337,7 @@ proc wool_mirror {args} {
             set x [expr {$X0 + $c * $P - $dx0}]
             set yb [expr {$yd - $dy0}]
             if {$rw == 0 && $c == 0} {
-                wool_mirror::moveto U_0 $x $yb
+                wool::moveto U_0 $x $yb
             } else {
                 wool_mirror::place $cell M${rw}_$c $x $yb
             }

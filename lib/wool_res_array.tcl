@@ -240,13 +240,7 @@ proc wool_res_array {args} {
         set c [lindex $colof $k]
         set x [expr {$X0 + $c * $P}]
         if {$k == 0} {
-            select cell R0
-            set b [magic::box values]
-            set dx [expr {[wool::i $x] - [lindex $b 0]}]
-            set dy [expr {[wool::i $rowy($r)] - [lindex $b 1]}]
-            move e ${dx}i
-            move n ${dy}i
-            select clear
+            wool::moveto R0 $x $rowy($r)
         } else {
             wool_res_array::place $cell R$k $x $rowy($r)
         }

@@ -44,7 +44,7 @@ def test_hand_formula_reads_the_kit():
 
 
 @pytest.mark.parametrize("case, words", [
-    ("no_such_netlist.spice", ["no_such_netlist.spice", "missing"]),
+    ("no_such_netlist.spice", ["no_such_netlist.spice", "missing", "(run: make figures)"]),
     ("mim_array_nocap.spice", ["mim_array_nocap.spice", "no capacitor device line"]),
     ("mim_array_garbled.spice", ["mim_array_garbled.spice:3", "'w'", "not a number"]),
 ])

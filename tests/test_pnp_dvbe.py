@@ -43,7 +43,7 @@ def test_hand_value_ln8():
 
 
 @pytest.mark.parametrize("case, words", [
-    ("no_such_netlist.spice", ["no_such_netlist.spice", "missing"]),
+    ("no_such_netlist.spice", ["no_such_netlist.spice", "missing", "(run: make figures)"]),
     ("pnp_nopnp.spice", ["pnp_nopnp.spice", "no pnp device line"]),
     ("pnp_garbled.spice", ["pnp_garbled.spice:4", "'m'", "not a number"]),
     ("pnp_twonodes.spice", ["pnp_twonodes.spice:3", "three terminals"]),
@@ -53,6 +53,14 @@ def test_bad_netlist_fails(case, words):
         pdv.parse_netlist(CASES / case)
     for w in words:
         assert w in str(e.value)
+
+
+def test_second_subckt_fails(tmp_path):
+    bad = tmp_path / "two.spice"
+    bad.write_text(".subckt wool_pnp_cc8 e1 e8 b c\n.ends\n"
+                   ".subckt other a b\n.ends\n")
+    with pytest.raises(pdv.BenchError, match="two.spice:3: a second .subckt other"):
+        pdv.parse_netlist(bad)
 
 
 def test_no_unit_on_e1_fails(tmp_path):

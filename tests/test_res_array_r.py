@@ -37,7 +37,7 @@ def test_tiny_netlist_parses():
 @pytest.mark.parametrize("case, words", [
     ("res_array_garbled.spice", ["res_array_garbled.spice:3", "'l'", "not a number"]),
     ("res_array_nores.spice", ["res_array_nores.spice", "no resistor line"]),
-    ("res_array_absent.spice", ["res_array_absent.spice", "missing"]),
+    ("res_array_absent.spice", ["res_array_absent.spice", "missing", "(run: make figures)"]),
 ])
 def test_bad_netlist_fails(case, words):
     with pytest.raises(rar.BenchError) as e:
