@@ -2,7 +2,8 @@
 #   make          every GDS and netlist of the sign-off library, into build/
 #   make sizing   the sizing study: sizing/design.json, docs/sizing.md
 #   make test     pytest, the own structure check, the sizing study (its
-#                 committed files must come out the same), then the whole sign-off
+#                 committed files must come out the same), the figures (each
+#                 within its tolerance of the hand value), then the whole sign-off
 #                 (signoff run signoff/wool.toml)
 #   make check-structures  guard rings closed around every device, dummies at
 #                 every row end (checks/structures.py)
@@ -57,6 +58,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON_EXE) checks/structures.py $(STRUCTURES)
 	$(MAKE) sizing-check
+	$(MAKE) figures
 	signoff run signoff/wool.toml
 
 check-structures: gds

@@ -157,3 +157,18 @@ def rel(path):
 
 def pct(sim, hand):
     return 100.0 * (sim - hand) / hand
+
+
+def disagreements(rows):
+    """Rows (figure, simulated, hand, tolerance %): a message for each whose
+    simulated value lies more than its tolerance from the hand value (rows
+    with no hand value or no tolerance are not judged)."""
+    out = []
+    for name, sim, hand, tol in rows:
+        if hand is None or tol is None:
+            continue
+        d = pct(sim, hand)
+        if not abs(d) <= tol:          # a nan is a disagreement too
+            out.append(f"{name}: simulated {sim:.6g} against hand {hand:.6g} "
+                       f"({d:+.3f} %, more than {tol:g} %)")
+    return out

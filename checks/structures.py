@@ -263,11 +263,30 @@ def row_end_faults(cellname, devices):
     return faults
 
 
+def device_layers(gds, cellname):
+    """Names of the device layers (diff, poly, MiM) that CELL of GDS draws."""
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except Exception as e:
+        raise InputError(f"{gds}: not a readable GDS ({str(e).splitlines()[0]})")
+    cell = layout.cell(cellname)
+    if cell is None:
+        raise InputError(f"{gds}: no cell named {cellname}")
+    return [n for n, ld in DEVICE_LAYERS.items() if not region(layout, cell, ld).is_empty()]
+
+
 def check_dummies(gds, cellname):
-    """Returns (faults, number of devices)."""
+    """Returns (faults, number of devices).  A cell that draws device layers
+    but whose extraction holds no device fails: no device is no pass."""
+    if not Path(gds).is_file():
+        raise InputError(f"{gds}: no such GDS file")
+    drawn = device_layers(gds, cellname)
     with tempfile.TemporaryDirectory(prefix="wool-structures-") as tmp:
         text = magic_extract(gds, cellname, tmp)
     devices = parse_ext(text, f"{cellname} (Magic extraction)")
+    if drawn and not devices:
+        return [f"{cellname}: draws {', '.join(drawn)} but Magic's extraction holds no device"], 0
     return row_end_faults(cellname, devices), len(devices)
 
 

@@ -54,6 +54,7 @@ MIRROR_SHARE = 0.003  # V-to-I copy ratio error budget (DR4)
 DV_LO_MAX = 0.355     # V, lowest code at or below this (DR9)
 DV_HI_MIN = 0.70      # V, highest code at or above this (plan)
 STEP_MAX = 0.013      # worst code step, share of f (plan)
+LOOP_TOL_PCT = 1.0    # the second simulation must agree with the study (issue 3)
 CODES = 64
 I_PTAT = 0.44e-6      # A, PTAT core branch current at 27 C, tt (dVBE / R1)
 I_CTAT = 0.45e-6      # A, CTAT branch current at 27 C, tt (VBE / R2)
@@ -230,8 +231,12 @@ def loop_check(loop, R, C_units):
         raise SizingError(f"the loop ran {nr} R units and {nc} C units, the study has "
                           f"{R_UNITS} and {C_UNITS}")
     f_study = vin / (2 * R * C_units * dv)
+    err = 100 * (f_loop - f_study) / f_study
+    if not abs(err) <= LOOP_TOL_PCT:
+        raise SizingError(f"the loop's f {f_loop:.6g} Hz lies {err:+.3f} % from the study's "
+                          f"{f_study:.6g} Hz, more than {LOOP_TOL_PCT:g} %")
     return {"vin_v": vin, "dv_v": dv, "f_study_hz": f_study, "f_loop_hz": f_loop,
-            "loop_vs_study_pct": 100 * (f_loop - f_study) / f_study,
+            "loop_vs_study_pct": err,
             "loop_vs_its_eq6_pct": fig.get("err_pct"),
             "loop_twoway_pct": fig.get("twoway_pct")}
 
@@ -663,7 +668,6 @@ def report(design, temps, drift, sources, paper_md=None):
              "temperature); the assumed rows wait for their blocks.")
     if d.get("loop_check"):
         lc = d["loop_check"]
-        ok = abs(lc["loop_vs_study_pct"]) <= 1.0
         L.append("")
         L.append("## Second simulation (`sizing/loop.py`)")
         L.append("")
@@ -676,7 +680,7 @@ def report(design, temps, drift, sources, paper_md=None):
         L.append("|---|---:|")
         L.append(f"| f predicted by the study (eq. (6), extracted R, MiM units' C) | {lc['f_study_hz']/1e3:.4f} kHz |")
         L.append(f"| f of the loop, edge count | {lc['f_loop_hz']/1e3:.4f} kHz |")
-        L.append(f"| loop against the study | {lc['loop_vs_study_pct']:+.4f} % ({'within' if ok else 'outside'} 1 %) |")
+        L.append(f"| loop against the study | {lc['loop_vs_study_pct']:+.4f} % (within {LOOP_TOL_PCT:g} %) |")
         L.append(f"| loop against eq. (6) with its own R and C | {lc['loop_vs_its_eq6_pct']:+.2g} % |")
         L.append(f"| loop: edge count against 1/(tr + tf) | {lc['loop_twoway_pct']:+.2g} % |")
         L.append("")

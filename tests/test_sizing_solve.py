@@ -172,3 +172,22 @@ def test_bad_input_overwrites_nothing(tmp_path):
     assert rc == 1
     assert out.read_text() == "keep"
     assert not (tmp_path / "r.md").exists()
+
+
+@pytest.mark.parametrize("off_pct, ok", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False),
+                                         (100.0, False), (-50.0, False)])
+def test_loop_check_within_one_percent_both_ways(off_pct, ok):
+    R, C = 994e3, 4.945e-12
+    f_study = 0.5 / (2 * R * C * 0.5)
+    loop = {"inputs": {"vin_v": 0.5, "dv_v": 0.5, "units_r": solve.R_UNITS, "units_c": solve.C_UNITS},
+            "figures": {"f_loop": f_study * (1 + off_pct / 100), "err_pct": 0, "twoway_pct": 0}}
+    if ok:
+        assert solve.loop_check(loop, R, C)["loop_vs_study_pct"] == pytest.approx(off_pct)
+    else:
+        with pytest.raises(solve.SizingError):
+            solve.loop_check(loop, R, C)
+
+
+def test_loop_check_with_a_missing_figure_fails():
+    with pytest.raises(solve.SizingError):
+        solve.loop_check({"inputs": {"vin_v": 0.5}, "figures": {}}, 1e6, 5e-12)

@@ -135,10 +135,10 @@ def _two_rings(path, small_first, small_left):
 @pytest.mark.parametrize("small_first", [True, False])
 @pytest.mark.parametrize("small_left", [True, False])
 def test_largest_ring_is_taken(tmp_path, small_first, small_left):
+    # the ring part alone (its plain poly box is no device for Magic)
     g = tmp_path / "two_rings.gds"
     _two_rings(g, small_first, small_left)
-    rc, out = run(f"{g}:two_rings:sub")
-    assert rc == 0, out
+    assert structures.check_cell(g, "two_rings", "sub") == []
 
 
 # ---- dummies at the row ends (Magic's extraction) ------------------------------
@@ -187,10 +187,10 @@ def test_res_array_without_its_ring_fails(tmp_path):
     assert "no closed tap ring" in out
 
 
-def test_unknown_cell_fails_in_the_extraction_too(res_gds):
+def test_unknown_cell_fails_without_a_ring_check_too(res_gds):
     rc, out = run(f"{res_gds}:wool_nocell:-")
     assert rc == 2
-    assert "no cell wool_nocell" in out
+    assert "no cell named wool_nocell" in out
 
 
 def test_extraction_without_the_kit_fails(res_gds):
@@ -233,3 +233,17 @@ def test_row_ends_are_the_least_and_greatest_x_in_any_order(order):
 def test_garbled_ext_fails(line):
     with pytest.raises(structures.InputError):
         structures.parse_ext(line + "\n")
+
+
+def test_device_layers_without_an_extracted_device_fail(tmp_path, ring_gds):
+    # a poly shape inside the ring is no device in Magic's extraction
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(ring_gds))
+    top = ly.cell("wool_guard_ring")
+    top.shapes(ly.layer(66, 20)).insert(db.Box(8000, 8000, 9000, 12000))
+    g = tmp_path / "polyonly.gds"
+    ly.write(str(g))
+    rc, out = run(f"{g}:wool_guard_ring:ring")
+    assert rc == 1
+    assert "draws poly but Magic's extraction holds no device" in out

@@ -10,6 +10,11 @@ Each figure names the run that made it. Runs of 2026-12-24 on this machine:
   (ngspice-45, kit `libs.tech/combined`, tt, 27 C, one thread). The tables
   below are those scripts' output.
 
+`make test` runs `make figures`, and each figure script fails when a figure
+lies further from its hand value than its tolerance: R of the unit and of the
+string 1 %, C of the MiM units 1 %, C with the extracted wiring 10 %, the VBE
+difference 3 % (`benches/spice.py`, `disagreements`).
+
 ## Areas
 
 The sign-off's area is the bounding box of all layers of the cell (R1).
