@@ -7,14 +7,14 @@ CI must end within 60 minutes on a 2-core machine (the plan allows about 40).
 
 | run | what it did | wall time |
 |---|---|---|
-| 2026-12-24, clean clone of main beside a read-only copy of shared/, `HOME` an empty folder, `taskset -c 0,1 bash .ci/run` (2 cores of this machine) | installs (all present), builds 6 GDS and 6 netlists, pytest (318 tests, 141 s), structure check on the 6 cells, `make sizing-check` (extraction 6 s, behavioural loop 15 s, solve 2 s), `signoff run signoff/wool.toml` whole (drc, lvs, pex on 6 cells, lock, spec; SIGNOFF OPEN) | **180 s** |
+| 2026-12-24, clean clone of main beside a read-only copy of shared/, `HOME` an empty folder, `taskset -c 0,1 bash .ci/run` (2 cores of this machine) | installs (all present), builds 6 GDS and 6 netlists, pytest (335 tests, 113 s), structure check on the 6 cells, `make sizing-check` (extraction 6 s, behavioural loop 15 s, solve 2 s), `make figures` (three extractions and ngspice runs, each figure within its tolerance), `signoff run signoff/wool.toml` whole (drc, lvs, pex on 6 cells, lock, spec; SIGNOFF OPEN) | **168 s** |
 
-Of the 180 s, pytest takes 141 s (Magic builds of the parameter tests, about
+Of the 168 s, pytest takes 113 s (Magic builds of the parameter tests, about
 0.6 s each; Magic extractions in the structure-check tests; one real run of
 the behavioural loop, about 15 s); the sizing study about 25 s; the sign-off
 about 17 s; the builds of `make` a few seconds. Earlier runs of the same
 kind on this day: 47 s (3 cells, 101 tests), 60 s (105 tests), 105 s (with
-the sizing study, 184 tests).
+the sizing study, 184 tests), 180 s (six cells, 318 tests).
 
 ## Ceilings for the benches still to come
 
@@ -32,5 +32,5 @@ when the bench is added:
 | faults (4, each its row at 7 corners, with re-extraction) | 40 s (the row's bench) | 28 | 18.7 |
 
 That is about 40 core-minutes of benches, about 20 minutes of wall time on 2
-cores, on top of the 180 s measured here and the extraction of wool_vco. Each
+cores, on top of the 168 s measured here and the extraction of wool_vco. Each
 later issue adds its measured figures to this table against these ceilings.
