@@ -1,13 +1,3 @@
-# WOOL: Magic Tcl layout primitives on SKY130, their schematics and sign-off.
-#   make          every GDS and netlist of the sign-off library, into build/
-#   make sizing   the sizing study: sizing/design.json, docs/sizing.md
-#   make test     pytest, the own structure check, the sizing study (its
-#                 committed files must come out the same), the figures (each
-#                 within its tolerance of the hand value), then the whole sign-off
-#                 (signoff run signoff/wool.toml)
-#   make check-structures  guard rings closed around every device, dummies at
-#                 every row end (checks/structures.py)
-#   make figures  the extracted R, C and VBE-difference figures of docs/primitives.md
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set: it must name the folder that holds sky130A)
 endif
@@ -37,7 +27,7 @@ STRUCTURES := build/gds/wool_guard_ring.gds:wool_guard_ring:ring \
 GDS       := $(CELLS:%=build/gds/%.gds)
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all gds netlists test pytest check-structures signoff figures kit-res-tc sizing sizing-check clean
+.PHONY: all gds netlists test pytest check-structures signoff figures kit-res-tc sizing sizing-check cost clean
 all: gds netlists
 
 gds: $(GDS)
@@ -71,10 +61,10 @@ signoff: all
 	signoff run signoff/wool.toml
 
 # Sizing study (issue 3): kit TCs by ngspice, the window, full scale and trim.
-# Writes the committed sizing/design.json, docs/sizing.md and
-# docs/sizing_drift.png; deterministic, so a clean clone writes them anew
+# Writes the committed sizing/design.json, doc/sizing.md and
+# doc/sizing_drift.png; deterministic, so a clean clone writes them anew
 # byte for byte (make sizing-check).
-SIZING_OUT := sizing/design.json docs/sizing.md docs/sizing_drift.png
+SIZING_OUT := sizing/design.json doc/sizing.md doc/sizing_drift.png
 sizing:
 	$(PYTHON) sizing/extract.py --kit $(PDK) --out build/sizing/extract.json
 	$(PYTHON) sizing/loop.py --vin 0.5 --units-r 32 --l 21 --units-c 24 --dv 0.5 --json build/sizing/loop.json
@@ -83,7 +73,7 @@ sizing:
 sizing-check: sizing
 	git diff --exit-code -- $(SIZING_OUT) || { echo "make sizing changed committed files"; exit 1; }
 
-# Figures of docs/primitives.md: R and C of the arrays from the netlists that
+# Figures of doc/primitives.md: R and C of the arrays from the netlists that
 # signoff extracts (build/extracted/), by ngspice, against hand values.
 figures: gds netlists
 	signoff extract signoff/wool.toml wool_res_array wool_mim_array wool_pnp_cc8
@@ -100,6 +90,11 @@ kit-res-tc:
 	  test "$$(grep -cE '^r_[a-z]+_(m40|27|125) = [0-9][0-9.e+]*$$' r_$$s.out)" = 3 \
 	    || { echo "r_$$s.out: not three R figures"; cat r_$$s.out; exit 1; }; \
 	  grep -E '^r_' r_$$s.out; done
+
+# Issue 8: CPU seconds per simulated us of the old and new resistor partitions,
+# two ngspice runs at once (several minutes, so neither in make test nor in CI).
+cost:
+	$(PYTHON) sizing/cost.py --jobs 2
 
 clean:
 	rm -rf build

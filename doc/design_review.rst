@@ -1,62 +1,168 @@
-Design review of the plan: cases of the second review
-=====================================================
+Design review findings
+======================
 
-Cases of the second review of the plan (issue 6) that held for the plan, in
-short, with what became of each. The first review's findings (DR1 to DR10)
-and the test that will cover each are in ``docs/review.md``.
+Every finding against the plan (DR1 to DR15) and every case of the second
+review of issue 6 (C1 to C3) is listed here with its severity, its fix and the
+run that covers it. Where that run is not built yet, the issue part that
+builds it is named. Figures marked run S come from ``make sizing`` and are
+in doc/sizing.md.
 
-1. The window cancels a model artefact
---------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
 
-*Held.* The sign-off simulates with the kit's ``libs.tech/combined`` model
-set, in which the res_xhigh_po body is a voltage-dependent resistor and its
-``.model`` temperature coefficients are not applied. Run ``make kit-res-tc``
-(one unit, w 1.41 um, l 21 um, tt, 10 mV):
-
-=========================  ==========  ==========  ==========
-model set                  -40 C       27 C        125 C
-=========================  ==========  ==========  ==========
-libs.tech/combined         31 064 Ohm  31 068 Ohm  31 044 Ohm
-libs.tech/ngspice          33 314 Ohm  30 019 Ohm  26 501 Ohm
-=========================  ==========  ==========  ==========
-
-In the older set R(125 C)/R(27 C) = 0.883 and R(-40 C)/R(27 C) = 1.110, so a
-window made flat for the first set leaves f 13 % high at 125 C and 10 % low
-at -40 C on a resistor that behaves like the older set; under the model
-card's tc1 = -2.47e-3 the rise at 125 C is about 28 %. The drift limit is
-1.5 %.
-
-Rule for the sizing study and the drift bench (not built yet): the product's
-default window cancels the resistor TC that the kit states and applies (the
-model card's and the older set's are reported side by side, the choice named),
-and its drift is checked with that TC applied, by an own check that stands in
-for the drift row. The locked drift row stays pending with a ``tool:`` row
-that says why the sign-off's own drift figure can't judge it.
-
-2. No bench powers the circuit up
----------------------------------
-
-*Held.* The planned benches (transfer, drift, supply, dac, mc) all start from
-a solved operating point or from ``.ic``; the PTAT core's zero-current state
-is never visited, so a start-up that fails at ss, -40 C, 1.62 V would pass
-every row.
-
-Rule for wool_ref and wool_vco (not built yet): a power-up bench on the
-extracted wool_vco ramps VDD from 0 V, fast and slow, with no ``.ic`` or
-nodeset, at every corner and on mismatch samples of wool_ref, and requires
-fout to reach its settled frequency. The rule stands in the pending reason of
-``brief:cell:wool_vco``.
-
-3. The supply row has no trim code
-----------------------------------
-
-*Held.* The plan left the supply bench's code open. At ss_hot R and C are
-1.15 x 1.136 = 1.306 times nominal, so the trimmed window is about 0.383 V
-against 0.50 V at mid code; a 2 mV move of the comparators' threshold
-difference between 1.62 and 1.98 V is 0.40 % at mid code but 0.52 % at the
-trimmed code, over the 0.5 % limit.
-
-Rule for the supply and drift benches (not built yet): the supply bench runs
-at the code trimmed for the corner's process, R and C at 1.80 V and holds that
-code for all three supplies; the drift bench states its code likewise. The
-rule stands in the pending reason of ``wool:spec:supply_sensitivity*``.
+   * - id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR1
+     - Vc overshoots each threshold by td and comes back, so the period gains
+       4 td, and at 10 ns and ss_cold a nearest-code trim leaves f(1.0 V) at
+       197.85 kHz, under 198 kHz.
+     - high
+     - The delay is budgeted as 4 td f, and the trim search minimises the
+       larger of the f(0.5 V) and f(1.0 V) errors over codes 0 to 63.
+     - Transfer bench, rows full_scale and trimmed_accuracy (issue 12 part 4),
+       and row comp_share_diff (issue 10 part 3)
+   * - DR2
+     - A two-stage comparator at 2 uA takes 22 to 51 ns on the full-scale
+       ramp, which leaves f(1.0 V) at 194.7 to 196.4 kHz after an exact trim.
+     - high
+     - The delay share is limited at 1.0 V and in its difference between
+       1.0 and 0.5 V, with a bias that tracks Vin/R as one way to meet it.
+     - Rows comp_share_fs and comp_share_diff (issue 10 part 3)
+   * - DR3
+     - tr + tf timed from threshold crossings is T - 4 td, so the two
+       frequencies differ by 0.8 % at 10 ns against the 0.5 % limit.
+     - high
+     - tr and tf are timed between switch edges or Vc turning points.
+     - Transfer bench, row two_ways (issue 12 part 4)
+   * - DR4
+     - With only the copies cascoded, the copy ratio is 0.954 at Vin = 0.1 V
+       (eq. (6) reads -4.6 % against 3 %) and moves 0.71 % from 1.62 to
+       1.98 V against 0.5 %.
+     - high
+     - The driver and its copies sit behind the same cascode, and the Iw
+       source is cascoded.
+     - Rows v2i_ratio_lin and v2i_ratio_supply (issue 11 part 3)
+   * - DR5
+     - The supply table was not drawn up at ff_hot, where R is 15 % low and
+       the biases come to about 18.7 uA of the 20 uA limit.
+     - medium
+     - The budget is held to 17 uA at ff_hot with the PTAT rise at 125 C
+       counted and the ss_cold value of each bias beside it. Run S gives
+       15.0 uA at ff_hot, 13.9 uA at tt and 13.1 uA at ss_cold, of which
+       8.5 uA are the comparator, op-amp and logic limits.
+     - ``make sizing`` (doc/sizing.md, "Supply budget"), then rows ref_idd,
+       comp_idd and v2i_idd (issues 9 to 11, part 3)
+   * - DR6
+     - 72 runs of about 90 s each put CI at 70 to 76 minutes against the 60
+       allowed on 2 cores.
+     - medium
+     - Each bench has a ceiling a run, and CI prints its own wall time.
+     - ``.ci/run`` (last line ``ci: wall time``) and doc/ci.md
+   * - DR7
+     - The PTAT op-amp's offset moves f by 0.84 % per mV in a flat window,
+       so a 4/2 lvt input pair alone gives a sigma of 2.3 % against the 1 %
+       of mc_spread.
+     - high
+     - The offsets are limited per op-amp and comparator, and the Vc node's
+       extra capacitance to 2 % of C. In the window that cancels the applied
+       TC the offset moves f by 1.264 % per mV (run S).
+     - ``make sizing`` (doc/sizing.md, "The window"), then rows
+       ref_window_sigma, comp_offset and v2i_offset (issues 9 to 11, part 3)
+   * - DR8
+     - ``$SIGNOFF_HEADER`` exists only for command benches, so a post script
+       that includes it fails and voids every transfer row at every corner.
+     - medium
+     - transfer is a command bench that writes its own decks and evaluates R
+       and C itself.
+     - Transfer bench, row eq6_agreement (issue 12 part 4)
+   * - DR9
+     - The MiM edge term moves C by +13.6 %, so ss_cold needs a window of
+       0.360 V while the lowest code was 0.37 V, giving f(0.5 V) = 97.3 kHz.
+     - high
+     - The range is taken from the kit's full corner expressions plus the
+       losses, with the lowest code at or below 0.355 V. Run S spans 0.3062
+       to 0.7317 V.
+     - ``make sizing`` (doc/sizing.md, "Trim range and step"), then the
+       transfer bench, row trimmed_accuracy (issue 12 part 4)
+   * - DR10
+     - A layout-only fault breaks LVS, after which ``v(xdut.vc)`` is no
+       vector and the run crashes instead of failing a row.
+     - medium
+     - ``vc`` and ``vr`` are labelled on metal in the top cell, and a fault
+       that changes the design patches layout and schematic together.
+     - Fault pnp_ratio_4 (issue 9 part 6), faults timing_array_half,
+       v2i_resistor_half and pnp_ratio_4_drift (issue 12 part 7)
+   * - DR11
+     - The top held about 1474 resistor subcircuits, and 20 us took 78.8 s of
+       CPU, so the benches needed about 500 core-minutes against 120.
+     - high
+     - The resistors are drawn as a few long devices and one device a tap
+       segment, 140 in the top (run S), and every transient starts from a
+       known state.
+     - ``make sizing`` (doc/sizing.md, "Resistor partition") and ``make cost``
+       (doc/ci.md)
+   * - DR12
+     - Half of the 1.484 % code step plus the delay and copy-ratio shares made
+       1.14 % against the 1 % of trimmed_accuracy.
+     - high
+     - The code steps are equal ratios, and the delay and copy-ratio shares
+       are restated as their difference between Vin = 1.0 and 0.5 V. Run S
+       gives steps of 1.3918 to 1.3930 % and a sum of 0.871 %.
+     - ``make sizing`` (doc/sizing.md, "Trim range and step" and "Budget
+       sums"), then rows comp_share_diff (issue 10 part 3) and v2i_ratio_diff
+       (issue 11 part 3)
+   * - DR13
+     - The 24 MiM units are 4.945 pF by the model card while f follows
+       5.26 pF, so eq. (6) from the device lines alone is 6.05 % off against
+       3 %.
+     - high
+     - Eq. (6) takes every capacitance the extraction puts on ``vc``, and the
+       MiM top plate is placed on Vc.
+     - Transfer bench, row eq6_agreement (issue 12 part 4), with rows v2i_cvc
+       (issue 11 part 3) and comp_cin (issue 10 part 3)
+   * - DR14
+     - At the ss window of 0.364 V the supply shares added up to 0.625 %
+       against the 0.5 % of supply_sensitivity.
+     - medium
+     - The comparator threshold shift is held to 0.15 mV each, and the
+       window, copy-ratio and delay shares to 0.1 % each. Run S sums them to
+       0.393 % at the smallest window, 0.3223 V.
+     - ``make sizing`` (doc/sizing.md, "Budget sums"), then rows
+       ref_window_supply, comp_vth_supply, comp_share_supply and
+       v2i_ratio_supply (issues 9 to 11, part 3)
+   * - DR15
+     - At ss_hot in the flat-R view a doubled f needs 0.642 V, under the top
+       tap of 0.718 V, so the halved-C and halved-R faults are trimmed back.
+     - low
+     - Each fault is caught at tt, ss_cold, ff_cold, ff_hot and sf_cold, and
+       none relies on ss_hot or fs_hot.
+     - Faults timing_array_half and v2i_resistor_half (issue 12 part 7)
+   * - C1
+     - One res_xhigh_po unit is flat in the sign-off's model set (31 064,
+       31 068 and 31 044 Ohm at -40, 27 and 125 C) but 0.883 x at 125 C in
+       the older set, so a window made flat for the first leaves f 13 % high
+       at 125 C against the 1.5 % drift limit.
+     - high
+     - The window cancels the TC that the older set applies, and the drift row
+       stays pending under a ``tool:`` row with an own check in its place.
+     - ``make kit-res-tc``, row ref_window_tc (issue 9 part 3) and ``make
+       drift-applied`` (issue 12 part 4)
+   * - C2
+     - Every planned bench starts from a solved operating point or ``.ic``,
+       so a start-up that fails at ss, -40 C and 1.62 V would pass every row.
+     - medium
+     - VDD is ramped from 0 V with no ``.ic`` or nodeset, on wool_ref over
+       mismatch samples and on the whole converter.
+     - Rows ref_start and ref_start_mc (issue 9 part 3) and vco_start
+       (issue 12 part 4)
+   * - C3
+     - At ss_hot the trimmed window is about 0.383 V, so a 2 mV change of the
+       threshold difference is 0.52 % against the 0.5 % limit.
+     - high
+     - The supply bench runs at the code trimmed for the corner's process, R
+       and C at 1.80 V, and holds it for all three supplies.
+     - Supply bench (issue 12 part 4)

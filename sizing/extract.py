@@ -1,51 +1,4 @@
 #!/usr/bin/env python3
-"""WOOL sizing study, the extraction: the kit's temperature behaviour by ngspice.
-
-    python3 sizing/extract.py [--kit sky130A] [--out build/sizing/extract.json]
-                              [--ie 1e-6] [--jobs 1]
-
-With the model set that the sign-off simulates ($PDK_ROOT/KIT/libs.tech/
-combined/sky130.lib.spice), at each distinct model set of the corners of
-signoff/wool.limits.toml, from -40 to 125 C in 5 C steps and at 27 C:
-
-  r_unit  R of one res_xhigh_po_1p41 unit, l = 21 um, 10 mV across, sub at 0
-  c_unit  C of one cap_mim_m3_1 unit, 10 x 10 um (AC, 1 MHz, imag(I) / (2 pi f V))
-  vbe1    VEB of one pnp_05v5_W3p40L3p40 as a diode (base, collector at 0)
-          fed with the design current I_E
-  vbe8    the same of eight in parallel fed with the same total I_E
-  dvbe    vbe1 - vbe8 (about Vt ln 8)
-
-A model set is what the kit's `.lib PROCESS` section loads, with its passive
-corner swapped in as the sign-off does (parameters_res_RES, parameters_cap_CAP,
-rescap/res_RES__cap_CAP): the section's lines are written into each deck's
-header with their paths through $PDK_ROOT, no kit file is copied.  Corners
-with the same process, res and cap share one run.  Besides: R of the unit at
-tt in the kit's older set (libs.tech/ngspice), the tc1/tc2/tnom of the
-combined set's res_xhigh_po model cards (which ngspice does not apply to the
-body, a behavioural resistor there), and the tc1/tc2 that the older set puts
-on the body instance (with the TNOM that ngspice reports for that run).
-
-Each quantity is fitted about 27 C by least squares (numpy):
-    x(T) = x27 (1 + tc1 (T - 27) + tc2 (T - 27)^2) = x27 + slope dT + curv dT^2
-so slope = x27 tc1 (unit/K) and curv = x27 tc2 (unit/K^2; the second
-derivative is 2 curv).
-
-Writes one JSON file (numbers to 7 significant digits, keys sorted, so a rerun
-gives the same bytes) and nothing when anything fails:
-  generated_by, kit, ngspice (its version), design_current_a, units,
-  temps                 -40..125 C by 5 and 27 C (35 points, ascending)
-  models  {KEY: {process, res, cap}}   KEY = PROCESS_RES_CAP, res/cap nom|low|high
-  corners {CORNER: KEY}                 the corners of signoff/wool.limits.toml
-  data    {KEY: {r_unit [ohm], c_unit [F], vbe1, vbe8, dvbe [V]}}, one a temp
-  r_unit_older_set_tt   [ohm], one a temp
-  card      {body_tc1, body_tc2, head_tc1, head_tc2, tnom, rs, file, line}
-  older_set {tc1, tc2, tnom, instance, file, line}
-  fits    {KEY: {r, c, vbe1, vbe8, dvbe}, older_set_tt: {r}}, each
-          {x27, tc1, tc2, slope, curv}
-Files are named through $PDK_ROOT.  Every ngspice run has
-its own folder under build/sizing/extract/ with a .spiceinit (hsa, one
-thread, fixed seed), the deck, its log and its data files.
-"""
 import argparse
 import ast
 import json
@@ -76,6 +29,7 @@ N_PNP = 8
 V_R = 0.01           # V across the resistor unit
 F_AC = 1e6           # Hz, the capacitance is read at this frequency
 UNITS = {"res_w": 1.41, "res_l": 21, "mim_w": 10, "mim_l": 10}
+HEAD_CHECK_L = {"r_short": 6.0, "r_long": 45.0}   # um, a tap segment and a long device
 RES = "sky130_fd_pr__res_xhigh_po_1p41"
 RES_BASE = "sky130_fd_pr__res_xhigh_po"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -112,7 +66,7 @@ class ExtractError(Exception):
     """A failure whose message names the file (and line) at fault."""
 
 
-# ---- the kit -------------------------------------------------------------------
+# THE KIT
 
 def pdk_root():
     root = os.environ.get("PDK_ROOT", "")
@@ -147,7 +101,7 @@ def shown(path):
         return str(path)
 
 
-# ---- SPICE text ----------------------------------------------------------------
+# SPICE TEXT
 
 def logical_lines(path):
     """(line number, text) of a SPICE file: '+' lines joined to the line before,
@@ -230,7 +184,7 @@ def included(path, line):
     return Path(os.path.normpath(Path(path).parent / w[1].strip().strip("\"'")))
 
 
-# ---- corners and model sets ----------------------------------------------------
+# CORNERS AND MODEL SETS
 
 def load_corners(path=LIMITS):
     """[(name, process, res, cap)] of the corners of the limits TOML; res and
@@ -309,7 +263,7 @@ def older_header(kit):
     return section_header(kit_files(kit)["older"], "tt")
 
 
-# ---- the decks -----------------------------------------------------------------
+# THE DECKS
 
 def deck(title, header, ie, temps, full=True):
     """An ngspice deck that writes op.dat (temp, r_unit, and with FULL vbe1,
@@ -338,7 +292,12 @@ def deck(title, header, ie, temps, full=True):
                 f"  let c_unit = imag(-i(vc))/(2*pi*{F_AC:g})",
                 "  wrdata ac.dat tk c_unit"]
     else:
-        ops += ["  wrdata op.dat tk r_unit"]
+        body += ["* a short and a long device of the same width, for the head-share check"]
+        for name, l in HEAD_CHECK_L.items():
+            node = name[2]
+            body += [f"x{node} {node} 0 0 {RES} l={l:g} mult=1", f"v{node} {node} 0 dc {V_R}"]
+            ops += [f"  let {name} = {V_R}/(-i(v{node}))"]
+        ops += ["  wrdata op.dat tk r_unit " + " ".join(HEAD_CHECK_L)]
     body += [".control", "set wr_singlescale", "set appendwrite",
              "foreach t " + " ".join(str(t) for t in temps),
              "  option temp=$t", *ops, "end", ".endc", ".end"]
@@ -346,11 +305,11 @@ def deck(title, header, ie, temps, full=True):
 
 
 OP_FULL = ("temp", "r_unit", "vbe1", "vbe8", "dvbe")
-OP_R = ("temp", "r_unit")
+OP_R = ("temp", "r_unit", *HEAD_CHECK_L)
 AC = ("temp", "c_unit")
 
 
-# ---- ngspice and its output ----------------------------------------------------
+# NGSPICE AND ITS OUTPUT
 
 def run_ngspice(folder, timeout=TIMEOUT_S):
     """Run `ngspice -b extract.sp` in FOLDER (its .spiceinit is read there),
@@ -425,7 +384,7 @@ def log_tnom(log, text):
     return found.pop()
 
 
-# ---- the model cards -----------------------------------------------------------
+# THE MODEL CARDS
 
 def subckt_body(lines, name, path):
     """(line number of .subckt, [(no, text)] of its body) of subckt NAME in LINES."""
@@ -542,7 +501,7 @@ def read_older_set(kit):
             "file": shown(f2), "line": no2}
 
 
-# ---- fits ----------------------------------------------------------------------
+# FITS
 
 def fit_tc(temps, values, t0=T27):
     """Least-squares x(T) = x27 (1 + tc1 dT + tc2 dT^2), dT = T - t0.
@@ -577,7 +536,7 @@ def rounded(x, sig=SIG):
     return x
 
 
-# ---- the whole extraction ------------------------------------------------------
+# THE WHOLE EXTRACTION
 
 def prepare(folder, text):
     """A run folder of its own: .spiceinit and the deck; old outputs removed."""
@@ -635,7 +594,9 @@ def extract(kit="sky130A", ie=IE, limits=LIMITS, runs=RUNS, jobs=1, temps=TEMPS,
                      "vbe1": fit_tc(temps, d["vbe1"]), "vbe8": fit_tc(temps, d["vbe8"]),
                      "dvbe": fit_tc(temps, d["dvbe"])}
     folder = runs / "older_set_tt"
-    r_old = read_table(folder / "op.dat", OP_R, temps)["r_unit"]
+    old_table = read_table(folder / "op.dat", OP_R, temps)
+    r_old = old_table["r_unit"]
+    head_check = {"l_um": dict(HEAD_CHECK_L), **{k: old_table[k] for k in HEAD_CHECK_L}}
     fits["older_set_tt"] = {"r": fit_tc(temps, r_old)}
     older["tnom"] = log_tnom(folder / "extract.log", logs["older_set_tt"])
     version = re.search(r"ngspice-(\S+)", subprocess.run(
@@ -643,7 +604,7 @@ def extract(kit="sky130A", ie=IE, limits=LIMITS, runs=RUNS, jobs=1, temps=TEMPS,
     return {"generated_by": GENERATED_BY, "kit": kit, "temps": list(temps),
             "design_current_a": ie, "units": dict(UNITS),
             "models": sets, "corners": corner_set, "data": data,
-            "r_unit_older_set_tt": r_old, "card": card, "older_set": older, "fits": fits,
+            "r_unit_older_set_tt": r_old, "head_check_older_set_tt": head_check, "card": card, "older_set": older, "fits": fits,
             "ngspice": version.group(1) if version else "?"}
 
 
@@ -680,7 +641,7 @@ def summary(r):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap = argparse.ArgumentParser(description="temperature behaviour of the kit's R, C and PNP for the sizing study")
     ap.add_argument("--kit", default="sky130A", help="the kit's folder under $PDK_ROOT (default sky130A)")
     ap.add_argument("--out", default=str(OUT), help="the JSON file (default build/sizing/extract.json)")
     ap.add_argument("--ie", type=float, default=IE, help="design current of the pnp, A (default 1e-6)")

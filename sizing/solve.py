@@ -1,31 +1,4 @@
 #!/usr/bin/env python3
-"""WOOL sizing study, the solve: the reference paper's equations (5) to (7) and
-the SKY130 forms of (18) and (19), from the kit's own temperature behaviour
-(extracted by sizing/extract.py), to the design point of wool_vco.
-
-    python3 sizing/solve.py [--extract build/sizing/extract.json]
-                            [--loop build/sizing/loop.json]
-                            [--design sizing/design.json] [--report docs/sizing.md]
-
-Reads the extraction (and the second simulation's result, when given), solves
-the window, predicts f(Vin) and the drift, and writes sizing/design.json
-(generated; its first key says so) and docs/sizing.md with a plot
-docs/sizing_drift.png.  Deterministic: the same inputs give the same files.
-
-Equations (paper "A Design of CMOS VCO Using Bandgap Voltage Reference",
-section II, eqs. (5)-(7); section III, eqs. (11), (18), (19)), in WOOL's form:
-    f = I / (2 C dV)                           (5)
-    f = Vin / (2 R C dV)                       (6)
-    f(T) = Vin / (2 R(T) C(T) dV(T))           (7)
-    Vref2 = kC2 VBE + kP2 dVBE                 (19, SKY130 form)
-    Vref1 = Vref2 + dV(code)                   (18, SKY130 form)
-    dV(code) = (c + S(code)) Ru Iw,  Iw = aP dVBE / R1 + aC VBE / R2
-with dVBE = VBE(1x) - VBE(8x) (about Vt ln 8) and VBE of the 1x device, both
-at the PTAT core current dVBE / R1.  Every resistor is a res_xhigh_po unit of
-one width, so Ru/R1 and Ru/R2 carry no temperature coefficient and
-    dV(T) / dV(27) = x p(T) + (1 - x) v(T),
-p = dVBE(T)/dVBE(27), v = VBE(T)/VBE(27), x the PTAT share of dV at 27 C.
-"""
 import argparse
 import json
 import math
@@ -42,33 +15,64 @@ SPEC_TEMPS = [-40, -10, 27, 60, 90, 125]   # the drift row's temperatures
 K_B = 1.380649e-23
 Q_E = 1.602176634e-19
 
-# ---- design choices, each with its reason --------------------------------------
-F_FS = 200e3          # full scale, Hz, at Vin = 1.0 V (specification: full_scale)
+# DESIGN CHOICES
+F_FS = 200e3          # Hz at Vin = 1.0 V (full_scale)
 VIN_FS = 1.0          # V
-R_UNITS = 32          # V-to-I resistor: 32 units of l = 21 um, about 0.99 MOhm (plan: I(FS) about 1 uA)
-C_UNITS = 24          # timing capacitor: 24 MiM units of 10 x 10 um, about 4.95 pF (plan: about 5 pF)
-C_WIRING_F = 318.5e-15  # top-bot wiring of wool_mim_array's extraction (docs/primitives.md, run R2)
-VREF2 = 0.40          # V, lower threshold (plan: discharge-sink headroom)
-DELAY_SHARE = 0.004   # 4 td f at 200 kHz, the plan's delay budget (DR1, DR2)
-MIRROR_SHARE = 0.003  # V-to-I copy ratio error budget (DR4)
-DV_LO_MAX = 0.355     # V, lowest code at or below this (DR9)
-DV_HI_MIN = 0.70      # V, highest code at or above this (plan)
-STEP_MAX = 0.013      # worst code step, share of f (plan)
-LOOP_TOL_PCT = 1.0    # the second simulation must agree with the study (issue 3)
+R_UNITS = 32          # V-to-I resistor, units of l = 21 um
+C_UNITS = 24          # timing capacitor, MiM units of 10 x 10 um
+C_WIRING_F = 318.5e-15  # top-bot wiring of wool_mim_array's extraction (doc/primitives.md, run R2)
+VREF2 = 0.40          # V, lower threshold
 CODES = 64
-I_PTAT = 0.44e-6      # A, PTAT core branch current at 27 C, tt (dVBE / R1)
-I_CTAT = 0.45e-6      # A, CTAT branch current at 27 C, tt (VBE / R2)
-# R1, R2 and the DAC string are whole numbers of one DAC unit, so that their
-# ratios carry no temperature coefficient (equal head shares).
-IW = 0.5e-6           # A, window current Iw at 27 C, tt
-LOW_STEP_UNITS = 4    # DAC units in the lowest code step
+I_PTAT = 0.44e-6      # A, dVBE / R1 at 27 C, tt
+I_CTAT = 0.45e-6      # A, VBE / R2 at 27 C, tt
+IW_MAX = 0.5e-6       # A, window current of the plan
+IW_STEP = 50e-9       # A, Iw is a multiple of this
+
+# Losses the trim range must absorb: the block rows' limits
+DELAY_SHARE = 0.02    # 4 td f at Vin = 1.0 V (comp_share_fs)
+RATIO_SHARE = 0.01    # mean copy ratio (v2i_ratio)
+OFFSET_SHARE = 0.02   # comparator and PTAT op-amp offsets
+DV_LO_MAX = 0.355     # V, lowest code at or below this (DR9)
+DV_HI_MIN = 0.70      # V, highest code at or above this
+
+# Block shares of the budget sums (signoff/wool.toml rows)
+SHARE_DELAY_DIFF = 0.25    # %, comp_share_diff
+SHARE_RATIO_DIFF = 0.10    # %, v2i_ratio_diff
+SHARE_WINDOW_SUPPLY = 0.10  # %, ref_window_supply
+SHARE_VTH_SUPPLY_MV = 0.15  # mV, comp_vth_supply, each comparator
+SHARE_DELAY_SUPPLY = 0.10  # %, comp_share_supply
+SHARE_RATIO_SUPPLY = 0.10  # %, v2i_ratio_supply
+SHARE_WINDOW_TC = 0.50     # %, ref_window_tc
+SHARE_DELAY_TEMP = 0.20    # %, comp_share_temp
+LIMIT_TRIMMED = 1.0        # %, trimmed_accuracy and full_scale
+LIMIT_SUPPLY = 0.5         # %, supply_sensitivity
+LIMIT_DRIFT = 1.5          # %, drift
+
+# Supply current of the blocks not drawn yet, A (their rows' limits)
+I_COMP = 3e-6              # each comparator (comp_idd)
+I_OPAMPS = 2e-6            # PTAT and V-to-I op-amps, 1 uA each
+I_LOGIC = 0.5e-6
+LIMIT_IDD_FF_HOT = 17.0    # uA, whole core at ff_hot
+
+# Resistor partition, res_xhigh_po of one width
+RES_W = 1.41          # um
+GRID = 0.005          # um
+L_LONG_MAX = 50.0     # um, longest device drawn
+BODY_MIN = 10.0       # um, shortest long device
+HEAD_SHARE_MAX = 0.02
+STEP_MAX = 0.0140     # largest code step
+STEP_SPREAD_MAX = 1e-4  # largest less least step, left by the grid
+COUNT_MAX = 250       # resistor devices in the top
+RSHEET = 2000.0       # ohm/sq at tt
+HEAD_CHECK_TOL = 2e-4  # head model against the older set's ngspice run
+LOOP_TOL_PCT = 1.0    # behavioural loop against the study
 
 
 class SizingError(Exception):
     """An input that can't be used: the message names the file."""
 
 
-# ---- inputs --------------------------------------------------------------------
+# INPUTS
 
 def read_json(path, what, how):
     """A JSON file, or a SizingError naming it (missing: WHAT is missing, run HOW)."""
@@ -83,7 +87,8 @@ def read_json(path, what, how):
 
 def load_extract(path):
     ex = read_json(path, "the extraction", "python3 sizing/extract.py")
-    for key in ("temps", "corners", "data", "r_unit_older_set_tt", "card"):
+    for key in ("temps", "corners", "data", "r_unit_older_set_tt", "head_check_older_set_tt",
+                "older_set", "card"):
         if key not in ex:
             raise SizingError(f"{path}: no '{key}' in the extraction")
     temps = ex["temps"]
@@ -99,13 +104,24 @@ def load_extract(path):
                 raise SizingError(f"{path}: data[{mset}][{q}] holds a value that is no number")
     if len(ex["r_unit_older_set_tt"]) != n:
         raise SizingError(f"{path}: r_unit_older_set_tt is not {n} numbers")
+    hc = ex["head_check_older_set_tt"]
+    for name in ("r_short", "r_long"):
+        v = hc.get(name) if isinstance(hc, dict) else None
+        l_um = hc.get("l_um", {}).get(name) if isinstance(hc, dict) else None
+        if not (isinstance(v, list) and len(v) == n and isinstance(l_um, (int, float))
+                and all(isinstance(x, (int, float)) and math.isfinite(x) for x in v)):
+            raise SizingError(f"{path}: head_check_older_set_tt[{name}] is not {n} numbers "
+                              "with its l_um")
+    o = ex["older_set"]
+    if not (isinstance(o, dict) and all(isinstance(o.get(k), (int, float)) for k in ("tc1", "tc2", "tnom"))):
+        raise SizingError(f"{path}: older_set has no numeric tc1, tc2 and tnom")
     for c, mset in ex["corners"].items():
         if mset not in ex["data"]:
             raise SizingError(f"{path}: corner {c} names model set {mset}, which has no data")
     return ex
 
 
-# ---- equations -----------------------------------------------------------------
+# EQUATIONS
 
 def equations():
     """The symbolic forms; returned for the report and the tests."""
@@ -131,7 +147,11 @@ def fit_tc(temps, values, t0=T27):
     y = np.asarray(values, float)
     a = np.vstack([np.ones_like(t), t, t * t]).T
     c0, c1, c2 = np.linalg.lstsq(a, y, rcond=None)[0]
-    return float(c0), float(c1 / c0), float(c2 / c0)
+    span = float(np.max(np.abs(t)))
+    # A flat quantity fits to rounding noise, which differs between machines
+    tc1 = 0.0 if abs(c1 * span / c0) < 1e-12 else float(c1 / c0)
+    tc2 = 0.0 if abs(c2 * span * span / c0) < 1e-12 else float(c2 / c0)
+    return float(c0), tc1, tc2
 
 
 def at27(temps, values):
@@ -202,20 +222,135 @@ def drift_pct(temps, f_rel, at=None):
     return worst(errs), errs
 
 
-def window_taps(dv_lo, dv_hi, low_step_units, codes=CODES):
-    """Taps spaced in ratio, in whole DAC units: the lowest step has
-    LOW_STEP_UNITS units; returns (c0, S list of cumulative units a code)."""
-    q = (dv_hi / dv_lo) ** (1.0 / (codes - 1))
-    u = dv_lo * (q - 1) / low_step_units          # volts a unit
-    c0 = int(math.floor(dv_lo / u))
-    s = [0]
+def ongrid(l, how=round):
+    return how(round(l / GRID, 6)) * GRID
+
+
+def card_parts(l, w=RES_W):
+    """Heads (both ends) and body of one res_xhigh_po at tt, in the sign-off's
+    set: 188.2 / (weff + 1.41) a head, RSHEET (l - 0.0592) / weff the body."""
+    weff = w - 0.056
+    return 2 * 188.2 / (weff + 1.41), RSHEET * (l - 0.0592) / weff
+
+
+def older_parts(l, w=RES_W):
+    """End and body of the same device in the older set (res_xhigh_po__base):
+    one end of rcon(w), no TC, and a body RSHEET l / w."""
+    return -46.62 / (w * w) + 331.73 / w + 20.576, RSHEET * l / w
+
+
+def r_of_l(l):
+    return sum(card_parts(l))
+
+
+def l_of_r(r):
+    head, _ = card_parts(1.0)
+    return (r - head) * (RES_W - 0.056) / RSHEET + 0.0592
+
+
+def head_share(l):
+    """The larger of the two sets' head shares (the older set's)."""
+    return max(h / (h + b) for h, b in (card_parts(l), older_parts(l)))
+
+
+def long_resistor(name, r_target, how=round):
+    """Fewest equal devices of at most L_LONG_MAX, length solved on the grid."""
+    n = max(1, math.ceil(r_target / r_of_l(L_LONG_MAX) - 1e-9))
+    l = ongrid(l_of_r(r_target / n), how)
+    return {"name": name, "count": n, "l_um": l}
+
+
+def tap_string(r_c0, r_top, codes=CODES):
+    """Tap segments in equal ratio from the string below code 0 to R_TOP, each
+    one device; the last one rounded up so that the top tap reaches R_TOP."""
+    q = (r_top / r_c0) ** (1.0 / (codes - 1))
+    lengths, taps = [], [r_c0]
     for k in range(1, codes):
-        target = (c0 + s[-1]) * q - c0
-        s.append(max(s[-1] + 1, int(round(target))))
-    return c0, s, u
+        how = math.ceil if k == codes - 1 else round
+        lengths.append(ongrid(l_of_r(r_c0 * q ** k - taps[-1]), how))
+        taps.append(taps[-1] + r_of_l(lengths[-1]))
+    return q, lengths, taps
 
 
-# ---- the study -----------------------------------------------------------------
+def device_ohm(dev):
+    return dev["count"] * r_of_l(dev["l_um"])
+
+
+def check_partition(devices, taps, lo_need, hi_need, iw):
+    """Every limit of the partition; a SizingError lists what is broken."""
+    bad = []
+    if not taps[0] * iw <= lo_need:
+        bad.append(f"the lowest code's window {taps[0] * iw:.5f} V lies above the "
+                   f"{lo_need:.5f} V the range needs")
+    if not taps[-1] * iw >= hi_need:
+        bad.append(f"the highest code's window {taps[-1] * iw:.5f} V lies below the "
+                   f"{hi_need:.5f} V the range needs")
+    steps = [taps[k + 1] / taps[k] - 1 for k in range(len(taps) - 1)]
+    if not max(steps) <= STEP_MAX:
+        bad.append(f"a code step of {100 * max(steps):.4f} % is over {100 * STEP_MAX:.2f} %")
+    if not max(steps) - min(steps) <= STEP_SPREAD_MAX:
+        bad.append(f"the steps spread {100 * (max(steps) - min(steps)):.4f} %, over "
+                   f"{100 * STEP_SPREAD_MAX:.2f} %")
+    if not min(steps) > 0:
+        bad.append("a code step is not positive")
+    for dev in devices:
+        if not head_share(dev["l_um"]) <= HEAD_SHARE_MAX:
+            bad.append(f"{dev['name']}: head share {100 * head_share(dev['l_um']):.3f} % is over "
+                       f"{100 * HEAD_SHARE_MAX:g} %")
+        if dev.get("long") and not dev["l_um"] >= BODY_MIN:
+            bad.append(f"{dev['name']}: l = {dev['l_um']:g} um is under {BODY_MIN:g} um")
+    count = sum(dev["count"] for dev in devices)
+    if not count <= COUNT_MAX:
+        bad.append(f"{count} resistor devices, over {COUNT_MAX}")
+    if bad:
+        raise SizingError("partition: " + "; ".join(bad))
+    return steps
+
+
+def window_iw(dv_lo, dv_hi):
+    """The largest Iw, a multiple of IW_STEP up to IW_MAX, whose lowest tap
+    segment keeps its head share within HEAD_SHARE_MAX."""
+    q = (dv_hi / dv_lo) ** (1.0 / (CODES - 1))
+    iw = IW_MAX
+    while iw > IW_STEP and head_share(l_of_r(dv_lo / iw * (q - 1))) > HEAD_SHARE_MAX * 0.98:
+        iw -= IW_STEP
+    return round(iw / IW_STEP) * IW_STEP
+
+
+def device_r_rel(l, temps, model, ex):
+    """R(T)/R(27) of one device of length L in MODEL: 'older' (end without
+    TC, body with the older set's tc1 and tc2) or 'sim' (the sign-off's set:
+    heads with the card's head TC, body flat)."""
+    T = np.asarray(temps, float)
+    if model == "older":
+        o = ex["older_set"]
+        head, body = older_parts(l)
+        d = T - o["tnom"]
+        r = head + body * (1 + o["tc1"] * d + o["tc2"] * d * d)
+    else:
+        c = ex["card"]
+        head, body = card_parts(l)
+        d = T - c["tnom"]
+        r = head * (1 + c["head_tc1"] * d + c["head_tc2"] * d * d) + body
+    return r / r[[float(t) for t in T].index(T27)]
+
+
+def string_r_rel(devices, temps, model, ex):
+    parts = card_parts if model == "sim" else older_parts
+    total = sum(dev["count"] * sum(parts(dev["l_um"])) * device_r_rel(dev["l_um"], temps, model, ex)
+                for dev in devices)
+    return total / total[[float(t) for t in temps].index(T27)]
+
+
+def head_share_error(temps, x, p, v, r1_rel, r2_rel, rs_rel):
+    """Window V(T)/V(27) against the design's x p + (1 - x) v, as a share:
+    Iw = aP dVBE / R1 + aC VBE / R2 into the string Rs, each with its own TC."""
+    ideal = x * np.asarray(p) + (1 - x) * np.asarray(v)
+    actual = (x * np.asarray(p) / r1_rel + (1 - x) * np.asarray(v) / r2_rel) * rs_rel
+    return actual / ideal - 1
+
+
+# THE STUDY
 
 def loop_check(loop, R, C_units):
     """The study's predicted f at the loop's Vin and dV (eq. (6), the
@@ -335,7 +470,7 @@ def solve(ex, limits, loop=None):
             drift[corner][k] = {"spec_worst_pct": spec_worst, "grid_worst_pct": grid_worst,
                                 "spec_errs_pct": spec_errs, "f_rel": [float(y) for y in f_rel]}
 
-    # Full scale and the window at tt.
+    # FULL SCALE
     R = R_UNITS * r27
     C_units = C_UNITS * c27
     C = C_units + C_WIRING_F
@@ -345,14 +480,11 @@ def solve(ex, limits, loop=None):
     dv_nom = float(dv_sym.subs({sp.Symbol("f", positive=True): F_FS,
                                 sp.Symbol("I", positive=True): I_fs,
                                 sp.Symbol("C", positive=True): C}))
-    dv_trim_tt = dv_nom * (1 - DELAY_SHARE)
 
-    # Trim range.  The trim is searched at each corner at its own temperature
-    # (the specification), so the code must reach the window that corner
-    # needs there: dV_trim(tt) / (R C dV-shape) at (process, R, C, T) of the
-    # corner, in 27 C, tt volts of the window.  Both the sign-off's model set
-    # (R flat in T) and the applied TC (older set) are covered; then the loss
-    # budgets (delay, mirror) and 2 % for offsets.
+    # TRIM RANGE
+    # The trim is searched at each corner at its own temperature, so a code
+    # must reach the window that corner needs there, in 27 C, tt volts of the
+    # window, under the sign-off's flat R and under the applied TC alike.
     need = []
     for corner in order:
         mset = ex["corners"][corner]
@@ -368,75 +500,151 @@ def solve(ex, limits, loop=None):
             p, v, _, _ = window_x(r_rel_k, mset)
             w_rel = x * p + (1 - x) * v
             need.append({"corner": corner, "temp": tc_, "tc_source": k,
-                         "dv_v": float(dv_trim_tt / (r_abs_k[i] * c_abs[i] * w_rel[i]))})
-    lo_need = min(n["dv_v"] for n in need) * (1 - DELAY_SHARE - MIRROR_SHARE - 0.02)
-    hi_need = max(n["dv_v"] for n in need) * (1 + MIRROR_SHARE + 0.02)
+                         "dv_v": float(dv_nom / (r_abs_k[i] * c_abs[i] * w_rel[i]))})
+    lo_need = min(n["dv_v"] for n in need) * (1 - DELAY_SHARE - RATIO_SHARE - OFFSET_SHARE)
+    hi_need = max(n["dv_v"] for n in need) * (1 + RATIO_SHARE + OFFSET_SHARE)
     dv_lo = min(DV_LO_MAX, lo_need)
     dv_hi = max(DV_HI_MIN, hi_need)
 
-    # Linear taps against taps spaced in ratio.
-    lin_step = (dv_hi - dv_lo) / (CODES - 1)
-    lin = {"step_v": lin_step, "low_end_pct": 100 * lin_step / dv_lo,
-           "high_end_pct": 100 * lin_step / (dv_hi - lin_step)}
-    c0, s, u = window_taps(dv_lo, dv_hi, LOW_STEP_UNITS)
-    dvs = [u * (c0 + sk) for sk in s]
-    steps = [100 * (dvs[k + 1] - dvs[k]) / dvs[k] for k in range(CODES - 1)]
-    ratio = {"c0_units": c0, "units_per_code": s, "unit_v": u, "lowest_v": dvs[0],
-             "highest_v": dvs[-1], "low_end_pct": steps[0], "high_end_pct": steps[-1],
-             "worst_pct": max(steps), "least_pct": min(steps), "total_units": c0 + s[-1]}
-    code_tt = int(np.argmin([abs(dv - dv_trim_tt) for dv in dvs]))
-
-    # Window currents: Iw = aP dVBE/R1 + aC VBE/R2 with x the PTAT share.
+    # WINDOW CURRENTS
+    iw = window_iw(dv_lo, dv_hi)
     ddt = ex["data"][tt]
     dvbe27 = at27(temps, ddt["dvbe"])
     vbe27 = at27(temps, vbe_at_core_current(temps, ddt["vbe1"], ddt["dvbe"], r_old, i_ratio))
-    ru_dac = u / IW
-    r1_units = int(round(dvbe27 / I_PTAT / ru_dac))
-    r2_units = int(round(vbe27 / I_CTAT / ru_dac))
-    R1 = r1_units * ru_dac
-    R2 = r2_units * ru_dac
+    r1 = long_resistor("r1", dvbe27 / I_PTAT)
+    r2 = long_resistor("r2", vbe27 / I_CTAT)
+    R1, R2 = device_ohm(r1), device_ohm(r2)
     i_p = dvbe27 / R1
     i_c = vbe27 / R2
-    aP = x * IW / i_p
-    aC = (1 - x) * IW / i_c
-    # The DAC unit's drawn length, from the model card at tt (w = 1.41 um).
-    weff_ = ex["units"]["res_w"] - 0.056
-    l_dac = (ru_dac - 2 * 188.2 / (weff_ + 1.41)) * weff_ / 2000.0 + 0.0592
+    aP = x * iw / i_p
+    aC = (1 - x) * iw / i_c
 
-    # Vref2 flat: kC2 VBE + kP2 dVBE = 0.40 V with zero slope at 27 C.
+    # VREF2
+    # Flat: kC2 VBE + kP2 dVBE = 0.40 V with zero slope at 27 C.  Iw returns
+    # through the Vref2 resistor Rv, so Rv (Iw + extra) = Vref2 with
+    # kP2 = (aP + bP) Rv / R1 and kC2 = (aC + bC) Rv / R2; the extra current
+    # is one branch only, the one that needs no negative share.
     _, _, pp, vp = window_x(r_old, tt)
     ksol = {k: float(v.subs({S["vbe"]: vbe27, S["dvbe"]: dvbe27, S["vbep"]: vp * vbe27,
                              S["dvbep"]: pp * dvbe27, S["vref2"]: VREF2}))
             for k, v in eqs["k"].items()}
+    kC2, kP2 = ksol[S["kC"]], ksol[S["kP"]]
+    if kC2 * R2 / (kP2 * R1 / aP) - aC >= 0:
+        rv = long_resistor("rvref2", kP2 * R1 / aP)
+        Rv = device_ohm(rv)
+        bP, bC = 0.0, kC2 * R2 / Rv - aC
+    else:
+        rv = long_resistor("rvref2", kC2 * R2 / aC)
+        Rv = device_ohm(rv)
+        bP, bC = kP2 * R1 / Rv - aP, 0.0
+    vref2_v = Rv * ((aP + bP) * i_p + (aC + bC) * i_c)
 
-    # Offset of the PTAT op-amp: dVBE + Vos in place of dVBE.
+    # PARTITION
+    rc0 = long_resistor("rc0", dv_lo / iw, how=math.floor)
+    q, seg_l, taps = tap_string(device_ohm(rc0), dv_hi / iw)
+    rvi = {"name": "rvi", "count": R_UNITS, "l_um": float(ex["units"]["res_l"])}
+    longs = [dict(dev, long=True) for dev in (r1, r2, rv, rc0)]
+    segments = [{"name": f"seg{k:02d}", "count": 1, "l_um": l} for k, l in enumerate(seg_l, 1)]
+    devices = [rvi] + longs + segments
+    steps = check_partition(devices, taps, dv_lo, dv_hi, iw)
+    older_taps = np.cumsum([rc0["count"] * sum(older_parts(rc0["l_um"]))]
+                           + [sum(older_parts(l)) for l in seg_l])
+    older_steps = [older_taps[k + 1] / older_taps[k] - 1 for k in range(CODES - 1)]
+    code_tt = int(np.argmin([abs(iw * t - dv_nom) for t in taps]))
+
+    # HEAD SHARES
+    # The ngspice run of the older set at two lengths holds the head model.
+    hc = ex["head_check_older_set_tt"]
+    head_check = {}
+    for name in ("r_short", "r_long"):
+        l_ = float(hc["l_um"][name])
+        sim_rel = np.asarray(hc[name]) / at27(temps, hc[name])
+        head_check[name] = {
+            "l_um": l_,
+            "r27_model_ohm": sum(older_parts(l_)), "r27_ngspice_ohm": at27(temps, hc[name]),
+            "tc_error": float(np.max(np.abs(device_r_rel(l_, temps, "older", ex) - sim_rel)))}
+    for name, h in head_check.items():
+        r_err = abs(h["r27_model_ohm"] / h["r27_ngspice_ohm"] - 1)
+        if not (r_err <= HEAD_CHECK_TOL and h["tc_error"] <= HEAD_CHECK_TOL):
+            raise SizingError(f"head model: {name} (l = {h['l_um']:g} um) lies {100 * r_err:.4f} % "
+                              f"and {100 * h['tc_error']:.4f} % (R(T)/R(27)) from the older set's "
+                              f"ngspice run, more than {100 * HEAD_CHECK_TOL:g} %")
+    codes_shown = (0, CODES // 2, CODES - 1)
+    head_err = {}
+    for model, r_model in (("older", r_old), ("sim", r_sim)):
+        p, v, _, _ = window_x(r_model, tt)
+        r1_rel = device_r_rel(r1["l_um"], temps, model, ex)
+        r2_rel = device_r_rel(r2["l_um"], temps, model, ex)
+        head_err[model] = {}
+        for code in codes_shown:
+            rs_rel = string_r_rel([rc0] + segments[:code], temps, model, ex)
+            err = head_share_error(temps, x, p, v, r1_rel, r2_rel, rs_rel)
+            head_err[model][str(code)] = 100 * worst([float(e) for e in err])
+
+    # BUDGET SUMS
+    # At the smallest window that each bench trims to: transfer and supply in
+    # the sign-off's set, the own drift check under the applied TC.
+    dv_small = {k: min(n["dv_v"] for n in need if n["tc_source"] == k) for k in ("sim", "older")}
+    residual = max(abs(drift[c]["older"]["spec_worst_pct"]) for c in drift)
+    head_worst = max(abs(e) for e in head_err["older"].values())
+    sums = {
+        "trimmed": {"limit_pct": LIMIT_TRIMMED, "window_v": dv_small["sim"], "terms": [
+            ("half the largest code step", 50 * max(steps)),
+            ("half the delay share's difference (comp_share_diff)", SHARE_DELAY_DIFF / 2),
+            ("half the copy ratio's difference (v2i_ratio_diff)", SHARE_RATIO_DIFF / 2)]},
+        "supply": {"limit_pct": LIMIT_SUPPLY, "window_v": dv_small["sim"], "terms": [
+            ("window (ref_window_supply)", SHARE_WINDOW_SUPPLY),
+            ("two comparator thresholds (comp_vth_supply)",
+             100 * 2 * SHARE_VTH_SUPPLY_MV * 1e-3 / dv_small["sim"]),
+            ("delay (comp_share_supply)", SHARE_DELAY_SUPPLY),
+            ("copy ratio with the op-amp's offset (v2i_ratio_supply)", SHARE_RATIO_SUPPLY)]},
+        "drift": {"limit_pct": LIMIT_DRIFT, "window_v": dv_small["older"], "terms": [
+            ("the study's residual, worst corner", residual),
+            ("window against 1/R (ref_window_tc)", SHARE_WINDOW_TC),
+            ("delay spread (comp_share_temp)", SHARE_DELAY_TEMP),
+            ("unequal head shares, worst code", head_worst)]},
+    }
+    for s_ in sums.values():
+        s_["sum_pct"] = sum(t for _, t in s_["terms"])
+        s_["terms"] = [{"term": n, "pct": t} for n, t in s_["terms"]]
+
+    # SUPPLY
+    # Each current at the corner's own temperature in the sign-off's set: the
+    # PTAT current rises with T, the CTAT current falls.
+    supply = []
+    columns = {}
+    for corner in ("tt", "ff_hot", "ss_cold"):
+        mset = ex["corners"].get(corner)
+        if mset is None:
+            raise SizingError(f"the extraction has no corner {corner} for the supply budget")
+        i = temps.index(corner_temp(limits, corner))
+        dd = ex["data"][mset]
+        r_c = np.asarray(dd["r_unit"]) / r27
+        vb = vbe_at_core_current(temps, dd["vbe1"], dd["dvbe"], r_c / r_c[temps.index(T27)], i_ratio)
+        ip_c = dd["dvbe"][i] / (R1 * r_c[i])
+        ic_c = vb[i] / (R2 * r_c[i])
+        columns[corner] = [3.5 * VIN_FS / (R * r_c[i]), 2 * ip_c, ic_c,
+                           aP * ip_c + aC * ic_c, bP * ip_c + bC * ic_c,
+                           2 * I_COMP, I_OPAMPS, I_LOGIC]
+    items = ["V-to-I: driver and R, charge copy, sink feed, dump (3.5 I(FS))",
+             "PTAT core, two branches", "CTAT branch VBE/R2", "window current Iw into the DAC string",
+             "extra current into the Vref2 resistor",
+             f"two comparators, {I_COMP * 1e6:g} uA each (comp_idd)",
+             "PTAT and V-to-I op-amps (assumed)", "logic and buffers (assumed)"]
+    for k, item in enumerate(items):
+        supply.append({"item": item, **{f"{c}_ua": columns[c][k] * 1e6 for c in columns}})
+
+    # PTAT OP-AMP OFFSET
     offset_pct_per_mv = 100 * x * 1e-3 / dvbe27
 
-    # f(Vin) at tt, at the code nearest the trim, eq. (6) with the delay share.
-    dv_code = dvs[code_tt]
-    fvin = [(v, v / (2 * R * C * dv_code) * (1 - DELAY_SHARE)) for v in
-            [0.1 * k for k in range(1, 11)]]
+    # F(VIN) AT TT
+    dv_code = iw * taps[code_tt]
+    fvin = [(v, v / (2 * R * C * dv_code)) for v in [0.1 * k for k in range(1, 11)]]
 
-    # Supply budget at ff_hot (DR5): V/R currents scale with 1/R there.
-    ff = ex["corners"].get("ff_hot", tt)
-    ss = ex["corners"].get("ss_cold", tt)
-    tl = temps
-    r_ff = ex["data"][ff]["r_unit"][tl.index(125.0)] / r27
-    r_ss = ex["data"][ss]["r_unit"][tl.index(-40.0)] / r27
-    budget = [
-        ("V-to-I: driver and R, charge copy, sink feed, dump (3.5 I(FS))", 3.5 * I_fs, True),
-        ("PTAT core, two branches", 2 * i_p, True),
-        ("CTAT branch VBE/R2", i_c, True),
-        ("window current Iw into the DAC string", IW, True),
-        ("two comparators, 2 uA each (assumed; wool_comp not built)", 4e-6, False),
-        ("three op-amps, 1 uA each (assumed; not built)", 3e-6, False),
-        ("logic and buffers (assumed)", 0.5e-6, False),
-    ]
-    supply = []
-    for name, i27, scales in budget:
-        supply.append({"item": name, "tt_ua": i27 * 1e6,
-                       "ff_hot_ua": i27 * 1e6 / (r_ff if scales else 1.0),
-                       "ss_cold_ua": i27 * 1e6 / (r_ss if scales else 1.0)})
+    def device_row(dev):
+        head, body = older_parts(dev["l_um"])
+        return {**{k: dev[k] for k in ("name", "count", "l_um")}, "ohm_each": r_of_l(dev["l_um"]),
+                "head_share": head_share(dev["l_um"]), "older_ohm_each": head + body}
 
     design = {
         "generated_by": GENERATOR,
@@ -449,18 +657,27 @@ def solve(ex, limits, loop=None):
                      "older_125_over_27": float(r_old[temps.index(125.0)]),
                      "older_m40_over_27": float(r_old[temps.index(-40.0)])},
         "window": {"tc_source": choice, "x_ptat_share": x, "x_slope_condition": x_slope,
-                   "x_for_each_source": xs, "aP": aP, "aC": aC,
-                   "R1_units": r1_units, "R2_units": r2_units,
-                   "Ru_dac_ohm": ru_dac, "Ru_dac_l_um": l_dac, "Ru_over_R1": ru_dac / R1, "Ru_over_R2": ru_dac / R2,
-                   "Iw_a": IW, "I_ptat_a": i_p, "I_ctat_a": i_c,
-                   "kC2": ksol[S["kC"]], "kP2": ksol[S["kP"]], "vref2_v": VREF2},
+                   "x_for_each_source": xs, "Iw_a": iw, "aP": aP, "aC": aC,
+                   "R1_ohm": R1, "R2_ohm": R2, "I_ptat_a": i_p, "I_ctat_a": i_c,
+                   "kC2": kC2, "kP2": kP2, "vref2_v": vref2_v, "Rvref2_ohm": Rv,
+                   "bP": bP, "bC": bC, "I_vref2_a": vref2_v / Rv},
         "full_scale": {"R_units": R_UNITS, "R_ohm": R, "C_units": C_UNITS,
                        "C_f": C, "C_units_f": C_units, "I_fs_a": I_fs,
-                       "dV_nominal_v": dv_nom, "dV_trimmed_tt_v": dv_trim_tt,
-                       "code_tt": code_tt},
-        "trim": {"need": need,
-                 "dv_low_v": dv_lo, "dv_high_v": dv_hi, "linear": lin, "ratio": ratio,
-                 "chosen": "ratio"},
+                       "dV_nominal_v": dv_nom, "code_tt": code_tt},
+        "trim": {"need": need, "losses": {"delay": DELAY_SHARE, "ratio": RATIO_SHARE,
+                                          "offset": OFFSET_SHARE},
+                 "dv_low_v": dv_lo, "dv_high_v": dv_hi, "ratio_step": q - 1,
+                 "lowest_v": iw * taps[0], "highest_v": iw * taps[-1],
+                 "worst_step": max(steps), "least_step": min(steps),
+                 "grid_step_error": max(abs(s_ - (q - 1)) for s_ in steps),
+                 "older_set_worst_step": max(older_steps), "older_set_least_step": min(older_steps)},
+        "partition": {"w_um": RES_W, "grid_um": GRID, "count": sum(dev["count"] for dev in devices),
+                      "devices": [device_row(dev) for dev in devices],
+                      "taps": [{"code": k, "ohm": t, "dv_v": iw * t,
+                                "step": (steps[k - 1] if k else None)} for k, t in enumerate(taps)]},
+        "head_share_tc_error_pct": head_err,
+        "head_check": head_check,
+        "budget_sums": sums,
         "offset_pct_per_mv": offset_pct_per_mv,
         "f_vin_tt": [{"vin_v": v, "f_hz": f} for v, f in fvin],
         "drift": {c: {k: {kk: vv for kk, vv in dd.items() if kk != "f_rel"}
@@ -482,7 +699,7 @@ def rounded(obj, digits=6):
     return obj
 
 
-# ---- report --------------------------------------------------------------------
+# REPORT
 
 def tcfmt(v):
     """A temperature coefficient; below 1e-12 it is fit noise on a flat curve."""
@@ -513,183 +730,292 @@ def report(design, temps, drift, sources, paper_md=None):
     w = d["window"]
     fs = d["full_scale"]
     tr = d["trim"]
+    pa = d["partition"]
+    devices = {dev["name"]: dev for dev in pa["devices"]}
     L = []
-    L.append("# Sizing study: the window, full scale and trim of wool_vco")
-    L.append("")
-    L.append(f"Generated by {GENERATOR.replace('make sizing', '`make sizing`', 1)}; do not edit. "
-             "Every figure below is from that run "
-             "(run S): the kit's models simulated by ngspice with the sign-off's model set "
-             "(`libs.tech/combined`) and, for the resistor, the older set (`libs.tech/ngspice`), "
-             "-40 to 125 C in 5 C steps, at the seven corners of `signoff/wool.limits.toml`.")
-    L.append("")
-    L.append("Equations: \"A Design of CMOS VCO Using Bandgap Voltage Reference\", section II, "
-             "eqs. (5)-(7), and section III, eqs. (11), (18), (19), in WOOL's form "
-             "(`sizing/solve.py` docstring). Temperature stability needs R(T) C(T) dV(T) "
-             "constant; with every resistor a res_xhigh_po unit, dV(T)/dV(27) = x p(T) + "
-             "(1 - x) v(T), and the slope condition solved by sympy gives "
-             f"x = {sp.sstr(equations()['x'])}.")
-    L.append("")
-    L.append("## Temperature coefficients (about 27 C)")
-    L.append("")
-    L.append("| quantity | source | TC1 (1/K) | TC2 (1/K2) |")
-    L.append("|---|---|---:|---:|")
+    add = L.append
+    add("# Sizing study of wool_vco")
+    add("")
+    add(f"Generated by {GENERATOR.replace('make sizing', '`make sizing`', 1)}; do not edit. "
+        "Every figure below is from that run (run S). It simulates the kit's models in ngspice "
+        "with the sign-off's model set (`libs.tech/combined`) and, for the resistor, the older "
+        "set (`libs.tech/ngspice`), from -40 to 125 C in 5 C steps, at the seven corners of "
+        "`signoff/wool.limits.toml`.")
+    add("")
+    add("We follow \"A Design of CMOS VCO Using Bandgap Voltage Reference\", section II, "
+        "eqs. (5) to (7), and section III, eqs. (11), (18) and (19), in WOOL's form:")
+    add("")
+    add("- f = I / (2 C dV) (5) and f = Vin / (2 R C dV) (6);")
+    add("- Vref2 = kC2 VBE + kP2 dVBE (19) and Vref1 = Vref2 + dV(code) (18);")
+    add("- dV(code) = Rs(code) Iw with Iw = aP dVBE / R1 + aC VBE / R2, and Rs(code) the "
+        "string from Vref2 up to the tap.")
+    add("")
+    add("dVBE = VBE(1x) - VBE(8x) and VBE of the 1x device are taken at the PTAT core current "
+        "dVBE / R1. With R1, R2 and the string all res_xhigh_po of one width, "
+        "dV(T) / dV(27) = x p(T) + (1 - x) v(T), where p and v are dVBE and VBE against 27 C "
+        "and x is the PTAT share of dV at 27 C. Temperature stability needs R(T) C(T) dV(T) "
+        f"constant, and its slope condition, solved by sympy, gives x = {sp.sstr(equations()['x'])}.")
+    add("")
+
+    # TCS
+    add("## Temperature coefficients (about 27 C)")
+    add("")
+    add("| quantity | source | TC1 (1/K) | TC2 (1/K2) |")
+    add("|---|---|---:|---:|")
     for k, t in d["tc"].items():
-        L.append(f"| R of a unit (w 1.41, l 21 um) | {t['about']} | {tcfmt(t['tc1'])} | {tcfmt(t['tc2'])} |")
-    L.append(f"| C of a MiM unit (10 x 10 um) | sign-off's model set | {tcfmt(d['tc_c']['tc1'])} | {tcfmt(d['tc_c']['tc2'])} |")
-    L.append("")
-    L.append("The sign-off's model set simulates the resistor flat (its body is a voltage-"
-             "dependent resistor, whose `.model` TC ngspice does not apply); the older set "
-             "applies tc1 and tc2 on the instance; the card states a larger tc1, here at the "
-             "nominal sheet resistance (2 kOhm/sq; it scales with the corner's). "
-             "(`doc/design_review.rst`, case 1.) The MiM model has no TC.")
+        add(f"| R of a unit (w 1.41, l 21 um) | {t['about']} | {tcfmt(t['tc1'])} | {tcfmt(t['tc2'])} |")
+    add(f"| C of a MiM unit (10 x 10 um) | sign-off's model set | {tcfmt(d['tc_c']['tc1'])} "
+        f"| {tcfmt(d['tc_c']['tc2'])} |")
+    add("")
+    add("The sign-off's model set simulates the resistor body flat, because its body is a "
+        "voltage-dependent resistor whose `.model` TC ngspice does not apply. The older set "
+        "applies tc1 and tc2 on the instance. The card states a larger tc1, shown here at the "
+        "nominal sheet resistance of 2 kOhm/sq (`doc/design_review.rst`, case 1). The MiM "
+        "model has no TC.")
     rs_ = d["r_sim_tt"]
-    L.append("")
-    L.append(f"The plan's model finding, reproduced: one unit in the sign-off's set is "
-             f"{rs_['m40_ohm']:.1f}, {rs_['t27_ohm']:.1f} and {rs_['t125_ohm']:.1f} Ohm at -40, 27 "
-             f"and 125 C, a spread of {rs_['spread_pct']:.3f} % (the plan wrote about 0.03 %; the "
-             "plan's own three values span 0.08 %); in the older set R(125)/R(27) = "
-             f"{rs_['older_125_over_27']:.4f} and R(-40)/R(27) = {rs_['older_m40_over_27']:.4f}.")
-    L.append("")
-    L.append("## The window")
-    L.append("")
-    L.append("| resistor TC cancelled | x (PTAT share of dV at 27 C) |")
-    L.append("|---|---:|")
+    add("")
+    add(f"One unit in the sign-off's set is {rs_['m40_ohm']:.1f}, {rs_['t27_ohm']:.1f} and "
+        f"{rs_['t125_ohm']:.1f} Ohm at -40, 27 and 125 C, a spread of {rs_['spread_pct']:.3f} %. "
+        "The plan wrote about 0.03 %, while its own three values span 0.08 %. In the older set "
+        f"R(125)/R(27) = {rs_['older_125_over_27']:.4f} and R(-40)/R(27) = "
+        f"{rs_['older_m40_over_27']:.4f}.")
+    add("")
+
+    # WINDOW
+    add("## The window")
+    add("")
+    add("| resistor TC cancelled | x (PTAT share of dV at 27 C) |")
+    add("|---|---:|")
     for k, xv in w["x_for_each_source"].items():
         mark = " (chosen)" if k == w["tc_source"] else ""
-        L.append(f"| {sources[k][0]}{mark} | {xv:.4f} |")
-    L.append("")
-    L.append("The product's default window cancels the TC that the kit applies (the older "
-             "set; issue 6, case 1); x is a layout parameter (mirror ratios aP, aC), so the "
-             "card's window is one parameter change. The slope condition gives "
-             f"x = {w['x_slope_condition']:.4f}; it leaves the curvature, and the x whose worst "
-             "error from -40 to 125 C at tt is least is "
-             f"x = {w['x_ptat_share']:.4f}, the one chosen. Chosen values:")
-    L.append("")
-    L.append("| figure | value |")
-    L.append("|---|---:|")
-    L.append(f"| DAC unit Ru (res_xhigh_po, w 1.41 um, l {w['Ru_dac_l_um']:.3f} um from the card) | {w['Ru_dac_ohm']:.1f} Ohm |")
-    L.append(f"| R1 | {w['R1_units']} DAC units |")
-    L.append(f"| R2 | {w['R2_units']} DAC units |")
-    L.append(f"| PTAT core current dVBE/R1 at 27 C, tt | {w['I_ptat_a']*1e9:.1f} nA |")
-    L.append(f"| CTAT current VBE/R2 at 27 C, tt | {w['I_ctat_a']*1e9:.1f} nA |")
-    L.append(f"| Iw | {w['Iw_a']*1e9:.0f} nA |")
-    L.append(f"| aP (Iw's PTAT mirror ratio) | {w['aP']:.4f} |")
-    L.append(f"| aC (Iw's CTAT mirror ratio) | {w['aC']:.4f} |")
-    L.append(f"| aP/aC | {w['aP']/w['aC']:.4f} |")
-    L.append(f"| Ru/R1, Ru/R2 | {w['Ru_over_R1']:.5f}, {w['Ru_over_R2']:.6f} |")
-    L.append(f"| Vref2 = kC2 VBE + kP2 dVBE (flat, {w['vref2_v']:.2f} V) | kC2 = {w['kC2']:.4f}, kP2 = {w['kP2']:.4f} |")
-    L.append("")
-    L.append(f"Offset of the PTAT op-amp (DR7): the window moves {d['offset_pct_per_mv']:.3f} % "
-             "of f per mV (x / dVBE); the plan's 0.84 %/mV was for the flat-R window.")
-    L.append("")
-    L.append("## Full scale")
-    L.append("")
-    L.append("| figure | value |")
-    L.append("|---|---:|")
-    L.append(f"| R = {fs['R_units']} units | {fs['R_ohm']/1e3:.2f} kOhm |")
-    L.append(f"| C = {fs['C_units']} units + wiring | {fs['C_f']*1e12:.4f} pF ({fs['C_units_f']*1e12:.4f} pF of units) |")
-    L.append(f"| I at Vin = 1.0 V | {fs['I_fs_a']*1e6:.4f} uA |")
-    L.append(f"| dV for 200 kHz, eq. (5) | {fs['dV_nominal_v']:.4f} V |")
-    L.append(f"| dV with the 4 td f budget ({DELAY_SHARE*100:.1f} %) | {fs['dV_trimmed_tt_v']:.4f} V |")
-    L.append(f"| code nearest at tt | {fs['code_tt']} |")
-    L.append("")
-    L.append("## Trim range and step (DR9)")
-    L.append("")
-    L.append("Window each corner needs at its own temperature, in 27 C, tt volts of the window:")
-    L.append("")
-    L.append("| corner | T (C) | resistor TC | dV needed (V) |")
-    L.append("|---|---:|---|---:|")
+        add(f"| {sources[k][0]}{mark} | {xv:.4f} |")
+    add("")
+    add("The default window cancels the TC that the kit applies, which is the older set's "
+        "(`doc/design_review.rst`, case 1). x is set in layout by the mirror ratios aP and aC, "
+        "so the card's window is one parameter change. The slope condition gives "
+        f"x = {w['x_slope_condition']:.4f} but leaves the curvature. We choose "
+        f"x = {w['x_ptat_share']:.4f}, whose worst error from -40 to 125 C at tt is least.")
+    add("")
+    add("| figure | value |")
+    add("|---|---:|")
+    add(f"| Iw | {w['Iw_a'] * 1e9:.0f} nA |")
+    add(f"| R1 ({devices['r1']['count']} devices of l = {devices['r1']['l_um']:.3f} um) "
+        f"| {w['R1_ohm'] / 1e3:.2f} kOhm |")
+    add(f"| R2 ({devices['r2']['count']} devices of l = {devices['r2']['l_um']:.3f} um) "
+        f"| {w['R2_ohm'] / 1e3:.2f} kOhm |")
+    add(f"| PTAT core current dVBE/R1 at 27 C, tt | {w['I_ptat_a'] * 1e9:.1f} nA |")
+    add(f"| CTAT current VBE/R2 at 27 C, tt | {w['I_ctat_a'] * 1e9:.1f} nA |")
+    add(f"| aP (PTAT mirror ratio into Iw) | {w['aP']:.4f} |")
+    add(f"| aC (CTAT mirror ratio into Iw) | {w['aC']:.4f} |")
+    add(f"| Vref2 resistor ({devices['rvref2']['count']} devices of l = "
+        f"{devices['rvref2']['l_um']:.3f} um) | {w['Rvref2_ohm'] / 1e3:.2f} kOhm |")
+    add(f"| extra current into it, bP and bC | {w['bP']:.4f} and {w['bC']:.4f} "
+        f"({(w['I_vref2_a'] - w['Iw_a']) * 1e9:.1f} nA) |")
+    add(f"| Vref2 = kC2 VBE + kP2 dVBE | {w['vref2_v']:.4f} V (kC2 = {w['kC2']:.4f}, "
+        f"kP2 = {w['kP2']:.4f}) |")
+    add("")
+    add("Iw returns to ground through the Vref2 resistor, so Iw sets part of Vref2. The rest "
+        "comes from an extra copy of the CTAT branch that makes the sum flat at 27 C.")
+    add("")
+    add(f"Offset of the PTAT op-amp (DR7) moves the window by {d['offset_pct_per_mv']:.3f} % of f "
+        "per mV (x / dVBE).")
+    add("")
+
+    # FULL SCALE
+    add("## Full scale")
+    add("")
+    add("| figure | value |")
+    add("|---|---:|")
+    add(f"| R = {fs['R_units']} units of l = {devices['rvi']['l_um']:g} um | {fs['R_ohm'] / 1e3:.2f} kOhm |")
+    add(f"| C = {fs['C_units']} units and their wiring | {fs['C_f'] * 1e12:.4f} pF "
+        f"({fs['C_units_f'] * 1e12:.4f} pF of units) |")
+    add(f"| I at Vin = 1.0 V | {fs['I_fs_a'] * 1e6:.4f} uA |")
+    add(f"| dV for 200 kHz, eq. (5) | {fs['dV_nominal_v']:.4f} V |")
+    add(f"| code nearest at tt | {fs['code_tt']} |")
+    add("")
+
+    # TRIM
+    add("## Trim range and step")
+    add("")
+    add("Each corner is trimmed at its own temperature, so a code must reach the window that "
+        "the corner needs there. The table gives it in 27 C, tt volts of the window, under the "
+        "sign-off's flat R and under the applied TC.")
+    add("")
+    add("| corner | T (C) | resistor TC | dV needed (V) |")
+    add("|---|---:|---|---:|")
     for n in tr["need"]:
-        L.append(f"| {n['corner']} | {n['temp']:.0f} | {n['tc_source']} | {n['dv_v']:.4f} |")
-    L.append("")
-    lin, rat = tr["linear"], tr["ratio"]
-    L.append(f"Range with the losses (delay {DELAY_SHARE*100:.1f} %, mirror {MIRROR_SHARE*100:.1f} %, "
-             f"offsets 2 %): {tr['dv_low_v']:.4f} to {tr['dv_high_v']:.4f} V "
-             f"(plan: at or below {DV_LO_MAX} V, at or above {DV_HI_MIN} V).")
-    L.append("")
-    L.append("| taps | lowest (V) | highest (V) | step at the low end | step at the high end |")
-    L.append("|---|---:|---:|---:|---:|")
-    L.append(f"| linear | {tr['dv_low_v']:.4f} | {tr['dv_high_v']:.4f} | {lin['low_end_pct']:.3f} % | {lin['high_end_pct']:.3f} % |")
-    L.append(f"| spaced in ratio, whole units (chosen) | {rat['lowest_v']:.4f} | {rat['highest_v']:.4f} | {rat['low_end_pct']:.3f} % | {rat['high_end_pct']:.3f} % |")
-    L.append("")
-    lin_ok = lin["low_end_pct"] <= STEP_MAX * 100
-    rat_ok = rat["worst_pct"] <= STEP_MAX * 100
-    L.append(f"Linear taps {'keep' if lin_ok else 'break'} the plan's {STEP_MAX*100:.1f} % step at "
-             f"the low end ({lin['low_end_pct']:.3f} %). Taps spaced in ratio keep every step "
-             f"between {rat['least_pct']:.3f} % and {rat['worst_pct']:.3f} %, "
-             f"{'within' if rat_ok else 'over'} the plan's {STEP_MAX*100:.1f} %"
-             + ("" if rat_ok else
-                f" (a miss against the plan's budget: 63 equal ratios over "
-                f"{tr['dv_low_v']:.3f} to {tr['dv_high_v']:.3f} V are "
-                f"{100*((tr['dv_high_v']/tr['dv_low_v'])**(1/63)-1):.3f} % each, since the range "
-                "covers both the sign-off's flat-R view and the applied TC; the quantisation "
-                "error is half a step)")
-             + f": "
-             f"{rat['c0_units']} units below code 0, {rat['units_per_code'][-1]} units over the 63 steps, "
-             f"{rat['total_units']} DAC units of {w['Ru_dac_ohm']:.0f} Ohm in all "
-             f"({rat['unit_v']*1e3:.4f} mV a unit at Iw).")
-    L.append("")
-    L.append("## f(Vin) at tt, 27 C, at the code nearest the trim (eq. (6) less the delay budget)")
-    L.append("")
-    L.append("| Vin (V) | f (kHz) |")
-    L.append("|---:|---:|")
+        add(f"| {n['corner']} | {n['temp']:.0f} | {n['tc_source']} | {n['dv_v']:.4f} |")
+    add("")
+    lo = tr["losses"]
+    add(f"The range adds the losses that the block rows allow: the delay share "
+        f"({100 * lo['delay']:.0f} %, comp_share_fs) at the low end, the copy ratio "
+        f"({100 * lo['ratio']:.0f} %, v2i_ratio) and the offsets ({100 * lo['offset']:.0f} %) at "
+        f"both ends. It runs from {tr['dv_low_v']:.4f} to {tr['dv_high_v']:.4f} V. The plan's "
+        "0.312 to 0.724 V (1.343 % a step) was worked out before the block rows set these "
+        "losses.")
+    add("")
+    add("| figure | value |")
+    add("|---|---:|")
+    add(f"| lowest code | {tr['lowest_v']:.4f} V |")
+    add(f"| highest code | {tr['highest_v']:.4f} V |")
+    add(f"| step, equal ratio | {100 * tr['ratio_step']:.4f} % |")
+    add(f"| largest and least step on the grid | {100 * tr['worst_step']:.4f} and "
+        f"{100 * tr['least_step']:.4f} % |")
+    add(f"| step error the {pa['grid_um'] * 1e3:.0f} nm grid leaves | {100 * tr['grid_step_error']:.4f} % |")
+    add(f"| largest and least step in the older set | {100 * tr['older_set_worst_step']:.4f} and "
+        f"{100 * tr['older_set_least_step']:.4f} % |")
+    add("")
+    add("The step is equal in the sign-off's set, whose heads are about 136 Ohm a device. "
+        "The older set's device has one end of 232 Ohm and a body of 2000 l / w, so its steps "
+        "differ a little, as the last row shows.")
+    add("")
+
+    # PARTITION
+    add("## Resistor partition")
+    add("")
+    add(f"Every resistor of the core is a res_xhigh_po of w = {pa['w_um']:g} um, lengths on the "
+        f"{pa['grid_um'] * 1e3:.0f} nm grid. R1, R2, the Vref2 resistor and the string below "
+        f"code 0 are a few equal devices of at most {L_LONG_MAX:g} um. Each of the 63 tap "
+        "segments is one device whose length is solved for an equal step. The top holds "
+        f"{pa['count']} resistor devices.")
+    add("")
+    add("| device | count | l (um) | R each (Ohm) | head share | R each, older set (Ohm) |")
+    add("|---|---:|---:|---:|---:|---:|")
+    for dev in pa["devices"]:
+        if not dev["name"].startswith("seg"):
+            add(f"| {dev['name']} | {dev['count']} | {dev['l_um']:.3f} | {dev['ohm_each']:.1f} "
+                f"| {100 * dev['head_share']:.3f} % | {dev['older_ohm_each']:.1f} |")
+    add("")
+    add("The head share is the larger of the two sets'. The shortest segment sets Iw: "
+        f"{w['Iw_a'] * 1e9:.0f} nA is the largest multiple of {IW_STEP * 1e9:.0f} nA up to "
+        f"{IW_MAX * 1e9:.0f} nA whose lowest segment keeps its head share within "
+        f"{100 * HEAD_SHARE_MAX:g} %.")
+    add("")
+    add("| code | segment below | l (um) | head share | tap (kOhm) | dV (V) | step |")
+    add("|---:|---|---:|---:|---:|---:|---:|")
+    for tap in pa["taps"]:
+        k = tap["code"]
+        if k == 0:
+            add(f"| 0 | rc0 | | | {tap['ohm'] / 1e3:.3f} | {tap['dv_v']:.5f} | |")
+            continue
+        seg = devices[f"seg{k:02d}"]
+        add(f"| {k} | seg{k:02d} | {seg['l_um']:.3f} | {100 * seg['head_share']:.3f} % "
+            f"| {tap['ohm'] / 1e3:.3f} | {tap['dv_v']:.5f} | {100 * tap['step']:.4f} % |")
+    add("")
+    add("The head model is checked against an ngspice run of the older set at two lengths:")
+    add("")
+    add("| device | l (um) | R(27), model (Ohm) | R(27), ngspice (Ohm) | R(T)/R(27), largest error |")
+    add("|---|---:|---:|---:|---:|")
+    for name, h in d["head_check"].items():
+        add(f"| {name} | {h['l_um']:g} | {h['r27_model_ohm']:.1f} | {h['r27_ngspice_ohm']:.1f} "
+            f"| {100 * h['tc_error']:.5f} % |")
+    add("")
+    add("Heads and body carry different TCs, so a device's TC depends on its head share, and "
+        "R1, R2 and the string no longer cancel exactly. The window's TC error is the largest "
+        "of V(T) / V(27) against x p + (1 - x) v over -40 to 125 C:")
+    add("")
+    he = d["head_share_tc_error_pct"]
+    add("| code | older set | sign-off's set |")
+    add("|---:|---:|---:|")
+    for code in he["older"]:
+        add(f"| {code} | {he['older'][code]:+.4f} % | {he['sim'][code]:+.4f} % |")
+    add("")
+    add("In the older set the end has no TC and the body has tc1 = -1.47e-3. In the "
+        "sign-off's set the heads have tc1 = -4.3e-4 and the body is flat.")
+    add("")
+
+    # BUDGET SUMS
+    add("## Budget sums")
+    add("")
+    add("Each sum takes the block rows' limits at the smallest window that its bench trims to "
+        "(architecture, Block budgets).")
+    add("")
+    titles = {"trimmed": "trimmed_accuracy and full_scale", "supply": "supply_sensitivity",
+              "drift": "drift"}
+    for key, s_ in d["budget_sums"].items():
+        add(f"**{titles[key]}**, at {s_['window_v']:.4f} V:")
+        add("")
+        add("| term | % of f |")
+        add("|---|---:|")
+        for t in s_["terms"]:
+            add(f"| {t['term']} | {t['pct']:.3f} |")
+        verdict = "within" if s_["sum_pct"] <= s_["limit_pct"] else "OVER"
+        add(f"| **sum** ({verdict} the limit of {s_['limit_pct']:g} %) | **{s_['sum_pct']:.3f}** |")
+        add("")
+
+    # F(VIN)
+    add("## f(Vin) at tt, 27 C, at the code nearest the trim")
+    add("")
+    add("| Vin (V) | f (kHz) |")
+    add("|---:|---:|")
     for r in d["f_vin_tt"]:
-        L.append(f"| {r['vin_v']:.1f} | {r['f_hz']/1e3:.3f} |")
-    L.append("")
-    L.append("## Predicted drift, eq. (21), Vin = 0.5 V (target 0.5 %, limit 1.5 %)")
-    L.append("")
-    L.append("The chosen window at every corner (its own VBE and dVBE), under each resistor "
-             "TC: the worst signed error over the drift row's temperatures "
-             f"({', '.join(str(t) for t in SPEC_TEMPS)} C) and over the 5 C grid. The older set's "
-             "and the card's TC shapes are taken as the same at every corner.")
-    L.append("")
-    L.append("| corner | older set's TC (chosen) | card's TC | sign-off's model set |")
-    L.append("|---|---:|---:|---:|")
+        add(f"| {r['vin_v']:.1f} | {r['f_hz'] / 1e3:.3f} |")
+    add("")
+
+    # DRIFT
+    add("## Predicted drift at Vin = 0.5 V")
+    add("")
+    add("The chosen window at every corner, with that corner's own VBE and dVBE, under each "
+        "resistor TC. Each cell is the worst signed error over the drift row's temperatures "
+        f"({', '.join(str(t) for t in SPEC_TEMPS)} C), and in brackets over the 5 C grid. The "
+        "older set's and the card's TC shapes are taken as the same at every corner.")
+    add("")
+    add("| corner | older set's TC (chosen) | card's TC | sign-off's model set |")
+    add("|---|---:|---:|---:|")
     for c, dd in d["drift"].items():
-        cells = [f"{dd[k]['spec_worst_pct']:+.3f} % ({dd[k]['grid_worst_pct']:+.3f} %)" for k in ("older", "card", "sim")]
-        L.append(f"| {c} | " + " | ".join(cells) + " |")
-    L.append("")
-    L.append("![f(T) at tt under each resistor TC](sizing_drift.png)")
-    L.append("")
-    L.append("The sign-off's own drift figure will read the third column, since its model set "
-             "does not apply the resistor's TC: the drift row stays pending under its `tool:` row.")
-    L.append("")
-    L.append("## Supply budget (DR5)")
-    L.append("")
-    L.append("| item | tt (uA) | ff_hot (uA) | ss_cold (uA) |")
-    L.append("|---|---:|---:|---:|")
+        cells = [f"{dd[k]['spec_worst_pct']:+.3f} % ({dd[k]['grid_worst_pct']:+.3f} %)"
+                 for k in ("older", "card", "sim")]
+        add(f"| {c} | " + " | ".join(cells) + " |")
+    add("")
+    add("![f(T) at tt under each resistor TC](sizing_drift.png)")
+    add("")
+    add("The sign-off's drift figure reads the third column, because its model set does not "
+        "apply the resistor's TC. The drift row stays pending under its `tool:` row.")
+    add("")
+
+    # SUPPLY
+    add("## Supply budget")
+    add("")
+    add("Each current is taken at the corner's own temperature, so the PTAT current rises "
+        "at ff_hot (125 C) and the CTAT current falls.")
+    add("")
+    add("| item | tt (uA) | ff_hot (uA) | ss_cold (uA) |")
+    add("|---|---:|---:|---:|")
     tot = [0.0, 0.0, 0.0]
     for r in d["supply_budget"]:
-        L.append(f"| {r['item']} | {r['tt_ua']:.3f} | {r['ff_hot_ua']:.3f} | {r['ss_cold_ua']:.3f} |")
+        add(f"| {r['item']} | {r['tt_ua']:.3f} | {r['ff_hot_ua']:.3f} | {r['ss_cold_ua']:.3f} |")
         tot = [tot[0] + r["tt_ua"], tot[1] + r["ff_hot_ua"], tot[2] + r["ss_cold_ua"]]
-    L.append(f"| **total** (budget at ff_hot 17 uA, specification 20 uA) | {tot[0]:.3f} | {tot[1]:.3f} | {tot[2]:.3f} |")
-    L.append("")
-    L.append("V/R currents scale as 1/R at the corner (R's own corner value at that corner's "
-             "temperature); the assumed rows wait for their blocks.")
+    add(f"| **total** (budget at ff_hot {LIMIT_IDD_FF_HOT:g} uA) | {tot[0]:.3f} | {tot[1]:.3f} "
+        f"| {tot[2]:.3f} |")
+    add("")
+    add("V/R currents scale as 1/R at the corner and its temperature. The op-amp and logic "
+        "rows are assumed until those blocks exist.")
+
+    # LOOP
     if d.get("loop_check"):
         lc = d["loop_check"]
-        L.append("")
-        L.append("## Second simulation (`sizing/loop.py`)")
-        L.append("")
-        L.append("A transient of a behavioural relaxation loop at tt, 27 C: the kit's "
-                 f"res_xhigh_po string ({R_UNITS} units) and MiM units ({C_UNITS}), ideal "
-                 "comparator, switches and current copies (allowed in this cross-check only), "
-                 f"Vin = {lc['vin_v']:.2f} V, dV = {lc['dv_v']:.3f} V.")
-        L.append("")
-        L.append("| figure | value |")
-        L.append("|---|---:|")
-        L.append(f"| f predicted by the study (eq. (6), extracted R, MiM units' C) | {lc['f_study_hz']/1e3:.4f} kHz |")
-        L.append(f"| f of the loop, edge count | {lc['f_loop_hz']/1e3:.4f} kHz |")
-        L.append(f"| loop against the study | {lc['loop_vs_study_pct']:+.4f} % (within {LOOP_TOL_PCT:g} %) |")
-        L.append(f"| loop against eq. (6) with its own R and C | {lc['loop_vs_its_eq6_pct']:+.2g} % |")
-        L.append(f"| loop: edge count against 1/(tr + tf) | {lc['loop_twoway_pct']:+.2g} % |")
-        L.append("")
-        L.append("The loop shares the study's R and C models, so it checks the algebra and "
-                 "the measurement (edge count, steps), not the circuit's own losses.")
+        add("")
+        add("## Second simulation (`sizing/loop.py`)")
+        add("")
+        add("A transient of a behavioural relaxation loop at tt, 27 C, with the kit's "
+            f"res_xhigh_po string ({R_UNITS} units) and MiM units ({C_UNITS}). The comparator, "
+            "switches and current copies are ideal, which is allowed in this cross-check only. "
+            f"Vin = {lc['vin_v']:.2f} V, dV = {lc['dv_v']:.3f} V.")
+        add("")
+        add("| figure | value |")
+        add("|---|---:|")
+        add(f"| f of the study (eq. (6), extracted R, MiM units' C) | {lc['f_study_hz'] / 1e3:.4f} kHz |")
+        add(f"| f of the loop, edge count | {lc['f_loop_hz'] / 1e3:.4f} kHz |")
+        add(f"| loop against the study | {lc['loop_vs_study_pct']:+.4f} % (within {LOOP_TOL_PCT:g} %) |")
+        add(f"| loop against eq. (6) with its own R and C | {lc['loop_vs_its_eq6_pct']:+.2g} % |")
+        add(f"| loop, edge count against 1/(tr + tf) | {lc['loop_twoway_pct']:+.2g} % |")
+        add("")
+        add("The loop shares the study's R and C models, so it checks the algebra and the "
+            "measurement, not the circuit's own losses.")
     if paper_md:
-        L.append("")
-        L.append(paper_md.strip())
-    L.append("")
+        add("")
+        add(paper_md.strip())
+    add("")
     return "\n".join(L)
 
 
@@ -706,13 +1032,13 @@ def write_outputs(design, temps, drift, sources, design_path, report_path, paper
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="sizing study of wool_vco: solve and report")
     ap.add_argument("--extract", default="build/sizing/extract.json")
     ap.add_argument("--limits", default="signoff/wool.limits.toml")
     ap.add_argument("--loop", default=None, help="JSON of the second simulation (sizing/loop.py)")
     ap.add_argument("--paper", action="store_true", help="add the paper cross-check (sizing/paper.py)")
     ap.add_argument("--design", default="sizing/design.json")
-    ap.add_argument("--report", default="docs/sizing.md")
+    ap.add_argument("--report", default="doc/sizing.md")
     a = ap.parse_args(argv)
     try:
         ex = load_extract(a.extract)

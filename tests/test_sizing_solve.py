@@ -1,7 +1,3 @@
-"""Tests of sizing/solve.py: the equations against hand calculation, the
-worst pick in both orders, the minimax window on a case with a known answer,
-bad inputs that must fail naming the file, and a deterministic write.  The
-extraction here is made in the test (no ngspice)."""
 import json
 import math
 import sys
@@ -17,11 +13,16 @@ import solve  # noqa: E402
 LIMITS = ROOT / "signoff" / "wool.limits.toml"
 
 
-def small_extract(path, drop27=False, short=False):
-    """An extraction of plausible shape: R flat (sign-off set), C flat, VBE
-    falling 1.85 mV/K, dVBE = Vt ln 8; the older set's R with tc1 -1.47e-3,
-    tc2 2.7e-6 about 25 C; corners scale R and C by 1.15 / 1.136 (high)
-    and 0.85 / 0.873 (low)."""
+def older_r(l, t, tnom=27.0):
+    end, body = solve.older_parts(l)
+    d = np.asarray(t, float) - tnom
+    return end + body * (1 - 1.47e-3 * d + 2.7e-6 * d * d)
+
+
+def small_extract(path, drop27=False, short=False, head_off=0.0, drop=None):
+    # R flat in the sign-off set, C flat, VBE falling 1.85 mV/K, dVBE = Vt ln 8;
+    # the older set as its model: an end without TC and a body with tc1 -1.47e-3,
+    # tc2 2.7e-6 about 27 C; corners scale R and C by 1.15 / 1.136 and 0.85 / 0.873
     T = sorted(list(range(-40, 130, 5)) + ([] if drop27 else [27]))
     t = np.array(T, float)
     vt = 1.380649e-23 * (t + 273.15) / 1.602176634e-19
@@ -35,16 +36,22 @@ def small_extract(path, drop27=False, short=False):
         if short:
             d["vbe1"] = d["vbe1"][:-1]
         return d
-    old = 30019 * (1 - 1.47e-3 * (t - 25) + 2.7e-6 * (t - 25) ** 2)
+    head_check = {"l_um": {"r_short": 6.0, "r_long": 45.0},
+                  "r_short": list(older_r(6.0, t) * (1 + head_off)),
+                  "r_long": list(older_r(45.0, t))}
     ex = {"generated_by": "tests/test_sizing_solve.py", "kit": "sky130A", "temps": T,
           "design_current_a": 1e-6,
           "units": {"res_w": 1.41, "res_l": 21, "mim_w": 10, "mim_l": 10},
           "corners": {"tt": "tt", "ss_cold": "hh", "ss_hot": "hh", "ff_cold": "ll",
                       "ff_hot": "ll", "sf_cold": "ll", "fs_hot": "hh"},
           "data": {"tt": mk(1, 1), "hh": mk(1.15, 1.136), "ll": mk(0.85, 0.873)},
-          "r_unit_older_set_tt": list(old),
+          "r_unit_older_set_tt": list(older_r(21.0, t)),
+          "head_check_older_set_tt": head_check,
+          "older_set": {"tc1": -1.47e-3, "tc2": 2.7e-6, "tnom": 27.0},
           "card": {"body_tc1": -2.47e-3, "body_tc2": 2.7e-6, "head_tc1": -4.3e-4,
                    "head_tc2": -1.3e-5, "tnom": 25}}
+    if drop:
+        del ex[drop]
     Path(path).write_text(json.dumps(ex))
     return path
 
@@ -110,15 +117,6 @@ def test_minimax_finds_the_flat_window():
     a, b = 3.33e-3, 2.8e-3
     x = solve.minimax_x(t + 27, np.ones_like(t), np.ones_like(t), 1 + a * t, 1 - b * t)
     assert x == pytest.approx(b / (a + b), abs=1e-6)
-
-
-def test_window_taps_ratio():
-    c0, s, u = solve.window_taps(0.355, 0.70, 4)
-    dv = [u * (c0 + k) for k in s]
-    assert dv[0] <= 0.355 + 1e-12 and dv[-1] >= 0.70 * 0.99
-    steps = [dv[i + 1] / dv[i] - 1 for i in range(63)]
-    assert min(steps) > 0          # monotonic
-    assert max(steps) < 0.013      # the plan's step budget holds for this range
 
 
 def test_missing_extract_fails(tmp_path):
@@ -191,3 +189,170 @@ def test_loop_check_within_one_percent_both_ways(off_pct, ok):
 def test_loop_check_with_a_missing_figure_fails():
     with pytest.raises(solve.SizingError):
         solve.loop_check({"inputs": {"vin_v": 0.5}, "figures": {}}, 1e6, 5e-12)
+
+
+# RESISTOR PARTITION
+
+def test_device_resistance_by_hand():
+    # heads 2 x 188.2 / (1.354 + 1.41) = 136.18 ohm, body 2000 (21 - 0.0592) / 1.354 = 30931.8 ohm
+    assert solve.r_of_l(21.0) == pytest.approx(136.18 + 30931.8, abs=0.2)
+    # older set: end -46.62/1.41^2 + 331.73/1.41 + 20.576 = 232.40 ohm, body 2000 x 6 / 1.41
+    end, body = solve.older_parts(6.0)
+    assert end == pytest.approx(232.40, abs=0.01)
+    assert end + body == pytest.approx(8742.9, abs=0.2)      # ngspice, older set, l = 6 um
+    assert solve.l_of_r(solve.r_of_l(13.37)) == pytest.approx(13.37, abs=1e-9)
+
+
+def test_head_share_is_the_older_sets():
+    # 232.4 / (232.4 + 2000 l / 1.41) = 2 % at l = 8.028 um
+    assert solve.head_share(8.0) == pytest.approx(0.020069, abs=2e-6)
+    assert solve.head_share(8.06) < 0.02 < solve.head_share(8.0)
+
+
+def test_long_resistor_fewest_devices_on_grid():
+    dev = solve.long_resistor("r2", 1.463e6)
+    assert dev["count"] == 20                               # 1.463 M / 73.9 k (l = 50 um) = 19.8
+    assert dev["l_um"] <= solve.L_LONG_MAX
+    assert round(dev["l_um"] / solve.GRID, 6) == round(dev["l_um"] / solve.GRID)
+    assert solve.device_ohm(dev) == pytest.approx(1.463e6, rel=2e-4)
+
+
+def test_tap_string_equal_ratio():
+    q, lengths, taps = solve.tap_string(874.8e3, 2090.5e3)
+    assert q - 1 == pytest.approx((2090.5 / 874.8) ** (1 / 63) - 1, rel=1e-12)
+    steps = [taps[k + 1] / taps[k] - 1 for k in range(63)]
+    assert max(steps) - min(steps) < 2e-5
+    assert taps[-1] >= 2090.5e3
+    assert len(lengths) == 63
+
+
+def geometric(lo, steps):
+    taps = [lo]
+    for s in steps:
+        taps.append(taps[-1] * (1 + s))
+    return taps
+
+
+def base_devices(l_seg=12.0):
+    return ([{"name": "r1", "count": 2, "l_um": 41.835, "long": True}]
+            + [{"name": f"seg{k:02d}", "count": 1, "l_um": l_seg} for k in range(1, 64)])
+
+
+@pytest.mark.parametrize("step, ok", [(0.01399, True), (0.01401, False)])
+def test_check_partition_step_limit(step, ok):
+    taps = geometric(1e6, [step] * 63)
+    args = (base_devices(), taps, 1e6 * 1e-6, taps[-1] * 1e-6, 1e-6)
+    if ok:
+        solve.check_partition(*args)
+    else:
+        with pytest.raises(solve.SizingError, match="code step"):
+            solve.check_partition(*args)
+
+
+@pytest.mark.parametrize("second, ok", [(0.013899, True), (0.013901, False)])
+def test_check_partition_step_spread(second, ok):
+    # 1.38 % and the second value alternate: spread 0.99e-4 passes, 1.01e-4 fails
+    taps = geometric(1e6, [0.0138 if k % 2 else second for k in range(63)])
+    args = (base_devices(), taps, 1.0, taps[-1] * 1e-6, 1e-6)
+    if ok:
+        solve.check_partition(*args)
+    else:
+        with pytest.raises(solve.SizingError, match="spread"):
+            solve.check_partition(*args)
+
+
+@pytest.mark.parametrize("l_seg, ok", [(8.06, True), (8.0, False)])
+def test_check_partition_head_share_limit(l_seg, ok):
+    taps = geometric(1e6, [0.0139] * 63)
+    args = (base_devices(l_seg), taps, 1.0, taps[-1] * 1e-6, 1e-6)
+    if ok:
+        solve.check_partition(*args)
+    else:
+        with pytest.raises(solve.SizingError, match="head share"):
+            solve.check_partition(*args)
+
+
+@pytest.mark.parametrize("lo, hi, match", [
+    (1.0, None, None), (0.9999, None, "lowest"), (1.0, 1.0001, "highest")])
+def test_check_partition_range(lo, hi, match):
+    taps = geometric(1e6, [0.0139] * 63)
+    hi = taps[-1] * 1e-6 * (hi or 1.0)
+    args = (base_devices(), taps, lo, hi, 1e-6)
+    if match is None:
+        solve.check_partition(*args)
+    else:
+        with pytest.raises(solve.SizingError, match=match):
+            solve.check_partition(*args)
+
+
+@pytest.mark.parametrize("extra, ok", [(185, True), (186, False)])
+def test_check_partition_count_limit(extra, ok):
+    # 2 + 63 + extra devices: 250 passes, 251 fails
+    devices = base_devices() + [{"name": "rvi", "count": extra, "l_um": 21.0}]
+    taps = geometric(1e6, [0.0139] * 63)
+    args = (devices, taps, 1.0, taps[-1] * 1e-6, 1e-6)
+    if ok:
+        solve.check_partition(*args)
+    else:
+        with pytest.raises(solve.SizingError, match="251 resistor devices"):
+            solve.check_partition(*args)
+
+
+@pytest.mark.parametrize("l_long, ok", [(10.0, True), (9.995, False)])
+def test_check_partition_body_limit(l_long, ok):
+    devices = base_devices()
+    devices[0]["l_um"] = l_long
+    taps = geometric(1e6, [0.0139] * 63)
+    args = (devices, taps, 1.0, taps[-1] * 1e-6, 1e-6)
+    if ok:
+        solve.check_partition(*args)
+    else:
+        with pytest.raises(solve.SizingError, match="under 10 um"):
+            solve.check_partition(*args)
+
+
+def test_window_current_by_hand():
+    # q = (0.7317 / 0.3062)^(1/63) = 1.013925; lowest segment 0.3062 / Iw x 0.013925:
+    # 400 nA gives 10.66 kohm, l = 7.35 um, head share 2.18 %; 350 nA gives 12.18 kohm, 1.95 %
+    assert solve.window_iw(0.3062, 0.7317) == pytest.approx(350e-9)
+
+
+def test_head_share_error_by_hand():
+    t = np.array([-40.0, 27.0, 125.0])
+    p = np.array([0.8, 1.0, 1.3])
+    v = np.array([1.2, 1.0, 0.7])
+    ones = np.ones(3)
+    err = solve.head_share_error(t, 0.7, p, v, ones * 1.01, ones * 1.01, ones * 1.01)
+    assert np.allclose(err, 0.0)
+    # only the PTAT resistor 1 % high at every T: window falls by x (1 - 1/1.01) where p = v = 1
+    err = solve.head_share_error(t, 0.7, ones, ones, ones * 1.01, ones, ones)
+    assert err == pytest.approx(-0.7 * (1 - 1 / 1.01) * ones)
+    # the string alone 0.1 % high
+    err = solve.head_share_error(t, 0.7, p, v, ones, ones, ones * 1.001)
+    assert err == pytest.approx(0.001 * ones)
+
+
+def test_solve_partition_of_small_extract(tmp_path):
+    ex = solve.load_extract(small_extract(tmp_path / "e.json"))
+    design, *_ = solve.solve(ex, solve.load_limits(LIMITS))
+    pa, tr = design["partition"], design["trim"]
+    assert pa["count"] <= solve.COUNT_MAX
+    assert len(pa["taps"]) == 64
+    assert tr["worst_step"] - tr["least_step"] <= solve.STEP_SPREAD_MAX
+    assert all(dev["head_share"] <= solve.HEAD_SHARE_MAX for dev in pa["devices"])
+    assert tr["lowest_v"] <= tr["dv_low_v"] and tr["highest_v"] >= tr["dv_high_v"]
+    assert set(design["head_share_tc_error_pct"]["older"]) == {"0", "32", "63"}
+
+
+def test_head_model_off_the_ngspice_run_fails(tmp_path):
+    ex = solve.load_extract(small_extract(tmp_path / "e.json", head_off=1e-3))
+    with pytest.raises(solve.SizingError, match="head model: r_short"):
+        solve.solve(ex, solve.load_limits(LIMITS))
+
+
+@pytest.mark.parametrize("key", ["head_check_older_set_tt", "older_set"])
+def test_extract_without_the_older_set_fails(tmp_path, key):
+    p = small_extract(tmp_path / "e.json", drop=key)
+    with pytest.raises(solve.SizingError) as e:
+        solve.load_extract(p)
+    assert key in str(e.value) and "e.json" in str(e.value)

@@ -28,7 +28,7 @@ generators and adding its own wiring, dummies and rings; a parameter outside
 the kit's rules stops the script with an error naming the parameter. Each
 default instance is a cell of the sign-off library, with an xschem schematic
 and symbol in `xschem/` written apart from the layout. Figures of the cells
-against hand calculation are in `docs/primitives.md`.
+against hand calculation are in `doc/primitives.md`.
 
 ## Set-up
 
@@ -49,30 +49,32 @@ which is not a sign-off.
     make         # every GDS (build/gds/) and netlist (build/netlist/) from source
     make test    # pytest, the own structure check, then signoff run signoff/wool.toml
 
-The sizing study, `make sizing` (`sizing/`: the kit's temperature behaviour
-by ngspice, the reference paper's equations (5) to (7) and (18), (19) in
-sympy, the window, full scale and trim), writes `sizing/design.json` and
-`docs/sizing.md`; `make test` reruns it and fails when the committed files
+The sizing study (`make sizing`) takes the kit's temperature behaviour from
+ngspice and solves the window, full scale, trim and resistor partition from
+the reference paper's equations. It writes `sizing/design.json` and
+`doc/sizing.md`, and `make test` reruns it and fails when the committed files
 would change.
 
-Other targets: `make check-structures` (every guard ring closed around all
-devices, and a dummy at both ends of every row of devices:
-`checks/structures.py`), `make figures` (the extracted R and C figures
-of `docs/primitives.md`), `make kit-res-tc` (the resistor's temperature
-behaviour in the kit's two model sets; `doc/design_review.rst`).
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make check-structures` | every guard ring closed around all devices, a dummy at both ends of every row (`checks/structures.py`) |
+| `make figures` | the extracted R, C and VBE-difference figures of `doc/primitives.md` |
+| `make kit-res-tc` | the resistor's temperature behaviour in the kit's two model sets |
+| `make cost` | CPU time of the old and new resistor partitions in ngspice (`doc/ci.md`), outside CI |
 
 CI is `bash .ci/run`: it installs what it uses, builds everything from source,
 runs `make test`, prints `signoff/pending` and its own wall time
-(`docs/ci.md`).
+(`doc/ci.md`).
 
 ## Layout of the repository
 
     lib/       Magic Tcl primitives, one cell per file; wool.tcl (helpers), build.tcl (driver)
     xschem/    schematics and symbols; xschemrc
-    sizing/    sizing study (extract.py, solve.py, loop.py, paper.py); design.json (generated)
+    sizing/    sizing study (extract.py, solve.py, loop.py, paper.py, cost.py); design.json (generated)
     checks/    own layout-structure check (guard rings)
     benches/   ngspice decks and figure scripts
     signoff/   wool.toml, wool.limits.toml (locked copy), pending
     tests/     pytest; tests/cases/ own inputs, tests/faults/ deliberate test bugs
-    docs/      figures, review table, CI budget
-    doc/       design review of the plan (cases and what became of them)
+    doc/       primitive figures, sizing report, design review table, CI time
