@@ -34,3 +34,49 @@ when the bench is added:
 That is about 40 core-minutes of benches, about 20 minutes of wall time on 2
 cores, on top of the 168 s measured here and the extraction of wool_vco. Each
 later issue adds its measured figures to this table against these ceilings.
+
+## Resistor partitions
+
+Every res_xhigh_po is a subcircuit with behavioural sources, so the resistor
+count of the top sets much of the transient cost (DR11). `make cost` runs
+`sizing/cost.py`, which places the behavioural relaxation loop of
+`sizing/loop.py` (32 V-to-I units, 24 MiM units) beside the window resistors of
+each partition and simulates 20 us at a 20 ns maximum step, kit tt, 27 C. The
+window current is 350 nA, and R1 and R2 carry 440 nA and 450 nA. The old
+partition has no kit device for the Vref2 resistor, so its deck uses an ideal
+resistor there, labelled IDEAL. The transistor cases add a 64-to-1 binary tree
+of lvt transmission gates (252 devices, code 32) and a chain of 130 inverters
+(260 devices) driven from the loop's charge enable. The inverter count is our
+own assumption for the logic load, not a figure of the plan.
+
+The figure is ngspice's own `Transient analysis time` (user CPU of the run
+during the transient), so the library load of about 4 to 5 s a run is left
+out.
+
+| case | resistor devices | transistors | tran CPU for 20 us (s) | CPU s per simulated us |
+|---|---:|---:|---:|---:|
+| dr11 (old partition) | 1474 | 0 | 94.96 | 4.75 |
+| vi_only (V-to-I units only) | 32 | 0 | 1.26 | 0.063 |
+| new (partition of sizing/design.json) | 140 | 0 | 4.53 | 0.227 |
+| new_mos | 140 | 512 | 25.78 | 1.29 |
+| old_mos | 1474 | 512 | 229.21 | 11.46 |
+
+The table comes from one run of `make cost` (`python3 sizing/cost.py --jobs 2`)
+on this machine on 2026-12-25 at 00:05 UTC, one thread per ngspice run and two
+runs at once, with the new partition and its Iw read from the regenerated
+`sizing/design.json`. Other jobs shared the machine during the run (load
+average up to about 7). A repeat of dr11 and vi_only at 00:12 UTC gave 95.28 s
+and 1.23 s. `make cost` writes every figure to `build/sizing/cost.json`.
+
+The old partition took 94.96 s against the 78.8 s of DR11 (ratio 1.21), and the
+V-to-I units alone took 1.26 s against 1.3 s (ratio 0.97). Both agree with DR11
+within a factor of two. The new partition cuts the resistor cost about 21 times,
+and with the assumed 512 transistors the transistors take most of the CPU time.
+
+A transfer run at five Vin points from 0.1 to 1.0 V (20, 65, 110, 155 and
+200 kHz) and 1.5 periods a point simulates about 129 us. At the 1.29 s/us of
+new_mos that is about 166 s a corner against the 40 s ceiling above, and the
+extracted top is expected to cost more than this skeleton. Unless the logic
+load is much smaller than the one assumed here, the transfer bench cannot meet
+its ceiling in this form. The new partition without transistors (0.227 s/us)
+would take about 29 s.
