@@ -25,7 +25,9 @@ STRUCTURES := build/gds/wool_guard_ring.gds:wool_guard_ring:ring \
               build/gds/wool_mirror.gds:wool_mirror:b
 
 GDS       := $(CELLS:%=build/gds/%.gds)
-NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+# Blocks whose schematic a script types out.
+TYPED     := wool_ref
+NETLISTS  := $(sort $(CELLS:%=build/netlist/%.spice) $(TYPED:%=build/netlist/%.spice))
 
 .PHONY: all gds netlists test pytest check-structures signoff figures kit-res-tc sizing sizing-check cost clean
 all: gds netlists
@@ -37,6 +39,9 @@ build/gds/%.gds: $(LIBTCL)
 	@mkdir -p build/gds
 	WOOL_CELL=$* WOOL_GDS=$@ $(MAGIC) lib/build.tcl </dev/null >build/gds/$*.build.log 2>&1 \
 	  || { cat build/gds/$*.build.log; rm -f $@; exit 1; }
+
+xschem/wool_ref.sch xschem/wool_ref.sym: xschem/wool_ref.py
+	$(PYTHON) xschem/wool_ref.py
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	@mkdir -p build/netlist "$(HOME)/.xschem"

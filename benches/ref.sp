@@ -1,0 +1,77 @@
+wool_ref bench: window on a string load, Vref2, supply and temperature
+* Iw runs through the load into Vref2, as it will through the DAC string.
+* Bias outputs sink into 0.6 V, about a comparator's NMOS diode.
+vdd vdd 0 {vdd}
+xref vdd 0 iwp vref2 ibp ibn ibv wool_ref
+viw iwp iw 0
+xload iw t1 t2 t3 t4 t5 t6 t7 vref2 0 wool_res_array
+vbp ibp 0 0.6
+vbn ibn 0 0.6
+vbv ibv 0 0.6
+
+* The start-up latch and the core's zero-current state give the DC solution more than one
+* root, so every op starts from the running core.
+.nodeset v(xref.h)={vdd} v(xref.g)=0 v(xref.pg)={vdd-0.45} v(xref.pc)={vdd-0.45}
++ v(xref.ea)=0.65 v(xref.eb)=0.65 v(xref.ec)=0.65 v(xref.f2)=0.75
+
+.control
+* older model set's resistor TC (sizing/design.json, tc.older)
+set tc1 = -1.45862e-3
+set tc2 = 2.67911e-6
+let vnom = @vdd[dc]
+set vnom = $&vnom
+
+* AT THE CORNER
+op
+let window = v(iw) - v(vref2)
+let idd = -i(vdd) - i(viw) - i(vbp) - i(vbn) - i(vbv)
+set ref_window = $&window
+let vref2 = v(vref2)
+set ref_vref2 = $&vref2
+set ref_idd = $&idd
+let iw = i(viw)
+set ref_iw = $&iw
+let ib = i(vbp)
+set ref_ib = $&ib
+
+* SUPPLY
+alter vdd dc = 1.62
+op
+let window = v(iw) - v(vref2)
+set vlow = $&window
+alter vdd dc = 1.98
+op
+let window = v(iw) - v(vref2)
+set vhigh = $&window
+echo supply $vlow $vhigh
+alter vdd dc = $vnom
+
+* TEMPERATURE
+option temp = 27
+op
+let window = v(iw) - v(vref2)
+set v27 = $&window
+set worst = 0
+foreach t -40 -10 60 90 125
+  option temp = $t
+  op
+  let dt = $t - 27
+  let err = abs((v(iw) - v(vref2)) * (1 + $tc1 * dt + $tc2 * dt * dt) / $v27 - 1) * 100
+  let serr = ((v(iw) - v(vref2)) * (1 + $tc1 * dt + $tc2 * dt * dt) / $v27 - 1) * 100
+  echo T $t err $&serr
+  if err > $worst
+    set worst = $&err
+  end
+end
+
+setplot const
+let ref_window = $ref_window
+let ref_vref2 = $ref_vref2
+let ref_idd = $ref_idd * 1e6
+let ref_iw = $ref_iw * 1e9
+let ref_ib = $ref_ib * 1e9
+let ref_window_supply = abs($vhigh - $vlow) / $ref_window * 100
+let ref_window_tc = $worst
+print ref_window ref_vref2 ref_idd ref_iw ref_ib ref_window_supply ref_window_tc
+.endc
+.end
