@@ -12,8 +12,8 @@ XSCHEM    := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type me
 
 # The cells of the sign-off library: default instances of the primitives.
 CELLS     := wool_guard_ring wool_res_array wool_mim_array wool_diffpair_cc wool_pnp_cc8 \
-             wool_mirror
-LIBTCL    := lib/wool.tcl lib/build.tcl $(wildcard lib/wool_*.tcl)
+             wool_mirror wool_ref
+LIBTCL    := lib/wool.tcl lib/build.tcl $(wildcard lib/wool_*.tcl) $(wildcard cells/*.tcl)
 
 # The own structure check: GDS:CELL:NET of each cell with a guard ring.
 # NET '-': no guard ring by design (the MiM array lies on met3/met4).
@@ -22,9 +22,13 @@ STRUCTURES := build/gds/wool_guard_ring.gds:wool_guard_ring:ring \
               build/gds/wool_mim_array.gds:wool_mim_array:- \
               build/gds/wool_diffpair_cc.gds:wool_diffpair_cc:b \
               build/gds/wool_pnp_cc8.gds:wool_pnp_cc8:c \
-              build/gds/wool_mirror.gds:wool_mirror:b
+              build/gds/wool_mirror.gds:wool_mirror:b \
+              build/gds/wool_ref.gds:wool_ref:vss
 
 GDS       := $(CELLS:%=build/gds/%.gds)
+# wool_ref has no layout yet, so its hand check reads the schematic.
+REF_NETLIST := build/netlist/wool_ref.spice
+
 # Blocks whose schematic a script types out.
 TYPED     := wool_ref
 NETLISTS  := $(sort $(CELLS:%=build/netlist/%.spice) $(TYPED:%=build/netlist/%.spice))
@@ -85,6 +89,7 @@ figures: gds netlists
 	$(PYTHON) benches/res_array_r.py
 	$(PYTHON) benches/mim_array_c.py
 	$(PYTHON) benches/pnp_dvbe.py
+	$(PYTHON) benches/ref_iptat.py --netlist $(REF_NETLIST)
 
 # Issue 6 case 1: R(T) of one res_xhigh_po unit in the kit's two model sets.
 kit-res-tc:

@@ -10,7 +10,9 @@ vbn ibn 0 0.6
 vbv ibv 0 0.6
 
 * The start-up latch and the core's zero-current state give the DC solution more than one
-* root, so every op starts from the running core.
+* root, so every op starts from the running core, by gmin stepping (a Newton start
+* overflowed in one mismatch sample).
+.option noopiter
 .nodeset v(xref.h)={vdd} v(xref.g)=0 v(xref.pg)={vdd-0.45} v(xref.pc)={vdd-0.45}
 + v(xref.ea)=0.65 v(xref.eb)=0.65 v(xref.ec)=0.65 v(xref.f2)=0.75
 

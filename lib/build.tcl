@@ -12,6 +12,9 @@
 if {[catch {
     set here [file dirname [file normalize [info script]]]
     source [file join $here wool.tcl]
+    foreach f [lsort [glob -nocomplain -directory [file join $here .. cells] *.tcl]] {
+        source $f
+    }
     if {![info exists env(WOOL_CELL)] || $env(WOOL_CELL) eq ""} {
         error "build.tcl: WOOL_CELL is not set"
     }

@@ -3,7 +3,7 @@
 # cascode row, and a guard ring that ties the body.
 #
 #   wool_mirror ?-flavour DEV? ?-w UM? ?-l UM? ?-ratio LIST? ?-cascode 0|1?
-#               ?-b NAME?
+#               ?-diode 0|1? ?-b NAME?
 #
 #   -flavour  the kit device of every unit: nfet_01v8, nfet_01v8_lvt or
 #             pfet_01v8_lvt (default pfet_01v8_lvt; a diode-connected PMOS is
@@ -17,12 +17,14 @@
 #             (default {1 1 2}); at most 64 units in all
 #   -cascode  0: one row (default); 1: a second row of cascode units of the
 #             same size and order above the mirror row, gates on port vc
+#   -diode    1: d_in is the diode (default); 0: no diode, the mirror gate
+#             is port g, driven from outside (d_in is then one more output)
 #   -b        port name of the body (default b): the guard ring's net, which
 #             also holds every dummy off
 #
 # Ports: d_in, d_out0, d_out1, ... (one per entry of -ratio after the
 # first), s (the mirror units' sources), b (body, the ring), and vc with
-# -cascode 1.  s and b are separate ports: the cell does not tie them (the
+# -cascode 1, and g with -diode 0.  s and b are separate ports: the cell does not tie them (the
 # default instance does not either); the level above ties s to b where the
 # mirror's source is its rail.
 #
@@ -53,17 +55,22 @@
 #     per unit.  The mirror's sources go down to the s track below; the
 #     cascode units' right strips (drains) go up on met2 to their branch's
 #     met3 track in a channel above.  The cascode gates are joined by their
-#     own met1 bus, labelled vc; the mirror gate bus takes d_in through a
-#     met2 strap from each d_in cascode unit's drain strip down to a via1 on
-#     the bus.
+#     own met1 bus; the mirror gate bus takes d_in through a met2 strap
+#     from each d_in cascode unit's drain strip down to a via1 on the bus.
+#   - Gate tracks: a gate bus that is a port (vc, and g with -diode 0) has
+#     a met3 track over it, joined to it by a via1 and via2 stack on every
+#     active unit's gate, half way between its strips.  A unit too short
+#     for the stack between the met2 straps there (l under about 0.8 um)
+#     gets no gate tracks, and the port is labelled on the bus's met1.
 #   - Dummies: a met1 plate over the dummy covers its two strips and its
 #     gate contact and runs to the ring, so gate, drain, source and body are
 #     all on the body net b (off: Vgs = 0).
 #   - Ring: wool_guard_ring -kind p (nfet) or -kind n (pfet, with an n-well
 #     painted over the whole inner box, so all units sit in one n-well that
 #     the ring ties), net b, labelled on its met1.
-#   - The tracks (met3) run from left of the ring over it to the last
-#     column; each is labelled with its port at its left end.
+#   - The tracks (met3), gate tracks included, run from left of the ring
+#     over it to the last column; each is labelled with its port at its
+#     left end.
 # Returns the cell's outer box in microns {x0 y0 x1 y1}.
 
 namespace eval wool_mirror {
@@ -93,6 +100,8 @@ namespace eval wool_mirror {
     variable busx    0.10    ;# gate bus: the contact's met1 plus this above
     variable stub    0.60    ;# track beyond the ring's outer edge
     variable ringw   0.47
+    variable gv      0.40    ;# gate track stack: via1 and via2 squares
+    variable gpad    0.50    ;# and their met1 and met2 pads
 }
 
 # The unit order of one row: a list of branch indices (see the header).
@@ -209,7 +218,7 @@ proc wool_mirror::totrack {x y0 y1 yt} {
 proc wool_mirror {args} {
     set me wool_mirror
     set p [wool::params $me {
-        flavour pfet_01v8_lvt w 2 l 4 ratio {1 1 2} cascode 0 b b
+        flavour pfet_01v8_lvt w 2 l 4 ratio {1 1 2} cascode 0 diode 1 b b
     } $args]
 
     # ---- parameter checks ----------------------------------------------
@@ -244,12 +253,16 @@ proc wool_mirror {args} {
     if {$cascode ni {0 1}} {
         error "$me: parameter 'cascode' must be 0 or 1, got '$cascode'"
     }
+    set diode [dict get $p diode]
+    if {$diode ni {0 1}} {
+        error "$me: parameter 'diode' must be 0 or 1, got '$diode'"
+    }
     set b [dict get $p b]
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $b]} {
         error "$me: parameter 'b' is not a port name: '$b'"
     }
-    if {$b in {d_in s vc} || [regexp {^d_out[0-9]+$} $b]} {
-        error "$me: parameter 'b' = '$b' clashes with the ports d_in, d_outK, s, vc"
+    if {$b in {d_in s vc g} || [regexp {^d_out[0-9]+$} $b]} {
+        error "$me: parameter 'b' = '$b' clashes with the ports d_in, d_outK, s, vc, g"
     }
 
     set gap    $wool_mirror::gap
@@ -379,7 +392,7 @@ proc wool_mirror {args} {
             # mirror drain (left strip) down to its branch's track
             wool_mirror::via1 $L $yM {}
             wool_mirror::totrack $L $yM [expr {$yM + $v1y}] $yt($net)
-            if {$k == 0} {
+            if {$k == 0 && $diode} {
                 # diode: the d_in drain strip up into the gate bus (met1)
                 wool::rect m1 [expr {$L - $sw}] [expr {$yM + $diffh - 0.01}] [expr {$L + $sw}] [lindex $ybusM 0]
             }
@@ -393,7 +406,7 @@ proc wool_mirror {args} {
             set ytopC [expr {$yC + $diffh}]
             wool_mirror::via1 $R {} $ytopC
             wool_mirror::totrack $R [expr {$ytopC - $v1y}] $ytopC $yt($net)
-            if {$k == 0} {
+            if {$k == 0 && $diode} {
                 # diode: a met2 strap from the d_in drain strip down to a
                 # via1 (0.32 wide, 0.26 tall) inside the mirror gate bus
                 set b1 [lindex $ybusM 1]
@@ -401,6 +414,38 @@ proc wool_mirror {args} {
                 wool::rect m2 [expr {$R - $hm2}] [expr {$b1 - 0.26}] [expr {$R + $hm2}] $ytopC
             }
         }
+    }
+
+    # ---- gate tracks ---------------------------------------------------------
+    # The stack sits half way between the unit's strips; the met2 straps on
+    # the strips (the internal node under g, the cascode drain under vc) must
+    # clear its met2 pad.
+    set gates {}
+    if {!$diode} { lappend gates g [expr {([lindex $ybusM 0] + [lindex $ybusM 1]) / 2.0}] }
+    if {$cascode} { lappend gates vc [expr {([lindex $ybusC 0] + [lindex $ybusC 1]) / 2.0}] }
+    set hv [expr {$wool_mirror::gv / 2.0}]
+    set hp [expr {$wool_mirror::gpad / 2.0}]
+    set room [expr {($sxr - $sxl) / 2.0}]
+    set need [expr {$hp + 0.14 + $hm2}]
+    set gtracks [expr {$room >= $need - 1e-9}]
+    if {!$gtracks} {
+        foreach {n yg} $gates {
+            set yb [expr {$n eq "g" ? $ybusM : $ybusC}]
+            wool::pin $n metal1 $ga [lindex $yb 0] [expr {$ga + 0.5}] [lindex $yb 1]
+        }
+        set gates {}
+    }
+    foreach {n yg} $gates {
+        for {set c 1} {$c <= $nunits} {incr c} {
+            set xg [expr {([lindex $xl $c] + [lindex $xr $c]) / 2.0}]
+            foreach layer {m1 m2} {
+                wool::rect $layer [expr {$xg - $hp}] [expr {$yg - $hp}] [expr {$xg + $hp}] [expr {$yg + $hp}]
+            }
+            foreach v {via1 via2} {
+                wool::rect $v [expr {$xg - $hv}] [expr {$yg - $hv}] [expr {$xg + $hv}] [expr {$yg + $hv}]
+            }
+        }
+        set yt($n) $yg
     }
 
     # ---- dummies: a met1 plate from the ring over the whole dummy ------------
@@ -425,16 +470,13 @@ proc wool_mirror {args} {
     # ---- tracks and ports -------------------------------------------------------
     set Xp0 [expr {$ox0 - $wool_mirror::stub}]
     set Xt1 [expr {[lindex $xr $nunits] + 0.30}]
-    set tracks [concat [list s] $ports]
+    set tracks [concat [list s] $ports [dict keys $gates]]
     foreach n $tracks {
         wool::rect m3 $Xp0 [expr {$yt($n) - $htw}] $Xt1 [expr {$yt($n) + $htw}]
     }
     foreach n $tracks {
         wool::pin $n metal3 $Xp0 [expr {$yt($n) - $htw}] [expr {$Xp0 + 0.50}] [expr {$yt($n) + $htw}]
     }
-    if {$cascode} {
-        wool::pin vc metal1 $ga [lindex $ybusC 0] [expr {$ga + 0.5}] [lindex $ybusC 1]
-    }
-    puts "$me: $flavour w $w l $l, ratio [join $ratio :], cascode $cascode, row order D [join $order { }] D (branch indices, 0 = d_in)"
+    puts "$me: $flavour w $w l $l, ratio [join $ratio :], cascode $cascode, diode $diode, row order D [join $order { }] D (branch indices, 0 = d_in)"
     return [list $Xp0 $oy0 $ox1 $oy1]
 }

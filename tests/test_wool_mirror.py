@@ -1,8 +1,9 @@
 """Parameter checks of wool_mirror: a case just past each limit, a garbled
 and a missing value each stop the script with an error naming the parameter,
 and write no GDS; the limits themselves, the options and the default build;
-the row order is the documented one; the own structure check passes on the
-default and on a cascoded nfet instance."""
+the row order is the documented one; the gate ports are met3 tracks, or met1
+on a unit too short for the track's vias; the own structure check passes on
+the default, on a cascoded nfet instance and on one without a diode."""
 import os
 import subprocess
 import sys
@@ -34,6 +35,9 @@ def test_default_builds(build):
     "-ratio {3 1 2 1} -cascode 1",
     "-flavour nfet_01v8_lvt -cascode 1",
     "-b vdd",
+    "-diode 0",
+    "-diode 0 -cascode 1 -ratio {3 1 2}",
+    "-flavour nfet_01v8_lvt -w 0.42 -l 0.15 -cascode 1 -diode 0",   # no room for gate tracks
 ])
 def test_limits_build(build, args):
     rc, out, gds = build("wool_mirror", args)
@@ -73,6 +77,10 @@ def test_limits_build(build, args):
     ("-b 9x", ["'b'", "not a port name"]),
     ("-b s", ["'b'", "clashes"]),
     ("-b d_out0", ["'b'", "clashes"]),
+    ("-b g", ["'b'", "clashes"]),
+    ("-diode 2", ["'diode'", "0 or 1"]),
+    ("-diode no", ["'diode'", "0 or 1"]),
+    ("-diode", ["'-diode'", "no value"]),
     ("-b", ["'-b'", "no value"]),
     ("-size 3", ["'-size'", "unknown"]),
 ])
@@ -96,11 +104,40 @@ def test_row_order(build, ratio, order):
     assert f"row order D {order} D" in out, out
 
 
-@pytest.mark.parametrize("args", ["", "-flavour nfet_01v8_lvt -cascode 1 -b vss"])
+def gate_labels(gds, cell):
+    """{text: GDS layer number} of the labels that name a gate port."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    found = {}
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            if shape.text.string in ("g", "vc"):
+                found[shape.text.string] = layout.get_info(index).layer
+    return found
+
+
+@pytest.mark.parametrize("args, labels", [
+    ("", {}),                                            # diode: no gate port
+    ("-diode 0", {"g": 70}),                             # met3
+    ("-cascode 1", {"vc": 70}),
+    ("-cascode 1 -diode 0", {"g": 70, "vc": 70}),
+    ("-flavour nfet_01v8_lvt -w 0.42 -l 0.15 -cascode 1 -diode 0", {"g": 68, "vc": 68}),  # met1
+])
+def test_gate_ports(build, args, labels):
+    rc, out, gds = build("wool_mirror", args)
+    assert rc == 0, out
+    assert f"diode {0 if '-diode 0' in args else 1}," in out, out
+    assert gate_labels(gds, "wool_mirror") == labels
+
+
+@pytest.mark.parametrize("args", ["", "-flavour nfet_01v8_lvt -cascode 1 -b vss",
+                                  "-cascode 1 -diode 0 -b vdd"])
 def test_structures_pass(build, args):
     rc, out, gds = build("wool_mirror", args)
     assert rc == 0, out
-    net = "vss" if "vss" in args else "b"
+    net = "vss" if "vss" in args else "vdd" if "vdd" in args else "b"
     p = subprocess.run([PY, str(ROOT / "checks" / "structures.py"), f"{gds}:wool_mirror:{net}"],
                        capture_output=True, text=True, timeout=300)
     assert p.returncode == 0, p.stdout + p.stderr

@@ -22,7 +22,7 @@ CTAT_BRANCHES = [("pc", 20), ("iw", 5), ("vref2", 8)]
 PTAT_PLAIN = [("nb", 4), ("h", 1), ("vn1", 1), ("vn2", 1)]
 NBIAS_BRANCHES = [("nb", 4), ("t1", 10), ("t2", 10), ("vcp", 2)]
 R1_UNITS, R2_UNITS, RV_UNITS = 2, 21, 11
-LEAK_UNITS = 10
+LEAK_UNITS = 20
 COMP_CAP_UNITS = 10            # MiM 10 x 10 um each, on f2
 
 PORTS = ["vdd", "vss", "iw", "vref2", "ib_comp_p", "ib_comp_n", "ib_v2i"]
