@@ -14,14 +14,12 @@ vbv ibv 0 0.6
 * overflowed in one mismatch sample).
 .option noopiter
 .nodeset v(xref.h)={vdd} v(xref.g)=0 v(xref.pg)={vdd-0.45} v(xref.pc)={vdd-0.45}
-+ v(xref.ea)=0.65 v(xref.eb)=0.65 v(xref.ec)=0.65 v(xref.f2)=0.75
++ v(xref.ea)=0.65 v(xref.eb)=0.65 v(xref.ec)=0.65 v(xref.f2)=1.15
 
 .control
 * older model set's resistor TC (sizing/design.json, tc.older)
 set tc1 = -1.45862e-3
 set tc2 = 2.67911e-6
-let vnom = @vdd[dc]
-set vnom = $&vnom
 
 * AT THE CORNER
 op
@@ -37,18 +35,20 @@ let ib = i(vbp)
 set ref_ib = $&ib
 
 * SUPPLY
-alter vdd dc = 1.62
-op
+* A sweep, not three ops: an op at 1.98 V after one at 1.62 V converged to a
+* false root in one mismatch sample (a node at -3e8 V); the sweep did not.
+dc vdd 1.62 1.98 0.06
 let window = v(iw) - v(vref2)
-set vlow = $&window
-alter vdd dc = 1.98
-op
-let window = v(iw) - v(vref2)
-set vhigh = $&window
-echo supply $vlow $vhigh
-alter vdd dc = $vnom
+let vlow = window[0]
+let vmid = window[3]
+let vhigh = window[6]
+set vlow = $&vlow
+set vmid = $&vmid
+set vhigh = $&vhigh
+echo supply $vlow $vmid $vhigh
 
 * TEMPERATURE
+* separate ops: a dc sweep of temp would gmin-step at each of its points
 option temp = 27
 op
 let window = v(iw) - v(vref2)
@@ -58,8 +58,8 @@ foreach t -40 -10 60 90 125
   option temp = $t
   op
   let dt = $t - 27
-  let err = abs((v(iw) - v(vref2)) * (1 + $tc1 * dt + $tc2 * dt * dt) / $v27 - 1) * 100
   let serr = ((v(iw) - v(vref2)) * (1 + $tc1 * dt + $tc2 * dt * dt) / $v27 - 1) * 100
+  let err = abs(serr)
   echo T $t err $&serr
   if err > $worst
     set worst = $&err
@@ -72,7 +72,7 @@ let ref_vref2 = $ref_vref2
 let ref_idd = $ref_idd * 1e6
 let ref_iw = $ref_iw * 1e9
 let ref_ib = $ref_ib * 1e9
-let ref_window_supply = abs($vhigh - $vlow) / $ref_window * 100
+let ref_window_supply = abs($vhigh - $vlow) / $vmid * 100
 let ref_window_tc = $worst
 print ref_window ref_vref2 ref_idd ref_iw ref_ib ref_window_supply ref_window_tc
 .endc

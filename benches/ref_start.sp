@@ -18,7 +18,7 @@ foreach ramp 1u 1m
   alterparam tr = $ramp
   reset
   let tend = $ramp + 200u
-  tran 0.2u $&tend 0 1u uic
+  tran 0.2u $&tend 0 1u
   let t100 = $ramp + 100u
   let window = v(iw) - v(vref2)
   meas tran vfinal find window at=$&tend
