@@ -11,10 +11,11 @@ vbv ibv 0 0.6
 
 * The start-up latch and the core's zero-current state give the DC solution more than one
 * root, so every op starts from the running core, by gmin stepping (a Newton start
-* overflowed in one mismatch sample).
-.option noopiter
+* overflowed in one mismatch sample).  rshunt (1e13 Ohm on every node, under 0.2 pA)
+* rules out false roots in which a node ran to -1e8 V through the resistor model.
+.option noopiter rshunt=1e13
 .nodeset v(xref.h)={vdd} v(xref.g)=0 v(xref.pg)={vdd-0.45} v(xref.pc)={vdd-0.45}
-+ v(xref.ea)=0.65 v(xref.eb)=0.65 v(xref.ec)=0.65 v(xref.f2)=1.15
++ v(xref.ea)=0.65 v(xref.eb)=0.65 v(xref.ec)=0.65
 
 .control
 * older model set's resistor TC (sizing/design.json, tc.older)
