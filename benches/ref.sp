@@ -37,15 +37,28 @@ set ref_ib = $&ib
 
 * SUPPLY
 * A sweep, not three ops: an op at 1.98 V after one at 1.62 V converged to a
-* false root in one mismatch sample (a node at -3e8 V); the sweep did not.
+* false root in one mismatch sample (a node at -3e8 V).  The sweep can land
+* on one too (ff, 125 C, 1.62 V, at 1.80 V), so a sweep with a point off
+* 0 to 1 V is run again from 1.98 V down, and a second miss leaves the
+* figure unprinted, which voids the run.
 dc vdd 1.62 1.98 0.06
 let window = v(iw) - v(vref2)
+let bad = (vecmin(window) lt 0) + (vecmax(window) gt 1)
 let vlow = window[0]
 let vmid = window[3]
 let vhigh = window[6]
+if bad > 0
+  dc vdd 1.98 1.62 -0.06
+  let window = v(iw) - v(vref2)
+  let bad = (vecmin(window) lt 0) + (vecmax(window) gt 1)
+  let vlow = window[6]
+  let vmid = window[3]
+  let vhigh = window[0]
+end
 set vlow = $&vlow
 set vmid = $&vmid
 set vhigh = $&vhigh
+set supply_bad = $&bad
 echo supply $vlow $vmid $vhigh
 
 * TEMPERATURE
@@ -55,12 +68,20 @@ op
 let window = v(iw) - v(vref2)
 set v27 = $&window
 set worst = 0
+set temp_bad = 0
+if window lt 0 | window gt 1
+  set temp_bad = 1
+end
 foreach t -40 -10 60 90 125
   option temp = $t
   op
   let dt = $t - 27
   let serr = ((v(iw) - v(vref2)) * (1 + $tc1 * dt + $tc2 * dt * dt) / $v27 - 1) * 100
   let err = abs(serr)
+  if (v(iw) - v(vref2)) lt 0 | (v(iw) - v(vref2)) gt 1
+    let err = 1e6
+    set temp_bad = 1
+  end
   echo T $t err $&serr
   if err > $worst
     set worst = $&err
@@ -73,8 +94,13 @@ let ref_vref2 = $ref_vref2
 let ref_idd = $ref_idd * 1e6
 let ref_iw = $ref_iw * 1e9
 let ref_ib = $ref_ib * 1e9
-let ref_window_supply = abs($vhigh - $vlow) / $vmid * 100
 let ref_window_tc = $worst
-print ref_window ref_vref2 ref_idd ref_iw ref_ib ref_window_supply ref_window_tc
+print ref_window ref_vref2 ref_idd ref_iw ref_ib ref_window_tc
+if $supply_bad eq 0
+  let ref_window_supply = abs($vhigh - $vlow) / $vmid * 100
+  print ref_window_supply
+else
+  echo ref: both supply sweeps left 0 to 1 V, so ref_window_supply is not printed
+end
 .endc
 .end

@@ -3,7 +3,8 @@ wool_ref power-up: VDD from 0 V in 1 us and in 1 ms, no .ic or nodeset
 * shows time-step glitches of a few percent.
 .param tr = 1u
 * Gear integration: the trapezoidal rule rings on the high-impedance output nodes.
-.option method=gear
+* rshunt (1e13 Ohm on every node) against the resistor model's runaway roots.
+.option method=gear rshunt=1e13
 vdd vdd 0 pwl(0 0 {tr} {vdd})
 xref vdd 0 iwp vref2 ibp ibn ibv wool_ref
 viw iwp iw 0

@@ -379,7 +379,7 @@ proc wool_ref {args} {
 
     # ---- blocks of the shelves, in the order they are shelved
     set shelf {}
-    lappend shelf [wool_ref::mim wool_ref_cf -w 10 -l 10 -rows 2 -cols 5 -top pc -bot vdd]
+    lappend shelf [wool_ref::mim wool_ref_cf -w 10 -l 10 -rows 5 -cols 5 -top ec -bot pc]
     lappend shelf [wool_ref::resistor wool_ref_r2 {-w 1.41 -l 48.70 -units 21 -per_row 21 -taps {0 21} -sub vss} \
         {t0 ec t1 vss sub vss}]
     lappend shelf [wool_ref::resistor wool_ref_rv {-w 1.41 -l 46.85 -units 11 -per_row 11 -taps {0 11} -sub vss} \

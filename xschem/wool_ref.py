@@ -23,7 +23,7 @@ PTAT_PLAIN = [("nb", 4), ("h", 1), ("vn1", 1), ("vn2", 1)]
 NBIAS_BRANCHES = [("nb", 4), ("t1", 10), ("t2", 10), ("vcp", 2)]
 R1_UNITS, R2_UNITS, RV_UNITS = 2, 21, 11
 LEAK_UNITS = 20
-COMP_CAP_UNITS = 10            # MiM 10 x 10 um each, pc to vdd
+COMP_CAP_UNITS = 25            # MiM 10 x 10 um each, Miller from ec (top) to pc
 
 PORTS = ["vdd", "vss", "iw", "vref2", "ib_comp_p", "ib_comp_n", "ib_v2i"]
 
@@ -77,7 +77,7 @@ def devices():
         fet(f"ML{n}A", "pfet_01v8_lvt", LOAD_UNIT, f"x{n}", f"x{n}", "vdd", "vdd")
         fet(f"ML{n}B", "pfet_01v8_lvt", LOAD_UNIT, out, f"x{n}", "vdd", "vdd")
     for i in range(COMP_CAP_UNITS):
-        cap.append((f"CF{i}", 10.0, 10.0, "pc", "vdd"))
+        cap.append((f"CF{i}", 10.0, 10.0, "ec", "pc"))
 
     # start-up
     fet("MST", "nfet_01v8_lvt", (0.42, 20.0), "pg", "g", "vss", "vss")
