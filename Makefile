@@ -26,14 +26,14 @@ STRUCTURES := build/gds/wool_guard_ring.gds:wool_guard_ring:ring \
               build/gds/wool_ref.gds:wool_ref:vss
 
 GDS       := $(CELLS:%=build/gds/%.gds)
-# wool_ref has no layout yet, so its hand check reads the schematic.
+# The Iptat hand check reads the schematic netlist.
 REF_NETLIST := build/netlist/wool_ref.spice
 
 # Blocks whose schematic a script types out.
 TYPED     := wool_ref
 NETLISTS  := $(sort $(CELLS:%=build/netlist/%.spice) $(TYPED:%=build/netlist/%.spice))
 
-.PHONY: all gds netlists test pytest check-structures signoff figures kit-res-tc sizing sizing-check cost clean
+.PHONY: all gds netlists test pytest check-structures signoff figures kit-res-tc sizing sizing-check cost crossings clean
 all: gds netlists
 
 gds: $(GDS)
@@ -90,6 +90,14 @@ figures: gds netlists
 	$(PYTHON) benches/mim_array_c.py
 	$(PYTHON) benches/pnp_dvbe.py
 	$(PYTHON) benches/ref_iptat.py --netlist $(REF_NETLIST)
+
+# Outside CI, after a sign-off run: wool_ref's benches at the crossings that
+# no corner holds, on the extraction of that run.
+SIGNOFF_RUNS := build/signoff/wool
+crossings:
+	@rm -rf build/crossings
+	$(PYTHON) benches/crossings.py $(SIGNOFF_RUNS)/spec/ref/ss_cold --init $(SIGNOFF_RUNS)/spice --out build/crossings/ref
+	$(PYTHON) benches/crossings.py $(SIGNOFF_RUNS)/spec/ref_start/ss_cold --init $(SIGNOFF_RUNS)/spice --out build/crossings/ref_start
 
 # Issue 6 case 1: R(T) of one res_xhigh_po unit in the kit's two model sets.
 kit-res-tc:

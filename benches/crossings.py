@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Runs a sign-off deck again at the crossings that no corner holds (outside CI)."""
 import argparse
 import os
 import re

@@ -1,15 +1,6 @@
 #!/usr/bin/env python3
-"""The PTAT current of wool_ref, V(eb) - V(e8) over R1 in the running block,
-against the wool_pnp_cc8 figure dVBE over the same R1.
-
-    python3 benches/ref_iptat.py [--netlist N] [--pnp N] [--load N]
-
-R1 is every res_xhigh_po device on the resistor path from eb to e8 in the
-block's netlist, valued by ngspice with the devices alone.  Exits non-zero,
-naming the file, when a netlist is missing or garbled, when no resistor path
-joins eb and e8, when ngspice fails, or when the two currents differ by more
-than TOL_PCT.
-"""
+# R1 is every res_xhigh_po device on the resistor path from eb to e8, valued by
+# ngspice with the devices alone, so the hand value needs no extraction of R1.
 import argparse
 import os
 import sys

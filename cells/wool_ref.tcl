@@ -13,9 +13,10 @@ namespace eval wool_ref {
         MK1A nfet_01v8_lvt 4    4   x1   vn1 a1
         MK1B nfet_01v8_lvt 4    4   pg   vn1 b1
         MK2A nfet_01v8_lvt 4    4   x2   vn2 a2
-        MK2B nfet_01v8_lvt 4    4   pc   vn2 b2
+        MK2B nfet_01v8_lvt 4    4   f2   vn2 b2
         MD1  nfet_01v8_lvt 0.42 20  vn1  vn1 t1
         MD2  nfet_01v8_lvt 0.42 20  vn2  vn2 t2
+        MF2  nfet_01v8_lvt 10   0.5 pc   f2  ec
     }
     # MLK1 ... MLKn in series from vdd to nb, gates on vss: model w l units
     variable leak {pfet_01v8 0.42 20 20}
@@ -24,10 +25,10 @@ namespace eval wool_ref {
 
     # MIRRORS, AMPLIFIERS AND PASSIVES
     variable ptat {eb 11 ea 11 iw 6 ib_comp_p 4 ib_comp_n 4 ib_v2i 4}
-    variable ctat {ec 20 iw 5 vref2 8}
+    variable ctat {pc 20 iw 5 vref2 8}
     variable copies {nb 4 h 1 vn1 1 vn2 1}
     variable ports {vdd vss iw vref2 ib_comp_p ib_comp_n ib_v2i}
-    variable probes {pg pc h g vcp nb ea eb ec e8}
+    variable probes {pg pc f2 h g vcp nb ea eb ec e8}
 
     # LAYOUT CONSTANTS (um)
     variable pitch 1.0               ;# buses, drops and trunks
@@ -366,7 +367,7 @@ proc wool_ref {args} {
     lappend main [wool_ref::mirror wool_ref_nbias \
         [list -flavour nfet_01v8_lvt -w 1 -l 8 -ratio $ratio -b vss] $map]
     foreach {name branches extra flags} [list \
-            ctat $wool_ref::ctat {vc vcp g pc} {-w 1 -l 8 -cascode 1 -diode 0} \
+            ctat $wool_ref::ctat {vc vcp} {-w 1 -l 8 -cascode 1} \
             ptat $wool_ref::ptat {vc vcp g pg} {-w 4 -l 8 -cascode 1 -diode 0}] {
         set ratio {}; set map [concat {s vdd} $extra]; set k 0
         foreach {net n} $branches {
@@ -379,7 +380,7 @@ proc wool_ref {args} {
 
     # ---- blocks of the shelves, in the order they are shelved
     set shelf {}
-    lappend shelf [wool_ref::mim wool_ref_cf -w 10 -l 10 -rows 5 -cols 5 -top ec -bot pc]
+    lappend shelf [wool_ref::mim wool_ref_cf -w 10 -l 10 -rows 2 -cols 5 -top f2 -bot vss]
     lappend shelf [wool_ref::resistor wool_ref_r2 {-w 1.41 -l 48.70 -units 21 -per_row 21 -taps {0 21} -sub vss} \
         {t0 ec t1 vss sub vss}]
     lappend shelf [wool_ref::resistor wool_ref_rv {-w 1.41 -l 46.85 -units 11 -per_row 11 -taps {0 11} -sub vss} \
@@ -389,11 +390,11 @@ proc wool_ref {args} {
     lappend shelf [wool_ref::pnp wool_ref_pnp {e1 ea e8 e8 b vss c vss}]
     lassign $wool_ref::hold hw hl
     lappend shelf [wool_ref::mim wool_ref_ch -w $hw -l $hl -rows 1 -cols 1 -top h -bot vss]
-    foreach {n ga gb} {1 eb ea 2 ec ea} {
+    foreach {n ga gb} {1 eb ea 2 ea ec} {
         lappend shelf [wool_ref::diffpair wool_ref_pair$n {-flavour n -w 8 -l 8 -units 2 -b vss} \
             [list ga $ga gb $gb da a$n db b$n s t$n b vss]]
     }
-    foreach {n out} {1 pg 2 pc} {
+    foreach {n out} {1 pg 2 f2} {
         lappend shelf [wool_ref::mirror wool_ref_load$n {-w 20 -l 8 -ratio {1 1} -b vdd} \
             [list s vdd d_in x$n d_out0 $out]]
     }

@@ -18,12 +18,12 @@ R1_L, R2_L, RV_L = 41.835, 48.70, 46.85   # res_xhigh_po_1p41 lengths; R2 0.66 %
 # BRANCHES (units)
 PTAT_BRANCHES = [("eb", 11), ("ea", 11), ("iw", 6), ("ib_comp_p", 4), ("ib_comp_n", 4),
                  ("ib_v2i", 4)]
-CTAT_BRANCHES = [("ec", 20), ("iw", 5), ("vref2", 8)]
+CTAT_BRANCHES = [("pc", 20), ("iw", 5), ("vref2", 8)]
 PTAT_PLAIN = [("nb", 4), ("h", 1), ("vn1", 1), ("vn2", 1)]
 NBIAS_BRANCHES = [("nb", 4), ("t1", 10), ("t2", 10), ("vcp", 2)]
 R1_UNITS, R2_UNITS, RV_UNITS = 2, 21, 11
 LEAK_UNITS = 20
-COMP_CAP_UNITS = 25            # MiM 10 x 10 um each, Miller from ec (top) to pc
+COMP_CAP_UNITS = 10            # MiM 10 x 10 um each, on f2
 
 PORTS = ["vdd", "vss", "iw", "vref2", "ib_comp_p", "ib_comp_n", "ib_v2i"]
 
@@ -65,8 +65,8 @@ def devices():
     # cascode gate
     fet("MCP1", "pfet_01v8_lvt", (0.42, 20.0), "vcp", "vcp", "vdd", "vdd")
 
-    # each op-amp drives its mirror's gate: PTAT on eb = ea, CTAT on ec = ea
-    for n, ina, inb, out in ((1, "eb", "ea", "pg"), (2, "ec", "ea", "pc")):
+    # PTAT op-amp drives the mirror gate; CTAT op-amp drives a follower
+    for n, ina, inb, out in ((1, "eb", "ea", "pg"), (2, "ea", "ec", "f2")):
         for i in range(1, 5):
             fet(f"MA{n}{i}", "nfet_01v8_lvt", PAIR_UNIT, f"a{n}", ina, f"t{n}", "vss")
             fet(f"MB{n}{i}", "nfet_01v8_lvt", PAIR_UNIT, f"b{n}", inb, f"t{n}", "vss")
@@ -77,7 +77,8 @@ def devices():
         fet(f"ML{n}A", "pfet_01v8_lvt", LOAD_UNIT, f"x{n}", f"x{n}", "vdd", "vdd")
         fet(f"ML{n}B", "pfet_01v8_lvt", LOAD_UNIT, out, f"x{n}", "vdd", "vdd")
     for i in range(COMP_CAP_UNITS):
-        cap.append((f"CF{i}", 10.0, 10.0, "ec", "pc"))
+        cap.append((f"CF{i}", 10.0, 10.0, "f2", "vss"))
+    fet("MF2", "nfet_01v8_lvt", (10.0, 0.5), "pc", "f2", "ec", "vss")
 
     # start-up
     fet("MST", "nfet_01v8_lvt", (0.42, 20.0), "pg", "g", "vss", "vss")

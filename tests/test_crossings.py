@@ -1,0 +1,45 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import crossings  # noqa: E402
+
+DECK = """title
+.include /k/continuous/parameters_fet_ss.spice
+.include /k/continuous/parameters_res_high.spice
+.include /k/continuous/parameters_cap_high.spice
+.include /k/corners/ss.spice
+.include /k/corners/ss/specialized_cells.spice
+.include /k/rescap/res_high__cap_high.spice
+.include /k/rescap/res_high__cap_high__lin.spice
+.temp -40
+.param vdd=1.62
+.end
+"""
+
+
+def test_rewrite_sets_every_line():
+    out = crossings.rewrite(DECK, "deck", "ff", 125, 1.62, "low")
+    for part in ("parameters_fet_ff.spice", "parameters_res_low.spice", "parameters_cap_low.spice",
+                 "corners/ff.spice", "corners/ff/specialized_cells.spice",
+                 "rescap/res_low__cap_low.spice", "rescap/res_low__cap_low__lin.spice",
+                 ".temp 125\n", ".param vdd=1.62\n"):
+        assert part in out
+    assert "_ss" not in out and "high" not in out
+
+
+def test_rewrite_missing_line_fails():
+    with pytest.raises(ValueError, match="temp"):
+        crossings.rewrite(DECK.replace(".temp -40\n", ""), "deck", "ff", 125, 1.62, "low")
+
+
+def test_missing_run_folder_fails(tmp_path):
+    r = subprocess.run([sys.executable, str(ROOT / "benches" / "crossings.py"), str(tmp_path / "none"),
+                        "--init", str(tmp_path), "--out", str(tmp_path / "out")],
+                       capture_output=True, text=True)
+    assert r.returncode != 0 and "no such file" in r.stderr
+    assert not (tmp_path / "out").exists()
