@@ -26,8 +26,8 @@ STRUCTURES := build/gds/wool_guard_ring.gds:wool_guard_ring:ring \
               build/gds/wool_ref.gds:wool_ref:vss
 
 GDS       := $(CELLS:%=build/gds/%.gds)
-# The Iptat hand check reads the schematic netlist.
-REF_NETLIST := build/netlist/wool_ref.spice
+# The Iptat hand check reads wool_ref's extraction.
+REF_NETLIST := build/extracted/wool_ref.spice
 
 # Blocks whose schematic a script types out.
 TYPED     := wool_ref
@@ -85,7 +85,7 @@ sizing-check: sizing
 # Figures of doc/primitives.md: R and C of the arrays from the netlists that
 # signoff extracts (build/extracted/), by ngspice, against hand values.
 figures: gds netlists
-	signoff extract signoff/wool.toml wool_res_array wool_mim_array wool_pnp_cc8
+	signoff extract signoff/wool.toml wool_res_array wool_mim_array wool_pnp_cc8 wool_ref
 	$(PYTHON) benches/res_array_r.py
 	$(PYTHON) benches/mim_array_c.py
 	$(PYTHON) benches/pnp_dvbe.py

@@ -47,19 +47,19 @@ let idd = -i(vdd) - i(viw) - i(vbp) - i(vbn) - i(vbv)
 let iw = i(viw)
 let ib = i(vbp)
 let vr2 = v(vref2)
-meas dc ref_window find window at=$vnom
-meas dc ref_vref2 find vr2 at=$vnom
-meas dc ref_idd_a find idd at=$vnom
-meas dc ref_iw_a find iw at=$vnom
-meas dc ref_ib_a find ib at=$vnom
+meas dc w_corner find window at=$vnom
+meas dc vr2_corner find vr2 at=$vnom
+meas dc idd_corner find idd at=$vnom
+meas dc iw_corner find iw at=$vnom
+meas dc ib_corner find ib at=$vnom
 meas dc vlow find window at=1.62
 meas dc vmid find window at=1.8
 meas dc vhigh find window at=1.98
-set ref_window = $&ref_window
-set ref_vref2 = $&ref_vref2
-set ref_idd = $&ref_idd_a
-set ref_iw = $&ref_iw_a
-set ref_ib = $&ref_ib_a
+set ref_window = $&w_corner
+set ref_vref2 = $&vr2_corner
+set ref_idd = $&idd_corner
+set ref_iw = $&iw_corner
+set ref_ib = $&ib_corner
 set vlow = $&vlow
 set vmid = $&vmid
 set vhigh = $&vhigh

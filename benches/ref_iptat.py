@@ -121,7 +121,7 @@ def compare(values):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="Iptat of wool_ref against dVBE over R1")
     ap.add_argument("--netlist", default=DEFAULT_NETLIST)
     ap.add_argument("--pnp", default=DEFAULT_PNP)
     ap.add_argument("--load", default=DEFAULT_LOAD)

@@ -54,8 +54,9 @@ in doc/sizing.md.
        counted and the ss_cold value of each bias beside it. Run S gives
        15.0 uA at ff_hot, 13.9 uA at tt and 13.1 uA at ss_cold, of which
        8.5 uA are the comparator, op-amp and logic limits.
-     - ``make sizing`` (doc/sizing.md, "Supply budget"), then rows ref_idd,
-       comp_idd and v2i_idd (issues 9 to 11, part 3)
+     - ``make sizing`` (doc/sizing.md, "Supply budget"); row ref_idd, 2.04
+       to 3.77 uA against 4 uA (doc/wool_ref.md); rows comp_idd and v2i_idd
+       (issues 10 and 11, part 3)
    * - DR6
      - 72 runs of about 90 s each put CI at 70 to 76 minutes against the 60
        allowed on 2 cores.
@@ -70,8 +71,9 @@ in doc/sizing.md.
      - The offsets are limited per op-amp and comparator, and the Vc node's
        extra capacitance to 2 % of C. In the window that cancels the applied
        TC the offset moves f by 1.264 % per mV (run S).
-     - ``make sizing`` (doc/sizing.md, "The window"), then rows
-       ref_window_sigma, comp_offset and v2i_offset (issues 9 to 11, part 3)
+     - ``make sizing`` (doc/sizing.md, "The window"); row ref_window_sigma,
+       0.0188 against 0.005 and pending (doc/wool_ref.md); rows comp_offset
+       and v2i_offset (issues 10 and 11, part 3)
    * - DR8
      - ``$SIGNOFF_HEADER`` exists only for command benches, so a post script
        that includes it fails and voids every transfer row at every corner.
@@ -94,7 +96,8 @@ in doc/sizing.md.
      - medium
      - ``vc`` and ``vr`` are labelled on metal in the top cell, and a fault
        that changes the design patches layout and schematic together.
-     - Fault pnp_ratio_4 (issue 9 part 6), faults timing_array_half,
+     - Fault pnp_ratio_4, whose patch changes xschem/wool_ref.py and
+       cells/wool_ref.tcl together; faults timing_array_half,
        v2i_resistor_half and pnp_ratio_4_drift (issue 12 part 7)
    * - DR11
      - The top held about 1474 resistor subcircuits, and 20 us took 78.8 s of
@@ -131,9 +134,10 @@ in doc/sizing.md.
      - The comparator threshold shift is held to 0.15 mV each, and the
        window, copy-ratio and delay shares to 0.1 % each. Run S sums them to
        0.393 % at the smallest window, 0.3223 V.
-     - ``make sizing`` (doc/sizing.md, "Budget sums"), then rows
-       ref_window_supply, comp_vth_supply, comp_share_supply and
-       v2i_ratio_supply (issues 9 to 11, part 3)
+     - ``make sizing`` (doc/sizing.md, "Budget sums"); row
+       ref_window_supply, 0.043 to 0.066 % and 0.190 % at fs_hot, pending
+       (doc/wool_ref.md); rows comp_vth_supply, comp_share_supply and
+       v2i_ratio_supply (issues 10 and 11, part 3)
    * - DR15
      - At ss_hot in the flat-R view a doubled f needs 0.642 V, under the top
        tap of 0.718 V, so the halved-C and halved-R faults are trimmed back.
@@ -149,7 +153,8 @@ in doc/sizing.md.
      - high
      - The window cancels the TC that the older set applies, and the drift row
        stays pending under a ``tool:`` row with an own check in its place.
-     - ``make kit-res-tc``, row ref_window_tc (issue 9 part 3) and ``make
+     - ``make kit-res-tc``; row ref_window_tc, 0.42 to 0.54 % and 1.74 % at
+       fs_hot against 0.5 %, pending (doc/wool_ref.md); ``make
        drift-applied`` (issue 12 part 4)
    * - C2
      - Every planned bench starts from a solved operating point or ``.ic``,
@@ -157,8 +162,9 @@ in doc/sizing.md.
      - medium
      - VDD is ramped from 0 V with no ``.ic`` or nodeset, on wool_ref over
        mismatch samples and on the whole converter.
-     - Rows ref_start and ref_start_mc (issue 9 part 3) and vco_start
-       (issue 12 part 4)
+     - Rows ref_start (1 at all seven corners and at four crossings) and
+       ref_start_mc (1 in all 30 samples at tt), doc/wool_ref.md; row
+       vco_start (issue 12 part 4)
    * - C3
      - At ss_hot the trimmed window is about 0.383 V, so a 2 mV change of the
        threshold difference is 0.52 % against the 0.5 % limit.

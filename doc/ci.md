@@ -80,3 +80,17 @@ extracted top is expected to cost more than this skeleton. Unless the logic
 load is much smaller than the one assumed here, the transfer bench cannot meet
 its ceiling in this form. The new partition without transistors (0.227 s/us)
 would take about 29 s.
+
+## wool_ref
+
+The extracted wool_ref costs 0.157 CPU s per simulated us on one core at a
+20 ns maximum step (ref_start deck at tt, 20 us after a 1 us ramp, less the
+library load). That is about 70 % of the new resistor partition above, so the
+top's transfer bench gains about 20 s a corner from this block alone. At the
+ref_start bench's 1 us step the cost is 0.0034 s per us, and a ref_start run
+(two ramps, 1.4 ms simulated) takes about 7 s.
+
+The ref bench takes 10 to 40 s a run, because every figure comes from a VDD
+sweep and a sweep that lands on a false root is run again. The sign-off's
+spec group, with ref and ref_start at seven corners and 30 samples each,
+took 458 s of wall time on 2 cores (2026-12-25, 04:29 UTC).
