@@ -34,6 +34,12 @@ no current. A string of 20 long PMOS from VDD to `nb` gives the op-amp tails a
 floor current while the core is off. It keeps drawing a few nA once the core
 runs, so the start-up does not draw exactly nothing.
 
+Note that on a 1 us ramp the floor string, not the h and g path, starts the
+core. With the string switched off by h, the core stayed at zero current
+after the 1 us ramp at tt, ff_cold and sf_cold (window under 0.4 mV), because
+the fast ramp lifts h with VDD before CH is charged. The string must stay
+until the start-up path is mended.
+
 ## Ports
 
 | port | direction | at tt, 27 C |
@@ -102,10 +108,10 @@ the window at 125 C.
 
 The supply row fails only at fs_hot. There the PTAT op-amp's input difference
 moves from 0.29 to 0.46 mV between 1.62 and 1.98 V (extraction, 125 C),
-which is 0.15 % of the window. The floor string from VDD to nb feeds the tails and its current grows
-with VDD. Without the string, the same bench gave 0.018 % at fs_hot on the
-schematic of the direct-drive variant below, but the start-up has not been
-proven without it.
+which is 0.15 % of the window. The floor string from VDD to nb feeds the tails
+and its current grows with VDD. Without the string, or with it turned off once
+the core runs, the row is met at every corner, but then the core does not
+start reliably (see the attempts below).
 
 The hand check of `make figures` (benches/ref_iptat.py) gives Iptat =
 (V(eb) - V(e8)) / R1 = 440.49 nA on the extraction, against dVBE / R1 =
@@ -154,15 +160,24 @@ schematic (`signoff sim --schematic`) or on the extraction.
   capacitor of 25 MiM units from ec to pc settled it at tt, ss_cold and
   ff_cold, but it still rang at ss_hot, ff_hot and fs_hot and in one of 30
   samples, so the follower stays.
+- ref_window_supply at fs_hot. Without the floor string the row was met at
+  all seven corners on the extraction, but at ss_cold the window after the
+  1 us ramp had not settled 100 us later (0.29 to 0.35 V). With the string's
+  top unit gated by h, so that it turns off once the core runs, the row was
+  met as well, but the core stayed at zero current after the 1 us ramp at
+  tt, ff_cold and sf_cold, and in all 30 samples. Both runs were
+  `signoff run --only spec` of a scratch copy on 2026-12-25 (05:10 and
+  05:20 UTC), and the string stays as it was.
 - ref_window_tc slope. R2 at 49.17 um gave 0.40 % at tt and 0.41 % at ss
   but 0.63 % at ff on the schematic. R2 at 48.70 um is the compromise kept.
 
 ## Open
 
 - The three rows above stay in `signoff/pending` with these figures.
-- The floor string is the likely cause of the fs_hot supply miss. A start-up
-  without it, or a floor that does not grow with VDD, needs the ref_start
-  benches at every corner and over the mismatch samples.
+- The floor string causes the fs_hot supply miss, and it is also what starts
+  the core on a fast ramp. A floor current that does not grow with VDD would
+  serve both, and the h and g start-up path needs a node that a fast ramp
+  cannot lift.
 - The fs_hot TC miss needs a CTAT reference that keeps its unit in
   saturation, for example a lower W/L for the CTAT units or a separate
   cascode bias for the reference branch.
