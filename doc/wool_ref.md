@@ -36,9 +36,10 @@ runs, so the start-up does not draw exactly nothing.
 
 Note that on a 1 us ramp the floor string, not the h and g path, starts the
 core. With the string switched off by h, the core stayed at zero current
-after the 1 us ramp at tt, ff_cold and sf_cold (window under 0.4 mV), because
-the fast ramp lifts h with VDD before CH is charged. The string must stay
-until the start-up path is mended.
+after the 1 us ramp at tt, ff_cold and sf_cold (window under 0.4 mV). The
+likely cause is that the fast ramp lifts h with VDD through its junctions, so
+the start-up devices never turn on; the waveforms of h were not traced. The
+string must stay until the start-up path is mended.
 
 ## Ports
 
