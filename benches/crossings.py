@@ -20,8 +20,8 @@ PATTERNS = {
     "cap": (r"parameters_cap_(\w+)\.spice", "parameters_cap_{rc}.spice"),
     "corner": (r"corners/(\w+)\.spice", "corners/{p}.spice"),
     "cells": (r"corners/(\w+)/specialized_cells\.spice", "corners/{p}/specialized_cells.spice"),
-    "rescap": (r"rescap/res_(\w+)__cap_(\w+)\.spice", "rescap/res_{rc}__cap_{rc}.spice"),
-    "rescap_lin": (r"rescap/res_(\w+)__cap_(\w+)__lin\.spice", "rescap/res_{rc}__cap_{rc}__lin.spice"),
+    "rescap": (r"rescap/res_([a-z]+)__cap_([a-z]+)\.spice", "rescap/res_{rc}__cap_{rc}.spice"),
+    "rescap_lin": (r"rescap/res_([a-z]+)__cap_([a-z]+)__lin\.spice", "rescap/res_{rc}__cap_{rc}__lin.spice"),
     "temp": (r"^\.temp\s+\S+$", ".temp {t}"),
     "vdd": (r"^\.param vdd=\S+$", ".param vdd={v}"),
 }

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-# R1 is every res_xhigh_po device on the resistor path from eb to e8, valued by
-# ngspice with the devices alone, so the hand value needs no extraction of R1.
 import argparse
 import os
 import sys
@@ -25,7 +23,10 @@ PORTS = ("vdd", "vss", "iw", "vref2", "ib_comp_p", "ib_comp_n", "ib_v2i")
 # NETLIST
 
 def r1_devices(path):
-    """The resistor lines of the path from eb to e8: a list of (line, a, b)."""
+    """The resistor lines of the path from eb to e8: a list of (line, a, b).
+
+    The deck values these devices alone in ngspice, so R1 needs no figure of
+    its own from the extraction."""
     subckt, ports, body = subckt_body(Path(path), "wool_ref")
     missing = [p for p in PORTS if p not in ports]
     if missing:

@@ -29,6 +29,9 @@ foreach ramp 1u 1m
   if vfinal < 0.1
     set ok = 0
   end
+  if vfinal > 1
+    set ok = 0
+  end
   if vmax > vfinal * 1.01
     set ok = 0
   end

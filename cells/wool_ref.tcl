@@ -85,32 +85,6 @@ proc wool_ref::sub {cell script} {
 
 # ---- single devices ----------------------------------------------------------
 
-# Offsets in um from a placed device's box corner of its diffusion, left
-# strip (met1) and gate contact (met1).
-proc wool_ref::measure {top inst} {
-    select cell $inst
-    set u {}
-    foreach v [magic::box values] { lappend u [expr {$v * 0.005}] }
-    lassign $u bx0 by0 bx1 by1
-    flatten -nolabels -dobox wool_ref_probe
-    select clear
-    load wool_ref_probe -silent
-    set d [wool_mirror::paintbox ndiff,ndiffc,pdiff,pdiffc,mvndiff,mvndiffc $u]
-    if {$d eq {}} { error "wool_ref: no diffusion found in the generated device" }
-    lassign $d dx0 dy0 dx1 dy1
-    set xm [expr {($dx0 + $dx1) / 2.0}]
-    set s [wool_mirror::paintbox metal1 [list $dx0 $by0 $xm $dy1]]
-    set g [wool_mirror::paintbox metal1 [list $dx0 $dy1 $dx1 $by1]]
-    load $top -silent
-    cellname delete wool_ref_probe
-    if {$s eq {} || $g eq {}} { error "wool_ref: the generated device has no met1 strip or gate contact" }
-    return [dict create dx0 [expr {$dx0 - $bx0}] dx1 [expr {$dx1 - $bx0}] \
-        dy0 [expr {$dy0 - $by0}] dy1 [expr {$dy1 - $by0}] \
-        sx0 [expr {[lindex $s 0] - $bx0}] sx1 [expr {[lindex $s 2] - $bx0}] \
-        gx0 [expr {[lindex $g 0] - $bx0}] gx1 [expr {[lindex $g 2] - $bx0}] \
-        gy0 [expr {[lindex $g 1] - $by0}] gy1 [expr {[lindex $g 3] - $by0}]]
-}
-
 # One row of single devices of one kind, a dummy at each end, in a guard
 # ring of net BODY.  DEVICES: {name drain gate source ...}.  Drains and
 # sources go down to met3 tracks below the row, gates up to tracks above
@@ -125,7 +99,7 @@ proc wool_ref::devrow {model w l body devices} {
         if {[string match ${gen}_* $c]} { set cell $c }
     }
     if {$cell eq {}} { error "wool_ref: the kit generator $gen drew no cell" }
-    set geo [wool_ref::measure $top U_0]
+    set geo [wool_mirror::measure $top U_0 $model]
     dict with geo {}
 
     set margin 1.0

@@ -43,3 +43,11 @@ def test_missing_run_folder_fails(tmp_path):
                        capture_output=True, text=True)
     assert r.returncode != 0 and "no such file" in r.stderr
     assert not (tmp_path / "out").exists()
+
+
+def test_rewrite_lin_line_first():
+    lines = DECK.splitlines(keepends=True)
+    a = next(i for i, l in enumerate(lines) if l.endswith("cap_high.spice\n"))
+    lines[a], lines[a + 1] = lines[a + 1], lines[a]
+    out = crossings.rewrite("".join(lines), "deck", "ss", -40, 1.62, "low")
+    assert "rescap/res_low__cap_low__lin.spice" in out and "rescap/res_low__cap_low.spice" in out

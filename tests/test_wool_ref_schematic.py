@@ -12,6 +12,7 @@ def test_committed_views_match_generator(tmp_path):
         assert (tmp_path / name).read_text() == (ROOT / "xschem" / name).read_text(), name
 
 
-def test_no_multiplier_on_own_subcircuits():
+def test_no_own_subcircuit_instances():
+    # only kit devices, so no m= can sit on an own subcircuit
     text = (ROOT / "xschem" / "wool_ref.sch").read_text()
     assert "wool_" not in "".join(l for l in text.splitlines() if l.startswith("C {") and "sky130_fd_pr" not in l and "devices/" not in l)
