@@ -12,7 +12,7 @@ XSCHEM    := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type me
 
 # The cells of the sign-off library: default instances of the primitives.
 CELLS     := wool_guard_ring wool_res_array wool_mim_array wool_diffpair_cc wool_pnp_cc8 \
-             wool_mirror wool_ref
+             wool_mirror wool_ref wool_comp_n wool_comp_p
 LIBTCL    := lib/wool.tcl lib/build.tcl $(wildcard lib/wool_*.tcl) $(wildcard cells/*.tcl)
 
 # The own structure check: GDS:CELL:NET of each cell with a guard ring.
@@ -23,14 +23,16 @@ STRUCTURES := build/gds/wool_guard_ring.gds:wool_guard_ring:ring \
               build/gds/wool_diffpair_cc.gds:wool_diffpair_cc:b \
               build/gds/wool_pnp_cc8.gds:wool_pnp_cc8:c \
               build/gds/wool_mirror.gds:wool_mirror:b \
-              build/gds/wool_ref.gds:wool_ref:vss
+              build/gds/wool_ref.gds:wool_ref:vss \
+              build/gds/wool_comp_n.gds:wool_comp_n:vss \
+              build/gds/wool_comp_p.gds:wool_comp_p:vss
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 # The Iptat hand check reads wool_ref's extraction.
 REF_NETLIST := build/extracted/wool_ref.spice
 
 # Blocks whose schematic a script types out.
-TYPED     := wool_ref
+TYPED     := wool_ref wool_comp_n wool_comp_p
 NETLISTS  := $(sort $(CELLS:%=build/netlist/%.spice) $(TYPED:%=build/netlist/%.spice))
 
 .PHONY: all gds netlists test pytest check-structures signoff figures kit-res-tc sizing sizing-check cost crossings clean
@@ -46,6 +48,11 @@ build/gds/%.gds: $(LIBTCL)
 
 xschem/wool_ref.sch xschem/wool_ref.sym: xschem/wool_ref.py
 	$(PYTHON) xschem/wool_ref.py
+
+# The comparators' schematics take their device table from the layout script.
+xschem/wool_comp_n.sch xschem/wool_comp_p.sch xschem/wool_comp_n.sym xschem/wool_comp_p.sym &: \
+		xschem/wool_comp.py xschem/wool_ref.py cells/wool_comp.tcl
+	$(PYTHON) xschem/wool_comp.py
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	@mkdir -p build/netlist "$(HOME)/.xschem"

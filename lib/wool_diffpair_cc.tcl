@@ -1,15 +1,23 @@
-# wool_diffpair_cc: a common-centroid differential pair of 1.8 V low-Vt MOS
-# (sky130_fd_pr__nfet_01v8_lvt or pfet_01v8_lvt) in two rows, with a dummy at
-# each row end and a guard ring.
+# wool_diffpair_cc: a common-centroid differential pair of 1.8 V MOS
+# (sky130_fd_pr__nfet_01v8_lvt or pfet_01v8_lvt, or with -vt std
+# nfet_01v8 or pfet_01v8) in two rows, with a dummy at each row end and a
+# guard ring.
 #
-#   wool_diffpair_cc ?-flavour n|p? ?-w UM? ?-l UM? ?-units N? ?-b NAME?
+#   wool_diffpair_cc ?-flavour n|p? ?-vt lvt|std? ?-w UM? ?-l UM? ?-units N?
+#                    ?-b NAME?
 #
-#   -flavour  n: nfet_01v8_lvt in a p+ substrate ring (default);
-#             p: pfet_01v8_lvt in one n-well tied by an n+ ring
+#   -flavour  n: nfet in a p+ substrate ring (default);
+#             p: pfet in one n-well tied by an n+ ring
+#   -vt       lvt: the low-Vt devices (default); std: the standard-Vt
+#             nfet_01v8 or pfet_01v8, whose threshold mismatch per root area
+#             is 0.62 (n) and 0.54 (p) times the low-Vt one's in the kit's
+#             models (sw_mm_vth0: 3.36 against 5.46 mV um, 5.86 against
+#             10.89 mV um)
 #   -w        width of one unit, at least the kit generator's wmin 0.42 um,
 #             on the 0.005 um grid (default 4)
 #   -l        length of one unit, at least the kit generator's lmin (0.15 um
-#             for nfet_01v8_lvt, 0.35 um for pfet_01v8_lvt), on the grid
+#             for nfet_01v8_lvt, nfet_01v8 and pfet_01v8, 0.35 um for
+#             pfet_01v8_lvt), on the grid
 #             (default 1)
 #   -units    units of each device (A and B) in each row, even and at least
 #             2 (default 2): row 1 is A B B A, row 2 B A A B; for 4 units
@@ -95,7 +103,7 @@ proc wool_diffpair_cc::grow {spanvar x} {
 proc wool_diffpair_cc {args} {
     set me wool_diffpair_cc
     set p [wool::params $me {
-        flavour n w 4 l 1 units 2 b b
+        flavour n vt lvt w 4 l 1 units 2 b b
     } $args]
 
     # ---- parameter checks ----------------------------------------------
@@ -103,13 +111,20 @@ proc wool_diffpair_cc {args} {
     if {$flavour ni {n p}} {
         error "$me: parameter 'flavour' must be n or p, got '$flavour'"
     }
+    set vt [dict get $p vt]
+    if {$vt ni {lvt std}} {
+        error "$me: parameter 'vt' must be lvt or std, got '$vt'"
+    }
+    set sfx [expr {$vt eq "lvt" ? "_lvt" : ""}]
     if {$flavour eq "n"} {
-        set gc sky130_fd_pr__nfet_01v8_lvt
+        set gc sky130_fd_pr__nfet_01v8$sfx
         set ringkind p
     } else {
-        set gc sky130_fd_pr__pfet_01v8_lvt
+        set gc sky130_fd_pr__pfet_01v8$sfx
         set ringkind n
     }
+    # Magic's layer of the gate: nfet, nfetlvt, pfet or pfetlvt
+    set gl ${flavour}fet[expr {$vt eq "lvt" ? "lvt" : ""}]
     # The kit generator's own least w and l of the device.
     set kd [sky130::${gc}_defaults]
     set wmin [dict get $kd wmin]
@@ -149,7 +164,9 @@ proc wool_diffpair_cc {args} {
     set Hb [expr {$by1 - $by0}]
     set cell {}
     foreach c [cellname list children [cellname list self]] {
-        if {[string match ${gc}_* $c]} { set cell $c }
+        if {[string match ${gc}_* $c] && ($vt eq "lvt" || ![string match ${gc}_lvt* $c])} {
+            set cell $c
+        }
     }
     if {$cell eq {}} {
         error "$me: the kit generator $gc drew no cell"
@@ -161,9 +178,9 @@ proc wool_diffpair_cc {args} {
     load $cell
     select top cell
     set cb [magic::box values]
-    set diffl [expr {$flavour eq "n" ? "ndiff,nfetlvt,ndc" : "pdiff,pfetlvt,pdc"}]
+    set diffl [expr {$flavour eq "n" ? "ndiff,$gl,ndc" : "pdiff,$gl,pdc"}]
     set db_ [wool_diffpair_cc::layerbox $diffl]
-    set pb  [wool_diffpair_cc::layerbox poly,pc,nfetlvt,pfetlvt]
+    set pb  [wool_diffpair_cc::layerbox poly,pc,$gl]
     set mb  [wool_diffpair_cc::layerbox m1]
     load $top
     if {$db_ eq {} || $pb eq {} || $mb eq {}} {

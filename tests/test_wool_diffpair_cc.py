@@ -29,6 +29,10 @@ def test_default_builds(build):
     "-flavour p -units 4 -w 2 -l 0.5",
     "-w 10 -l 4 -units 6",
     "-b vss",
+    "-vt std -w 0.42 -l 0.15",          # nfet_01v8: wmin, lmin
+    "-flavour p -vt std -w 0.42 -l 0.15",  # pfet_01v8: wmin, lmin
+    "-vt std -w 2 -l 1",                # wool_comp_n's input pair
+    "-flavour p -vt std -w 2 -l 1",     # wool_comp_p's input pair
 ])
 def test_limits_build(build, args):
     rc, out, gds = build("wool_diffpair_cc", args)
@@ -40,6 +44,10 @@ def test_limits_build(build, args):
     ("-flavour x", ["'flavour'", "n or p"]),                # neither n nor p
     ("-flavour N", ["'flavour'", "n or p"]),
     ("-flavour", ["'-flavour'", "no value"]),               # missing value
+    ("-vt hvt", ["'vt'", "lvt or std"]),                    # neither lvt nor std
+    ("-vt", ["'-vt'", "no value"]),                         # missing value
+    ("-vt std -l 0.145", ["'l'", "below", "lmin"]),         # nfet_01v8: under 0.15
+    ("-flavour p -vt std -l 0.145", ["'l'", "below", "lmin"]),  # pfet_01v8: under 0.15
     ("-w 0.415", ["'w'", "below", "wmin"]),                 # just under 0.42
     ("-flavour p -w 0.415", ["'w'", "below", "wmin"]),
     ("-w 4x", ["'w'", "not a number"]),                     # garbled
@@ -72,7 +80,7 @@ def test_bad_parameter_fails(build, args, words):
     assert not gds.exists()
 
 
-@pytest.mark.parametrize("args", ["", "-flavour p", "-units 4"])
+@pytest.mark.parametrize("args", ["", "-flavour p", "-units 4", "-vt std", "-flavour p -vt std"])
 def test_structure_check_passes(build, args):
     rc, out, gds = build("wool_diffpair_cc", args)
     assert rc == 0, out

@@ -1,0 +1,92 @@
+# wool_comp_n and wool_comp_p: the two threshold comparators of the VCO core,
+# drawn from one table with a flavour.  wool_comp_n (N input) compares vc with
+# Vref1 and drives out high while vc is above ref; wool_comp_p (P input)
+# compares vc with Vref2 and drives out high while vc is below ref.
+#
+# Ports: vdd vss vc ref ib out.  ib takes the bias current that wool_ref's
+# ib_comp_n or ib_comp_p port sources (160 nA at tt, 27 C) into an NMOS diode.
+#
+# Stages (the N cell; the P cell is its mirror image, with an NMOS copy of ib
+# into a PMOS diode pb feeding its PMOS tails):
+#   1. a standard-Vt pair (wool_diffpair_cc -vt std), gates vc and ref,
+#      drains a and b on res_xhigh_po loads to vdd (a gain of about 10 that
+#      keeps the low-Vt second stage's offset small);
+#   2. a low-Vt pair on a low-Vt PMOS mirror (x, o1);
+#   3. a common-source PMOS on o1 against a copy of the bias (o2);
+#   4. an inverter of kit devices (out), which drives one sky130_fd_sc_hd input.
+# The sizes follow xschem/wool_comp.py.
+
+namespace eval wool_comp {
+    # By flavour: main, the mirrors of the column (name args map ...); pair1,
+    # pair2 and res, {args map}; singles, name model w l drain gate source.
+    variable table {
+        n {
+            main {
+                bias {-flavour nfet_01v8_lvt -w 2 -l 4 -ratio {1 6 6 3} -b vss}
+                     {s vss d_in ib d_out0 s1 d_out1 s2 d_out2 o2}
+                load {-flavour pfet_01v8_lvt -w 0.42 -l 0.5 -ratio {1 1} -b vdd}
+                     {s vdd d_in x d_out0 o1}
+            }
+            pair1 {{-flavour n -vt std -w 2 -l 1 -units 2 -b vss}
+                   {ga vc gb ref da a db b s s1 b vss}}
+            res   {{-w 0.35 -l 35 -units 6 -per_row 6 -taps {0 3 6} -sub vss}
+                   {t0 a t1 vdd t2 b sub vss}}
+            pair2 {{-flavour n -w 0.42 -l 0.5 -units 2 -b vss}
+                   {ga b gb a da x db o1 s s2 b vss}}
+            singles {
+                M5  pfet_01v8_lvt 0.42 0.5  o2  o1 vdd
+                MIP pfet_01v8     0.84 0.15 out o2 vdd
+                MIN nfet_01v8     0.42 0.15 out o2 vss
+            }
+        }
+        p {
+            main {
+                nbias {-flavour nfet_01v8_lvt -w 2 -l 4 -ratio {1 1} -b vss}
+                      {s vss d_in ib d_out0 pb}
+                pbias {-flavour pfet_01v8_lvt -w 2 -l 4 -ratio {1 5 6 2} -b vdd}
+                      {s vdd d_in pb d_out0 s1 d_out1 s2 d_out2 o2}
+                load  {-flavour nfet_01v8_lvt -w 0.42 -l 0.5 -ratio {2 2} -b vss}
+                      {s vss d_in x d_out0 o1}
+            }
+            pair1 {{-flavour p -vt std -w 2 -l 1 -units 2 -b vdd}
+                   {ga vc gb ref da a db b s s1 b vdd}}
+            res   {{-w 0.35 -l 35 -units 6 -per_row 6 -taps {0 3 6} -sub vss}
+                   {t0 a t1 vss t2 b sub vss}}
+            pair2 {{-flavour p -w 0.42 -l 0.5 -units 2 -b vdd}
+                   {ga a gb b da x db o1 s s2 b vdd}}
+            singles {
+                M5  nfet_01v8_lvt 0.42 0.5  o2  o1 vss
+                MIP pfet_01v8     0.84 0.15 out o2 vdd
+                MIN nfet_01v8     0.42 0.15 out o2 vss
+            }
+        }
+    }
+    variable ports {vdd vss vc ref ib out}
+    variable probes {a b x o1 o2 s1 s2}
+}
+
+proc wool_comp::draw {me flavour} {
+    set t [dict get $wool_comp::table $flavour]
+    set main {}
+    foreach {name args map} [dict get $t main] {
+        lappend main [wool_block::mirror ${me}_$name $args $map]
+    }
+    set shelf {}
+    foreach name {pair1 pair2} {
+        lassign [dict get $t $name] args map
+        lappend shelf [wool_block::diffpair ${me}_$name $args $map]
+    }
+    lassign [dict get $t res] args map
+    lappend shelf [wool_block::resistor ${me}_res $args $map]
+    wool_block::assemble $me $main $shelf [dict get $t singles] $wool_comp::ports $wool_comp::probes
+}
+
+proc wool_comp_n {args} {
+    wool::params wool_comp_n {} $args
+    wool_comp::draw wool_comp_n n
+}
+
+proc wool_comp_p {args} {
+    wool::params wool_comp_p {} $args
+    wool_comp::draw wool_comp_p p
+}
