@@ -98,13 +98,18 @@ figures: gds netlists
 	$(PYTHON) benches/pnp_dvbe.py
 	$(PYTHON) benches/ref_iptat.py --netlist $(REF_NETLIST)
 
-# Outside CI, after a sign-off run: wool_ref's benches at the crossings that
-# no corner holds, on the extraction of that run.
+# Outside CI, after a sign-off run: the benches of wool_ref and the comparators at
+# the crossings that no corner holds, on the extraction of that run (the N
+# comparator at Vref1 = 1.12 V, its least headroom; the P one at Vref2 = 0.45 V).
 SIGNOFF_RUNS := build/signoff/wool
 crossings:
 	@rm -rf build/crossings
 	$(PYTHON) benches/crossings.py $(SIGNOFF_RUNS)/spec/ref/ss_cold --init $(SIGNOFF_RUNS)/spice --out build/crossings/ref
 	$(PYTHON) benches/crossings.py $(SIGNOFF_RUNS)/spec/ref_start/ss_cold --init $(SIGNOFF_RUNS)/spice --out build/crossings/ref_start
+	$(PYTHON) benches/crossings.py $(SIGNOFF_RUNS)/spec/comp_n/ss_cold_vref_1.12 --init $(SIGNOFF_RUNS)/spice \
+	  --out build/crossings/comp_n --print '^comp_\w+ '
+	$(PYTHON) benches/crossings.py $(SIGNOFF_RUNS)/spec/comp_p/ss_cold_vref_0.45 --init $(SIGNOFF_RUNS)/spice \
+	  --out build/crossings/comp_p --print '^comp_\w+ '
 
 # Issue 6 case 1: R(T) of one res_xhigh_po unit in the kit's two model sets.
 kit-res-tc:

@@ -12,7 +12,8 @@
 #      drains a and b on res_xhigh_po loads to vdd (a gain of about 10 that
 #      keeps the low-Vt second stage's offset small);
 #   2. a low-Vt pair on a low-Vt PMOS mirror (x, o1);
-#   3. a common-source PMOS on o1 against a copy of the bias (o2);
+#   3. a common-source PMOS on o1 against a copy of the bias (o2), the copy
+#      drawn as single devices beside it so that o2 stays short;
 #   4. an inverter of kit devices (out), which drives one sky130_fd_sc_hd input.
 # The sizes follow xschem/wool_comp.py.
 
@@ -22,8 +23,8 @@ namespace eval wool_comp {
     variable table {
         n {
             main {
-                bias {-flavour nfet_01v8_lvt -w 2 -l 4 -ratio {1 6 6 3} -b vss}
-                     {s vss d_in ib d_out0 s1 d_out1 s2 d_out2 o2}
+                bias {-flavour nfet_01v8_lvt -w 2 -l 4 -ratio {1 6 6} -b vss}
+                     {s vss d_in ib d_out0 s1 d_out1 s2}
                 load {-flavour pfet_01v8_lvt -w 0.42 -l 0.5 -ratio {1 1} -b vdd}
                      {s vdd d_in x d_out0 o1}
             }
@@ -35,6 +36,9 @@ namespace eval wool_comp {
                    {ga b gb a da x db o1 s s2 b vss}}
             singles {
                 M5  pfet_01v8_lvt 0.42 0.5  o2  o1 vdd
+                MS1 nfet_01v8_lvt 2    4    o2  ib vss
+                MS2 nfet_01v8_lvt 2    4    o2  ib vss
+                MS3 nfet_01v8_lvt 2    4    o2  ib vss
                 MIP pfet_01v8     0.84 0.15 out o2 vdd
                 MIN nfet_01v8     0.42 0.15 out o2 vss
             }
@@ -43,8 +47,8 @@ namespace eval wool_comp {
             main {
                 nbias {-flavour nfet_01v8_lvt -w 2 -l 4 -ratio {1 1} -b vss}
                       {s vss d_in ib d_out0 pb}
-                pbias {-flavour pfet_01v8_lvt -w 2 -l 4 -ratio {1 5 6 2} -b vdd}
-                      {s vdd d_in pb d_out0 s1 d_out1 s2 d_out2 o2}
+                pbias {-flavour pfet_01v8_lvt -w 2 -l 4 -ratio {1 5 6} -b vdd}
+                      {s vdd d_in pb d_out0 s1 d_out1 s2}
                 load  {-flavour nfet_01v8_lvt -w 0.42 -l 0.5 -ratio {2 2} -b vss}
                       {s vss d_in x d_out0 o1}
             }
@@ -56,6 +60,8 @@ namespace eval wool_comp {
                    {ga a gb b da x db o1 s s2 b vdd}}
             singles {
                 M5  nfet_01v8_lvt 0.42 0.5  o2  o1 vss
+                MS1 pfet_01v8_lvt 2    4    o2  pb vdd
+                MS2 pfet_01v8_lvt 2    4    o2  pb vdd
                 MIP pfet_01v8     0.84 0.15 out o2 vdd
                 MIN nfet_01v8     0.42 0.15 out o2 vss
             }
@@ -63,9 +69,22 @@ namespace eval wool_comp {
     }
     variable ports {vdd vss vc ref ib out}
     variable probes {a b x o1 o2 s1 s2}
+    # Trunks from the left: a quiet net (a rail, ref, ib, a tail) between
+    # any two that must not couple (a and b; o1, o2 and out across the gain
+    # of M5 and the inverter), at twice wool_ref's pitch.
+    variable order {a vdd b ref o1 ib o2 vss out s2 x s1 vc pb}
+    variable pitch 2.0
 }
 
 proc wool_comp::draw {me flavour} {
+    set keep $wool_block::pitch
+    set wool_block::pitch $wool_comp::pitch
+    set err [catch {wool_comp::place $me $flavour} msg opts]
+    set wool_block::pitch $keep
+    if {$err} { return -options $opts $msg }
+}
+
+proc wool_comp::place {me flavour} {
     set t [dict get $wool_comp::table $flavour]
     set main {}
     foreach {name args map} [dict get $t main] {
@@ -78,7 +97,8 @@ proc wool_comp::draw {me flavour} {
     }
     lassign [dict get $t res] args map
     lappend shelf [wool_block::resistor ${me}_res $args $map]
-    wool_block::assemble $me $main $shelf [dict get $t singles] $wool_comp::ports $wool_comp::probes
+    wool_block::assemble $me $main $shelf [dict get $t singles] $wool_comp::ports $wool_comp::probes \
+        $wool_comp::order
 }
 
 proc wool_comp_n {args} {

@@ -309,8 +309,10 @@ proc wool_block::singlerow {cell model w l devices} {
 # gate source ...}) into rows of one model and size, join every net reached
 # in more than one place by a met4 trunk, pin the PORTS on met4 at the
 # trunks' tops, label the PROBES, and ring it all on vss.  ME names the
-# cell, and prefixes the cells of the rows.
-proc wool_block::assemble {me main shelf singles ports probes} {
+# cell, and prefixes the cells of the rows.  ORDER, if given, is the order
+# of the trunks from the left (nets it leaves out follow, by name); a block
+# sets it to keep quiet nets between the ones that must not couple.
+proc wool_block::assemble {me main shelf singles ports probes {order {}}} {
     set pitch $wool_block::pitch
     set kinds {}
     foreach {name model w l d g s} $singles {
@@ -391,7 +393,9 @@ proc wool_block::assemble {me main shelf singles ports probes} {
         incr k
     }
     set trunks {}
-    foreach net [lsort [dict keys $places]] {
+    set named [lsort [dict keys $places]]
+    set first [lmap n $order {expr {$n in $named ? $n : [continue]}}]
+    foreach net [concat $first [lmap n $named {expr {$n in $first ? [continue] : $n}}]] {
         if {[llength [dict get $places $net]] > 1 || $net in $ports} { lappend trunks $net }
     }
     set i 0

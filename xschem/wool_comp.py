@@ -55,8 +55,9 @@ def tcl_dict(text, where):
     return dict(zip(w[::2], w[1::2]))
 
 
-def read_table(path=TABLE):
+def read_table(path=None):
     """The table of cells/wool_comp.tcl as {flavour: {key: text}}."""
+    path = path or TABLE
     src = Path(path).read_text()
     key = "variable table {"
     k = src.find(key)
@@ -184,7 +185,7 @@ def main(argv):
     try:
         table = read_table()
         texts = {f"wool_comp_{fl}": schematic(f"wool_comp_{fl}", fl, table) for fl in ("n", "p")}
-    except (TableError, KeyError, ValueError) as e:
+    except (TableError, KeyError, ValueError, OSError) as e:
         print(f"wool_comp.py: {e}", file=sys.stderr)
         return 1
     for cell, text in texts.items():

@@ -263,43 +263,7 @@ C {devices/lab_pin.sym} 2620 30 0 1 {name=l53 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2580 0 0 0 {name=l54 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2620 -30 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2620 0 0 1 {name=l56 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=MPBIAS13
-L=4
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2820 30 0 1 {name=l57 sig_type=std_logic lab=o2}
-C {devices/lab_pin.sym} 2780 0 0 0 {name=l58 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 2820 -30 0 1 {name=l59 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2820 0 0 1 {name=l60 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=MPBIAS14
-L=4
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3020 30 0 1 {name=l61 sig_type=std_logic lab=o2}
-C {devices/lab_pin.sym} 2980 0 0 0 {name=l62 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 3020 -30 0 1 {name=l63 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3020 0 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=MLOAD1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 0 0 0 {name=MLOAD1
 L=0.5
 W=0.42
 nf=1
@@ -313,11 +277,47 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 130 0 1 {name=l65 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2820 -30 0 1 {name=l57 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l58 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 0 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 0 0 0 {name=MLOAD2
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 -30 0 1 {name=l61 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=l62 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 3020 30 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3020 0 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=MLOAD3
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l65 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l66 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 160 0 0 {name=MLOAD2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 160 0 0 {name=MLOAD4
 L=0.5
 W=0.42
 nf=1
@@ -331,13 +331,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 130 0 1 {name=l69 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 220 130 0 1 {name=l69 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 180 160 0 0 {name=l70 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 160 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 160 0 0 {name=MLOAD3
-L=0.5
-W=0.42
+C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=MPAIR1A1
+L=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -346,16 +346,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 130 0 1 {name=l73 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 380 160 0 0 {name=l74 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 420 190 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 160 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 160 0 0 {name=MLOAD4
-L=0.5
-W=0.42
+C {devices/lab_pin.sym} 420 190 0 1 {name=l73 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 380 160 0 0 {name=l74 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 420 130 0 1 {name=l75 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 420 160 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 160 0 0 {name=MPAIR1A2
+L=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -364,14 +364,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 130 0 1 {name=l77 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 580 160 0 0 {name=l78 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 620 190 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 160 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 160 0 0 {name=MPAIR1A1
+C {devices/lab_pin.sym} 620 190 0 1 {name=l77 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 580 160 0 0 {name=l78 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 620 130 0 1 {name=l79 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 620 160 0 1 {name=l80 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 160 0 0 {name=MPAIR1A3
 L=1
 W=2
 nf=1
@@ -389,7 +389,7 @@ C {devices/lab_pin.sym} 820 190 0 1 {name=l81 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 780 160 0 0 {name=l82 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} 820 130 0 1 {name=l83 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 820 160 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 160 0 0 {name=MPAIR1A2
+C {sky130_fd_pr/pfet_01v8.sym} 1000 160 0 0 {name=MPAIR1A4
 L=1
 W=2
 nf=1
@@ -407,7 +407,7 @@ C {devices/lab_pin.sym} 1020 190 0 1 {name=l85 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 980 160 0 0 {name=l86 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} 1020 130 0 1 {name=l87 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1020 160 0 1 {name=l88 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 160 0 0 {name=MPAIR1A3
+C {sky130_fd_pr/pfet_01v8.sym} 1200 160 0 0 {name=MPAIR1B1
 L=1
 W=2
 nf=1
@@ -421,11 +421,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 190 0 1 {name=l89 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 1180 160 0 0 {name=l90 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 1220 190 0 1 {name=l89 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1180 160 0 0 {name=l90 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l91 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1220 160 0 1 {name=l92 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 160 0 0 {name=MPAIR1A4
+C {sky130_fd_pr/pfet_01v8.sym} 1400 160 0 0 {name=MPAIR1B2
 L=1
 W=2
 nf=1
@@ -439,11 +439,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 190 0 1 {name=l93 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 1380 160 0 0 {name=l94 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 1420 190 0 1 {name=l93 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1380 160 0 0 {name=l94 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 1420 130 0 1 {name=l95 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1420 160 0 1 {name=l96 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 160 0 0 {name=MPAIR1B1
+C {sky130_fd_pr/pfet_01v8.sym} 1600 160 0 0 {name=MPAIR1B3
 L=1
 W=2
 nf=1
@@ -461,7 +461,7 @@ C {devices/lab_pin.sym} 1620 190 0 1 {name=l97 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1580 160 0 0 {name=l98 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 1620 130 0 1 {name=l99 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1620 160 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 160 0 0 {name=MPAIR1B2
+C {sky130_fd_pr/pfet_01v8.sym} 1800 160 0 0 {name=MPAIR1B4
 L=1
 W=2
 nf=1
@@ -479,9 +479,9 @@ C {devices/lab_pin.sym} 1820 190 0 1 {name=l101 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1780 160 0 0 {name=l102 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 1820 130 0 1 {name=l103 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1820 160 0 1 {name=l104 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 160 0 0 {name=MPAIR1B3
-L=1
-W=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 160 0 0 {name=MPAIR2A1
+L=0.5
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -490,16 +490,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 190 0 1 {name=l105 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 1980 160 0 0 {name=l106 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 2020 130 0 1 {name=l107 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 2020 190 0 1 {name=l105 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1980 160 0 0 {name=l106 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 2020 130 0 1 {name=l107 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2020 160 0 1 {name=l108 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 160 0 0 {name=MPAIR1B4
-L=1
-W=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 160 0 0 {name=MPAIR2A2
+L=0.5
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -508,14 +508,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 190 0 1 {name=l109 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 2180 160 0 0 {name=l110 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 2220 130 0 1 {name=l111 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 2220 190 0 1 {name=l109 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2180 160 0 0 {name=l110 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 2220 130 0 1 {name=l111 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2220 160 0 1 {name=l112 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 160 0 0 {name=MPAIR2A1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 160 0 0 {name=MPAIR2A3
 L=0.5
 W=0.42
 nf=1
@@ -533,7 +533,7 @@ C {devices/lab_pin.sym} 2420 190 0 1 {name=l113 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2380 160 0 0 {name=l114 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 2420 130 0 1 {name=l115 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2420 160 0 1 {name=l116 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 160 0 0 {name=MPAIR2A2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 160 0 0 {name=MPAIR2A4
 L=0.5
 W=0.42
 nf=1
@@ -551,7 +551,7 @@ C {devices/lab_pin.sym} 2620 190 0 1 {name=l117 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2580 160 0 0 {name=l118 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 2620 130 0 1 {name=l119 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2620 160 0 1 {name=l120 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 160 0 0 {name=MPAIR2A3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 160 0 0 {name=MPAIR2B1
 L=0.5
 W=0.42
 nf=1
@@ -565,11 +565,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 190 0 1 {name=l121 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 2780 160 0 0 {name=l122 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 2820 190 0 1 {name=l121 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 2780 160 0 0 {name=l122 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 2820 130 0 1 {name=l123 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2820 160 0 1 {name=l124 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 160 0 0 {name=MPAIR2A4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 160 0 0 {name=MPAIR2B2
 L=0.5
 W=0.42
 nf=1
@@ -583,11 +583,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3020 190 0 1 {name=l125 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 2980 160 0 0 {name=l126 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 3020 190 0 1 {name=l125 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 2980 160 0 0 {name=l126 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 3020 130 0 1 {name=l127 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 3020 160 0 1 {name=l128 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=MPAIR2B1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=MPAIR2B3
 L=0.5
 W=0.42
 nf=1
@@ -605,7 +605,7 @@ C {devices/lab_pin.sym} 20 350 0 1 {name=l129 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l130 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l131 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l132 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 320 0 0 {name=MPAIR2B2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 320 0 0 {name=MPAIR2B4
 L=0.5
 W=0.42
 nf=1
@@ -623,43 +623,7 @@ C {devices/lab_pin.sym} 220 350 0 1 {name=l133 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 180 320 0 0 {name=l134 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 220 290 0 1 {name=l135 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 220 320 0 1 {name=l136 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 320 0 0 {name=MPAIR2B3
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 350 0 1 {name=l137 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 380 320 0 0 {name=l138 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 420 290 0 1 {name=l139 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 420 320 0 1 {name=l140 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 320 0 0 {name=MPAIR2B4
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 350 0 1 {name=l141 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 580 320 0 0 {name=l142 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 620 290 0 1 {name=l143 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 620 320 0 1 {name=l144 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 320 0 0 {name=M5
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 320 0 0 {name=M5
 L=0.5
 W=0.42
 nf=1
@@ -673,10 +637,46 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 290 0 1 {name=l145 sig_type=std_logic lab=o2}
-C {devices/lab_pin.sym} 780 320 0 0 {name=l146 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 820 350 0 1 {name=l147 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 320 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 290 0 1 {name=l137 sig_type=std_logic lab=o2}
+C {devices/lab_pin.sym} 380 320 0 0 {name=l138 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 420 350 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 320 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 320 0 0 {name=MS1
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 350 0 1 {name=l141 sig_type=std_logic lab=o2}
+C {devices/lab_pin.sym} 580 320 0 0 {name=l142 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 620 290 0 1 {name=l143 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 320 0 1 {name=l144 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 320 0 0 {name=MS2
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 350 0 1 {name=l145 sig_type=std_logic lab=o2}
+C {devices/lab_pin.sym} 780 320 0 0 {name=l146 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 820 290 0 1 {name=l147 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 320 0 1 {name=l148 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 320 0 0 {name=MIP
 L=0.15
 W=0.84

@@ -1,0 +1,142 @@
+wool_comp_n bench: delay shares on Vc ramps, threshold, supply current, charge at Vc
+* Vc ramps up through the threshold at the converter's own slopes, I/C: 191 mV/us
+* at Vin = 1.0 V (f = 200 kHz) and 95 mV/us at Vin = 0.5 V (f = 100 kHz).  td runs
+* from Vc crossing the threshold (the DC threshold at the same supply and
+* temperature) to out crossing VDD/2; a share is 4 td f x 100 in %.
+* ib: a bench source stands in for wool_ref's ib_comp_n: 160 nA at 27 C, and PTAT
+* as that port is (160 nA x T / 300.15 K at each temperature of the run).
+* out drives one sky130_fd_sc_hd__nor2_1 input: 2.373 fF (tt_025C_1v80 Liberty).
+.param vref = 0.9
+vdd vdd 0 {vdd}
+vr ref 0 {vref}
+vc vc 0 {vref}
+iib 0 ib 160n
+xdut vdd 0 vc ref ib out wool_comp_n
+cl out 0 2.373f
+* the simulator's temperature as a voltage
+btemp tk 0 v=temper
+.option method=gear
+
+.control
+* Every number the loops keep lives in the const plot, made here first: a
+* vector of another plot can be set there only if it exists already.
+setplot const
+foreach name dir vnom tcorner vref k r vs ts ibt vh lo hi vth s t0 tstop v0 v1 idd_lo idd_hi ttop tend qup qdown
+  let $name = 0
+end
+foreach name vsup tsup vthv td1v td2v
+  let $name = vector(9) * 0
+end
+* 1: Vc rises through the threshold (N input); the P bench has -1
+op
+let const.dir = 1
+let const.vnom = v(vdd)
+let const.tcorner = v(tk)
+let const.vref = v(ref)
+* passes 0 to 8: the corner; 1.62 and 1.98 V at the corner's temperature; -40,
+* -10, 27, 60, 90 and 125 C at the corner's supply
+let const.vsup = const.vsup + const.vnom
+let const.vsup[1] = 1.62
+let const.vsup[2] = 1.98
+let const.tsup = const.tsup + const.tcorner
+let const.tsup[3] = -40
+let const.tsup[4] = -10
+let const.tsup[5] = 27
+let const.tsup[6] = 60
+let const.tsup[7] = 90
+let const.tsup[8] = 125
+let const.k = 0
+repeat 9
+  let const.vs = const.vsup[const.k]
+  let const.ts = const.tsup[const.k]
+  alter vdd dc = $&const.vs
+  option temp = $&const.ts
+  let const.ibt = 160e-9 * (const.ts + 273.15) / 300.15
+  alter iib dc = $&const.ibt
+  let const.vh = const.vs / 2
+  let const.lo = const.vref - 0.06
+  let const.hi = const.vref + 0.06
+  dc vc $&const.lo $&const.hi 0.001
+  meas dc vth0 when v(out)=$&const.vh cross=1
+  let const.lo = vth0 - 0.001
+  let const.hi = vth0 + 0.001
+  dc vc $&const.lo $&const.hi 0.00001
+  meas dc vth when v(out)=$&const.vh cross=1
+  let const.vth = vth
+  let const.vthv[const.k] = vth
+  if const.k eq 0
+    let const.lo = vth - 0.05
+    let const.hi = vth + 0.05
+    alter vc dc = $&const.lo
+    op
+    let const.idd_lo = -i(vdd)
+    alter vc dc = $&const.hi
+    op
+    let const.idd_hi = -i(vdd)
+  end
+  * the ramps start 30 mV before the threshold and cross it at t0
+  let const.r = 1
+  repeat 2
+    let const.s = 191e3
+    if const.r eq 2
+      let const.s = 95e3
+    end
+    if (const.k eq 0) | (const.r eq 2)
+      let const.t0 = 0.03 / const.s
+      let const.tstop = const.t0 + 300e-9
+      let const.v0 = const.vth - const.dir * 0.03
+      let const.v1 = const.vth + const.dir * const.s * 300e-9
+      alter vc dc = $&const.v0
+      alter @vc[pwl] = [ 0 $&const.v0 $&const.tstop $&const.v1 ]
+      tran 0.5n $&const.tstop 0 0.5n
+      meas tran tcross when v(out)=$&const.vh rise=1
+      if const.r eq 1
+        let const.td1v[const.k] = tcross - const.t0
+      else
+        let const.td2v[const.k] = tcross - const.t0
+      end
+    end
+    let const.r = const.r + 1
+  end
+  let const.k = const.k + 1
+end
+
+* charge drawn from Vc over its range, 0.38 to 1.13 V and back at 191 mV/us
+alter vdd dc = $&const.vnom
+option temp = $&const.tcorner
+let const.ibt = 160e-9 * (const.tcorner + 273.15) / 300.15
+alter iib dc = $&const.ibt
+let const.ttop = 0.75 / 191e3
+let const.tend = 2 * const.ttop
+alter vc dc = 0.38
+alter @vc[pwl] = [ 0 0.38 $&const.ttop 1.13 $&const.tend 0.38 ]
+tran 1n $&const.tend 0 1n
+meas tran qup integ i(vc) from=0 to=$&const.ttop
+meas tran qdown integ i(vc) from=$&const.ttop to=$&const.tend
+let const.qup = abs(qup)
+let const.qdown = abs(qdown)
+
+setplot const
+let comp_share_fs = 4 * td1v[0] * 200e3 * 100
+let share_half = 4 * td2v * 100e3 * 100
+let comp_share_diff = abs(comp_share_fs - share_half[0])
+let comp_share_supply = abs(share_half[2] - share_half[1])
+let tshare = share_half[3,8]
+let comp_share_temp = vecmax(tshare) - vecmin(tshare)
+let comp_vth_supply = abs(vthv[2] - vthv[1]) * 1000
+let comp_vos = (vthv[0] - vref) * 1000
+let comp_idd = idd_lo * 1e6
+if idd_hi > idd_lo
+  let comp_idd = idd_hi * 1e6
+end
+let comp_cin = qup / 0.75 * 1e15
+if qdown > qup
+  let comp_cin = qdown / 0.75 * 1e15
+end
+let comp_td_fs = td1v[0] * 1e9
+let comp_td_half = td2v[0] * 1e9
+print comp_td_fs comp_td_half comp_share_fs comp_share_diff comp_share_supply comp_share_temp
+print comp_vth_supply comp_vos comp_idd comp_cin
+print share_half vthv
+.endc
+.end

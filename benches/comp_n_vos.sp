@@ -1,0 +1,34 @@
+wool_comp_n offset bench: the DC threshold less ref, for the mismatch samples
+* The same sweep as benches/comp_n.sp at the corner: 1 mV steps over +-60 mV,
+* then 10 uV steps over +-1 mV of the first crossing of out through VDD/2.
+.param vref = 0.9
+vdd vdd 0 {vdd}
+vr ref 0 {vref}
+vc vc 0 {vref}
+iib 0 ib 160n
+xdut vdd 0 vc ref ib out wool_comp_n
+cl out 0 2.373f
+.option method=gear
+
+.control
+setplot const
+foreach name vh vref lo hi vth
+  let $name = 0
+end
+op
+let const.vh = v(vdd) / 2
+let const.vref = v(ref)
+let const.lo = const.vref - 0.06
+let const.hi = const.vref + 0.06
+dc vc $&const.lo $&const.hi 0.001
+meas dc vth0 when v(out)=$&const.vh cross=1
+let const.lo = vth0 - 0.001
+let const.hi = vth0 + 0.001
+dc vc $&const.lo $&const.hi 0.00001
+meas dc vth when v(out)=$&const.vh cross=1
+let const.vth = vth
+setplot const
+let comp_vos = (vth - vref) * 1000
+print comp_vos
+.endc
+.end
