@@ -23,21 +23,25 @@ in doc/sizing.md.
      - high
      - The delay is budgeted as 4 td f, and the trim search minimises the
        larger of the f(0.5 V) and f(1.0 V) errors over codes 0 to 63.
-     - Transfer bench, rows full_scale and trimmed_accuracy (issue 12 part 4),
-       and row comp_share_diff (issue 10 part 3)
+     - Transfer bench, rows full_scale and trimmed_accuracy (issue 12 part 4);
+       rows comp_share_diff_n and _p, pending: 4.2 to 6.2 % (N) on the
+       extraction (doc/wool_comp.md)
    * - DR2
      - A two-stage comparator at 2 uA takes 22 to 51 ns on the full-scale
        ramp, which leaves f(1.0 V) at 194.7 to 196.4 kHz after an exact trim.
      - high
      - The delay share is limited at 1.0 V and in its difference between
        1.0 and 0.5 V, with a bias that tracks Vin/R as one way to meet it.
-     - Rows comp_share_fs and comp_share_diff (issue 10 part 3)
+     - Rows comp_share_fs_n, _p and comp_share_diff_n, _p; pending: the N cell
+       takes 23 ns on the schematic and 120 to 168 ns on the extraction
+       (doc/wool_comp.md); a Vin-tracking bias is not built yet
    * - DR3
      - tr + tf timed from threshold crossings is T - 4 td, so the two
        frequencies differ by 0.8 % at 10 ns against the 0.5 % limit.
      - high
      - tr and tf are timed between switch edges or Vc turning points.
-     - Transfer bench, row two_ways (issue 12 part 4)
+     - Transfer bench, row two_ways (issue 12 part 4); the comp benches time
+       td from the DC threshold, so a share is 4 td f
    * - DR4
      - With only the copies cascoded, the copy ratio is 0.954 at Vin = 0.1 V
        (eq. (6) reads -4.6 % against 3 %) and moves 0.71 % from 1.62 to
@@ -117,7 +121,8 @@ in doc/sizing.md.
        gives steps of 1.3918 to 1.3930 % and a sum of 0.871 %.
      - ``make sizing`` (doc/sizing.md, "Trim range and step" and "Budget
        sums"), then rows comp_share_diff (issue 10 part 3) and v2i_ratio_diff
-       (issue 11 part 3)
+       (issue 11 part 3); comp_share_diff_n is 0.83 % on the schematic and
+       4.2 to 6.2 % on the extraction, pending
    * - DR13
      - The 24 MiM units are 4.945 pF by the model card while f follows
        5.26 pF, so eq. (6) from the device lines alone is 6.05 % off against
@@ -126,7 +131,8 @@ in doc/sizing.md.
      - Eq. (6) takes every capacitance the extraction puts on ``vc``, and the
        MiM top plate is placed on Vc.
      - Transfer bench, row eq6_agreement (issue 12 part 4), with rows v2i_cvc
-       (issue 11 part 3) and comp_cin (issue 10 part 3)
+       (issue 11 part 3) and comp_cin_n, _p (charge per volt over Vc's range;
+       N 27.3 to 35.0 fF against 20 fF on the extraction, pending)
    * - DR14
      - At the ss window of 0.364 V the supply shares added up to 0.625 %
        against the 0.5 % of supply_sensitivity.
@@ -136,8 +142,9 @@ in doc/sizing.md.
        0.393 % at the smallest window, 0.3223 V.
      - ``make sizing`` (doc/sizing.md, "Budget sums"); row
        ref_window_supply, 0.043 to 0.066 % and 0.190 % at fs_hot, pending
-       (doc/wool_ref.md); rows comp_vth_supply, comp_share_supply and
-       v2i_ratio_supply (issues 10 and 11, part 3)
+       (doc/wool_ref.md); rows comp_vth_supply_n (0.001 to 0.166 mV, over at
+       ff_hot and fs_hot) and comp_share_supply_n (0.44 to 0.84 %), pending
+       (doc/wool_comp.md); v2i_ratio_supply (issue 11)
    * - DR15
      - At ss_hot in the flat-R view a doubled f needs 0.642 V, under the top
        tap of 0.718 V, so the halved-C and halved-R faults are trimmed back.

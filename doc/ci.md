@@ -94,3 +94,12 @@ The ref bench takes 10 to 40 s a run, because every figure comes from a VDD
 sweep and a sweep that lands on a false root is run again. The sign-off's
 spec group, with ref and ref_start at seven corners and 30 samples each,
 took 458 s of wall time on 2 cores (2026-12-25, 04:29 UTC).
+
+## wool_comp
+
+On the extracted N cell (an earlier layout with the same devices, tt, one
+thread), a 15.7 us triangle of Vc at 191 mV/us costs 1.19 CPU s per simulated
+us at a 0.5 ns maximum step and 0.107 s per us at 5 ns (doc/wool_comp.md). A
+comp_n or comp_p bench run takes about 15 s of ngspice; each has 14 runs
+(seven corners, two ends of the threshold range) and each offset deck 60 runs
+of about 1 s.
