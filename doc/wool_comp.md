@@ -86,14 +86,14 @@ tt on the schematic, at Vref1 = 0.71 V (N) and Vref2 = 0.35 V (P, ss_cold).
 
 | row | limit | N, schematic (S1) | N, extraction (X1) | P, extraction (X1) |
 |---|---|---|---|---|
-| comp_share_fs | 2 % | 1.87 | 9.58 to 13.41 | see signoff/pending |
-| comp_share_diff | 0.25 % | 0.83 | 4.24 to 6.22 | see signoff/pending |
-| comp_share_supply | 0.1 % | 0.039 | 0.44 to 0.84 | see signoff/pending |
-| comp_share_temp | 0.2 % | 0.085 | 0.69 to 1.49 | see signoff/pending |
-| comp_vth_supply | 0.15 mV | 0.040 | 0.001 to 0.166 | see signoff/pending |
-| comp_cin | 20 fF | 20.6 | 27.3 to 35.0 | see signoff/pending |
-| comp_idd | 3 uA | 2.48 | 1.87 to 3.58 | see signoff/pending |
-| comp_offset (30 samples, sigma) | 2 mV | 2.8 to 3.1 (pre-layout study) | see signoff/pending | see signoff/pending |
+| comp_share_fs | 2 % | 1.87 | 9.58 to 13.41 | 7.15 to 8.92 |
+| comp_share_diff | 0.25 % | 0.83 | 4.24 to 6.22 | 2.91 to 3.60 |
+| comp_share_supply | 0.1 % | 0.039 | 0.44 to 0.84 | 0.012 to 0.55 |
+| comp_share_temp | 0.2 % | 0.085 | 0.69 to 1.49 | 0.34 to 0.98 |
+| comp_vth_supply | 0.15 mV | 0.040 | 0.001 to 0.166 | 0.027 to 0.093 (met) |
+| comp_cin | 20 fF | 20.6 | 27.3 to 35.0 | 23.9 to 27.3 |
+| comp_idd | 3 uA | 2.48 | 1.87 to 3.58 | 1.75 to 3.55 |
+| comp_offset (30 samples, sigma) | 2 mV | 2.8 to 3.1 (pre-layout study) | 3.0 | 3.7 |
 
 td of the N cell at Vin = 1.0 V, tt, is 23.4 ns on the schematic (S1) and
 140 ns on the extraction (X1). The two simulations use the same deck and the
