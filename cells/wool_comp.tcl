@@ -13,8 +13,13 @@
 #      keeps the low-Vt second stage's offset small);
 #   2. a low-Vt pair on a low-Vt PMOS mirror (x, o1);
 #   3. a common-source PMOS on o1 against a copy of the bias (o2), the copy
-#      drawn as single devices beside it so that o2 stays short;
-#   4. an inverter of kit devices (out), which drives one sky130_fd_sc_hd input.
+#      drawn as single devices beside it so that o2 stays short; o1 falls as
+#      vc rises through ref, so M5 turns on and pulls o2 up hard on the edge
+#      that counts, and in the long wait below the threshold M5 is off and
+#      the copy draws nothing;
+#   4. two inverters of kit devices (o3, out); out drives one sky130_fd_sc_hd
+#      input.  The P cell's M5 turns on as vc falls through ref already, so
+#      it has one inverter.
 # The sizes follow xschem/wool_comp.py.
 
 namespace eval wool_comp {
@@ -33,14 +38,16 @@ namespace eval wool_comp {
             res   {{-w 0.35 -l 35 -units 6 -per_row 6 -taps {0 3 6} -sub vss}
                    {t0 a t1 vdd t2 b sub vss}}
             pair2 {{-flavour n -w 0.42 -l 0.5 -units 2 -b vss}
-                   {ga b gb a da x db o1 s s2 b vss}}
+                   {ga a gb b da x db o1 s s2 b vss}}
             singles {
                 M5  pfet_01v8_lvt 0.42 0.5  o2  o1 vdd
                 MS1 nfet_01v8_lvt 2    4    o2  ib vss
                 MS2 nfet_01v8_lvt 2    4    o2  ib vss
                 MS3 nfet_01v8_lvt 2    4    o2  ib vss
-                MIP pfet_01v8     0.84 0.15 out o2 vdd
-                MIN nfet_01v8     0.42 0.15 out o2 vss
+                MIP pfet_01v8     0.84 0.15 o3  o2 vdd
+                MIN nfet_01v8     0.42 0.15 o3  o2 vss
+                MOP pfet_01v8     0.84 0.15 out o3 vdd
+                MON nfet_01v8     0.42 0.15 out o3 vss
             }
         }
         p {
@@ -68,7 +75,7 @@ namespace eval wool_comp {
         }
     }
     variable ports {vdd vss vc ref ib out}
-    variable probes {a b x o1 o2 s1 s2}
+    variable probes {a b x o1 o2 o3 s1 s2}
     # Trunks from the left: a quiet net (a rail, ref, ib, a tail) between
     # any two that must not couple (a and b; o1, o2 and out across the gain
     # of M5 and the inverter), at twice wool_ref's pitch.
@@ -86,19 +93,47 @@ proc wool_comp::draw {me flavour} {
 
 proc wool_comp::place {me flavour} {
     set t [dict get $wool_comp::table $flavour]
-    set main {}
+    # One row, from the left where the port trunks stand: the single devices
+    # (inverter, M5 and its bias), the second stage's mirror, pair2, the
+    # loads, pair1, then the bias mirrors; so out, o2, o1, x, a and b each
+    # join neighbours only, and out's trunk is short.
+    set blocks {}
+    set kinds {}
+    foreach {name model w l d g s} [lreverse_rows [dict get $t singles] 7] {
+        set key [list $model $w $l]
+        if {$key ni $kinds} { lappend kinds $key }
+        lappend rows($key) $name $d $g $s
+    }
+    set k 0
+    foreach key $kinds {
+        lappend blocks [wool_block::singlerow ${me}_row$k {*}$key $rows($key)]
+        incr k
+    }
     foreach {name args map} [dict get $t main] {
-        lappend main [wool_block::mirror ${me}_$name $args $map]
+        if {$name eq "load"} { lappend blocks [wool_block::mirror ${me}_$name $args $map] }
     }
-    set shelf {}
-    foreach name {pair1 pair2} {
+    foreach name {pair2 res pair1} {
         lassign [dict get $t $name] args map
-        lappend shelf [wool_block::diffpair ${me}_$name $args $map]
+        if {$name eq "res"} {
+            lappend blocks [wool_block::resistor ${me}_$name $args $map]
+        } else {
+            lappend blocks [wool_block::diffpair ${me}_$name $args $map]
+        }
     }
-    lassign [dict get $t res] args map
-    lappend shelf [wool_block::resistor ${me}_res $args $map]
-    wool_block::assemble $me $main $shelf [dict get $t singles] $wool_comp::ports $wool_comp::probes \
-        $wool_comp::order
+    foreach {name args map} [dict get $t main] {
+        if {$name ne "load"} { lappend blocks [wool_block::mirror ${me}_$name $args $map] }
+    }
+    wool_block::assemble $me {} $blocks {} $wool_comp::ports $wool_comp::probes \
+        $wool_comp::order 1000.0
+}
+
+# The rows of LIST (N words each) in reverse order.
+proc lreverse_rows {list n} {
+    set out {}
+    for {set i [expr {[llength $list] - $n}]} {$i >= 0} {incr i -$n} {
+        lappend out {*}[lrange $list $i [expr {$i + $n - 1}]]
+    }
+    return $out
 }
 
 proc wool_comp_n {args} {

@@ -311,8 +311,11 @@ proc wool_block::singlerow {cell model w l devices} {
 # trunks' tops, label the PROBES, and ring it all on vss.  ME names the
 # cell, and prefixes the cells of the rows.  ORDER, if given, is the order
 # of the trunks from the left (nets it leaves out follow, by name); a block
-# sets it to keep quiet nets between the ones that must not couple.
-proc wool_block::assemble {me main shelf singles ports probes {order {}}} {
+# sets it to keep quiet nets between the ones that must not couple.  WIDTH,
+# if given, is the shelves' width in um in place of the main column's; with
+# an empty MAIN and a WIDTH that holds them all, every block stands in one
+# row in the order given, and each net is one bus over the blocks it joins.
+proc wool_block::assemble {me main shelf singles ports probes {order {}} {width {}}} {
     set pitch $wool_block::pitch
     set kinds {}
     foreach {name model w l d g s} $singles {
@@ -326,6 +329,7 @@ proc wool_block::assemble {me main shelf singles ports probes {order {}}} {
         lassign [dict get $b bb] x0 y0 x1 y1
         set W [expr {max($W, $x1 - $x0)}]
     }
+    if {$width ne {}} { set W $width }
     set k 0
     foreach key $kinds {
         set l [lindex $key 2]

@@ -440,7 +440,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 130 0 1 {name=l93 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1380 160 0 0 {name=l94 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1380 160 0 0 {name=l94 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1420 190 0 1 {name=l95 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 1420 160 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 160 0 0 {name=MPAIR2A2
@@ -458,7 +458,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1620 130 0 1 {name=l97 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1580 160 0 0 {name=l98 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1580 160 0 0 {name=l98 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1620 190 0 1 {name=l99 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 1620 160 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 160 0 0 {name=MPAIR2A3
@@ -476,7 +476,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 130 0 1 {name=l101 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1780 160 0 0 {name=l102 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1780 160 0 0 {name=l102 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1820 190 0 1 {name=l103 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 1820 160 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 160 0 0 {name=MPAIR2A4
@@ -494,7 +494,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2020 130 0 1 {name=l105 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1980 160 0 0 {name=l106 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1980 160 0 0 {name=l106 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 2020 190 0 1 {name=l107 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2020 160 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 160 0 0 {name=MPAIR2B1
@@ -512,7 +512,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2220 130 0 1 {name=l109 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 2180 160 0 0 {name=l110 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 2180 160 0 0 {name=l110 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 2220 190 0 1 {name=l111 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2220 160 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 160 0 0 {name=MPAIR2B2
@@ -530,7 +530,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2420 130 0 1 {name=l113 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 2380 160 0 0 {name=l114 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 2380 160 0 0 {name=l114 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 2420 190 0 1 {name=l115 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2420 160 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 160 0 0 {name=MPAIR2B3
@@ -548,7 +548,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2620 130 0 1 {name=l117 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 2580 160 0 0 {name=l118 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 2580 160 0 0 {name=l118 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 2620 190 0 1 {name=l119 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2620 160 0 1 {name=l120 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 160 0 0 {name=MPAIR2B4
@@ -566,7 +566,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2820 130 0 1 {name=l121 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 2780 160 0 0 {name=l122 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 2780 160 0 0 {name=l122 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 2820 190 0 1 {name=l123 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2820 160 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 160 0 0 {name=M5
@@ -655,7 +655,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 350 0 1 {name=l141 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 620 350 0 1 {name=l141 sig_type=std_logic lab=o3}
 C {devices/lab_pin.sym} 580 320 0 0 {name=l142 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 620 290 0 1 {name=l143 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 320 0 1 {name=l144 sig_type=std_logic lab=vdd}
@@ -673,55 +673,91 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 290 0 1 {name=l145 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 820 290 0 1 {name=l145 sig_type=std_logic lab=o3}
 C {devices/lab_pin.sym} 780 320 0 0 {name=l146 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 820 350 0 1 {name=l147 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 320 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 320 0 0 {name=MOP
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 350 0 1 {name=l149 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 980 320 0 0 {name=l150 sig_type=std_logic lab=o3}
+C {devices/lab_pin.sym} 1020 290 0 1 {name=l151 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 320 0 1 {name=l152 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 320 0 0 {name=MON
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 290 0 1 {name=l153 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1180 320 0 0 {name=l154 sig_type=std_logic lab=o3}
+C {devices/lab_pin.sym} 1220 350 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 320 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 640 0 0 {name=R1
 L=35
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 610 0 0 {name=l149 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 0 670 0 0 {name=l150 sig_type=std_logic lab=rn1}
-C {devices/lab_pin.sym} -20 640 0 0 {name=l151 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 610 0 0 {name=l157 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 0 670 0 0 {name=l158 sig_type=std_logic lab=rn1}
+C {devices/lab_pin.sym} -20 640 0 0 {name=l159 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 640 0 0 {name=R2
 L=35
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 200 610 0 0 {name=l152 sig_type=std_logic lab=rn1}
-C {devices/lab_pin.sym} 200 670 0 0 {name=l153 sig_type=std_logic lab=rn2}
-C {devices/lab_pin.sym} 180 640 0 0 {name=l154 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 200 610 0 0 {name=l160 sig_type=std_logic lab=rn1}
+C {devices/lab_pin.sym} 200 670 0 0 {name=l161 sig_type=std_logic lab=rn2}
+C {devices/lab_pin.sym} 180 640 0 0 {name=l162 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 640 0 0 {name=R3
 L=35
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 400 610 0 0 {name=l155 sig_type=std_logic lab=rn2}
-C {devices/lab_pin.sym} 400 670 0 0 {name=l156 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 380 640 0 0 {name=l157 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 610 0 0 {name=l163 sig_type=std_logic lab=rn2}
+C {devices/lab_pin.sym} 400 670 0 0 {name=l164 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 640 0 0 {name=l165 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 640 0 0 {name=R4
 L=35
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 600 610 0 0 {name=l158 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 600 670 0 0 {name=l159 sig_type=std_logic lab=rn4}
-C {devices/lab_pin.sym} 580 640 0 0 {name=l160 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 610 0 0 {name=l166 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 600 670 0 0 {name=l167 sig_type=std_logic lab=rn4}
+C {devices/lab_pin.sym} 580 640 0 0 {name=l168 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 640 0 0 {name=R5
 L=35
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 800 610 0 0 {name=l161 sig_type=std_logic lab=rn4}
-C {devices/lab_pin.sym} 800 670 0 0 {name=l162 sig_type=std_logic lab=rn5}
-C {devices/lab_pin.sym} 780 640 0 0 {name=l163 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 610 0 0 {name=l169 sig_type=std_logic lab=rn4}
+C {devices/lab_pin.sym} 800 670 0 0 {name=l170 sig_type=std_logic lab=rn5}
+C {devices/lab_pin.sym} 780 640 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 640 0 0 {name=R6
 L=35
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1000 610 0 0 {name=l164 sig_type=std_logic lab=rn5}
-C {devices/lab_pin.sym} 1000 670 0 0 {name=l165 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 980 640 0 0 {name=l166 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1000 610 0 0 {name=l172 sig_type=std_logic lab=rn5}
+C {devices/lab_pin.sym} 1000 670 0 0 {name=l173 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 980 640 0 0 {name=l174 sig_type=std_logic lab=vss}
