@@ -21,7 +21,7 @@ btemp tk 0 v=temper
 * Every number the loops keep lives in the const plot, made here first: a
 * vector of another plot can be set there only if it exists already.
 setplot const
-foreach name dir vnom tcorner vref k r vs ts ibt vh lo hi vth s t0 tstop v0 v1 idd_lo idd_hi ttop tend qup qdown
+foreach name dir vnom tcorner vref k r vs ts ibt vh lo hi vth s t0 tstop v0 v1 idd_idle idd_on ttop tend qup qdown
   let $name = 0
 end
 foreach name vsup tsup vthv td1v td2v
@@ -65,14 +65,15 @@ repeat 9
   let const.vth = vth
   let const.vthv[const.k] = vth
   if const.k eq 0
-    let const.lo = vth - 0.05
-    let const.hi = vth + 0.05
+    * idle: 50 mV on the side where Vc spends the period; on: 50 mV past
+    let const.lo = vth - const.dir * 0.05
+    let const.hi = vth + const.dir * 0.05
     alter vc dc = $&const.lo
     op
-    let const.idd_lo = -i(vdd)
+    let const.idd_idle = -i(vdd)
     alter vc dc = $&const.hi
     op
-    let const.idd_hi = -i(vdd)
+    let const.idd_on = -i(vdd)
   end
   * the ramps start 30 mV before the threshold and cross it at t0
   let const.r = 1
@@ -125,10 +126,10 @@ let tshare = share_half[3,8]
 let comp_share_temp = vecmax(tshare) - vecmin(tshare)
 let comp_vth_supply = abs(vthv[2] - vthv[1]) * 1000
 let comp_vos = (vthv[0] - vref) * 1000
-let comp_idd = idd_lo * 1e6
-if idd_hi > idd_lo
-  let comp_idd = idd_hi * 1e6
-end
+* mean over a period at Vin = 1.0 V (5 us): Vc is past the threshold for 2 td,
+* the overshoot and its return
+let comp_idd = (idd_idle + (idd_on - idd_idle) * 2 * td1v[0] / 5e-6) * 1e6
+let comp_idd_on = idd_on * 1e6
 let comp_cin = qup / 0.75 * 1e15
 if qdown > qup
   let comp_cin = qdown / 0.75 * 1e15
@@ -136,7 +137,7 @@ end
 let comp_td_fs = td1v[0] * 1e9
 let comp_td_half = td2v[0] * 1e9
 print comp_td_fs comp_td_half comp_share_fs comp_share_diff comp_share_supply comp_share_temp
-print comp_vth_supply comp_vos comp_idd comp_cin
+print comp_vth_supply comp_vos comp_idd comp_idd_on comp_cin
 print share_half vthv
 .endc
 .end

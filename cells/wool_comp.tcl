@@ -35,7 +35,7 @@ namespace eval wool_comp {
             }
             pair1 {{-flavour n -vt std -w 2 -l 1 -units 2 -b vss}
                    {ga vc gb ref da a db b s s1 b vss}}
-            res   {{-w 0.35 -l 35 -units 6 -per_row 6 -taps {0 3 6} -sub vss}
+            res   {{-w 0.35 -l 11.665 -units 18 -per_row 18 -taps {0 9 18} -sub vss}
                    {t0 a t1 vdd t2 b sub vss}}
             pair2 {{-flavour n -w 0.42 -l 0.5 -units 2 -b vss}
                    {ga a gb b da x db o1 s s2 b vss}}
@@ -61,7 +61,7 @@ namespace eval wool_comp {
             }
             pair1 {{-flavour p -vt std -w 2 -l 1 -units 2 -b vdd}
                    {ga vc gb ref da a db b s s1 b vdd}}
-            res   {{-w 0.35 -l 35 -units 6 -per_row 6 -taps {0 3 6} -sub vss}
+            res   {{-w 0.35 -l 11.665 -units 18 -per_row 18 -taps {0 9 18} -sub vss}
                    {t0 a t1 vss t2 b sub vss}}
             pair2 {{-flavour p -w 0.42 -l 0.5 -units 2 -b vdd}
                    {ga a gb b da x db o1 s s2 b vdd}}

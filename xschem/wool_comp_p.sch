@@ -714,7 +714,7 @@ C {devices/lab_pin.sym} 1180 320 0 0 {name=l154 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 1220 350 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 320 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 640 0 0 {name=R1
-L=35
+L=11.665
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -722,7 +722,7 @@ C {devices/lab_pin.sym} 0 610 0 0 {name=l157 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l158 sig_type=std_logic lab=rn1}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l159 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 640 0 0 {name=R2
-L=35
+L=11.665
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -730,23 +730,23 @@ C {devices/lab_pin.sym} 200 610 0 0 {name=l160 sig_type=std_logic lab=rn1}
 C {devices/lab_pin.sym} 200 670 0 0 {name=l161 sig_type=std_logic lab=rn2}
 C {devices/lab_pin.sym} 180 640 0 0 {name=l162 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 640 0 0 {name=R3
-L=35
+L=11.665
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 400 610 0 0 {name=l163 sig_type=std_logic lab=rn2}
-C {devices/lab_pin.sym} 400 670 0 0 {name=l164 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 670 0 0 {name=l164 sig_type=std_logic lab=rn3}
 C {devices/lab_pin.sym} 380 640 0 0 {name=l165 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 640 0 0 {name=R4
-L=35
+L=11.665
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 600 610 0 0 {name=l166 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 610 0 0 {name=l166 sig_type=std_logic lab=rn3}
 C {devices/lab_pin.sym} 600 670 0 0 {name=l167 sig_type=std_logic lab=rn4}
 C {devices/lab_pin.sym} 580 640 0 0 {name=l168 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 640 0 0 {name=R5
-L=35
+L=11.665
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -754,10 +754,106 @@ C {devices/lab_pin.sym} 800 610 0 0 {name=l169 sig_type=std_logic lab=rn4}
 C {devices/lab_pin.sym} 800 670 0 0 {name=l170 sig_type=std_logic lab=rn5}
 C {devices/lab_pin.sym} 780 640 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 640 0 0 {name=R6
-L=35
+L=11.665
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1000 610 0 0 {name=l172 sig_type=std_logic lab=rn5}
-C {devices/lab_pin.sym} 1000 670 0 0 {name=l173 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1000 670 0 0 {name=l173 sig_type=std_logic lab=rn6}
 C {devices/lab_pin.sym} 980 640 0 0 {name=l174 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 640 0 0 {name=R7
+L=11.665
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1200 610 0 0 {name=l175 sig_type=std_logic lab=rn6}
+C {devices/lab_pin.sym} 1200 670 0 0 {name=l176 sig_type=std_logic lab=rn7}
+C {devices/lab_pin.sym} 1180 640 0 0 {name=l177 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 640 0 0 {name=R8
+L=11.665
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1400 610 0 0 {name=l178 sig_type=std_logic lab=rn7}
+C {devices/lab_pin.sym} 1400 670 0 0 {name=l179 sig_type=std_logic lab=rn8}
+C {devices/lab_pin.sym} 1380 640 0 0 {name=l180 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 640 0 0 {name=R9
+L=11.665
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1600 610 0 0 {name=l181 sig_type=std_logic lab=rn8}
+C {devices/lab_pin.sym} 1600 670 0 0 {name=l182 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 640 0 0 {name=l183 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 640 0 0 {name=R10
+L=11.665
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1800 610 0 0 {name=l184 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 670 0 0 {name=l185 sig_type=std_logic lab=rn10}
+C {devices/lab_pin.sym} 1780 640 0 0 {name=l186 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2000 640 0 0 {name=R11
+L=11.665
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2000 610 0 0 {name=l187 sig_type=std_logic lab=rn10}
+C {devices/lab_pin.sym} 2000 670 0 0 {name=l188 sig_type=std_logic lab=rn11}
+C {devices/lab_pin.sym} 1980 640 0 0 {name=l189 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2200 640 0 0 {name=R12
+L=11.665
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2200 610 0 0 {name=l190 sig_type=std_logic lab=rn11}
+C {devices/lab_pin.sym} 2200 670 0 0 {name=l191 sig_type=std_logic lab=rn12}
+C {devices/lab_pin.sym} 2180 640 0 0 {name=l192 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2400 640 0 0 {name=R13
+L=11.665
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2400 610 0 0 {name=l193 sig_type=std_logic lab=rn12}
+C {devices/lab_pin.sym} 2400 670 0 0 {name=l194 sig_type=std_logic lab=rn13}
+C {devices/lab_pin.sym} 2380 640 0 0 {name=l195 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2600 640 0 0 {name=R14
+L=11.665
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2600 610 0 0 {name=l196 sig_type=std_logic lab=rn13}
+C {devices/lab_pin.sym} 2600 670 0 0 {name=l197 sig_type=std_logic lab=rn14}
+C {devices/lab_pin.sym} 2580 640 0 0 {name=l198 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2800 640 0 0 {name=R15
+L=11.665
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2800 610 0 0 {name=l199 sig_type=std_logic lab=rn14}
+C {devices/lab_pin.sym} 2800 670 0 0 {name=l200 sig_type=std_logic lab=rn15}
+C {devices/lab_pin.sym} 2780 640 0 0 {name=l201 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3000 640 0 0 {name=R16
+L=11.665
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3000 610 0 0 {name=l202 sig_type=std_logic lab=rn15}
+C {devices/lab_pin.sym} 3000 670 0 0 {name=l203 sig_type=std_logic lab=rn16}
+C {devices/lab_pin.sym} 2980 640 0 0 {name=l204 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 800 0 0 {name=R17
+L=11.665
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 770 0 0 {name=l205 sig_type=std_logic lab=rn16}
+C {devices/lab_pin.sym} 0 830 0 0 {name=l206 sig_type=std_logic lab=rn17}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l207 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 800 0 0 {name=R18
+L=11.665
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 770 0 0 {name=l208 sig_type=std_logic lab=rn17}
+C {devices/lab_pin.sym} 200 830 0 0 {name=l209 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 180 800 0 0 {name=l210 sig_type=std_logic lab=vss}
