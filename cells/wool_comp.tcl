@@ -54,7 +54,7 @@ namespace eval wool_comp {
             main {
                 nbias {-flavour nfet_01v8_lvt -w 2 -l 4 -ratio {1 1} -b vss}
                       {s vss d_in ib d_out0 pb}
-                pbias {-flavour pfet_01v8_lvt -w 2 -l 4 -ratio {1 5 6} -b vdd}
+                pbias {-flavour pfet_01v8_lvt -w 2 -l 4 -ratio {1 5 5} -b vdd}
                       {s vdd d_in pb d_out0 s1 d_out1 s2}
                 load  {-flavour nfet_01v8_lvt -w 0.42 -l 0.5 -ratio {2 2} -b vss}
                       {s vss d_in x d_out0 o1}
@@ -93,13 +93,24 @@ proc wool_comp::draw {me flavour} {
 
 proc wool_comp::place {me flavour} {
     set t [dict get $wool_comp::table $flavour]
-    # One row, from the left where the port trunks stand: the single devices
-    # (inverter, M5 and its bias), the second stage's mirror, pair2, the
-    # loads, pair1, then the bias mirrors; so out, o2, o1, x, a and b each
-    # join neighbours only, and out's trunk is short.
+    # One row, from the left where the port trunks stand: pair1 (so vc and
+    # ref are short), its loads, pair2, the second stage's mirror, the single
+    # devices (M5, its bias, the inverters), then the bias mirrors; so a, b,
+    # x, o1 and o2 each join neighbours only.
     set blocks {}
+    foreach name {pair1 res pair2} {
+        lassign [dict get $t $name] args map
+        if {$name eq "res"} {
+            lappend blocks [wool_block::resistor ${me}_$name $args $map]
+        } else {
+            lappend blocks [wool_block::diffpair ${me}_$name $args $map]
+        }
+    }
+    foreach {name args map} [dict get $t main] {
+        if {$name eq "load"} { lappend blocks [wool_block::mirror ${me}_$name $args $map] }
+    }
     set kinds {}
-    foreach {name model w l d g s} [lreverse_rows [dict get $t singles] 7] {
+    foreach {name model w l d g s} [dict get $t singles] {
         set key [list $model $w $l]
         if {$key ni $kinds} { lappend kinds $key }
         lappend rows($key) $name $d $g $s
@@ -110,30 +121,10 @@ proc wool_comp::place {me flavour} {
         incr k
     }
     foreach {name args map} [dict get $t main] {
-        if {$name eq "load"} { lappend blocks [wool_block::mirror ${me}_$name $args $map] }
-    }
-    foreach name {pair2 res pair1} {
-        lassign [dict get $t $name] args map
-        if {$name eq "res"} {
-            lappend blocks [wool_block::resistor ${me}_$name $args $map]
-        } else {
-            lappend blocks [wool_block::diffpair ${me}_$name $args $map]
-        }
-    }
-    foreach {name args map} [dict get $t main] {
         if {$name ne "load"} { lappend blocks [wool_block::mirror ${me}_$name $args $map] }
     }
     wool_block::assemble $me {} $blocks {} $wool_comp::ports $wool_comp::probes \
         $wool_comp::order 1000.0
-}
-
-# The rows of LIST (N words each) in reverse order.
-proc lreverse_rows {list n} {
-    set out {}
-    for {set i [expr {[llength $list] - $n}]} {$i >= 0} {incr i -$n} {
-        lappend out {*}[lrange $list $i [expr {$i + $n - 1}]]
-    }
-    return $out
 }
 
 proc wool_comp_n {args} {

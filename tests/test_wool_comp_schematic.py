@@ -23,13 +23,15 @@ def test_committed_views_match_generator(tmp_path):
 
 
 def test_device_counts_by_hand():
-    # N: bias mirror 1+6+6+3, load 1+1, two pairs of 2 x 4 units, M5 and the
-    # inverter's two: 16 + 2 + 8 + 8 + 3 = 37 MOS; 6 resistor units
+    # N: bias mirror 1+6+6, load 1+1, two pairs of 2 x 4 units, M5, its 3
+    # bias units and two inverters: 13 + 2 + 8 + 8 + 8 = 39 MOS; 18 resistor
+    # units, 9 a side
     mos, res = wool_comp.devices("n")
-    assert len(mos) == 37 and len(res) == 6
-    # P: NMOS copy 1+1, PMOS bias 1+5+6+2, load 2+2: 2 + 14 + 4 + 8 + 8 + 3 = 39
+    assert len(mos) == 39 and len(res) == 18
+    # P: NMOS copy 1+1, PMOS bias 1+5+5, load 2+2, pairs 8 + 8, M5, its 2
+    # bias units and one inverter: 2 + 11 + 4 + 16 + 5 = 38
     mos, res = wool_comp.devices("p")
-    assert len(mos) == 39 and len(res) == 6
+    assert len(mos) == 38 and len(res) == 18
 
 
 def test_resistor_string_runs_a_to_rail_to_b():
