@@ -24,8 +24,8 @@ in doc/sizing.md.
      - The delay is budgeted as 4 td f, and the trim search minimises the
        larger of the f(0.5 V) and f(1.0 V) errors over codes 0 to 63.
      - Transfer bench, rows full_scale and trimmed_accuracy (issue 12 part 4);
-       rows comp_share_diff_n and _p, pending: 4.2 to 6.2 % (N) on the
-       extraction (doc/wool_comp.md)
+       rows comp_share_diff_n and _p, pending: 2.25 to 3.74 % (N) and 2.61 to
+       3.50 % (P) on the extraction (doc/wool_comp.md)
    * - DR2
      - A two-stage comparator at 2 uA takes 22 to 51 ns on the full-scale
        ramp, which leaves f(1.0 V) at 194.7 to 196.4 kHz after an exact trim.
@@ -33,8 +33,9 @@ in doc/sizing.md.
      - The delay share is limited at 1.0 V and in its difference between
        1.0 and 0.5 V, with a bias that tracks Vin/R as one way to meet it.
      - Rows comp_share_fs_n, _p and comp_share_diff_n, _p; pending: the N cell
-       takes 23 ns on the schematic and 120 to 168 ns on the extraction
-       (doc/wool_comp.md); a Vin-tracking bias is not built yet
+       takes 21 ns on the schematic and 67 to 111 ns on the extraction, where
+       routed nodes of 18 to 35 fF set the delay (doc/wool_comp.md); a
+       Vin-tracking bias is not built yet
    * - DR3
      - tr + tf timed from threshold crossings is T - 4 td, so the two
        frequencies differ by 0.8 % at 10 ns against the 0.5 % limit.
@@ -121,8 +122,8 @@ in doc/sizing.md.
        gives steps of 1.3918 to 1.3930 % and a sum of 0.871 %.
      - ``make sizing`` (doc/sizing.md, "Trim range and step" and "Budget
        sums"), then rows comp_share_diff (issue 10 part 3) and v2i_ratio_diff
-       (issue 11 part 3); comp_share_diff_n is 0.83 % on the schematic and
-       4.2 to 6.2 % on the extraction, pending
+       (issue 11 part 3); comp_share_diff_n is 0.71 % on the schematic and
+       2.25 to 3.74 % on the extraction, pending
    * - DR13
      - The 24 MiM units are 4.945 pF by the model card while f follows
        5.26 pF, so eq. (6) from the device lines alone is 6.05 % off against
@@ -132,7 +133,8 @@ in doc/sizing.md.
        MiM top plate is placed on Vc.
      - Transfer bench, row eq6_agreement (issue 12 part 4), with rows v2i_cvc
        (issue 11 part 3) and comp_cin_n, _p (charge per volt over Vc's range;
-       N 27.3 to 35.0 fF against 20 fF on the extraction, pending)
+       N 27.3 to 34.5 fF and P 23.6 to 27.3 fF against 20 fF on the
+       extraction, pending)
    * - DR14
      - At the ss window of 0.364 V the supply shares added up to 0.625 %
        against the 0.5 % of supply_sensitivity.
@@ -142,9 +144,10 @@ in doc/sizing.md.
        0.393 % at the smallest window, 0.3223 V.
      - ``make sizing`` (doc/sizing.md, "Budget sums"); row
        ref_window_supply, 0.043 to 0.066 % and 0.190 % at fs_hot, pending
-       (doc/wool_ref.md); rows comp_vth_supply_n (0.001 to 0.166 mV, over at
-       ff_hot and fs_hot) and comp_share_supply_n (0.44 to 0.84 %), pending
-       (doc/wool_comp.md); v2i_ratio_supply (issue 11)
+       (doc/wool_ref.md); rows comp_vth_supply_n (up to 0.165 mV at fs_hot,
+       pending; comp_vth_supply_p met, at most 0.143 mV) and
+       comp_share_supply_n, _p (up to 0.39 and 0.51 % at sf_cold, pending;
+       doc/wool_comp.md); v2i_ratio_supply (issue 11)
    * - DR15
      - At ss_hot in the flat-R view a doubled f needs 0.642 V, under the top
        tap of 0.718 V, so the halved-C and halved-R faults are trimmed back.

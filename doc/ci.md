@@ -97,9 +97,10 @@ took 458 s of wall time on 2 cores (2026-12-25, 04:29 UTC).
 
 ## wool_comp
 
-On the extracted N cell (an earlier layout with the same devices, tt, one
-thread), a 15.7 us triangle of Vc at 191 mV/us costs 1.19 CPU s per simulated
-us at a 0.5 ns maximum step and 0.107 s per us at 5 ns (doc/wool_comp.md). A
-comp_n or comp_p bench run takes about 15 s of ngspice; each has 14 runs
-(seven corners, two ends of the threshold range) and each offset deck 60 runs
-of about 1 s.
+On the extracted cells of run X2 (doc/wool_comp.md; tt, one thread), a 15.7 us
+triangle of Vc at 191 mV/us costs 1.25 (N) and 1.29 (P) CPU s per simulated us
+at a 0.5 ns maximum step, and 0.16 and 0.14 s per us at 5 ns. A comp_n or
+comp_p bench run takes 16 s of ngspice alone; each bench has 14 runs (seven
+corners, two ends of the threshold range), and each offset deck 60 runs of
+0.8 s. The whole `signoff run` took 14 min 8 s of wall time on this machine
+with everything else running beside it (2026-12-25, commit f46d4c9).
