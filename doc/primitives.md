@@ -121,6 +121,11 @@ committed):
   -w 0.42 -l 0.35`, `-flavour p -units 4 -w 2 -l 0.5`: drc, lvs, pex and the
   structure check pass; `-w 10 -l 4 -units 6` passed before a last change to
   the met1 stubs and was not run again after it.
+- wool_diffpair_cc `-vt std` (nfet_01v8 and pfet_01v8): the generator's
+  least sizes and w 2, l 1 of both flavours build and pass the structure
+  check in `tests/test_wool_diffpair_cc.py`; drc, lvs and pex reach them only
+  as the first stages of wool_comp_n and wool_comp_p (w 2, l 1, units 2),
+  where all three pass (doc/wool_comp.md).
 - wool_mirror: nfet_01v8_lvt, `-cascode 1` (pfet and nfet lvt), the least
   sizes of each flavour, nfet_01v8, {2 2 4}, {3 1 2 1} (d_in in the first
   column), {32 32} (the 64-unit limit) and a lone diode {1}: drc, lvs (against
