@@ -21,7 +21,7 @@ btemp tk 0 v=temper
 * Every number the loops keep lives in the const plot, made here first: a
 * vector of another plot can be set there only if it exists already.
 setplot const
-foreach name dir vnom tcorner vref k r vs ts ibt vh lo hi vth s t0 tstop v0 v1 idd_idle idd_on ttop tend qup qdown
+foreach name dir vnom tcorner vref k r vs ts ibt vh lo hi vth s t0 tstop v0 v1 idd_idle idd_on ttop tend qup qdown bad tc
   let $name = 0
 end
 foreach name vsup tsup vthv td1v td2v
@@ -61,13 +61,18 @@ repeat 9
   let const.lo = vth0 - 0.001
   let const.hi = vth0 + 0.001
   dc vc $&const.lo $&const.hi 0.00001
-  meas dc vth when v(out)=$&const.vh cross=1
-  let const.vth = vth
-  let const.vthv[const.k] = vth
+  meas dc vthm when v(out)=$&const.vh cross=1
+  * a measure that fails leaves its sentinel, and the figures unprinted
+  let const.vth = -1
+  let const.vth = vthm
+  if const.vth < 0
+    let const.bad = 1
+  end
+  let const.vthv[const.k] = const.vth
   if const.k eq 0
     * idle: 50 mV on the side where Vc spends the period; on: 50 mV past
-    let const.lo = vth - const.dir * 0.05
-    let const.hi = vth + const.dir * 0.05
+    let const.lo = const.vth - const.dir * 0.05
+    let const.hi = const.vth + const.dir * 0.05
     alter vc dc = $&const.lo
     op
     let const.idd_idle = -i(vdd)
@@ -91,10 +96,15 @@ repeat 9
       alter @vc[pwl] = [ 0 $&const.v0 $&const.tstop $&const.v1 ]
       tran 0.5n $&const.tstop 0 0.5n
       meas tran tcross when v(out)=$&const.vh rise=1
+      let const.tc = -1
+      let const.tc = tcross
+      if const.tc <= const.t0
+        let const.bad = 1
+      end
       if const.r eq 1
-        let const.td1v[const.k] = tcross - const.t0
+        let const.td1v[const.k] = const.tc - const.t0
       else
-        let const.td2v[const.k] = tcross - const.t0
+        let const.td2v[const.k] = const.tc - const.t0
       end
     end
     let const.r = const.r + 1
@@ -112,10 +122,15 @@ let const.tend = 2 * const.ttop
 alter vc dc = 0.38
 alter @vc[pwl] = [ 0 0.38 $&const.ttop 1.13 $&const.tend 0.38 ]
 tran 1n $&const.tend 0 1n
-meas tran qup integ i(vc) from=0 to=$&const.ttop
-meas tran qdown integ i(vc) from=$&const.ttop to=$&const.tend
-let const.qup = abs(qup)
-let const.qdown = abs(qdown)
+meas tran qupm integ i(vc) from=0 to=$&const.ttop
+meas tran qdownm integ i(vc) from=$&const.ttop to=$&const.tend
+let const.qup = -1
+let const.qdown = -1
+let const.qup = abs(qupm)
+let const.qdown = abs(qdownm)
+if (const.qup < 0) | (const.qdown < 0)
+  let const.bad = 1
+end
 
 setplot const
 let comp_share_fs = 4 * td1v[0] * 200e3 * 100
@@ -136,8 +151,12 @@ if qdown > qup
 end
 let comp_td_fs = td1v[0] * 1e9
 let comp_td_half = td2v[0] * 1e9
-print comp_td_fs comp_td_half comp_share_fs comp_share_diff comp_share_supply comp_share_temp
-print comp_vth_supply comp_vos comp_idd comp_idd_on comp_cin
-print share_half vthv
+if bad eq 0
+  print comp_td_fs comp_td_half comp_share_fs comp_share_diff comp_share_supply comp_share_temp
+  print comp_vth_supply comp_vos comp_idd comp_idd_on comp_cin
+  print share_half vthv
+else
+  echo comp bench: a threshold, crossing or charge was not found, so no figure is printed
+end
 .endc
 .end

@@ -25,10 +25,16 @@ meas dc vth0 when v(out)=$&const.vh cross=1
 let const.lo = vth0 - 0.001
 let const.hi = vth0 + 0.001
 dc vc $&const.lo $&const.hi 0.00001
-meas dc vth when v(out)=$&const.vh cross=1
-let const.vth = vth
+meas dc vthm when v(out)=$&const.vh cross=1
+* a measure that fails leaves the sentinel, and the figure unprinted
+let const.vth = -1
+let const.vth = vthm
 setplot const
-let comp_vos = (vth - vref) * 1000
-print comp_vos
+if vth > 0
+  let comp_vos = (vth - vref) * 1000
+  print comp_vos
+else
+  echo comp offset bench: no threshold found, so no figure is printed
+end
 .endc
 .end

@@ -14,7 +14,7 @@ HERE = Path(__file__).resolve().parent
 TABLE = HERE.parent / "cells" / "wool_comp.tcl"
 PORTS = ["vdd", "vss", "vc", "ref", "ib", "out"]
 sys.path.insert(0, str(HERE))
-from wool_ref import mos_text, label  # noqa: E402
+from wool_ref import head, label, place_mos  # noqa: E402
 
 
 class TableError(Exception):
@@ -133,21 +133,10 @@ def devices(flavour, table=None):
 
 def schematic(cell, flavour, table=None):
     mos, res = devices(flavour, table)
-    out = ["v {xschem version=3.4.7 file_version=1.2}\n", "G {}\n", "K {}\n", "V {}\n", "S {}\n",
-           "E {}\n",
-           f"T {{{cell}, typed out by xschem/wool_comp.py from cells/wool_comp.tcl (do not edit by hand)}}"
-           " 0 -200 0 0 0.4 0.4 {}\n"]
-    n = 0
-    for i, port in enumerate(PORTS):
-        out.append(f"C {{devices/iopin.sym}} -200 {i * 30} 0 1 {{name=p{i + 1} lab={port}}}\n")
+    out = head(f"{cell}, typed out by xschem/wool_comp.py from cells/wool_comp.tcl (do not edit by hand)",
+               PORTS)
     cols = 16
-    for i, (name, model, size, d, g, s, b) in enumerate(mos):
-        x, y = 200 * (i % cols), 160 * (i // cols)
-        out.append(mos_text(name, model, size, x, y))
-        dy = 30 if model.startswith("pfet") else -30
-        for px, py, net, flip in ((20, dy, d, 1), (-20, 0, g, 0), (20, -dy, s, 1), (20, 0, b, 1)):
-            n += 1
-            out.append(label(x + px, y + py, net, flip, n))
+    n = place_mos(out, mos, cols)
     y0 = 160 * (len(mos) // cols + 2)
     for i, (name, w, length, p, m, sub) in enumerate(res):
         sym = "res_xhigh_po_" + f"{w:.2f}".replace(".", "p")

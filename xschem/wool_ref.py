@@ -119,15 +119,19 @@ def label(x, y, net, flip, n):
     return f"C {{devices/lab_pin.sym}} {x} {y} 0 {flip} {{name=l{n} sig_type=std_logic lab={net}}}\n"
 
 
-def schematic():
-    mos, res, cap, pnp = devices()
+def head(title, ports):
+    """The schematic's header lines, its title and one iopin a port."""
     out = ["v {xschem version=3.4.7 file_version=1.2}\n", "G {}\n", "K {}\n", "V {}\n", "S {}\n",
-           "E {}\n",
-           "T {wool_ref, typed out by xschem/wool_ref.py (do not edit by hand)} 0 -200 0 0 0.4 0.4 {}\n"]
-    n = 0
-    for i, port in enumerate(PORTS):
+           "E {}\n", f"T {{{title}}} 0 -200 0 0 0.4 0.4 {{}}\n"]
+    for i, port in enumerate(ports):
         out.append(f"C {{devices/iopin.sym}} -200 {i * 30} 0 1 {{name=p{i + 1} lab={port}}}\n")
-    cols = 20
+    return out
+
+
+def place_mos(out, mos, cols):
+    """Append the MOS devices in rows of COLS with a label on each terminal;
+    returns the number of labels."""
+    n = 0
     for i, (name, model, size, d, g, s, b) in enumerate(mos):
         x, y = 200 * (i % cols), 160 * (i // cols)
         out.append(mos_text(name, model, size, x, y))
@@ -135,6 +139,14 @@ def schematic():
         for px, py, net, flip in ((20, dy, d, 1), (-20, 0, g, 0), (20, -dy, s, 1), (20, 0, b, 1)):
             n += 1
             out.append(label(x + px, y + py, net, flip, n))
+    return n
+
+
+def schematic():
+    mos, res, cap, pnp = devices()
+    out = head("wool_ref, typed out by xschem/wool_ref.py (do not edit by hand)", PORTS)
+    cols = 20
+    n = place_mos(out, mos, cols)
     y0 = 160 * (len(mos) // cols + 2)
     for i, (name, length, p, m) in enumerate(res):
         x, y = 200 * (i % cols), y0 + 160 * (i // cols)

@@ -101,6 +101,24 @@ The current past the threshold is printed as comp_idd_on, with no row: 2.49 uA
 currents. It missed by up to 0.58 uA at the 125 C corners, where the PTAT bias
 is 1.33 times its 27 C value.
 
+**Tests.** `tests/test_comp_bench.py` runs the four decks on stand-ins of
+ideal elements (`tests/cases/comp_standin.spice`) with figures known by hand:
+- a threshold 1 mV past ref that moves 0.1 mV a volt of VDD;
+- out at VDD/2 20 ns after the crossing, through a matched line;
+- 15 fF at Vc;
+- 1.8 uA from the supply, and 1 uA more while out is high.
+
+The decks give:
+- td 19.9 ns against 20, shares 1.59 and 0.79 % against 1.6 and 0.8;
+- vth_supply 0.0366 against 0.036 mV;
+- comp_cin 15.0 fF, in both orders of the larger way;
+- comp_idd_on 2.8 uA.
+
+A 25.1 ns line takes comp_share_fs past 2 %. A comparator that never switches
+leaves every figure unprinted. That last case found that a failed measure
+still printed figures from initial values: the decks now carry a sentinel for
+each threshold, crossing and charge.
+
 `benches/comp_n_vos.sp` and `comp_p_vos.sp` repeat only the DC threshold, for
 the 30 mismatch samples of the offset row. All rows sit at both ends of each
 threshold range (`at = {vref = [...]}`).
