@@ -20,10 +20,10 @@
 #   4. two inverters of kit devices (o3, out); out drives one sky130_fd_sc_hd
 #      input.  The P cell's M5 turns on as vc falls through ref already, so
 #      it has one inverter.
-# The sizes follow xschem/wool_comp.py.
+# xschem/wool_comp.py types the two schematics out of the table below.
 
 namespace eval wool_comp {
-    # By flavour: main, the mirrors of the column (name args map ...); pair1,
+    # By flavour: main, the mirrors (name args map ...); pair1,
     # pair2 and res, {args map}; singles, name model w l drain gate source.
     variable table {
         n {
@@ -78,7 +78,7 @@ namespace eval wool_comp {
     variable probes {a b x o1 o2 o3 s1 s2}
     # Trunks from the left: a quiet net (a rail, ref, ib, a tail) between
     # any two that must not couple (a and b; o1, o2 and out across the gain
-    # of M5 and the inverter), at twice wool_ref's pitch.
+    # of M5 and the inverters), at twice wool_ref's pitch.
     variable order {a vdd b ref o1 ib o2 vss out s2 x s1 vc pb}
     variable pitch 2.0
 }
