@@ -1,30 +1,8 @@
-# wool_comp_n and wool_comp_p: the two threshold comparators of the VCO core,
-# drawn from one table with a flavour.  wool_comp_n (N input) compares vc with
-# Vref1 and drives out high while vc is above ref; wool_comp_p (P input)
-# compares vc with Vref2 and drives out high while vc is below ref.
-#
-# Ports: vdd vss vc ref ib out.  ib takes the bias current that wool_ref's
-# ib_comp_n or ib_comp_p port sources (160 nA at tt, 27 C) into an NMOS diode.
-#
-# Stages (the N cell; the P cell is its mirror image, with an NMOS copy of ib
-# into a PMOS diode pb feeding its PMOS tails):
-#   1. a standard-Vt pair (wool_diffpair_cc -vt std), gates vc and ref,
-#      drains a and b on res_xhigh_po loads to vdd (a gain of about 10 that
-#      keeps the low-Vt second stage's offset small);
-#   2. a low-Vt pair on a low-Vt PMOS mirror (x, o1);
-#   3. a common-source PMOS on o1 against a copy of the bias (o2), the copy
-#      drawn as single devices beside it so that o2 stays short; o1 falls as
-#      vc rises through ref, so M5 turns on and pulls o2 up hard on the edge
-#      that counts, and in the long wait below the threshold M5 is off and
-#      the copy draws nothing;
-#   4. two inverters of kit devices (o3, out); out drives one sky130_fd_sc_hd
-#      input.  The P cell's M5 turns on as vc falls through ref already, so
-#      it has one inverter.
-# xschem/wool_comp.py types the two schematics out of the table below.
-
 namespace eval wool_comp {
-    # By flavour: main, the mirrors (name args map ...); pair1,
-    # pair2 and res, {args map}; singles, name model w l drain gate source.
+    # DEVICE TABLE
+    # xschem/wool_comp.py types the schematics out of this table.  In the N
+    # cell o1 falls as vc rises, so M5 turns on at the edge that counts and
+    # its bias copy draws nothing while Vc is below the threshold.
     variable table {
         n {
             main {

@@ -1,9 +1,4 @@
-# wool_block: the placer and router of WOOL's blocks (wool_ref, wool_comp_n,
-# wool_comp_p).  A block script draws its primitives, each in a cell of its
-# own (wool_block::mirror, diffpair, resistor, pnp, mim, singlerow), and
-# hands them to wool_block::assemble, which shelves them, runs the nets'
-# trunks and buses on met3 and met4, labels the ports and probes, and rings
-# the whole in a p+ guard ring on vss.
+# Placer and router of the blocks built from WOOL's primitives.
 
 namespace eval wool_block {
     # LAYOUT CONSTANTS (um)

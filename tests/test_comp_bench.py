@@ -1,9 +1,4 @@
-"""benches/comp_n.sp, comp_p.sp and their offset decks on stand-ins of ideal
-elements (tests/cases/comp_standin.spice) whose figures are known by hand:
-a threshold 1 mV past ref that moves 0.1 mV a volt of VDD, out at VDD/2 20 ns
-(a matched line) after Vc crosses it, 15 fF at Vc, 1.8 uA from the supply and
-1 uA more while out is high.  The larger way of comp_cin is checked in both
-orders; a comparator that never switches must leave the figures unprinted."""
+"""The comp decks on ideal stand-ins whose figures are known by hand."""
 import re
 import shutil
 import subprocess

@@ -1,6 +1,4 @@
-"""xschem/wool_comp.py: the committed comparator schematics are what it types out
-from the layout's table; device counts by hand; a garbled or missing table stops
-it with an error naming the file and writes nothing."""
+"""xschem/wool_comp.py against its committed output, hand counts and bad tables."""
 import subprocess
 import sys
 from pathlib import Path

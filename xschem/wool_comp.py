@@ -1,12 +1,6 @@
 #!/usr/bin/env python3
-"""Types out xschem/wool_comp_n.sch, wool_comp_p.sch and their symbols.
-
-The device table is the layout's own: `variable table` in cells/wool_comp.tcl,
-read here as a Tcl list, so the schematic and the layout take their sizes from
-one place.  Each unit of a mirror, pair or resistor string becomes one device
-instance (no m= on a subcircuit).  The layout's end dummies, whose terminals
-all sit on the body net, are not drawn here.
-"""
+"""Types out the wool_comp_n and wool_comp_p schematics and symbols from the
+device table of cells/wool_comp.tcl; the layout's end dummies are left out."""
 import sys
 from pathlib import Path
 
