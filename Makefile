@@ -12,7 +12,7 @@ XSCHEM    := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type me
 
 # The cells of the sign-off library: default instances of the primitives.
 CELLS     := wool_guard_ring wool_res_array wool_mim_array wool_diffpair_cc wool_pnp_cc8 \
-             wool_mirror wool_ref wool_comp_n wool_comp_p
+             wool_mirror wool_ref wool_comp_n wool_comp_p wool_v2i
 LIBTCL    := lib/wool.tcl lib/build.tcl $(wildcard lib/wool_*.tcl) $(wildcard cells/*.tcl)
 
 # The own structure check: GDS:CELL:NET of each cell with a guard ring.
@@ -25,14 +25,15 @@ STRUCTURES := build/gds/wool_guard_ring.gds:wool_guard_ring:ring \
               build/gds/wool_mirror.gds:wool_mirror:b \
               build/gds/wool_ref.gds:wool_ref:vss \
               build/gds/wool_comp_n.gds:wool_comp_n:vss \
-              build/gds/wool_comp_p.gds:wool_comp_p:vss
+              build/gds/wool_comp_p.gds:wool_comp_p:vss \
+              build/gds/wool_v2i.gds:wool_v2i:vss
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 # The Iptat hand check reads wool_ref's extraction.
 REF_NETLIST := build/extracted/wool_ref.spice
 
 # Blocks whose schematic a script types out.
-TYPED     := wool_ref wool_comp_n wool_comp_p
+TYPED     := wool_ref wool_comp_n wool_comp_p wool_v2i
 NETLISTS  := $(sort $(CELLS:%=build/netlist/%.spice) $(TYPED:%=build/netlist/%.spice))
 
 .PHONY: all gds netlists test pytest check-structures signoff figures kit-res-tc sizing sizing-check cost crossings clean
@@ -53,6 +54,11 @@ xschem/wool_ref.sch xschem/wool_ref.sym: xschem/wool_ref.py
 xschem/wool_comp_n.sch xschem/wool_comp_p.sch xschem/wool_comp_n.sym xschem/wool_comp_p.sym &: \
 		xschem/wool_comp.py xschem/wool_ref.py cells/wool_comp.tcl
 	$(PYTHON) xschem/wool_comp.py
+
+# So does the V-to-I converter's.
+xschem/wool_v2i.sch xschem/wool_v2i.sym &: \
+		xschem/wool_v2i.py xschem/wool_comp.py xschem/wool_ref.py cells/wool_v2i.tcl
+	$(PYTHON) xschem/wool_v2i.py
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	@mkdir -p build/netlist "$(HOME)/.xschem"
@@ -92,15 +98,17 @@ sizing-check: sizing
 # Figures of doc/primitives.md: R and C of the arrays from the netlists that
 # signoff extracts (build/extracted/), by ngspice, against hand values.
 figures: gds netlists
-	signoff extract signoff/wool.toml wool_res_array wool_mim_array wool_pnp_cc8 wool_ref
+	signoff extract signoff/wool.toml wool_res_array wool_mim_array wool_pnp_cc8 wool_ref wool_v2i
 	$(PYTHON) benches/res_array_r.py
 	$(PYTHON) benches/mim_array_c.py
 	$(PYTHON) benches/pnp_dvbe.py
 	$(PYTHON) benches/ref_iptat.py --netlist $(REF_NETLIST)
+	$(PYTHON) benches/v2i_rsum.py
 
-# Outside CI, after a sign-off run: the benches of wool_ref and the comparators at
-# the crossings that no corner holds, on the extraction of that run (the N
-# comparator at Vref1 = 1.12 V, its least headroom; the P one at Vref2 = 0.45 V).
+# Outside CI, after a sign-off run: the benches of wool_ref, the comparators and
+# wool_v2i at the crossings that no corner holds, on the extraction of that run
+# (the N comparator at Vref1 = 1.12 V, its least headroom; the P one at Vref2 =
+# 0.45 V; wool_v2i with Vc at 1.13 V, the charge copy's least headroom).
 SIGNOFF_RUNS := build/signoff/wool
 crossings:
 	@rm -rf build/crossings
@@ -110,6 +118,8 @@ crossings:
 	  --out build/crossings/comp_n --print '^comp_\w+ '
 	$(PYTHON) benches/crossings.py $(SIGNOFF_RUNS)/spec/comp_p/ss_cold_vref_0.45 --init $(SIGNOFF_RUNS)/spice \
 	  --out build/crossings/comp_p --print '^comp_\w+ '
+	$(PYTHON) benches/crossings.py $(SIGNOFF_RUNS)/spec/v2i/ss_cold_vhold_1.13 --init $(SIGNOFF_RUNS)/spice \
+	  --out build/crossings/v2i --print '^v2i_\w+ '
 
 # Issue 6 case 1: R(T) of one res_xhigh_po unit in the kit's two model sets.
 kit-res-tc:

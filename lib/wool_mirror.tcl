@@ -5,13 +5,15 @@
 #   wool_mirror ?-flavour DEV? ?-w UM? ?-l UM? ?-ratio LIST? ?-cascode 0|1?
 #               ?-diode 0|1? ?-b NAME?
 #
-#   -flavour  the kit device of every unit: nfet_01v8, nfet_01v8_lvt or
-#             pfet_01v8_lvt (default pfet_01v8_lvt; a diode-connected PMOS is
-#             lvt only, so there is no plain pfet_01v8)
+#   -flavour  the kit device of every unit: nfet_01v8, nfet_01v8_lvt,
+#             pfet_01v8_lvt or pfet_01v8 (default pfet_01v8_lvt); pfet_01v8
+#             takes -diode 0 only, because a diode-connected plain PMOS needs
+#             1.2 V at ss, -40 C
 #   -w, -l    width and length of one unit finger in um, on the 0.005 um grid,
 #             from the kit generator's wmin and lmin up to 100 um (the models'
-#             last bin): w >= 0.42 for all three; l >= 0.15 for nfet_01v8 and
-#             nfet_01v8_lvt, l >= 0.35 for pfet_01v8_lvt (default 2 and 4)
+#             last bin): w >= 0.42 for all four; l >= 0.15 for nfet_01v8,
+#             nfet_01v8_lvt and pfet_01v8, l >= 0.35 for pfet_01v8_lvt
+#             (default 2 and 4)
 #   -ratio    units of each branch, whole numbers >= 1, the input branch
 #             first: {1 1 2} is d_in of 1 unit, d_out0 of 1, d_out1 of 2
 #             (default {1 1 2}); at most 64 units in all
@@ -81,6 +83,7 @@ namespace eval wool_mirror {
         nfet_01v8     {lmin 0.15 wmin 0.42 ring p}
         nfet_01v8_lvt {lmin 0.15 wmin 0.42 ring p}
         pfet_01v8_lvt {lmin 0.35 wmin 0.42 ring n}
+        pfet_01v8     {lmin 0.15 wmin 0.42 ring n}
     }
     variable lmax 100.0      ;# the models' last bin ends at 100 um
     variable wmax 100.0
@@ -224,7 +227,7 @@ proc wool_mirror {args} {
     # ---- parameter checks ----------------------------------------------
     set flavour [dict get $p flavour]
     if {![dict exists $wool_mirror::kit $flavour]} {
-        error "$me: parameter 'flavour' = '$flavour' is not one of [join [dict keys $wool_mirror::kit] {, }] (a diode-connected PMOS is lvt only)"
+        error "$me: parameter 'flavour' = '$flavour' is not one of [join [dict keys $wool_mirror::kit] {, }]"
     }
     set kit [dict get $wool_mirror::kit $flavour]
     set gen sky130_fd_pr__$flavour
@@ -256,6 +259,9 @@ proc wool_mirror {args} {
     set diode [dict get $p diode]
     if {$diode ni {0 1}} {
         error "$me: parameter 'diode' must be 0 or 1, got '$diode'"
+    }
+    if {$diode && $flavour eq "pfet_01v8"} {
+        error "$me: flavour pfet_01v8 takes -diode 0 only (a diode-connected PMOS is lvt only)"
     }
     set b [dict get $p b]
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $b]} {

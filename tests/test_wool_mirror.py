@@ -38,6 +38,7 @@ def test_default_builds(build):
     "-diode 0",
     "-diode 0 -cascode 1 -ratio {3 1 2}",
     "-flavour nfet_01v8_lvt -w 0.42 -l 0.15 -cascode 1 -diode 0",   # no room for gate tracks
+    "-flavour pfet_01v8 -w 0.42 -l 0.15 -diode 0 -ratio {1 1}",     # plain pfet: lmin 0.15
 ])
 def test_limits_build(build, args):
     rc, out, gds = build("wool_mirror", args)
@@ -46,7 +47,8 @@ def test_limits_build(build, args):
 
 
 @pytest.mark.parametrize("args, words", [
-    ("-flavour pfet_01v8", ["'flavour'", "not one of", "lvt only"]),  # no plain pfet
+    ("-flavour pfet_01v8", ["pfet_01v8", "-diode 0 only", "lvt only"]),  # no plain PMOS diode
+    ("-flavour pfet_01v8 -diode 1 -cascode 1", ["-diode 0 only"]),
     ("-flavour nfet_01v8_hvt", ["'flavour'", "not one of"]),
     ("-flavour", ["'-flavour'", "no value"]),                # missing value
     ("-w 0.415", ["'w'", "below", "0.42"]),                   # just under wmin

@@ -1,0 +1,177 @@
+wool_v2i bench: copy ratios, match, leakage, supply current, switch charge
+* Vc is held by vcs at vhold (0.38 or 1.13 V, the ends of its swing).  A ratio
+* is I R / Vin, where R is the extracted string as seen from vr: 0.5 uA forced
+* into vr with Vin = 0, so that the op-amp shuts the driver off.
+* ib: a bench source stands in for wool_ref's ib_v2i: 160 nA at 27 C, and PTAT
+* as that port is (160 nA x T / 300.15 K).
+* Switch charge: C dV is the timing array's 5.264 pF (the extraction included)
+* times the nominal window of 0.478 V (sizing/design.json, full_scale).
+.param vhold = 0.75
+vdd vdd 0 {vdd}
+vin vin 0 0.5
+vcs vc 0 dc {vhold} ac 1
+vs1 s1 0 {vdd}
+vs2 s2 0 0
+iib 0 ib 160n
+ifr 0 vr 0
+xdut vdd 0 vin vc s1 s2 ib vr wool_v2i
+* the simulator's temperature as a voltage
+btemp tk 0 v=temper
+.option method=gear
+
+.control
+* Every number the loops keep lives in the const plot, made here first: a
+* vector of another plot can be set there only if it exists already.
+setplot const
+foreach name vnom tcorner vhold ibt rstring k m vs bad leak idd1 idd2 q1 q2 t1 t2 tend
+  let $name = 0
+end
+foreach name ich idis vrch vrdis
+  let $name = vector(10) * 0
+end
+foreach name ich05 idis05 vrch05 vrdis05
+  let $name = vector(3) * 0
+end
+op
+let const.vnom = v(vdd)
+let const.tcorner = v(tk)
+let const.vhold = v(vc)
+let const.ibt = 160e-9 * (const.tcorner + 273.15) / 300.15
+alter iib dc = $&const.ibt
+
+* R: 0.5 uA into vr, Vin at 0 so the driver is off
+alter vin dc = 0
+alter ifr dc = 0.5u
+op
+let const.rstring = v(vr) / 0.5e-6
+alter ifr dc = 0
+alter vin dc = 0.5
+
+* ratios: Vin 0.1 to 1.0 V, charging and then discharging, at the corner's
+* supply and at 1.62 and 1.98 V
+let const.m = 0
+repeat 3
+  let const.vs = const.vnom
+  if const.m eq 1
+    let const.vs = 1.62
+  end
+  if const.m eq 2
+    let const.vs = 1.98
+  end
+  alter vdd dc = $&const.vs
+  alter vs1 dc = $&const.vs
+  alter vs2 dc = 0
+  dc vin 0.1 1.0 0.1
+  let const.ich05[const.m] = -i(vcs)[4]
+  let const.vrch05[const.m] = v(vr)[4]
+  if const.m eq 0
+    let const.ich = -i(vcs)
+    let const.vrch = v(vr)
+  end
+  alter vs1 dc = 0
+  alter vs2 dc = $&const.vs
+  dc vin 0.1 1.0 0.1
+  let const.idis05[const.m] = i(vcs)[4]
+  let const.vrdis05[const.m] = v(vr)[4]
+  if const.m eq 0
+    let const.idis = i(vcs)
+    let const.vrdis = v(vr)
+  end
+  let const.m = const.m + 1
+end
+alter vdd dc = $&const.vnom
+
+* both switches off at Vin = 0.1 V
+alter vin dc = 0.1
+alter vs1 dc = 0
+alter vs2 dc = 0
+op
+let const.leak = abs(i(vcs))
+
+* supply current at Vin = 1.0 V in either state; ib comes from the bench
+alter vin dc = 1.0
+alter vs1 dc = $&const.vnom
+op
+let const.idd1 = -i(vdd)
+alter vs1 dc = 0
+alter vs2 dc = $&const.vnom
+op
+let const.idd2 = -i(vdd)
+
+alter vin dc = 0.5
+alter vs1 dc = $&const.vnom
+alter vs2 dc = 0
+
+* switch charge: s1 and s2 swap at 2 us (charge to discharge) and 7 us
+* (back), the 100 kHz half period cut short to 5 us; each edge's charge is
+* what flows into Vc over 0.2 us before to 3 us after it, less the DC
+* currents of the sweep at Vin = 0.5 V
+let const.t1 = 2e-6
+let const.t2 = 7e-6
+let const.tend = 10e-6
+alter @vs1[pwl] = [ 0 $&const.vnom 2u $&const.vnom 2.002u 0 7u 0 7.002u $&const.vnom 10u $&const.vnom ]
+alter @vs2[pwl] = [ 0 0 2u 0 2.002u $&const.vnom 7u $&const.vnom 7.002u 0 10u 0 ]
+tran 2n 10u 0 2n
+meas tran qa integ i(vcs) from=1.8u to=5u
+meas tran qb integ i(vcs) from=6.8u to=10u
+let const.q1 = -1
+let const.q2 = -1
+let const.q1 = qa
+let const.q2 = qb
+
+setplot const
+* a sweep point whose vr is off Vin by more than 5 mV, at any of the three
+* supplies, is a failed solution, not a figure
+let vin_pts = vector(10) * 0.1 + 0.1
+let okch = abs(vrch - vin_pts)
+let okdis = abs(vrdis - vin_pts)
+let okch05 = abs(vrch05 - 0.5)
+let okdis05 = abs(vrdis05 - 0.5)
+if (vecmax(okch) > 5e-3) | (vecmax(okdis) > 5e-3) | (vecmax(okch05) > 5e-3) | (vecmax(okdis05) > 5e-3) | (rstring < 1e3)
+  let bad = 1
+end
+let rch = abs(ich) * rstring / vin_pts
+let rdis = abs(idis) * rstring / vin_pts
+let meanch = mean(rch)
+let meandis = mean(rdis)
+let spreadch = (vecmax(rch) - vecmin(rch)) / meanch * 100
+let spreaddis = (vecmax(rdis) - vecmin(rdis)) / meandis * 100
+let v2i_ratio_lin = spreadch
+if spreaddis > spreadch
+  let v2i_ratio_lin = spreaddis
+end
+let v2i_ratio = abs((meanch + meandis) / 2 - 1) * 100
+let diffch = abs(rch[9] - rch[4]) / meanch * 100
+let diffdis = abs(rdis[9] - rdis[4]) / meandis * 100
+let v2i_ratio_diff = diffch
+if diffdis > diffch
+  let v2i_ratio_diff = diffdis
+end
+let supch = abs(ich05[2] - ich05[1]) / abs(ich05[0]) * 100
+let supdis = abs(idis05[2] - idis05[1]) / abs(idis05[0]) * 100
+let v2i_ratio_supply = supch
+if supdis > supch
+  let v2i_ratio_supply = supdis
+end
+let v2i_match = abs(abs(ich[4]) - abs(idis[4])) / abs(ich[4]) * 100
+let v2i_leak = leak / abs(ich[0]) * 100
+* at Vin = 1.0 V the converter charges and discharges for equal times
+let v2i_idd = (idd1 + idd2) / 2 * 1e6
+let v2i_idd_peak = idd1 * 1e6
+if idd2 > idd1
+  let v2i_idd_peak = idd2 * 1e6
+end
+let cdv = 5.264e-12 * 0.478
+let v2i_q_fall = (q1 - (abs(ich[4]) * 0.2e-6 - abs(idis[4]) * 3e-6)) / cdv * 100
+let v2i_q_rise = (q2 - (-abs(idis[4]) * 0.2e-6 + abs(ich[4]) * 3e-6)) / cdv * 100
+let v2i_r_kohm = rstring / 1e3
+let v2i_ich05_na = abs(ich[4]) * 1e9
+if bad eq 0
+  print v2i_ratio_lin v2i_ratio v2i_ratio_diff v2i_ratio_supply v2i_match v2i_leak
+  print v2i_idd v2i_idd_peak v2i_q_fall v2i_q_rise v2i_r_kohm v2i_ich05_na
+  print rch rdis
+else
+  echo v2i bench: the string R or a sweep point's vr was not found, so no figure is printed
+end
+.endc
+.end

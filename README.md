@@ -19,10 +19,11 @@ here); what is not met or not built yet is listed in `signoff/pending`.
 | `wool_res_array` | primitive | `lib/wool_res_array.tcl` | 32 res_xhigh_po units (w 1.41, l 21 um) in series, about 0.99 MOhm, taps every 4 units, dummies at the row ends, in a guard ring |
 | `wool_mim_array` | primitive | `lib/wool_mim_array.tcl` | 4 x 6 cap_mim_m3_1 units of 10 x 10 um, about 4.95 pF, in a ring of dummy units |
 | `wool_pnp_cc8` | primitive | `lib/wool_pnp_cc8.tcl` | 3 x 3 pnp_05v5_W3p40L3p40, centre the 1x device, the ring of eight the 8x device (`-ratio 4`: the four edge centres), a ring of 16 dummy units, in a guard ring |
-| `wool_mirror` | primitive | `lib/wool_mirror.tcl` | pfet_01v8_lvt mirror 1:1:2 of w 2, l 4 units, interdigitated, a dummy at each row end, optional cascode row, in an n-well ring |
+| `wool_mirror` | primitive | `lib/wool_mirror.tcl` | pfet_01v8_lvt mirror 1:1:2 of w 2, l 4 units, interdigitated, a dummy at each row end, optional cascode row, in an n-well ring (`-flavour pfet_01v8` with `-diode 0` for a mirror driven from outside) |
 | `wool_diffpair_cc` | primitive | `lib/wool_diffpair_cc.tcl` | nfet_01v8_lvt pair, two rows A B B A / B A A B of w 4, l 1 units, dummies at the row ends, tail brought out, in a guard ring (`-flavour p` for pfet_01v8_lvt; `-vt std` for nfet_01v8 or pfet_01v8) |
 | `wool_ref` | block | `cells/wool_ref.tcl`, schematic typed out by `xschem/wool_ref.py` | PTAT and CTAT references, the window current Iw, Vref2 and three bias currents, with start-up (`doc/wool_ref.md`) |
 | `wool_comp_n`, `wool_comp_p` | block | `cells/wool_comp.tcl` (one table, two flavours), schematics typed out of that table by `xschem/wool_comp.py` | threshold comparators at Vref1 (N input) and Vref2 (P input): resistor-loaded preamplifier, second stage, common source, inverter (`doc/wool_comp.md`) |
+| `wool_v2i` | block | `cells/wool_v2i.tcl`, schematic typed out of its table by `xschem/wool_v2i.py` | V-to-I converter: rail-to-rail op-amp forcing Vin across R, cascoded charge and discharge copies, switches and dumps (`doc/wool_v2i.md`) |
 
 Each primitive is a Tcl proc with named parameters and defaults
 (`wool_res_array -units 16 -l 10`, `wool_pnp_cc8 -ratio 4`), drawing devices with Magic's own kit
@@ -62,10 +63,10 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make check-structures` | every guard ring closed around all devices, a dummy at both ends of every row (`checks/structures.py`) |
-| `make figures` | the extracted R, C and VBE-difference figures of `doc/primitives.md`, and wool_ref's Iptat against dVBE over R1 |
+| `make figures` | the extracted R, C and VBE-difference figures of `doc/primitives.md`, wool_ref's Iptat against dVBE over R1, and wool_v2i's Ich against Vin over R summed from the extracted lines |
 | `make kit-res-tc` | the resistor's temperature behaviour in the kit's two model sets |
 | `make cost` | CPU time of the old and new resistor partitions in ngspice (`doc/ci.md`), outside CI |
-| `make crossings` | the benches of wool_ref and the comparators at the process, temperature, supply, R and C crossings that no corner holds, on the extraction of the last sign-off run, outside CI |
+| `make crossings` | the benches of wool_ref, the comparators and wool_v2i at the process, temperature, supply, R and C crossings that no corner holds, on the extraction of the last sign-off run, outside CI |
 
 CI is `bash .ci/run`: it installs what it uses, builds everything from source,
 runs `make test`, prints `signoff/pending` and its own wall time
