@@ -49,8 +49,11 @@ in doc/sizing.md.
        1.98 V against 0.5 %.
      - high
      - The driver and its copies sit behind the same cascode, and the Iw
-       source is cascoded.
-     - Rows v2i_ratio_lin and v2i_ratio_supply (issue 11 part 3)
+       source is cascoded. In wool_v2i every unit of the driver, the charge
+       copy and both feeds has its own cascode of one size on one gate.
+     - Rows v2i_ratio_lin (at most 0.196 %) and v2i_ratio_supply (at most
+       0.047 %), met at seven corners and both ends of Vc on the extraction
+       (doc/wool_v2i.md)
    * - DR5
      - The supply table was not drawn up at ff_hot, where R is 15 % low and
        the biases come to about 18.7 uA of the 20 uA limit.
@@ -60,8 +63,9 @@ in doc/sizing.md.
        15.0 uA at ff_hot, 13.9 uA at tt and 13.1 uA at ss_cold, of which
        8.5 uA are the comparator, op-amp and logic limits.
      - ``make sizing`` (doc/sizing.md, "Supply budget"); row ref_idd, 2.04
-       to 3.77 uA against 4 uA (doc/wool_ref.md); rows comp_idd and v2i_idd
-       (issues 10 and 11, part 3)
+       to 3.77 uA against 4 uA (doc/wool_ref.md); rows comp_idd (met) and
+       v2i_idd (3.39 to 4.94 uA against 5 uA, met, the most at ff_hot;
+       doc/wool_v2i.md)
    * - DR6
      - 72 runs of about 90 s each put CI at 70 to 76 minutes against the 60
        allowed on 2 cores.
@@ -78,7 +82,8 @@ in doc/sizing.md.
        TC the offset moves f by 1.264 % per mV (run S).
      - ``make sizing`` (doc/sizing.md, "The window"); row ref_window_sigma,
        0.0188 against 0.005 and pending (doc/wool_ref.md); rows comp_offset
-       and v2i_offset (issues 10 and 11, part 3)
+       (pending) and v2i_offset, 1.19 mV against 1 mV, pending
+       (doc/wool_v2i.md)
    * - DR8
      - ``$SIGNOFF_HEADER`` exists only for command benches, so a post script
        that includes it fails and voids every transfer row at every corner.
@@ -123,7 +128,8 @@ in doc/sizing.md.
      - ``make sizing`` (doc/sizing.md, "Trim range and step" and "Budget
        sums"), then rows comp_share_diff (issue 10 part 3) and v2i_ratio_diff
        (issue 11 part 3); comp_share_diff_n is 0.71 % on the schematic and
-       2.25 to 3.74 % on the extraction, pending
+       2.25 to 3.74 % on the extraction, pending; v2i_ratio_diff at most
+       0.096 % against 0.1 %, met (doc/wool_v2i.md)
    * - DR13
      - The 24 MiM units are 4.945 pF by the model card while f follows
        5.26 pF, so eq. (6) from the device lines alone is 6.05 % off against
@@ -132,7 +138,9 @@ in doc/sizing.md.
      - Eq. (6) takes every capacitance the extraction puts on ``vc``, and the
        MiM top plate is placed on Vc.
      - Transfer bench, row eq6_agreement (issue 12 part 4), with rows v2i_cvc
-       (issue 11 part 3) and comp_cin_n, _p (charge per volt over Vc's range;
+       (the device part, the extracted lines on vc taken off: 33.4 to
+       64.9 fF against 60 fF, pending at ss_hot; doc/wool_v2i.md) and
+       comp_cin_n, _p (charge per volt over Vc's range;
        N 27.3 to 34.5 fF and P 23.6 to 27.3 fF against 20 fF on the
        extraction, pending)
    * - DR14
@@ -147,7 +155,8 @@ in doc/sizing.md.
        (doc/wool_ref.md); rows comp_vth_supply_n (up to 0.165 mV at fs_hot,
        pending; comp_vth_supply_p met, at most 0.143 mV) and
        comp_share_supply_n, _p (up to 0.39 and 0.51 % at sf_cold, pending;
-       doc/wool_comp.md); v2i_ratio_supply (issue 11)
+       doc/wool_comp.md); v2i_ratio_supply, at most 0.047 % with the
+       op-amp's offset change inside it, met (doc/wool_v2i.md)
    * - DR15
      - At ss_hot in the flat-R view a doubled f needs 0.642 V, under the top
        tap of 0.718 V, so the halved-C and halved-R faults are trimmed back.
@@ -155,6 +164,15 @@ in doc/sizing.md.
      - Each fault is caught at tt, ss_cold, ff_cold, ff_hot and sf_cold, and
        none relies on ss_hot or fs_hot.
      - Faults timing_array_half and v2i_resistor_half (issue 12 part 7)
+   * - SW
+     - Left open by the first review: a minimum-length pfet switch leaks
+       7 nA at ff and 125 C, 7 % of I at Vin = 0.1 V.
+     - medium
+     - The switches are w 0.42, l 1 um, and the copy that is off Vc runs into
+       a dump, so each switch sits between two nodes near Vc with its gate
+       driven fully off.
+     - Row v2i_leak, 0.0002 to 0.0075 % against 0.1 %, met at seven corners
+       and both ends of Vc on the extraction (doc/wool_v2i.md)
    * - C1
      - One res_xhigh_po unit is flat in the sign-off's model set (31 064,
        31 068 and 31 044 Ohm at -40, 27 and 125 C) but 0.883 x at 125 C in

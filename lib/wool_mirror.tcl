@@ -1,4 +1,4 @@
-# wool_mirror: a 1.8 V current mirror of equal unit fingers (nfet or lvt
+# wool_mirror: a 1.8 V current mirror of equal unit fingers (nfet or
 # pfet), interleaved in one row, with a dummy at each row end, an optional
 # cascode row, and a guard ring that ties the body.
 #

@@ -8,7 +8,7 @@ HERE = Path(__file__).resolve().parent
 TABLE = HERE.parent / "cells" / "wool_comp.tcl"
 PORTS = ["vdd", "vss", "vc", "ref", "ib", "out"]
 sys.path.insert(0, str(HERE))
-from wool_ref import head, label, place_mos  # noqa: E402
+from wool_ref import head, place_mos, place_res  # noqa: E402
 
 
 class TableError(Exception):
@@ -131,15 +131,7 @@ def schematic(cell, flavour, table=None):
                PORTS)
     cols = 16
     n = place_mos(out, mos, cols)
-    y0 = 160 * (len(mos) // cols + 2)
-    for i, (name, w, length, p, m, sub) in enumerate(res):
-        sym = "res_xhigh_po_" + f"{w:.2f}".replace(".", "p")
-        x, y = 200 * (i % cols), y0 + 160 * (i // cols)
-        out.append(f"C {{sky130_fd_pr/{sym}.sym}} {x} {y} 0 0 {{name={name}\n"
-                   f"L={length:g}\nmodel={sym}\nspiceprefix=X\nmult=1}}\n")
-        for px, py, net in ((0, -30, p), (0, 30, m), (-20, 0, sub)):
-            n += 1
-            out.append(label(x + px, y + py, net, 0, n))
+    place_res(out, res, cols, 160 * (len(mos) // cols + 2), n)
     return "".join(out)
 
 

@@ -7,7 +7,7 @@ TABLE = HERE.parent / "cells" / "wool_v2i.tcl"
 CELL = "wool_v2i"
 sys.path.insert(0, str(HERE))
 from wool_comp import TableError, opts, tcl_dict, tcl_list  # noqa: E402
-from wool_ref import head, label, place_mos  # noqa: E402
+from wool_ref import head, label, place_mos, place_res  # noqa: E402
 
 MIRROR_FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 SINGLE_FIELDS = 7              # name model w l drain gate source
@@ -215,14 +215,7 @@ def schematic(table=None):
     n = place_mos(out, mos, cols)
 
     y0 = 160 * (len(mos) // cols + 2)
-    for i, (name, w, length, p, m, sub) in enumerate(res):
-        sym = "res_xhigh_po_" + f"{w:.2f}".replace(".", "p")
-        x, y = 200 * (i % cols), y0 + 160 * (i // cols)
-        out.append(f"C {{sky130_fd_pr/{sym}.sym}} {x} {y} 0 0 {{name={name}\n"
-                   f"L={length:g}\nmodel={sym}\nspiceprefix=X\nmult=1}}\n")
-        for px, py, node in ((0, -30, p), (0, 30, m), (-20, 0, sub)):
-            n += 1
-            out.append(label(x + px, y + py, node, 0, n))
+    n = place_res(out, res, cols, y0, n)
 
     y0 += 160 * (len(res) // cols + 2)
     for i, (name, w, length, top, bot) in enumerate(cap):

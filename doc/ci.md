@@ -104,3 +104,13 @@ comp_p bench run takes 16 s of ngspice alone; each bench has 14 runs (seven
 corners, two ends of the threshold range), and each offset deck 60 runs of
 0.8 s. The whole `signoff run` took 14 min 8 s of wall time on this machine
 with everything else running beside it (2026-12-25, commit f46d4c9).
+
+## wool_v2i
+
+On run V1's extraction (doc/wool_v2i.md; tt, one thread) the 10 us transient
+of the v2i bench costs 1.03 CPU s per simulated us at a 2 ns maximum step and
+0.40 s per us at 5 ns. A whole v2i run takes 28.7 s of ngspice, against the
+plan's aim of 10 s for a block bench: the six ten-point DC sweeps at three
+supplies take about two thirds of it. The bench has 14 runs, the offset deck
+60 of 1.0 s, and the v2i_cvc command 14 short AC runs. `.ci/run` at commit
+cdc9a1d took 1293 s of wall time in all, of which the spec group 1027 s.
