@@ -9,7 +9,7 @@ wool_v2i bench: copy ratios, match, leakage, supply current, switch charge
 .param vhold = 0.75
 vdd vdd 0 {vdd}
 vin vin 0 0.5
-vcs vc 0 dc {vhold} ac 1
+vcs vc 0 {vhold}
 vs1 s1 0 {vdd}
 vs2 s2 0 0
 iib 0 ib 160n
@@ -23,7 +23,7 @@ btemp tk 0 v=temper
 * Every number the loops keep lives in the const plot, made here first: a
 * vector of another plot can be set there only if it exists already.
 setplot const
-foreach name vnom tcorner vhold ibt rstring k m vs bad leak idd1 idd2 q1 q2 t1 t2 tend
+foreach name vnom tcorner vhold ibt rstring m vs bad leak idd1 idd2 q1 q2 vrleak vridd1 vridd2
   let $name = 0
 end
 foreach name ich idis vrch vrdis
@@ -87,16 +87,19 @@ alter vs1 dc = 0
 alter vs2 dc = 0
 op
 let const.leak = abs(i(vcs))
+let const.vrleak = v(vr)
 
 * supply current at Vin = 1.0 V in either state; ib comes from the bench
 alter vin dc = 1.0
 alter vs1 dc = $&const.vnom
 op
 let const.idd1 = -i(vdd)
+let const.vridd1 = v(vr)
 alter vs1 dc = 0
 alter vs2 dc = $&const.vnom
 op
 let const.idd2 = -i(vdd)
+let const.vridd2 = v(vr)
 
 alter vin dc = 0.5
 alter vs1 dc = $&const.vnom
@@ -106,28 +109,27 @@ alter vs2 dc = 0
 * (back), the 100 kHz half period cut short to 5 us; each edge's charge is
 * what flows into Vc over 0.2 us before to 3 us after it, less the DC
 * currents of the sweep at Vin = 0.5 V
-let const.t1 = 2e-6
-let const.t2 = 7e-6
-let const.tend = 10e-6
 alter @vs1[pwl] = [ 0 $&const.vnom 2u $&const.vnom 2.002u 0 7u 0 7.002u $&const.vnom 10u $&const.vnom ]
 alter @vs2[pwl] = [ 0 0 2u 0 2.002u $&const.vnom 7u $&const.vnom 7.002u 0 10u 0 ]
 tran 2n 10u 0 2n
 meas tran qa integ i(vcs) from=1.8u to=5u
 meas tran qb integ i(vcs) from=6.8u to=10u
-let const.q1 = -1
-let const.q2 = -1
 let const.q1 = qa
 let const.q2 = qb
 
 setplot const
-* a sweep point whose vr is off Vin by more than 5 mV, at any of the three
-* supplies, is a failed solution, not a figure
+* a point whose vr is off Vin by more than 5 mV, in a sweep at any of the
+* three supplies or in the operating points of leak and idd, is a failed
+* solution, not a figure
 let vin_pts = vector(10) * 0.1 + 0.1
 let okch = abs(vrch - vin_pts)
 let okdis = abs(vrdis - vin_pts)
 let okch05 = abs(vrch05 - 0.5)
 let okdis05 = abs(vrdis05 - 0.5)
 if (vecmax(okch) > 5e-3) | (vecmax(okdis) > 5e-3) | (vecmax(okch05) > 5e-3) | (vecmax(okdis05) > 5e-3) | (rstring < 1e3)
+  let bad = 1
+end
+if (abs(vrleak - 0.1) > 5e-3) | (abs(vridd1 - 1.0) > 5e-3) | (abs(vridd2 - 1.0) > 5e-3)
   let bad = 1
 end
 let rch = abs(ich) * rstring / vin_pts
