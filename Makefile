@@ -33,10 +33,11 @@ GDS       := $(CELLS:%=build/gds/%.gds)
 REF_NETLIST := build/extracted/wool_ref.spice
 
 # Blocks whose schematic a script types out.
-TYPED     := wool_ref wool_comp_n wool_comp_p wool_v2i
+TYPED     := wool_ref wool_comp_n wool_comp_p wool_v2i wool_dac6 wool_vco
 NETLISTS  := $(sort $(CELLS:%=build/netlist/%.spice) $(TYPED:%=build/netlist/%.spice))
 
-.PHONY: all gds netlists test pytest check-structures signoff figures kit-res-tc sizing sizing-check cost crossings clean
+.PHONY: all gds netlists test pytest check-structures signoff figures kit-res-tc sizing sizing-check cost crossings clean \
+        drift-applied transfer-full vco-crossings vco-study
 all: gds netlists
 
 gds: $(GDS)
@@ -59,6 +60,19 @@ xschem/wool_comp_n.sch xschem/wool_comp_p.sch xschem/wool_comp_n.sym xschem/wool
 xschem/wool_v2i.sch xschem/wool_v2i.sym &: \
 		xschem/wool_v2i.py xschem/wool_comp.py xschem/wool_ref.py cells/wool_v2i.tcl
 	$(PYTHON) xschem/wool_v2i.py
+
+# The trim DAC's string comes from the sizing study's partition.
+xschem/wool_dac6.sch xschem/wool_dac6.sym &: xschem/wool_dac6.py xschem/wool_ref.py sizing/design.json
+	$(PYTHON) xschem/wool_dac6.py
+
+# The converter's top places the blocks' symbols by their pin boxes.
+xschem/wool_vco.sch xschem/wool_vco.sym &: xschem/wool_vco.py xschem/wool_dac6.py xschem/wool_ref.py \
+		xschem/wool_ref.sym xschem/wool_dac6.sym xschem/wool_comp_n.sym xschem/wool_comp_p.sym \
+		xschem/wool_v2i.sym xschem/wool_mim_array.sym
+	$(PYTHON) xschem/wool_vco.py
+
+# The top's netlist holds the blocks' subcircuits, netlisted from their schematics.
+build/netlist/wool_vco.spice: $(filter-out xschem/wool_vco.sch,$(wildcard xschem/wool_*.sch)) xschem/wool_dac6.sch
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	@mkdir -p build/netlist "$(HOME)/.xschem"
@@ -138,3 +152,30 @@ cost:
 
 clean:
 	rm -rf build
+
+# wool_vco's drift bench at each corner's process, R and C with the kit's older
+# model set (libs.tech/ngspice), which applies the resistor TC: the own check
+# under the drift row's tool: row.  Fails when a corner's figure is above the
+# drift row's limit; two corners at a time.
+VCO_CORNERS := tt ss_cold ss_hot ff_cold ff_hot sf_cold fs_hot
+drift-applied: build/netlist/wool_vco.spice
+	@$(MAKE) --no-print-directory -k -j2 $(VCO_CORNERS:%=drift-applied-%)
+drift-applied-%: build/netlist/wool_vco.spice
+	$(PYTHON) benches/vco.py drift-applied $*
+
+# Outside CI, after `signoff sim signoff/wool.toml transfer --schematic` (or a
+# sign-off run): the transfer bench with ten points of Vin at each corner, and
+# at the three crossings that no corner holds; the time-step study at tt.
+VCO_RUNS ?= build/signoff/wool.sim.transfer/spec/transfer
+transfer-full:
+	@for c in $(VCO_CORNERS); do d=build/transfer_full/$$c; mkdir -p $$d; \
+	  SIGNOFF_HEADER=$(VCO_RUNS)/$$c/header.spice SIGNOFF_NETLIST=$(VCO_RUNS)/$$c/cells.spice \
+	  SIGNOFF_DIR=$$d SIGNOFF_VDD=$$(sed -n 's/^.param vdd=//p' $(VCO_RUNS)/$$c/header.spice) \
+	  SIGNOFF_TEMP=$$(sed -n 's/^.temp //p' $(VCO_RUNS)/$$c/header.spice) \
+	  $(PYTHON) benches/vco.py transfer --full | sed "s/^/$$c /" || exit 1; done
+vco-crossings:
+	$(PYTHON) benches/vco_crossings.py $(VCO_RUNS)/tt build/vco_crossings
+vco-study:
+	@mkdir -p build/vco_study
+	SIGNOFF_HEADER=$(VCO_RUNS)/tt/header.spice SIGNOFF_NETLIST=$(VCO_RUNS)/tt/cells.spice \
+	  SIGNOFF_DIR=build/vco_study SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 $(PYTHON) benches/vco.py study
