@@ -23,13 +23,14 @@ its figures as "name = number".  Every step:
    minimises the larger of the two errors is picked (DR1).
 3. the points at the picked code; the first two runs confirm the trim.
 
-Every transient starts with Vc at Vref2 and the latch set to charge and runs
-one and a half periods, one deck a point.  The time step is T/800 or 10 ns,
+Every transient starts with Vc 20 mV above Vref2 and the latch set to charge
+and runs one and a half periods, one deck a point.  The time step is T/800 or 10 ns,
 whichever is shorter, inside a window around each predicted latch edge
 (breakpoints of a dummy PWL source) and at most T/100 elsewhere (the study
 is in doc/wool_vco.md); an edge found outside its window reruns the point
 with the windows on the found edges.
 """
+import json
 import math
 import os
 import re
@@ -51,15 +52,21 @@ DRIFT_TEMPS = (-40, -10, 27, 60, 90, 125)
 SUPPLIES = (1.62, 1.80, 1.98)
 CODES = 64
 CODE0 = 32                            # the code of the pair runs
-VSTART = 0.40                         # Vc at the init run (Vref2's design value)
+VSTART = 0.45                         # Vc at the init run: above Vref2 (0.35 to 0.45 V)
+# Vc starts this far above Vref2: with Vc on Vref2 exactly, wool_comp_p sits at
+# its trip point and the operating point can fall on a false root of the
+# resistor model (b at -29.6 kV in wool_comp_p at ff, -40 C)
+V_ABOVE = 0.02
+HELD = ("xdut.xcn.", "xdut.xcp.")      # nets that the transient decks start from init
 DT_DIV, TMAX_DIV = 800, 100           # step T/800 in the windows, T/100 elsewhere
 # the step sets of the study: (T / step in the windows, T / step elsewhere, cap)
-STUDY = ((800, 100, 10e-9), (800, 100, 5e-9))
+STUDY = ((DT_DIV, TMAX_DIV, 10e-9),)
 POST = 0.005                          # the window runs on for POST x T after an edge
 DT_CAP = 10e-9                        # and at most 10 ns in the windows: the comparators'
                                       # time constants do not stretch with T
 HAND_LIFT = 1.03                      # the pair's period over eq. (6) at tt: 1.032 at 1.0 V, 1.024 at 0.5 V
 PAIR_MARGIN = 0.03                    # the pair's windows: 3 % of each edge's time
+RAMP_US = 10                          # the power-up run before the init run
 ATTEMPTS = 4                          # runs of a point before its edges must sit in their windows
 TIMEOUT = 900                         # seconds an ngspice run may take
 # the latch edges of one and a half periods: (vector, direction, index)
@@ -228,6 +235,21 @@ def parse_values(text, where):
     return values
 
 
+# As in the sign-off's own .spiceinit: the kit's pfet_01v8 of 0.42 / 20 um
+# (wool_ref's leak string) has Pclm < 0 at ss and -40 C, where BSIM4's
+# parameter check stops the run.
+NOMODCHECK = "set ng_nomodcheck\n"
+
+# a line of these stops the run; convergence aids' warnings (singular matrix,
+# gmin stepping failed, then source stepping) do not
+FATAL = re.compile(r"^\s*(error|fatal)|aborted|too small|too many|alter:|failed!|no such vector",
+                   re.I)
+
+# a resistor model's behavioural source overflowing in one Newton iteration of
+# an operating point, which gmin stepping then solves (1.62 V, ss, 125 C); a
+# false root that such a step could leave is caught by the rails checks
+OVERFLOW = re.compile(r"^\s*Error: \S+, \S+ out of range for \^$")
+
 # what ngspice prints when a measure finds no crossing, and for the measures
 # and prints that use its result; tolerated only where a run says so
 MEAS_FAIL = re.compile(r"^\s*(Error: measure\s|Error: &\w+: no such variable|Error: RHS \"\" invalid"
@@ -244,7 +266,7 @@ def run(deck_path, text, names, measures_may_fail=False):
     no error: its name is left out of the answer, and the caller decides."""
     deck_path = Path(deck_path)
     deck_path.write_text(text)
-    (deck_path.parent / ".spiceinit").write_text(SPICEINIT)
+    (deck_path.parent / ".spiceinit").write_text(SPICEINIT + NOMODCHECK)
     log = deck_path.with_suffix(".log")
     try:
         p = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
@@ -259,7 +281,7 @@ def run(deck_path, text, names, measures_may_fail=False):
     if p.returncode != 0:
         raise BenchError(f"{deck_path}: ngspice failed (exit {p.returncode}); see {log}")
     for line in out.splitlines():
-        if re.search(r"error|failed|singular|too small|too many|abort|alter:", line, re.I):
+        if FATAL.search(line) and not OVERFLOW.search(line):
             if not (measures_may_fail and MEAS_FAIL.search(line)):
                 raise BenchError(f"{deck_path}: ngspice: '{line.strip()}'; see {log}")
     values = parse_values(p.stdout, deck_path)
@@ -272,9 +294,10 @@ def run(deck_path, text, names, measures_may_fail=False):
     return {n: values[n.lower()] for n in names}
 
 
-def read_raw_point(path, keep):
+def read_raw_point(path, keep, rails=None):
     """{node: voltage} at the first point of the ascii raw file PATH, for the
-    vectors whose names are in KEEP (a set of lower-case node names)."""
+    vectors whose names are in KEEP (a set of lower-case node names).  With
+    RAILS = (lo, hi), a node outside them 0.2 V or more fails (a false root)."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: the init run wrote no raw file")
@@ -297,6 +320,11 @@ def read_raw_point(path, keep):
         n = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
         if n in keep:
             out[n] = v
+    if rails:
+        wild = [(n, v) for n, v in out.items() if not rails[0] - 0.2 < v < rails[1] + 0.2]
+        if wild:
+            raise BenchError(f"{path}: {len(wild)} nodes outside the rails, such as "
+                             f"{wild[0][0]} at {wild[0][1]:.4g} V: a false root")
     return out
 
 
@@ -322,10 +350,37 @@ def tap_net(k):
     return f"xdut.xdac.t{k}" if k < CODES - 1 else "xdut.iw"
 
 
-def init_deck(env, vdd, temp):
+def ramp_deck(env, vdd, temp):
+    """VDD (and the trim bits that are high) from 0 V in 1 us and RAMP_US of running: every node on a path that
+    the circuit can take, for the nodesets of the init run (an operating
+    point solved from nothing can land on a false root of the resistor model,
+    such as -29.6 kV inside wool_comp_p at ff, -40 C).  Only the last points
+    are kept."""
+    t_end = RAMP_US * 1e-6
+    ramped = re.sub(rf"^(v\w+ \w+ 0) {vdd}$", rf"\1 pwl(0 0 1u {vdd})",
+                    circuit(env, 1.0, CODE0, vdd), flags=re.M)
+    return f"""wool_vco power-up for the nodesets
+{ramped}
+* Gear integration and 1e13 Ohm on every node, as in benches/ref_start.sp:
+* the trapezoidal rule stalls on wool_ref's leak string in the older model set
+.option method=gear rshunt=1e13
+.control
+set filetype=ascii
+option temp={temp}
+tran 10n {t_end:.6e} {t_end - 20e-9:.6e} 100n
+write ramp.raw all
+.endc
+.end
+"""
+
+
+def init_deck(env, vdd, temp, nodes):
     taps = "\n".join(f"let tap{k} = v({tap_net(k)})[0]\nprint tap{k}" for k in range(CODES))
+    nodeset = "\n".join(f".nodeset v({n})={v:.6g}" for n, v in sorted(nodes.items())
+                        if n not in ("xdut.vc", "xdut.q", "vdd"))
     return f"""wool_vco init: nodesets, DAC taps and references
 {circuit(env, 1.0, CODE0, vdd)}.ic v(xdut.vc)={VSTART} v(xdut.q)=0
+{nodeset}
 .control
 set filetype=ascii
 option temp={temp}
@@ -401,10 +456,17 @@ def point_deck(env, init, code, tag, vin, vdd, temp, period, edges, margin, dt_d
     dt = min(period / dt_div, dt_cap)
     tstop = max(pts[-1], 1.5 * period * (1 + 2 * margin)) + 0.01 * period
     vh = vdd / 2
+    # the comparators' nets start where the init run left them (held by .ic,
+    # they settle within ns after t = 0): solved afresh, their load resistors
+    # fell on a false root at ff, -40 C; every other net gets a nodeset
+    held = {n: v for n, v in init["nodes"].items() if n.startswith(HELD)}
     nodeset = "\n".join(f".nodeset v({n})={v:.6g}" for n, v in sorted(init["nodes"].items())
-                        if n not in ("xdut.vc", "xdut.q"))
+                        if n not in ("xdut.vc", "xdut.q") and n not in held)
+    ic = "\n".join(f".ic v({n})={v:.6g}" for n, v in sorted(held.items()))
     lines = [f"option temp={temp}",
              f"tran {dt:.4e} {tstop:.6e} 0 {period / tmax_div:.4e}"]
+    # every resistor's terminals at t = 0, to catch a false root elsewhere
+    lines += [f"meas tran {tag}_r0_{k} find v({n}) at=0" for k, n in enumerate(init["rnodes"])]
     names = []
     for vec, d, k in EDGES:
         n = f"{tag}_{vec}_{d[0]}{k}"
@@ -421,7 +483,8 @@ def point_deck(env, init, code, tag, vin, vdd, temp, period, edges, margin, dt_d
 {pwl_lines(pts)}
 + )
 rbp bp 0 1k
-.ic v(xdut.vc)={init['vref2']:.6f} v(xdut.q)=0
+.ic v(xdut.vc)={init['vref2'] + V_ABOVE:.6f} v(xdut.q)=0
+{ic}
 {nodeset}
 .control
 {chr(10).join(lines)}
@@ -556,8 +619,23 @@ def init_step(env, vdd, temp, vins, tag):
     rlines, clines = resistor_lines(leaves), capacitor_lines(leaves)
     d = env["dir"]
     names = ["vref1", "vref2"] + [f"tap{k}" for k in range(CODES)]
-    v = run(d / f"{tag}_init.sp", init_deck(env, vdd, temp), names)
-    nodes = read_raw_point(d / "init.raw", {f"xdut.{n}" for n in nets} | {"vdd", "vin", "fout"})
+    keep = {f"xdut.{n}" for n in nets} | {"vdd", "vin", "fout"}
+    for raw in ("init.raw", "ramp.raw"):
+        (d / raw).unlink(missing_ok=True)
+    try:
+        v = run(d / f"{tag}_init0.sp", init_deck(env, vdd, temp, {}), names)
+        nodes = read_raw_point(d / "init.raw", keep, rails=(0.0, vdd))
+    except BenchError as e:
+        # solved from nothing the operating point can fail, or fall on a false
+        # root: then the power-up run gives the nodesets.  It is still
+        # settling, so a node outside the rails there (wool_ref's b2 at 2.29 V
+        # at ff, -40 C, 10 us) is clipped to them.
+        print(f"{tag}: init from the power-up run ({e})", file=sys.stderr)
+        (d / "init.raw").unlink(missing_ok=True)
+        run(d / f"{tag}_ramp.sp", ramp_deck(env, vdd, temp), [])
+        ramp = {n: min(max(v, 0.0), vdd) for n, v in read_raw_point(d / "ramp.raw", keep).items()}
+        v = run(d / f"{tag}_init.sp", init_deck(env, vdd, temp, ramp), names)
+        nodes = read_raw_point(d / "init.raw", keep, rails=(0.0, vdd))
     if len(nodes) < 10:
         raise BenchError(f"{d / 'init.raw'}: {len(nodes)} nodes of the netlist found")
     taps = [v[f"tap{k}"] for k in range(CODES)]
@@ -568,30 +646,9 @@ def init_step(env, vdd, temp, vins, tag):
              [f"r{k}" for k in range(len(vins))] + ["cvc"])
     return {"nodes": nodes, "taps": taps, "vref1": v["vref1"], "vref2": v["vref2"],
             "r": {vin: rc[f"r{k}"] for k, vin in enumerate(vins)}, "c": rc["cvc"],
-            "rlines": rlines, "clines": clines}
-
-
-def window_at_temps(env, init, code, vdd, temps, tag):
-    """{temp: (Vref1 - Vref2) at CODE, R at 0.5 V, C}: operating points of the
-    whole converter (from the init run's nodesets) and the R and C deck at
-    each of TEMPS, to predict the drift points' periods."""
-    nodeset = "\n".join(f".nodeset v({n})={v:.6g}" for n, v in sorted(init["nodes"].items()))
-    ops = "\n".join(f"option temp={t}\nop\nlet w{k} = v(xdut.vref1) - v(xdut.vref2)\nprint w{k}"
-                    for k, t in enumerate(temps))
-    text = f"""wool_vco window at {len(temps)} temperatures, code {code}
-{circuit(env, 0.5, code, vdd)}{nodeset}
-.control
-{ops}
-.endc
-.end
-"""
-    w = run(env["dir"] / f"{tag}_window.sp", text, [f"w{k}" for k in range(len(temps))])
-    out = {}
-    for k, t in enumerate(temps):
-        rc = run(env["dir"] / f"{tag}_rc{k}.sp",
-                 rc_deck(env, init["rlines"], init["clines"], (0.5,), t), ["r0", "cvc"])
-        out[t] = (w[f"w{k}"], rc["r0"], rc["cvc"])
-    return out
+            "rlines": rlines, "clines": clines,
+            "rnodes": sorted({f"xdut.{n}" for l in leaves if l[0] == "r" for n in l[2][:2]}
+                             & set(nodes))}
 
 
 def hand_period(init, vin, w_tap):
@@ -608,8 +665,10 @@ def transient(env, init, code, specs, tag, steps=(DT_DIV, TMAX_DIV, DT_CAP)):
     found, with windows three times as wide.  {name: point figures}; fails
     after ATTEMPTS runs."""
     todo = []
+    # the first charge starts V_ABOVE over Vref2, so it is short by V_ABOVE / w
+    short = V_ABOVE / (init["taps"][code] - init["vref2"])
     for name, vin, vdd, temp, period, margin in specs:
-        edges = [0.5 * period, period, 1.5 * period]
+        edges = [0.5 * period * (k - short) for k in (1, 2, 3)]
         todo.append((name, (f"{tag}{len(todo)}", vin, vdd, temp, period, edges, margin) + steps))
     out = {}
     for attempt in range(ATTEMPTS):
@@ -617,8 +676,16 @@ def transient(env, init, code, specs, tag, steps=(DT_DIV, TMAX_DIV, DT_CAP)):
         for name, p in todo:
             text, names = point_deck(env, init, code, *p)
             deck = env["dir"] / f"{p[0]}_{attempt}.sp"
-            m = run(deck, text, names, measures_may_fail=True)
+            m = run(deck, text, names + [f"{p[0]}_r0_{k}" for k in range(len(init["rnodes"]))],
+                    measures_may_fail=True)
             ptag, vin, vdd, temp, period, edges, margin = p[:7]
+            r0 = [m.get(f"{ptag}_r0_{k}") for k in range(len(init["rnodes"]))]
+            wild = [(n, v) for n, v in zip(init["rnodes"], r0)
+                    if v is None or not -0.2 < v < vdd + 0.2]
+            if wild:
+                raise BenchError(f"{deck}: {len(wild)} resistor nets outside the rails at t = 0, "
+                                 f"such as {wild[0][0]} at {wild[0][1]} V: a false root; see "
+                                 f"{deck.with_suffix('.log')}")
             if not all(n in m for n in names if n.startswith(ptag + "_")):
                 wide = max(3 * margin, 0.15)
                 again.append((name, (ptag, vin, vdd, temp, period, edges, wide) + steps))
@@ -639,20 +706,24 @@ def transient(env, init, code, specs, tag, steps=(DT_DIV, TMAX_DIV, DT_CAP)):
 
 
 def trim(env, init, vdd, temp, tag):
-    """The pair at code 32 and the trim search; (code, pair figures, model)."""
-    t_guess = {vin: hand_period(init, vin, init["taps"][CODE0]) for vin in (0.5, 1.0)}
-    figs = transient(env, init, CODE0,
-                     [("p05", 0.5, vdd, temp, t_guess[0.5], PAIR_MARGIN),
-                      ("p10", 1.0, vdd, temp, t_guess[1.0], PAIR_MARGIN)], tag + "pair")
+    """The trim: a first code from the DC taps and eq. (6), the pair f(0.5 V),
+    f(1.0 V) there, and the trim search from it.  Returns (code, model, the
+    search's predicted errors, the pair's figures, the pair's code)."""
+    hand = {vin: hand_period(init, vin, init["taps"][CODE0]) for vin in (0.5, 1.0)}
+    first = trim_search(init["taps"], init["vref2"], hand[0.5], hand[1.0])[0]
+    guess = {vin: hand_period(init, vin, init["taps"][first]) for vin in (0.5, 1.0)}
+    figs = transient(env, init, first,
+                     [("p05", 0.5, vdd, temp, guess[0.5], PAIR_MARGIN),
+                      ("p10", 1.0, vdd, temp, guess[1.0], PAIR_MARGIN)], tag + "pair")
     t05, t10 = 1 / figs["p05"]["f"], 1 / figs["p10"]["f"]
-    code, e05, e10 = trim_search(init["taps"], init["vref2"], t05, t10)
+    code, e05, e10 = trim_search(init["taps"], init["vref2"], t05, t10, code0=first)
     a, td = pair_model(t05, t10)
-    return code, (a, td), (e05, e10)
+    return code, (a, td, first), (e05, e10), figs, first
 
 
 def period_at(init, model, code, vin):
-    a, td = model
-    w = (init["taps"][code] - init["vref2"]) / (init["taps"][CODE0] - init["vref2"])
+    a, td, ref = model
+    w = (init["taps"][code] - init["vref2"]) / (init["taps"][ref] - init["vref2"])
     return predict_period(a, td, w, vin)
 
 
@@ -660,15 +731,19 @@ def bench_transfer(env, full):
     vdd, temp = env["vdd"], env["temp"]
     vins = VIN_FULL if full else VIN_CI
     init = init_step(env, vdd, temp, vins, "transfer")
-    code, model, pred = trim(env, init, vdd, temp, "t")
+    code, model, pred, pair, first = trim(env, init, vdd, temp, "t")
+    # the pair's runs confirm the trim when it kept their code
+    done = {"v0.5": pair["p05"], "v1.0": pair["p10"]} if code == first else {}
     order = [0.5, 1.0] + [v for v in vins if v not in (0.5, 1.0)]
-    specs = [(f"v{v}", v, vdd, temp, period_at(init, model, code, v), 0.01) for v in order]
-    figs = transient(env, init, code, specs, "s")
+    specs = [(f"v{v}", v, vdd, temp, period_at(init, model, code, v), 0.01) for v in order
+             if f"v{v}" not in done]
+    figs = dict(done, **transient(env, init, code, specs, "s"))
     pts = [dict(figs[f"v{v}"], vin=v) for v in vins]
     f05, f10 = figs["v0.5"]["f"], figs["v1.0"]["f"]
     eq6 = [(p["f"] / eq6_freq(p["vin"], init["r"][p["vin"]], init["c"], p["vpk"], p["vvl"]) - 1) * 100
            for p in pts]
     print(f"code = {code}")
+    print(f"pair_code = {first}")
     print(f"code_pred_f05_err_pct = {pred[0]:.4f}")
     print(f"code_pred_fs_err_pct = {pred[1]:.4f}")
     print(f"vref1 = {init['taps'][code]:.6f}")
@@ -700,18 +775,34 @@ def drift_figures(freqs):
     return err, abs_err
 
 
-def bench_drift(env, prefix=""):
+def study_drift(corner, model_set, path=ROOT / "sizing" / "design.json"):
+    """{temp: (f(27) - f(T)) / f(27) x 100} of the sizing study at CORNER in
+    MODEL_SET ('sim', the sign-off's set, or 'older'); a first guess only."""
+    try:
+        errs = json.loads(Path(path).read_text())["drift"][corner][model_set]["spec_errs_pct"]
+        out = dict(zip(DRIFT_TEMPS, (float(e) for e in errs)))
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise BenchError(f"{path}: no drift study at {corner}, {model_set} ({e})")
+    if len(out) != len(DRIFT_TEMPS) or out[27] != 0:
+        raise BenchError(f"{path}: the drift study at {corner} is not {len(DRIFT_TEMPS)} "
+                         "temperatures with 0 at 27 C")
+    return out
+
+
+def bench_drift(env, prefix="", model_set="sim"):
     vdd, temp = 1.80, 27
+    corner = env.get("corner") or need("SIGNOFF_CORNER")
     init = init_step(env, vdd, temp, (0.5, 1.0), "drift")
-    code, model, _ = trim(env, init, vdd, temp, "d")
+    code, model, _, pair, first = trim(env, init, vdd, temp, "d")
     t = period_at(init, model, code, 0.5)
-    # f moves by about 10 % from 27 C to either end in the sign-off's model
-    # set; each point's period is predicted from R C (Vref1 - Vref2) at its
-    # temperature against 27 C
-    dc = window_at_temps(env, init, code, vdd, DRIFT_TEMPS, "drift")
-    rcw = {tc: w * r * c for tc, (w, r, c) in dc.items()}
-    specs = [(f"T{tc}", 0.5, vdd, tc, t * rcw[tc] / rcw[27], 0.01) for tc in DRIFT_TEMPS]
-    figs = transient(env, init, code, specs, "dt")
+    # f moves by about 12 % from 27 C to either end in the sign-off's model
+    # set: each point's period is predicted from the sizing study's drift
+    # at the corner, and the windows are 3 % wide
+    errs = study_drift(corner, model_set)
+    done = {"T27": pair["p05"]} if code == first else {}
+    specs = [(f"T{tc}", 0.5, vdd, tc, t / (1 - errs[tc] / 100), 0.01 if tc == 27 else 0.03)
+             for tc in DRIFT_TEMPS if f"T{tc}" not in done]
+    figs = dict(done, **transient(env, init, code, specs, "dt"))
     freqs = {tc: figs[f"T{tc}"]["f"] for tc in DRIFT_TEMPS}
     err, abs_err = drift_figures(freqs)
     print(f"{prefix}code = {code}")
@@ -788,8 +879,9 @@ def bench_drift_applied(corner):
     netlist = run_dir / "cells.spice"
     cells = Path(pdk) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
     netlist.write_text(source.read_text() + f"\n.include {cells}\n")
-    env = {"header": header, "netlist": netlist, "dir": run_dir, "vdd": 1.80, "temp": 27}
-    err = bench_drift(env, prefix=f"{corner}_")
+    env = {"header": header, "netlist": netlist, "dir": run_dir, "vdd": 1.80, "temp": 27,
+           "corner": corner}
+    err = bench_drift(env, prefix=f"{corner}_", model_set="older")
     limit = drift_limit(limits)
     if not err <= limit:
         print(f"drift-applied: {corner}: err_pct {err:.3f} above the drift row's {limit:g} %")
@@ -808,10 +900,11 @@ def supply_figure(freqs):
 def bench_supply(env):
     temp = env["temp"]
     init = init_step(env, 1.80, temp, (0.5, 1.0), "supply")
-    code, model, _ = trim(env, init, 1.80, temp, "u")
+    code, model, _, pair, first = trim(env, init, 1.80, temp, "u")
     t = period_at(init, model, code, 0.5)
-    specs = [(f"V{v}", 0.5, v, temp, t, 0.01) for v in SUPPLIES]
-    figs = transient(env, init, code, specs, "sv")
+    done = {"V1.8": pair["p05"]} if code == first else {}
+    specs = [(f"V{v}", 0.5, v, temp, t, 0.01) for v in SUPPLIES if f"V{v}" not in done]
+    figs = dict(done, **transient(env, init, code, specs, "sv"))
     freqs = {v: figs[f"V{v}"]["f"] for v in SUPPLIES}
     print(f"code = {code}")
     for v in SUPPLIES:
@@ -825,7 +918,7 @@ def bench_study(env):
     0.1 V, at each step set of STUDY and at a tenth of it."""
     vdd, temp = env["vdd"], env["temp"]
     init = init_step(env, vdd, temp, (0.1, 0.5, 1.0), "study")
-    code, model, _ = trim(env, init, vdd, temp, "y")
+    code, model, _, _, _ = trim(env, init, vdd, temp, "y")
     print(f"code = {code}")
     for vin in (1.0, 0.5, 0.1):
         t = period_at(init, model, code, vin)

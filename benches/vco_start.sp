@@ -1,9 +1,10 @@
 wool_vco power-up: VDD from 0 V in 1 us and in 20 us, no .ic or nodeset
-* Vin 1.0 V and code 32 (trim5 follows VDD, the other bits low).  fout's
-* frequency over three periods from 25 us after the ramp is held against the
-* same from 45 us after it; vco_start is 1 when both ramps give a pair
-* within 1 % and a frequency above 100 kHz.  Both spans run at the same
-* step, so the step's error is common to them.
+* Vin 1.0 V and code 32 (trim5 follows VDD, the other bits low).  The settled
+* frequency is fout's over eight periods from 60 us after the ramp; the one
+* over eight periods from 20 us after it must lie within 1 % of it, the two
+* ramps' settled frequencies within 1 % of each other, and both above 100 kHz.
+* The step is 50 ns at most (about T / 100): an edge moves by up to about 1 %
+* of T with it, which eight periods bring down to about 0.25 % of f.
 .param tr = 1u
 vdd vdd 0 pwl(0 0 {tr} {vdd})
 vt5 t5 0 pwl(0 0 {tr} {vdd})
@@ -17,26 +18,33 @@ xdut vdd 0 vin t5 t4 t3 t2 t1 t0 fout wool_vco
 
 .control
 set ok = 1
+set fprev = 0
 foreach ramp 1u 20u
   alterparam tr = $ramp
   reset
-  let ta = $ramp + 25u
-  let tb = $ramp + 45u
-  let tend = $ramp + 62u
+  let ta = $ramp + 20u
+  let tb = $ramp + 60u
+  let tend = $ramp + 110u
   tran 10n $&tend 0 50n
   meas tran a1 when v(fout)=0.8 rise=1 td=$&ta
-  meas tran a4 when v(fout)=0.8 rise=4 td=$&ta
+  meas tran a9 when v(fout)=0.8 rise=9 td=$&ta
   meas tran b1 when v(fout)=0.8 rise=1 td=$&tb
-  meas tran b4 when v(fout)=0.8 rise=4 td=$&tb
-  let fa = 3 / (a4 - a1)
-  let fb = 3 / (b4 - b1)
-  echo ramp $ramp f25us $&fa f45us $&fb
+  meas tran b9 when v(fout)=0.8 rise=9 td=$&tb
+  let fa = 8 / (a9 - a1)
+  let fb = 8 / (b9 - b1)
+  echo ramp $ramp f20us $&fa f60us $&fb
   if abs(fa / fb - 1) > 0.01
     set ok = 0
   end
   if fb < 100k
     set ok = 0
   end
+  if $fprev > 0
+    if abs($fprev / fb - 1) > 0.01
+      set ok = 0
+    end
+  end
+  set fprev = "$&fb"
 end
 setplot const
 let vco_start = $ok

@@ -464,3 +464,48 @@ def test_garbled_limits_file_fails(tmp_path):
         vco.corner_table(bad)
     with pytest.raises(vco.BenchError, match="no drift row"):
         vco.drift_limit(bad)
+
+
+def test_convergence_aid_warnings_are_no_failure(tmp_path, with_fake):
+    with_fake("Warning: singular matrix:  check node xdut.xcp.rn13\n"
+              "Warning: Dynamic gmin stepping failed\na = 1\nb = 2\n")
+    assert vco.run(tmp_path / "d.sp", "t\n.end\n", ["a", "b"]) == {"a": 1.0, "b": 2.0}
+
+
+@pytest.mark.parametrize("line", ["Fatal: Pclm = -0.00102272 is not positive.",
+                                  "tran simulation(s) aborted",
+                                  "alter: too many args."])
+def test_stopped_runs_fail(tmp_path, with_fake, line):
+    with_fake(f"a = 1\nb = 2\n{line}\n")
+    with pytest.raises(vco.BenchError):
+        vco.run(tmp_path / "d.sp", "t\n.end\n", ["a", "b"], measures_may_fail=True)
+
+
+def test_raw_node_outside_the_rails_fails(tmp_path):
+    raw = tmp_path / "init.raw"
+    raw.write_text("Title: x\nNo. Variables: 3\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\n"
+                   "\t1\txdut.a\tvoltage\n\t2\txdut.b\tvoltage\nValues:\n 0\t0.0\n\t0.75\n\t-29602\n")
+    with pytest.raises(vco.BenchError, match="false root"):
+        vco.read_raw_point(raw, {"xdut.a", "xdut.b"}, rails=(0.0, 1.8))
+    assert vco.read_raw_point(raw, {"xdut.a"}, rails=(0.0, 1.8)) == {"xdut.a": 0.75}
+
+
+def test_study_drift_reads_the_corner_and_set():
+    errs = vco.study_drift("tt", "sim")
+    assert list(errs) == list(vco.DRIFT_TEMPS) and errs[27] == 0
+    assert errs[-40] < 0 < errs[125]              # f above f(27 C) when cold in the sign-off's set
+
+
+def test_study_drift_missing_corner_or_garbled_table_fails(tmp_path):
+    with pytest.raises(vco.BenchError, match="no drift study"):
+        vco.study_drift("nokit_corner", "sim")
+    bad = tmp_path / "design.json"
+    bad.write_text('{"drift": {"tt": {"sim": {"spec_errs_pct": [1, 2, 3]}}}}')
+    with pytest.raises(vco.BenchError, match="not 6 temperatures"):
+        vco.study_drift("tt", "sim", bad)
+
+
+def test_a_newton_overflow_is_no_failure(tmp_path, with_fake):
+    with_fake("Error: 6.54633e+212, 2 out of range for ^\n    in line b.xdut.xref.xr1_2.x0.brbody\n"
+              "Note: Dynamic gmin stepping completed\na = 1\nb = 2\n")
+    assert vco.run(tmp_path / "d.sp", "t\n.end\n", ["a", "b"]) == {"a": 1.0, "b": 2.0}
