@@ -257,6 +257,16 @@ MEAS_FAIL = re.compile(r"^\s*(Error: measure\s|Error: &\w+: no such variable|Err
                        r"|Error: no such vector \w+)", re.I)
 
 
+# CPU seconds of the ngspice runs of this bench, and of its transient points
+# with the microseconds they simulate
+CPU = {"all": 0.0, "tran": 0.0, "us": 0.0}
+
+
+def children_cpu():
+    t = os.times()
+    return t.children_user + t.children_system
+
+
 def run(deck_path, text, names, measures_may_fail=False):
     """Write TEXT to DECK_PATH, run ngspice on it in its folder, keep its
     output in DECK.log; {name: value} of the NAMES it printed.  Fails (BenchError
@@ -268,6 +278,7 @@ def run(deck_path, text, names, measures_may_fail=False):
     deck_path.write_text(text)
     (deck_path.parent / ".spiceinit").write_text(SPICEINIT + NOMODCHECK)
     log = deck_path.with_suffix(".log")
+    c0 = children_cpu()
     try:
         p = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
                            capture_output=True, text=True, timeout=TIMEOUT,
@@ -276,6 +287,8 @@ def run(deck_path, text, names, measures_may_fail=False):
         raise BenchError(f"{deck_path}: ngspice is not on the PATH")
     except subprocess.TimeoutExpired:
         raise BenchError(f"{deck_path}: ngspice ran past {TIMEOUT} s")
+    CPU["last"] = children_cpu() - c0
+    CPU["all"] += CPU["last"]
     out = p.stdout + p.stderr
     log.write_text(out)
     if p.returncode != 0:
@@ -491,7 +504,7 @@ rbp bp 0 1k
 .endc
 .end
 """
-    return text, names
+    return text, names, tstop
 
 
 # ---- figures (pure functions, tested in tests/test_vco_bench.py) -------------------
@@ -674,10 +687,12 @@ def transient(env, init, code, specs, tag, steps=(DT_DIV, TMAX_DIV, DT_CAP)):
     for attempt in range(ATTEMPTS):
         again = []
         for name, p in todo:
-            text, names = point_deck(env, init, code, *p)
+            text, names, tstop = point_deck(env, init, code, *p)
             deck = env["dir"] / f"{p[0]}_{attempt}.sp"
             m = run(deck, text, names + [f"{p[0]}_r0_{k}" for k in range(len(init["rnodes"]))],
                     measures_may_fail=True)
+            CPU["tran"] += CPU["last"]
+            CPU["us"] += tstop * 1e6
             ptag, vin, vdd, temp, period, edges, margin = p[:7]
             r0 = [m.get(f"{ptag}_r0_{k}") for k in range(len(init["rnodes"]))]
             wild = [(n, v) for n, v in zip(init["rnodes"], r0)
@@ -883,6 +898,7 @@ def bench_drift_applied(corner):
            "corner": corner}
     err = bench_drift(env, prefix=f"{corner}_", model_set="older")
     limit = drift_limit(limits)
+    print(f"{corner}_cpu_s = {CPU['all']:.1f}")
     if not err <= limit:
         print(f"drift-applied: {corner}: err_pct {err:.3f} above the drift row's {limit:g} %")
         return 1
@@ -938,6 +954,14 @@ def bench_study(env):
     return 0
 
 
+def print_cpu():
+    """The bench's CPU seconds of ngspice in all, and those of its transient
+    points per simulated microsecond (the issue's cost figure)."""
+    print(f"cpu_s = {CPU['all']:.1f}")
+    if CPU["us"] > 0:
+        print(f"tran_cpu_s_per_us = {CPU['tran'] / CPU['us']:.4f}")
+
+
 def main(argv):
     if len(argv) == 3 and argv[1] == "drift-applied":
         return bench_drift_applied(argv[2])
@@ -947,11 +971,13 @@ def main(argv):
     if argv[1] == "study":
         return bench_study(env)
     if argv[1] == "transfer":
-        return bench_transfer(env, "--full" in argv[2:])
-    if argv[1] == "drift":
+        bench_transfer(env, "--full" in argv[2:])
+    elif argv[1] == "drift":
         bench_drift(env)
-        return 0
-    return bench_supply(env)
+    else:
+        bench_supply(env)
+    print_cpu()
+    return 0
 
 
 if __name__ == "__main__":

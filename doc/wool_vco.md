@@ -68,4 +68,137 @@ root above at ff, -40 C) and the latch set to charge, and runs one and a half
 periods. Each point is one deck; a point whose edges fall outside their
 windows is run again with the windows on the edges it found.
 
-FIGURES
+## Figures on the schematic
+
+Runs of 2026-12-25 on this machine, each `signoff sim signoff/wool.toml BENCH
+--schematic` at the seven corners (two runs at once, other jobs beside them):
+run T1 (transfer), U1 (supply; ss_hot again as U2 after the bench stopped
+treating an overflow inside one Newton step as a failure), D1 (drift), A1
+(dac) and S1 (vco_start).
+
+### Transfer (run T1)
+
+| corner | code | Vref1 (V) | Vref2 (V) | R (MOhm) | C (pF) | f(0.1 V) kHz | f(0.5 V) kHz | fs_khz | f05_err_pct | lin_pct_fs | eq6_err_pct | twoway_pct | idd_ua |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | 35 | 0.8942 | 0.3987 | 0.9939 | 4.9451 | 20.266 | 100.36 | 199.13 | +0.36 | 0.160 | -0.94 | 0.0022 | 11.53 |
+| ss_cold | 23 | 0.7789 | 0.3986 | 1.1427 | 5.6175 | 20.218 | 99.88 | 197.80 | -0.12 | 0.204 | -0.86 | 0.0031 | 8.46 |
+| ss_hot | 7 | 0.7760 | 0.3954 | 1.1420 | 5.6175 | 20.232 | 100.00 | 197.91 | -0.00 | 0.212 | -0.96 | 0.0030 | 11.80 |
+| ff_cold | 63 | 1.0589 | 0.3984 | 0.8448 | 4.3191 | 20.470 | 101.43 | 201.20 | +1.43 | 0.166 | -0.96 | 0.0038 | 12.03 |
+| ff_hot | 47 | 1.0647 | 0.3988 | 0.8443 | 4.3191 | 20.328 | 100.72 | 200.16 | +0.72 | 0.132 | -1.04 | 0.0032 | 16.98 |
+| sf_cold | 63 | 1.0560 | 0.3972 | 0.8448 | 4.3191 | 20.524 | 101.52 | 201.21 | +1.52 | 0.183 | -1.01 | 0.0031 | 11.28 |
+| fs_hot | 5 | 0.7862 | 0.4081 | 1.1420 | 5.6175 | 20.384 | 100.88 | 199.63 | +0.88 | 0.214 | -0.89 | 0.0019 | 12.83 |
+
+The pair ran at the code that the DC taps and eq. (6) point to, and the trim
+search kept that code at all seven corners, so the pair's own runs are the
+confirmation, and the other three points ran at the same code.
+
+- **full_scale** fails at ss_cold (197.80 kHz) and ss_hot (197.91 kHz). At
+  those corners f(1.0 V) reads 1.0 % lower than f(0.5 V) against their
+  targets: the comparators' delay is a larger share of the period at 1.0 V
+  (DR1, DR12), and the code step of 1.39 % leaves the minimax between
+  -0.12 / -1.10 % (code 23) and about +1.27 / +0.29 % (code 24). This is
+  comp_share_diff_n and _p (pending) seen at the top.
+- **trimmed_accuracy** fails at ff_cold (+1.43 %) and sf_cold (+1.52 %):
+  both want a window above that of code 63. With R low, the top of the string
+  gives 0.660 V against the 0.7317 V of `sizing/design.json`, which held Iw
+  and R at their typical values; the dac bench, with Iw held, shows the same
+  shortfall (0.622 V at code 63 at ff and sf).
+- **eq6_agreement** reads -0.86 to -1.04 %: C is the 24 MiM units alone
+  (4.945 pF at tt), and the comparators' inputs and the switches add about
+  1 % on `vc` that no line of the schematic carries (DR13; rows comp_cin and
+  v2i_cvc).
+
+### Supply (runs U1, U2)
+
+| corner | code | f(0.5 V) at 1.62 / 1.80 / 1.98 V (kHz) | sens_pct |
+|---|---:|---|---:|
+| tt | 35 | 100.32 / 100.36 / 100.28 | 0.036 |
+| ss_cold | 23 | 99.92 / 99.93 / 99.81 | 0.111 |
+| ss_hot (U2) | 6 | 101.39 / 100.96 / 100.90 | 0.483 |
+| ff_cold | 63 | 101.51 / 101.48 / 101.47 | 0.039 |
+| ff_hot | 47 | 101.38 / 100.88 / 100.79 | 0.590 |
+| sf_cold | 63 | 101.57 / 101.54 / 101.54 | 0.028 |
+| fs_hot | 5 | 101.58 / 100.97 / 100.84 | 0.732 |
+
+ff_hot and fs_hot fail the 0.5 % row: at 125 C f at 1.62 V is 0.5 to 0.6 %
+above f at 1.80 V (ss_hot, 0.43 %, just holds). The cold corners move by
+0.04 to 0.11 %. Which block loses its headroom at 1.62 V and 125 C is not
+found yet.
+
+### Drift (run D1) and make drift-applied (run DA1)
+
+| corner | code | f(0.5 V) at -40 / -10 / 27 / 60 / 90 / 125 C (kHz) | err_pct | abs_err_pct |
+|---|---:|---|---:|---:|
+| tt | 35 | 110.66 / 105.77 / 100.36 / 96.03 / 92.45 / 88.65 | 11.67 | 11.35 |
+| ss_cold | 15 | 111.32 / 106.47 / 101.06 / 96.77 / 93.15 / 89.37 | 11.56 | 11.32 |
+| ss_hot | 15 | 111.32 / 106.47 / 101.06 / 96.77 / 93.15 / 89.37 | 11.56 | 11.32 |
+| ff_cold | 57 | 110.17 / 105.21 / 99.86 / 95.43 / 91.88 / 87.96 | 11.91 | 12.04 |
+| ff_hot | 57 | 110.17 / 105.21 / 99.86 / 95.43 / 91.88 / 87.96 | 11.91 | 12.04 |
+| sf_cold | 57 | 110.21 / 105.33 / 99.93 / 95.61 / 92.08 / 88.26 | 11.68 | 11.74 |
+| fs_hot | 15 | 111.25 / 106.45 / 101.02 / 96.62 / 92.82 / 88.14 | 12.75 | 11.86 |
+
+In the sign-off's model set (libs.tech/combined) res_xhigh_po is flat with
+temperature, so the window's TC, made to cancel the applied resistor TC,
+moves f by 11.6 to 12.7 %: the sizing study predicted 11.70 to 11.87 % for this
+set. ss_cold and ss_hot share process, R and C, so their drift runs are the
+same; so are ff_cold and ff_hot.
+
+`make drift-applied` (the older set, which applies tc1 and tc2):
+
+DA_TABLE
+
+### DAC (run A1) and power-up (run S1)
+
+| corner | window at code 0 / 32 / 63 (V) | min_step_lsb | dnl_lsb |
+|---|---|---:|---:|
+| tt | 0.3061 / 0.4764 / 0.7314 | 0.9992 | 0.0017 |
+| ss_cold | 0.3519 / 0.5477 / 0.8407 | 0.9991 | 0.0022 |
+| ss_hot | 0.3518 / 0.5473 / 0.8401 | 0.9988 | 0.0022 |
+| ff_cold | 0.2602 / 0.4051 / 0.6218 | 0.9994 | 0.0013 |
+| ff_hot | 0.2602 / 0.4048 / 0.6213 | 0.9993 | 0.0011 |
+| sf_cold | 0.2602 / 0.4050 / 0.6217 | 0.9993 | 0.0014 |
+| fs_hot | 0.3519 / 0.5474 / 0.8403 | 0.9989 | 0.0019 |
+
+VCO_START_TEXT
+
+## Rows beside the sizing study
+
+The sizing study's figures come from `sizing/design.json` (`make sizing`,
+doc/sizing.md): its behavioural loop and its budget sums, at the limit's
+worst case where it gives one.
+
+| row | limit | sizing study | schematic, seven corners | met on the schematic |
+|---|---|---|---|---|
+| full_scale | 198 to 202 kHz | 200.48 kHz at code 32, tt (f_vin_tt); trim budget 0.871 % | 197.80 (ss_cold) to 201.21 kHz (sf_cold), T1 | no: ss_cold, ss_hot |
+| trimmed_accuracy | -1 to 1 % | at most 0.871 % (budget: half the step 0.696, delay share 0.125, copy ratio 0.05) | -0.12 to +1.52 %, T1 | no: ff_cold, sf_cold |
+| linearity | 1 % of FS | 0 (behavioural loop) | 0.13 to 0.21 %, T1 | yes |
+| eq6_agreement | -3 to 3 % | -0.00007 % (loop against its own eq. (6)); -6.05 % from device lines alone on an extraction (DR13) | -0.86 to -1.04 %, T1 | yes |
+| two_ways | 0.5 % | 0.00002 % (loop) | at most 0.0038 %, T1 | yes |
+| supply_current | 20 uA | 13.88 uA tt, 15.00 uA ff_hot, 13.08 uA ss_cold (budget table) | 8.46 (ss_cold) to 16.98 uA (ff_hot), T1 | yes |
+| supply_sensitivity | 0.5 % | at most 0.393 % (budget at the 0.3223 V window) | 0.028 to 0.732 %, U1, U2 | no: ff_hot, fs_hot |
+| drift | 1.5 % | 0.34 to 0.42 % residual in the older set, 1.187 % budget; 11.70 to 11.87 % in the sign-off's set | 11.56 to 12.75 % in the sign-off's set (D1); older set in DA1 below | no (tool: row; make drift-applied stands in) |
+| dac_monotonic | at least 0.01 LSB | 1 LSB by construction (steps 1.3918 to 1.3930 %) | 0.9988 to 0.9994 LSB, A1 | yes |
+| dac_dnl (stretch) | 0.5 LSB | 0 | at most 0.0022 LSB, A1 | yes |
+| one_trim_accuracy (stretch) | 1 % | not predicted | 11.32 to 12.04 %, D1 | no |
+| drift_stretch (stretch) | 0.5 % | as drift | as drift | no |
+| vco_start (own) | 1 | not predicted | see above, S1 | VCO_START_MET |
+
+## Faults
+
+FAULT_TEXT
+
+## Crossings
+
+CROSSING_TEXT
+
+## Time step
+
+STUDY_TEXT
+
+## CPU
+
+CPU_TEXT
+
+## Open
+
+OPEN_TEXT
