@@ -1,8 +1,10 @@
 wool_vco power-up: VDD from 0 V in 1 us and in 20 us, no .ic or nodeset
-* Vin 1.0 V and code 32 (trim5 follows VDD, the other bits low).  The settled
-* frequency is fout's over eight periods from 60 us after the ramp; the one
-* over eight periods from 20 us after it must lie within 1 % of it, the two
-* ramps' settled frequencies within 1 % of each other, and both above 100 kHz.
+* Vin 1.0 V and code 32 (trim5 follows VDD, the other bits low), so f is
+* untrimmed: 140 to 360 kHz over the corners.  The settled frequency is fout's
+* over eight periods from 150 us after the ramp; the one over eight periods
+* from 100 us after it (wool_ref's window settles within 100 us, row
+* ref_start) must lie within 1 % of it, the two ramps' settled frequencies
+* within 1 % of each other, and both above 100 kHz.
 * The step is 50 ns at most (about T / 100): an edge moves by up to about 1 %
 * of T with it, which eight periods bring down to about 0.25 % of f.
 .param tr = 1u
@@ -22,9 +24,9 @@ set fprev = 0
 foreach ramp 1u 20u
   alterparam tr = $ramp
   reset
-  let ta = $ramp + 20u
-  let tb = $ramp + 60u
-  let tend = $ramp + 110u
+  let ta = $ramp + 100u
+  let tb = $ramp + 150u
+  let tend = $ramp + 215u
   tran 10n $&tend 0 50n
   meas tran a1 when v(fout)=0.8 rise=1 td=$&ta
   meas tran a9 when v(fout)=0.8 rise=9 td=$&ta
@@ -32,7 +34,7 @@ foreach ramp 1u 20u
   meas tran b9 when v(fout)=0.8 rise=9 td=$&tb
   let fa = 8 / (a9 - a1)
   let fb = 8 / (b9 - b1)
-  echo ramp $ramp f20us $&fa f60us $&fb
+  echo ramp $ramp f100us $&fa f150us $&fb
   if abs(fa / fb - 1) > 0.01
     set ok = 0
   end

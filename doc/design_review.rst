@@ -23,7 +23,10 @@ in doc/sizing.md.
      - high
      - The delay is budgeted as 4 td f, and the trim search minimises the
        larger of the f(0.5 V) and f(1.0 V) errors over codes 0 to 63.
-     - Transfer bench, rows full_scale and trimmed_accuracy (issue 12 part 4);
+     - Transfer bench (``benches/vco.py``, trim search tested by hand in
+       ``tests/test_vco_bench.py``), run T1 on the schematic: full_scale
+       197.80 and 197.91 kHz at ss_cold and ss_hot, trimmed_accuracy +1.43
+       and +1.52 % at ff_cold and sf_cold, both pending (doc/wool_vco.md);
        rows comp_share_diff_n and _p, pending: 2.25 to 3.74 % (N) and 2.61 to
        3.50 % (P) on the extraction (doc/wool_comp.md)
    * - DR2
@@ -41,8 +44,10 @@ in doc/sizing.md.
        frequencies differ by 0.8 % at 10 ns against the 0.5 % limit.
      - high
      - tr and tf are timed between switch edges or Vc turning points.
-     - Transfer bench, row two_ways (issue 12 part 4); the comp benches time
-       td from the DC threshold, so a share is 4 td f
+     - Transfer bench, row two_ways: f from fout's rising edges against
+       1 / (q high + qb high), at most 0.0038 % on the schematic at seven
+       corners (run T1, doc/wool_vco.md); the comp benches time td from the DC
+       threshold, so a share is 4 td f
    * - DR4
      - With only the copies cascoded, the copy ratio is 0.954 at Vin = 0.1 V
        (eq. (6) reads -4.6 % against 3 %) and moves 0.71 % from 1.62 to
@@ -71,7 +76,8 @@ in doc/sizing.md.
        allowed on 2 cores.
      - medium
      - Each bench has a ceiling a run, and CI prints its own wall time.
-     - ``.ci/run`` (last line ``ci: wall time``) and doc/ci.md
+     - ``.ci/run`` (last line ``ci: wall time``) and doc/ci.md, with the
+       converter's benches (section wool_vco)
    * - DR7
      - The PTAT op-amp's offset moves f by 0.84 % per mV in a flat window,
        so a 4/2 lvt input pair alone gives a sigma of 2.3 % against the 1 %
@@ -90,7 +96,8 @@ in doc/sizing.md.
      - medium
      - transfer is a command bench that writes its own decks and evaluates R
        and C itself.
-     - Transfer bench, row eq6_agreement (issue 12 part 4)
+     - ``benches/vco.py`` (transfer, drift and supply); row eq6_agreement
+       -0.86 to -1.04 % on the schematic (run T1, doc/wool_vco.md)
    * - DR9
      - The MiM edge term moves C by +13.6 %, so ss_cold needs a window of
        0.360 V while the lowest code was 0.37 V, giving f(0.5 V) = 97.3 kHz.
@@ -99,7 +106,9 @@ in doc/sizing.md.
        losses, with the lowest code at or below 0.355 V. Run S spans 0.3062
        to 0.7317 V.
      - ``make sizing`` (doc/sizing.md, "Trim range and step"), then the
-       transfer bench, row trimmed_accuracy (issue 12 part 4)
+       transfer bench (run T1): ss_cold trims to code 23 and fs_hot to code 5;
+       at ff_cold and sf_cold the top of the range is short (code 63,
+       +1.43 and +1.52 %), pending (doc/wool_vco.md)
    * - DR10
      - A layout-only fault breaks LVS, after which ``v(xdut.vc)`` is no
        vector and the run crashes instead of failing a row.
@@ -107,8 +116,12 @@ in doc/sizing.md.
      - ``vc`` and ``vr`` are labelled on metal in the top cell, and a fault
        that changes the design patches layout and schematic together.
      - Fault pnp_ratio_4, whose patch changes xschem/wool_ref.py and
-       cells/wool_ref.tcl together; faults timing_array_half,
-       v2i_resistor_half and pnp_ratio_4_drift (issue 12 part 7)
+       cells/wool_ref.tcl together; ``vc`` and ``vr`` labelled in wool_vco's
+       schematic, and eq. (6)'s R and C lines picked by their connection to
+       them (``tests/test_vco_bench.py`` on ``tests/cases/vco_tiny.spice``);
+       faults timing_array_half (wool_mim_array's schematic),
+       v2i_resistor_half (the table that draws wool_v2i's layout and
+       schematic) and pnp_ratio_4_drift
    * - DR11
      - The top held about 1474 resistor subcircuits, and 20 us took 78.8 s of
        CPU, so the benches needed about 500 core-minutes against 120.
@@ -117,7 +130,10 @@ in doc/sizing.md.
        segment, 140 in the top (run S), and every transient starts from a
        known state.
      - ``make sizing`` (doc/sizing.md, "Resistor partition") and ``make cost``
-       (doc/ci.md)
+       (doc/ci.md); the converter's benches start each point from Vc just
+       over Vref2 with the latch set to charge, run 1.5 periods, five points
+       in CI and ten in ``make transfer-full``, and pick the code from the DC
+       taps and one pair (doc/wool_vco.md, doc/ci.md)
    * - DR12
      - Half of the 1.484 % code step plus the delay and copy-ratio shares made
        1.14 % against the 1 % of trimmed_accuracy.
@@ -137,7 +153,9 @@ in doc/sizing.md.
      - high
      - Eq. (6) takes every capacitance the extraction puts on ``vc``, and the
        MiM top plate is placed on Vc.
-     - Transfer bench, row eq6_agreement (issue 12 part 4), with rows v2i_cvc
+     - Transfer bench, row eq6_agreement: every capacitor line on ``vc``
+       (on the schematic the 24 MiM units), -0.86 to -1.04 % (run T1); the
+       extraction's lines come with wool_vco's layout; rows v2i_cvc
        (the device part, the extracted lines on vc taken off: 33.4 to
        64.9 fF against 60 fF, pending at ss_hot; doc/wool_v2i.md) and
        comp_cin_n, _p (charge per volt over Vc's range;
@@ -163,7 +181,11 @@ in doc/sizing.md.
      - low
      - Each fault is caught at tt, ss_cold, ff_cold, ff_hot and sf_cold, and
        none relies on ss_hot or fs_hot.
-     - Faults timing_array_half and v2i_resistor_half (issue 12 part 7)
+     - Faults timing_array_half and v2i_resistor_half, planted by hand at
+       seven corners (runs F1 and F2, doc/wool_vco.md): full_scale fails at
+       tt, ss_cold, ff_cold, ff_hot and sf_cold and is trimmed back at ss_hot
+       and fs_hot; the sign-off's check can't count the catch while
+       full_scale fails on the clean schematic (pending)
    * - SW
      - Left open by the first review: a minimum-length pfet switch leaks
        7 nA at ff and 125 C, 7 % of I at Vin = 0.1 V.
@@ -183,7 +205,9 @@ in doc/sizing.md.
        stays pending under a ``tool:`` row with an own check in its place.
      - ``make kit-res-tc``; row ref_window_tc, 0.42 to 0.54 % and 1.74 % at
        fs_hot against 0.5 %, pending (doc/wool_ref.md); ``make
-       drift-applied`` (issue 12 part 4)
+       drift-applied``: 0.36 to 0.62 % at six corners and 1.08 % at fs_hot
+       in the older set, met (run DA1, doc/wool_vco.md); in the sign-off's
+       set the drift bench reads 11.6 to 12.7 % under the ``tool:`` row
    * - C2
      - Every planned bench starts from a solved operating point or ``.ic``,
        so a start-up that fails at ss, -40 C and 1.62 V would pass every row.
@@ -192,11 +216,14 @@ in doc/sizing.md.
        mismatch samples and on the whole converter.
      - Rows ref_start (1 at all seven corners and at four crossings) and
        ref_start_mc (1 in all 30 samples at tt), doc/wool_ref.md; row
-       vco_start (issue 12 part 4)
+       vco_start on the schematic (run S1): 1 at tt and fs_hot, and at five
+       corners a ramp's run stops with the NOR latch at its metastable point;
+       pending (doc/wool_vco.md)
    * - C3
      - At ss_hot the trimmed window is about 0.383 V, so a 2 mV change of the
        threshold difference is 0.52 % against the 0.5 % limit.
      - high
      - The supply bench runs at the code trimmed for the corner's process, R
        and C at 1.80 V, and holds it for all three supplies.
-     - Supply bench (issue 12 part 4)
+     - Supply bench (runs U1, U2): 0.028 to 0.483 % at five corners, 0.590
+       and 0.732 % at ff_hot and fs_hot, pending (doc/wool_vco.md)

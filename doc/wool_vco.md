@@ -145,7 +145,23 @@ same; so are ff_cold and ff_hot.
 
 `make drift-applied` (the older set, which applies tc1 and tc2):
 
-DA_TABLE
+| corner | code | f(0.5 V) at -40 / -10 / 27 / 60 / 90 / 125 C (kHz) | err_pct | abs_err_pct |
+|---|---:|---|---:|---:|
+| tt | 37 | 99.81 / 100.06 / 100.32 / 100.41 / 100.32 / 100.02 | 0.508 | 0.410 |
+| ss_cold | 26 | 100.43 / 100.55 / 100.79 / 100.85 / 100.87 / 100.50 | 0.357 | 0.867 |
+| ss_hot | 26 | 100.43 / 100.55 / 100.79 / 100.85 / 100.87 / 100.50 | 0.357 | 0.867 |
+| ff_cold | 49 | 99.45 / 99.70 / 99.96 / 100.08 / 99.98 / 99.52 | 0.507 | 0.549 |
+| ff_hot | 49 | 99.45 / 99.70 / 99.96 / 100.08 / 99.98 / 99.52 | 0.507 | 0.549 |
+| sf_cold | 48 | 100.48 / 100.75 / 101.11 / 101.25 / 101.26 / 100.91 | 0.617 | 1.262 |
+| fs_hot | 26 | 100.55 / 100.73 / 100.88 / 100.96 / 100.71 / 99.79 | 1.081 | 0.961 |
+
+Run DA1 (`make drift-applied`, 2026-12-25, 21 min 52 s of wall time with
+other jobs beside it, 32 min of CPU; the fs_hot run alone took 224 CPU s)
+meets the 1.5 % row at all seven corners: 0.36 to 0.62 % at six, 1.08 % at
+fs_hot, where wool_ref's window TC is 1.74 % (ref_window_tc, pending). The
+sizing study predicted 0.34 to 0.42 % for the window alone in this set.
+one_trim_accuracy reads 0.41 to 1.26 % (sf_cold the most; the row is a
+stretch row, and its limit is 1 %).
 
 ### DAC (run A1) and power-up (run S1)
 
@@ -159,7 +175,29 @@ DA_TABLE
 | sf_cold | 0.2602 / 0.4050 / 0.6217 | 0.9993 | 0.0014 |
 | fs_hot | 0.3519 / 0.5474 / 0.8403 | 0.9989 | 0.0019 |
 
-VCO_START_TEXT
+**vco_start (run S1).** 1 at tt and fs_hot; 0 at ff_hot; at ss_cold,
+ss_hot, ff_cold and sf_cold one of the two ramps stops oscillating, so the
+measures after it find no edge and the run gives no value. In the ss_hot run
+of the 1 us ramp the last edge is at 107.7 us; at 200 us Vc sits at 0.589 V
+between the thresholds, both comparator outputs are low, and q and qb both
+sit at 0.737 and 0.745 V: the NOR latch holds its metastable point, with both
+switches half on, so the charge and discharge copies cancel and nothing
+moves Vc. A simulation without noise never leaves that point; on silicon
+noise would, after a time that nothing here bounds. The latch that the
+comparators drive has to be made so that it can't hang there (a set input
+that stays on until q has moved, or a latch with a preferred state); until
+then the row vco_start is pending. At tt the two ramps settle to 209.8 and
+209.2 kHz (code 32), within 0.2 %.
+
+| corner | 1 us ramp: f from 100 / 150 us (kHz) | 20 us ramp: f from 100 / 150 us (kHz) |
+|---|---|---|
+| tt | 209.39 / 209.78 | 209.23 / 209.23 |
+| ss_cold | 177.21 / 178.56 | stops |
+| ss_hot | stops after 107.7 us | 143.21 / 140.39 |
+| ff_cold | 318.08 / 317.52 | 316.87 / stops |
+| ff_hot | 88.57 / 285.30 | 248.46 / 249.56 |
+| sf_cold | 315.42 / 418.53 | stops |
+| fs_hot | 140.51 / 139.39 | 139.56 / 139.42 |
 
 ## Rows beside the sizing study
 
@@ -181,19 +219,76 @@ worst case where it gives one.
 | dac_dnl (stretch) | 0.5 LSB | 0 | at most 0.0022 LSB, A1 | yes |
 | one_trim_accuracy (stretch) | 1 % | not predicted | 11.32 to 12.04 %, D1 | no |
 | drift_stretch (stretch) | 0.5 % | as drift | as drift | no |
-| vco_start (own) | 1 | not predicted | see above, S1 | VCO_START_MET |
+| vco_start (own) | 1 | not predicted | see above, S1 | no: five corners (latch) |
 
 ## Faults
 
-FAULT_TEXT
+Runs F1 and F2: the transfer bench at seven corners on a copy of the project
+with each patch applied (`signoff sim signoff/wool.toml transfer
+--schematic`, 2026-12-25).
+
+| corner | timing_array_half: code, fs_khz, f05_err_pct | v2i_resistor_half: code, fs_khz, f05_err_pct |
+|---|---|---|
+| tt | 63, 266.37, +34.71 | 63, 268.33, +35.65 |
+| ss_cold | 63, 225.40, +14.00 | 63, 226.73, +14.74 |
+| ss_hot | 56, 200.32, +1.07 | 57, 199.01, +0.36 |
+| ff_cold | 63, 393.03, +99.05 | 63, 396.61, +100.74 |
+| ff_hot | 63, 314.89, +59.16 | 63, 317.67, +60.71 |
+| sf_cold | 63, 391.92, +99.18 | 63, 394.64, +100.57 |
+| fs_hot | 55, 198.91, +0.40 | 56, 197.59, -0.24 |
+
+Both faults fail full_scale at tt, ss_cold, ff_cold, ff_hot and sf_cold, and
+the trim pulls them back at ss_hot and fs_hot, as DR15 said (fs_hot's
+197.59 kHz under the resistor fault is the clean design's delay shortfall,
+not a catch). In the sign-off's fault check neither can catch anything yet:
+full_scale already fails on the clean schematic at ss_cold and ss_hot, and
+the check counts only an item that goes from pass to fail. Both stay listed
+until full_scale is met.
+
+pnp_ratio_4_drift (a `command` fault on `make drift-applied`, planted only at
+a release): run by hand on a patched copy on 2026-12-25, `make
+drift-applied` fails with err_pct of 4.29 to 4.91 % at PNP_CORNERS, against
+the clean design's 0.36 to 1.08 % (run DA1).
 
 ## Crossings
 
-CROSSING_TEXT
+`make vco-crossings` (2026-12-25, on run T1's tt netlist): the transfer
+bench at the four crossings of `benches/crossings.py`.
+
+| crossing | code | fs_khz | f05_err_pct | lin_pct_fs | twoway_pct | eq6_err_pct | idd_ua |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| ss, -40 C, 1.62 V, R and C low | 63 | 200.92 | +1.38 | 0.183 | 0.0063 | -1.04 | 11.36 |
+| ss, 125 C, 1.62 V, R and C low | 48 | 198.91 | +0.25 | 0.158 | 0.0041 | -1.09 | 15.85 |
+| ff, 125 C, 1.62 V, R and C low | 48 | 198.48 | -0.02 | 0.148 | 0.0022 | -1.05 | 16.35 |
+| ff, -40 C, 1.62 V, R and C low | 63 | 201.19 | +1.49 | 0.177 | 0.0082 | -1.02 | 11.51 |
+
+Both cold crossings with R low trim to code 63 and miss trimmed_accuracy as
+ff_cold and sf_cold do; the cases are kept in `make vco-crossings` and listed
+with the row. The hot ones hold every row.
 
 ## Time step
 
-STUDY_TEXT
+The point's time step is T/800, at most 10 ns, inside windows round each
+latch edge and at most T/100 elsewhere. `make vco-study` (run Y2,
+2026-12-25, tt, code 35) runs each of Vin 1.0, 0.5 and 0.1 V at that step and
+at a tenth of it (T/8000, at most 1 ns; T/1000 elsewhere):
+
+| Vin (V) | f at the step (Hz) | f at a tenth (Hz) | difference | CPU s (step / tenth) |
+|---:|---:|---:|---:|---|
+| 1.0 | 199177.6 | 198965.5 | +0.107 % | 18.8 / 132.2 |
+| 0.5 | 100300.4 | 100316.7 | -0.016 % | 18.2 / 139.9 |
+| 0.1 | 20266.4 | 20262.1 | +0.021 % | 48.5 / 369.1 |
+
+The 0.05 % of the issue is met at 0.5 and 0.1 V and missed at 1.0 V in this
+run. The runs at a tenth of the step agree with each other within 0.013 %
+over four runs with different windows (198963 to 198988 Hz at 1.0 V), but
+the runs at the step move with where the windows fall: +0.028 to +0.107 % at
+1.0 V and -0.016 to +0.039 % at 0.5 V over four runs (two of them with
+earlier versions of the bench, which started Vc on Vref2). The q and fout edges
+are a fraction of a ns long, so their crossing times are read between
+points up to a step apart; steps of T/2000 (2.5 ns) and T/4000 (1.25 ns) gave
++0.048 and +0.014 % at 1.0 V for two to four times the CPU. The miss is
+listed; every row's limit is ten or more times this error.
 
 ## CPU
 
@@ -201,4 +296,14 @@ CPU_TEXT
 
 ## Open
 
-OPEN_TEXT
+- full_scale on the schematic at ss_cold and ss_hot (the comparators' delay
+  share differs between 0.5 and 1.0 V), trimmed_accuracy at ff_cold and
+  sf_cold (the top code's window is short with R low), supply_sensitivity at
+  ff_hot and fs_hot, vco_start (the latch hangs at its metastable point);
+  drift reads the window's TC against a flat R in the sign-off's set (a
+  `tool:` row; `make drift-applied` meets it).
+- The time step misses 0.05 % at 1.0 V in one study run.
+- Every row still wants wool_vco's layout and its extraction; eq. (6) then
+  takes the extraction's lines on `vc`.
+- The faults timing_array_half and v2i_resistor_half can catch nothing in
+  the sign-off's check until full_scale is met on the clean design.
