@@ -7,7 +7,7 @@ HERE = Path(__file__).resolve().parent
 DESIGN = HERE.parent / "sizing" / "design.json"
 CELL = "wool_dac6"
 sys.path.insert(0, str(HERE))
-from wool_ref import head, place_mos, place_res  # noqa: E402
+from wool_ref import box_symbol, head, place_mos, place_res  # noqa: E402
 
 BITS = 6
 GATE = (1.0, 0.5)              # lvt transmission gate, 33 kOhm at ss, -40 C, 1.62 V
@@ -84,24 +84,7 @@ def schematic(partition=None):
 
 
 def symbol():
-    left = ["vdd", "vss", "iw", "vref2"] + [p for p in PORTS if p.startswith("b")]
-    right = ["vref1"]
-    half = 15 * (len(left) - 1) + 30
-    out = ["v {xschem version=3.4.7 file_version=1.2}\n", "G {}\n",
-           "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n",
-           "V {}\n", "S {}\n", "E {}\n",
-           f"L 4 -80 -{half} 80 -{half} {{}}\n", f"L 4 -80 {half} 80 {half} {{}}\n",
-           f"L 4 -80 -{half} -80 {half} {{}}\n", f"L 4 80 -{half} 80 {half} {{}}\n"]
-    for side, pins, x, flip in (("l", left, -100, 0), ("r", right, 100, 1)):
-        for i, p in enumerate(pins):
-            y = 30 * i - 15 * (len(pins) - 1)
-            edge = -80 if side == "l" else 80
-            out.append(f"L 7 {x} {y} {edge} {y} {{}}\n")
-            out.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={p} dir=inout}}\n")
-            out.append(f"T {{{p}}} {edge + (5 if flip == 0 else -5)} {y - 5} 0 {flip} 0.2 0.2 {{}}\n")
-    out.append(f"T {{@symname}} -75 -{half + 35} 0 0 0.2 0.2 {{}}\n")
-    out.append(f"T {{@name}} -75 -{half + 18} 0 0 0.2 0.2 {{}}\n")
-    return "".join(out)
+    return box_symbol(["vdd", "vss", "iw", "vref2"] + [p for p in PORTS if p.startswith("b")], ["vref1"])
 
 
 def main(argv):

@@ -59,7 +59,7 @@ T {bb1} -75 190 0 0 0.2 0.2 {}
 L 7 -100 225 -80 225 {}
 B 5 -102.5 222.5 -97.5 227.5 {name=bb0 dir=inout}
 T {bb0} -75 220 0 0 0.2 0.2 {}
-L 7 100 0 80 0 {}
+L 7 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=vref1 dir=inout}
 T {vref1} 75 -5 0 1 0.2 0.2 {}
 T {@symname} -75 -290 0 0 0.2 0.2 {}

@@ -156,6 +156,30 @@ def place_res(out, res, cols, y0, n):
     return n
 
 
+def box_symbol(left, right):
+    """An xschem symbol: a box with the LEFT pins down its left side and the
+    RIGHT pins down its right side, 30 apart."""
+    half = 15 * (max(len(left), len(right)) - 1) + 30
+    out = ["v {xschem version=3.4.7 file_version=1.2}\n", "G {}\n",
+           "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n",
+           "V {}\n", "S {}\n", "E {}\n",
+           f"L 4 -80 -{half} 80 -{half} {{}}\n", f"L 4 -80 {half} 80 {half} {{}}\n",
+           f"L 4 -80 -{half} -80 {half} {{}}\n", f"L 4 80 -{half} 80 {half} {{}}\n"]
+    for i, p in enumerate(left):
+        y = 30 * i - 15 * (len(left) - 1)
+        out.append(f"L 7 -100 {y} -80 {y} {{}}\n")
+        out.append(f"B 5 -102.5 {y - 2.5} -97.5 {y + 2.5} {{name={p} dir=inout}}\n")
+        out.append(f"T {{{p}}} -75 {y - 5} 0 0 0.2 0.2 {{}}\n")
+    for i, p in enumerate(right):
+        y = 30 * i - 15 * (len(right) - 1)
+        out.append(f"L 7 80 {y} 100 {y} {{}}\n")
+        out.append(f"B 5 97.5 {y - 2.5} 102.5 {y + 2.5} {{name={p} dir=inout}}\n")
+        out.append(f"T {{{p}}} 75 {y - 5} 0 1 0.2 0.2 {{}}\n")
+    out.append(f"T {{@symname}} -75 -{half + 35} 0 0 0.2 0.2 {{}}\n")
+    out.append(f"T {{@name}} -75 -{half + 18} 0 0 0.2 0.2 {{}}\n")
+    return "".join(out)
+
+
 def schematic():
     mos, res, cap, pnp = devices()
     out = head("wool_ref, typed out by xschem/wool_ref.py (do not edit by hand)", PORTS)

@@ -7,7 +7,7 @@ TABLE = HERE.parent / "cells" / "wool_v2i.tcl"
 CELL = "wool_v2i"
 sys.path.insert(0, str(HERE))
 from wool_comp import TableError, opts, tcl_dict, tcl_list  # noqa: E402
-from wool_ref import head, label, place_mos, place_res  # noqa: E402
+from wool_ref import box_symbol, head, label, place_mos, place_res  # noqa: E402
 
 MIRROR_FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 SINGLE_FIELDS = 7              # name model w l drain gate source
@@ -229,27 +229,7 @@ def schematic(table=None):
 
 
 def symbol(ports):
-    left = [p for p in ports if p != "vr"]
-    right = [p for p in ports if p == "vr"]
-    half = 15 * (max(len(left), len(right)) - 1) + 30
-    out = ["v {xschem version=3.4.7 file_version=1.2}\n", "G {}\n",
-           "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n",
-           "V {}\n", "S {}\n", "E {}\n",
-           f"L 4 -80 -{half} 80 -{half} {{}}\n", f"L 4 -80 {half} 80 {half} {{}}\n",
-           f"L 4 -80 -{half} -80 {half} {{}}\n", f"L 4 80 -{half} 80 {half} {{}}\n"]
-    for i, p in enumerate(left):
-        y = 30 * i - 15 * (len(left) - 1)
-        out.append(f"L 7 -100 {y} -80 {y} {{}}\n")
-        out.append(f"B 5 -102.5 {y - 2.5} -97.5 {y + 2.5} {{name={p} dir=inout}}\n")
-        out.append(f"T {{{p}}} -75 {y - 5} 0 0 0.2 0.2 {{}}\n")
-    for i, p in enumerate(right):
-        y = 30 * i - 15 * (len(right) - 1)
-        out.append(f"L 7 80 {y} 100 {y} {{}}\n")
-        out.append(f"B 5 97.5 {y - 2.5} 102.5 {y + 2.5} {{name={p} dir=inout}}\n")
-        out.append(f"T {{{p}}} 75 {y - 5} 0 1 0.2 0.2 {{}}\n")
-    out.append(f"T {{@symname}} -75 -{half + 35} 0 0 0.2 0.2 {{}}\n")
-    out.append(f"T {{@name}} -75 -{half + 18} 0 0 0.2 0.2 {{}}\n")
-    return "".join(out)
+    return box_symbol([p for p in ports if p != "vr"], [p for p in ports if p == "vr"])
 
 
 def main(argv):

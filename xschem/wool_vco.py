@@ -7,7 +7,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 CELL = "wool_vco"
 sys.path.insert(0, str(HERE))
-from wool_ref import head, label  # noqa: E402
+from wool_ref import box_symbol, head, label  # noqa: E402
 from wool_dac6 import BITS  # noqa: E402
 
 TRIM = [f"trim{i}" for i in reversed(range(BITS))]
@@ -90,22 +90,7 @@ def schematic():
 
 
 def symbol():
-    left = [p for p in PORTS if p != "fout"]
-    half = 15 * (len(left) - 1) + 30
-    out = ["v {xschem version=3.4.7 file_version=1.2}\n", "G {}\n",
-           "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n",
-           "V {}\n", "S {}\n", "E {}\n",
-           f"L 4 -80 -{half} 80 -{half} {{}}\n", f"L 4 -80 {half} 80 {half} {{}}\n",
-           f"L 4 -80 -{half} -80 {half} {{}}\n", f"L 4 80 -{half} 80 {half} {{}}\n"]
-    for pinlist, x, edge, flip in ((left, -100, -80, 0), (["fout"], 100, 80, 1)):
-        for i, p in enumerate(pinlist):
-            y = 30 * i - 15 * (len(pinlist) - 1)
-            out.append(f"L 7 {x} {y} {edge} {y} {{}}\n")
-            out.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={p} dir=inout}}\n")
-            out.append(f"T {{{p}}} {edge + (5 if flip == 0 else -5)} {y - 5} 0 {flip} 0.2 0.2 {{}}\n")
-    out.append(f"T {{@symname}} -75 -{half + 35} 0 0 0.2 0.2 {{}}\n")
-    out.append(f"T {{@name}} -75 -{half + 18} 0 0 0.2 0.2 {{}}\n")
-    return "".join(out)
+    return box_symbol([p for p in PORTS if p != "fout"], ["fout"])
 
 
 def main(argv):

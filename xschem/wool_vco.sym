@@ -38,7 +38,7 @@ T {trim1} -75 85 0 0 0.2 0.2 {}
 L 7 -100 120 -80 120 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=trim0 dir=inout}
 T {trim0} -75 115 0 0 0.2 0.2 {}
-L 7 100 0 80 0 {}
+L 7 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=fout dir=inout}
 T {fout} 75 -5 0 1 0.2 0.2 {}
 T {@symname} -75 -185 0 0 0.2 0.2 {}

@@ -24,6 +24,8 @@ here); what is not met or not built yet is listed in `signoff/pending`.
 | `wool_ref` | block | `cells/wool_ref.tcl`, schematic typed out by `xschem/wool_ref.py` | PTAT and CTAT references, the window current Iw, Vref2 and three bias currents, with start-up (`doc/wool_ref.md`) |
 | `wool_comp_n`, `wool_comp_p` | block | `cells/wool_comp.tcl` (one table, two flavours), schematics typed out of that table by `xschem/wool_comp.py` | threshold comparators at Vref1 (N input) and Vref2 (P input): resistor-loaded preamplifier, second stage, common source, inverter (`doc/wool_comp.md`) |
 | `wool_v2i` | block | `cells/wool_v2i.tcl`, schematic typed out of its table by `xschem/wool_v2i.py` | V-to-I converter: rail-to-rail op-amp forcing Vin across R, cascoded charge and discharge copies, switches and dumps (`doc/wool_v2i.md`) |
+| `wool_dac6` | block, schematic only | schematic typed out by `xschem/wool_dac6.py` from `sizing/design.json` | 6-bit trim DAC: the window string fed by Iw on top of Vref2, a binary tree of lvt transmission gates to Vref1 (`doc/wool_vco.md`) |
+| `wool_vco` | top, schematic only | schematic typed out by `xschem/wool_vco.py` | the whole converter: wool_ref, wool_dac6, both comparators, wool_v2i, the timing array, a NOR latch and buffer in sky130_fd_sc_hd cells; trim code on ports (`doc/wool_vco.md`) |
 
 Each primitive is a Tcl proc with named parameters and defaults
 (`wool_res_array -units 16 -l 10`, `wool_pnp_cc8 -ratio 4`), drawing devices with Magic's own kit
@@ -67,6 +69,10 @@ Other targets:
 | `make kit-res-tc` | the resistor's temperature behaviour in the kit's two model sets |
 | `make cost` | CPU time of the old and new resistor partitions in ngspice (`doc/ci.md`), outside CI |
 | `make crossings` | the benches of wool_ref, the comparators and wool_v2i at the process, temperature, supply, R and C crossings that no corner holds, on the extraction of the last sign-off run, outside CI |
+| `make drift-applied` | wool_vco's drift bench at each corner with the kit's older model set, which applies the resistor TC; fails above the drift row's limit (the own check under that row's `tool:` row), outside CI |
+| `make transfer-full` | wool_vco's transfer bench with ten points of Vin at each corner, after `signoff sim signoff/wool.toml transfer --schematic`, outside CI |
+| `make vco-crossings` | wool_vco's transfer bench at the crossings that no corner holds, outside CI |
+| `make vco-study` | the time-step study of wool_vco's transient points, outside CI |
 
 CI is `bash .ci/run`: it installs what it uses, builds everything from source,
 runs `make test`, prints `signoff/pending` and its own wall time
