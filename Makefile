@@ -163,9 +163,9 @@ drift-applied: build/netlist/wool_vco.spice
 drift-applied-%: build/netlist/wool_vco.spice
 	$(PYTHON) benches/vco.py drift-applied $*
 
-# Outside CI, after `signoff sim signoff/wool.toml transfer --schematic` (or a
-# sign-off run): the transfer bench with ten points of Vin at each corner, and
-# at the three crossings that no corner holds; the time-step study at tt.
+# Outside CI, after `signoff sim signoff/wool.toml transfer --schematic` (and
+# dac): the transfer bench with ten points of Vin at each corner; the transfer
+# and dac benches at the crossings that no corner holds; the time-step study.
 VCO_RUNS ?= build/signoff/wool.sim.transfer/spec/transfer
 transfer-full:
 	@for c in $(VCO_CORNERS); do d=build/transfer_full/$$c; mkdir -p $$d; \
@@ -173,8 +173,10 @@ transfer-full:
 	  SIGNOFF_DIR=$$d SIGNOFF_VDD=$$(sed -n 's/^.param vdd=//p' $(VCO_RUNS)/$$c/header.spice) \
 	  SIGNOFF_TEMP=$$(sed -n 's/^.temp //p' $(VCO_RUNS)/$$c/header.spice) \
 	  $(PYTHON) benches/vco.py transfer --full | sed "s/^/$$c /" || exit 1; done
+DAC_RUNS ?= build/signoff/wool.sim.dac/spec/dac
 vco-crossings:
 	$(PYTHON) benches/vco_crossings.py $(VCO_RUNS)/tt build/vco_crossings
+	$(PYTHON) benches/vco_crossings.py $(DAC_RUNS)/tt build/dac_crossings dac
 vco-study:
 	@mkdir -p build/vco_study
 	SIGNOFF_HEADER=$(VCO_RUNS)/tt/header.spice SIGNOFF_NETLIST=$(VCO_RUNS)/tt/cells.spice \

@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""wool_vco's transfer bench at the crossings that no corner holds (outside
-CI): slow and cold with low R and C, slow and hot with low R and C, fast and
-hot at 1.62 V, fast and cold at 1.62 V (benches/crossings.py's table).
+"""wool_vco's transfer bench, or wool_dac6's dac bench, at the crossings
+that no corner holds (outside CI): slow and cold with low R and C, slow and
+hot with low R and C, fast and hot at 1.62 V, fast and cold at 1.62 V
+(benches/crossings.py's table).
 
-    python3 benches/vco_crossings.py RUN OUT
+    python3 benches/vco_crossings.py RUN OUT [dac]
 
-RUN is a folder of a transfer run of the sign-off (header.spice, cells.spice);
-each crossing's header is RUN's with its process, R, C, temperature and supply
-lines replaced, and its run folder is OUT/NAME.  Exits 1 when a run fails.
+RUN is a folder of a transfer (or dac) run of the sign-off (header.spice,
+cells.spice); each crossing's header is RUN's with its process, R, C,
+temperature and supply lines replaced, and its run folder is OUT/NAME.
+Exits 1 when a run fails.
 """
 import os
 import re
@@ -21,9 +23,13 @@ from crossings import CROSSINGS, rewrite  # noqa: E402
 
 
 def main(argv):
-    if len(argv) != 3:
-        sys.exit("usage: vco_crossings.py RUN OUT")
+    if len(argv) not in (3, 4) or (len(argv) == 4 and argv[3] != "dac"):
+        sys.exit("usage: vco_crossings.py RUN OUT [dac]")
     run, out = Path(argv[1]), Path(argv[2])
+    dac = len(argv) == 4
+    command = [sys.executable, str(HERE / ("dac.py" if dac else "vco.py"))] + ([] if dac else ["transfer"])
+    shown = r"^(min_step_lsb|dnl_lsb|window_\d+) = " if dac else \
+        r"^(code|fs_khz|f05_err_pct|lin_pct_fs|twoway_pct|eq6_err_pct|idd_ua) = "
     header, cells = run / "header.spice", run / "cells.spice"
     for f in (header, cells):
         if not f.is_file():
@@ -40,16 +46,15 @@ def main(argv):
         env = dict(os.environ, SIGNOFF_HEADER=str((folder / "header.spice").resolve()),
                    SIGNOFF_NETLIST=str(cells.resolve()), SIGNOFF_DIR=str(folder.resolve()),
                    SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp))
-        r = subprocess.run([sys.executable, str(HERE / "vco.py"), "transfer"], env=env,
-                           capture_output=True, text=True, timeout=3600)
-        (folder / "transfer.log").write_text(r.stdout + r.stderr)
+        r = subprocess.run(command, env=env, capture_output=True, text=True, timeout=3600)
+        (folder / "bench.log").write_text(r.stdout + r.stderr)
         if r.returncode != 0:
-            print(f"{name}: FAILED, see {folder / 'transfer.log'}")
+            print(f"{name}: FAILED, see {folder / 'bench.log'}")
             failed += 1
             continue
         print(f"{name} ({process}, {temp} C, {vdd} V, R and C {rc}):")
         for line in r.stdout.splitlines():
-            if re.match(r"^(code|fs_khz|f05_err_pct|lin_pct_fs|twoway_pct|eq6_err_pct|idd_ua) = ", line):
+            if re.match(shown, line):
                 print("  " + line)
     return 1 if failed else 0
 

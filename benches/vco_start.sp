@@ -6,7 +6,8 @@ wool_vco power-up: VDD from 0 V in 1 us and in 20 us, no .ic or nodeset
 * ref_start) must lie within 1 % of it, the two ramps' settled frequencies
 * within 1 % of each other, and both above 100 kHz.
 * The step is 50 ns at most (about T / 100): an edge moves by up to about 1 %
-* of T with it, which eight periods bring down to about 0.25 % of f.
+* of T with it, which eight periods bring down to about 0.25 % of f.  A span
+* without nine edges leaves its f at 0, so the run can't print 1.
 .param tr = 1u
 vdd vdd 0 pwl(0 0 {tr} {vdd})
 vt5 t5 0 pwl(0 0 {tr} {vdd})
@@ -32,6 +33,8 @@ foreach ramp 1u 20u
   meas tran a9 when v(fout)=0.8 rise=9 td=$&ta
   meas tran b1 when v(fout)=0.8 rise=1 td=$&tb
   meas tran b9 when v(fout)=0.8 rise=9 td=$&tb
+  let fa = 0
+  let fb = 0
   let fa = 8 / (a9 - a1)
   let fb = 8 / (b9 - b1)
   echo ramp $ramp f100us $&fa f150us $&fb

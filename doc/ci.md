@@ -114,3 +114,43 @@ plan's aim of 10 s for a block bench: the six ten-point DC sweeps at three
 supplies take about two thirds of it. The bench has 14 runs, the offset deck
 60 of 1.0 s, and the v2i_cvc command 14 short AC runs. `.ci/run` at commit
 cdc9a1d took 1293 s of wall time in all, of which the spec group 1027 s.
+
+## wool_vco
+
+The converter's benches run on its schematic (no layout yet). `.ci/run` on a
+clean clone of main at commit 2aeec7b, `HOME` empty, on this machine's 8
+cores, took **2335 s** (38.9 min): pytest and the builds about 4 min, drc,
+lvs and pex 1 min, the spec group 1657 s and the faults 519 s
+(2026-12-25, 13:59 to 14:38 UTC). Each command bench prints the CPU seconds
+of its ngspice runs (`cpu_s`) and of its transient points per simulated
+microsecond on one core (`tran_cpu_s_per_us`); from that run:
+
+| bench | runs in CI | CPU s a run (seven corners) | in all | transient CPU s per simulated us |
+|---|---:|---|---:|---|
+| transfer | 7 | 142.6 to 207.5 | 1163 | 0.98 to 1.39 |
+| drift | 7 | 196.9 to 219.3 | 1437 | 1.57 to 2.02 |
+| supply | 7 | 99.6 to 131.2 | 781 | 1.69 to 2.14 |
+| dac | 7 | about 3 | about 21 | - |
+| vco_start | 7 | 294 at tt (two ramps, 451 us simulated) | about 2060 | 0.65 (50 ns steps) |
+| faults timing_array_half, v2i_resistor_half | 2 x 7 transfer runs | as transfer | about 2330 | - |
+| fault pnp_ratio_4_drift (release only) | 2 x 7 drift runs, older set | 224 at fs_hot | about 3140 | - |
+
+The transient points cost 1.0 to 2.1 CPU s per simulated us: the whole
+converter (about 1900 devices, 140 resistor subcircuits) at 5 to 10 ns steps
+in the windows round each latch edge. A transfer run simulates 1.5 periods at
+seven Vin points (the pair and five more, or three when the pair's code is
+kept), about 150 us.
+
+The vco_start figure is one run of the tt deck alone under `/usr/bin/time`
+(294 s of user CPU, 295 s of wall time) after that CI run; the others are the
+benches' own `cpu_s` in it.
+
+**Two cores.** The converter's benches and faults in CI come to about
+7800 CPU s, which on two cores is about 65 minutes of wall time on their own.
+The blocks' benches come on top (the spec group of commit 5d0e9c3 took 753 s
+of wall time on these 8 cores; its CPU time was not measured). The
+projection passes 50 minutes, and on a two-core machine CI would not end
+within 60. The largest shares are the two full_scale faults (about 2330 CPU
+s), which can catch nothing until full_scale is met on the clean design,
+vco_start (about 2060) and drift (1437). This is listed in `signoff/pending`
+(brief:ci:two_cores).

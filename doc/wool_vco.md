@@ -35,11 +35,14 @@ All are `command` benches with `cell = "wool_vco"` in `benches/vco.py`
   capacitor line with a terminal on `vc` is copied with its other end on
   ground: C from AC at 100 kHz. On the schematic that is the 24 MiM units;
   on an extraction it will hold every wiring capacitance too (DR13).
-- **transfer.** The pair f(0.5 V), f(1.0 V) at code 32 gives T(Vin) = A / Vin
+- **transfer.** A first code comes from the DC taps and eq. (6), lifted by
+  3 % for the comparators' delay and the capacitance on `vc` that no line
+  carries. The pair f(0.5 V), f(1.0 V) at that code gives T(Vin) = A / Vin
   + td. With A in proportion to the window V(tap) - Vref2, the code of 0 to 63
   that minimises the larger of |f(0.5) / 100 kHz - 1| and |f(1.0) / 200 kHz - 1|
   is picked (DR1), and the five points 0.1, 0.3, 0.5, 0.75 and 1.0 V run at
-  it; the runs at 0.5 and 1.0 V are the confirmation. f is 1 / (time between
+  it; the runs at 0.5 and 1.0 V are the confirmation (the pair's own runs when
+  the search keeps the pair's code). f is 1 / (time between
   fout's rising edges); the switch-edge frequency is 1 / (q high + qb high)
   (DR3). Eq. (6) takes R at that Vin, C, and Vc's peak and valley of the same
   run. idd is the mean VDD current over the whole period at 1.0 V.
@@ -50,8 +53,10 @@ All are `command` benches with `cell = "wool_vco"` in `benches/vco.py`
 - **supply.** The code trimmed at the corner's temperature, process, R and C
   at 1.80 V, held for f(0.5 V) at 1.62, 1.80 and 1.98 V (C3).
 - **vco_start.** VDD and trim5 from 0 V in 1 us and in 20 us, no `.ic` or
-  nodeset; 1 when f over three periods from 25 us after the ramp and from
-  45 us after it agree within 1 % and lie above 100 kHz (Vin 1.0 V, code 32).
+  nodeset, Vin 1.0 V, code 32 (untrimmed); 1 when f over eight periods from
+  100 us after the ramp (wool_ref's window settles within 100 us, row
+  ref_start) lies within 1 % of f over eight periods from 150 us after it,
+  the two ramps' settled f within 1 % of each other, and both above 100 kHz.
 - **dac.** wool_dac6 alone, Iw of the design into the top, Vref2 at its design
   value, Vref1 at all 64 codes. Each step is held against the designed tap
   table, both over their whole range, so Iw and the sheet resistance drop out.
@@ -71,7 +76,9 @@ windows is run again with the windows on the edges it found.
 ## Figures on the schematic
 
 Runs of 2026-12-25 on this machine, each `signoff sim signoff/wool.toml BENCH
---schematic` at the seven corners (two runs at once, other jobs beside them):
+--schematic` at the seven corners (the sign-off's own parallel runs, other
+jobs beside them); the CI run at commit 2aeec7b gave the same figures to
+their printed digits:
 run T1 (transfer), U1 (supply; ss_hot again as U2 after the bench stopped
 treating an overflow inside one Newton step as a failure), D1 (drift), A1
 (dac) and S1 (vco_start).
@@ -121,7 +128,7 @@ confirmation, and the other three points ran at the same code.
 | fs_hot | 5 | 101.58 / 100.97 / 100.84 | 0.732 |
 
 ff_hot and fs_hot fail the 0.5 % row: at 125 C f at 1.62 V is 0.5 to 0.6 %
-above f at 1.80 V (ss_hot, 0.43 %, just holds). The cold corners move by
+above f at 1.80 V (ss_hot reads 0.483 % and holds). The cold corners move by
 0.04 to 0.11 %. Which block loses its headroom at 1.62 V and 125 C is not
 found yet.
 
@@ -247,13 +254,17 @@ until full_scale is met.
 
 pnp_ratio_4_drift (a `command` fault on `make drift-applied`, planted only at
 a release): run by hand on a patched copy on 2026-12-25, `make
-drift-applied` fails with err_pct of 4.29 to 4.91 % at PNP_CORNERS, against
-the clean design's 0.36 to 1.08 % (run DA1).
+drift-applied` fails, printing err_pct of 4.29 to 4.91 % above the row's
+1.5 % at tt, ss_cold, ss_hot, ff_cold, ff_hot and fs_hot, against the clean
+design's 0.36 to 1.08 % (run DA1); at sf_cold one point's ngspice run passed
+the bench's 900 s limit, which fails that corner too.
 
 ## Crossings
 
 `make vco-crossings` (2026-12-25, on run T1's tt netlist): the transfer
-bench at the four crossings of `benches/crossings.py`.
+bench at the four crossings of `benches/crossings.py` (slow and cold, slow
+and hot, fast and hot at 1.62 V, fast and cold at 1.62 V, all with R and C
+low).
 
 | crossing | code | fs_khz | f05_err_pct | lin_pct_fs | twoway_pct | eq6_err_pct | idd_ua |
 |---|---:|---:|---:|---:|---:|---:|---:|
@@ -265,6 +276,12 @@ bench at the four crossings of `benches/crossings.py`.
 Both cold crossings with R low trim to code 63 and miss trimmed_accuracy as
 ff_cold and sf_cold do; the cases are kept in `make vco-crossings` and listed
 with the row. The hot ones hold every row.
+
+The same target runs wool_dac6's dac bench at the four crossings (on run
+A1's tt netlist): min_step_lsb 0.9989 to 0.9993 and dnl_lsb at most 0.0014,
+with Iw held the window at code 63 is 0.6212 to 0.6217 V (R low at all four).
+wool_vco's shortest bench is supply; transfer ran at the crossings in its
+place, as it holds the trim and five of the rows.
 
 ## Time step
 
@@ -292,7 +309,13 @@ listed; every row's limit is ten or more times this error.
 
 ## CPU
 
-CPU_TEXT
+In the CI run at commit 2aeec7b (doc/ci.md, wool_vco) a transfer run took
+142.6 to 207.5 CPU s, a drift run 196.9 to 219.3 s and a supply run 99.6 to
+131.2 s; their transient points cost 0.98 to 2.14 CPU s per simulated us on
+one core (`tran_cpu_s_per_us`). vco_start takes 294 CPU s at tt (0.65 s per
+us at its 50 ns step). Against the plan's ceilings (transfer and drift 40 s,
+supply 30 s a run; DR6) each is four to six times over: the top holds about
+1900 devices, and each point needs steps of 10 ns or less at the latch edges.
 
 ## Open
 
