@@ -12,16 +12,20 @@ Each is run by `signoff run` once a corner, with SIGNOFF_HEADER, _NETLIST,
 _DIR, _VDD and _TEMP set; it writes its own decks in SIGNOFF_DIR and prints
 its figures as "name = number".  Every step:
 
-1. init: one short transient from Vc at 0.40 V with the latch set to charge
-   gives every node's voltage for the nodesets of the later decks, the DC
-   tap voltages of wool_dac6, Vref1 at code 32 and Vref2.  The resistor lines
+1. init: one short transient from Vc at 0.45 V with the latch set to charge
+   (from a power-up run's nodesets where the operating point solved from
+   nothing fails or leaves the rails) gives every node's voltage for the
+   nodesets of the later decks, the DC tap voltages of wool_dac6, Vref1 at
+   code 32 and Vref2.  The resistor lines
    on vr and the capacitor lines on vc are copied out of the netlist (flattened
    from wool_vco down to the kit devices) into a deck of their own: R at each
    Vin by DC, C by AC at 100 kHz, for eq. (6) (DR13).
-2. pair: f(0.5 V) and f(1.0 V) at code 32.  With T(Vin) = A / Vin + td and A
-   in proportion to the window V(tap) - Vref2, the code of 0..63 that
-   minimises the larger of the two errors is picked (DR1).
-3. the points at the picked code; the first two runs confirm the trim.
+2. pair: f(0.5 V) and f(1.0 V) at the code that the DC taps and eq. (6)
+   point to.  With T(Vin) = A / Vin + td and A in proportion to the window
+   V(tap) - Vref2, the code of 0..63 that minimises the larger of the two
+   errors is picked (DR1).
+3. the points at the picked code; the runs at 0.5 and 1.0 V confirm the trim
+   (the pair's own runs when the search keeps the pair's code).
 
 Every transient starts with Vc 20 mV above Vref2 and the latch set to charge
 and runs one and a half periods, one deck a point.  The time step is T/800 or 10 ns,
@@ -51,7 +55,7 @@ VIN_FULL = tuple(round(0.1 * k, 2) for k in range(1, 11))
 DRIFT_TEMPS = (-40, -10, 27, 60, 90, 125)
 SUPPLIES = (1.62, 1.80, 1.98)
 CODES = 64
-CODE0 = 32                            # the code of the pair runs
+CODE0 = 32                            # the code of the init run and of the first estimate
 VSTART = 0.45                         # Vc at the init run: above Vref2 (0.35 to 0.45 V)
 # Vc starts this far above Vref2: with Vc on Vref2 exactly, wool_comp_p sits at
 # its trip point and the operating point can fall on a false root of the
@@ -145,7 +149,7 @@ def flatten(path, top=CELL):
                                          f"to .subckt {model} of {len(sub_ports)} ports")
                     walk(model, dict(zip(sub_ports, mapped)), prefix + name + ".", depth + 1)
                     continue
-                kind = "r" if "res_" in model else "c" if "cap_" in model else "x"
+                kind = "r" if "__res_" in model else "c" if "__cap_" in model else "x"
                 out.append((kind, prefix + name, mapped, model, params, no))
             elif name[0] in "rc":
                 if len(words) < 4:
@@ -364,11 +368,11 @@ def tap_net(k):
 
 
 def ramp_deck(env, vdd, temp):
-    """VDD (and the trim bits that are high) from 0 V in 1 us and RAMP_US of running: every node on a path that
-    the circuit can take, for the nodesets of the init run (an operating
-    point solved from nothing can land on a false root of the resistor model,
-    such as -29.6 kV inside wool_comp_p at ff, -40 C).  Only the last points
-    are kept."""
+    """VDD (and the trim bits that are high) from 0 V in 1 us and RAMP_US of
+    running: every node on a path that the circuit can take, for the nodesets
+    of the init run (an operating point solved from nothing can land on a
+    false root of the resistor model, such as -29.6 kV inside wool_comp_p at
+    ff, -40 C).  Only the last points are kept."""
     t_end = RAMP_US * 1e-6
     ramped = re.sub(rf"^(v\w+ \w+ 0) {vdd}$", rf"\1 pwl(0 0 1u {vdd})",
                     circuit(env, 1.0, CODE0, vdd), flags=re.M)
@@ -454,17 +458,18 @@ def pwl_lines(points):
     """The breakpoint source's PWL list, four pairs to a continuation line
     (an alter of a long list stops at 'too many args', so each point has its
     own deck)."""
-    pairs = [f"{t:.6e} {1e-3 if k % 2 else 0}" for k, t in enumerate([0.0] + points)]
+    times = [0.0] + [t for t in points if t > 0]
+    pairs = [f"{t:.6e} {1e-3 if k % 2 else 0}" for k, t in enumerate(times)]
     return "\n".join("+ " + " ".join(pairs[k:k + 4]) for k in range(0, len(pairs), 4))
 
 
 def point_deck(env, init, code, tag, vin, vdd, temp, period, edges, margin, dt_div=DT_DIV,
                tmax_div=TMAX_DIV, dt_cap=DT_CAP):
     """The deck of one transient point at CODE: breakpoints every step in a
-    window round each predicted edge, Vc from Vref2 with the latch set to
-    charge, one and a half periods; it measures the latch edges, Vc's peak
-    and valley and the mean VDD current over the whole period and prints
-    each as TAG_NAME.  Returns (text, names)."""
+    window round each predicted edge, Vc from V_ABOVE over Vref2 with the
+    latch set to charge, one and a half periods; it measures the latch edges,
+    Vc's peak and valley and the mean VDD current over the whole period and
+    prints each as TAG_NAME.  Returns (text, names, tstop)."""
     pts = windows(edges, period, margin, dt_div, dt_cap)
     dt = min(period / dt_div, dt_cap)
     tstop = max(pts[-1], 1.5 * period * (1 + 2 * margin)) + 0.01 * period
@@ -673,8 +678,8 @@ def hand_period(init, vin, w_tap):
 
 def transient(env, init, code, specs, tag, steps=(DT_DIV, TMAX_DIV, DT_CAP)):
     """Run the points SPECS = [(name, vin, vdd, temp, period guess, margin)] at
-    CODE, each in a deck of its own.  A point whose edge falls outside its window is run
-    again with the windows on the edges it found; one whose edges were not all
+    CODE, each in a deck of its own.  A point whose edge falls outside its
+    window is run again with the windows on the edges it found; one whose edges were not all
     found, with windows three times as wide.  {name: point figures}; fails
     after ATTEMPTS runs."""
     todo = []

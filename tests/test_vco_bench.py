@@ -509,3 +509,10 @@ def test_a_newton_overflow_is_no_failure(tmp_path, with_fake):
     with_fake("Error: 6.54633e+212, 2 out of range for ^\n    in line b.xdut.xref.xr1_2.x0.brbody\n"
               "Note: Dynamic gmin stepping completed\na = 1\nb = 2\n")
     assert vco.run(tmp_path / "d.sp", "t\n.end\n", ["a", "b"]) == {"a": 1.0, "b": 2.0}
+
+
+def test_pwl_times_rise_and_start_once_at_zero():
+    text = vco.pwl_lines([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    times = [float(w) for line in text.splitlines() for w in line[1:].split()[0::2]]
+    assert times[0] == 0 and times.count(0.0) == 1
+    assert all(b > a for a, b in zip(times, times[1:]))
