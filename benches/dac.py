@@ -1,15 +1,6 @@
 #!/usr/bin/env python3
-"""wool_dac6's command bench `dac`: Vref1 at all 64 codes at DC, fed by Iw
-of sizing/design.json on top of Vref2 at its design value.  Each step is
-held against the designed tap table (partition.taps, Ohm to each tap):
-
-    step_lsb(k) = (V(k) - V(k-1)) / (V(63) - V(0))
-                  / ((R(k) - R(k-1)) / (R(63) - R(0)))
-
-so that Iw and the sheet resistance drop out.  Prints min_step_lsb (the
-smallest, dac_monotonic), dnl_lsb (largest |step_lsb - 1|, dac_dnl) and
-the window at codes 0, 32 and 63.
-"""
+"""wool_dac6's command bench dac: Vref1 at the 64 codes, each step against
+the designed tap table of sizing/design.json, both over their whole range."""
 import json
 import os
 import sys

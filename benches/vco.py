@@ -1,39 +1,7 @@
 #!/usr/bin/env python3
-"""wool_vco's command benches: transfer, drift and supply (DR8).
-
-    python3 benches/vco.py transfer [--full]    trim at the corner, f(Vin) sweep
-    python3 benches/vco.py drift                f(0.5 V), -40 to 125 C, trim at 27 C 1.80 V
-    python3 benches/vco.py supply               f(0.5 V) at 1.62, 1.80, 1.98 V
-    python3 benches/vco.py study                the time-step study (outside CI)
-    python3 benches/vco.py drift-applied CORNER the drift bench with the older model
-                                                set (make drift-applied, outside signoff)
-
-Each is run by `signoff run` once a corner, with SIGNOFF_HEADER, _NETLIST,
-_DIR, _VDD and _TEMP set; it writes its own decks in SIGNOFF_DIR and prints
-its figures as "name = number".  Every step:
-
-1. init: one short transient from Vc at 0.45 V with the latch set to charge
-   (from a power-up run's nodesets where the operating point solved from
-   nothing fails or leaves the rails) gives every node's voltage for the
-   nodesets of the later decks, the DC tap voltages of wool_dac6, Vref1 at
-   code 32 and Vref2.  The resistor lines
-   on vr and the capacitor lines on vc are copied out of the netlist (flattened
-   from wool_vco down to the kit devices) into a deck of their own: R at each
-   Vin by DC, C by AC at 100 kHz, for eq. (6) (DR13).
-2. pair: f(0.5 V) and f(1.0 V) at the code that the DC taps and eq. (6)
-   point to.  With T(Vin) = A / Vin + td and A in proportion to the window
-   V(tap) - Vref2, the code of 0..63 that minimises the larger of the two
-   errors is picked (DR1).
-3. the points at the picked code; the runs at 0.5 and 1.0 V confirm the trim
-   (the pair's own runs when the search keeps the pair's code).
-
-Every transient starts with Vc 20 mV above Vref2 and the latch set to charge
-and runs one and a half periods, one deck a point.  The time step is T/800 or 10 ns,
-whichever is shorter, inside a window around each predicted latch edge
-(breakpoints of a dummy PWL source) and at most T/100 elsewhere (the study
-is in doc/wool_vco.md); an edge found outside its window reruns the point
-with the windows on the found edges.
-"""
+"""wool_vco's command benches transfer, drift and supply, the time-step study
+and make drift-applied; each point is a deck of its own, from Vc just over
+Vref2 with the latch set to charge, for one and a half periods."""
 import json
 import math
 import os

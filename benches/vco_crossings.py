@@ -1,16 +1,6 @@
 #!/usr/bin/env python3
-"""wool_vco's transfer bench, or wool_dac6's dac bench, at the crossings
-that no corner holds (outside CI): slow and cold with low R and C, slow and
-hot with low R and C, fast and hot at 1.62 V, fast and cold at 1.62 V
-(benches/crossings.py's table).
-
-    python3 benches/vco_crossings.py RUN OUT [dac]
-
-RUN is a folder of a transfer (or dac) run of the sign-off (header.spice,
-cells.spice); each crossing's header is RUN's with its process, R, C,
-temperature and supply lines replaced, and its run folder is OUT/NAME.
-Exits 1 when a run fails.
-"""
+"""wool_vco's transfer bench, or wool_dac6's dac bench, at the crossings of
+benches/crossings.py, from a sign-off run's header and netlist."""
 import os
 import re
 import subprocess

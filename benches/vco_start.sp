@@ -1,13 +1,6 @@
 wool_vco power-up: VDD from 0 V in 1 us and in 20 us, no .ic or nodeset
-* Vin 1.0 V and code 32 (trim5 follows VDD, the other bits low), so f is
-* untrimmed: 140 to 360 kHz over the corners.  The settled frequency is fout's
-* over eight periods from 150 us after the ramp; the one over eight periods
-* from 100 us after it (wool_ref's window settles within 100 us, row
-* ref_start) must lie within 1 % of it, the two ramps' settled frequencies
-* within 1 % of each other, and both above 100 kHz.
-* The step is 50 ns at most (about T / 100): an edge moves by up to about 1 %
-* of T with it, which eight periods bring down to about 0.25 % of f.  A span
-* without nine edges leaves its f at 0, so the run can't print 1.
+* Code 32, untrimmed.  The 50 ns step moves an edge by up to about 1 % of T,
+* so f is taken over eight periods.  A span without nine edges leaves f at 0.
 .param tr = 1u
 vdd vdd 0 pwl(0 0 {tr} {vdd})
 vt5 t5 0 pwl(0 0 {tr} {vdd})

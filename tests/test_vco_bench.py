@@ -1,7 +1,3 @@
-"""Tests of benches/vco.py, the transfer, drift and supply benches of
-wool_vco: each figure on hand-made values, a case just past each limit,
-both orders where a worst or best is picked, and missing or garbled ngspice
-output, which must fail."""
 import importlib.util
 import os
 import re

@@ -1,6 +1,3 @@
-"""Tests of the typed-out schematics of wool_dac6 and wool_vco: the committed
-views equal the generators' output, the string and the tree by hand, the code
-that each tap reaches, and a garbled design table."""
 import json
 import re
 import subprocess
