@@ -9,7 +9,7 @@ from pathlib import Path
 HERE = str(Path(__file__).resolve().parent)
 if HERE not in sys.path:
     sys.path.insert(0, HERE)
-from spice import BenchError, spice_number  # noqa: E402
+from spice import BenchError, need as spice_need, spice_number  # noqa: E402
 from vco import run  # noqa: E402
 
 CELL = "wool_dac6"
@@ -48,6 +48,12 @@ def steps_lsb(volts, ohm):
     return out
 
 
+def figures(volts, ohm):
+    """(smallest step, largest |step - 1|) in designed LSB over the 64 codes."""
+    steps = steps_lsb(volts, ohm)
+    return min(steps), max(abs(x - 1) for x in steps)
+
+
 def deck(header, netlist, vdd, temp, iw, vref2):
     blocks = []
     for code in range(CODES):
@@ -72,10 +78,7 @@ option temp={temp}
 
 
 def need(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"dac.py: {name} is not set (a command bench of signoff run)")
-    return value
+    return spice_need(name, "dac.py")
 
 
 def main():
@@ -93,12 +96,12 @@ def main():
     v = run(d / "dac.sp", deck(header.resolve(), netlist.resolve(), vdd, temp, iw, vref2),
             [f"v{k}" for k in range(CODES)])
     volts = [v[f"v{k}"] for k in range(CODES)]
-    steps = steps_lsb(volts, ohm)
+    min_step, dnl = figures(volts, ohm)
     print(f"window_0 = {volts[0] - vref2:.6f}")
     print(f"window_32 = {volts[32] - vref2:.6f}")
     print(f"window_63 = {volts[63] - vref2:.6f}")
-    print(f"min_step_lsb = {min(steps):.6f}")
-    print(f"dnl_lsb = {max(abs(s - 1) for s in steps):.6f}")
+    print(f"min_step_lsb = {min_step:.6f}")
+    print(f"dnl_lsb = {dnl:.6f}")
     return 0
 
 

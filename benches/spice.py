@@ -6,6 +6,7 @@ The scripts run as `python3 benches/X.py` (their folder is then on sys.path)
 and are loaded by the tests from their file; each puts its own folder on
 sys.path before `import spice`, so both ways find this module.
 """
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -22,6 +23,15 @@ set rndseed={SEED}
 
 class BenchError(Exception):
     """A failure with a message that names the file at fault."""
+
+
+def need(name, script):
+    """The environment variable NAME that signoff run sets for a command bench;
+    BenchError naming SCRIPT when it is not set or empty."""
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{script}: {name} is not set (a command bench of signoff run)")
+    return value
 
 
 # ---- netlist text ------------------------------------------------------------
@@ -70,6 +80,18 @@ def logical_lines(path, text):
     return out
 
 
+def netlist_text(path, missing):
+    """The text of the netlist PATH; BenchError naming it, with MISSING when
+    there is no such file."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: {missing}")
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        raise BenchError(f"{path}: cannot read the netlist: {e}")
+
+
 def subckt_body(path, cell, how="make figures"):
     """Read the extracted netlist PATH and find its .subckt CELL (with CELL
     None, the one .subckt it holds).  Returns (name, ports, body): ports are
@@ -79,12 +101,7 @@ def subckt_body(path, cell, how="make figures"):
     missing (with the hint "(run: HOW)"), unreadable, has a .subckt line
     without a name, a second .subckt CELL, or no .subckt CELL."""
     path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: the extracted netlist is missing (run: {how})")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as e:
-        raise BenchError(f"{path}: cannot read the netlist: {e}")
+    text = netlist_text(path, f"the extracted netlist is missing (run: {how})")
     name, ports, body, inside = None, [], [], False
     for no, line in logical_lines(path, text):
         words = line.split()

@@ -6,7 +6,8 @@ from pathlib import Path
 HERE = str(Path(__file__).resolve().parent)
 if HERE not in sys.path:
     sys.path.insert(0, HERE)
-from spice import SPICEINIT, BenchError, run_ngspice, spice_number, subckt_body  # noqa: E402
+from spice import (SPICEINIT, BenchError, need as spice_need, run_ngspice, spice_number,  # noqa: E402
+                   subckt_body)
 
 CELL = "wool_v2i"
 FREQ = 1e5               # the converter's rate; near 1 MHz the V-to-I loop lifts the reading
@@ -61,10 +62,7 @@ def wiring(path):
 
 
 def need(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"v2i_cvc.py: {name} is not set (a command bench of signoff run)")
-    return value
+    return spice_need(name, "v2i_cvc.py")
 
 
 def main():

@@ -13,7 +13,8 @@ from pathlib import Path
 HERE = str(Path(__file__).resolve().parent)
 if HERE not in sys.path:
     sys.path.insert(0, HERE)
-from spice import SPICEINIT, BenchError, logical_lines, spice_number  # noqa: E402
+from spice import (SPICEINIT, BenchError, logical_lines, need as spice_need,  # noqa: E402
+                   netlist_text, spice_number)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "wool_vco"
@@ -56,12 +57,7 @@ def read_subckts(path):
     line for a missing file, a .subckt line without a name, an unclosed or
     repeated .subckt."""
     path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: the netlist is missing")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as e:
-        raise BenchError(f"{path}: cannot read the netlist: {e}")
+    text = netlist_text(path, "the netlist is missing")
     cells, name = {}, None
     for no, line in logical_lines(path, text):
         words = line.split()
@@ -577,10 +573,7 @@ def predict_period(a, td, w_ratio, vin):
 # ---- the steps ---------------------------------------------------------------------
 
 def need(name):
-    value = os.environ.get(name)
-    if value is None or value == "":
-        raise BenchError(f"vco.py: {name} is not set (a command bench of signoff run)")
-    return value
+    return spice_need(name, "vco.py")
 
 
 def environment():

@@ -7,7 +7,7 @@ HERE = Path(__file__).resolve().parent
 DESIGN = HERE.parent / "sizing" / "design.json"
 CELL = "wool_dac6"
 sys.path.insert(0, str(HERE))
-from wool_ref import box_symbol, head, place_mos, place_res  # noqa: E402
+from wool_ref import box_symbol, write_views, head, place_mos, place_res  # noqa: E402
 
 BITS = 6
 GATE = (1.0, 0.5)              # lvt transmission gate, 33 kOhm at ss, -40 C, 1.62 V
@@ -88,15 +88,7 @@ def symbol():
 
 
 def main(argv):
-    outdir = Path(argv[1]) if len(argv) > 1 else HERE
-    try:
-        texts = {f"{CELL}.sch": schematic(), f"{CELL}.sym": symbol()}
-    except DesignError as e:
-        print(f"wool_dac6.py: {e}", file=sys.stderr)
-        return 1
-    for name, text in texts.items():
-        (outdir / name).write_text(text)
-    return 0
+    return write_views(argv, CELL, lambda: (schematic(), symbol()), DesignError)
 
 
 if __name__ == "__main__":

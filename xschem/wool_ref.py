@@ -156,6 +156,20 @@ def place_res(out, res, cols, y0, n):
     return n
 
 
+def write_views(argv, cell, views, errors=()):
+    """Write CELL's .sch and .sym, the texts of VIEWS(), into the folder
+    argv[1] (this folder without it); 1 with the message of ERRORS."""
+    outdir = Path(argv[1]) if len(argv) > 1 else HERE
+    try:
+        sch, sym = views()
+    except errors as e:
+        print(f"{cell}.py: {e}", file=sys.stderr)
+        return 1
+    (outdir / f"{cell}.sch").write_text(sch)
+    (outdir / f"{cell}.sym").write_text(sym)
+    return 0
+
+
 def box_symbol(left, right):
     """An xschem symbol: a box with the LEFT pins down its left side and the
     RIGHT pins down its right side, 30 apart."""
@@ -236,6 +250,4 @@ def symbol():
 
 
 if __name__ == "__main__":
-    outdir = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
-    (outdir / "wool_ref.sch").write_text(schematic())
-    (outdir / "wool_ref.sym").write_text(symbol())
+    sys.exit(write_views(sys.argv, "wool_ref", lambda: (schematic(), symbol())))

@@ -7,7 +7,7 @@ TABLE = HERE.parent / "cells" / "wool_v2i.tcl"
 CELL = "wool_v2i"
 sys.path.insert(0, str(HERE))
 from wool_comp import TableError, opts, tcl_dict, tcl_list  # noqa: E402
-from wool_ref import box_symbol, head, label, place_mos, place_res  # noqa: E402
+from wool_ref import box_symbol, write_views, head, label, place_mos, place_res  # noqa: E402
 
 MIRROR_FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 SINGLE_FIELDS = 7              # name model w l drain gate source
@@ -233,16 +233,10 @@ def symbol(ports):
 
 
 def main(argv):
-    outdir = Path(argv[1]) if len(argv) > 1 else HERE
-    try:
+    def views():
         table = read_table()
-        texts = {f"{CELL}.sch": schematic(table), f"{CELL}.sym": symbol(table["ports"])}
-    except (TableError, ValueError, OSError) as e:
-        print(f"wool_v2i.py: {e}", file=sys.stderr)
-        return 1
-    for name, text in texts.items():
-        (outdir / name).write_text(text)
-    return 0
+        return schematic(table), symbol(table["ports"])
+    return write_views(argv, CELL, views, (TableError, ValueError, OSError))
 
 
 if __name__ == "__main__":

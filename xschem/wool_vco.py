@@ -7,7 +7,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 CELL = "wool_vco"
 sys.path.insert(0, str(HERE))
-from wool_ref import box_symbol, head, label  # noqa: E402
+from wool_ref import box_symbol, write_views, head, label  # noqa: E402
 from wool_dac6 import BITS  # noqa: E402
 
 TRIM = [f"trim{i}" for i in reversed(range(BITS))]
@@ -94,15 +94,7 @@ def symbol():
 
 
 def main(argv):
-    outdir = Path(argv[1]) if len(argv) > 1 else HERE
-    try:
-        texts = {f"{CELL}.sch": schematic(), f"{CELL}.sym": symbol()}
-    except SymbolError as e:
-        print(f"wool_vco.py: {e}", file=sys.stderr)
-        return 1
-    for name, text in texts.items():
-        (outdir / name).write_text(text)
-    return 0
+    return write_views(argv, CELL, lambda: (schematic(), symbol()), SymbolError)
 
 
 if __name__ == "__main__":

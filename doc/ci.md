@@ -133,7 +133,7 @@ microsecond on one core (`tran_cpu_s_per_us`); from that run:
 | dac | 7 | about 3 | about 21 | - |
 | vco_start | 7 | 294 at tt (two ramps, 451 us simulated) | about 2060 | 0.65 (50 ns steps) |
 | faults timing_array_half, v2i_resistor_half | 2 x 7 transfer runs | as transfer | about 2330 | - |
-| fault pnp_ratio_4_drift (release only) | 2 x 7 drift runs, older set | 224 at fs_hot | about 3140 | - |
+| fault pnp_ratio_4_drift (make drift-applied-tt) | 2 drift runs, older set | 224 at fs_hot | about 450 | - |
 
 The transient points cost 1.0 to 2.1 CPU s per simulated us: the whole
 converter (about 1900 devices, 140 resistor subcircuits) at 5 to 10 ns steps
@@ -146,7 +146,7 @@ The vco_start figure is one run of the tt deck alone under `/usr/bin/time`
 benches' own `cpu_s` in it.
 
 **Two cores.** The converter's benches and faults in CI come to about
-7800 CPU s, which on two cores is about 65 minutes of wall time on their own.
+8200 CPU s, which on two cores is about 69 minutes of wall time on their own.
 The blocks' benches come on top (the spec group of commit 5d0e9c3 took 753 s
 of wall time on these 8 cores; its CPU time was not measured). The
 projection passes 50 minutes, and on a two-core machine CI would not end

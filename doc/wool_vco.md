@@ -252,12 +252,14 @@ full_scale already fails on the clean schematic at ss_cold and ss_hot, and
 the check counts only an item that goes from pass to fail. Both stay listed
 until full_scale is met.
 
-pnp_ratio_4_drift (a `command` fault on `make drift-applied`, planted only at
-a release): run by hand on a patched copy on 2026-12-25, `make
-drift-applied` fails, printing err_pct of 4.29 to 4.91 % above the row's
-1.5 % at tt, ss_cold, ss_hot, ff_cold, ff_hot and fs_hot, against the clean
-design's 0.36 to 1.08 % (run DA1); at sf_cold one point's ngspice run passed
-the bench's 900 s limit, which fails that corner too.
+pnp_ratio_4_drift is a `command` fault on `make drift-applied-tt`; the
+sign-off's check runs it clean (0.51 % at tt, run DA1) and planted. All
+seven corners, clean and planted, would take about 64 CPU minutes, more than
+CI's hour holds beside the rest. Run by hand on a patched copy on
+2026-12-25, the whole `make drift-applied` fails, printing err_pct of 4.29 to
+4.91 % above the row's 1.5 % at tt, ss_cold, ss_hot, ff_cold, ff_hot and
+fs_hot, against the clean design's 0.36 to 1.08 %; at sf_cold one point's
+ngspice run passed the bench's 900 s limit, which fails that corner too.
 
 ## Crossings
 
