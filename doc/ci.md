@@ -152,5 +152,7 @@ of wall time on these 8 cores; its CPU time was not measured). The
 projection passes 50 minutes, and on a two-core machine CI would not end
 within 60. The largest shares are the two full_scale faults (about 2330 CPU
 s), which can catch nothing until full_scale is met on the clean design,
-vco_start (about 2060) and drift (1437). This is listed in `signoff/pending`
-(brief:ci:two_cores).
+vco_start (about 2060) and drift (1437). It is not a row of
+`signoff/pending`, which may hold only the locked rows, narrowed, and
+`tool:` rows (a row of its own failed the sign-off's lock check in CI); it
+stays open here and in the closing note of issue 12.

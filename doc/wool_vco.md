@@ -306,8 +306,9 @@ the runs at the step move with where the windows fall: +0.028 to +0.107 % at
 earlier versions of the bench, which started Vc on Vref2). The q and fout edges
 are a fraction of a ns long, so their crossing times are read between
 points up to a step apart; steps of T/2000 (2.5 ns) and T/4000 (1.25 ns) gave
-+0.048 and +0.014 % at 1.0 V for two to four times the CPU. The miss is
-listed; every row's limit is ten or more times this error.
++0.048 and +0.014 % at 1.0 V for two to four times the CPU. The miss stays
+open here (the lock allows no row of its own in `signoff/pending`); every
+row's limit is ten or more times this error.
 
 ## CPU
 
