@@ -1,6 +1,10 @@
 wool_vco power-up: VDD from 0 V in 1 us and in 20 us, no .ic or nodeset
 * Code 32, untrimmed.  The 50 ns step moves an edge by up to about 1 % of T,
 * so f is taken over eight periods.  A span without nine edges leaves f at 0.
+* With ngspice's default truncation bound the trapezoidal rule rang at 50 ns
+* steps and left the latch half-way for microseconds (ss, 125 C); a tighter
+* bound resolves each latch edge (doc/wool_vco.md, vco_start).
+.option trtol=1 reltol=1e-4
 .param tr = 1u
 vdd vdd 0 pwl(0 0 {tr} {vdd})
 vt5 t5 0 pwl(0 0 {tr} {vdd})
