@@ -34,10 +34,10 @@ HELD = ("xdut.xcn.", "xdut.xcp.")      # nets that the transient decks start fro
 DT_DIV, TMAX_DIV = 800, 100           # step T/800 in the windows, T/100 elsewhere
 # the step sets of the study: (T / step in the windows, T / step elsewhere, cap)
 STUDY = ((DT_DIV, TMAX_DIV, 10e-9),)
-# the truncation-error bound of the point decks: with ngspice's defaults
-# (trtol 7, reltol 1e-3) f at 1.0 V read +0.107 % against a tenth of the
-# step; with these +0.005 %, at 1.7 times the CPU (doc/wool_vco.md, Time step)
-LTE = ".option trtol=1 reltol=1e-4"
+# the point decks' tolerance: with ngspice's default reltol of 1e-3, f at
+# 1.0 V read +0.107 % against a tenth of the step; at 3e-4 within 0.03 %
+# at 1.14 times the CPU (doc/wool_vco.md, Time step)
+LTE = ".option reltol=3e-4"
 POST = 0.005                          # the window runs on for POST x T after an edge
 DT_CAP = 10e-9                        # and at most 10 ns in the windows: the comparators'
                                       # time constants do not stretch with T
