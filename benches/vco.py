@@ -422,6 +422,19 @@ def inside(found, edges, period, margin):
     return all(abs(f - e) <= margin * e + POST * period + 20e-9 for f, e in zip(found, edges))
 
 
+def next_windows(found, edges, period, margin):
+    """(period, edges, margin) of the run after one whose edges FOUND fell
+    outside their windows: the windows go onto the found edges, unless the
+    found q edges are not about one period apart (a latch edge taken back
+    within a step, found in run DA2 at ff, 90 C), when the predicted edges
+    are kept with windows three times as wide."""
+    span = found[2] - found[0]
+    if not 0.6 * period < span < 1.6 * period:
+        return period, edges, max(3 * margin, 0.15)
+    miss = max(abs(f - e) / e for f, e in zip(found, edges))
+    return span, found, max(0.002, 1.5 * miss)
+
+
 def pwl_lines(points):
     """The breakpoint source's PWL list, four pairs to a continuation line
     (an alter of a long list stops at 'too many args', so each point has its
@@ -681,9 +694,8 @@ def transient(env, init, code, specs, tag, steps=(DT_DIV, TMAX_DIV, DT_CAP)):
             if inside(found, edges, period, margin):
                 out[name] = fig
             else:
-                miss = max(abs(f - e) / e for f, e in zip(found, edges))
-                again.append((name, (ptag, vin, vdd, temp, found[2] - found[0], found,
-                                     max(0.002, 1.5 * miss)) + steps))
+                again.append((name, (ptag, vin, vdd, temp)
+                              + next_windows(found, edges, period, margin) + steps))
         if not again:
             return out
         todo = again

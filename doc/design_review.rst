@@ -24,9 +24,9 @@ in doc/sizing.md.
      - The delay is budgeted as 4 td f, and the trim search minimises the
        larger of the f(0.5 V) and f(1.0 V) errors over codes 0 to 63.
      - Transfer bench (``benches/vco.py``, trim search tested by hand in
-       ``tests/test_vco_bench.py``), run T1 on the schematic: full_scale
-       197.80 and 197.91 kHz at ss_cold and ss_hot, trimmed_accuracy +1.43
-       and +1.52 % at ff_cold and sf_cold, both pending (doc/wool_vco.md);
+       ``tests/test_vco_bench.py``), run T2 on the schematic: full_scale
+       197.84 and 197.98 kHz at ss_cold and ss_hot, trimmed_accuracy +1.46
+       and +1.57 % at ff_cold and sf_cold, both pending (doc/wool_vco.md);
        rows comp_share_diff_n and _p, pending: 2.25 to 3.74 % (N) and 2.61 to
        3.50 % (P) on the extraction (doc/wool_comp.md)
    * - DR2
@@ -45,8 +45,8 @@ in doc/sizing.md.
      - high
      - tr and tf are timed between switch edges or Vc turning points.
      - Transfer bench, row two_ways: f from fout's rising edges against
-       1 / (q high + qb high), at most 0.0038 % on the schematic at seven
-       corners (run T1, doc/wool_vco.md); the comp benches time td from the DC
+       1 / (q high + qb high), at most 0.0069 % on the schematic at seven
+       corners (run T2, doc/wool_vco.md); the comp benches time td from the DC
        threshold, so a share is 4 td f
    * - DR4
      - With only the copies cascoded, the copy ratio is 0.954 at Vin = 0.1 V
@@ -97,7 +97,7 @@ in doc/sizing.md.
      - transfer is a command bench that writes its own decks and evaluates R
        and C itself.
      - ``benches/vco.py`` (transfer, drift and supply); row eq6_agreement
-       -0.86 to -1.04 % on the schematic (run T1, doc/wool_vco.md)
+       -0.82 to -1.02 % on the schematic (run T2, doc/wool_vco.md)
    * - DR9
      - The MiM edge term moves C by +13.6 %, so ss_cold needs a window of
        0.360 V while the lowest code was 0.37 V, giving f(0.5 V) = 97.3 kHz.
@@ -106,9 +106,9 @@ in doc/sizing.md.
        losses, with the lowest code at or below 0.355 V. Run S spans 0.3062
        to 0.7317 V.
      - ``make sizing`` (doc/sizing.md, "Trim range and step"), then the
-       transfer bench (run T1): ss_cold trims to code 23 and fs_hot to code 5;
+       transfer bench (run T2): ss_cold trims to code 23 and fs_hot to code 5;
        at ff_cold and sf_cold the top of the range is short (code 63,
-       +1.43 and +1.52 %), pending (doc/wool_vco.md)
+       +1.46 and +1.57 %), pending (doc/wool_vco.md)
    * - DR10
      - A layout-only fault breaks LVS, after which ``v(xdut.vc)`` is no
        vector and the run crashes instead of failing a row.
@@ -154,7 +154,7 @@ in doc/sizing.md.
      - Eq. (6) takes every capacitance the extraction puts on ``vc``, and the
        MiM top plate is placed on Vc.
      - Transfer bench, row eq6_agreement: every capacitor line on ``vc``
-       (on the schematic the 24 MiM units), -0.86 to -1.04 % (run T1); the
+       (on the schematic the 24 MiM units), -0.82 to -1.02 % (run T2); the
        extraction's lines come with wool_vco's layout; rows v2i_cvc
        (the device part, the extracted lines on vc taken off: 33.4 to
        64.9 fF against 60 fF, pending at ss_hot; doc/wool_v2i.md) and
@@ -216,14 +216,15 @@ in doc/sizing.md.
        mismatch samples and on the whole converter.
      - Rows ref_start (1 at all seven corners and at four crossings) and
        ref_start_mc (1 in all 30 samples at tt), doc/wool_ref.md; row
-       vco_start on the schematic (run S1): 1 at tt and fs_hot, and at five
-       corners a ramp's run stops with the NOR latch at its metastable point;
-       pending (doc/wool_vco.md)
+       vco_start on the schematic (run S2): 1 at five corners; at ff_cold
+       and fs_hot a ramp's transient falls onto a false root of the resistor
+       model inside wool_comp_p, pending (doc/wool_vco.md); the latch hang of
+       run S1 was the trapezoidal rule at 50 ns steps
    * - C3
      - At ss_hot the trimmed window is about 0.383 V, so a 2 mV change of the
        threshold difference is 0.52 % against the 0.5 % limit.
      - high
      - The supply bench runs at the code trimmed for the corner's process, R
        and C at 1.80 V, and holds it for all three supplies.
-     - Supply bench (runs U1, U2): 0.028 to 0.483 % at five corners, 0.590
-       and 0.732 % at ff_hot and fs_hot, pending (doc/wool_vco.md)
+     - Supply bench (run U3): 0.002 to 0.441 % at five corners, 0.582
+       and 0.701 % at ff_hot and fs_hot, pending (doc/wool_vco.md)

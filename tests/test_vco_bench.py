@@ -420,6 +420,32 @@ def test_inside_just_past_the_window():
     assert not vco.inside([e - edge_room * 1.001], [e], t, m)
 
 
+def test_next_windows_follow_edges_about_a_period_apart():
+    t, edges = 10e-6, [5e-6, 10e-6, 15e-6]
+    found = [5.1e-6, 10.2e-6, 15.3e-6]
+    period, new, margin = vco.next_windows(found, edges, t, 0.01)
+    assert period == pytest.approx(10.2e-6) and new == found
+    assert margin == pytest.approx(1.5 * 0.02)
+
+
+@pytest.mark.parametrize("found", [
+    [4.829e-6, 4.830e-6, 4.832e-6],     # a latch edge taken back within a step (DA2, ff, 90 C)
+    [5e-6, 10e-6, 10.001e-6],           # the same at the second edge
+    [5e-6, 14e-6, 21.1e-6],             # just past 1.6 periods
+])
+def test_next_windows_keep_the_prediction_when_the_edges_are_no_period(found):
+    t, edges = 10e-6, [5e-6, 10e-6, 15e-6]
+    assert vco.next_windows(found, edges, t, 0.01) == (t, edges, 0.15)
+
+
+def test_next_windows_just_inside_the_span():
+    t, edges = 10e-6, [5e-6, 10e-6, 15e-6]
+    assert vco.next_windows([5e-6, 10e-6, 5e-6 + 0.601 * t], edges, t, 0.01)[0] == \
+        pytest.approx(0.601 * t)
+    assert vco.next_windows([5e-6, 10e-6, 5e-6 + 1.599 * t], edges, t, 0.01)[0] == \
+        pytest.approx(1.599 * t)
+
+
 # ---- the older model set of make drift-applied -------------------------------------
 
 def test_older_header_composes_the_sets_sections(tmp_path):

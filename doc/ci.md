@@ -145,14 +145,23 @@ The vco_start figure is one run of the tt deck alone under `/usr/bin/time`
 (294 s of user CPU, 295 s of wall time) after that CI run; the others are the
 benches' own `cpu_s` in it.
 
-**Two cores.** The converter's benches and faults in CI come to about
-8200 CPU s, which on two cores is about 69 minutes of wall time on their own.
-The blocks' benches come on top (the spec group of commit 5d0e9c3 took 753 s
-of wall time on these 8 cores; its CPU time was not measured). The
-projection passes 50 minutes, and on a two-core machine CI would not end
-within 60. The largest shares are the two full_scale faults (about 2330 CPU
-s), which can catch nothing until full_scale is met on the clean design,
-vco_start (about 2060) and drift (1437). It is not a row of
-`signoff/pending`, which may hold only the locked rows, narrowed, and
+**After the tolerance change** (commits b97dfdd and 6d5d7cc: `reltol=3e-4`
+in the point decks, `trtol=1 reltol=1e-4` in vco_start) the benches' own
+`cpu_s` in runs T2, U3 and D2 (doc/wool_vco.md; seven corners in parallel,
+other jobs beside them) came to 1195 CPU s for transfer, 1758 for drift and
+1196 for supply (887 without fs_hot's second run of a point); the tt
+vco_start deck alone took 494 s of user CPU (294 before). The converter's
+benches and faults are then about 1195 + 1758 + 1196 + 3460 (vco_start) +
+2390 + 470 = 10 500 CPU s, about 22 minutes on 8 cores and 88 on two.
+
+**Two cores.** Before that change the converter's benches and faults in CI
+came to about 8200 CPU s, about 69 minutes on two cores; after it about
+10 500, about 88 minutes. The blocks' benches come on top (the spec group of
+commit 5d0e9c3 took 753 s of wall time on these 8 cores; its CPU time was
+not measured). The projection passes 50 minutes, and on a two-core machine
+CI would not end within 60. The largest shares are vco_start (about 3460
+CPU s), the two full_scale faults (about 2390), which can catch nothing
+until full_scale is met on the clean design, and drift (1758). It is not a
+row of `signoff/pending`, which may hold only the locked rows, narrowed, and
 `tool:` rows (a row of its own failed the sign-off's lock check in CI); it
 stays open here and in the closing note of issue 12.

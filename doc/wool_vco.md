@@ -75,102 +75,113 @@ windows is run again with the windows on the edges it found.
 
 ## Figures on the schematic
 
-Runs of 2026-12-25 on this machine, each `signoff sim signoff/wool.toml BENCH
---schematic` at the seven corners (the sign-off's own parallel runs, other
-jobs beside them); the CI run at commit 2aeec7b gave the same figures to
-their printed digits:
-run T1 (transfer), U1 (supply; ss_hot again as U2 after the bench stopped
-treating an overflow inside one Newton step as a failure), D1 (drift), A1
-(dac) and S1 (vco_start).
+Runs of 2026-12-25 on this machine, `signoff sim signoff/wool.toml BENCH
+... --schematic` at the seven corners (the sign-off's own parallel runs,
+other jobs beside them): runs T2 (transfer), U3 (supply) and D2 (drift) in
+one call at commit 6d5d7cc; S2 (vco_start) at commit b97dfdd, whose deck is
+the one in use; A1 (dac) at commit 2aeec7b (the dac bench has no transient).
+The runs before the tolerance change (T1, U1, U2, D1, S1, at 2aeec7b) gave
+figures within 0.15 % of f of these, apart from vco_start.
 
-### Transfer (run T1)
+### Transfer (run T2)
 
 | corner | code | Vref1 (V) | Vref2 (V) | R (MOhm) | C (pF) | f(0.1 V) kHz | f(0.5 V) kHz | fs_khz | f05_err_pct | lin_pct_fs | eq6_err_pct | twoway_pct | idd_ua |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | 35 | 0.8942 | 0.3987 | 0.9939 | 4.9451 | 20.266 | 100.36 | 199.13 | +0.36 | 0.160 | -0.94 | 0.0022 | 11.53 |
-| ss_cold | 23 | 0.7789 | 0.3986 | 1.1427 | 5.6175 | 20.218 | 99.88 | 197.80 | -0.12 | 0.204 | -0.86 | 0.0031 | 8.46 |
-| ss_hot | 7 | 0.7760 | 0.3954 | 1.1420 | 5.6175 | 20.232 | 100.00 | 197.91 | -0.00 | 0.212 | -0.96 | 0.0030 | 11.80 |
-| ff_cold | 63 | 1.0589 | 0.3984 | 0.8448 | 4.3191 | 20.470 | 101.43 | 201.20 | +1.43 | 0.166 | -0.96 | 0.0038 | 12.03 |
-| ff_hot | 47 | 1.0647 | 0.3988 | 0.8443 | 4.3191 | 20.328 | 100.72 | 200.16 | +0.72 | 0.132 | -1.04 | 0.0032 | 16.98 |
-| sf_cold | 63 | 1.0560 | 0.3972 | 0.8448 | 4.3191 | 20.524 | 101.52 | 201.21 | +1.52 | 0.183 | -1.01 | 0.0031 | 11.28 |
-| fs_hot | 5 | 0.7862 | 0.4081 | 1.1420 | 5.6175 | 20.384 | 100.88 | 199.63 | +0.88 | 0.214 | -0.89 | 0.0019 | 12.83 |
+| tt | 35 | 0.8942 | 0.3987 | 0.9939 | 4.9451 | 20.267 | 100.35 | 199.12 | +0.35 | 0.161 | -0.92 | 0.0027 | 11.54 |
+| ss_cold | 23 | 0.7789 | 0.3986 | 1.1427 | 5.6175 | 20.225 | 99.90 | 197.84 | -0.10 | 0.202 | -0.86 | 0.0054 | 8.46 |
+| ss_hot | 7 | 0.7760 | 0.3954 | 1.1420 | 5.6175 | 20.232 | 100.02 | 197.98 | +0.02 | 0.212 | -0.88 | 0.0033 | 11.80 |
+| ff_cold | 63 | 1.0589 | 0.3984 | 0.8448 | 4.3191 | 20.473 | 101.46 | 201.40 | +1.46 | 0.156 | -0.94 | 0.0026 | 12.04 |
+| ff_hot | 47 | 1.0647 | 0.3988 | 0.8443 | 4.3191 | 20.332 | 100.81 | 200.16 | +0.81 | 0.148 | -1.02 | 0.0018 | 16.99 |
+| sf_cold | 63 | 1.0560 | 0.3972 | 0.8448 | 4.3191 | 20.527 | 101.57 | 201.22 | +1.57 | 0.191 | -0.96 | 0.0069 | 11.28 |
+| fs_hot | 5 | 0.7862 | 0.4081 | 1.1420 | 5.6175 | 20.387 | 100.85 | 199.84 | +0.85 | 0.196 | -0.82 | 0.0018 | 12.83 |
 
 The pair ran at the code that the DC taps and eq. (6) point to, and the trim
 search kept that code at all seven corners, so the pair's own runs are the
 confirmation, and the other three points ran at the same code.
 
-- **full_scale** fails at ss_cold (197.80 kHz) and ss_hot (197.91 kHz). At
+- **full_scale** fails at ss_cold (197.84 kHz) and ss_hot (197.98 kHz). At
   those corners f(1.0 V) reads 1.0 % lower than f(0.5 V) against their
   targets: the comparators' delay is a larger share of the period at 1.0 V
   (DR1, DR12), and the code step of 1.39 % leaves the minimax between
-  -0.12 / -1.10 % (code 23) and about +1.27 / +0.29 % (code 24). This is
-  comp_share_diff_n and _p (pending) seen at the top.
-- **trimmed_accuracy** fails at ff_cold (+1.43 %) and sf_cold (+1.52 %):
+  -0.10 / -1.08 % (code 23 at ss_cold) and about +1.29 / +0.31 % (code 24).
+  This is comp_share_diff_n and _p (pending) seen at the top.
+- **trimmed_accuracy** fails at ff_cold (+1.46 %) and sf_cold (+1.57 %):
   both want a window above that of code 63. With R low, the top of the string
   gives 0.660 V against the 0.7317 V of `sizing/design.json`, which held Iw
   and R at their typical values; the dac bench, with Iw held, shows the same
   shortfall (0.622 V at code 63 at ff and sf).
-- **eq6_agreement** reads -0.86 to -1.04 %: C is the 24 MiM units alone
+- **eq6_agreement** reads -0.82 to -1.02 %: C is the 24 MiM units alone
   (4.945 pF at tt), and the comparators' inputs and the switches add about
   1 % on `vc` that no line of the schematic carries (DR13; rows comp_cin and
   v2i_cvc).
 
-### Supply (runs U1, U2)
+### Supply (run U3)
 
 | corner | code | f(0.5 V) at 1.62 / 1.80 / 1.98 V (kHz) | sens_pct |
 |---|---:|---|---:|
-| tt | 35 | 100.32 / 100.36 / 100.28 | 0.036 |
-| ss_cold | 23 | 99.92 / 99.93 / 99.81 | 0.111 |
-| ss_hot (U2) | 6 | 101.39 / 100.96 / 100.90 | 0.483 |
-| ff_cold | 63 | 101.51 / 101.48 / 101.47 | 0.039 |
-| ff_hot | 47 | 101.38 / 100.88 / 100.79 | 0.590 |
-| sf_cold | 63 | 101.57 / 101.54 / 101.54 | 0.028 |
-| fs_hot | 5 | 101.58 / 100.97 / 100.84 | 0.732 |
+| tt | 35 | 100.39 / 100.35 / 100.39 | 0.009 |
+| ss_cold | 23 | 99.95 / 99.89 / 99.92 | 0.033 |
+| ss_hot | 6 | 101.45 / 100.97 / 101.00 | 0.441 |
+| ff_cold | 63 | 101.50 / 101.47 / 101.46 | 0.039 |
+| ff_hot | 47 | 101.40 / 101.00 / 100.81 | 0.582 |
+| sf_cold | 63 | 101.58 / 101.56 / 101.58 | 0.002 |
+| fs_hot | 5 | 101.60 / 101.08 / 100.89 | 0.701 |
 
-ff_hot and fs_hot fail the 0.5 % row: at 125 C f at 1.62 V is 0.5 to 0.6 %
-above f at 1.80 V (ss_hot reads 0.483 % and holds). The cold corners move by
-0.04 to 0.11 %. Which block loses its headroom at 1.62 V and 125 C is not
-found yet.
+ff_hot and fs_hot fail the 0.5 % row: at 125 C f at 1.62 V is 0.40 and
+0.51 % above f at 1.80 V (ss_hot reads 0.441 % and holds). The cold corners
+and tt move by at most 0.04 %. The period follows Vc's swing (peak less
+valley, same runs): at fs_hot 380.2 / 382.2 / 383.0 mV at 1.62 / 1.80 /
+1.98 V, -0.51 % at 1.62 V where the period moves -0.51 %; at ff_hot 669.0 /
+671.9 / 673.2 mV, -0.44 % against a period -0.39 %; at tt 501.9 / 502.1 /
+502.4 mV. So the current into `vc` holds within 0.05 %, and what moves at
+125 C is where Vc turns: Vref1 and Vref2 as the comparators see them, plus
+their overshoot (delay times slope). wool_ref's window alone moves 0.19 % at
+fs_hot (row ref_window_supply, on its extraction); the rest is left to the
+comparators (rows comp_vth_supply_n, comp_share_supply_n and _p), not split
+here.
 
-### Drift (run D1) and make drift-applied (run DA1)
+### Drift (run D2) and make drift-applied (run DA2)
 
 | corner | code | f(0.5 V) at -40 / -10 / 27 / 60 / 90 / 125 C (kHz) | err_pct | abs_err_pct |
 |---|---:|---|---:|---:|
-| tt | 35 | 110.66 / 105.77 / 100.36 / 96.03 / 92.45 / 88.65 | 11.67 | 11.35 |
-| ss_cold | 15 | 111.32 / 106.47 / 101.06 / 96.77 / 93.15 / 89.37 | 11.56 | 11.32 |
-| ss_hot | 15 | 111.32 / 106.47 / 101.06 / 96.77 / 93.15 / 89.37 | 11.56 | 11.32 |
-| ff_cold | 57 | 110.17 / 105.21 / 99.86 / 95.43 / 91.88 / 87.96 | 11.91 | 12.04 |
-| ff_hot | 57 | 110.17 / 105.21 / 99.86 / 95.43 / 91.88 / 87.96 | 11.91 | 12.04 |
-| sf_cold | 57 | 110.21 / 105.33 / 99.93 / 95.61 / 92.08 / 88.26 | 11.68 | 11.74 |
-| fs_hot | 15 | 111.25 / 106.45 / 101.02 / 96.62 / 92.82 / 88.14 | 12.75 | 11.86 |
+| tt | 35 | 110.70 / 105.79 / 100.35 / 96.01 / 92.47 / 88.65 | 11.66 | 11.35 |
+| ss_cold | 15 | 111.34 / 106.48 / 101.07 / 96.73 / 93.22 / 89.37 | 11.58 | 11.34 |
+| ss_hot | 15 | 111.34 / 106.48 / 101.07 / 96.73 / 93.22 / 89.37 | 11.58 | 11.34 |
+| ff_cold | 57 | 110.14 / 105.25 / 99.83 / 95.51 / 91.88 / 88.01 | 11.84 | 11.99 |
+| ff_hot | 57 | 110.14 / 105.25 / 99.83 / 95.51 / 91.88 / 88.01 | 11.84 | 11.99 |
+| sf_cold | 57 | 110.25 / 105.36 / 99.94 / 95.65 / 92.05 / 88.34 | 11.61 | 11.66 |
+| fs_hot | 15 | 111.32 / 106.46 / 101.03 / 96.63 / 92.86 / 88.13 | 12.77 | 11.87 |
 
 In the sign-off's model set (libs.tech/combined) res_xhigh_po is flat with
 temperature, so the window's TC, made to cancel the applied resistor TC,
-moves f by 11.6 to 12.7 %: the sizing study predicted 11.70 to 11.87 % for this
+moves f by 11.6 to 12.8 %: the sizing study predicted 11.70 to 11.87 % for this
 set. ss_cold and ss_hot share process, R and C, so their drift runs are the
 same; so are ff_cold and ff_hot.
 
-`make drift-applied` (the older set, which applies tc1 and tc2):
+`make drift-applied` (the older set, which applies tc1 and tc2), run DA2
+(2026-12-25, commit 6d5d7cc, the seven corners five at a time):
 
 | corner | code | f(0.5 V) at -40 / -10 / 27 / 60 / 90 / 125 C (kHz) | err_pct | abs_err_pct |
 |---|---:|---|---:|---:|
-| tt | 37 | 99.81 / 100.06 / 100.32 / 100.41 / 100.32 / 100.02 | 0.508 | 0.410 |
-| ss_cold | 26 | 100.43 / 100.55 / 100.79 / 100.85 / 100.87 / 100.50 | 0.357 | 0.867 |
-| ss_hot | 26 | 100.43 / 100.55 / 100.79 / 100.85 / 100.87 / 100.50 | 0.357 | 0.867 |
-| ff_cold | 49 | 99.45 / 99.70 / 99.96 / 100.08 / 99.98 / 99.52 | 0.507 | 0.549 |
-| ff_hot | 49 | 99.45 / 99.70 / 99.96 / 100.08 / 99.98 / 99.52 | 0.507 | 0.549 |
-| sf_cold | 48 | 100.48 / 100.75 / 101.11 / 101.25 / 101.26 / 100.91 | 0.617 | 1.262 |
-| fs_hot | 26 | 100.55 / 100.73 / 100.88 / 100.96 / 100.71 / 99.79 | 1.081 | 0.961 |
+| tt | 37 | 99.85 / 100.09 / 100.31 / 100.41 / 100.38 / 100.04 | 0.460 | 0.414 |
+| ss_cold | 26 | 100.38 / 100.58 / 100.79 / 100.91 / 100.81 / 100.52 | 0.410 | 0.911 |
+| ss_hot | 26 | 100.38 / 100.58 / 100.79 / 100.91 / 100.81 / 100.52 | 0.410 | 0.911 |
+| ff_cold | 49 | FFROW |
+| ff_hot | 49 | FFROW |
+| sf_cold | 48 | 100.48 / 100.83 / 101.08 / 101.34 / 101.23 / 100.93 | 0.592 | 1.336 |
+| fs_hot | 26 | 100.56 / 100.83 / 100.95 / 100.94 / 100.75 / 99.76 | 1.183 | 0.953 |
 
-Run DA1 (`make drift-applied`, 2026-12-25, 21 min 52 s of wall time with
-other jobs beside it, 32 min of CPU; the fs_hot run alone took 224 CPU s)
-meets the 1.5 % row at all seven corners: 0.36 to 0.62 % at six, 1.08 % at
-fs_hot, where wool_ref's window TC is 1.74 % (ref_window_tc, pending). The
-sizing study predicted 0.34 to 0.42 % for the window alone in this set.
-one_trim_accuracy reads 0.41 to 1.26 % (sf_cold the most; the row is a
-stretch row, and its limit is 1 %).
+DA2 meets the 1.5 % row at tt, ss_cold, ss_hot, sf_cold and fs_hot: 0.41 to
+0.59 %, and 1.18 % at fs_hot, where wool_ref's window TC is 1.74 %
+(ref_window_tc, pending). The sizing study predicted 0.34 to 0.42 % for the
+window alone in this set. one_trim_accuracy reads 0.41 to 1.34 % (sf_cold
+the most; a stretch row, limit 1 %). FFTEXT
 
-### DAC (run A1) and power-up (run S1)
+Run DA1 (the bench before the tolerance change, 21 min 52 s of wall time
+with other jobs beside it) met the row at all seven corners: 0.36 to 0.62 %
+at six and 1.08 % at fs_hot, with ff_cold and ff_hot at 0.507 %.
+
+### DAC (run A1) and power-up (run S2)
 
 | corner | window at code 0 / 32 / 63 (V) | min_step_lsb | dnl_lsb |
 |---|---|---:|---:|
@@ -182,29 +193,65 @@ stretch row, and its limit is 1 %).
 | sf_cold | 0.2602 / 0.4050 / 0.6217 | 0.9993 | 0.0014 |
 | fs_hot | 0.3519 / 0.5474 / 0.8403 | 0.9989 | 0.0019 |
 
-**vco_start (run S1).** 1 at tt and fs_hot; 0 at ff_hot; at ss_cold,
-ss_hot, ff_cold and sf_cold one of the two ramps stops oscillating, so the
-measures after it find no edge and the run gives no value. In the ss_hot run
-of the 1 us ramp the last edge is at 107.7 us; at 200 us Vc sits at 0.589 V
-between the thresholds, both comparator outputs are low, and q and qb both
-sit at 0.737 and 0.745 V: the NOR latch holds its metastable point, with both
-switches half on, so the charge and discharge copies cancel and nothing
-moves Vc. A simulation without noise never leaves that point; on silicon
-noise would, after a time that nothing here bounds. The latch that the
-comparators drive has to be made so that it can't hang there (a set input
-that stays on until q has moved, or a latch with a preferred state); until
-then the row vco_start is pending. At tt the two ramps settle to 209.8 and
-209.2 kHz (code 32), within 0.2 %.
+**vco_start (run S2).** 1 at tt, ss_cold, ss_hot, ff_hot and sf_cold; 0 at
+ff_cold and no value at fs_hot, where one ramp's run stops on a false root of
+the kit's resistor model inside wool_comp_p (below). At tt the two ramps
+settle to 211.3 and 212.1 kHz (code 32), within 0.4 %.
 
 | corner | 1 us ramp: f from 100 / 150 us (kHz) | 20 us ramp: f from 100 / 150 us (kHz) |
 |---|---|---|
-| tt | 209.39 / 209.78 | 209.23 / 209.23 |
-| ss_cold | 177.21 / 178.56 | stops |
-| ss_hot | stops after 107.7 us | 143.21 / 140.39 |
-| ff_cold | 318.08 / 317.52 | 316.87 / stops |
-| ff_hot | 88.57 / 285.30 | 248.46 / 249.56 |
-| sf_cold | 315.42 / 418.53 | stops |
-| fs_hot | 140.51 / 139.39 | 139.56 / 139.42 |
+| tt | 212.51 / 211.34 | 211.67 / 212.14 |
+| ss_cold | 177.91 / 178.00 | 177.22 / 178.48 |
+| ss_hot | 143.46 / 143.65 | 143.73 / 143.17 |
+| ff_cold | run stopped at 141.8 us | 309.64 / 312.11 |
+| ff_hot | 253.54 / 252.09 | 254.44 / 253.31 |
+| sf_cold | 311.29 / 310.76 | 310.27 / 310.97 |
+| fs_hot | 139.89 / 139.88 | stops after 137.9 us |
+
+Run S1 (the deck before commit b97dfdd, ngspice's default tolerances) gave
+1 only at tt and fs_hot. In its ss_hot run of the 1 us ramp the latch sat
+with q and qb at 0.74 V and both comparator outputs low. A rerun of that
+deck's 1 us ramp alone that kept the waveforms (its last edge at 121.7 us
+against S1's 107.7 us) shows why: from 120.5 us the trapezoidal rule
+rings at the 50 ns step (qb alternates 1.627 and 1.613 V step by step), and
+at 125.2 us a latch edge taken within one step lands q and qb at 0.72 and
+0.75 V. At a step h far above the latch's regeneration time, the rule grows
+the difference by only about 1 + 2 / (h / tau) a step, so the latch took
+microseconds to move where it takes a nanosecond. The two nor2_1 alone at
+ss, 125 C, 1.62 V, started at q 0.737 V and qb 0.745 V with both inputs
+low, resolve in 0.50 ns at maximum steps of 50, 10, 2 and 0.2 ns: the latch
+itself has no hold point. That deck, run by hand under the sign-off's
+ss_hot model lines, is:
+
+```
+xnq a qb 0 0 vdd vdd q sky130_fd_sc_hd__nor2_1
+xnqb b q 0 0 vdd vdd qb sky130_fd_sc_hd__nor2_1
+vdd vdd 0 1.62
+va a 0 0
+vb b 0 0
+cq q 0 5f
+cqb qb 0 5f
+.ic v(q)=0.737 v(qb)=0.745
+.control
+tran 0.1n 5u 0 50n uic
+meas tran t_res when v(qb)=1.2 rise=1
+.endc
+```
+ The deck now sets `trtol=1 reltol=1e-4`, which
+takes each latch edge in steps short enough; the same ss_hot ramp then runs
+to the end at 143.5 kHz.
+
+The two misses are of another kind. At fs_hot (20 us ramp) from about 138 us
+and at ff_cold (1 us ramp, run again with `rshunt=1e13` to get past the
+stop) from about 60 us, the transient falls onto a false root of the
+res_xhigh_po model inside wool_comp_p: its load string's inner nodes sit at
+-425 to +254 V (ff_cold) and node b at -21.8 kV (fs_hot), the comparator's
+output stays put, and Vc runs to a rail. The same model gave the -29.6 kV
+root that the transfer bench's init run avoids. A string of real resistors
+can't hold those voltages, so these are failures of the simulation, but the
+row can't pass on them; wool_comp's load strings with fewer, longer segments
+or another resistor type would take the converter off that model path. The
+row stays pending.
 
 ## Rows beside the sizing study
 
@@ -214,25 +261,26 @@ worst case where it gives one.
 
 | row | limit | sizing study | schematic, seven corners | met on the schematic |
 |---|---|---|---|---|
-| full_scale | 198 to 202 kHz | 200.48 kHz at code 32, tt (f_vin_tt); trim budget 0.871 % | 197.80 (ss_cold) to 201.21 kHz (sf_cold), T1 | no: ss_cold, ss_hot |
-| trimmed_accuracy | -1 to 1 % | at most 0.871 % (budget: half the step 0.696, delay share 0.125, copy ratio 0.05) | -0.12 to +1.52 %, T1 | no: ff_cold, sf_cold |
-| linearity | 1 % of FS | 0 (behavioural loop) | 0.13 to 0.21 %, T1 | yes |
-| eq6_agreement | -3 to 3 % | -0.00007 % (loop against its own eq. (6)); -6.05 % from device lines alone on an extraction (DR13) | -0.86 to -1.04 %, T1 | yes |
-| two_ways | 0.5 % | 0.00002 % (loop) | at most 0.0038 %, T1 | yes |
-| supply_current | 20 uA | 13.88 uA tt, 15.00 uA ff_hot, 13.08 uA ss_cold (budget table) | 8.46 (ss_cold) to 16.98 uA (ff_hot), T1 | yes |
-| supply_sensitivity | 0.5 % | at most 0.393 % (budget at the 0.3223 V window) | 0.028 to 0.732 %, U1, U2 | no: ff_hot, fs_hot |
-| drift | 1.5 % | 0.34 to 0.42 % residual in the older set, 1.187 % budget; 11.70 to 11.87 % in the sign-off's set | 11.56 to 12.75 % in the sign-off's set (D1); older set in DA1 below | no (tool: row; make drift-applied stands in) |
+| full_scale | 198 to 202 kHz | 200.48 kHz at code 32, tt (f_vin_tt); trim budget 0.871 % | 197.84 (ss_cold) to 201.40 kHz (ff_cold), T2 | no: ss_cold, ss_hot |
+| trimmed_accuracy | -1 to 1 % | at most 0.871 % (budget: half the step 0.696, delay share 0.125, copy ratio 0.05) | -0.10 to +1.57 %, T2 | no: ff_cold, sf_cold |
+| linearity | 1 % of FS | 0 (behavioural loop) | 0.15 to 0.21 %, T2 | yes |
+| eq6_agreement | -3 to 3 % | -0.00007 % (loop against its own eq. (6)); -6.05 % from device lines alone on an extraction (DR13) | -0.82 to -1.02 %, T2 | yes |
+| two_ways | 0.5 % | 0.00002 % (loop) | at most 0.0069 %, T2 | yes |
+| supply_current | 20 uA | 13.88 uA tt, 15.00 uA ff_hot, 13.08 uA ss_cold (budget table) | 8.46 (ss_cold) to 16.99 uA (ff_hot), T2 | yes |
+| supply_sensitivity | 0.5 % | at most 0.393 % (budget at the 0.3223 V window) | 0.002 to 0.701 %, U3 | no: ff_hot, fs_hot |
+| drift | 1.5 % | 0.34 to 0.42 % residual in the older set, 1.187 % budget; 11.70 to 11.87 % in the sign-off's set | 11.58 to 12.77 % in the sign-off's set (D2); older set in DA2 above | no (tool: row; make drift-applied stands in) |
 | dac_monotonic | at least 0.01 LSB | 1 LSB by construction (steps 1.3918 to 1.3930 %) | 0.9988 to 0.9994 LSB, A1 | yes |
 | dac_dnl (stretch) | 0.5 LSB | 0 | at most 0.0022 LSB, A1 | yes |
-| one_trim_accuracy (stretch) | 1 % | not predicted | 11.32 to 12.04 %, D1 | no |
+| one_trim_accuracy (stretch) | 1 % | not predicted | 11.34 to 11.99 %, D2 | no |
 | drift_stretch (stretch) | 0.5 % | as drift | as drift | no |
-| vco_start (own) | 1 | not predicted | see above, S1 | no: five corners (latch) |
+| vco_start (own) | 1 | not predicted | see above, S2 | no: ff_cold, fs_hot (false roots of the resistor model in wool_comp_p) |
 
 ## Faults
 
 Runs F1 and F2: the transfer bench at seven corners on a copy of the project
 with each patch applied (`signoff sim signoff/wool.toml transfer
---schematic`, 2026-12-25).
+--schematic`, 2026-12-25, commit 2aeec7b, before the tolerance change; the
+clean design's figures moved by at most 0.15 % with it).
 
 | corner | timing_array_half: code, fs_khz, f05_err_pct | v2i_resistor_half: code, fs_khz, f05_err_pct |
 |---|---|---|
@@ -253,27 +301,28 @@ the check counts only an item that goes from pass to fail. Both stay listed
 until full_scale is met.
 
 pnp_ratio_4_drift is a `command` fault on `make drift-applied-tt`; the
-sign-off's check runs it clean (0.51 % at tt, run DA1) and planted. All
+sign-off's check runs it clean (0.46 % at tt, run DA2) and planted. All
 seven corners, clean and planted, would take about 64 CPU minutes, more than
 CI's hour holds beside the rest. Run by hand on a patched copy on
-2026-12-25, the whole `make drift-applied` fails, printing err_pct of 4.29 to
-4.91 % above the row's 1.5 % at tt, ss_cold, ss_hot, ff_cold, ff_hot and
-fs_hot, against the clean design's 0.36 to 1.08 %; at sf_cold one point's
-ngspice run passed the bench's 900 s limit, which fails that corner too.
+2026-12-25 (before the tolerance change), the whole `make drift-applied`
+fails, printing err_pct of 4.29 to 4.91 % above the row's 1.5 % at tt,
+ss_cold, ss_hot, ff_cold, ff_hot and fs_hot, against the clean design's
+0.36 to 1.08 % then; at sf_cold one point's ngspice run passed the bench's
+900 s limit, which fails that corner too.
 
 ## Crossings
 
-`make vco-crossings` (2026-12-25, on run T1's tt netlist): the transfer
-bench at the four crossings of `benches/crossings.py` (slow and cold, slow
-and hot, fast and hot at 1.62 V, fast and cold at 1.62 V, all with R and C
-low).
+`make vco-crossings` (2026-12-25, commit 6d5d7cc, on run T2's tt netlist):
+the transfer bench at the four crossings of `benches/crossings.py` (slow and
+cold, slow and hot, fast and hot at 1.62 V, fast and cold at 1.62 V, all
+with R and C low).
 
 | crossing | code | fs_khz | f05_err_pct | lin_pct_fs | twoway_pct | eq6_err_pct | idd_ua |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| ss, -40 C, 1.62 V, R and C low | 63 | 200.92 | +1.38 | 0.183 | 0.0063 | -1.04 | 11.36 |
-| ss, 125 C, 1.62 V, R and C low | 48 | 198.91 | +0.25 | 0.158 | 0.0041 | -1.09 | 15.85 |
-| ff, 125 C, 1.62 V, R and C low | 48 | 198.48 | -0.02 | 0.148 | 0.0022 | -1.05 | 16.35 |
-| ff, -40 C, 1.62 V, R and C low | 63 | 201.19 | +1.49 | 0.177 | 0.0082 | -1.02 | 11.51 |
+| ss, -40 C, 1.62 V, R and C low | 63 | 200.95 | +1.39 | 0.191 | 0.0093 | -0.97 | 11.37 |
+| ss, 125 C, 1.62 V, R and C low | 48 | 198.91 | +0.24 | 0.157 | 0.0035 | -1.03 | 15.85 |
+| ff, 125 C, 1.62 V, R and C low | 48 | 198.49 | +0.01 | 0.158 | 0.0068 | -1.05 | 16.36 |
+| ff, -40 C, 1.62 V, R and C low | 63 | 201.25 | +1.55 | 0.181 | 0.0070 | -0.99 | 11.51 |
 
 Both cold crossings with R low trim to code 63 and miss trimmed_accuracy as
 ff_cold and sf_cold do; the cases are kept in `make vco-crossings` and listed
@@ -288,47 +337,65 @@ place, as it holds the trim and five of the rows.
 ## Time step
 
 The point's time step is T/800, at most 10 ns, inside windows round each
-latch edge and at most T/100 elsewhere. `make vco-study` (run Y2,
-2026-12-25, tt, code 35) runs each of Vin 1.0, 0.5 and 0.1 V at that step and
-at a tenth of it (T/8000, at most 1 ns; T/1000 elsewhere):
+latch edge and at most T/100 elsewhere, with `reltol=3e-4` (ngspice's default
+is 1e-3). `make vco-study` runs each of Vin 1.0, 0.5 and 0.1 V at that step
+and at a tenth of it (T/8000, at most 1 ns; T/1000 elsewhere), both with the
+same tolerance. Run Y4 (2026-12-25, commit 6d5d7cc, tt, code 35):
 
 | Vin (V) | f at the step (Hz) | f at a tenth (Hz) | difference | CPU s (step / tenth) |
 |---:|---:|---:|---:|---|
-| 1.0 | 199177.6 | 198965.5 | +0.107 % | 18.8 / 132.2 |
-| 0.5 | 100300.4 | 100316.7 | -0.016 % | 18.2 / 139.9 |
-| 0.1 | 20266.4 | 20262.1 | +0.021 % | 48.5 / 369.1 |
+| 1.0 | 198971.1 | 198968.2 | +0.0015 % | 13.5 / 119.2 |
+| 0.5 | 100332.7 | 100307.0 | +0.026 % | 18.1 / 133.7 |
+| 0.1 | 20267.4 | 20263.1 | +0.021 % | 53.6 / 388.5 |
 
-The 0.05 % of the issue is met at 0.5 and 0.1 V and missed at 1.0 V in this
-run. The runs at a tenth of the step agree with each other within 0.013 %
-over four runs with different windows (198963 to 198988 Hz at 1.0 V), but
-the runs at the step move with where the windows fall: +0.028 to +0.107 % at
-1.0 V and -0.016 to +0.039 % at 0.5 V over four runs (two of them with
-earlier versions of the bench, which started Vc on Vref2). The q and fout edges
-are a fraction of a ns long, so their crossing times are read between
-points up to a step apart; steps of T/2000 (2.5 ns) and T/4000 (1.25 ns) gave
-+0.048 and +0.014 % at 1.0 V for two to four times the CPU. The miss stays
-open here (the lock allows no row of its own in `signoff/pending`); every
-row's limit is ten or more times this error.
+The 0.05 % of the issue is met at all three. Run Y2 (the bench before
+commit b97dfdd, default tolerance) read +0.107 % at 1.0 V, -0.016 % at 0.5 V
+and +0.021 % at 0.1 V, and its runs at the step moved with where the windows
+fell (+0.028 to +0.107 % at 1.0 V over four runs); its runs at a tenth agree
+with Y4's within 0.005 % (198965.5 Hz at 1.0 V). The step mattered at the
+latch edges, where the default tolerance let the truncation error pass: at
+1.0 V, steps of T/2000 and T/4000 in the windows gave +0.048 and +0.014 % at
+the default tolerance. Single runs of the study's 1.0 V point with other
+settings (2026-12-25, tt, code 35, on this machine with other jobs beside
+them; against 198959.1 Hz at a tenth of the step with `trtol=1 reltol=1e-4`):
+
+| setting | f at the step (Hz) | difference | CPU s |
+|---|---:|---:|---:|
+| defaults | 199177.6 | +0.110 % | 20.5 |
+| `trtol=1` | 199046.0 | +0.044 % | 18.7 |
+| `reltol=1e-4` | 199047.2 | +0.044 % | 20.9 |
+| `reltol=3e-4` (chosen) | 198971.1 | +0.006 % | 22.8 |
+| `trtol=1 reltol=3e-4` | 198976.6 | +0.009 % | 28.5 |
+| `trtol=1 reltol=1e-4` | 198968.3 | +0.005 % | 35.1 |
+| `trtol=1 reltol=1e-4`, steps T/400, 20 ns | 198973.9 | +0.007 % | 30.7 |
+| `method=gear` | 199143.0 | +0.092 % | 20.4 |
+
+`trtol=1` alone read +0.090 % at 0.5 V (100398.9 Hz), so it was not taken.
+`reltol=3e-4` costs about 1.14 times the CPU of the defaults in the table's
+paired runs (22.8 against 20.5 s at 1.0 V, 23.4 against 19.9 s at 0.5 V).
 
 ## CPU
 
-In the CI run at commit 2aeec7b (doc/ci.md, wool_vco) a transfer run took
-142.6 to 207.5 CPU s, a drift run 196.9 to 219.3 s and a supply run 99.6 to
-131.2 s; their transient points cost 0.98 to 2.14 CPU s per simulated us on
-one core (`tran_cpu_s_per_us`). vco_start takes 294 CPU s at tt (0.65 s per
-us at its 50 ns step). Against the plan's ceilings (transfer and drift 40 s,
-supply 30 s a run; DR6) each is four to six times over: the top holds about
-1900 devices, and each point needs steps of 10 ns or less at the latch edges.
+In runs T2, U3 and D2 (commit 6d5d7cc, seven corners in parallel with
+other jobs beside them) a transfer run took 149.0 to 214.2 CPU s, a drift
+run 226.5 to 274.6 s and a supply run 109.2 to 136.0 s (fs_hot 492.4 s,
+where a point ran again); their transient points cost 0.97 to 2.46 CPU s
+per simulated us on one core (`tran_cpu_s_per_us`), against 0.98 to 2.14
+before the tolerance change (CI at commit 2aeec7b). vco_start takes 494
+CPU s at tt (run alone, after the change; 294 s before it). Against the
+plan's ceilings (transfer and drift 40 s, supply 30 s a run; DR6) each is
+four to seven times over: the top holds about 1900 devices, and each point
+needs steps of 10 ns or less at the latch edges.
 
 ## Open
 
 - full_scale on the schematic at ss_cold and ss_hot (the comparators' delay
   share differs between 0.5 and 1.0 V), trimmed_accuracy at ff_cold and
   sf_cold (the top code's window is short with R low), supply_sensitivity at
-  ff_hot and fs_hot, vco_start (the latch hangs at its metastable point);
-  drift reads the window's TC against a flat R in the sign-off's set (a
-  `tool:` row; `make drift-applied` meets it).
-- The time step misses 0.05 % at 1.0 V in one study run.
+  ff_hot and fs_hot (Vc's swing shrinks at 1.62 V, 125 C), vco_start at
+  ff_cold and fs_hot (false roots of the resistor model in wool_comp_p's
+  load string); drift reads the window's TC against a flat R in the
+  sign-off's set (a `tool:` row; `make drift-applied` meets it).
 - Every row still wants wool_vco's layout and its extraction; eq. (6) then
   takes the extraction's lines on `vc`.
 - The faults timing_array_half and v2i_resistor_half can catch nothing in
