@@ -422,17 +422,22 @@ def inside(found, edges, period, margin):
     return all(abs(f - e) <= margin * e + POST * period + 20e-9 for f, e in zip(found, edges))
 
 
+def a_period(found, period):
+    """True when the found q edges FOUND (rise, fall, rise) lie about one
+    PERIOD apart; a latch edge taken back within a step (run DA2, ff, 90 C)
+    puts two of them a nanosecond apart."""
+    return 0.6 * period < found[2] - found[0] < 1.6 * period
+
+
 def next_windows(found, edges, period, margin):
-    """(period, edges, margin) of the run after one whose edges FOUND fell
-    outside their windows: the windows go onto the found edges, unless the
-    found q edges are not about one period apart (a latch edge taken back
-    within a step, found in run DA2 at ff, 90 C), when the predicted edges
-    are kept with windows three times as wide."""
-    span = found[2] - found[0]
-    if not 0.6 * period < span < 1.6 * period:
-        return period, edges, max(3 * margin, 0.15)
+    """(period, edges, margin) of the run after one whose edges FOUND were
+    not taken: the windows go onto the found edges, unless those are not a
+    period apart, when the predicted edges are kept with windows twice as
+    wide (at least 15 %), so that the next run steps on another grid."""
+    if not a_period(found, period):
+        return period, edges, max(2 * margin, 0.15)
     miss = max(abs(f - e) / e for f, e in zip(found, edges))
-    return span, found, max(0.002, 1.5 * miss)
+    return found[2] - found[0], found, max(0.002, 1.5 * miss)
 
 
 def pwl_lines(points):
@@ -691,7 +696,7 @@ def transient(env, init, code, specs, tag, steps=(DT_DIV, TMAX_DIV, DT_CAP)):
                 continue
             fig = point_figures(m, ptag)
             found = fig["edges"]
-            if inside(found, edges, period, margin):
+            if inside(found, edges, period, margin) and a_period(found, period):
                 out[name] = fig
             else:
                 again.append((name, (ptag, vin, vdd, temp)

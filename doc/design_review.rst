@@ -226,5 +226,5 @@ in doc/sizing.md.
      - high
      - The supply bench runs at the code trimmed for the corner's process, R
        and C at 1.80 V, and holds it for all three supplies.
-     - Supply bench (run U3): 0.002 to 0.441 % at five corners, 0.582
+     - Supply bench (runs U3, U4): 0.009 to 0.441 % at five corners, 0.582
        and 0.701 % at ff_hot and fs_hot, pending (doc/wool_vco.md)

@@ -435,7 +435,17 @@ def test_next_windows_follow_edges_about_a_period_apart():
 ])
 def test_next_windows_keep_the_prediction_when_the_edges_are_no_period(found):
     t, edges = 10e-6, [5e-6, 10e-6, 15e-6]
+    assert not vco.a_period(found, t)
     assert vco.next_windows(found, edges, t, 0.01) == (t, edges, 0.15)
+    assert vco.next_windows(found, edges, t, 0.15) == (t, edges, 0.3)
+
+
+def test_a_period_both_sides():
+    t = 10e-6
+    assert vco.a_period([5e-6, 10e-6, 5e-6 + 0.601 * t], t)
+    assert not vco.a_period([5e-6, 10e-6, 5e-6 + 0.599 * t], t)
+    assert vco.a_period([5e-6, 10e-6, 5e-6 + 1.599 * t], t)
+    assert not vco.a_period([5e-6, 10e-6, 5e-6 + 1.601 * t], t)
 
 
 def test_next_windows_just_inside_the_span():

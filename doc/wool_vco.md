@@ -71,7 +71,14 @@ Every transient starts with Vc 20 mV above Vref2 (with Vc on Vref2 exactly,
 wool_comp_p sits at its trip point, and the operating point fell on the false
 root above at ff, -40 C) and the latch set to charge, and runs one and a half
 periods. Each point is one deck; a point whose edges fall outside their
-windows is run again with the windows on the edges it found.
+windows is run again with the windows on the edges it found, or, when the
+q edges found are not about one period apart, on the predicted edges with
+windows three times as wide. That second case is a latch edge taken in one
+step of about a nanosecond, where the trapezoidal rule overshoots and q
+falls back within a nanosecond with neither comparator output high (the
+older set at ff, 90 C, and sf_cold at 1.98 V in U4, where it came twice
+before a clean run). Windows on such edges made a 3 ns period and a deck of
+668 000 lines in run DA2 before the change.
 
 ## Figures on the schematic
 
@@ -115,7 +122,7 @@ confirmation, and the other three points ran at the same code.
   1 % on `vc` that no line of the schematic carries (DR13; rows comp_cin and
   v2i_cvc).
 
-### Supply (run U3)
+### Supply (runs U3, U4)
 
 | corner | code | f(0.5 V) at 1.62 / 1.80 / 1.98 V (kHz) | sens_pct |
 |---|---:|---|---:|
@@ -124,12 +131,14 @@ confirmation, and the other three points ran at the same code.
 | ss_hot | 6 | 101.45 / 100.97 / 101.00 | 0.441 |
 | ff_cold | 63 | 101.50 / 101.47 / 101.46 | 0.039 |
 | ff_hot | 47 | 101.40 / 101.00 / 100.81 | 0.582 |
-| sf_cold | 63 | 101.58 / 101.56 / 101.58 | 0.002 |
+| sf_cold (U4) | 63 | 101.58 / 101.56 / 101.54 | 0.044 |
 | fs_hot | 5 | 101.60 / 101.08 / 100.89 | 0.701 |
 
-ff_hot and fs_hot fail the 0.5 % row: at 125 C f at 1.62 V is 0.40 and
-0.51 % above f at 1.80 V (ss_hot reads 0.441 % and holds). The cold corners
-and tt move by at most 0.04 %. The period follows Vc's swing (peak less
+sf_cold ran again as U4 (2026-12-25, commit d76e1c1) after the bench's
+change of windows for a point whose q edges are not a period apart (below);
+U3 had read 0.007 % there. ff_hot and fs_hot fail the 0.5 % row: at 125 C
+f at 1.62 V is 0.40 and 0.51 % above f at 1.80 V (ss_hot reads 0.441 % and
+holds). The cold corners and tt move by at most 0.044 %. The period follows Vc's swing (peak less
 valley, same runs): at fs_hot 380.2 / 382.2 / 383.0 mV at 1.62 / 1.80 /
 1.98 V, -0.51 % at 1.62 V where the period moves -0.51 %; at ff_hot 669.0 /
 671.9 / 673.2 mV, -0.44 % against a period -0.39 %; at tt 501.9 / 502.1 /
@@ -267,7 +276,7 @@ worst case where it gives one.
 | eq6_agreement | -3 to 3 % | -0.00007 % (loop against its own eq. (6)); -6.05 % from device lines alone on an extraction (DR13) | -0.82 to -1.02 %, T2 | yes |
 | two_ways | 0.5 % | 0.00002 % (loop) | at most 0.0069 %, T2 | yes |
 | supply_current | 20 uA | 13.88 uA tt, 15.00 uA ff_hot, 13.08 uA ss_cold (budget table) | 8.46 (ss_cold) to 16.99 uA (ff_hot), T2 | yes |
-| supply_sensitivity | 0.5 % | at most 0.393 % (budget at the 0.3223 V window) | 0.002 to 0.701 %, U3 | no: ff_hot, fs_hot |
+| supply_sensitivity | 0.5 % | at most 0.393 % (budget at the 0.3223 V window) | 0.009 to 0.701 %, U3, U4 | no: ff_hot, fs_hot |
 | drift | 1.5 % | 0.34 to 0.42 % residual in the older set, 1.187 % budget; 11.70 to 11.87 % in the sign-off's set | 11.58 to 12.77 % in the sign-off's set (D2); older set in DA2 above | no (tool: row; make drift-applied stands in) |
 | dac_monotonic | at least 0.01 LSB | 1 LSB by construction (steps 1.3918 to 1.3930 %) | 0.9988 to 0.9994 LSB, A1 | yes |
 | dac_dnl (stretch) | 0.5 LSB | 0 | at most 0.0022 LSB, A1 | yes |
