@@ -205,9 +205,10 @@ in doc/sizing.md.
        stays pending under a ``tool:`` row with an own check in its place.
      - ``make kit-res-tc``; row ref_window_tc, 0.42 to 0.54 % and 1.74 % at
        fs_hot against 0.5 %, pending (doc/wool_ref.md); ``make
-       drift-applied``: 0.36 to 0.62 % at six corners and 1.08 % at fs_hot
-       in the older set, met (run DA1, doc/wool_vco.md); in the sign-off's
-       set the drift bench reads 11.6 to 12.7 % under the ``tool:`` row
+       drift-applied``: 0.41 to 0.59 % at six corners and 1.18 % at fs_hot
+       in the older set, met (runs DA2, DA3, doc/wool_vco.md); in the
+       sign-off's set the drift bench reads 11.6 to 12.8 % under the
+       ``tool:`` row
    * - C2
      - Every planned bench starts from a solved operating point or ``.ic``,
        so a start-up that fails at ss, -40 C and 1.62 V would pass every row.
@@ -226,5 +227,5 @@ in doc/sizing.md.
      - high
      - The supply bench runs at the code trimmed for the corner's process, R
        and C at 1.80 V, and holds it for all three supplies.
-     - Supply bench (runs U3, U4): 0.009 to 0.441 % at five corners, 0.582
+     - Supply bench (runs U3, U5): 0.009 to 0.441 % at five corners, 0.582
        and 0.701 % at ff_hot and fs_hot, pending (doc/wool_vco.md)
