@@ -153,6 +153,11 @@ other jobs beside them) came to 1195 CPU s for transfer, 1758 for drift and
 vco_start deck alone took 494 s of user CPU (294 before). The converter's
 benches and faults are then about 1195 + 1758 + 1196 + 3460 (vco_start) +
 2390 + 470 = 10 500 CPU s, about 22 minutes on 8 cores and 88 on two.
+`.ci/run` on a clean clone of main at commit 381ac48 with a copy of
+`shared/` beside it, `HOME` empty, alone on this machine's 8 cores, took
+**2868 s** (47.8 min; 2026-12-25, 19:49 to 20:37 UTC): the spec group 2098 s,
+the faults 614 s; lock PASS, SIGNOFF OPEN, exit code 0, with the figures of
+runs T2, U3, U5 and S2.
 
 **Two cores.** Before that change the converter's benches and faults in CI
 came to about 8200 CPU s, about 69 minutes on two cores; after it about

@@ -72,12 +72,12 @@ wool_comp_p sits at its trip point, and the operating point fell on the false
 root above at ff, -40 C) and the latch set to charge, and runs one and a half
 periods. Each point is one deck; a point whose edges fall outside their
 windows is run again with the windows on the edges it found, or, when the
-q edges found are not about one period apart, on the predicted edges with
-windows three times as wide. That second case is a latch edge taken in one
+q edges found are not 0.6 to 1.6 predicted periods apart, on the predicted
+edges with windows twice as wide (at least 15 %). That second case is a latch edge taken in one
 step of about a nanosecond, where the trapezoidal rule overshoots and q
 falls back within a nanosecond with neither comparator output high (the
-older set at ff, 90 C, and sf_cold at 1.98 V in U4, where it came twice
-before a clean run). Windows on such edges made a 3 ns period and a deck of
+older set at ff, 90 C, where DA3 ran a point four times, and sf_cold at
+1.98 V in U4, twice before a clean run). Windows on such edges made a 3 ns period and a deck of
 668 000 lines in run DA2 before the change.
 
 ## Figures on the schematic
@@ -110,7 +110,8 @@ confirmation, and the other three points ran at the same code.
   those corners f(1.0 V) reads 1.0 % lower than f(0.5 V) against their
   targets: the comparators' delay is a larger share of the period at 1.0 V
   (DR1, DR12), and the code step of 1.39 % leaves the minimax between
-  -0.10 / -1.08 % (code 23 at ss_cold) and about +1.29 / +0.31 % (code 24).
+  -0.10 / -1.08 % (code 23 at ss_cold) and about +1.29 / +0.31 % at code
+  24 (one step more).
   This is comp_share_diff_n and _p (pending) seen at the top.
 - **trimmed_accuracy** fails at ff_cold (+1.46 %) and sf_cold (+1.57 %):
   both want a window above that of code 63. With R low, the top of the string
@@ -233,9 +234,10 @@ deck's 1 us ramp alone that kept the waveforms (its last edge at 121.7 us
 against S1's 107.7 us) shows why: from 120.5 us the trapezoidal rule
 rings at the 50 ns step (qb alternates 1.627 and 1.613 V step by step), and
 at 125.2 us a latch edge taken within one step lands q and qb at 0.72 and
-0.75 V. At a step h far above the latch's regeneration time, the rule grows
-the difference by only about 1 + 2 / (h / tau) a step, so the latch took
-microseconds to move where it takes a nanosecond. The two nor2_1 alone at
+0.75 V. At a step h far above the latch's regeneration time tau, the rule
+grows the difference by only about 1 + 4 tau / h a step (with its sign
+turning each step), so the latch took microseconds to move where it takes a
+nanosecond. The two nor2_1 alone at
 ss, 125 C, 1.62 V, started at q 0.737 V and qb 0.745 V with both inputs
 low, resolve in 0.50 ns at maximum steps of 50, 10, 2 and 0.2 ns: the latch
 itself has no hold point. That deck, run by hand under the sign-off's
@@ -286,7 +288,7 @@ worst case where it gives one.
 | two_ways | 0.5 % | 0.00002 % (loop) | at most 0.0069 %, T2 | yes |
 | supply_current | 20 uA | 13.88 uA tt, 15.00 uA ff_hot, 13.08 uA ss_cold (budget table) | 8.46 (ss_cold) to 16.99 uA (ff_hot), T2 | yes |
 | supply_sensitivity | 0.5 % | at most 0.393 % (budget at the 0.3223 V window) | 0.009 to 0.701 %, U3, U5 | no: ff_hot, fs_hot |
-| drift | 1.5 % | 0.34 to 0.42 % residual in the older set, 1.187 % budget; 11.70 to 11.87 % in the sign-off's set | 11.58 to 12.77 % in the sign-off's set (D2); older set in DA2 above | no (tool: row; make drift-applied stands in) |
+| drift | 1.5 % | 0.34 to 0.42 % residual in the older set, 1.187 % budget; 11.70 to 11.87 % in the sign-off's set | 11.58 to 12.77 % in the sign-off's set (D2); older set in DA2 and DA3 above | no (tool: row; make drift-applied stands in) |
 | dac_monotonic | at least 0.01 LSB | 1 LSB by construction (steps 1.3918 to 1.3930 %) | 0.9988 to 0.9994 LSB, A1 | yes |
 | dac_dnl (stretch) | 0.5 LSB | 0 | at most 0.0022 LSB, A1 | yes |
 | one_trim_accuracy (stretch) | 1 % | not predicted | 11.34 to 11.99 %, D2 | no |
