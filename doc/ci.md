@@ -149,7 +149,7 @@ benches' own `cpu_s` in it.
 in the point decks, `trtol=1 reltol=1e-4` in vco_start) the benches' own
 `cpu_s` in runs T2, U3 and D2 (doc/wool_vco.md; seven corners in parallel,
 other jobs beside them) came to 1195 CPU s for transfer, 1758 for drift and
-1196 for supply (887 without fs_hot's second run of a point); the tt
+1196 for supply (of which 492 at sf_cold, where a point ran again); the tt
 vco_start deck alone took 494 s of user CPU (294 before). The converter's
 benches and faults are then about 1195 + 1758 + 1196 + 3460 (vco_start) +
 2390 + 470 = 10 500 CPU s, about 22 minutes on 8 cores and 88 on two.

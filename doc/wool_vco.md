@@ -398,7 +398,7 @@ paired runs (22.8 against 20.5 s at 1.0 V, 23.4 against 19.9 s at 0.5 V).
 
 In runs T2, U3 and D2 (commit 6d5d7cc, seven corners in parallel with
 other jobs beside them) a transfer run took 149.0 to 214.2 CPU s, a drift
-run 226.5 to 274.6 s and a supply run 109.2 to 136.0 s (fs_hot 492.4 s,
+run 226.5 to 274.6 s and a supply run 109.2 to 136.0 s (sf_cold 492.4 s,
 where a point ran again); their transient points cost 0.97 to 2.46 CPU s
 per simulated us on one core (`tran_cpu_s_per_us`), against 0.98 to 2.14
 before the tolerance change (CI at commit 2aeec7b). vco_start takes 494
