@@ -68,17 +68,18 @@ All are `command` benches with `cell = "wool_vco"` in `benches/vco.py`
   row (C1).
 
 Every transient starts with Vc 20 mV above Vref2 (with Vc on Vref2 exactly,
-wool_comp_p sits at its trip point, and the operating point fell on the false
-root above at ff, -40 C) and the latch set to charge, and runs one and a half
-periods. Each point is one deck; a point whose edges fall outside their
-windows is run again with the windows on the edges it found, or, when the
-q edges found are not 0.6 to 1.6 predicted periods apart, on the predicted
-edges with windows twice as wide (at least 15 %). That second case is a latch edge taken in one
-step of about a nanosecond, where the trapezoidal rule overshoots and q
-falls back within a nanosecond with neither comparator output high (the
-older set at ff, 90 C, where DA3 ran a point four times, and sf_cold at
-1.98 V in U4, twice before a clean run). Windows on such edges made a 3 ns period and a deck of
-668 000 lines in run DA2 before the change.
+wool_comp_p sits at its trip point, and the operating point fell on the
+false root above at ff, -40 C) and the latch set to charge, and runs one and
+a half periods. Each point is one deck; a point whose edges fall outside
+their windows is run again with the windows on the edges it found, or, when
+the q edges found are not 0.6 to 1.6 predicted periods apart, on the
+predicted edges with windows twice as wide (at least 15 %). That second case
+is a latch edge taken in one step of about a nanosecond, where the
+trapezoidal rule overshoots and q falls back within a nanosecond with
+neither comparator output high (the older set at ff, 90 C, where DA3 ran a
+point four times, and sf_cold at 1.98 V in U4, twice before a clean run).
+Windows on such edges made a 3 ns period and a deck of 668 000 lines in run
+DA2 before the change.
 
 ## Figures on the schematic
 
@@ -151,7 +152,7 @@ wool_ref's window alone moves 0.19 % at fs_hot (row ref_window_supply, on
 its extraction); the rest is left to the comparators (rows
 comp_vth_supply_n, comp_share_supply_n and _p), not split here.
 
-### Drift (run D2) and make drift-applied (run DA2)
+### Drift (run D2) and make drift-applied (runs DA2, DA3)
 
 | corner | code | f(0.5 V) at -40 / -10 / 27 / 60 / 90 / 125 C (kHz) | err_pct | abs_err_pct |
 |---|---:|---|---:|---:|
@@ -165,9 +166,9 @@ comp_vth_supply_n, comp_share_supply_n and _p), not split here.
 
 In the sign-off's model set (libs.tech/combined) res_xhigh_po is flat with
 temperature, so the window's TC, made to cancel the applied resistor TC,
-moves f by 11.6 to 12.8 %: the sizing study predicted 11.70 to 11.87 % for this
-set. ss_cold and ss_hot share process, R and C, so their drift runs are the
-same; so are ff_cold and ff_hot.
+moves f by 11.6 to 12.8 %: the sizing study predicted 11.70 to 11.87 % for
+this set. ss_cold and ss_hot share process, R and C, so their drift runs are
+the same; so are ff_cold and ff_hot.
 
 `make drift-applied` (the older set, which applies tc1 and tc2), run DA2
 (2026-12-25, commit 6d5d7cc, the seven corners five at a time), with
@@ -257,9 +258,10 @@ tran 0.1n 5u 0 50n uic
 meas tran t_res when v(qb)=1.2 rise=1
 .endc
 ```
- The deck now sets `trtol=1 reltol=1e-4`, which
-takes each latch edge in steps short enough; the same ss_hot ramp then runs
-to the end at 143.5 kHz.
+
+The deck now sets `trtol=1 reltol=1e-4`, which takes each latch edge in
+steps short enough, and the same ss_hot ramp then runs to the end at
+143.5 kHz.
 
 The two misses are of another kind. At fs_hot (20 us ramp) from about 138 us
 and at ff_cold (1 us ramp, run again with `rshunt=1e13` to get past the
