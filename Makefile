@@ -37,7 +37,7 @@ TYPED     := wool_ref wool_comp_n wool_comp_p wool_v2i wool_dac6 wool_vco
 NETLISTS  := $(sort $(CELLS:%=build/netlist/%.spice) $(TYPED:%=build/netlist/%.spice))
 
 .PHONY: all gds netlists test pytest check-structures signoff figures kit-res-tc sizing sizing-check cost crossings clean \
-        drift-applied transfer-full vco-crossings vco-study
+        drift-applied transfer-full vco-crossings vco-study vco-settle
 all: gds netlists
 
 gds: $(GDS)
@@ -181,3 +181,11 @@ vco-study:
 	@mkdir -p build/vco_study
 	SIGNOFF_HEADER=$(VCO_RUNS)/tt/header.spice SIGNOFF_NETLIST=$(VCO_RUNS)/tt/cells.spice \
 	  SIGNOFF_DIR=build/vco_study SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 $(PYTHON) benches/vco.py study
+
+# Outside CI: wool_ref's settling inside the converter after power-up, at the
+# seven corners on the schematic.  The bench is not in signoff/wool.toml, so a
+# scratch configuration in build/ adds it.
+vco-settle: build/netlist/wool_vco.spice
+	@printf '%s\n' 'include = "signoff/wool.toml"' 'name = "settle"' '' '[[bench]]' \
+	  'name = "vco_settle"' 'deck = "benches/vco_settle.sp"' >build/settle.toml
+	signoff sim build/settle.toml vco_settle --schematic -j 4

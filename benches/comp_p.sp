@@ -56,10 +56,24 @@ repeat 9
   let const.vh = const.vs / 2
   let const.lo = const.vref - 0.06
   let const.hi = const.vref + 0.06
-  dc vc $&const.lo $&const.hi 0.001
+  * The supply and temperature passes moved the threshold by 0.64 mV at most
+  * (run C1, doc/ci.md), so their first sweep keeps to +-10 mV of pass 0's.
+  if const.k > 0
+    let const.lo = const.vthv[0] - 0.01
+    let const.hi = const.vthv[0] + 0.01
+  end
+  * The threshold comes from three sweeps of 2 mV, 100 uV and 10 uV steps,
+  * each over two steps of the one before round its crossing.  The DC points
+  * are most of the bench's CPU, and this takes 67 of them where one sweep of
+  * 1 mV and one of 10 uV over +-1 mV took 322.
+  dc vc $&const.lo $&const.hi 0.002
   meas dc vth0 when v(out)=$&const.vh cross=1
-  let const.lo = vth0 - 0.001
-  let const.hi = vth0 + 0.001
+  let const.lo = vth0 - 0.0012
+  let const.hi = vth0 + 0.0012
+  dc vc $&const.lo $&const.hi 0.0001
+  meas dc vth1 when v(out)=$&const.vh cross=1
+  let const.lo = vth1 - 0.00015
+  let const.hi = vth1 + 0.00015
   dc vc $&const.lo $&const.hi 0.00001
   meas dc vthm when v(out)=$&const.vh cross=1
   * a measure that fails leaves its sentinel, and the figures unprinted

@@ -1,6 +1,7 @@
 wool_comp_p offset bench: the DC threshold less ref, for the mismatch samples
-* The same sweep as benches/comp_p.sp at the corner: 1 mV steps over +-60 mV,
-* then 10 uV steps over +-1 mV of the first crossing of out through VDD/2.
+* The same sweeps as benches/comp_p.sp at the corner: 2 mV steps over +-60 mV,
+* then 100 uV steps over +-1.2 mV and 10 uV steps over +-150 uV of the first
+* crossing of out through VDD/2.
 .param vref = 0.4
 vdd vdd 0 {vdd}
 vr ref 0 {vref}
@@ -20,10 +21,14 @@ let const.vh = v(vdd) / 2
 let const.vref = v(ref)
 let const.lo = const.vref - 0.06
 let const.hi = const.vref + 0.06
-dc vc $&const.lo $&const.hi 0.001
+dc vc $&const.lo $&const.hi 0.002
 meas dc vth0 when v(out)=$&const.vh cross=1
-let const.lo = vth0 - 0.001
-let const.hi = vth0 + 0.001
+let const.lo = vth0 - 0.0012
+let const.hi = vth0 + 0.0012
+dc vc $&const.lo $&const.hi 0.0001
+meas dc vth1 when v(out)=$&const.vh cross=1
+let const.lo = vth1 - 0.00015
+let const.hi = vth1 + 0.00015
 dc vc $&const.lo $&const.hi 0.00001
 meas dc vthm when v(out)=$&const.vh cross=1
 * a measure that fails leaves the sentinel, and the figure unprinted

@@ -32,8 +32,11 @@ VSTART = 0.45                         # Vc at the init run: above Vref2 (0.35 to
 V_ABOVE = 0.02
 HELD = ("xdut.xcn.", "xdut.xcp.")      # nets that the transient decks start from init
 DT_DIV, TMAX_DIV = 800, 100           # step T/800 in the windows, T/100 elsewhere
-# the step sets of the study: (T / step in the windows, T / step elsewhere, cap)
-STUDY = ((DT_DIV, TMAX_DIV, 10e-9),)
+# the step sets of the study: (T / step in the windows, T / step elsewhere, cap);
+# each is held against one run at a tenth of the first, the CI set, and the
+# last set is that run's own check (run Y5, doc/wool_vco.md)
+STUDY = ((DT_DIV, TMAX_DIV, 10e-9), (400, 50, 20e-9), (800, 50, 10e-9), (400, 100, 10e-9),
+         (800, 100, 20e-9), (4000, 500, 2e-9))
 # the point decks' tolerance: with ngspice's default reltol of 1e-3, f at
 # 1.0 V read +0.107 % against a tenth of the step; at 3e-4 within 0.03 %
 # at 1.14 times the CPU (doc/wool_vco.md, Time step)
@@ -918,27 +921,40 @@ def bench_supply(env):
 
 
 def bench_study(env):
-    """The time-step study (outside CI): f and f_switch at Vin 1.0, 0.5 and
-    0.1 V, at each step set of STUDY and at a tenth of it."""
+    """The time-step study (outside CI): f at Vin 1.0, 0.5 and 0.1 V at each
+    step set of STUDY, against one reference run a Vin at a tenth of the first
+    set.  Sets whose step and maximum step come out the same at a Vin share
+    one run there."""
     vdd, temp = env["vdd"], env["temp"]
     init = init_step(env, vdd, temp, (0.1, 0.5, 1.0), "study")
     code, model, _, _, _ = trim(env, init, vdd, temp, "y")
     print(f"code = {code}")
+    dt_div, tmax_div, cap = STUDY[0]
+    reference = (dt_div * 10, tmax_div * 10, cap / 10)
+
+    def point(runs, vin, t, steps, name):
+        key = (round(min(t / steps[0], steps[2]) * 1e15), round(t / steps[1] * 1e15))
+        if key not in runs:
+            c0 = children_cpu()
+            fig = transient(env, init, code, [("p", vin, vdd, temp, t, 0.01)],
+                            f"y{round(vin * 10)}_{name}", steps=steps)["p"]
+            runs[key] = (fig["f"], children_cpu() - c0, name)
+        return runs[key]
+
     for vin in (1.0, 0.5, 0.1):
         t = period_at(init, model, code, vin)
-        for k, (dt_div, tmax_div, cap) in enumerate(STUDY):
-            figs = []
-            for scale in (1, 10):
-                c0 = os.times().children_user
-                steps = (dt_div * scale, tmax_div * scale, cap / scale)
-                tag = f"y{int(vin * 10)}_{k}_{scale}"
-                figs.append(transient(env, init, code, [("p", vin, vdd, temp, t, 0.01)], tag,
-                                      steps=steps)["p"])
-                key = f"{str(vin).replace('.', 'p')}_{k}_{scale}"
-                print(f"study_f_{key} = {figs[-1]['f']:.3f}")
-                print(f"study_cpu_s_{key} = {os.times().children_user - c0:.1f}")
-            print(f"study_dev_pct_{str(vin).replace('.', 'p')}_{k} = "
-                  f"{(figs[0]['f'] / figs[1]['f'] - 1) * 100:.5f}")
+        volts = str(vin).replace(".", "p")
+        runs = {}
+        f_ref, cpu, _ = point(runs, vin, t, reference, "ref")
+        print(f"study_f_{volts}_ref = {f_ref:.3f}")
+        print(f"study_cpu_s_{volts}_ref = {cpu:.1f}")
+        for k, steps in enumerate(STUDY):
+            f, cpu, first = point(runs, vin, t, steps, k)
+            print(f"study_f_{volts}_{k} = {f:.3f}")
+            print(f"study_cpu_s_{volts}_{k} = {cpu:.1f}")
+            if first != k:
+                print(f"study_run_of_{volts}_{k} = {first}")
+            print(f"study_dev_pct_{volts}_{k} = {(f / f_ref - 1) * 100:.5f}")
     return 0
 
 

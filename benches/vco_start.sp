@@ -1,6 +1,11 @@
 wool_vco power-up: VDD from 0 V in 1 us and in 20 us, no .ic or nodeset
 * Code 32, untrimmed.  The 50 ns step moves an edge by up to about 1 % of T,
 * so f is taken over eight periods.  A span without nine edges leaves f at 0.
+* The first span starts 13 us after wool_ref has settled at the slowest
+* corner: Vref2 and Iw within 0.1 % by 67 us after the 1 us ramp and by 52 us
+* after the 20 us ramp, both at ff_hot (run P1 of benches/vco_settle.sp,
+* doc/wool_vco.md).  The second starts 50 us later, so the two overlap only
+* below 160 kHz.
 * With ngspice's default truncation bound the trapezoidal rule rang at 50 ns
 * steps and left the latch half-way for microseconds (ss, 125 C); a tighter
 * bound resolves each latch edge (doc/wool_vco.md, vco_start).
@@ -22,9 +27,12 @@ set fprev = 0
 foreach ramp 1u 20u
   alterparam tr = $ramp
   reset
-  let ta = $ramp + 100u
-  let tb = $ramp + 150u
-  let tend = $ramp + 215u
+  let ta = $ramp + 80u
+  if $ramp = 20u
+    let ta = $ramp + 65u
+  end
+  let tb = ta + 50u
+  let tend = ta + 115u
   tran 10n $&tend 0 50n
   meas tran a1 when v(fout)=0.8 rise=1 td=$&ta
   meas tran a9 when v(fout)=0.8 rise=9 td=$&ta
@@ -34,7 +42,7 @@ foreach ramp 1u 20u
   let fb = 0
   let fa = 8 / (a9 - a1)
   let fb = 8 / (b9 - b1)
-  echo ramp $ramp f100us $&fa f150us $&fb
+  echo ramp $ramp fa $&fa fb $&fb
   if abs(fa / fb - 1) > 0.01
     set ok = 0
   end
@@ -51,5 +59,6 @@ end
 setplot const
 let vco_start = $ok
 print vco_start
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

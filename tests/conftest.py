@@ -1,5 +1,6 @@
 """Shared helpers of WOOL's tests: build a primitive in Magic with given
-parameters into a private folder, and read what it said."""
+parameters into a private folder, or once for the whole session, and read
+what it said."""
 import os
 import shutil
 import subprocess
@@ -38,6 +39,21 @@ def build(tmp_path):
     def _build(cell, args="", top=None):
         return build_cell(cell, args, tmp_path, top)
     return _build
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """Like build, but each cell and parameter list is built once a session
+    and the result handed to every test that asks for it. Only for tests
+    that read the GDS and never change it."""
+    results = {}
+
+    def _built(cell, args="", top=None):
+        key = (cell, args, top)
+        if key not in results:
+            results[key] = build_cell(cell, args, tmp_path_factory.mktemp(cell), top)
+        return results[key]
+    return _built
 
 
 def patched_copy(patch, dest):

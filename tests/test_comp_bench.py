@@ -69,3 +69,17 @@ def test_stuck_comparator_prints_no_figures(tmp_path, deck):
         if name in f:
             # a figure printed anyway must not be a plausible number
             pytest.fail(f"{deck}: {name} = {f[name]} printed although out never switched")
+
+
+@pytest.mark.parametrize("cell", ["n", "p"])
+def test_threshold_that_moves_inside_the_supply_passes_window(tmp_path, cell):
+    # 40 mV/V: 7.2 mV from 1.80 to 1.62 V and to 1.98 V, inside the +-10 mV
+    f, log = run(tmp_path, f"comp_{cell}.sp", "comp_standin.spice", ".param kv=40m")
+    assert abs(f["comp_vth_supply"] - 14.4) < 0.01, log
+
+
+@pytest.mark.parametrize("cell", ["n", "p"])
+def test_threshold_that_leaves_the_supply_passes_window_prints_nothing(tmp_path, cell):
+    # 60 mV/V: 10.8 mV, just past the +-10 mV that those passes sweep
+    f, log = run(tmp_path, f"comp_{cell}.sp", "comp_standin.spice", ".param kv=60m")
+    assert "comp_vth_supply" not in f and "comp_share_fs" not in f, log

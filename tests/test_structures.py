@@ -20,9 +20,8 @@ def run(*args):
 
 
 @pytest.fixture(scope="module")
-def ring_gds(tmp_path_factory):
-    d = tmp_path_factory.mktemp("ring")
-    rc, out, gds = build_cell("wool_guard_ring", "", d)
+def ring_gds(built):
+    rc, out, gds = built("wool_guard_ring")
     assert rc == 0, out
     return gds
 
@@ -33,8 +32,8 @@ def test_clean_ring_passes(ring_gds):
     assert "PASS wool_guard_ring" in out
 
 
-def test_n_ring_passes(tmp_path):
-    rc, out, gds = build_cell("wool_guard_ring", "-kind n", tmp_path)
+def test_n_ring_passes(built):
+    rc, out, gds = built("wool_guard_ring", "-kind n")
     assert rc == 0, out
     rc, out = run(f"{gds}:wool_guard_ring:ring")
     assert rc == 0, out
@@ -148,9 +147,8 @@ import structures  # noqa: E402
 
 
 @pytest.fixture(scope="module")
-def res_gds(tmp_path_factory):
-    d = tmp_path_factory.mktemp("res")
-    rc, out, gds = build_cell("wool_res_array", "", d)
+def res_gds(built):
+    rc, out, gds = built("wool_res_array")
     assert rc == 0, out
     return gds
 
@@ -161,8 +159,8 @@ def test_clean_res_array_passes(res_gds):
     assert "dummies at both ends of every row of its 40 devices" in out
 
 
-def test_mim_array_without_ring_by_design_passes(tmp_path):
-    rc, out, gds = build_cell("wool_mim_array", "", tmp_path)
+def test_mim_array_without_ring_by_design_passes(built):
+    rc, out, gds = built("wool_mim_array")
     assert rc == 0, out
     rc, out = run(f"{gds}:wool_mim_array:-")
     assert rc == 0, out

@@ -15,8 +15,8 @@ PY = os.environ.get("PYTHON_EXE", sys.executable)
 CHECK = str(ROOT / "checks" / "structures.py")
 
 
-def test_default_builds(build):
-    rc, out, gds = build("wool_diffpair_cc")
+def test_default_builds(built):
+    rc, out, gds = built("wool_diffpair_cc")
     assert rc == 0, out
     assert gds.stat().st_size > 0
 
@@ -34,8 +34,8 @@ def test_default_builds(build):
     "-vt std -w 2 -l 1",                # wool_comp_n's input pair
     "-flavour p -vt std -w 2 -l 1",     # wool_comp_p's input pair
 ])
-def test_limits_build(build, args):
-    rc, out, gds = build("wool_diffpair_cc", args)
+def test_limits_build(built, args):
+    rc, out, gds = built("wool_diffpair_cc", args)
     assert rc == 0, out
     assert gds.stat().st_size > 0
 
@@ -81,8 +81,8 @@ def test_bad_parameter_fails(build, args, words):
 
 
 @pytest.mark.parametrize("args", ["", "-flavour p", "-units 4", "-vt std", "-flavour p -vt std"])
-def test_structure_check_passes(build, args):
-    rc, out, gds = build("wool_diffpair_cc", args)
+def test_structure_check_passes(built, args):
+    rc, out, gds = built("wool_diffpair_cc", args)
     assert rc == 0, out
     p = subprocess.run([PY, CHECK, f"{gds}:wool_diffpair_cc:b"],
                        capture_output=True, text=True, timeout=120)

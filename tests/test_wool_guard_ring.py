@@ -4,8 +4,8 @@ parameter, and write no GDS; the limit itself and the default build."""
 import pytest
 
 
-def test_default_builds(build):
-    rc, out, gds = build("wool_guard_ring")
+def test_default_builds(built):
+    rc, out, gds = built("wool_guard_ring")
     assert rc == 0, out
     assert gds.stat().st_size > 0
 
@@ -15,8 +15,8 @@ def test_width_at_limit_builds(build):
     assert rc == 0, out
 
 
-def test_n_ring_builds(build):
-    rc, out, gds = build("wool_guard_ring", "-kind n")
+def test_n_ring_builds(built):
+    rc, out, gds = built("wool_guard_ring", "-kind n")
     assert rc == 0, out
 
 

@@ -4,8 +4,8 @@ parameter, and write no GDS; the limits themselves and the default build."""
 import pytest
 
 
-def test_default_builds(build):
-    rc, out, gds = build("wool_mim_array")
+def test_default_builds(built):
+    rc, out, gds = built("wool_mim_array")
     assert rc == 0, out
     assert gds.stat().st_size > 0
     assert "24 active and 24 dummy units of 10 x 10 um" in out

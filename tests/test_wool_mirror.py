@@ -15,8 +15,8 @@ from conftest import ROOT
 PY = os.environ.get("PYTHON_EXE", sys.executable)
 
 
-def test_default_builds(build):
-    rc, out, gds = build("wool_mirror")
+def test_default_builds(built):
+    rc, out, gds = built("wool_mirror")
     assert rc == 0, out
     assert gds.stat().st_size > 0
     # default: pfet_01v8_lvt, 1:1:2, order D C A B C D (branch indices)
@@ -40,8 +40,8 @@ def test_default_builds(build):
     "-flavour nfet_01v8_lvt -w 0.42 -l 0.15 -cascode 1 -diode 0",   # no room for gate tracks
     "-flavour pfet_01v8 -w 0.42 -l 0.15 -diode 0 -ratio {1 1}",     # plain pfet: lmin 0.15
 ])
-def test_limits_build(build, args):
-    rc, out, gds = build("wool_mirror", args)
+def test_limits_build(built, args):
+    rc, out, gds = built("wool_mirror", args)
     assert rc == 0, out
     assert gds.stat().st_size > 0
 
@@ -127,8 +127,8 @@ def gate_labels(gds, cell):
     ("-cascode 1 -diode 0", {"g": 70, "vc": 70}),
     ("-flavour nfet_01v8_lvt -w 0.42 -l 0.15 -cascode 1 -diode 0", {"g": 68, "vc": 68}),  # met1
 ])
-def test_gate_ports(build, args, labels):
-    rc, out, gds = build("wool_mirror", args)
+def test_gate_ports(built, args, labels):
+    rc, out, gds = built("wool_mirror", args)
     assert rc == 0, out
     assert f"diode {0 if '-diode 0' in args else 1}," in out, out
     assert gate_labels(gds, "wool_mirror") == labels
@@ -136,8 +136,8 @@ def test_gate_ports(build, args, labels):
 
 @pytest.mark.parametrize("args", ["", "-flavour nfet_01v8_lvt -cascode 1 -b vss",
                                   "-cascode 1 -diode 0 -b vdd"])
-def test_structures_pass(build, args):
-    rc, out, gds = build("wool_mirror", args)
+def test_structures_pass(built, args):
+    rc, out, gds = built("wool_mirror", args)
     assert rc == 0, out
     net = "vss" if "vss" in args else "vdd" if "vdd" in args else "b"
     p = subprocess.run([PY, str(ROOT / "checks" / "structures.py"), f"{gds}:wool_mirror:{net}"],

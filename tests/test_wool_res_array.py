@@ -4,8 +4,8 @@ parameter, and write no GDS; the limits themselves and the default build."""
 import pytest
 
 
-def test_default_builds(build):
-    rc, out, gds = build("wool_res_array")
+def test_default_builds(built):
+    rc, out, gds = built("wool_res_array")
     assert rc == 0, out
     assert gds.stat().st_size > 0
 

@@ -54,9 +54,10 @@ All are `command` benches with `cell = "wool_vco"` in `benches/vco.py`
   at 1.80 V, held for f(0.5 V) at 1.62, 1.80 and 1.98 V (C3).
 - **vco_start.** VDD and trim5 from 0 V in 1 us and in 20 us, no `.ic` or
   nodeset, Vin 1.0 V, code 32 (untrimmed); 1 when f over eight periods from
-  100 us after the ramp (wool_ref's window settles within 100 us, row
-  ref_start) lies within 1 % of f over eight periods from 150 us after it,
-  the two ramps' settled f within 1 % of each other, and both above 100 kHz.
+  80 us after the 1 us ramp (65 us after the 20 us ramp) lies within 1 % of f
+  over eight periods from 50 us later, the two ramps' settled f within 1 % of
+  each other, and both above 100 kHz. The windows start 13 us after wool_ref
+  settles at its slowest corner (run P1, below).
 - **dac.** wool_dac6 alone, Iw of the design into the top, Vref2 at its design
   value, Vref1 at all 64 codes. Each step is held against the designed tap
   table, both over their whole range, so Iw and the sheet resistance drop out.
@@ -212,6 +213,36 @@ at six and 1.08 % at fs_hot, with ff_cold and ff_hot at 0.507 %.
 | ff_hot | 0.2602 / 0.4048 / 0.6213 | 0.9993 | 0.0011 |
 | sf_cold | 0.2602 / 0.4050 / 0.6217 | 0.9993 | 0.0014 |
 | fs_hot | 0.3519 / 0.5474 / 0.8403 | 0.9989 | 0.0019 |
+
+**wool_ref's settling in the converter (run P1).** `make vco-settle` runs
+`benches/vco_settle.sp`, the vco_start circuit, and reads how long after each
+ramp Iw (the voltage across the DAC string, v(iw) - v(vref2)), Vref2 and the
+window take to stay within 0.1 % of their final values. Vref2 ripples about
+0.5 % and Iw about 0.3 % at the oscillator's period, so each is first
+averaged over one settled period. Run P1 (2026-12-26, commit c5126e4,
+schematic, seven corners; `make vco-settle` reproduced every figure), times
+in us after the ramp:
+
+| corner | 1 us ramp: Iw / Vref2 / first edge | 20 us ramp: Iw / Vref2 / first edge | f from +40 us (kHz), 1 us / 20 us |
+|---|---|---|---|
+| tt | 16.9 / 13.2 / 0.57 | 15.2 / 14.7 / 0.84 | 213.2 / 213.3 |
+| ss_cold | 38.2 / 38.2 / 34.9 | 28.2 / 28.2 / 24.0 | 178.0 / 177.4 |
+| ss_hot | 36.6 / 34.1 / 7.8 | 22.3 / 22.9 / 3.5 | 143.5 / 143.1 |
+| ff_cold | 17.9 / 18.1 / 0.24 | 11.3 / 10.9 / 5.1 | 312.0 / 313.8 |
+| ff_hot | 64.0 / 66.6 / 2.3 | 48.5 / 51.6 / 13.4 | 247.3 / 255.1 |
+| sf_cold | 27.5 / 24.7 / 23.8 | 17.1 / 16.5 / 11.5 | 310.2 / 310.3 |
+| fs_hot | 31.9 / 35.5 / 4.9 | 44.1 / 48.0 / 12.2 | 139.9 / 139.7 |
+
+ff_hot is the slowest. After the 1 us ramp its core reaches Iw at 1 us, falls
+back to the floor string's trickle by 8 us and restarts at 35 to 40 us, and
+then Iw overshoots by 1.2 % and decays with about 6 us. `method=gear` gives
+the same settling within 0.05 %. So the vco_start windows start at 80 us
+(1 us ramp) and 65 us (20 us ramp), 13 us after ff_hot's Vref2. At ff_cold
+the 1 us ramp falls onto a false root of the resistor model at 103.75 us
+after the ramp, in wool_comp_n's load string (rn4 at -1.9 MV), long after
+wool_ref has settled. Over the first 6 us at ff_cold and ff_hot the nodes
+of wool_ref's floor string swing from about -7 to +7.4 V, with both
+integration methods.
 
 **vco_start (run S2).** 1 at tt, ss_cold, ss_hot, ff_hot and sf_cold; 0 at
 ff_cold and no value at fs_hot, where one ramp's run stops on a false root of
@@ -395,6 +426,42 @@ them; against 198959.1 Hz at a tenth of the step with `trtol=1 reltol=1e-4`):
 `trtol=1` alone read +0.090 % at 0.5 V (100398.9 Hz), so it was not taken.
 `reltol=3e-4` costs about 1.14 times the CPU of the defaults in the table's
 paired runs (22.8 against 20.5 s at 1.0 V, 23.4 against 19.9 s at 0.5 V).
+
+### Longer steps and other corners (run Y5)
+
+Run Y5 (2026-12-26, commits c5126e4 and 6ee4f14, which leave the bench and
+netlists alike) held five step sets against one run a Vin at a tenth of the
+CI set, at tt (code 35), ss_cold (code 23) and ff_hot (code 47). The last
+set, at a tenth of (400, 50, 20 ns), checks that run and agrees with it
+within 0.0045 % everywhere. Differences in %:
+
+| set (T/step in the windows, T/step elsewhere, cap) | tt 1.0 | tt 0.5 | tt 0.1 | ss_cold 1.0 | ss_cold 0.5 | ss_cold 0.1 | ff_hot 1.0 | ff_hot 0.5 | ff_hot 0.1 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| 800, 100, 10 ns (CI) | +0.0015 | +0.026 | +0.021 | +0.038 | +0.130 | +0.027 | +0.074 | +0.046 | +0.026 |
+| 400, 50, 20 ns | +0.076 | +0.104 | +0.020 | +0.236 | +0.169 | +0.051 | +0.091 | +0.242 | +0.031 |
+| 800, 50, 10 ns | +0.0018 | +0.026 | +0.021 | +0.038 | +0.130 | +0.027 | +0.074 | +0.046 | +0.026 |
+| 400, 100, 10 ns | +0.172 | as CI | as CI | +0.251 | as CI | as CI | +0.122 | as CI | as CI |
+| 800, 100, 20 ns | as CI | +0.117 | +0.020 | as CI | +0.112 | +0.051 | as CI | +0.071 | +0.031 |
+| 4000, 500, 2 ns | +0.003 | +0.005 | -0.004 | -0.002 | +0.003 | +0.001 | +0.001 | +0.002 | +0.002 |
+
+No longer step holds 0.05 %, and the CI set itself misses at ss_cold 0.5 V
+(+0.130 %) and ff_hot 1.0 V (+0.074 %). Y4's +0.0015 % at tt was a lucky
+grid. With the predicted period shifted by -0.2 to +0.2 % (run Y6, tt), the
+CI set read +0.047 to +0.103 % at 1.0 V, +0.056 to +0.074 % at 0.5 V and
++0.010 to +0.036 % at 0.1 V, while the reference moved by 0.004 %. The error
+always makes f high, by about one window step a period. T/1600 with a 5 ns
+cap read -0.001 to +0.048 % at 1.0 V and +0.002 to +0.050 % at 0.5 V at tt,
+and at most +0.030 % at ss_cold, at about 1.6 times the CPU of the CI set.
+It is not taken while CI is over its CPU budget, and the miss is listed
+(`brief:bench:vco_timestep`).
+
+The CPU of a point follows its count of breakpoints, not the truncation
+error. At 0.1 V, 2411 of 2594 time points fall in the windows, about 4.5 a
+breakpoint interval, because ngspice restarts at a tenth of the interval
+after each one. Outside the windows the step sits at its maximum, and a
+maximum of T/50 there left f within 0.0003 % of the CI set at every corner
+and Vin, for 2 to 9 % fewer points. It was not taken either, because the
+study does not pass it at ss_cold and ff_hot.
 
 ## CPU
 
