@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-Every finding against the plan (DR1 to DR15) and every case of the second
-review of issue 6 (C1 to C3) is listed here with its severity, its fix and the
-run that covers it. Where that run is not built yet, the issue part that
+Every finding against the plan (DR1 to DR15 and the later round's DR16 to
+DR20) and every case of the second review of issue 6 (C1 to C3) is listed
+here with its severity, its fix and the run that covers it. Where that run is not built yet, the issue part that
 builds it is named. Figures marked run S come from ``make sizing`` and are
 in doc/sizing.md.
 
@@ -75,9 +75,11 @@ in doc/sizing.md.
      - 72 runs of about 90 s each put CI at 70 to 76 minutes against the 60
        allowed on 2 cores.
      - medium
-     - Each bench has a ceiling a run, and CI prints its own wall time.
-     - ``.ci/run`` (last line ``ci: wall time``) and doc/ci.md, with the
-       converter's benches (section wool_vco)
+     - Each bench has a ceiling a run, and CI prints its own wall time and
+       CPU seconds.
+     - ``.ci/run`` (last two lines ``ci: cpu`` and ``ci: wall time``) and
+       doc/ci.md, whose table by bench and fault (run C2) shows each
+       converter bench at four to eight times its ceiling; see DR17
    * - DR7
      - The PTAT op-amp's offset moves f by 0.84 % per mV in a flat window,
        so a 4/2 lvt input pair alone gives a sigma of 2.3 % against the 1 %
@@ -184,8 +186,9 @@ in doc/sizing.md.
      - Faults timing_array_half and v2i_resistor_half, planted by hand at
        seven corners (runs F1 and F2, doc/wool_vco.md): full_scale fails at
        tt, ss_cold, ff_cold, ff_hot and sf_cold and is trimmed back at ss_hot
-       and fs_hot; the sign-off's check can't count the catch while
-       full_scale fails on the clean schematic (pending)
+       and fs_hot. In the sign-off both run against the own row
+       vco_full_scale_tt and are caught (runs C1 and C2: 266.37 and 268.32
+       kHz planted against 199.12 kHz clean)
    * - SW
      - Left open by the first review: a minimum-length pfet switch leaks
        7 nA at ff and 125 C, 7 % of I at Vin = 0.1 V.
@@ -217,10 +220,12 @@ in doc/sizing.md.
        mismatch samples and on the whole converter.
      - Rows ref_start (1 at all seven corners and at four crossings) and
        ref_start_mc (1 in all 30 samples at tt), doc/wool_ref.md; row
-       vco_start on the schematic (run S2): 1 at five corners; at ff_cold
-       and fs_hot a ramp's transient falls onto a false root of the resistor
-       model inside wool_comp_p, pending (doc/wool_vco.md); the latch hang of
-       run S1 was the trapezoidal rule at 50 ns steps
+       vco_start on the schematic (runs S2, and S3 with the windows placed
+       after wool_ref's measured settling, run P1): 1 at five corners; at
+       ff_cold and fs_hot a ramp's transient falls onto a false root of the
+       resistor model in a comparator's load string, pending
+       (doc/wool_vco.md); the latch hang of run S1 was the trapezoidal rule
+       at 50 ns steps
    * - C3
      - At ss_hot the trimmed window is about 0.383 V, so a 2 mV change of the
        threshold difference is 0.52 % against the 0.5 % limit.
@@ -229,3 +234,45 @@ in doc/sizing.md.
        and C at 1.80 V, and holds it for all three supplies.
      - Supply bench (runs U3, U5): 0.009 to 0.441 % at five corners, 0.582
        and 0.701 % at ff_hot and fs_hot, pending (doc/wool_vco.md)
+   * - DR16
+     - The window current's source sits at the string top, 1.22 to 1.25 V at
+       ss_hot, ff_hot and fs_hot, and loses 0.28 to 0.41 % of Iw from 1.80
+       to 1.62 V there.
+     - high
+     - Every source into the string top or Vc holds its current at 1.62 V
+       with its output at the highest level any code reaches plus 50 mV.
+     - Not built yet: rows ref_iw_compliance and v2i_ich_compliance (issue
+       19); meanwhile supply_sensitivity on the schematic, pending (C3)
+   * - DR17
+     - CI can't hold 6,000 CPU seconds with the planned levers: 7,047 to
+       9,413 CPU s on the schematic top before the top's extraction.
+     - high
+     - Each fault runs at one catching corner through an own row, the
+       power-up windows follow measured settling, and ``brief:ci:cpu_s``
+       stays listed while the run is over budget.
+     - ``.ci/run`` (``ci: cpu``) and doc/ci.md, run C2; rows
+       vco_full_scale_tt and ref_window_tc_tt; vco_start windows after run
+       P1; row ``brief:ci:cpu_s`` pending with C2's figure
+   * - DR18
+     - Rz C tracks td only where transistor speed follows R and C: slow
+       transistors with low R and C at -40 C leave a net share difference
+       of +0.55 % against 0.25 %.
+     - medium
+     - A comparator bias that tracks Vin/R is preferred, and Rz stays only
+       where the crossing cases hold.
+     - Not built yet: the rebuilt comparators and their tracking bias (issue
+       18); rows comp_share_diff_n and _p, pending
+   * - DR19
+     - The plan's window current was 500 nA, but wool_ref gives 349 nA, so a
+       string solved for 500 nA tops out at 0.506 V.
+     - medium
+     - The string is solved for the 350 nA that wool_ref gives.
+     - ``make sizing`` (sizing/design.json); the trim range solved again from
+       measured data is issue 20
+   * - DR20
+     - The area budgets did not fit the plan's own devices.
+     - low
+     - The block area rows are stretch rows of the project's own, and MiM may
+       lie over devices.
+     - Not built yet: rows ref_area, v2i_area, comp_area_n, comp_area_p and
+       dac6_area (issues 18, 19 and 21)

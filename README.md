@@ -73,9 +73,11 @@ Other targets:
 | `make transfer-full` | wool_vco's transfer bench with ten points of Vin at each corner, after `signoff sim signoff/wool.toml transfer --schematic`, outside CI |
 | `make vco-crossings` | wool_vco's transfer bench at the crossings that no corner holds, outside CI |
 | `make vco-study` | the time-step study of wool_vco's transient points, outside CI |
+| `make vco-settle` | wool_ref's settling inside the converter after the 1 us and 20 us power-up ramps, at seven corners on the schematic, outside CI (where vco_start's windows come from) |
 
 CI is `bash .ci/run`: it installs what it uses, builds everything from source,
-runs `make test`, prints `signoff/pending` and its own wall time
+runs `make test`, prints a table of CPU seconds by bench and fault,
+`signoff/pending`, and its own CPU seconds and wall time as its last two lines
 (`doc/ci.md`).
 
 ## Layout of the repository
@@ -88,3 +90,4 @@ runs `make test`, prints `signoff/pending` and its own wall time
     signoff/   wool.toml, wool.limits.toml (locked copy), pending
     tests/     pytest; tests/cases/ own inputs, tests/faults/ deliberate test bugs
     doc/       primitive figures, sizing report, design review table, CI time
+    .ci/       run (the CI script), cpu.py (CPU total, samples and table)

@@ -1,39 +1,84 @@
-# CI time budget (design review DR6)
+# CI time and CPU
 
-CI must end within 60 minutes on a 2-core machine (the plan allows about 40).
-`.ci/run` prints its own wall time as its last line (`ci: wall time N s`).
+CI must end within 60 minutes on a machine of two cores, so the whole of
+`.ci/run` is held to 6,000 CPU seconds. `.ci/run` prints the CPU seconds of
+everything it ran as its second last line (`ci: cpu N s`) and its wall time
+as its last. The figure is the user and system time of every process that
+the CI shell waited for, from the kernel's account of its children
+(`cutime` and `cstime` in `/proc/PID/stat`). A figure that can't be read
+fails the run, and so does a figure above 6,000 while `signoff/pending` has
+no `brief:ci:cpu_s` row.
 
-## Measured
+## Where the seconds go
 
-| run | what it did | wall time |
-|---|---|---|
-| 2026-12-24, clean clone of main beside a read-only copy of shared/, `HOME` an empty folder, `taskset -c 0,1 bash .ci/run` (2 cores of this machine) | installs (all present), builds 6 GDS and 6 netlists, pytest (335 tests, 113 s), structure check on the 6 cells, `make sizing-check` (extraction 6 s, behavioural loop 15 s, solve 2 s), `make figures` (three extractions and ngspice runs, each figure within its tolerance), `signoff run signoff/wool.toml` whole (drc, lvs, pex on 6 cells, lock, spec; SIGNOFF OPEN) | **168 s** |
+While `make test` runs, `.ci/cpu.py sample` reads every process under the CI
+shell from `/proc` once a second, and `.ci/cpu.py table` adds up their CPU by
+the sign-off run folder each one works in (a bench, a fault or a fault's clean
+run), else by the step that it or an ancestor names. A process that lives
+under a second is missed, and so is the last second of each. Those go to the
+line "not sampled", the total less the sum.
 
-Of the 168 s, pytest takes 113 s (Magic builds of the parameter tests, about
-0.6 s each; Magic extractions in the structure-check tests; one real run of
-the behavioural loop, about 15 s); the sizing study about 25 s; the sign-off
-about 17 s; the builds of `make` a few seconds. Earlier runs of the same
-kind on this day: 47 s (3 cells, 101 tests), 60 s (105 tests), 105 s (with
-the sizing study, 184 tests), 180 s (six cells, 318 tests).
+RUN_TABLE
 
-## Ceilings for the benches still to come
+## What was cut
 
-From the plan (section 8), per run on one core on the extracted wool_vco,
-each to be measured under `taskset -c 0,1` and written in the bench's header
-when the bench is added:
+The changes of issue 17, in the order the issue gives, each with its
+measurement:
 
-| bench | ceiling a run | runs in CI | core-minutes at the ceiling |
-|---|---:|---:|---:|
-| transfer | 40 s | 7 corners | 4.7 |
-| drift | 40 s | 7 corners | 4.7 |
-| supply | 30 s | 7 corners | 3.5 |
-| dac | 10 s | 7 corners | 1.2 |
-| mc | 15 s | 30 samples | 7.5 |
-| faults (4, each its row at 7 corners, with re-extraction) | 40 s (the row's bench) | 28 | 18.7 |
+- **vco_start windows.** wool_ref's Iw settles within 0.1 % by 64 us and
+  Vref2 by 67 us after the 1 us ramp at ff_hot, the slowest corner, and by
+  52 us after the 20 us ramp (run P1, doc/wool_vco.md). The first window now
+  starts 80 us after the 1 us ramp and 65 us after the 20 us ramp, 13 us after
+  that settling, in place of 100 us, and the two ramps simulate 196 and
+  200 us in place of 216 and 235 us (12 % less). The deck prints its own `cpu_s`
+  through `benches/ngspice_cpu.py`. Run S3 (the new windows, seven corners
+  at once on this machine, 2026-12-26) took 3,499 CPU s by those figures,
+  against 3,779 s for the old windows in run C1 under a heavier load. The
+  row's figures are unchanged (doc/wool_vco.md).
+- **Faults at one corner.** Each spec fault now runs against a row of our own
+  at tt that repeats its binding row's figure and limits there
+  (`vco_full_scale_tt` for timing_array_half and v2i_resistor_half,
+  `ref_window_tc_tt` for pnp_ratio_4). The binding rows keep all seven
+  corners. The clean spec run computes the tt rows from its own bench runs,
+  so a fault costs one planted run. In run C1 the three took 116, 123 and
+  27 CPU s, where the two converter faults had taken about 2,390 s at seven
+  corners, and all three were caught, which none was before: the planted tt
+  runs read 266.37 and 268.32 kHz against 198 to 202, and 4.92 % against
+  0.5 %, where the clean design reads 199.12 kHz and 0.492 %.
+- **Time steps.** No longer step is allowed. The time-step study at tt,
+  ss_cold and ff_hot (run Y5, doc/wool_vco.md) finds that no longer set holds
+  0.05 % of f, and that the CI set itself misses at ss_cold and ff_hot, which
+  is listed (`brief:bench:vco_timestep`). Nothing was changed.
+- **The faults' clean runs.** In a whole `signoff run` the spec faults take
+  their clean figures from the spec group, and only the command fault
+  pnp_ratio_4_drift runs `make drift-applied-tt` on a clean copy (215 CPU s
+  in run C1, beside its own 392 s). With `--only faults` the sign-off runs
+  the whole spec again first, so that form is not for quick checks.
+- **pytest and the builds.** pytest takes about 105 CPU s, mostly the Magic
+  start-up of 133 builds with parameters outside the rules, each of them a
+  different input. Ten builds that several tests repeated are now made once
+  a session (`built` in `tests/conftest.py`), which saves 3.7 CPU s. The
+  builds of `make` take about 15 s, the sizing check 14 s and the figures
+  21 s (run C1).
+- **The comparators' threshold search.** The comparator benches were the
+  largest part after vco_start (comp_n, comp_p and their offset decks, 5,637
+  CPU s in run C1), and most of it was DC points, about 35 ms each. The
+  threshold now comes from sweeps of 2 mV, 100 uV and 10 uV, each over two
+  steps of the one before round its crossing, and the eight supply and
+  temperature passes start within 10 mV of the corner's threshold, which
+  they moved by 0.64 mV at most in run C1. A comp run takes 653 DC points in
+  place of 2,898 and an offset run 117 in place of 322. On the tt deck of
+  comp_n at Vref1 0.71 V the run took 43.8 CPU s against 124.4 s, with every
+  figure equal to the last digit but comp_share_temp (0.78462 against
+  0.78298 %).
 
-That is about 40 core-minutes of benches, about 20 minutes of wall time on 2
-cores, on top of the 168 s measured here and the extraction of wool_vco. Each
-later issue adds its measured figures to this table against these ceilings.
+## What remains
+
+REMAINS
+
+## Two cores
+
+TWO_CORES
 
 ## Resistor partitions
 
@@ -42,16 +87,11 @@ count of the top sets much of the transient cost (DR11). `make cost` runs
 `sizing/cost.py`, which places the behavioural relaxation loop of
 `sizing/loop.py` (32 V-to-I units, 24 MiM units) beside the window resistors of
 each partition and simulates 20 us at a 20 ns maximum step, kit tt, 27 C. The
-window current is 350 nA, and R1 and R2 carry 440 nA and 450 nA. The old
-partition has no kit device for the Vref2 resistor, so its deck uses an ideal
-resistor there, labelled IDEAL. The transistor cases add a 64-to-1 binary tree
-of lvt transmission gates (252 devices, code 32) and a chain of 130 inverters
-(260 devices) driven from the loop's charge enable. The inverter count is our
-own assumption for the logic load, not a figure of the plan.
-
-The figure is ngspice's own `Transient analysis time` (user CPU of the run
-during the transient), so the library load of about 4 to 5 s a run is left
-out.
+old partition has no kit device for the Vref2 resistor, so its deck uses an
+ideal resistor there, labelled IDEAL. The transistor cases add a 64-to-1
+binary tree of lvt transmission gates (252 devices, code 32) and a chain of
+130 inverters (260 devices) driven from the loop's charge enable, an assumed
+logic load.
 
 | case | resistor devices | transistors | tran CPU for 20 us (s) | CPU s per simulated us |
 |---|---:|---:|---:|---:|
@@ -61,112 +101,8 @@ out.
 | new_mos | 140 | 512 | 25.78 | 1.29 |
 | old_mos | 1474 | 512 | 229.21 | 11.46 |
 
-The table comes from one run of `make cost` (`python3 sizing/cost.py --jobs 2`)
-on this machine on 2026-12-25 at 00:05 UTC, one thread per ngspice run and two
-runs at once, with the new partition and its Iw read from the regenerated
-`sizing/design.json`. Other jobs shared the machine during the run (load
-average up to about 7). A repeat of dr11 and vi_only at 00:12 UTC gave 95.28 s
-and 1.23 s. `make cost` writes every figure to `build/sizing/cost.json`.
-
-The old partition took 94.96 s against the 78.8 s of DR11 (ratio 1.21), and the
-V-to-I units alone took 1.26 s against 1.3 s (ratio 0.97). Both agree with DR11
-within a factor of two. The new partition cuts the resistor cost about 21 times,
-and with the assumed 512 transistors the transistors take most of the CPU time.
-
-A transfer run at five Vin points from 0.1 to 1.0 V (20, 65, 110, 155 and
-200 kHz) and 1.5 periods a point simulates about 129 us. At the 1.29 s/us of
-new_mos that is about 166 s a corner against the 40 s ceiling above, and the
-extracted top is expected to cost more than this skeleton. Unless the logic
-load is much smaller than the one assumed here, the transfer bench cannot meet
-its ceiling in this form. The new partition without transistors (0.227 s/us)
-would take about 29 s.
-
-## wool_ref
-
-The extracted wool_ref costs 0.157 CPU s per simulated us on one core at a
-20 ns maximum step (ref_start deck at tt, 20 us after a 1 us ramp, less the
-library load). That is about 70 % of the new resistor partition above, so the
-top's transfer bench gains about 20 s a corner from this block alone. At the
-ref_start bench's 1 us step the cost is 0.0034 s per us, and a ref_start run
-(two ramps, 1.4 ms simulated) takes about 7 s.
-
-The ref bench takes 10 to 40 s a run, because every figure comes from a VDD
-sweep and a sweep that lands on a false root is run again. The sign-off's
-spec group, with ref and ref_start at seven corners and 30 samples each,
-took 458 s of wall time on 2 cores (2026-12-25, 04:29 UTC).
-
-## wool_comp
-
-On the extracted cells of run X2 (doc/wool_comp.md; tt, one thread), a 15.7 us
-triangle of Vc at 191 mV/us costs 1.25 (N) and 1.29 (P) CPU s per simulated us
-at a 0.5 ns maximum step, and 0.16 and 0.14 s per us at 5 ns. A comp_n or
-comp_p bench run takes 16 s of ngspice alone; each bench has 14 runs (seven
-corners, two ends of the threshold range), and each offset deck 60 runs of
-0.8 s. The whole `signoff run` took 14 min 8 s of wall time on this machine
-with everything else running beside it (2026-12-25, commit f46d4c9).
-
-## wool_v2i
-
-On run V1's extraction (doc/wool_v2i.md; tt, one thread) the 10 us transient
-of the v2i bench costs 1.03 CPU s per simulated us at a 2 ns maximum step and
-0.40 s per us at 5 ns. A whole v2i run takes 28.7 s of ngspice, against the
-plan's aim of 10 s for a block bench: the six ten-point DC sweeps at three
-supplies take about two thirds of it. The bench has 14 runs, the offset deck
-60 of 1.0 s, and the v2i_cvc command 14 short AC runs. `.ci/run` at commit
-cdc9a1d took 1293 s of wall time in all, of which the spec group 1027 s.
-
-## wool_vco
-
-The converter's benches run on its schematic (no layout yet). `.ci/run` on a
-clean clone of main at commit 2aeec7b, `HOME` empty, on this machine's 8
-cores, took **2335 s** (38.9 min): pytest and the builds about 4 min, drc,
-lvs and pex 1 min, the spec group 1657 s and the faults 519 s
-(2026-12-25, 13:59 to 14:38 UTC). Each command bench prints the CPU seconds
-of its ngspice runs (`cpu_s`) and of its transient points per simulated
-microsecond on one core (`tran_cpu_s_per_us`); from that run:
-
-| bench | runs in CI | CPU s a run (seven corners) | in all | transient CPU s per simulated us |
-|---|---:|---|---:|---|
-| transfer | 7 | 142.6 to 207.5 | 1163 | 0.98 to 1.39 |
-| drift | 7 | 196.9 to 219.3 | 1437 | 1.57 to 2.02 |
-| supply | 7 | 99.6 to 131.2 | 781 | 1.69 to 2.14 |
-| dac | 7 | about 3 | about 21 | - |
-| vco_start | 7 | 294 at tt (two ramps, 451 us simulated) | about 2060 | 0.65 (50 ns steps) |
-| faults timing_array_half, v2i_resistor_half | 2 x 7 transfer runs | as transfer | about 2330 | - |
-| fault pnp_ratio_4_drift (make drift-applied-tt) | 2 drift runs, older set | 224 at fs_hot | about 450 | - |
-
-The transient points cost 1.0 to 2.1 CPU s per simulated us: the whole
-converter (about 1900 devices, 140 resistor subcircuits) at 5 to 10 ns steps
-in the windows round each latch edge. A transfer run simulates 1.5 periods at
-seven Vin points (the pair and five more, or three when the pair's code is
-kept), about 150 us.
-
-The vco_start figure is one run of the tt deck alone under `/usr/bin/time`
-(294 s of user CPU, 295 s of wall time) after that CI run; the others are the
-benches' own `cpu_s` in it.
-
-**After the tolerance change** (commits b97dfdd and 6d5d7cc: `reltol=3e-4`
-in the point decks, `trtol=1 reltol=1e-4` in vco_start) the benches' own
-`cpu_s` in runs T2, U3 and D2 (doc/wool_vco.md; seven corners in parallel,
-other jobs beside them) came to 1195 CPU s for transfer, 1758 for drift and
-1196 for supply (of which 492 at sf_cold, where a point ran again); the tt
-vco_start deck alone took 494 s of user CPU (294 before). The converter's
-benches and faults are then about 1195 + 1758 + 1196 + 3460 (vco_start) +
-2390 + 470 = 10 500 CPU s, about 22 minutes on 8 cores and 88 on two.
-`.ci/run` on a clean clone of main at commit 381ac48 with a copy of
-`shared/` beside it, `HOME` empty, alone on this machine's 8 cores, took
-**2868 s** (47.8 min; 2026-12-25, 19:49 to 20:37 UTC): the spec group 2098 s,
-the faults 614 s; lock PASS, SIGNOFF OPEN, exit code 0, with the figures of
-runs T2, U3, U5 and S2.
-
-**Two cores.** Before that change the converter's benches and faults in CI
-came to about 8200 CPU s, about 69 minutes on two cores; after it about
-10 500, about 88 minutes. The blocks' benches come on top (the spec group of
-commit 5d0e9c3 took 753 s of wall time on these 8 cores; its CPU time was
-not measured). The projection passes 50 minutes, and on a two-core machine
-CI would not end within 60. The largest shares are vco_start (about 3460
-CPU s), the two full_scale faults (about 2390), which can catch nothing
-until full_scale is met on the clean design, and drift (1758). It is not a
-row of `signoff/pending`, which may hold only the locked rows, narrowed, and
-`tool:` rows (a row of its own failed the sign-off's lock check in CI); it
-stays open here and in the closing note of issue 12.
+The figure is ngspice's own `Transient analysis time`, from one run of `make
+cost` on 2026-12-25 with two runs at once and other jobs beside them. A
+repeat of dr11 and vi_only gave 95.28 s and 1.23 s. The new partition cuts
+the resistor cost about 21 times, and with the assumed 512 transistors the
+transistors take most of the time.
