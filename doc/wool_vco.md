@@ -482,10 +482,23 @@ needs steps of 10 ns or less at the latch edges.
   share differs between 0.5 and 1.0 V), trimmed_accuracy at ff_cold and
   sf_cold (the top code's window is short with R low), supply_sensitivity at
   ff_hot and fs_hot (Vc's swing shrinks at 1.62 V, 125 C), vco_start at
-  ff_cold and fs_hot (false roots of the resistor model in wool_comp_p's
-  load string); drift reads the window's TC against a flat R in the
+  ff_cold and fs_hot (false roots of the resistor model in the comparators'
+  load strings); drift reads the window's TC against a flat R in the
   sign-off's set (a `tool:` row; `make drift-applied` meets it).
 - Every row still wants wool_vco's layout and its extraction; eq. (6) then
   takes the extraction's lines on `vc`.
-- The faults timing_array_half and v2i_resistor_half can catch nothing in
-  the sign-off's check until full_scale is met on the clean design.
+- The faults timing_array_half and v2i_resistor_half run against the own row
+  vco_full_scale_tt and are caught (doc/ci.md). full_scale itself still
+  fails at ss_cold and ss_hot on the clean design.
+- The time step of the transient points misses 0.05 % at ss_cold and ff_hot
+  (run Y5, above).
+- In the power-up runs of P1 the latch (q, qb) often changes state within one
+  step of 3 to 6 ns while both comparator outputs are low and Vc is still up
+  to 8 mV short of the threshold, and q and qb then ring by 0.01 V from step
+  to step. At tt from 10 to 216 us only 16 of 44 top turns and 1 of 44
+  bottom turns went through a comparator output. With both inputs low both
+  latch states hold, and no circuit path flips it, so this looks like the
+  integration. It may set the period jitter of about 1 % seen there and the
+  1 % fall of f from 61 to 140 us at tt while Iw, Vref2, the window and the
+  bias outputs hold within 0.003 %. It is not yet understood, and it bears
+  on every f figure of the converter's benches.
