@@ -78,8 +78,8 @@ in doc/sizing.md.
      - Each bench has a ceiling a run, and CI prints its own wall time and
        CPU seconds.
      - ``.ci/run`` (last two lines ``ci: cpu`` and ``ci: wall time``) and
-       doc/ci.md, whose table by bench and fault (run C2) shows each
-       converter bench at four to eight times its ceiling; see DR17
+       doc/ci.md, whose table by bench and fault (run C2) shows a transfer,
+       drift and supply run at three to four times its ceiling; see DR17
    * - DR7
      - The PTAT op-amp's offset moves f by 0.84 % per mV in a flat window,
        so a 4/2 lvt input pair alone gives a sigma of 2.3 % against the 1 %

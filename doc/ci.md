@@ -18,7 +18,44 @@ run), else by the step that it or an ancestor names. A process that lives
 under a second is missed, and so is the last second of each. Those go to the
 line "not sampled", the total less the sum.
 
-RUN_TABLE
+Run C2 is `taskset -c 0,1 bash .ci/run` on a clean clone of main at commit
+f40a2e9 with a copy of `shared/` beside it, `HOME` empty and `CI=true`, on two
+cores of this machine with nothing else on them (2026-12-26, 03:56 to
+05:29 UTC). It took **10,420 CPU s** and 5,595 s of wall time. Run C1 is the
+same on all eight cores at commit 6ee4f14, before the vco_start and
+comparator changes, with other jobs on the machine (15,433 CPU s). Issue 17
+counted 17,135 CPU s at commit c5126e4.
+
+| part | CPU s, C2 | CPU s, C1 | a run in C2 |
+|---|---:|---:|---|
+| bench vco_start | 3,301 | 3,779 | 337 to 672 s a corner (its `cpu_s`) |
+| bench drift | 1,104 | 1,392 | about 158 s a corner |
+| bench transfer | 868 | 1,040 | about 124 s a corner |
+| bench supply | 763 | 842 | about 109 s a corner |
+| bench comp_n | 644 | 2,182 | 14 runs, about 46 s each |
+| bench ref | 602 | 631 | 37 runs (30 of them samples), about 16 s each |
+| bench comp_p | 470 | 1,568 | 14 runs |
+| bench comp_n_vos | 384 | 1,082 | 60 runs |
+| fault pnp_ratio_4_drift, planted | 348 | 392 | `make drift-applied-tt` |
+| bench v2i | 341 | 412 | 14 runs |
+| bench comp_p_vos | 269 | 805 | 60 runs |
+| bench ref_start | 237 | 231 | 37 runs |
+| pnp_ratio_4_drift's clean run | 206 | 215 | `make drift-applied-tt` on a clean copy |
+| fault v2i_resistor_half | 110 | 123 | transfer at tt |
+| fault timing_array_half | 98 | 116 | transfer at tt |
+| the sampler of this table | 42 | 46 | |
+| signoff drc, lvs, pex and the rest | 65 | 79 | |
+| pytest | 32 | 32 | its Magic builds fall under "not sampled" |
+| make figures, sizing-check, GDS | 52 | 48 | |
+| fault pnp_ratio_4, planted | 23 | 27 | ref at tt |
+| bench dac, v2i_vos, v2i_cvc | 50 | 92 | |
+| structure check | 3 | 3 | |
+| not sampled | 409 | 293 | |
+
+The C1 figures ran beside other jobs, which inflates CPU time, so the
+difference between the columns is not all the changes' doing. The benches'
+own `cpu_s` agree with the samples: vco_start's seven runs printed 3,303 CPU
+s in C2 against 3,301 sampled.
 
 ## What was cut
 
@@ -74,11 +111,36 @@ measurement:
 
 ## What remains
 
-REMAINS
+The run is still above 6,000 CPU s, so `brief:ci:cpu_s` stays listed with
+C2's figure. What is left, and the change that takes it:
+
+- **The converter's benches on the schematic top** (vco_start, drift,
+  transfer, supply and the two converter faults, 6,244 CPU s in C2). About
+  1,900 devices and 181 res_xhigh_po subcircuits, each with behavioural
+  sources, whose models take most of each transient's CPU (Resistor
+  partitions, below). The redraw of wool_ref and wool_v2i (issue 19)
+  cuts their 70 resistor devices to at most 22, the rebuilt comparators
+  (issue 18) their 36 load units, and the issue that lays out the top writes
+  its benches' CPU table and shapes them before adding them. vco_start is
+  bound by wool_ref's settling at ff_hot (67 us), and a faster start-up of
+  wool_ref would move its windows earlier. Mending the time-step miss at
+  ss_cold and ff_hot would cost about 1.6 times on the point decks.
+- **The comparators' benches** (comp_n, comp_p and their offset decks, 1,767
+  CPU s). Their DC points on the extracted cells cost about 35 ms each,
+  which the resistor loads set. The rebuild with MOS loads (issue 18) takes
+  this part.
+- **wool_ref's benches** (ref and ref_start, 839 CPU s), and the PNP faults
+  (577 CPU s). The ref bench sweeps VDD at seven temperatures in each of 37
+  runs. Issue 19's redraw, with at most 12 resistor devices, takes this.
+- **wool_v2i's benches** (v2i, v2i_vos and v2i_cvc, 367 CPU s), also issue 19.
 
 ## Two cores
 
-TWO_CORES
+Run C2 took 5,595 s (93 minutes) of wall time on two cores, within the
+120 minutes after which a submission does not land, but not within the 60
+minutes that CI must hold to. Its spec group took 4,726 s and its faults
+670 s. The two-core time falls below an hour only near 6,000 CPU s, and the
+parts above show where that must come from.
 
 ## Resistor partitions
 

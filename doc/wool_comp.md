@@ -74,8 +74,10 @@ Both pass drc, lvs and pex in the sign-off, and `checks/structures.py`
 - 1.62 and 1.98 V at the corner's temperature;
 - -40, -10, 27, 60, 90 and 125 C at the corner's supply.
 
-Each pass first finds the DC threshold: a 1 mV sweep over +-60 mV, then a
-10 uV sweep over +-1 mV of the first crossing of VDD/2 at out. It then ramps Vc
+Each pass first finds the DC threshold where out crosses VDD/2, in three
+sweeps: 2 mV steps over +-60 mV (+-10 mV of the corner's threshold in the
+eight supply and temperature passes), then 100 uV steps over +-1.2 mV and
+10 uV steps over +-150 uV of the crossing before. It then ramps Vc
 from 30 mV before that threshold at the converter's slope: 191 mV/us at
 Vin = 1.0 V, and 95 mV/us at Vin = 0.5 V. td runs from Vc crossing the
 threshold to out crossing VDD/2. A share is 4 td f x 100 in %, with f at 200
@@ -272,9 +274,16 @@ periods (15.7 us), on X2's extraction at tt, with one thread:
 | N | 1.25 CPU s per simulated us | 0.16 s per us |
 | P | 1.29 s per us | 0.14 s per us |
 
-A comp_n run of the bench takes 16 s of ngspice on one core. That run has ten
-transients of 0.3 to 0.5 us, one of 7.9 us, and the DC sweeps. An offset run
-takes 0.8 s.
+A comp_n run has ten transients of 0.3 to 0.5 us, one of 7.9 us, and the DC
+sweeps, whose points cost about 35 ms each on the extraction and were most of
+its CPU. With one sweep of 1 mV steps and one of 10 uV steps the tt run at
+Vref1 0.71 V took 124.4 CPU s, and with the three sweeps 43.8 s
+(2026-12-26, the same machine at the same time). In run C2 (doc/ci.md) the
+14 comp_n runs took 644 CPU s, the 14 comp_p runs 470 s and the 60 runs of
+each offset deck 384 and 269 s. The thresholds moved by at most 10 uV, the
+last sweep's step, against run C1 with the old sweeps, and no row changed
+its verdict. comp_vth_supply moved by up to 9 uV (0.0297 to 0.0205 mV for
+the N cell at ss_hot) and the shares by at most 0.005 percentage points.
 
 ## Open
 
