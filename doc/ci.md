@@ -67,11 +67,12 @@ measurement:
   52 us after the 20 us ramp (run P1, doc/wool_vco.md). The first window now
   starts 80 us after the 1 us ramp and 65 us after the 20 us ramp, 13 us after
   that settling, in place of 100 us, and the two ramps simulate 196 and
-  200 us in place of 216 and 235 us (12 % less). The deck prints its own `cpu_s`
-  through `benches/ngspice_cpu.py`. Run S3 (the new windows, seven corners
-  at once on this machine, 2026-12-26) took 3,499 CPU s by those figures,
-  against 3,779 s for the old windows in run C1 under a heavier load. The
-  row's figures are unchanged (doc/wool_vco.md).
+  200 us in place of 216 and 235 us (12 % less). The deck prints its own
+  `cpu_s` through `benches/ngspice_cpu.py`. Run S3 (the new windows, seven
+  corners at once on this machine, 2026-12-26) took 3,499 CPU s by those
+  figures and run C2 3,303 s, against 3,779 s for the old windows in run C1
+  under a heavier load. The row's verdicts are those of run S2
+  (doc/wool_vco.md).
 - **Faults at one corner.** Each spec fault now runs against a row of our own
   at tt that repeats its binding row's figure and limits there
   (`vco_full_scale_tt` for timing_array_half and v2i_resistor_half,
