@@ -259,6 +259,29 @@ settle to 211.3 and 212.1 kHz (code 32), within 0.4 %.
 | sf_cold | 311.29 / 310.76 | 310.27 / 310.97 |
 | fs_hot | 139.89 / 139.88 | stops after 137.9 us |
 
+**vco_start (run S3).** The windows placed after run P1, 80 and 130 us
+after the 1 us ramp and 65 and 115 us after the 20 us ramp (`signoff sim
+signoff/wool.toml vco_start --schematic`, 2026-12-26, commit 53c4c3d; run C2
+at commit f40a2e9 gave the same figures). 1 at the same five corners as S2.
+At ff_cold the 1 us ramp stops at 141.8 us on "timestep too small", and at
+fs_hot fout stops after 91 us on the 20 us ramp, with a singular matrix at
+wool_comp_p's rn16.
+
+| corner | 1 us ramp: f over the two windows (kHz) | 20 us ramp (kHz) | CPU s |
+|---|---|---|---:|
+| tt | 213.05 / 211.42 | 211.25 / 211.92 | 431.5 |
+| ss_cold | 177.15 / 178.12 | 177.23 / 177.95 | 382.0 |
+| ss_hot | 143.33 / 143.55 | 143.32 / 143.79 | 320.1 |
+| ff_cold | run stopped at 141.8 us | 311.59 / 309.93 | 657.1 |
+| ff_hot | 252.94 / 252.29 | 253.98 / 252.06 | 410.3 |
+| sf_cold | 311.21 / 310.48 | 310.98 / 311.21 | 697.6 |
+| fs_hot | 139.90 / 139.91 | fout stops after 91 us | 600.4 |
+
+The two windows agree within 0.77 % wherever the run goes on (tt, 1 us
+ramp; 0.76 % at ff_hot, 20 us ramp) and the ramps within
+0.5 %. The larger gap at tt than in S2 (0.55 %) fits the slow fall of f
+from 61 us on that run P1 saw at tt (Open, below).
+
 Run S1 (the deck before commit b97dfdd, ngspice's default tolerances) gave
 1 only at tt and fs_hot. In its ss_hot run of the 1 us ramp the latch sat
 with q and qb at 0.74 V and both comparator outputs low. A rerun of that
