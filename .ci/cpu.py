@@ -143,7 +143,7 @@ def parent(rows, starts, key):
 # ---- the table ----------------------------------------------------------------
 
 RUN_PATH = re.compile(r"/build/signoff/[^/]+/(?:(faults)/([^/]+)/run/)?(spec|[a-z]+)/?([^/]*)")
-COPY = re.compile(r"/var/tmp/(signoff-[A-Za-z0-9_]+)/")
+COPY = re.compile(r"/(signoff-[A-Za-z0-9_]{8})/")   # a fault's copy, as tempfile names it
 STEPS = (("pytest", "pytest"), ("sizing/", "make sizing-check"), ("signoff extract", "make figures"),
          ("benches/res_array_r.py", "make figures"), ("benches/mim_array_c.py", "make figures"),
          ("benches/pnp_dvbe.py", "make figures"), ("benches/ref_iptat.py", "make figures"),
@@ -196,7 +196,7 @@ def label(rows, starts, key, copies):
 
 def copy_names(runs):
     """{copy folder: label} from the sign-off's fault logs, whose .cmd files
-    start with 'cd /var/tmp/signoff-.../main': faults/clean-*.log.cmd for a
+    start with 'cd TMPDIR/signoff-XXXXXXXX/REPO': faults/clean-*.log.cmd for a
     command fault's clean run, faults/FAULT/*.log.cmd for a fault's own."""
     out = {}
     for cmd in sorted(Path(runs).glob("*/faults/**/*.log.cmd")):

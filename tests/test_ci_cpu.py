@@ -83,22 +83,22 @@ def test_labels_of_runs_faults_copies_and_steps(tmp_path):
     runs = tmp_path / "signoff"
     cmd = runs / "wool" / "faults" / "pnp_ratio_4_drift" / "run.log.cmd"
     cmd.parent.mkdir(parents=True)
-    cmd.write_text("cd /var/tmp/signoff-abc/main && bash -c 'make drift-applied-tt'\n")
+    cmd.write_text("cd /scratch/signoff-abc12_xy/wool && bash -c 'make drift-applied-tt'\n")
     clean = runs / "wool" / "faults" / "clean-1234.log.cmd"
-    clean.write_text("cd /var/tmp/signoff-def/main && bash -c 'make drift-applied-tt'\n")
+    clean.write_text("cd /scratch/signoff-def34_zw/wool && bash -c 'make drift-applied-tt'\n")
     w = "/r/build/signoff/wool"
     lines = [sample(10, 1, 1, "/r", cmd="bash .ci/run"),
              sample(11, 10, 2, "/r", cmd="python3 -m pytest -q tests"),
-             sample(12, 11, 30, "/tmp/x", cmd="magic -dnull"),
+             sample(12, 11, 30, "/scratch/x", cmd="magic -dnull"),
              sample(13, 10, 4, "/r", cmd="signoff run signoff/wool.toml"),
              sample(14, 13, 50, f"{w}/spec/ref/tt", cmd="ngspice -b ref.sp"),
              sample(15, 13, 3, "/r", sdir=f"{w}/spec/transfer/tt", cmd="python3 benches/vco.py"),
              sample(16, 15, 100, f"{w}/spec/transfer/tt/p", cmd="ngspice -b p.sp"),
              sample(17, 13, 200, f"{w}/faults/clean-spec/run/spec/transfer/tt", cmd="ngspice"),
              sample(18, 13, 70, f"{w}/faults/timing_array_half/run/spec/transfer/tt", cmd="ngspice"),
-             sample(19, 13, 60, "/var/tmp/signoff-abc/main/build/drift_applied/tt", cmd="ngspice"),
-             sample(20, 13, 55, "/var/tmp/signoff-def/main/build/drift_applied/tt", cmd="ngspice"),
-             sample(21, 13, 5, "/var/tmp/signoff-zzz/main", cmd="magic"),
+             sample(19, 13, 60, "/scratch/signoff-abc12_xy/wool/build/drift_applied/tt", cmd="ngspice"),
+             sample(20, 13, 55, "/scratch/signoff-def34_zw/wool/build/drift_applied/tt", cmd="ngspice"),
+             sample(21, 13, 5, "/scratch/signoff-zzzzzzzz/wool", cmd="magic"),
              sample(22, 13, 9, f"{w}/pex/wool_ref", cmd="magic")]
     path = tmp_path / "samples.tsv"
     path.write_text("\n".join(lines) + "\n")
