@@ -64,8 +64,9 @@ repeat 9
   end
   * The threshold comes from three sweeps of 2 mV, 100 uV and 10 uV steps,
   * each over two steps of the one before round its crossing.  The DC points
-  * are most of the bench's CPU, and this takes 67 of them where one sweep of
-  * 1 mV and one of 10 uV over +-1 mV took 322.
+  * are most of the bench's CPU, and this takes 117 of them (67 in the
+  * supply and temperature passes) where one sweep of 1 mV and one of 10 uV
+  * over +-1 mV took 322.
   dc vc $&const.lo $&const.hi 0.002
   meas dc vth0 when v(out)=$&const.vh cross=1
   let const.lo = vth0 - 0.0012
