@@ -57,6 +57,15 @@ difference between the columns is not all the changes' doing. The benches'
 own `cpu_s` agree with the samples: vco_start's seven runs printed 3,303 CPU
 s in C2 against 3,301 sampled.
 
+Run C3 is the same as C2 on all eight cores, alone on the machine, at commit
+b139755, which differs from f40a2e9 in documents, comments and tests only
+(2026-12-26, 05:32 to 06:09 UTC). It took **11,070 CPU s** and 2,202 s of
+wall time, with the same verdicts. Seven runs at once cost more CPU than two:
+drift 1,361 against 1,104 s, transfer 1,083 against 868 s and vco_start
+3,426 against 3,301 s. So the 11,000 CPU s that issue 17 asks for is met on
+two cores and missed by 70 s on eight, where the 17,135 of c5126e4 was
+counted.
+
 ## What was cut
 
 The changes of issue 17, in the order the issue gives, each with its
@@ -113,7 +122,14 @@ measurement:
 ## What remains
 
 The run is still above 6,000 CPU s, so `brief:ci:cpu_s` stays listed with
-C2's figure. What is left, and the change that takes it:
+the figures of C2 and C3. Two levers are left within today's blocks. The 30
+mismatch samples of the ref bench each run all seven temperatures, though
+only ref_window at the corner is judged on them. A sample's header sets
+`MC_MM_SWITCH=1`, which a source in the deck could carry into its control
+block, and six of seven temperatures of 30 runs of about 16 s would save
+about 400 CPU s (an estimate, not run). The comparator
+benches' pass 0 could start within 20 mV of ref in place of 60 mV, about
+40 s. What is left beyond them, and the change that takes it:
 
 - **The converter's benches on the schematic top** (vco_start, drift,
   transfer, supply and the two converter faults, 6,244 CPU s in C2). About
