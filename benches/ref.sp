@@ -8,6 +8,9 @@ xload iw t1 t2 t3 t4 t5 t6 t7 vref2 0 wool_res_array
 vbp ibp 0 0.6
 vbn ibn 0 0.6
 vbv ibv 0 0.6
+* the sign-off sets MC_MM_SWITCH to 1 in a mismatch sample
+.param MC_MM_SWITCH=0
+vmc mc 0 {MC_MM_SWITCH}
 
 * The start-up latch and the core's zero-current state give the DC solution more than one
 * root, so every point starts from the running core, by gmin stepping (a Newton start
@@ -66,34 +69,39 @@ set vhigh = $&vhigh
 echo supply $vlow $vmid $vhigh
 
 * TEMPERATURE
-* at the corner's supply; 27 C first, as the reference
+* at the corner's supply; 27 C first, as the reference.  A mismatch sample is
+* judged on ref_window alone, so it skips this part.
+let sample = v(mc)[0]
+set sample = $&sample
 set worst = 0
 set temp_bad = 0
-foreach t 27 -40 -10 60 90 125
-  option temp = $t
-  dc vdd 1.62 1.98 0.18
-  let window = v(iw) - v(vref2)
-  if (vecmin(window) lt 0) | (vecmax(window) gt 1)
-    dc vdd 1.98 1.62 -0.18
+if $sample eq 0
+  foreach t 27 -40 -10 60 90 125
+    option temp = $t
+    dc vdd 1.62 1.98 0.18
     let window = v(iw) - v(vref2)
-  end
-  if (vecmin(window) lt 0) | (vecmax(window) gt 1)
-    dc vdd 1.62 1.98 0.02
-    let window = v(iw) - v(vref2)
-  end
-  if (vecmin(window) lt 0) | (vecmax(window) gt 1)
-    set temp_bad = 1
-  end
-  meas dc wt find window at=$vnom
-  if $t eq 27
-    set v27 = $&wt
-  else
-    let dt = $t - 27
-    let serr = (wt * (1 + $tc1 * dt + $tc2 * dt * dt) / $v27 - 1) * 100
-    let err = abs(serr)
-    echo T $t err $&serr
-    if err > $worst
-      set worst = $&err
+    if (vecmin(window) lt 0) | (vecmax(window) gt 1)
+      dc vdd 1.98 1.62 -0.18
+      let window = v(iw) - v(vref2)
+    end
+    if (vecmin(window) lt 0) | (vecmax(window) gt 1)
+      dc vdd 1.62 1.98 0.02
+      let window = v(iw) - v(vref2)
+    end
+    if (vecmin(window) lt 0) | (vecmax(window) gt 1)
+      set temp_bad = 1
+    end
+    meas dc wt find window at=$vnom
+    if $t eq 27
+      set v27 = $&wt
+    else
+      let dt = $t - 27
+      let serr = (wt * (1 + $tc1 * dt + $tc2 * dt * dt) / $v27 - 1) * 100
+      let err = abs(serr)
+      echo T $t err $&serr
+      if err > $worst
+        set worst = $&err
+      end
     end
   end
 end
@@ -110,10 +118,14 @@ if $corner_bad eq 0
 else
   echo ref: three sweeps at the corner left 0 to 1 V, so its figures are not printed
 end
-if $temp_bad eq 0
+if $sample ne 0
+  echo ref: a mismatch sample, so ref_window_tc is not measured
+end
+if ($temp_bad eq 0) & ($sample eq 0)
   let ref_window_tc = $worst
   print ref_window_tc
-else
+end
+if $temp_bad ne 0
   echo ref: three sweeps at a temperature left 0 to 1 V, so ref_window_tc is not printed
 end
 .endc
