@@ -66,6 +66,12 @@ drift 1,361 against 1,104 s, transfer 1,083 against 868 s and vco_start
 two cores and missed by 70 s on eight, where the 17,135 of c5126e4 was
 counted.
 
+Run C4 is the same as C3 at commit 81db55d, where the ref bench's mismatch
+samples skip the temperature sweeps (below), 2026-12-26, 06:11 to 06:45 UTC.
+It took **9,976 CPU s** and 2,042 s of wall time, with every figure equal to
+C3's. The ref bench fell from 602 to 159 CPU s. The two-core wall time was
+measured only in C2, before that change.
+
 ## What was cut
 
 The changes of issue 17, in the order the issue gives, each with its
@@ -107,6 +113,11 @@ measurement:
   a session (`built` in `tests/conftest.py`), which saves 3.7 CPU s. The
   builds of `make` take about 15 s, the sizing check 14 s and the figures
   21 s (run C1).
+- **The ref bench's mismatch samples.** Only ref_window is judged on a
+  sample, so a sample now sweeps VDD at the corner's temperature only. The
+  deck reads the sample from `MC_MM_SWITCH`, which the sign-off sets to 1
+  there. Samples 1 and 2 gave the same ref_window to the last digit, and the
+  bench fell from 602 CPU s (C3) to 159 s (C4).
 - **The comparators' threshold search.** The comparator benches were the
   largest part after vco_start (comp_n, comp_p and their offset decks, 5,637
   CPU s in run C1), and most of it was DC points, about 35 ms each. The
@@ -122,14 +133,9 @@ measurement:
 ## What remains
 
 The run is still above 6,000 CPU s, so `brief:ci:cpu_s` stays listed with
-the figures of C2 and C3. Two levers are left within today's blocks. The 30
-mismatch samples of the ref bench each run all seven temperatures, though
-only ref_window at the corner is judged on them. A sample's header sets
-`MC_MM_SWITCH=1`, which a source in the deck could carry into its control
-block, and six of seven temperatures of 30 runs of about 16 s would save
-about 400 CPU s (an estimate, not run). The comparator
-benches' pass 0 could start within 20 mV of ref in place of 60 mV, about
-40 s. What is left beyond them, and the change that takes it:
+the figures of C2 and C4. One small lever is left within today's blocks:
+the comparator benches' pass 0 could start within 20 mV of ref in place of
+60 mV, about 40 s. What is left beyond it, and the change that takes it:
 
 - **The converter's benches on the schematic top** (vco_start, drift,
   transfer, supply and the two converter faults, 6,244 CPU s in C2). About
@@ -146,8 +152,8 @@ benches' pass 0 could start within 20 mV of ref in place of 60 mV, about
   CPU s). Their DC points on the extracted cells cost about 35 ms each,
   which the resistor loads set. The rebuild with MOS loads (issue 18) takes
   this part.
-- **wool_ref's benches** (ref and ref_start, 839 CPU s), and the PNP faults
-  (577 CPU s). The ref bench sweeps VDD at seven temperatures in each of 37
+- **wool_ref's benches** (ref and ref_start, 377 CPU s in C4), and the PNP
+  faults (577 CPU s in C2). The ref bench sweeps VDD at seven temperatures in each of 37
   runs. Issue 19's redraw, with at most 12 resistor devices, takes this.
 - **wool_v2i's benches** (v2i, v2i_vos and v2i_cvc, 367 CPU s), also issue 19.
 

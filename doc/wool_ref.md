@@ -93,7 +93,10 @@ run logs. The CI run of the closing commit prints the sign-off's own figures.
 | Iw (nA) | | 349 | 275 | 345 | 372 | 468 | 371 | 351 |
 
 Over 30 mismatch samples at tt, ref_window_sigma is 0.0188 against 0.005, and
-ref_start_mc is 1 in every sample. The temperature rows are the same at the
+ref_start_mc is 1 in every sample. A mismatch sample of the ref bench sweeps
+VDD at the corner's temperature only, because ref_window is the one figure
+judged on it. The deck reads the sample from `MC_MM_SWITCH`, which the
+sign-off sets to 1 there. The temperature rows are the same at the
 cold and hot corner of one process, because the sweep runs inside the deck.
 
 The error of the window against r(T) at tt runs +0.49 % at -40 C, +0.28 % at
