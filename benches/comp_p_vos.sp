@@ -1,24 +1,28 @@
 wool_comp_p offset bench: the DC threshold less ref, for the mismatch samples
-* The same sweeps as benches/comp_p.sp at the corner: 2 mV steps over +-60 mV,
-* then 100 uV steps over +-1.2 mV and 10 uV steps over +-150 uV of the first
-* crossing of out through VDD/2.
+* The sweeps of benches/comp_p.sp at the corner and at the bias of its Vin = 1.0 V
+* ramp: 2 mV steps over +-60 mV, then 100 uV steps over +-1.2 mV and 10 uV steps
+* over +-150 uV of the first crossing of out through VDD/2.
+.include $ROOT/benches/conditions.inc
 .param vref = 0.4
 vdd vdd 0 {vdd}
 vr ref 0 {vref}
 vc vc 0 {vref}
-iib 0 ib 160n
+iib 0 ib {ib_ratio * vin_fs / ib_r + ib_floor}
 xdut vdd 0 vc ref ib out wool_comp_p
-cl out 0 2.373f
+cl out 0 {c_load}
+btemp tk 0 v=temper
 .option method=gear
 
 .control
 setplot const
-foreach name vh vref lo hi vth
+foreach name vh vref ibt lo hi vth
   let $name = 0
 end
 op
 let const.vh = v(vdd) / 2
 let const.vref = v(ref)
+let const.ibt = const.ib_ratio * const.vin_fs / const.ib_r + const.ib_floor * (v(tk) + 273.15) / const.ib_tnom
+alter iib dc = $&const.ibt
 let const.lo = const.vref - 0.06
 let const.hi = const.vref + 0.06
 dc vc $&const.lo $&const.hi 0.002

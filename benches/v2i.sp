@@ -2,17 +2,17 @@ wool_v2i bench: copy ratios, match, leakage, supply current, switch charge
 * Vc is held by vcs at vhold (0.38 or 1.13 V, the ends of its swing).  A ratio
 * is I R / Vin, where R is the extracted string as seen from vr: 0.5 uA forced
 * into vr with Vin = 0, so that the op-amp shuts the driver off.
-* ib: a bench source stands in for wool_ref's ib_v2i: 160 nA at 27 C, and PTAT
-* as that port is (160 nA x T / 300.15 K).
+* ib: a bench source stands in for wool_ref's ib_v2i, PTAT as that port is.
 * Switch charge: C dV is the timing array's 5.264 pF (the extraction included)
 * times the nominal window of 0.478 V (sizing/design.json, full_scale).
+.include $ROOT/benches/conditions.inc
 .param vhold = 0.75
 vdd vdd 0 {vdd}
 vin vin 0 0.5
 vcs vc 0 {vhold}
 vs1 s1 0 {vdd}
 vs2 s2 0 0
-iib 0 ib 160n
+iib 0 ib {ib_v2i}
 ifr 0 vr 0
 xdut vdd 0 vin vc s1 s2 ib vr wool_v2i
 * the simulator's temperature as a voltage
@@ -36,7 +36,7 @@ op
 let const.vnom = v(vdd)
 let const.tcorner = v(tk)
 let const.vhold = v(vc)
-let const.ibt = 160e-9 * (const.tcorner + 273.15) / 300.15
+let const.ibt = const.ib_v2i * (const.tcorner + 273.15) / const.ib_tnom
 alter iib dc = $&const.ibt
 
 * R: 0.5 uA into vr, Vin at 0 so the driver is off

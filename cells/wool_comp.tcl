@@ -1,108 +1,114 @@
 namespace eval wool_comp {
     # DEVICE TABLE
-    # xschem/wool_comp.py types the schematics out of this table.  In the N
-    # cell o1 falls as vc rises, so M5 turns on at the edge that counts and
-    # its bias copy draws nothing while Vc is below the threshold.
+    # xschem/wool_comp.py types the schematics out of this table.  Rows are
+    # listed bottom to top; pair stands for the input pair.  A row is
+    # {model w l {name drain gate source ...}}, one unit device each, the
+    # body on vdd (pfet) or vss (nfet).
+    # Each preamplifier load is a diode of two units against one
+    # cross-coupled unit, which doubles a diode's gain and keeps the swing
+    # small.  M5 copies the second stage's mirror diode x, so that o1 trips
+    # at x's level and both mirror halves see the same drain voltage at
+    # every supply; its source load MS is off while Vc waits.
     variable table {
         n {
-            main {
-                bias {-flavour nfet_01v8_lvt -w 2 -l 4 -ratio {1 6 6} -b vss}
-                     {s vss d_in ib d_out0 s1 d_out1 s2}
-                load {-flavour pfet_01v8_lvt -w 0.42 -l 0.5 -ratio {1 1} -b vdd}
-                     {s vdd d_in x d_out0 o1}
-            }
-            pair1 {{-flavour n -vt std -w 2 -l 1 -units 2 -b vss}
-                   {ga vc gb ref da a db b s s1 b vss}}
-            res   {{-w 0.35 -l 11.665 -units 18 -per_row 18 -taps {0 9 18} -sub vss}
-                   {t0 a t1 vdd t2 b sub vss}}
-            pair2 {{-flavour n -w 0.42 -l 0.5 -units 2 -b vss}
-                   {ga a gb b da x db o1 s s2 b vss}}
-            singles {
-                M5  pfet_01v8_lvt 0.42 0.5  o2  o1 vdd
-                MS1 nfet_01v8_lvt 2    4    o2  ib vss
-                MS2 nfet_01v8_lvt 2    4    o2  ib vss
-                MS3 nfet_01v8_lvt 2    4    o2  ib vss
-                MIP pfet_01v8     0.84 0.15 o3  o2 vdd
-                MIN nfet_01v8     0.42 0.15 o3  o2 vss
-                MOP pfet_01v8     0.84 0.15 out o3 vdd
-                MON nfet_01v8     0.42 0.15 out o3 vss
+            pair {{-flavour n -vt std -w 1 -l 1 -units 2 -b vss -dpitch 1.6}
+                  {ga vc gb ref da a db b s s1 b vss}}
+            rows {
+                {nfet_01v8_lvt 1 2 {MT1A s1 ib vss MT2A s2 ib vss MB ib ib vss
+                                    MT2B s2 ib vss MT1B s1 ib vss}}
+                pair
+                {cmos {
+                    {nfet_01v8_lvt 1 0.5 {M2A x a s2 M2B o1 b s2}}
+                    {nfet_01v8_lvt 1 2 {MS o2 ib vss}}
+                    {nfet_01v8 0.42 1 {MIN0 o3 o2 vss MIN1 out o3 vss}}
+                } {
+                    {pfet_01v8 0.84 0.15 {MX x x vdd MY o1 x vdd M5 o2 o1 vdd}}
+                    {pfet_01v8 1.68 0.15 {MIP0 o3 o2 vdd MIP1 out o3 vdd}}
+                    {pfet_01v8 0.6 0.15 {MLA1 a a vdd MLA2 a a vdd}}
+                    {pfet_01v8 0.42 0.15 {MXB b a vdd}}
+                    {pfet_01v8 0.6 0.15 {MLB1 b b vdd MLB2 b b vdd}}
+                    {pfet_01v8 0.42 0.15 {MXA a b vdd}}
+                }}
             }
         }
         p {
-            main {
-                nbias {-flavour nfet_01v8_lvt -w 2 -l 4 -ratio {1 1} -b vss}
-                      {s vss d_in ib d_out0 pb}
-                pbias {-flavour pfet_01v8_lvt -w 2 -l 4 -ratio {1 5 5} -b vdd}
-                      {s vdd d_in pb d_out0 s1 d_out1 s2}
-                load  {-flavour nfet_01v8_lvt -w 0.42 -l 0.5 -ratio {2 2} -b vss}
-                      {s vss d_in x d_out0 o1}
-            }
-            pair1 {{-flavour p -vt std -w 2 -l 1 -units 2 -b vdd}
-                   {ga vc gb ref da a db b s s1 b vdd}}
-            res   {{-w 0.35 -l 11.665 -units 18 -per_row 18 -taps {0 9 18} -sub vss}
-                   {t0 a t1 vss t2 b sub vss}}
-            pair2 {{-flavour p -w 0.42 -l 0.5 -units 2 -b vdd}
-                   {ga a gb b da x db o1 s s2 b vdd}}
-            singles {
-                M5  nfet_01v8_lvt 0.42 0.5  o2  o1 vss
-                MS1 pfet_01v8_lvt 2    4    o2  pb vdd
-                MS2 pfet_01v8_lvt 2    4    o2  pb vdd
-                MIP pfet_01v8     0.84 0.15 out o2 vdd
-                MIN nfet_01v8     0.42 0.15 out o2 vss
+            pair {{-flavour p -vt std -w 1 -l 1 -units 2 -b vdd -dpitch 1.6}
+                  {ga vc gb ref da a db b s s1 b vdd}}
+            rows {
+                {nfet_01v8_lvt 1 2 {MB1 ib ib vss MBP pb ib vss MB2 ib ib vss}}
+                {pfet_01v8_lvt 1 2 {MT1A s1 pb vdd MT2A s2 pb vdd MT1B s1 pb vdd MT2B s2 pb vdd
+                                    MPB pb pb vdd MT2C s2 pb vdd MT1C s1 pb vdd MT2D s2 pb vdd
+                                    MT1D s1 pb vdd}}
+                pair
+                {cmos {
+                    {nfet_01v8 0.42 0.15 {MY o1 x vss MX x x vss M5 o2 o1 vss}}
+                    {nfet_01v8 0.84 0.15 {MIN0 o3 o2 vss}}
+                    {nfet_01v8 0.42 0.15 {MIN1 o4 o3 vss MIN2 out o4 vss}}
+                    {nfet_01v8 0.84 0.15 {MXB b a vss MLA1 a a vss MLA2 a a vss MXA a b vss
+                                          MLB1 b b vss MLB2 b b vss}}
+                } {
+                    {pfet_01v8_lvt 1 0.5 {M2B o1 b s2 M2A x a s2}}
+                    {pfet_01v8_lvt 1 2 {MSA o2 pb vdd MSB o2 pb vdd}}
+                    {pfet_01v8 0.84 0.15 {MIP0 o3 o2 vdd MIP1 o4 o3 vdd MIP2 out o4 vdd}}
+                }}
             }
         }
     }
     variable ports {vdd vss vc ref ib out}
-    variable probes {a b x o1 o2 o3 s1 s2}
-    # Trunks from the left: a quiet net (a rail, ref, ib, a tail) between
-    # any two that must not couple (a and b; o1, o2 and out across the gain
-    # of M5 and the inverters), at twice wool_ref's pitch.
-    variable order {a vdd b ref o1 ib o2 vss out s2 x s1 vc pb}
-    variable pitch 2.0
+    # The core's channel from the bottom, and the shift of its upper row.
+    # Each order keeps every strap of one row clear of the other row's and
+    # puts o1, the slowest node, nearest the row that holds most of it.
+    variable channel {
+        n {s2 ib o2 out b o3 a o1 x}
+        p {o1 a o4 b x o3 pb out s2 o2}
+    }
+    variable shift {n 0.8 p -3.3}
+    variable leave {a b s2 ib out pb}
+    variable probes {a b x o1 o2 s1 s2}
+    # trunks from the left, the fast nodes nearest the rows and a and b
+    # apart
+    variable order {vss vdd ib vc ref pb s1 s2 out o4 o3 x a b o2 o1}
 }
 
 proc wool_comp::draw {me flavour} {
-    set keep $wool_block::pitch
-    set wool_block::pitch $wool_comp::pitch
+    set keep [list $wool_block::pitch $wool_block::wire $wool_block::gap]
+    set wool_block::pitch 0.6
+    set wool_block::wire 0.3
+    set wool_block::gap 1.4
     set err [catch {wool_comp::place $me $flavour} msg opts]
-    set wool_block::pitch $keep
+    lassign $keep wool_block::pitch wool_block::wire wool_block::gap
     if {$err} { return -options $opts $msg }
 }
 
 proc wool_comp::place {me flavour} {
     set t [dict get $wool_comp::table $flavour]
-    # One row, from the left where the port trunks stand: pair1 (so vc and
-    # ref are short), its loads, pair2, the second stage's mirror, the single
-    # devices (M5, its bias, the inverters), then the bias mirrors; so a, b,
-    # x, o1 and o2 each join neighbours only.
-    set blocks {}
-    foreach name {pair1 res pair2} {
-        lassign [dict get $t $name] args map
-        if {$name eq "res"} {
-            lappend blocks [wool_block::resistor ${me}_$name $args $map]
-        } else {
-            lappend blocks [wool_block::diffpair ${me}_$name $args $map]
-        }
-    }
-    foreach {name args map} [dict get $t main] {
-        if {$name eq "load"} { lappend blocks [wool_block::mirror ${me}_$name $args $map] }
-    }
-    set kinds {}
-    foreach {name model w l d g s} [dict get $t singles] {
-        set key [list $model $w $l]
-        if {$key ni $kinds} { lappend kinds $key }
-        lappend rows($key) $name $d $g $s
-    }
+    set rows {}
     set k 0
-    foreach key $kinds {
-        lappend blocks [wool_block::singlerow ${me}_row$k {*}$key $rows($key)]
+    foreach row [dict get $t rows] {
+        if {$row eq "pair"} {
+            lassign [dict get $t pair] args map
+            lappend rows [wool_block::pairleft ${me}_pair $args $map]
+            continue
+        }
+        if {[lindex $row 0] eq "cmos"} {
+            set sides {}
+            foreach groups [lrange $row 1 2] {
+                set list {}
+                foreach group $groups {
+                    lassign $group model w l devices
+                    foreach {name d g s} $devices { lappend list [list $name $model $w $l $d $g $s] }
+                }
+                lappend sides $list
+            }
+            lappend rows [wool_block::cmos ${me}_core {*}$sides [dict get $wool_comp::channel $flavour] \
+                $wool_comp::leave [dict get $wool_comp::shift $flavour]]
+            continue
+        }
+        lassign $row model w l devices
+        lappend rows [wool_block::singlerow ${me}_row$k $model $w $l $devices m1]
         incr k
     }
-    foreach {name args map} [dict get $t main] {
-        if {$name ne "load"} { lappend blocks [wool_block::mirror ${me}_$name $args $map] }
-    }
-    wool_block::assemble $me {} $blocks {} $wool_comp::ports $wool_comp::probes \
-        $wool_comp::order 1000.0
+    wool_block::column $me $rows $wool_comp::ports $wool_comp::probes $wool_comp::order
 }
 
 proc wool_comp_n {args} {

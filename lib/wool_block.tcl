@@ -58,10 +58,12 @@ proc wool_block::sub {cell script} {
 
 # One row of single devices of one kind, a dummy at each end, in a guard
 # ring of net BODY.  DEVICES: {name drain gate source ...}.  Drains and
-# sources go down to met3 tracks below the row, gates up to tracks above
-# it; the body's track is tied to the ring.  Returns {box pins}, each pin
-# {net x0 y0 x1 y1}: a track's left end, on met3.
-proc wool_block::devrow {model w l body devices} {
+# sources go down to tracks below the row, gates up to tracks above it; the
+# body's track is tied to the ring.  LAYER is the tracks' metal: m3 (the
+# tracks run out over the ring) or m1 (each track leaves the ring on a met2
+# jumper and ends on a met1 pad left of it).  Returns {box pins}, each pin
+# {net x0 y0 x1 y1}: a track's left end on LAYER.
+proc wool_block::devrow {model w l body devices {layer m3}} {
     set gen sky130_fd_pr__$model
     set top [cellname list self]
     wool::device $gen U_0 0 0 [list w $w l $l m 1 nf 1 guard 0 topc 1 botc 0]
@@ -73,18 +75,16 @@ proc wool_block::devrow {model w l body devices} {
     set geo [wool_mirror::measure $top U_0 $model]
     dict with geo {}
 
-    set margin 1.0
-    set trk $wool_block::pitch
-    set htw [expr {$wool_block::wire / 2.0}]
-    set dw [expr {$dx1 - $dx0}]
-    set P [expr {$dw + 0.6}]
-    set sxl [expr {($sx0 + $sx1) / 2.0 - $dx0}]
-    set sxr [expr {$dw - $sxl}]
-    set sw [expr {($sx1 - $sx0) / 2.0}]
-    set gxc [expr {($gx0 + $gx1) / 2.0 - $dx0}]
-    set diffh [expr {$dy1 - $dy0}]
+    set margin [expr {$layer eq "m1" ? 0.6 : 1.0}]
+    set track $wool_block::pitch
+    set half [expr {$wool_block::wire / 2.0}]
+    set width [expr {$dx1 - $dx0}]
+    set column [expr {$width + 0.6}]
+    set left [expr {($sx0 + $sx1) / 2.0 - $dx0}]
+    set right [expr {$width - $left}]
+    set gate [expr {($gx0 + $gx1) / 2.0 - $dx0}]
 
-    # nets of the two channels, the body's track first
+    # NETS OF THE TWO CHANNELS, THE BODY FIRST
     set low [list $body]
     set high {}
     foreach {name d g s} $devices {
@@ -92,24 +92,37 @@ proc wool_block::devrow {model w l body devices} {
         if {$g ni $high} { lappend high $g }
     }
 
-    # vertical plan, y = 0 at the ring's inner bottom edge
+    # On met1 the body's track stands between the signal tracks of each
+    # channel, so that two nets of a differential pair never run side by side.
+    set quiet {}
+    if {$layer eq "m1"} {
+        set k [expr {[llength $low] / 2}]
+        set low [linsert [lrange $low 1 end] [expr {$k > 0 ? $k - 0 : 0}] $body]
+        if {[llength $high] > 1} {
+            set k [expr {[llength $high] / 2}]
+            set high [linsert $high $k ${body}_gate]
+            lappend quiet ${body}_gate
+        }
+    }
+
+    # VERTICAL PLAN, Y = 0 AT THE RING'S INNER BOTTOM EDGE
     set i 0
-    foreach n $low { set ylo($n) [expr {$margin + $i * $trk}]; incr i }
-    set yM [expr {$margin + ($i - 1) * $trk + $htw + $margin}]
+    foreach n $low { set ylow($n) [expr {$margin + $i * $track}]; incr i }
+    set yM [expr {$margin + ($i - 1) * $track + $half + $margin}]
     set yg0 [expr {$yM + $gy0 - $dy0}]
     set yg1 [expr {max($yM + $gy1 - $dy0, $yg0 + 0.38)}]
     set i 0
-    foreach n $high { set yhi($n) [expr {$yg1 + $margin + $htw + $i * $trk}]; incr i }
-    set Ytop [expr {$yg1 + $margin + ($i - 1) * $trk + 2 * $htw + $margin}]
+    foreach n $high { set yhigh($n) [expr {$yg1 + $margin + $half + $i * $track}]; incr i }
+    set Ytop [expr {$yg1 + $margin + ($i - 1) * $track + 2 * $half + $margin}]
     set Ytop [expr {0.005 * round($Ytop / 0.005)}]
 
-    # devices: column 0 and the last are the dummies
+    # DEVICES, COLUMN 0 AND THE LAST ARE THE DUMMIES
     set n [expr {[llength $devices] / 4}]
     set ncol [expr {$n + 2}]
     set X0 1.0
-    set Xright [expr {$X0 + ($ncol - 1) * $P + $dw + 1.0}]
+    set Xright [expr {$X0 + ($ncol - 1) * $column + $width + 1.0}]
     for {set c 0} {$c < $ncol} {incr c} {
-        set x [expr {$X0 + $c * $P - $dx0}]
+        set x [expr {$X0 + $c * $column - $dx0}]
         if {$c == 0} {
             wool::moveto U_0 $x [expr {$yM - $dy0}]
         } else {
@@ -117,33 +130,34 @@ proc wool_block::devrow {model w l body devices} {
         }
     }
 
-    # drains (left strip) and sources (right strip) down, gates up
-    set hm2 0.13
+    # DRAINS (LEFT STRIP) AND SOURCES (RIGHT STRIP) DOWN, GATES UP
     set xend 0
     set c 0
     foreach {name d g s} $devices {
         incr c
-        set xd [expr {$X0 + $c * $P}]
-        foreach {xs net} [list [expr {$xd + $sxl}] $d [expr {$xd + $sxr}] $s] {
+        set xd [expr {$X0 + $c * $column}]
+        foreach {xs net} [list [expr {$xd + $left}] $d [expr {$xd + $right}] $s] {
             wool_mirror::via1 $xs $yM {}
-            wool_mirror::totrack $xs $yM [expr {$yM + $wool_mirror::v1y}] $ylo($net)
+            wool_block::strap $layer $xs $yM [expr {$yM + $wool_mirror::v1y}] $ylow($net)
+            set reach(low,$net) $xs
         }
         # the gate contact's met1 is lower than a via1: a pad grows it upward
-        set xg [expr {$xd + $gxc}]
+        set xg [expr {$xd + $gate}]
         set yv [expr {$yg0 + 0.19}]
         wool::rect m1 [expr {$xg - 0.22}] $yg0 [expr {$xg + 0.22}] [expr {$yg0 + 0.38}]
         wool::rect via1 [expr {$xg - 0.13}] [expr {$yv - 0.13}] [expr {$xg + 0.13}] [expr {$yv + 0.13}]
-        wool_mirror::totrack $xg [expr {$yv - 0.19}] [expr {$yv + 0.19}] $yhi($g)
-        set xend [expr {$xd + $sxr + 0.3}]
+        wool_block::strap $layer $xg [expr {$yv - 0.19}] [expr {$yv + 0.19}] $yhigh($g)
+        set reach(high,$g) $xg
+        set xend [expr {$xd + $right + 0.3}]
     }
 
-    # dummies: a met1 plate from the ring over strips and gate contact
+    # DUMMIES: A MET1 PLATE FROM THE RING OVER STRIPS AND GATE CONTACT
     set cr [expr {$ncol - 1}]
     set ytp [expr {$yg1 + 0.10}]
-    wool::rect m1 -0.20 $yM [expr {$X0 + $dw - ($sx0 - $dx0)}] $ytp
-    wool::rect m1 [expr {$X0 + $cr * $P + ($sx0 - $dx0)}] $yM [expr {$Xright + 0.20}] $ytp
+    wool::rect m1 -0.20 $yM [expr {$X0 + $width - ($sx0 - $dx0)}] $ytp
+    wool::rect m1 [expr {$X0 + $cr * $column + ($sx0 - $dx0)}] $yM [expr {$Xright + 0.20}] $ytp
 
-    # well and ring
+    # WELL AND RING
     if {[string match p* $model]} {
         wool::rect nwell 0 0 $Xright $Ytop
         set kind n
@@ -154,25 +168,71 @@ proc wool_block::devrow {model w l body devices} {
         -width $wool_block::ring -label 0]
     lassign $outer ox0 oy0 ox1 oy1
 
-    # body track tied to the ring's left side
+    # BODY TRACK TIED TO THE RING'S LEFT SIDE
     set xr [expr {-$wool_block::ring / 2.0}]
-    set h [expr {$wool_block::via / 2.0}]
-    set p [expr {$wool_block::pad / 2.0}]
-    foreach m {m1 m2} { wool::rect $m [expr {$xr - $p}] [expr {$ylo($body) - $p}] [expr {$xr + $p}] [expr {$ylo($body) + $p}] }
-    foreach v {via1 via2} { wool::rect $v [expr {$xr - $h}] [expr {$ylo($body) - $h}] [expr {$xr + $h}] [expr {$ylo($body) + $h}] }
+    if {$layer eq "m1"} {
+        wool::rect m1 $xr [expr {$ylow($body) - $half}] 0.5 [expr {$ylow($body) + $half}]
+    } else {
+        set h [expr {$wool_block::via / 2.0}]
+        set p [expr {$wool_block::pad / 2.0}]
+        foreach m {m1 m2} { wool::rect $m [expr {$xr - $p}] [expr {$ylow($body) - $p}] [expr {$xr + $p}] [expr {$ylow($body) + $p}] }
+        foreach v {via1 via2} { wool::rect $v [expr {$xr - $h}] [expr {$ylow($body) - $h}] [expr {$xr + $h}] [expr {$ylow($body) + $h}] }
+    }
 
-    # tracks
-    set Xp0 [expr {$ox0 - 0.6}]
+    # TRACKS
     set pins {}
-    foreach {arr nets} [list ylo $low yhi $high] {
-        foreach net $nets {
-            set y [set ${arr}($net)]
-            wool::rect m3 $Xp0 [expr {$y - $htw}] $xend [expr {$y + $htw}]
-            lappend pins [list $net $Xp0 [expr {$y - $htw}] [expr {$Xp0 + 0.5}] [expr {$y + $htw}]]
+    if {$layer eq "m1"} {
+        set Xp0 [expr {$ox0 - 1.0}]
+        foreach {array nets} [list ylow $low yhigh $high] {
+            foreach net $nets {
+                set y [set ${array}($net)]
+                if {$net eq $body || $net in $quiet} {
+                    wool::rect m1 $xr [expr {$y - $half}] $xend [expr {$y + $half}]
+                    continue
+                }
+                # a signal track ends at its last terminal
+                set tip [expr {$array eq "ylow" ? "low" : "high"}]
+                wool::rect m1 0.3 [expr {$y - $half}] [expr {$reach($tip,$net) + 0.2}] [expr {$y + $half}]
+                wool_block::jumper $Xp0 0.55 $y
+                lappend pins [list $net $Xp0 [expr {$y - $half}] [expr {$Xp0 + 0.5}] [expr {$y + $half}]]
+            }
+        }
+        # the body's own pad, on the ring's met1
+        lappend pins [list $body [expr {$Xp0}] [expr {$ylow($body) - $half}] [expr {$Xp0 + 0.5}] [expr {$ylow($body) + $half}]]
+        wool::rect m1 $Xp0 [expr {$ylow($body) - $half}] $xr [expr {$ylow($body) + $half}]
+    } else {
+        set Xp0 [expr {$ox0 - 0.6}]
+        foreach {array nets} [list ylow $low yhigh $high] {
+            foreach net $nets {
+                set y [set ${array}($net)]
+                wool::rect m3 $Xp0 [expr {$y - $half}] $xend [expr {$y + $half}]
+                lappend pins [list $net $Xp0 [expr {$y - $half}] [expr {$Xp0 + 0.5}] [expr {$y + $half}]]
+            }
         }
     }
     puts "wool_block: row of $model w $w l $l: [join [lmap {a b c d} $devices {set a}] { }]"
     return [list [list $Xp0 $oy0 $ox1 $oy1] $pins]
+}
+
+# A met2 strap at x from a strip's via (y0 to y1) to a track at yt, and the
+# via onto the track: via2 on a met3 track, via1 on a met1 track.
+proc wool_block::strap {layer x y0 y1 yt} {
+    if {$layer ne "m1"} {
+        wool_mirror::totrack $x $y0 $y1 $yt
+        return
+    }
+    set hw [expr {$wool_mirror::m2w / 2.0}]
+    wool::rect m2 [expr {$x - $hw}] [expr {min($y0, $yt - 0.16)}] [expr {$x + $hw}] [expr {max($y1, $yt + 0.16)}]
+    wool::rect via1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] [expr {$yt + 0.16}]
+}
+
+# A met1 track at y leaves a ring on met2: a via1 at x1 inside, met2 over
+# the ring, and a via1 onto a met1 pad at x0 outside.
+proc wool_block::jumper {x0 x1 y} {
+    wool::rect via1 [expr {$x1 - 0.16}] [expr {$y - 0.13}] [expr {$x1 + 0.16}] [expr {$y + 0.13}]
+    wool::rect m2 [expr {$x0 + 0.09}] [expr {$y - 0.2}] [expr {$x1 + 0.16}] [expr {$y + 0.2}]
+    wool::rect via1 [expr {$x0 + 0.09}] [expr {$y - 0.13}] [expr {$x0 + 0.41}] [expr {$y + 0.13}]
+    wool::rect m1 $x0 [expr {$y - 0.2}] [expr {$x0 + 0.5}] [expr {$y + 0.2}]
 }
 
 # ---- blocks --------------------------------------------------------------------
@@ -239,6 +299,42 @@ proc wool_block::diffpair {cell args map} {
     return [dict create cell $cell bb $bb esc $esc left 0]
 }
 
+# A pair whose tracks leave on the left: each port's met2 track runs on
+# over the ring to a via1 and a met1 pad, and the ring's met1 reaches out to
+# a pad of the body's net.
+proc wool_block::pairleft {cell args map} {
+    set bb [wool_block::sub $cell {
+        lassign [wool_diffpair_cc {*}$args] ox0 oy0 ox1 oy1
+        set edge $wool_diffpair_cc::edge
+        set gp $wool_diffpair_cc::gpitch
+        lassign [wool_block::labelbox da] - y0 - y1
+        set yda [expr {($y0 + $y1) / 2.0}]
+        lassign [wool_block::labelbox db] - y0 - y1
+        set ydb [expr {($y0 + $y1) / 2.0}]
+        # the pair is its own image under a half turn, which takes the
+        # bottom ga track onto the top gb track
+        set yga [expr {$edge + $gp}]
+        set y [dict create \
+            ga $yga \
+            gb [expr {$yda + $ydb - $yga}] \
+            da $yda db $ydb \
+            s [expr {$yda - $wool_diffpair_cc::mpitch}]]
+        set x0 [expr {$ox0 - 1.0}]
+        set esc {}
+        foreach port {ga s da db gb} {
+            set yc [dict get $y $port]
+            wool::rect m2 [expr {$x0 + 0.09}] [expr {$yc - 0.16}] 4.0 [expr {$yc + 0.16}]
+            wool::rect via1 [expr {$x0 + 0.09}] [expr {$yc - 0.13}] [expr {$x0 + 0.41}] [expr {$yc + 0.13}]
+            wool::rect m1 $x0 [expr {$yc - 0.2}] [expr {$x0 + 0.5}] [expr {$yc + 0.2}]
+            lappend esc [list left1 [dict get $map $port] $x0 [expr {$yc - 0.2}] [expr {$x0 + 0.5}] [expr {$yc + 0.2}]]
+        }
+        set yb [expr {([dict get $y ga] + [dict get $y s]) / 2.0}]
+        wool::rect m1 $x0 [expr {$yb - 0.2}] [expr {-$wool_diffpair_cc::ringw / 2.0}] [expr {$yb + 0.2}]
+        lappend esc [list left1 [dict get $map b] $x0 [expr {$yb - 0.2}] [expr {$x0 + 0.5}] [expr {$yb + 0.2}]]
+    }]
+    return [dict create cell $cell bb $bb esc $esc left 0]
+}
+
 proc wool_block::resistor {cell args map} {
     set bb [wool_block::sub $cell {
         lassign [wool_res_array {*}$args] ox0 oy0 ox1 oy1
@@ -287,12 +383,13 @@ proc wool_block::mim {cell args} {
     return [dict create cell $cell bb $bb esc $esc left 0]
 }
 
-proc wool_block::singlerow {cell model w l devices} {
+proc wool_block::singlerow {cell model w l devices {layer m3}} {
     set body [expr {[string match p* $model] ? "vdd" : "vss"}]
     set bb [wool_block::sub $cell {
-        lassign [wool_block::devrow $model $w $l $body $devices] box pins
+        lassign [wool_block::devrow $model $w $l $body $devices $layer] box pins
+        set kind [expr {$layer eq "m1" ? "left1" : "left3"}]
         set esc {}
-        foreach p $pins { lappend esc [list left3 {*}$p] }
+        foreach p $pins { lappend esc [list $kind {*}$p] }
     }]
     return [dict create cell $cell bb $bb esc $esc left [wool_block::reserve $esc]]
 }
@@ -562,4 +659,419 @@ proc wool_block::assemble {me main shelf singles ports probes {order {}} {width 
 
     wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind p -net vss -width $wool_block::ring -label 1
     puts "$me: shelves of [llength $in(a)], [llength $in(b)] and [llength $in(c)] blocks, main column [llength $main], [llength $trunks] trunks, [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
+}
+
+# Stack ROWS (blocks whose escapes are all left1 pads) from the bottom up,
+# left-aligned on a band of met2 trunks, one for each net reached in more
+# than one place or named in PORTS.  Each pad joins its trunk by met1, so a
+# signal never leaves met1 and met2.  ORDER, if given, is the trunks' order
+# from the left.  The ports are pinned on met2 at the trunks' tops, the
+# PROBES labelled, and it is all ringed on vss.
+proc wool_block::column {me rows ports probes {order {}}} {
+    set pitch $wool_block::pitch
+    set half [expr {$wool_block::wire / 2.0}]
+
+    # TRUNKS
+    set places {}
+    set k 0
+    foreach b $rows {
+        foreach e [dict get $b esc] {
+            lassign $e kind net
+            if {$kind ne "left1"} { error "wool_block: [dict get $b cell] has a $kind escape; a column takes left1 pads only" }
+            if {![dict exists $places $net] || "r$k" ni [dict get $places $net]} { dict lappend places $net r$k }
+        }
+        incr k
+    }
+    set named [lsort [dict keys $places]]
+    set first [lmap n $order {expr {$n in $named ? $n : [continue]}}]
+    set trunks {}
+    foreach net [concat $first [lmap n $named {expr {$n in $first ? [continue] : $n}}]] {
+        if {[llength [dict get $places $net]] > 1 || $net in $ports} { lappend trunks $net }
+    }
+    foreach p $ports {
+        if {![dict exists $places $p]} { error "wool_block: port $p of $me is reached by no row" }
+    }
+    set i 0
+    foreach net $trunks { set xt($net) [expr {1.2 + $i * $pitch}]; incr i }
+    set xband [expr {1.2 + $i * $pitch + 0.6}]
+
+    # PLACEMENT
+    set y 2.0
+    set Xright 0
+    foreach b $rows {
+        lassign [dict get $b bb] x0 y0 x1 y1
+        set dx [expr {$xband - $x0}]
+        set dy [expr {$y - $y0}]
+        set inst [string map [list ${me}_ {}] [dict get $b cell]]
+        wool::setbox $xband $y $xband $y
+        getcell [dict get $b cell]
+        identify $inst
+        select clear
+        wool::moveto $inst $xband $y
+        foreach e [dict get $b esc] {
+            lassign $e kind net ex0 ey0 ex1 ey1
+            if {![info exists xt($net)]} continue
+            set yc [expr {($ey0 + $ey1) / 2.0 + $dy}]
+            wool::rect m1 [expr {$xt($net) - 0.2}] [expr {$yc - 0.2}] [expr {$ex0 + $dx + 0.3}] [expr {$yc + 0.2}]
+            wool::rect via1 [expr {$xt($net) - 0.13}] [expr {$yc - 0.16}] [expr {$xt($net) + 0.13}] [expr {$yc + 0.16}]
+            lappend tpts($net) $yc
+        }
+        set Xright [expr {max($Xright, $x1 + $dx + 1.0)}]
+        set y [expr {$y + $y1 - $y0 + $wool_block::gap}]
+    }
+    set Ytop [expr {$y - $wool_block::gap + 1.5}]
+
+    # RING TIE, TRUNKS AND PORTS
+    set yr [expr {-$wool_block::ring / 2.0}]
+    wool::rect via1 [expr {$xt(vss) - 0.13}] [expr {$yr - 0.16}] [expr {$xt(vss) + 0.13}] [expr {$yr + 0.16}]
+    lappend tpts(vss) $yr
+    foreach net $trunks {
+        set y0 [tcl::mathfunc::min {*}$tpts($net)]
+        set y1 [tcl::mathfunc::max {*}$tpts($net)]
+        if {$net in $ports && $y1 - $y0 < 1.0} { set y1 [expr {$y0 + 1.0}] }
+        wool::rect m2 [expr {$xt($net) - 0.2}] [expr {$y0 - 0.2}] [expr {$xt($net) + 0.2}] [expr {$y1 + 0.2}]
+        if {$net in $ports && $net ne "vss"} {
+            wool::pin $net metal2 [expr {$xt($net) - 0.2}] [expr {$y1 - 0.5}] [expr {$xt($net) + 0.2}] [expr {$y1 + 0.2}]
+        }
+        if {$net in $probes} {
+            set yl [expr {($y0 + $y1) / 2.0}]
+            wool::setbox [expr {$xt($net) - 0.2}] [expr {$yl - 0.2}] [expr {$xt($net) + 0.2}] [expr {$yl + 0.2}]
+            label $net c metal2
+        }
+    }
+    foreach net $probes {
+        if {![info exists xt($net)]} { puts "$me: probe $net has no trunk, so no label" }
+    }
+
+    wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind p -net vss -width $wool_block::ring -label 1
+    puts "$me: [llength $rows] rows, [llength $trunks] trunks, [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
+}
+
+# ---- a CMOS pair of rows -------------------------------------------------------
+# Two rows of single devices face one channel between them: LOWER (nfet,
+# in a p+ ring on vss) has its gate contacts on top, UPPER (pfet, in an
+# n-well ring on vdd) is turned by a half turn so that its gate contacts
+# face down.  A device is {name model w l drain gate source}, the kinds
+# mixed.  A source on the row's rail runs on met1 straight into its ring;
+# every other terminal takes a met2 strap to its net's met1 track in the
+# channel, so a net that joins the two rows never leaves the channel.
+# With SHIFT empty, each row has its own sub-channel and a net of both
+# rows a met2 connector between its two tracks; ORDER then ranks the nets,
+# the last nearest the junction.  With SHIFT a number, the upper row is
+# moved right by it (left if negative) and the block has one channel whose
+# tracks stand in ORDER from the bottom, every net of the rows in it; no
+# strap of one row may then meet a strap of the other, which is checked.
+# Tracks of the nets in OUT, and the rings' rails, end on met1 pads left
+# of the block.
+proc wool_block::cmos {cell lower upper order out {shift {}}} {
+    set bb [wool_block::sub $cell {
+        set esc [wool_block::cmosdraw $lower $upper $order $out $shift]
+    }]
+    return [dict create cell $cell bb $bb esc $esc left 0]
+}
+
+proc wool_block::cmoskind {kinds model w l} {
+    upvar $kinds k
+    set key [list $model $w $l]
+    if {[dict exists $k $key]} { return [dict get $k $key] }
+    set gen sky130_fd_pr__$model
+    set top [cellname list self]
+    set before [cellname list children $top]
+    set inst K_[dict size $k]
+    wool::device $gen $inst 0 0 [list w $w l $l m 1 nf 1 guard 0 topc 1 botc 0]
+    set cell {}
+    foreach c [cellname list children $top] {
+        if {[string match ${gen}_* $c] && $c ni $before} { set cell $c }
+    }
+    if {$cell eq {}} {
+        foreach c [cellname list children $top] { if {[string match ${gen}_* $c]} { set cell $c } }
+    }
+    if {$cell eq {}} { error "wool_block: the kit generator $gen drew no cell" }
+    set geo [wool_mirror::measure $top $inst $model]
+    select cell $inst
+    delete
+    select clear
+    dict set geo cell $cell
+    dict set k $key $geo
+    return $geo
+}
+
+proc wool_block::cmosdraw {lower upper order out shift} {
+    set margin 0.6
+    set gap 0.6
+    set space 1.0    ;# between diffusions, so that a gate strap in the gap keeps off the drains
+    set track $wool_block::pitch
+    set half [expr {$wool_block::wire / 2.0}]
+    set ring $wool_block::ring
+
+    # KINDS AND THEIR GEOMETRY
+    set kinds {}
+    foreach row [list $lower $upper] {
+        foreach dev $row {
+            lassign $dev name model w l
+            wool_block::cmoskind kinds $model $w $l
+        }
+    }
+
+    # HORIZONTAL PLAN: EACH DEVICE'S DIFFUSION, A DUMMY AT EACH END; EVERY
+    # TERMINAL OFF THE RAIL GETS A STRAP {x net}
+    set start(lo) 1.0
+    set start(up) 1.0
+    if {$shift ne {}} {
+        set start(lo) [expr {1.0 + max(0.0, -$shift)}]
+        set start(up) [expr {1.0 + max(0.0, $shift)}]
+    }
+    foreach {tag row rail} [list lo $lower vss up $upper vdd] {
+        set x $start($tag)
+        set cols {}
+        set straps($tag) {}
+        set nets($tag) {}
+        set devs [concat [list [lindex $row 0]] $row [list [lindex $row end]]]
+        set k 0
+        foreach dev $devs {
+            lassign $dev name model w l d g s
+            set geo [dict get $kinds [list $model $w $l]]
+            dict with geo {}
+            set width [expr {$dx1 - $dx0}]
+            set left [expr {($sx0 + $sx1) / 2.0 - $dx0}]
+            set dummy [expr {$k == 0 || $k == [llength $devs] - 1}]
+            # the upper row is turned by a half turn, so its strips trade places
+            set xd [expr {$tag eq "lo" ? $x + $left : $x + $width - $left}]
+            set xs [expr {$tag eq "lo" ? $x + $width - $left : $x + $left}]
+            set gc [expr {($gx0 + $gx1) / 2.0 - $dx0}]
+            set xg [expr {$tag eq "lo" ? $x + $gc : $x + $width - $gc}]
+            # The gate's strap would crowd the strips' straps over a short
+            # gate, so the contact's met1 runs on to the middle of a gap and
+            # the strap starts there: the gap on the side of the rail source
+            # (right below, left above), so that the strap's neighbour is
+            # the next device's drain and never its own.
+            set xj [expr {$tag eq "lo" ? $x + $width + $space / 2.0 : $x - $space / 2.0}]
+            # a strip's strap stands 0.2 um outside it, away from the gate
+            set sd [expr {$xd < $xg ? $xd - 0.2 : $xd + 0.2}]
+            set ss [expr {$xs < $xg ? $xs - 0.2 : $xs + 0.2}]
+            lappend cols [list $x $geo $dummy $dev $xd $xs $xg $xj $sd $ss]
+            if {!$dummy} {
+                lappend straps($tag) $xj $g $sd $d
+                if {$s ne $rail} { lappend straps($tag) $ss $s }
+            }
+            set x [expr {$x + $width + $space}]
+            incr k
+        }
+        foreach {xt n} $straps($tag) { if {$n ni $nets($tag)} { lappend nets($tag) $n } }
+        set xr($tag) $x
+        set col($tag) $cols
+    }
+
+    # SUB-CHANNELS: EACH ROW ITS OWN TRACKS, THE SHARED NETS NEAREST THE
+    # OTHER ROW, THE UPPER ONES IN REVERSE, SO THAT THE LAST NET OF ORDER
+    # HAS THE SHORTEST CONNECTOR
+    set shared [lmap n $order {expr {$n in $nets(lo) && $n in $nets(up) ? $n : [continue]}}]
+    foreach n $nets(lo) { if {$n in $nets(up) && $n ni $shared} { lappend shared $n } }
+    foreach tag {lo up} {
+        set only($tag) [lmap n $order {expr {$n in $nets($tag) && $n ni $shared ? $n : [continue]}}]
+        foreach n $nets($tag) { if {$n ni $shared && $n ni $only($tag)} { lappend only($tag) $n } }
+    }
+
+    # VERTICAL PLAN
+    set ylo $margin
+    set top 0
+    foreach c $col(lo) {
+        set geo [lindex $c 1]
+        dict with geo {}
+        set top [expr {max($top, $ylo + max($gy1, $gy0 + 0.38) - $dy0 + 0.1)}]
+    }
+    set Hlo [expr {0.005 * ceil(($top + $margin) / 0.005)}]
+    set y [expr {$Hlo + $ring + $gap + $half}]
+    if {$shift ne {}} {
+        # one channel: both rows land on the same track of a net
+        foreach n [concat $nets(lo) $nets(up)] {
+            if {$n ni $order} { error "wool_block: net $n of the rows is not in the channel's order" }
+        }
+        foreach n $order {
+            if {$n ni $nets(lo) && $n ni $nets(up)} continue
+            set ylow($n) $y
+            set yhigh($n) $y
+            set y [expr {$y + $track}]
+        }
+        foreach {xl nl} $straps(lo) {
+            foreach {xu nu} $straps(up) {
+                if {abs($xl - $xu) >= 0.41} continue
+                if {$nl eq $nu ? abs($xl - $xu) > 0.01 : $ylow($nl) > $yhigh($nu) - 0.5} {
+                    error "wool_block: the straps of $nl (lower, x $xl) and $nu (upper, x $xu) meet; shift or order the channel otherwise"
+                }
+            }
+        }
+        set shared {}
+        set only(lo) [lmap n $order {expr {$n in $nets(lo) ? $n : [continue]}}]
+        set only(up) [lmap n $order {expr {$n in $nets(up) && $n ni $nets(lo) ? $n : [continue]}}]
+    } else {
+        foreach n [concat $only(lo) $shared] { set ylow($n) $y; set y [expr {$y + $track}] }
+        foreach n [concat [lreverse $shared] $only(up)] { set yhigh($n) $y; set y [expr {$y + $track}] }
+    }
+    set Ub [expr {0.005 * ceil(($y - $track + $half + $gap + $ring) / 0.005)}]
+    set hang 0
+    set depth 0
+    foreach c $col(up) {
+        set geo [lindex $c 1]
+        dict with geo {}
+        set hang [expr {max($hang, max($gy1, $gy0 + 0.38) - $dy1 + 0.1)}]
+        set depth [expr {max($depth, $dy1 - $dy0)}]
+    }
+    set yup [expr {$Ub + $margin + $hang}]
+    set Ut [expr {0.005 * ceil(($yup + $depth + $margin) / 0.005)}]
+
+    # CONNECTORS OF THE SHARED NETS: A MET2 COLUMN CLEAR OF EVERY STRAP AND
+    # CONNECTOR IT WOULD MEET, AS NEAR THE MIDDLE OF THE NET'S SPAN AS CAN BE
+    set taken {}
+    foreach n $shared {
+        set y0 $ylow($n)
+        set y1 $yhigh($n)
+        set span {}
+        foreach tag {lo up} { foreach {xt m} $straps($tag) { if {$m eq $n} { lappend span $xt } } }
+        set centre [expr {([tcl::mathfunc::min {*}$span] + [tcl::mathfunc::max {*}$span]) / 2.0}]
+        set best {}
+        for {set step 0} {$step < 600} {incr step} {
+            set xc [expr {$centre + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.05}]
+            set clear 1
+            foreach {xt m} $straps(lo) {
+                set near [expr {abs($xt - $xc) < 0.41 && ($m ne $n || abs($xt - $xc) > 0.01)}]
+                if {$near && $ylow($m) > $y0 - 0.5} { set clear 0; break }
+            }
+            if {$clear} {
+                foreach {xt m} $straps(up) {
+                    set near [expr {abs($xt - $xc) < 0.41 && ($m ne $n || abs($xt - $xc) > 0.01)}]
+                    if {$near && $yhigh($m) < $y1 + 0.5} { set clear 0; break }
+                }
+            }
+            if {$clear} {
+                foreach {xt ya yb} $taken {
+                    if {abs($xt - $xc) < 0.41 && $ya < $y1 + 0.5 && $yb > $y0 - 0.5} { set clear 0; break }
+                }
+            }
+            if {$clear} { set best $xc; break }
+        }
+        if {$best eq {}} { error "wool_block: no column is free for the connector of $n" }
+        set xconn($n) [expr {0.005 * round($best / 0.005)}]
+        lappend taken $xconn($n) $y0 $y1
+    }
+
+    # DEVICES AND TERMINALS
+    set reach {}
+    set xend [expr {max($xr(lo), $xr(up)) - $space + 1.0}]
+    foreach {tag rail} {lo vss up vdd} {
+        set k 0
+        foreach c $col($tag) {
+            lassign $c x geo dummy dev xd xs xg xj sd ss
+            lassign $dev name model w l d g s
+            dict with geo {}
+            wool::setbox 0 0 0 0
+            getcell $cell
+            identify X${tag}_$k
+            select clear
+            if {$tag eq "lo"} {
+                set db $ylo
+                set dt [expr {$ylo + $dy1 - $dy0}]
+                wool::moveto X${tag}_$k [expr {$x - $dx0}] [expr {$db - $dy0}]
+                set yp0 [expr {$db + $gy0 - $dy0}]
+            } else {
+                set db $yup
+                set dt [expr {$yup + $dy1 - $dy0}]
+                select cell X${tag}_$k
+                sideways
+                upsidedown
+                select clear
+                set by [expr {$db - ($bh - $dy1)}]
+                wool::moveto X${tag}_$k [expr {$x - ($bw - $dx1)}] $by
+                set yp0 [expr {$by + $bh - $gy0 - 0.38}]
+            }
+            incr k
+            if {$dummy} {
+                # gate, drain and source on the ring by one met1 plate
+                set ya [expr {min($db, $yp0)}]
+                set yb [expr {max($dt, $yp0 + 0.38)}]
+                if {$k == 1} {
+                    wool::rect m1 -0.20 $ya [expr {max($xd, $xs) + 0.14}] $yb
+                } else {
+                    wool::rect m1 [expr {min($xd, $xs) - 0.14}] $ya [expr {$xend + 0.20}] $yb
+                }
+                continue
+            }
+            set tracks [expr {$tag eq "lo" ? "ylow" : "yhigh"}]
+            set gw [expr {($gx1 - $gx0) / 2.0}]
+            wool::rect m1 [expr {min($xg - $gw, $xj - 0.16)}] $yp0 [expr {max($xg + $gw, $xj + 0.16)}] [expr {$yp0 + 0.38}]
+            set yv [expr {$yp0 + 0.19}]
+            wool::rect via1 [expr {$xj - 0.13}] [expr {$yv - 0.13}] [expr {$xj + 0.13}] [expr {$yv + 0.13}]
+            wool_block::cmosstrap $xj $yv [set ${tracks}($g)]
+            dict lappend reach $tag,$g $xj
+            foreach {xt net xstrap} [list $xd $d $sd $xs $s $ss] {
+                if {$net eq $rail && $xt == $xs} {
+                    # a rail source runs on met1 into the ring
+                    if {$tag eq "lo"} {
+                        wool::rect m1 [expr {$xt - 0.13}] -0.20 [expr {$xt + 0.13}] [expr {$db + 0.3}]
+                    } else {
+                        wool::rect m1 [expr {$xt - 0.13}] [expr {$dt - 0.3}] [expr {$xt + 0.13}] [expr {$Ut + 0.20}]
+                    }
+                    continue
+                }
+                set hw [expr {$wool_mirror::m2w / 2.0}]
+                if {$tag eq "lo"} {
+                    wool_mirror::via1 $xt {} $dt
+                    wool::rect m2 [expr {min($xt, $xstrap) - $hw}] [expr {$dt - 0.32}] [expr {max($xt, $xstrap) + $hw}] $dt
+                    wool_block::cmosstrap $xstrap [expr {$dt - 0.16}] $ylow($net)
+                } else {
+                    wool_mirror::via1 $xt $db {}
+                    wool::rect m2 [expr {min($xt, $xstrap) - $hw}] $db [expr {max($xt, $xstrap) + $hw}] [expr {$db + 0.32}]
+                    wool_block::cmosstrap $xstrap [expr {$db + 0.16}] $yhigh($net)
+                }
+                dict lappend reach $tag,$net $xstrap
+            }
+        }
+    }
+    set Xright [expr {0.005 * ceil($xend / 0.005)}]
+
+    # WELL AND RINGS
+    wool::rect nwell 0 $Ub $Xright $Ut
+    wool_guard_ring -inner [list 0 0 $Xright $Hlo] -kind p -net vss -width $ring -label 0
+    wool_guard_ring -inner [list 0 $Ub $Xright $Ut] -kind n -net vdd -width $ring -label 0
+
+    # TRACKS, CONNECTORS, PADS OF THE NETS THAT LEAVE, AND THE RAILS' PADS
+    set xpad [expr {-$ring - 1.0}]
+    set esc {}
+    foreach {tag array} {lo ylow up yhigh} {
+        foreach n [concat $only($tag) $shared] {
+            set xs {}
+            foreach key [list $tag,$n [expr {$shift ne {} ? "up,$n" : "-"}]] {
+                if {[dict exists $reach $key]} { lappend xs {*}[dict get $reach $key] }
+            }
+            if {[info exists xconn($n)]} { lappend xs $xconn($n) }
+            set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+            set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+            set yc [set ${array}($n)]
+            if {$n in $out && ($tag eq "lo" || $n ni $shared)} {
+                set x0 $xpad
+                lappend esc [list left1 $n $xpad [expr {$yc - $half}] [expr {$xpad + 0.5}] [expr {$yc + $half}]]
+            }
+            wool::rect m1 $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]
+        }
+    }
+    foreach n $shared {
+        set xc $xconn($n)
+        wool::rect m2 [expr {$xc - 0.13}] [expr {$ylow($n) - 0.16}] [expr {$xc + 0.13}] [expr {$yhigh($n) + 0.16}]
+        foreach yc [list $ylow($n) $yhigh($n)] {
+            wool::rect via1 [expr {$xc - 0.13}] [expr {$yc - 0.16}] [expr {$xc + 0.13}] [expr {$yc + 0.16}]
+        }
+    }
+    foreach {rail y} [list vss [expr {$Hlo / 2.0}] vdd [expr {($Ub + $Ut) / 2.0}]] {
+        wool::rect m1 $xpad [expr {$y - $half}] [expr {-$ring / 2.0}] [expr {$y + $half}]
+        lappend esc [list left1 $rail $xpad [expr {$y - $half}] [expr {$xpad + 0.5}] [expr {$y + $half}]]
+    }
+    puts "wool_block: cmos rows, [llength $lower] nfet and [llength $upper] pfet, [llength $shared] shared nets"
+    return $esc
+}
+
+# A met2 strap at x from a terminal's via at y to a channel track at yt.
+proc wool_block::cmosstrap {x y yt} {
+    set hw [expr {$wool_mirror::m2w / 2.0}]
+    wool::rect m2 [expr {$x - $hw}] [expr {min($y, $yt) - 0.16}] [expr {$x + $hw}] [expr {max($y, $yt) + 0.16}]
+    wool::rect via1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] [expr {$yt + 0.16}]
 }

@@ -26,6 +26,8 @@
 #             and row 2 is row 1 with A and B exchanged (hence -units even).
 #   -b        the port name of the body: the ring's net, which also ties the
 #             dummies off (gate, drain and source on it) (default b)
+#   -dpitch   pitch of the da and db tracks in the middle channel, at least
+#             0.60 um (default 0.60); a wider one cuts their coupling
 #
 # Ports: da, db (drains of A and B), ga, gb (gates), s (the joined sources,
 # the tail), and b (the ring), all labelled on metal.
@@ -103,7 +105,7 @@ proc wool_diffpair_cc::grow {spanvar x} {
 proc wool_diffpair_cc {args} {
     set me wool_diffpair_cc
     set p [wool::params $me {
-        flavour n vt lvt w 4 l 1 units 2 b b
+        flavour n vt lvt w 4 l 1 units 2 b b dpitch 0.60
     } $args]
 
     # ---- parameter checks ----------------------------------------------
@@ -137,6 +139,8 @@ proc wool_diffpair_cc {args} {
     if {$units % 2 != 0} {
         error "$me: parameter 'units' = $units is odd: each row is a palindrome of A and B (ABBA, ABBAABBA, ...), so units must be even"
     }
+    set dp [wool::range $me dpitch [dict get $p dpitch] $wool_diffpair_cc::mpitch {} " (the middle channel's pitch)"]
+    wool::ongrid $me dpitch $dp
     set bnet [dict get $p b]
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $bnet]} {
         error "$me: parameter 'b' is not a port name: '$bnet'"
@@ -224,7 +228,7 @@ proc wool_diffpair_cc {args} {
     set Y1 [expr {0.005 * ceil($Y1 / 0.005 - 1e-9)}]
     set ys_lo [expr {$Y1 + $dy1 + $clr}]
     set yda   [expr {$ys_lo + $mp}]
-    set ydb   [expr {$yda + $mp}]
+    set ydb   [expr {$yda + $dp}]
     set ys_hi [expr {$ydb + $mp}]
     # row 2 (turned): its contact columns start clr above s_hi
     set Y2 [expr {$ys_hi + $clr - ($Hb - $dy1)}]

@@ -22,10 +22,11 @@ CDV = 5.264e-12 * 0.478
 IDEAL = ".param vos=0"
 
 
-def run(tmp_path, deck, standin, params="", vhold=0.38, vdd=1.8):
+def run(tmp_path, deck, standin, params="", vhold=0.38, vdd=1.8, root=ROOT):
     title, body = (ROOT / "benches" / deck).read_text().split("\n", 1)
     body, end = body.rstrip().rsplit("\n", 1)
     assert end.strip().lower() == ".end"
+    body = re.sub(r"\$ROOT\b|\$\{ROOT\}", lambda m: str(root), body)
 
     # The deck sets vhold itself, and the last .param of a name wins, so the
     # value goes after the deck body as sign-off places it.
@@ -260,3 +261,12 @@ def test_offset_deck_failed_solution(tmp_path, standin, params):
     f, log = run(tmp_path, "v2i_vos.sp", standin, params)
     assert "v2i_vos" not in f, log
     assert "no figure is printed" in log
+
+
+@pytest.mark.parametrize("deck", ["v2i.sp", "v2i_vos.sp"])
+def test_conditions_missing_prints_no_figures(tmp_path, deck):
+    root = tmp_path / "root"
+    (root / "benches").mkdir(parents=True)
+    f, log = run(tmp_path, deck, "v2i_standin.spice", root=root)
+    assert not f, log
+    assert "conditions.inc" in log

@@ -8,7 +8,7 @@ HERE = Path(__file__).resolve().parent
 TABLE = HERE.parent / "cells" / "wool_comp.tcl"
 PORTS = ["vdd", "vss", "vc", "ref", "ib", "out"]
 sys.path.insert(0, str(HERE))
-from wool_ref import head, place_mos, place_res  # noqa: E402
+from wool_ref import head, place_mos  # noqa: E402
 
 
 class TableError(Exception):
@@ -76,53 +76,55 @@ def opts(text, where):
     return {a[1:]: b for a, b in zip(w[::2], w[1::2])}
 
 
+def group_devices(group, where):
+    """The devices of one {model w l {name drain gate source ...}} group."""
+    words = tcl_list(group, where)
+    if len(words) != 4:
+        raise TableError(f"{where}: a row is not 'model w l devices': '{group}'")
+    model, w, l, body = words
+    if not model.startswith(("nfet_01v8", "pfet_01v8")):
+        raise TableError(f"{where}: unknown model '{model}'")
+    items = tcl_list(body, where)
+    if not items or len(items) % 4:
+        raise TableError(f"{where}: devices are not name drain gate source groups: '{body}'")
+    bulk = "vss" if model.startswith("nfet") else "vdd"
+    return [(items[k], model, (float(w), float(l)), items[k + 1], items[k + 2], items[k + 3], bulk)
+            for k in range(0, len(items), 4)]
+
+
 def devices(flavour, table=None):
     """(mos, res) of one flavour: mos (name, model, (w, l), d, g, s, b),
-    res (name, w, l, p, m)."""
+    res (name, w, l, p, m), empty since the loads are MOS."""
     t = (table or read_table())[flavour]
     where = f"{TABLE} ({flavour})"
-    mos, res = [], []
-    main = tcl_list(t["main"], where)
-    if len(main) % 3:
-        raise TableError(f"{where}: main is not name args map triples")
-    for i in range(0, len(main), 3):
-        name, a, m = main[i], opts(main[i + 1], where), tcl_dict(main[i + 2], where)
-        model, w, l = a["flavour"], float(a["w"]), float(a["l"])
-        ratio = [int(x) for x in tcl_list(a["ratio"], where)]
-        body = a.get("b", "b")
-        src, gate = m["s"], m["d_in"]
-        branches = [m["d_in"]] + [m[f"d_out{k}"] for k in range(len(ratio) - 1)]
-        k = 0
-        for net, count in zip(branches, ratio):
-            for _ in range(count):
-                k += 1
-                mos.append((f"M{name.upper()}{k}", model, (w, l), net, gate, src, body))
-    for name in ("pair1", "pair2"):
-        a_text, m_text = tcl_list(t[name], where)
-        a, m = opts(a_text, where), tcl_dict(m_text, where)
-        fl, vt = a.get("flavour", "n"), a.get("vt", "lvt")
-        model = f"{fl}fet_01v8" + ("_lvt" if vt == "lvt" else "")
-        w, l, units = float(a["w"]), float(a["l"]), int(a.get("units", 2))
-        for side, d, g in (("A", m["da"], m["ga"]), ("B", m["db"], m["gb"])):
-            for k in range(2 * units):
-                mos.append((f"M{name.upper()}{side}{k + 1}", model, (w, l), d, g, m["s"], m["b"]))
-    a_text, m_text = tcl_list(t["res"], where)
-    a, m = opts(a_text, where), tcl_dict(m_text, where)
-    w, l, units = float(a["w"]), float(a["l"]), int(a["units"])
-    taps = [int(x) for x in tcl_list(a["taps"], where)]
-    nodes = []
-    for u in range(units + 1):
-        nodes.append(m[f"t{taps.index(u)}"] if u in taps else f"rn{u}")
-    for u in range(units):
-        res.append((f"R{u + 1}", w, l, nodes[u], nodes[u + 1], m["sub"]))
-    s = tcl_list(t["singles"], where)
-    if len(s) % 7:
-        raise TableError(f"{where}: singles are not name model w l d g s rows")
-    for i in range(0, len(s), 7):
-        name, model, w, l, d, g, src = s[i:i + 7]
-        body = "vss" if model.startswith("nfet") else "vdd"
-        mos.append((name, model, (float(w), float(l)), d, g, src, body))
-    return mos, res
+    mos = []
+    for row in tcl_list(t["rows"], where):
+        if row == "pair":
+            a_text, m_text = tcl_list(t["pair"], where)
+            a, m = opts(a_text, where), tcl_dict(m_text, where)
+            fl, vt = a.get("flavour", "n"), a.get("vt", "lvt")
+            model = f"{fl}fet_01v8" + ("_lvt" if vt == "lvt" else "")
+            w, l, units = float(a["w"]), float(a["l"]), int(a.get("units", 2))
+            for side, d, g in (("A", m["da"], m["ga"]), ("B", m["db"], m["gb"])):
+                for k in range(2 * units):
+                    mos.append((f"MPAIR{side}{k + 1}", model, (w, l), d, g, m["s"], m["b"]))
+            continue
+        words = tcl_list(row, where)
+        if words and words[0] == "cmos":
+            if len(words) != 3:
+                raise TableError(f"{where}: a cmos row is not 'cmos lower upper': '{row}'")
+            for side in words[1:]:
+                for group in tcl_list(side, where):
+                    mos.extend(group_devices(group, where))
+            continue
+        if len(words) != 4:
+            raise TableError(f"{where}: a row is not 'model w l devices': '{row}'")
+        mos.extend(group_devices(row, where))
+    names = [x[0] for x in mos]
+    dup = sorted({n for n in names if names.count(n) > 1})
+    if dup:
+        raise TableError(f"{where}: device names used twice: {', '.join(dup)}")
+    return mos, []
 
 
 def schematic(cell, flavour, table=None):
@@ -130,8 +132,7 @@ def schematic(cell, flavour, table=None):
     out = head(f"{cell}, typed out by xschem/wool_comp.py from cells/wool_comp.tcl (do not edit by hand)",
                PORTS)
     cols = 16
-    n = place_mos(out, mos, cols)
-    place_res(out, res, cols, 160 * (len(mos) // cols + 2), n)
+    place_mos(out, mos, cols)
     return "".join(out)
 
 
