@@ -669,7 +669,6 @@ proc wool_block::assemble {me main shelf singles ports probes {order {}} {width 
 # PROBES labelled, and it is all ringed on vss.
 proc wool_block::column {me rows ports probes {order {}}} {
     set pitch $wool_block::pitch
-    set half [expr {$wool_block::wire / 2.0}]
 
     # TRUNKS
     set places {}
