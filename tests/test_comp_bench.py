@@ -72,6 +72,19 @@ def test_offset_deck(tmp_path, cell):
     assert abs(f["comp_vos"] - (1.0 if cell == "n" else -1.0)) < 0.01, log
 
 
+@pytest.mark.parametrize("cell", ["n", "p"])
+@pytest.mark.parametrize("shift, found", [(0.19, True), (0.21, False)])
+def test_offset_deck_reaches_200_mv(tmp_path, cell, shift, found):
+    # a sample's offset of 190 mV (1 mV + vib I(ib)) is measured; 210 mV lies
+    # past the first sweep, so nothing is printed
+    vib = (shift - 1e-3) / (0.5 / R_FS + 40e-9)
+    f, log = run(tmp_path, f"comp_{cell}_vos.sp", "comp_standin.spice", f".param vib={vib:g}")
+    if found:
+        assert f["comp_vos"] == pytest.approx((1 if cell == "n" else -1) * shift * 1e3, abs=0.02), log
+    else:
+        assert "comp_vos" not in f, log
+
+
 @pytest.mark.parametrize("deck", ["comp_n.sp", "comp_p.sp", "comp_n_vos.sp", "comp_p_vos.sp"])
 def test_stuck_comparator_prints_no_figures(tmp_path, deck):
     f, log = run(tmp_path, deck, "comp_stuck.spice")
