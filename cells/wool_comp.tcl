@@ -5,7 +5,7 @@ namespace eval wool_comp {
     # {model w l {name drain gate source ...}}, one unit device each, the
     # body on vdd (pfet) or vss (nfet).
     # Each preamplifier load is a diode of two units against one weaker
-    # cross-coupled unit (a share of 0.35 in N, 0.25 in P), which raises the
+    # cross-coupled unit (a share of 0.35 in N, 0.5 in P), which raises the
     # gain by 1 / (1 - share) and keeps the swing small.  M5 copies the
     # second stage's mirror diode x, so that o1 trips at x's level and both
     # mirror halves see the same drain voltage at every supply; its source
@@ -45,10 +45,8 @@ namespace eval wool_comp {
                     {nfet_01v8 0.42 0.15 {MY o1 x vss MX x x vss M5 o2 o1 vss}}
                     {nfet_01v8 0.84 0.15 {MIN0 o3 o2 vss}}
                     {nfet_01v8 0.42 0.15 {MIN1 o4 o3 vss MIN2 out o4 vss}}
-                    {nfet_01v8_lvt 0.42 0.3 {MXB b a vss}}
-                    {nfet_01v8_lvt 0.84 0.3 {MLA1 a a vss MLA2 a a vss}}
-                    {nfet_01v8_lvt 0.42 0.3 {MXA a b vss}}
-                    {nfet_01v8_lvt 0.84 0.3 {MLB1 b b vss MLB2 b b vss}}
+                    {nfet_01v8 0.84 0.15 {MXB b a vss MLA1 a a vss MLA2 a a vss MXA a b vss
+                                          MLB1 b b vss MLB2 b b vss}}
                 } {
                     {pfet_01v8_lvt 1 0.5 {M2B o1 b s2 M2A x a s2}}
                     {pfet_01v8_lvt 1 2 {MSA o2 pb vdd MSB o2 pb vdd}}

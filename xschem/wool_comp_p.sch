@@ -479,9 +479,9 @@ C {devices/lab_pin.sym} 1820 130 0 1 {name=l101 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1780 160 0 0 {name=l102 sig_type=std_logic lab=o4}
 C {devices/lab_pin.sym} 1820 190 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 160 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 160 0 0 {name=MXB
-L=0.3
-W=0.42
+C {sky130_fd_pr/nfet_01v8.sym} 2000 160 0 0 {name=MXB
+L=0.15
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -490,15 +490,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2020 130 0 1 {name=l105 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1980 160 0 0 {name=l106 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 2020 190 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 160 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 160 0 0 {name=MLA1
-L=0.3
+C {sky130_fd_pr/nfet_01v8.sym} 2200 160 0 0 {name=MLA1
+L=0.15
 W=0.84
 nf=1
 mult=1
@@ -508,15 +508,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2220 130 0 1 {name=l109 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 2180 160 0 0 {name=l110 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 2220 190 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 160 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 160 0 0 {name=MLA2
-L=0.3
+C {sky130_fd_pr/nfet_01v8.sym} 2400 160 0 0 {name=MLA2
+L=0.15
 W=0.84
 nf=1
 mult=1
@@ -526,16 +526,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2420 130 0 1 {name=l113 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 2380 160 0 0 {name=l114 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 2420 190 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 160 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 160 0 0 {name=MXA
-L=0.3
-W=0.42
+C {sky130_fd_pr/nfet_01v8.sym} 2600 160 0 0 {name=MXA
+L=0.15
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -544,15 +544,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2620 130 0 1 {name=l117 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 2580 160 0 0 {name=l118 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 2620 190 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2620 160 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 160 0 0 {name=MLB1
-L=0.3
+C {sky130_fd_pr/nfet_01v8.sym} 2800 160 0 0 {name=MLB1
+L=0.15
 W=0.84
 nf=1
 mult=1
@@ -562,15 +562,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2820 130 0 1 {name=l121 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 2780 160 0 0 {name=l122 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 2820 190 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2820 160 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 160 0 0 {name=MLB2
-L=0.3
+C {sky130_fd_pr/nfet_01v8.sym} 3000 160 0 0 {name=MLB2
+L=0.15
 W=0.84
 nf=1
 mult=1
@@ -580,7 +580,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3020 130 0 1 {name=l125 sig_type=std_logic lab=b}

@@ -22,7 +22,7 @@ here); what is not met or not built yet is listed in `signoff/pending`.
 | `wool_mirror` | primitive | `lib/wool_mirror.tcl` | pfet_01v8_lvt mirror 1:1:2 of w 2, l 4 units, interdigitated, a dummy at each row end, optional cascode row, in an n-well ring (`-flavour pfet_01v8` with `-diode 0` for a mirror driven from outside) |
 | `wool_diffpair_cc` | primitive | `lib/wool_diffpair_cc.tcl` | nfet_01v8_lvt pair, two rows A B B A / B A A B of w 4, l 1 units, dummies at the row ends, tail brought out, in a guard ring (`-flavour p` for pfet_01v8_lvt; `-vt std` for nfet_01v8 or pfet_01v8) |
 | `wool_ref` | block | `cells/wool_ref.tcl`, schematic typed out by `xschem/wool_ref.py` | PTAT and CTAT references, the window current Iw, Vref2 and three bias currents, with start-up (`doc/wool_ref.md`) |
-| `wool_comp_n`, `wool_comp_p` | block | `cells/wool_comp.tcl` (one table, two flavours), schematics typed out of that table by `xschem/wool_comp.py` | threshold comparators at Vref1 (N input) and Vref2 (P input): resistor-loaded preamplifier, second stage, common source, inverter (`doc/wool_comp.md`) |
+| `wool_comp_n`, `wool_comp_p` | block | `cells/wool_comp.tcl` (one table, two flavours), schematics typed out of that table by `xschem/wool_comp.py` | threshold comparators at Vref1 (N input) and Vref2 (P input): preamplifier on diode and cross-coupled MOS loads, second stage, a common source that copies its mirror, inverters; a bias port that takes a Vin-tracking current (`doc/wool_comp.md`) |
 | `wool_v2i` | block | `cells/wool_v2i.tcl`, schematic typed out of its table by `xschem/wool_v2i.py` | V-to-I converter: rail-to-rail op-amp forcing Vin across R, cascoded charge and discharge copies, switches and dumps (`doc/wool_v2i.md`) |
 | `wool_dac6` | block, schematic only | schematic typed out by `xschem/wool_dac6.py` from `sizing/design.json` | 6-bit trim DAC: the window string fed by Iw on top of Vref2, a binary tree of lvt transmission gates to Vref1 (`doc/wool_vco.md`) |
 | `wool_vco` | top, schematic only | schematic typed out by `xschem/wool_vco.py` | the whole converter: wool_ref, wool_dac6, both comparators, wool_v2i, the timing array, a NOR latch and buffer in sky130_fd_sc_hd cells; trim code on ports (`doc/wool_vco.md`) |
@@ -86,7 +86,7 @@ runs `make test`, prints a table of CPU seconds by bench and fault,
     xschem/    schematics and symbols; xschemrc
     sizing/    sizing study (extract.py, solve.py, loop.py, paper.py, cost.py); design.json (generated)
     checks/    own layout-structure check (guard rings)
-    benches/   ngspice decks and figure scripts
+    benches/   ngspice decks and figure scripts; conditions.inc holds the bench conditions
     signoff/   wool.toml, wool.limits.toml (locked copy), pending
     tests/     pytest; tests/cases/ own inputs, tests/faults/ deliberate test bugs
     doc/       primitive figures, sizing report, design review table, CI time
