@@ -5,7 +5,8 @@ Every finding against the plan (DR1 to DR15 and the later round's DR16 to
 DR20) and every case of the second review of issue 6 (C1 to C3) is listed
 here with its severity, its fix and the run that covers it. Where that run is not built yet, the issue part that
 builds it is named. Figures marked run S come from ``make sizing`` and are
-in doc/sizing.md.
+in doc/sizing.md; runs X7, H1 and K1 are the comparator runs of
+doc/wool_comp.md.
 
 .. list-table::
    :header-rows: 1
@@ -27,18 +28,19 @@ in doc/sizing.md.
        ``tests/test_vco_bench.py``), run T2 on the schematic: full_scale
        197.84 and 197.98 kHz at ss_cold and ss_hot, trimmed_accuracy +1.46
        and +1.57 % at ff_cold and sf_cold, both pending (doc/wool_vco.md);
-       rows comp_share_diff_n and _p, pending: 2.25 to 3.74 % (N) and 2.61 to
-       3.50 % (P) on the extraction (doc/wool_comp.md)
+       rows comp_share_diff_n and _p, pending: 0.17 to 0.32 % (N) and 0.22 to
+       0.35 % (P) on the extraction with the Vin-tracking bias (run X7,
+       doc/wool_comp.md)
    * - DR2
      - A two-stage comparator at 2 uA takes 22 to 51 ns on the full-scale
        ramp, which leaves f(1.0 V) at 194.7 to 196.4 kHz after an exact trim.
      - high
      - The delay share is limited at 1.0 V and in its difference between
        1.0 and 0.5 V, with a bias that tracks Vin/R as one way to meet it.
-     - Rows comp_share_fs_n, _p and comp_share_diff_n, _p; pending: the N cell
-       takes 21 ns on the schematic and 67 to 111 ns on the extraction, where
-       routed nodes of 18 to 35 fF set the delay (doc/wool_comp.md); a
-       Vin-tracking bias is not built yet
+     - Rows comp_share_fs_n and _p, met on the extraction at seven corners and
+       both threshold ends (0.99 to 1.88 % and 1.14 to 1.82 %, td 12 to 24 ns,
+       run X7), and at the four crossings (run K1); comp_share_diff_n and _p
+       with the Vin-tracking bias, 0.17 to 0.35 %, pending (doc/wool_comp.md)
    * - DR3
      - tr + tf timed from threshold crossings is T - 4 td, so the two
        frequencies differ by 0.8 % at 10 ns against the 0.5 % limit.
@@ -90,7 +92,7 @@ in doc/sizing.md.
        TC the offset moves f by 1.264 % per mV (run S).
      - ``make sizing`` (doc/sizing.md, "The window"); row ref_window_sigma,
        0.0188 against 0.005 and pending (doc/wool_ref.md); rows comp_offset
-       (pending) and v2i_offset, 1.19 mV against 1 mV, pending
+       (10.6 mV N and 56.3 mV P sigma, pending, run X7) and v2i_offset, 1.19 mV against 1 mV, pending
        (doc/wool_v2i.md)
    * - DR8
      - ``$SIGNOFF_HEADER`` exists only for command benches, so a post script
@@ -145,9 +147,9 @@ in doc/sizing.md.
        gives steps of 1.3918 to 1.3930 % and a sum of 0.871 %.
      - ``make sizing`` (doc/sizing.md, "Trim range and step" and "Budget
        sums"), then rows comp_share_diff (issue 10 part 3) and v2i_ratio_diff
-       (issue 11 part 3); comp_share_diff_n is 0.71 % on the schematic and
-       2.25 to 3.74 % on the extraction, pending; v2i_ratio_diff at most
-       0.096 % against 0.1 %, met (doc/wool_v2i.md)
+       (issue 11 part 3); comp_share_diff_n is 0.11 % on the schematic and
+       0.17 to 0.32 % on the extraction, pending (run X7); v2i_ratio_diff at
+       most 0.096 % against 0.1 %, met (doc/wool_v2i.md)
    * - DR13
      - The 24 MiM units are 4.945 pF by the model card while f follows
        5.26 pF, so eq. (6) from the device lines alone is 6.05 % off against
@@ -161,8 +163,8 @@ in doc/sizing.md.
        (the device part, the extracted lines on vc taken off: 33.4 to
        64.9 fF against 60 fF, pending at ss_hot; doc/wool_v2i.md) and
        comp_cin_n, _p (charge per volt over Vc's range;
-       N 27.3 to 34.5 fF and P 23.6 to 27.3 fF against 20 fF on the
-       extraction, pending)
+       N 17.2 to 18.9 fF and P 16.3 to 17.6 fF against 20 fF on the
+       extraction, met, run X7)
    * - DR14
      - At the ss window of 0.364 V the supply shares added up to 0.625 %
        against the 0.5 % of supply_sensitivity.
@@ -172,10 +174,9 @@ in doc/sizing.md.
        0.393 % at the smallest window, 0.3223 V.
      - ``make sizing`` (doc/sizing.md, "Budget sums"); row
        ref_window_supply, 0.043 to 0.066 % and 0.190 % at fs_hot, pending
-       (doc/wool_ref.md); rows comp_vth_supply_n (up to 0.165 mV at fs_hot,
-       pending; comp_vth_supply_p met, at most 0.143 mV) and
-       comp_share_supply_n, _p (up to 0.39 and 0.51 % at sf_cold, pending;
-       doc/wool_comp.md); v2i_ratio_supply, at most 0.047 % with the
+       (doc/wool_ref.md); rows comp_vth_supply_n and _p (0.27 to 1.20 mV and
+       0.22 to 0.39 mV, pending, run X7) and comp_share_supply_n, _p (up to
+       0.29 and 0.22 %, pending; doc/wool_comp.md); v2i_ratio_supply, at most 0.047 % with the
        op-amp's offset change inside it, met (doc/wool_v2i.md)
    * - DR15
      - At ss_hot in the flat-R view a doubled f needs 0.642 V, under the top
@@ -260,8 +261,12 @@ in doc/sizing.md.
      - medium
      - A comparator bias that tracks Vin/R is preferred, and Rz stays only
        where the crossing cases hold.
-     - Not built yet: the rebuilt comparators and their tracking bias (issue
-       18); rows comp_share_diff_n and _p, pending
+     - Both comparators take a bias of 0.5 Vin/R plus a 40 nA PTAT floor
+       (``benches/conditions.inc``). Run X7 on the extraction: comp_share_diff
+       0.17 to 0.32 % (N) and 0.22 to 0.35 % (P) against 0.25 %, pending; the
+       crossings of run K1, slow transistors with low R and C included, 0.20
+       to 0.34 %. The converter does not carry the tracking bias yet (issue
+       20), so no Rz was needed or tried here
    * - DR19
      - The plan's window current was 500 nA, but wool_ref gives 349 nA, so a
        string solved for 500 nA tops out at 0.506 V.
@@ -274,5 +279,6 @@ in doc/sizing.md.
      - low
      - The block area rows are stretch rows of the project's own, and MiM may
        lie over devices.
-     - Not built yet: rows ref_area, v2i_area, comp_area_n, comp_area_p and
-       dac6_area (issues 18, 19 and 21)
+     - Rows comp_area_n (1,433 um2, met) and comp_area_p (2,363 um2 against
+       1,500 um2), stretch, in ``signoff/wool.toml`` (run X7); not built yet:
+       ref_area, v2i_area and dac6_area (issues 19 and 21)

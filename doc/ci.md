@@ -149,9 +149,13 @@ the comparator benches' pass 0 could start within 20 mV of ref in place of
   wool_ref would move its windows earlier. Mending the time-step miss at
   ss_cold and ff_hot would cost about 1.6 times on the point decks.
 - **The comparators' benches** (comp_n, comp_p and their offset decks, 1,767
-  CPU s). Their DC points on the extracted cells cost about 35 ms each,
-  which the resistor loads set. The rebuild with MOS loads (issue 18) takes
-  this part.
+  CPU s in C2). Their DC points on the extracted cells cost about 35 ms each,
+  which the resistor loads set. The cells rebuilt with MOS loads (issue 18)
+  run a comp_n deck in 4.7 CPU s, a comp_p deck in 6.6 s and an offset
+  sample in 0.7 s, against about 46, 34 and 6.4 s in C2 (each rerun alone
+  from run X7's folders at tt, doc/wool_comp.md). The offset decks now sweep
+  +-200 mV, since a sample's offset reaches 150 mV; the CI total of the four
+  benches is in the table of the last run below.
 - **wool_ref's benches** (ref and ref_start, 377 CPU s in C4), and the PNP
   faults (577 CPU s in C2). The ref bench sweeps VDD at seven temperatures in each of 37
   runs. Issue 19's redraw, with at most 12 resistor devices, takes this.

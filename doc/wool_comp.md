@@ -95,8 +95,8 @@ neighbour is another device's drain, ordered to move the same way.
 
 | cell | size inside the outer ring | area (sign-off) | budget |
 |---|---|---|---|
-| wool_comp_n | AREA_N_DIM | 1,433 um2 | 1,500 um2 |
-| wool_comp_p | AREA_P_DIM | 2,363 um2 | 1,500 um2 |
+| wool_comp_n | 35.2 x 38.2 um | 1,433 um2 | 1,500 um2 |
+| wool_comp_p | 48.1 x 46.8 um | 2,363 um2 | 1,500 um2 |
 
 Both cells pass drc, lvs and pex in the sign-off, and `checks/structures.py`.
 The P cell is over its budget because its PMOS bias row holds nine 1/2
@@ -115,8 +115,124 @@ is tens of mV. The tests on ideal stand-ins are in `tests/test_comp_bench.py`.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Each figure names its run, all of 2026-12-26 at commit 66ab80a:
+
+- **X7**: `signoff sim signoff/wool.toml comp_n comp_p comp_n_vos comp_p_vos`
+  on the extraction, seven corners, both ends of each threshold range, 30
+  fixed-seed samples for the offsets;
+- **H1**: `signoff sim signoff/wool.toml comp_n comp_p --schematic --corner tt`
+  at Vref1 = 0.71 V and Vref2 = 0.35 V;
+- **K1**: `benches/crossings.py` on X7's ss_cold folders (Vref1 = 1.12 V,
+  Vref2 = 0.45 V), outside CI.
+
+| row | limit | N, H1 (tt) | N, X7 | P, H1 (tt) | P, X7 |
+|---|---|---|---|---|---|
+| comp_share_fs | 2 % | 0.76 (td 9.5 ns) | 0.99 to 1.88 (td 12.4 to 23.6 ns), met | 0.78 (td 9.7 ns) | 1.14 to 1.82 (td 14.3 to 22.8 ns), met |
+| comp_share_diff | 0.25 % | 0.11 | 0.17 to 0.32 | 0.12 | 0.22 to 0.35 |
+| comp_share_supply | 0.1 % | 0.030 | 0.093 to 0.29 | 0.001 | 0.080 to 0.22 |
+| comp_share_temp | 0.2 % | 0.18 | 0.15 to 0.40 | 0.075 | 0.14 to 0.47 |
+| comp_vth_supply | 0.15 mV | 0.51 | 0.27 to 1.20 | 0.35 | 0.22 to 0.39 |
+| comp_offset, sigma of 30 | 2 mV | - | 10.6 (-30 to +19 mV) | - | 56.3 (-125 to +148 mV) |
+| comp_cin | 20 fF | 10.5 | 17.2 to 18.9, met | 9.4 | 16.3 to 17.6, met |
+| comp_idd | 3 uA | 2.06 | 1.73 to 2.82, met | 2.49 | 1.94 to 3.46 |
+| comp_area (stretch) | 1,500 um2 | | 1,433, met | | 2,363 |
+
+Every comp_ row that X7 misses is in `signoff/pending` with its figure.
+
+### What sets the delay
+
+Deleting the extracted wiring capacitance of one net at a time (copies of
+X7's netlists, outside the repository) shows where the delay goes at the
+slowest corner of each cell:
+
+| wiring deleted | N, ss_hot, Vref1 0.71 V | P, fs_hot, Vref2 0.45 V |
+|---|---|---|
+| none | 23.7 ns | 22.8 ns |
+| o1 | 17.6 | 24.5 |
+| o2 | 22.5 | 14.4 |
+| a and b | 24.3 | 17.7 |
+| x | 22.6 | 26.2 |
+| all nets | 14.8 | 12.7 |
+
+In N, o1 (3.1 fF of wiring) carries a quarter of the delay, in P o2. Both
+are high-impedance nodes that a fraction of a uA charges, so each fF there
+costs about 1 to 2 ns.
+
+### Second simulation and hand estimate (N, tt, Vref1 = 0.71 V, 191 mV/us)
+
+The extraction takes 16.2 ns (X7) against 9.5 ns on the schematic (H1), 1.7
+times as long. The transient of X7's netlist, with Vc crossing the
+threshold at t = 0, puts a = b at -1.4 ns, o1 at x's level at 5.3 ns, o2 at
+VDD/2 at 9.1 ns and out at 13.1 ns; the bench measures from its own 10 uV
+threshold, which is 2 to 3 ns later on the ramp. A hand estimate of the two
+slow phases:
+
+- **o1.** At t = 0, o1 stands 32 mV above x. The second stage feeds it a
+  current that grows as Gm s t, with Gm = gm2 A1 = 15 uS x 2 = 30 uS (gm2 =
+  0.54 uA / (1.4 x 25.9 mV), A1 the preamplifier's gain of about 2). With
+  C_o1 = 3.1 fF of wiring plus about 4.5 fF of devices and M5's Miller
+  charge, t = sqrt(2 C dV / (Gm s)) = 9.2 ns, against 6.7 ns simulated (from
+  a = b to o1 at x).
+- **o2.** o2 must rise 0.39 V on about 10 fF (5.2 fF of wiring and the
+  inverter's gates). M5 overdrives MS by about one bias current on average,
+  so t = 10 fF x 0.39 V / 0.54 uA = 7.2 ns, and with twice that current
+  3.6 ns, against 3.8 ns simulated.
+
+The sum, about 13 to 17 ns with the inverters' 1 ns, lies within 1.3 times
+the simulated 13.1 ns (16.2 ns from the bench's threshold).
+
+### Crossings (K1)
+
+| crossing | N td_fs | N share_diff | N vth_supply | N idd | P td_fs | P share_diff | P vth_supply | P idd |
+|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V, R and C low | 19.9 ns | 0.29 % | 0.53 mV | 2.00 uA | 20.4 ns | 0.33 % | 0.38 mV | 2.08 uA |
+| ss, 125 C, 1.62 V, R and C low | 23.3 | 0.32 | 0.27 | 2.25 | 22.4 | 0.34 | 0.37 | 2.76 |
+| ff, 125 C, 1.62 V, R and C low | 17.1 | 0.24 | 0.69 | 2.55 | 20.2 | 0.30 | 0.22 | 3.10 |
+| ff, -40 C, 1.62 V, R and C low | 14.8 | 0.20 | 1.21 | 2.07 | 16.7 | 0.28 | 0.34 | 2.34 |
+
+Both cells switch at every crossing and comp_share_fs holds at each (at most
+1.87 %). The P cell's idd of 3.10 uA at ff, 125 C, 1.62 V misses as at its
+fast hot corners; every other miss here also misses at a corner and is
+listed there.
+
+### CPU
+
+Rerun alone from X7's folders at tt, a comp_n run takes 4.7 CPU s, a
+comp_p run 6.6 s and an offset sample 0.7 s, against about 46 s for a
+comp_n run in run C2 with the resistor loads. The CI table in `doc/ci.md`
+has the totals.
 
 ## Rows still open
 
-OPEN_PLACEHOLDER
+- **comp_share_diff** (0.17 to 0.35 % against 0.25 %). The floor and the
+  moderate inversion of the short devices keep td from scaling quite as
+  1/Vin; the difference is a tenth to a fifth of the share. The converter
+  can take the rest with a small Rz beside the tracking bias (architecture,
+  Delay); that choice belongs to the converter's issue and its
+  vco_delay_diff row.
+- **comp_share_supply and comp_share_temp.** The tracking part of the bias
+  does not follow temperature, so weak-inversion gm falls by a third from
+  -40 to 125 C; the supply moves the thresholds of the output stages.
+- **comp_vth_supply** (0.22 to 1.20 mV against 0.15 mV). The short devices
+  that make the cells fast give the second stage little output resistance,
+  and the N cell's largest shifts (ff_cold, sf_cold) come from its short
+  second-stage pair and low preamplifier gain. With L 0.5 in that pair and
+  the old loads the N cell reached 0.27 to 0.75 mV on the schematic, at 4 ns
+  more delay at ss_hot. The N and P shifts have opposite signs, so the
+  window narrows with VDD by their sum.
+- **comp_offset** (10.6 mV N, 56.3 mV P against 2 mV). The preamplifier
+  loads and the second stage's mirror are L 0.15 devices. On 20 seeds of the
+  P schematic, the mirror at 0.84 wide and the loads at 1.68 wide bring the
+  sigma to 27 mV at about 4 ns more delay at fs_hot, which would miss
+  comp_share_fs; longer P loads lose headroom at sf_cold with Vref2 =
+  0.45 V, and low-Vt ones at l 0.3 stall the DC sweeps at fs, -40 C. An
+  offset of this size also takes part of the trim range, which already
+  ends at the top code at ff_cold and sf_cold (trimmed_accuracy, pending).
+- **comp_idd_p** (3.46 uA at ff_hot against 3 uA). The PMOS bias mirror
+  (l 2) gives its tails about 15 % more than their share at 125 C, and the
+  pb branch adds half a bias current.
+- **comp_area_p** (2,363 um2 against 1,500 um2, stretch). The nine 1/2 units
+  of the P cell's PMOS bias stand in one row.
+- **The converter's bias.** Until the tracking bias is wired, the comparators
+  in `xschem/wool_vco.py` run on wool_ref's 160 nA, a third of their
+  full-scale design bias (vco_start, below and `doc/wool_vco.md`).
