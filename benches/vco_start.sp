@@ -1,6 +1,9 @@
 wool_vco power-up: VDD from 0 V in 1 us and in 20 us, no .ic or nodeset
-* Code 32, untrimmed.  The 50 ns step moves an edge by up to about 1 % of T,
-* so f is taken over eight periods.  A span without nine edges leaves f at 0.
+* Code 32, untrimmed.  f is taken over eight periods, and a span without nine
+* edges leaves f at 0.  The step is held to 20 ns: at 50 ns the comparators,
+* on wool_ref's 160 nA until the tracking bias is wired, saw Vc's turning
+* points move by up to 8 mV from one period to the next, and f by 1.25 %
+* between the spans at ss_cold; 20 ns gave 0.04 % there (doc/wool_vco.md).
 * The first span starts 13 us after wool_ref has settled at the slowest
 * corner: Vref2 and Iw within 0.1 % by 67 us after the 1 us ramp and by 52 us
 * after the 20 us ramp, both at ff_hot (run P1 of benches/vco_settle.sp,
@@ -33,7 +36,7 @@ foreach ramp 1u 20u
   end
   let tb = ta + 50u
   let tend = ta + 115u
-  tran 10n $&tend 0 50n
+  tran 10n $&tend 0 20n
   meas tran a1 when v(fout)=0.8 rise=1 td=$&ta
   meas tran a9 when v(fout)=0.8 rise=9 td=$&ta
   meas tran b1 when v(fout)=0.8 rise=1 td=$&tb

@@ -31,16 +31,16 @@ about a third of their full-scale bias.
 | stage | N cell | P cell |
 |---|---|---|
 | bias | ib into an nfet_01v8_lvt diode (1/2); tails of 2 units each | ib into the same diode pair, half of it mirrored into a pfet_01v8_lvt diode pb; PMOS tails of 4 half units each |
-| preamplifier | nfet_01v8 pair (`wool_diffpair_cc -vt std`, 4 units of 1/1 a side) on pfet_01v8 loads: two diode units (0.6/0.15) and one cross-coupled unit (0.42/0.15) a side | pfet_01v8 pair of the same size on nfet_01v8_lvt loads: two diodes (0.84/0.3) and one cross unit (0.42/0.3) a side |
+| preamplifier | nfet_01v8 pair (`wool_diffpair_cc -vt std`, 4 units of 1/1 a side) on pfet_01v8 loads: two diode units (0.6/0.15) and one cross-coupled unit (0.42/0.15) a side | pfet_01v8 pair of the same size on nfet_01v8 loads: two diodes and one cross unit, all 0.84/0.15, a side |
 | second stage | nfet_01v8_lvt pair (1/0.5) on a pfet_01v8 mirror (0.84/0.15, diode x, output o1) | pfet_01v8_lvt pair (1/0.5) on an nfet_01v8 mirror (0.42/0.15) |
 | replica | M5 (pfet_01v8 0.84/0.15, gate o1) against MS (one bias unit) | M5 (nfet_01v8 0.42/0.15) against MSA and MSB (two pb half units) |
-| output | skewed inverter (1.68/0.15 over 0.42/1), inverter with the same PMOS over 0.42/1 | three inverters (0.84/0.15 over 0.84/0.15, then 0.84 over 0.42) |
+| output | skewed inverter (1.68/0.15 over 0.42/1), inverter with the same PMOS over 0.42/1 | three inverters (0.84/0.15 over 0.84/0.15, then 0.84 over 0.42 twice) |
 
 We chose these points by measurement on the extraction:
 
 - **MOS loads, not resistors.** A diode load in weak inversion has the same
   gm/I as the pair, so its gain is near one. One weaker cross-coupled unit
-  (a share of 0.35 in N and 0.25 in P of the diodes' current) raises it to
+  (a share of 0.35 in N and 0.5 in P of the diodes' current) raises it to
   1/(1 - share) without hysteresis. The preamplifier nodes a and b then swing
   tens of mV and settle in a few ns, where the old 772 kOhm loads lagged the
   ramp by 27 ns. No res_xhigh_po device is left in either cell.
@@ -56,9 +56,11 @@ We chose these points by measurement on the extraction:
   ss_hot (the extraction with one net's wiring deleted at a time, below). The
   mirror, M5 and the N loads are L 0.15 devices, which makes them fast and
   their mismatch large.
-- **The P cell's loads** are low-Vt at L 0.3. Standard-Vt NMOS loads at L 0.3
-  left the P pair without headroom at sf_cold with Vref2 = 0.45 V (td 79 ns),
-  and at L 0.15 the P cell's offset was about 80 mV sigma (20 seeds).
+- **The P cell's loads** are standard-Vt at L 0.15. At L 0.3 they left the
+  P pair without headroom at sf_cold with Vref2 = 0.45 V (td 79 ns), low-Vt
+  loads at L 0.3 stalled the DC sweeps at fs, -40 C, and a cross-coupled
+  share of 0.25 in place of 0.5 raised the offset from about 48 to 83 mV
+  sigma (20 seeds of the schematic).
 
 ### Device table
 
@@ -66,8 +68,8 @@ We chose these points by measurement on the extraction:
 |---|---|---|
 | MB, MT1, MT2, MS | nfet_01v8_lvt 1/2: 1 diode, 2 + 2 tails, 1 MS | MB1, MB2, MBP nfet_01v8_lvt 1/2; MPB, MT1 x 4, MT2 x 4, MSA, MSB pfet_01v8_lvt 1/2 |
 | MPAIRA, MPAIRB | nfet_01v8 1/1, 4 a side | pfet_01v8 1/1, 4 a side |
-| MLA, MLB (diodes) | pfet_01v8 0.6/0.15, 2 a side | nfet_01v8_lvt 0.84/0.3, 2 a side |
-| MXA, MXB (cross) | pfet_01v8 0.42/0.15 | nfet_01v8_lvt 0.42/0.3 |
+| MLA, MLB (diodes) | pfet_01v8 0.6/0.15, 2 a side | nfet_01v8 0.84/0.15, 2 a side |
+| MXA, MXB (cross) | pfet_01v8 0.42/0.15 | nfet_01v8 0.84/0.15 |
 | M2A, M2B | nfet_01v8_lvt 1/0.5 | pfet_01v8_lvt 1/0.5 |
 | MX, MY, M5 | pfet_01v8 0.84/0.15 | nfet_01v8 0.42/0.15 |
 | inverters | MIP0 1.68/0.15, MIN0 0.42/1; MIP1 1.68/0.15, MIN1 0.42/1 | MIN0 0.84/0.15, MIP0 0.84/0.15; then 0.42/0.15 and 0.84/0.15 twice |
@@ -235,4 +237,4 @@ has the totals.
   of the P cell's PMOS bias stand in one row.
 - **The converter's bias.** Until the tracking bias is wired, the comparators
   in `xschem/wool_vco.py` run on wool_ref's 160 nA, a third of their
-  full-scale design bias (vco_start, below and `doc/wool_vco.md`).
+  full-scale design bias. vco_start then needs a 20 ns step (`doc/wool_vco.md`).
