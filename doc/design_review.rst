@@ -221,12 +221,11 @@ doc/wool_comp.md.
        mismatch samples and on the whole converter.
      - Rows ref_start (1 at all seven corners and at four crossings) and
        ref_start_mc (1 in all 30 samples at tt), doc/wool_ref.md; row
-       vco_start on the schematic (runs S2, and S3 with the windows placed
-       after wool_ref's measured settling, run P1): 1 at five corners; at
-       ff_cold and fs_hot a ramp's transient falls onto a false root of the
-       resistor model in a comparator's load string, pending
-       (doc/wool_vco.md); the latch hang of run S1 was the trapezoidal rule
-       at 50 ns steps
+       vco_start on the schematic (run S8, the windows placed after
+       wool_ref's measured settling, run P1, and a 20 ns step): 1 at all
+       seven corners with the rebuilt comparators, whose MOS loads took away
+       the resistor model's false roots of runs S2 and S3 (doc/wool_vco.md);
+       the latch hang of run S1 was the trapezoidal rule at 50 ns steps
    * - C3
      - At ss_hot the trimmed window is about 0.383 V, so a 2 mV change of the
        threshold difference is 0.52 % against the 0.5 % limit.

@@ -2,6 +2,7 @@
 parameters into a private folder, or once for the whole session, and read
 what it said."""
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -67,3 +68,21 @@ def patched_copy(patch, dest):
     if p.returncode != 0:
         raise RuntimeError(f"{patch} does not apply: {p.stdout}{p.stderr}")
     return dest
+
+
+def bench_parts(text, root=ROOT):
+    """A bench deck's title line and body, $ROOT replaced and the closing
+    .end taken off."""
+    title, body = text.split("\n", 1)
+    body, end = body.rstrip().rsplit("\n", 1)
+    assert end.strip().lower() == ".end"
+    return title, re.sub(r"\$ROOT\b|\$\{ROOT\}", lambda m: str(root), body)
+
+
+def run_ngspice(folder, text, spiceinit):
+    """Run TEXT as run.sp in FOLDER with one thread; stdout and stderr."""
+    (folder / ".spiceinit").write_text(spiceinit)
+    (folder / "run.sp").write_text(text)
+    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                       timeout=300, stdin=subprocess.DEVNULL)
+    return p.stdout + p.stderr

@@ -2,12 +2,11 @@
 import math
 import re
 import shutil
-import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, bench_parts, run_ngspice
 
 sys.path.insert(0, str(ROOT / "benches"))
 from spice import SPICEINIT  # noqa: E402
@@ -17,20 +16,13 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 
 
 def run(tmp_path, deck, standin, params="", root=ROOT, temp=27, text=None):
-    title, body = (text or (ROOT / "benches" / deck).read_text()).split("\n", 1)
-    body, end = body.rstrip().rsplit("\n", 1)
-    assert end.strip().lower() == ".end"
-    body = re.sub(r"\$ROOT\b|\$\{ROOT\}", lambda m: str(root), body)
-
+    title, body = bench_parts(text or (ROOT / "benches" / deck).read_text(), root)
     # The last .param of a name wins, so the test's own go after the deck body.
     run_deck = (f"{title}\n.param vdd=1.8\n.temp {temp}\n.include {CASES / standin}\n"
                 f"{body}\n{params}\n.end\n")
-    (tmp_path / ".spiceinit").write_text(SPICEINIT)
-    (tmp_path / "run.sp").write_text(run_deck)
-    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
-                       timeout=300, stdin=subprocess.DEVNULL)
-    figs = {k: float(v) for k, v in re.findall(r"^(comp_\w+) = (\S+)$", p.stdout, re.M)}
-    return figs, p.stdout + p.stderr
+    log = run_ngspice(tmp_path, run_deck, SPICEINIT)
+    figs = {k: float(v) for k, v in re.findall(r"^(comp_\w+) = (\S+)$", log, re.M)}
+    return figs, log
 
 
 @pytest.mark.parametrize("cell, vos", [("n", 1.0), ("p", -1.0)])

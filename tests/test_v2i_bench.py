@@ -1,11 +1,10 @@
 import re
 import shutil
-import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, bench_parts, run_ngspice
 
 sys.path.insert(0, str(ROOT / "benches"))
 from spice import SPICEINIT, spice_number  # noqa: E402
@@ -23,21 +22,14 @@ IDEAL = ".param vos=0"
 
 
 def run(tmp_path, deck, standin, params="", vhold=0.38, vdd=1.8, root=ROOT):
-    title, body = (ROOT / "benches" / deck).read_text().split("\n", 1)
-    body, end = body.rstrip().rsplit("\n", 1)
-    assert end.strip().lower() == ".end"
-    body = re.sub(r"\$ROOT\b|\$\{ROOT\}", lambda m: str(root), body)
-
+    title, body = bench_parts((ROOT / "benches" / deck).read_text(), root)
     # The deck sets vhold itself, and the last .param of a name wins, so the
     # value goes after the deck body as sign-off places it.
     text = (f"{title}\n.param vdd={vdd}\n.temp 27\n.include {CASES / standin}\n"
             f"{params}\n{body}\n.param vhold={vhold}\n.end\n")
-    (tmp_path / ".spiceinit").write_text(SPICEINIT)
-    (tmp_path / "run.sp").write_text(text)
-    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
-                       timeout=300, stdin=subprocess.DEVNULL)
-    figs = {k: float(v) for k, v in re.findall(r"^(v2i_\w+) = (\S+)$", p.stdout, re.M)}
-    return figs, p.stdout + p.stderr
+    log = run_ngspice(tmp_path, text, SPICEINIT)
+    figs = {k: float(v) for k, v in re.findall(r"^(v2i_\w+) = (\S+)$", log, re.M)}
+    return figs, log
 
 
 def spread(ratios):

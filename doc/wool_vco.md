@@ -90,7 +90,10 @@ other jobs beside them): runs T2 (transfer), U3 (supply) and D2 (drift) in
 one call at commit 6d5d7cc; S2 (vco_start) at commit b97dfdd, whose deck is
 the one in use; A1 (dac) at commit 2aeec7b (the dac bench has no transient).
 The runs before the tolerance change (T1, U1, U2, D1, S1, at 2aeec7b) gave
-figures within 0.15 % of f of these, apart from vco_start.
+figures within 0.15 % of f of these, apart from vco_start. All of these ran
+with the old comparators; the figures with the rebuilt ones, fed wool_ref's
+160 nA until the tracking bias is wired, are those of CI run C5 in
+`signoff/pending` and under "With the rebuilt comparators" below.
 
 ### Transfer (run T2)
 
@@ -282,6 +285,31 @@ ramp; 0.76 % at ff_hot, 20 us ramp) and the ramps within
 0.5 %. The larger gap at tt than in S2 (0.55 %) fits the slow fall of f
 from 61 us on that run P1 saw at tt (Open, below).
 
+**vco_start (run S8).** With the rebuilt comparators (issue 18) fed
+wool_ref's 160 nA alone, a third of their full-scale design bias, the 50 ns
+step left Vc's turning points moving by up to 8 mV from one period to the
+next at ss_cold, and f over the two spans 1.25 % apart (run S7, 0 at
+ss_cold). A 400 us run of that deck's 1 us ramp showed f jumping between
+176.5 and 181.3 kHz in 20 us spans while Vref1, Vref2 and ib stood still,
+so the spread is the time step's and not a settling. The deck now steps at
+20 ns (`signoff sim signoff/wool.toml vco_start --schematic`, 2026-12-26,
+commit 85ab3b5):
+
+| corner | 1 us ramp: f over the two windows (kHz) | 20 us ramp (kHz) | CPU s |
+|---|---|---|---:|
+| tt | 209.69 / 209.61 | 209.69 / 209.68 | 717.1 |
+| ss_cold | 176.26 / 176.33 | 176.32 / 176.34 | 593.1 |
+| ss_hot | 142.46 / 142.50 | 142.52 / 142.49 | 722.7 |
+| ff_cold | 311.13 / 311.19 | 311.38 / 311.38 | 977.4 |
+| ff_hot | 250.31 / 250.22 | 250.31 / 250.31 | 696.2 |
+| sf_cold | 308.79 / 308.79 | 308.79 / 308.79 | 929.8 |
+| fs_hot | 140.69 / 140.77 | 140.75 / 140.58 | 622.1 |
+
+vco_start is 1 at all seven corners; the windows agree within 0.12 % and
+the ramps within 0.11 %. The false roots of S3 at ff_cold and fs_hot were
+in the old comparators' resistor loads, which are gone. The seven runs take
+5,258 CPU s against about 3,300 s in S3.
+
 Run S1 (the deck before commit b97dfdd, ngspice's default tolerances) gave
 1 only at tt and fs_hot. In its ss_hot run of the 1 us ramp the latch sat
 with q and qb at 0.74 V and both comparator outputs low. A rerun of that
@@ -349,7 +377,7 @@ worst case where it gives one.
 | dac_dnl (stretch) | 0.5 LSB | 0 | at most 0.0022 LSB, A1 | yes |
 | one_trim_accuracy (stretch) | 1 % | not predicted | 11.34 to 11.99 %, D2 | no |
 | drift_stretch (stretch) | 0.5 % | as drift | as drift | no |
-| vco_start (own) | 1 | not predicted | see above, S2 | no: ff_cold, fs_hot (false roots of the resistor model in wool_comp_p) |
+| vco_start (own) | 1 | not predicted | see above, S8 | yes, at seven corners (run S8) |
 
 ## Faults
 
@@ -504,9 +532,7 @@ needs steps of 10 ns or less at the latch edges.
 - full_scale on the schematic at ss_cold and ss_hot (the comparators' delay
   share differs between 0.5 and 1.0 V), trimmed_accuracy at ff_cold and
   sf_cold (the top code's window is short with R low), supply_sensitivity at
-  ff_hot and fs_hot (Vc's swing shrinks at 1.62 V, 125 C), vco_start at
-  ff_cold and fs_hot (false roots of the resistor model in the comparators'
-  load strings); drift reads the window's TC against a flat R in the
+  ff_hot and fs_hot (Vc's swing shrinks at 1.62 V, 125 C); drift reads the window's TC against a flat R in the
   sign-off's set (a `tool:` row; `make drift-applied` meets it).
 - Every row still wants wool_vco's layout and its extraction; eq. (6) then
   takes the extraction's lines on `vc`.
