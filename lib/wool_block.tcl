@@ -97,7 +97,7 @@ proc wool_block::devrow {model w l body devices {layer m3}} {
     set quiet {}
     if {$layer eq "m1"} {
         set k [expr {[llength $low] / 2}]
-        set low [linsert [lrange $low 1 end] [expr {$k > 0 ? $k - 0 : 0}] $body]
+        set low [linsert [lrange $low 1 end] $k $body]
         if {[llength $high] > 1} {
             set k [expr {[llength $high] / 2}]
             set high [linsert $high $k ${body}_gate]
@@ -319,6 +319,7 @@ proc wool_block::pairleft {cell args map} {
             gb [expr {$yda + $ydb - $yga}] \
             da $yda db $ydb \
             s [expr {$yda - $wool_diffpair_cc::mpitch}]]
+        # each extension runs to x = 4 um, past the left end of its track
         set x0 [expr {$ox0 - 1.0}]
         set esc {}
         foreach port {ga s da db gb} {

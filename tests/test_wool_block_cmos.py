@@ -1,0 +1,50 @@
+"""wool_block::cmos on an inverter: the strap check of its one-channel mode."""
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT, magicrc
+
+pytestmark = pytest.mark.skipif(shutil.which("magic") is None, reason="magic is not installed")
+
+
+def draw(tmp_path, order, shift):
+    lower = "{{MN nfet_01v8 0.42 0.15 y x vss}}"
+    upper = "{{MP pfet_01v8 0.84 0.15 y x vdd}}"
+    script = tmp_path / "case.tcl"
+    script.write_text(
+        f"source {ROOT / 'lib' / 'wool.tcl'}\n"
+        f"foreach f [glob {ROOT / 'lib'}/wool_*.tcl] {{ source $f }}\n"
+        "wool::newcell inv\n"
+        f"if {{[catch {{wool_block::cmos inv_core {lower} {upper} {{{order}}} {{x y}} {shift}}} msg]}} {{\n"
+        "    puts \"CASE ERROR: $msg\"\n"
+        "} else {\n"
+        "    puts \"CASE BUILT\"\n"
+        "}\n"
+        "quit -noprompt\n")
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", magicrc(), str(script)],
+                       cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                       stdin=subprocess.DEVNULL)
+    return p.stdout + p.stderr
+
+
+def test_inverter_builds_with_aligned_rows(tmp_path):
+    log = draw(tmp_path, "x y", 0)
+    assert "CASE BUILT" in log, log
+
+
+@pytest.mark.parametrize("order, built", [("x y", True), ("y x", False)])
+def test_strap_clash_depends_on_the_track_order(tmp_path, order, built):
+    # At a shift of 0.445 um the NMOS gate strap (x) stands under the PMOS
+    # drain strap (y): clear only while x's track lies below y's.
+    log = draw(tmp_path, order, 0.445)
+    if built:
+        assert "CASE BUILT" in log, log
+    else:
+        assert "CASE ERROR" in log and "meet" in log, log
+
+
+def test_net_missing_from_the_order_fails(tmp_path):
+    log = draw(tmp_path, "x", 0)
+    assert "CASE ERROR" in log and "not in the channel's order" in log, log
