@@ -10,7 +10,7 @@ pytestmark = pytest.mark.skipif(shutil.which("magic") is None, reason="magic is 
 
 
 def draw(tmp_path, order, shift):
-    lower = "{{MN nfet_01v8 0.42 0.15 y x vss}}"
+    lower = "{{MN nfet_01v8 0.42 1 y x vss}}"
     upper = "{{MP pfet_01v8 0.84 0.15 y x vdd}}"
     script = tmp_path / "case.tcl"
     script.write_text(
@@ -29,16 +29,17 @@ def draw(tmp_path, order, shift):
     return p.stdout + p.stderr
 
 
-def test_inverter_builds_with_aligned_rows(tmp_path):
-    log = draw(tmp_path, "x y", 0)
+@pytest.mark.parametrize("order", ["x y", "y x"])
+def test_inverter_builds_where_no_straps_meet(tmp_path, order):
+    log = draw(tmp_path, order, 0.6)
     assert "CASE BUILT" in log, log
 
 
-@pytest.mark.parametrize("order, built", [("x y", True), ("y x", False)])
+@pytest.mark.parametrize("order, built", [("y x", True), ("x y", False)])
 def test_strap_clash_depends_on_the_track_order(tmp_path, order, built):
-    # At a shift of 0.445 um the NMOS gate strap (x) stands under the PMOS
-    # drain strap (y): clear only while x's track lies below y's.
-    log = draw(tmp_path, order, 0.445)
+    # At a shift of 1.3 um the PMOS gate strap (x) stands over the NMOS drain
+    # strap (y): clear only while y's track lies below x's.
+    log = draw(tmp_path, order, 1.3)
     if built:
         assert "CASE BUILT" in log, log
     else:
@@ -46,5 +47,5 @@ def test_strap_clash_depends_on_the_track_order(tmp_path, order, built):
 
 
 def test_net_missing_from_the_order_fails(tmp_path):
-    log = draw(tmp_path, "x", 0)
+    log = draw(tmp_path, "x", 0.6)
     assert "CASE ERROR" in log and "not in the channel's order" in log, log
