@@ -95,6 +95,25 @@ with the old comparators; the figures with the rebuilt ones, fed wool_ref's
 160 nA until the tracking bias is wired, are those of CI run C5 in
 `signoff/pending` and under "With the rebuilt comparators" below.
 
+### With the rebuilt comparators (run C5)
+
+CI run C5 (commit 85ab3b5, doc/ci.md) ran the converter's benches on the
+schematic with the rebuilt comparators, which `xschem/wool_vco.py` still
+feeds wool_ref's 160 nA alone, a third of their full-scale design bias:
+
+| row | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | fs_hot | limit |
+|---|---|---|---|---|---|---|---|---|
+| full_scale (kHz) | 198.27 | 198.64 | 199.9 | 203.8 | 200.5 | 203.2 | 200.0 | 198 to 202 |
+| trimmed_accuracy (%) | -0.16 | +0.32 | +0.85 | +2.53 | +0.83 | +2.30 | +0.95 | +-1 |
+| supply_sensitivity (%) | 0.072 | 0.140 | 0.290 | 0.171 | 0.367 | 0.138 | 0.810 | 0.5 |
+| linearity (% of FS) | 0.144 | 0.197 | 0.176 | 0.122 | 0.120 | 0.144 | 0.193 | 1 |
+| supply_current (uA) | 9.26 | 6.92 | 9.20 | 10.01 | 14.13 | 9.24 | 10.80 | 20 |
+| eq6_agreement (%) | -0.455 | -0.470 | -0.436 | -0.515 | -0.516 | -0.513 | -0.371 | +-3 |
+
+full_scale now holds at ss_cold and ss_hot and misses at ff_cold and
+sf_cold, where, as trimmed_accuracy, the trim runs to the top code. The
+tables below are runs T2, U3, U5 and D2 with the old comparators.
+
 ### Transfer (run T2)
 
 | corner | code | Vref1 (V) | Vref2 (V) | R (MOhm) | C (pF) | f(0.1 V) kHz | f(0.5 V) kHz | fs_khz | f05_err_pct | lin_pct_fs | eq6_err_pct | twoway_pct | idd_ua |
