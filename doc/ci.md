@@ -72,6 +72,26 @@ It took **9,976 CPU s** and 2,042 s of wall time, with every figure equal to
 C3's. The ref bench fell from 602 to 159 CPU s. The two-core wall time was
 measured only in C2, before that change.
 
+Run C5 is the same as C4 at commit 85ab3b5, with the rebuilt comparators
+(issue 18), 2026-12-26, 09:58 to 10:35 UTC. It took **10,663 CPU s** and
+2,235 s of wall time. Its verdict was FAIL for one reason only, a pending row
+left for vco_start on the schematic, which now passes at every corner; the
+row is gone in the next commit. The parts that moved against C4:
+
+| part | CPU s, C5 | CPU s, C2 | why |
+|---|---:|---:|---|
+| bench vco_start | 5,139 | 3,301 | the 20 ns step, which the rebuilt comparators on 160 nA need (doc/wool_vco.md) |
+| bench transfer | 1,428 | 868 | the same converter with the rebuilt comparators |
+| bench drift | 1,225 | 1,104 | the same |
+| bench supply | 662 | 763 | |
+| bench comp_n | 61 | 644 | MOS loads in place of 18 res_xhigh_po units |
+| bench comp_p | 80 | 470 | the same |
+| bench comp_n_vos | 9 | 384 | 60 runs, the sweeps now over +-200 mV |
+| bench comp_p_vos | 19 | 269 | the same |
+
+The comparators' four benches fell from 1,767 to 169 CPU s, and the
+converter's power-up bench rose by about 1,840 s.
+
 ## What was cut
 
 The changes of issue 17, in the order the issue gives, each with its
@@ -133,17 +153,18 @@ measurement:
 ## What remains
 
 The run is still above 6,000 CPU s, so `brief:ci:cpu_s` stays listed with
-the figures of C2 and C4. One small lever is left within today's blocks:
-the comparator benches' pass 0 could start within 20 mV of ref in place of
-60 mV, about 40 s. What is left beyond it, and the change that takes it:
+the figures of C5 and C2. What is left, and the change that takes it:
 
 - **The converter's benches on the schematic top** (vco_start, drift,
   transfer, supply and the two converter faults, 6,244 CPU s in C2). About
   1,900 devices and 181 res_xhigh_po subcircuits, each with behavioural
   sources, whose models take most of each transient's CPU (Resistor
   partitions, below). The redraw of wool_ref and wool_v2i (issue 19)
-  cuts their 70 resistor devices to at most 22, the rebuilt comparators
-  (issue 18) their 36 load units, and the issue that lays out the top writes
+  cuts their 70 resistor devices to at most 22; the rebuilt comparators
+  (issue 18) took away their 36 load units, and their 160 nA bias in the
+  top now asks vco_start for a 20 ns step (8,454 CPU s for the four
+  converter benches in C5). The issue that wires their tracking bias should
+  measure whether 50 ns serves again. The issue that lays out the top writes
   its benches' CPU table and shapes them before adding them. vco_start is
   bound by wool_ref's settling at ff_hot (67 us), and a faster start-up of
   wool_ref would move its windows earlier. Mending the time-step miss at
