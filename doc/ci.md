@@ -92,6 +92,15 @@ row is gone in the next commit. The parts that moved against C4:
 The comparators' four benches fell from 1,767 to 169 CPU s, and the
 converter's power-up bench rose by about 1,840 s.
 
+Run C7, the final run of issue 18, is the same at commit a945faa (docs and
+pending text on top of C5's code, 2026-12-26, 10:36 to 11:17 UTC). Exit 0,
+SIGNOFF OPEN, faults 4 of 4, pytest 717 passed and 1 xfailed. It took
+**12,235 CPU s** and 2,477 s of wall time, with the same verdicts as C5
+apart from the pending row that C5 tripped on. Its converter benches took
+more CPU than C5's (transfer 1,824, drift 1,772, supply 956 and vco_start
+5,274 s), though the netlists are the same: the two runs differ by what ran
+beside them, so the comparison of parts above uses C5.
+
 ## What was cut
 
 The changes of issue 17, in the order the issue gives, each with its
@@ -153,7 +162,7 @@ measurement:
 ## What remains
 
 The run is still above 6,000 CPU s, so `brief:ci:cpu_s` stays listed with
-the figures of C5 and C2. What is left, and the change that takes it:
+the figures of C7, C5 and C2. What is left, and the change that takes it:
 
 - **The converter's benches on the schematic top** (vco_start, drift,
   transfer, supply and the two converter faults, 6,244 CPU s in C2). About

@@ -60,7 +60,7 @@ We chose these points by measurement on the extraction:
   P pair without headroom at sf_cold with Vref2 = 0.45 V (td 79 ns), low-Vt
   loads at L 0.3 stalled the DC sweeps at fs, -40 C, and a cross-coupled
   share of 0.25 in place of 0.5 raised the offset from about 48 to 83 mV
-  sigma (20 seeds of the schematic).
+  sigma (20 seeds of the schematic, scratch decks outside the repository).
 
 ### Device table
 
@@ -88,10 +88,14 @@ Each cell is a column of blocks on one ring, built by `wool_block::column`:
    rail runs on met1 straight into its ring.
 
 Nets between blocks run left to met2 trunks in a band beside the column.
-Every signal stays on met1 and met2; the cell uses no met3 at all. The
+Every signal stays on met1 and met2. The only met3 is the input pair's
+own four columns over its end dummies, which join its two ga, gb and tail
+tracks (4 to 8 um each, inside the pair). The
 track order in the core and the shift of its upper row come from a search
-that keeps every strap of one row clear of the other row's and places o1,
-the slowest node, next to the row that holds most of it. Each strap of a
+run outside the repository, which kept every strap of one row clear of the
+other row's and placed o1, the slowest node, next to the row that holds most
+of it; `wool_block::cmos` checks every strap pair again and stops on a clash,
+so a change of device size needs that search again. Each strap of a
 gate stands in the gap on the side of the device's rail source, so that its
 neighbour is another device's drain, ordered to move the same way.
 
@@ -224,13 +228,14 @@ has the totals.
   window narrows with VDD by their sum.
 - **comp_offset** (10.6 mV N, 56.3 mV P against 2 mV). The preamplifier
   loads and the second stage's mirror are L 0.15 devices. On 20 seeds of the
-  P schematic, the mirror at 0.84 wide and the loads at 1.68 wide bring the
-  sigma to 27 mV at about 4 ns more delay at fs_hot, which would miss
-  comp_share_fs; longer P loads lose headroom at sf_cold with Vref2 =
+  P schematic (scratch decks outside the repository), the mirror at 0.84
+  wide and the loads at 1.68 wide bring the sigma to 27 mV at about 4 ns
+  more delay at fs_hot, which would miss comp_share_fs; longer P loads lose headroom at sf_cold with Vref2 =
   0.45 V, and low-Vt ones at l 0.3 stall the DC sweeps at fs, -40 C. An
   offset of this size also takes part of the trim range, which already
   ends at the top code at ff_cold and sf_cold (trimmed_accuracy, pending).
-- **comp_idd_p** (3.46 uA at ff_hot against 3 uA). The PMOS bias mirror
+- **comp_idd_p** (3.46 uA at ff_hot against 3 uA; 3.10 uA at the ff, 125 C,
+  1.62 V crossing). The PMOS bias mirror
   (l 2) gives its tails about 15 % more than their share at 125 C, and the
   pb branch adds half a bias current.
 - **comp_area_p** (2,363 um2 against 1,500 um2, stretch). The nine 1/2 units
