@@ -3,7 +3,7 @@
 # cascode row, and a guard ring that ties the body.
 #
 #   wool_mirror ?-flavour DEV? ?-w UM? ?-l UM? ?-ratio LIST? ?-cascode 0|1?
-#               ?-diode 0|1? ?-b NAME?
+#               ?-diode 0|1? ?-b NAME? ?-rows N?
 #
 #   -flavour  the kit device of every unit: nfet_01v8, nfet_01v8_lvt,
 #             pfet_01v8_lvt or pfet_01v8 (default pfet_01v8_lvt); pfet_01v8
@@ -23,6 +23,9 @@
 #             is port g, driven from outside (d_in is then one more output)
 #   -b        port name of the body (default b): the guard ring's net, which
 #             also holds every dummy off
+#   -rows     bands the row order is cut into, from 1 (default) to the
+#             number of units; needs room for the gate tracks (l >= about
+#             0.8 um)
 #
 # Ports: d_in, d_out0, d_out1, ... (one per entry of -ratio after the
 # first), s (the mirror units' sources), b (body, the ring), and vc with
@@ -40,6 +43,16 @@
 # middle exactly; an odd one is off by at most half the middle group.
 # E.g. {1 1 2}: C A B C (A = d_in, B = d_out0, C = d_out1); {2 2 4}:
 # C A B C C B A C.  Then one dummy at each end: D C A B C D for {1 1 2}.
+#
+# Bands.  With -rows N the row order is cut into N pieces of equal length,
+# stacked bottom to top in one ring, each a band of its own with the
+# channels and gate buses of a single row, and a short last band is filled
+# with dummies.  The order is its own mirror image, so band k and band
+# N-1-k are mirror images and every even branch keeps its centroid at the
+# array's centre.  A tap bar between the bands keeps the units within the
+# latch-up distance of a tap.  The mirror gate always gets a gate track
+# then, and each track runs on over the ring on the right to a met2 column
+# of its net that joins the bands; the ports stay on the first band.
 #
 # Drawing.  Every unit is one device of Magic's own kit generator (nf 1,
 # gate contact on top only, no guard ring of its own); all units are copies
@@ -218,10 +231,28 @@ proc wool_mirror::totrack {x y0 y1 yt} {
     wool::rect via2 [expr {$x - $hx}] [expr {$yt - $hy}] [expr {$x + $hx}] [expr {$yt + $hy}]
 }
 
+# A tap bar across the ring at height yc, from its left side (x = 0) to its
+# right side (x = x1), drawn as the ring is: tap, li and met1 bands, and
+# contact strips that stop 0.4 um short of the ring's own.  With -rows it
+# keeps every unit within the latch-up distance of a tap (LU.2, LU.3).
+proc wool_mirror::tapbar {kind x1 yc} {
+    set w $wool_mirror::ringw
+    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set cont [expr {$kind eq "p" ? "psc" : "nsc"}]
+    wool::rect $diff 0 [expr {$yc - $w / 2.0}] $x1 [expr {$yc + $w / 2.0}]
+    foreach {layer hw} {li 0.165 m1 0.175} {
+        wool::rect $layer [expr {-$w / 2.0}] [expr {$yc - $hw}] [expr {$x1 + $w / 2.0}] [expr {$yc + $hw}]
+    }
+    set hc 0.085
+    foreach c [list $cont mcon] {
+        wool::rect $c [expr {-$w / 2.0 + $hc + 0.4}] [expr {$yc - $hc}] [expr {$x1 + $w / 2.0 - $hc - 0.4}] [expr {$yc + $hc}]
+    }
+}
+
 proc wool_mirror {args} {
     set me wool_mirror
     set p [wool::params $me {
-        flavour pfet_01v8_lvt w 2 l 4 ratio {1 1 2} cascode 0 diode 1 b b
+        flavour pfet_01v8_lvt w 2 l 4 ratio {1 1 2} cascode 0 diode 1 b b rows 1
     } $args]
 
     # ---- parameter checks ----------------------------------------------
@@ -263,6 +294,7 @@ proc wool_mirror {args} {
     if {$diode && $flavour eq "pfet_01v8"} {
         error "$me: flavour pfet_01v8 takes -diode 0 only (a diode-connected PMOS is lvt only)"
     }
+    set rows [wool::int $me rows [dict get $p rows] 1 $nunits]
     set b [dict get $p b]
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $b]} {
         error "$me: parameter 'b' is not a port name: '$b'"
@@ -282,8 +314,16 @@ proc wool_mirror {args} {
     set v1y    $wool_mirror::v1y
     set hm2    [expr {$wool_mirror::m2w / 2.0}]
 
+    # Units per band: with -rows N the row order is cut into N bands of
+    # equal length, bottom to top, and a short last band is filled with
+    # dummies on its right.
     set order [wool_mirror::order $ratio]
-    set ncol [expr {$nunits + 2}]
+    set per [expr {($nunits + $rows - 1) / $rows}]
+    set ncol [expr {$per + 2}]
+    set bands {}
+    for {set i 0} {$i < $rows} {incr i} {
+        lappend bands [lrange $order [expr {$i * $per}] [expr {($i + 1) * $per - 1}]]
+    }
 
     # ---- the unit cell and its geometry --------------------------------
     set top [cellname list self]
@@ -307,7 +347,7 @@ proc wool_mirror {args} {
     set bus1 [expr {$gy1 - $dy0 + $busx}]
     set diffh [expr {$dy1 - $dy0}]
 
-    # ---- vertical plan (y = 0 is the ring's inner bottom edge) ------------
+    # ---- vertical plan of one band (y = 0 is the ring's inner bottom edge) -
     set nbr [llength $ratio]
     set ports {}
     for {set k 0} {$k < $nbr} {incr k} { lappend ports [wool_mirror::port $k] }
@@ -317,51 +357,33 @@ proc wool_mirror {args} {
     if {!$cascode} { set below [concat [list s] [lreverse $ports]] }
     set i 0
     foreach n $below {
-        set yt($n) [expr {$y + $margin + $i * $trk}]
+        set yt0($n) [expr {$y + $margin + $i * $trk}]
         incr i
     }
-    set yM [expr {$yt([lindex $below end]) + $htw + $margin}]   ;# mirror diffusion bottom
-    set yM [expr {0.005 * round($yM / 0.005)}]
-    set rows [list $yM]
-    set ybusM [list [expr {$yM + $bus0}] [expr {$yM + $bus1}]]
+    set yM0 [expr {$yt0([lindex $below end]) + $htw + $margin}]   ;# mirror diffusion bottom
+    set yM0 [expr {0.005 * round($yM0 / 0.005)}]
+    set ybusM0 [list [expr {$yM0 + $bus0}] [expr {$yM0 + $bus1}]]
     if {$cascode} {
         # the cascode row's diffusion bottom: rowsep above the bus, plus the
         # unit's own reach below its diffusion
-        set yC [expr {[lindex $ybusM 1] + $wool_mirror::rowsep + $dy0}]
-        set yC [expr {0.005 * round($yC / 0.005)}]
-        lappend rows $yC
-        set ybusC [list [expr {$yC + $bus0}] [expr {$yC + $bus1}]]
+        set yC0 [expr {[lindex $ybusM0 1] + $wool_mirror::rowsep + $dy0}]
+        set yC0 [expr {0.005 * round($yC0 / 0.005)}]
+        set ybusC0 [list [expr {$yC0 + $bus0}] [expr {$yC0 + $bus1}]]
         set i 0
         foreach n $ports {
-            set yt($n) [expr {[lindex $ybusC 1] + $margin + $htw + $i * $trk}]
+            set yt0($n) [expr {[lindex $ybusC0 1] + $margin + $htw + $i * $trk}]
             incr i
         }
-        set Ytop [expr {$yt([lindex $ports end]) + $htw + $margin}]
+        set H [expr {$yt0([lindex $ports end]) + $htw + $margin}]
     } else {
-        set Ytop [expr {[lindex $ybusM 1] + ($bh - $gy1) + $margin}]
+        set H [expr {[lindex $ybusM0 1] + ($bh - $gy1) + $margin}]
     }
-    set Ytop [expr {0.005 * round($Ytop / 0.005)}]
+    set H [expr {0.005 * round($H / 0.005)}]
+    set Ytop [expr {$rows * $H}]
 
     # ---- horizontal plan (x = 0 is the ring's inner left edge) ------------
     set X0 $side                              ;# diffusion left edge of column 0
     set Xright [expr {$X0 + ($ncol - 1) * $P + $dw + $side}]
-
-    # ---- devices ---------------------------------------------------------
-    # Column c's diffusion spans X0 + c P .. + dw; columns 0 and ncol-1 are
-    # the dummies.  Unit names: M<row>_<col> (U_0 becomes M0_0, a dummy).
-    set nrow [llength $rows]
-    for {set rw 0} {$rw < $nrow} {incr rw} {
-        set yd [lindex $rows $rw]
-        for {set c 0} {$c < $ncol} {incr c} {
-            set x [expr {$X0 + $c * $P - $dx0}]
-            set yb [expr {$yd - $dy0}]
-            if {$rw == 0 && $c == 0} {
-                wool::moveto U_0 $x $yb
-            } else {
-                wool_mirror::place $cell M${rw}_$c $x $yb
-            }
-        }
-    }
 
     # x of column c's left and right strip centres, and its gate contact
     set xl {}; set xr {}
@@ -372,96 +394,141 @@ proc wool_mirror {args} {
     }
     set gcx0 [expr {$gx0 - $dx0}]
     set gcx1 [expr {$gx1 - $dx0}]
-
-    # ---- gate buses ---------------------------------------------------------
-    # over every active column from its left strip's outer edge to the right
-    # strip's (the bus passes above the strips, clear of them)
     set sw [expr {($sx1 - $sx0) / 2.0}]
-    set ga [expr {min([lindex $xl 1] - $sw, $X0 + $P + $gcx0)}]
-    set gb [expr {max([lindex $xr $nunits] + $sw, $X0 + $nunits * $P + $gcx1)}]
-    wool::rect m1 $ga {*}[lindex $ybusM 0] $gb [lindex $ybusM 1]
-    if {$cascode} {
-        wool::rect m1 $ga [lindex $ybusC 0] $gb [lindex $ybusC 1]
-    }
-
-    # ---- wiring of the active columns -----------------------------------------
     set hx [expr {$v1x / 2.0}]
-    for {set c 1} {$c <= $nunits} {incr c} {
-        set k [lindex $order [expr {$c - 1}]]
-        set net [wool_mirror::port $k]
-        set L [lindex $xl $c]
-        set R [lindex $xr $c]
-        # mirror source (right strip) down to s
-        wool_mirror::via1 $R $yM {}
-        wool_mirror::totrack $R $yM [expr {$yM + $v1y}] $yt(s)
-        if {!$cascode} {
-            # mirror drain (left strip) down to its branch's track
-            wool_mirror::via1 $L $yM {}
-            wool_mirror::totrack $L $yM [expr {$yM + $v1y}] $yt($net)
-            if {$k == 0 && $diode} {
-                # diode: the d_in drain strip up into the gate bus (met1)
-                wool::rect m1 [expr {$L - $sw}] [expr {$yM + $diffh - 0.01}] [expr {$L + $sw}] [lindex $ybusM 0]
-            }
-        } else {
-            # internal node: mirror left strip (top) to cascode left strip (bottom)
-            set ytopM [expr {$yM + $diffh}]
-            wool_mirror::via1 $L {} $ytopM
-            wool_mirror::via1 $L $yC {}
-            wool::rect m2 [expr {$L - $hm2}] [expr {$ytopM - $v1y}] [expr {$L + $hm2}] [expr {$yC + $v1y}]
-            # cascode drain (right strip) up to its branch's track
-            set ytopC [expr {$yC + $diffh}]
-            wool_mirror::via1 $R {} $ytopC
-            wool_mirror::totrack $R [expr {$ytopC - $v1y}] $ytopC $yt($net)
-            if {$k == 0 && $diode} {
-                # diode: a met2 strap from the d_in drain strip down to a
-                # via1 (0.32 wide, 0.26 tall) inside the mirror gate bus
-                set b1 [lindex $ybusM 1]
-                wool::rect via1 [expr {$R - 0.16}] [expr {$b1 - 0.26}] [expr {$R + 0.16}] $b1
-                wool::rect m2 [expr {$R - $hm2}] [expr {$b1 - 0.26}] [expr {$R + $hm2}] $ytopC
-            }
-        }
-    }
 
-    # ---- gate tracks ---------------------------------------------------------
-    # The stack sits half way between the unit's strips; the met2 straps on
-    # the strips (the internal node under g, the cascode drain under vc) must
-    # clear its met2 pad.
-    set gates {}
-    if {!$diode} { lappend gates g [expr {([lindex $ybusM 0] + [lindex $ybusM 1]) / 2.0}] }
-    if {$cascode} { lappend gates vc [expr {([lindex $ybusC 0] + [lindex $ybusC 1]) / 2.0}] }
+    # Gate tracks: the stack sits half way between the unit's strips; the
+    # met2 straps on the strips (the internal node under g, the cascode
+    # drain under vc) must clear its met2 pad.  With more than one band the
+    # diode's gate bus gets a track too, so that the bands' buses can be
+    # joined.
     set hv [expr {$wool_mirror::gv / 2.0}]
     set hp [expr {$wool_mirror::gpad / 2.0}]
     set room [expr {($sxr - $sxl) / 2.0}]
     set need [expr {$hp + 0.14 + $hm2}]
     set gtracks [expr {$room >= $need - 1e-9}]
-    if {!$gtracks} {
-        foreach {n yg} $gates {
-            set yb [expr {$n eq "g" ? $ybusM : $ybusC}]
-            wool::pin $n metal1 $ga [lindex $yb 0] [expr {$ga + 0.5}] [lindex $yb 1]
-        }
-        set gates {}
+    if {$rows > 1 && !$gtracks} {
+        error "$me: parameter 'rows' = $rows needs gate tracks, and a unit of l $l has no room for them"
     }
-    foreach {n yg} $gates {
-        for {set c 1} {$c <= $nunits} {incr c} {
-            set xg [expr {([lindex $xl $c] + [lindex $xr $c]) / 2.0}]
-            foreach layer {m1 m2} {
-                wool::rect $layer [expr {$xg - $hp}] [expr {$yg - $hp}] [expr {$xg + $hp}] [expr {$yg + $hp}]
-            }
-            foreach v {via1 via2} {
-                wool::rect $v [expr {$xg - $hv}] [expr {$yg - $hv}] [expr {$xg + $hv}] [expr {$yg + $hv}]
-            }
-        }
-        set yt($n) $yg
-    }
+    set gnames {}
+    if {!$diode || $rows > 1} { lappend gnames g }
+    if {$cascode} { lappend gnames vc }
 
-    # ---- dummies: a met1 plate from the ring over the whole dummy ------------
-    foreach yd $rows {
-        set y0 $yd
-        set y1 [expr {$yd + $bus1}]
-        set cl 0
-        set cr [expr {$ncol - 1}]
-        wool::rect m1 -0.20 $y0 [expr {$X0 + $cl * $P + $dw - ($sx0 - $dx0)}] $y1
-        wool::rect m1 [expr {$X0 + $cr * $P + ($sx0 - $dx0)}] $y0 [expr {$Xright + 0.20}] $y1
+    # ---- bands ------------------------------------------------------------
+    set nrow [expr {$cascode ? 2 : 1}]
+    set tracks [concat [list s] $ports $gnames]
+    for {set band 0} {$band < $rows} {incr band} {
+        set yoff [expr {$band * $H}]
+        set units [lindex $bands $band]
+        set nact [llength $units]
+        foreach n [array names yt0] { set yt($n) [expr {$yt0($n) + $yoff}] }
+        set yM [expr {$yM0 + $yoff}]
+        set rowy [list $yM]
+        set ybusM [list [expr {[lindex $ybusM0 0] + $yoff}] [expr {[lindex $ybusM0 1] + $yoff}]]
+        if {$cascode} {
+            set yC [expr {$yC0 + $yoff}]
+            lappend rowy $yC
+            set ybusC [list [expr {[lindex $ybusC0 0] + $yoff}] [expr {[lindex $ybusC0 1] + $yoff}]]
+        }
+
+        # devices: column c's diffusion spans X0 + c P .. + dw; column 0 and
+        # every column right of the band's units are dummies.  Unit names:
+        # M<row>_<col>, rows counted over all bands (U_0 becomes M0_0).
+        for {set rw 0} {$rw < $nrow} {incr rw} {
+            set yd [lindex $rowy $rw]
+            set name [expr {$band * $nrow + $rw}]
+            for {set c 0} {$c < $ncol} {incr c} {
+                set x [expr {$X0 + $c * $P - $dx0}]
+                set yb [expr {$yd - $dy0}]
+                if {$name == 0 && $c == 0} {
+                    wool::moveto U_0 $x $yb
+                } else {
+                    wool_mirror::place $cell M${name}_$c $x $yb
+                }
+            }
+        }
+
+        # gate buses: over every active column from its left strip's outer
+        # edge to the right strip's (the bus passes above the strips, clear
+        # of them)
+        set ga [expr {min([lindex $xl 1] - $sw, $X0 + $P + $gcx0)}]
+        set gb [expr {max([lindex $xr $nact] + $sw, $X0 + $nact * $P + $gcx1)}]
+        wool::rect m1 $ga {*}[lindex $ybusM 0] $gb [lindex $ybusM 1]
+        if {$cascode} {
+            wool::rect m1 $ga [lindex $ybusC 0] $gb [lindex $ybusC 1]
+        }
+
+        # wiring of the active columns
+        for {set c 1} {$c <= $nact} {incr c} {
+            set k [lindex $units [expr {$c - 1}]]
+            set net [wool_mirror::port $k]
+            set L [lindex $xl $c]
+            set R [lindex $xr $c]
+            # mirror source (right strip) down to s
+            wool_mirror::via1 $R $yM {}
+            wool_mirror::totrack $R $yM [expr {$yM + $v1y}] $yt(s)
+            if {!$cascode} {
+                # mirror drain (left strip) down to its branch's track
+                wool_mirror::via1 $L $yM {}
+                wool_mirror::totrack $L $yM [expr {$yM + $v1y}] $yt($net)
+                if {$k == 0 && $diode} {
+                    # diode: the d_in drain strip up into the gate bus (met1)
+                    wool::rect m1 [expr {$L - $sw}] [expr {$yM + $diffh - 0.01}] [expr {$L + $sw}] [lindex $ybusM 0]
+                }
+            } else {
+                # internal node: mirror left strip (top) to cascode left strip (bottom)
+                set ytopM [expr {$yM + $diffh}]
+                wool_mirror::via1 $L {} $ytopM
+                wool_mirror::via1 $L $yC {}
+                wool::rect m2 [expr {$L - $hm2}] [expr {$ytopM - $v1y}] [expr {$L + $hm2}] [expr {$yC + $v1y}]
+                # cascode drain (right strip) up to its branch's track
+                set ytopC [expr {$yC + $diffh}]
+                wool_mirror::via1 $R {} $ytopC
+                wool_mirror::totrack $R [expr {$ytopC - $v1y}] $ytopC $yt($net)
+                if {$k == 0 && $diode} {
+                    # diode: a met2 strap from the d_in drain strip down to a
+                    # via1 (0.32 wide, 0.26 tall) inside the mirror gate bus
+                    set b1 [lindex $ybusM 1]
+                    wool::rect via1 [expr {$R - 0.16}] [expr {$b1 - 0.26}] [expr {$R + 0.16}] $b1
+                    wool::rect m2 [expr {$R - $hm2}] [expr {$b1 - 0.26}] [expr {$R + $hm2}] $ytopC
+                }
+            }
+        }
+
+        # gate tracks: a via1 and via2 stack on every active unit's gate
+        foreach n $gnames {
+            set yb [expr {$n eq "g" ? $ybusM : $ybusC}]
+            set yg [expr {([lindex $yb 0] + [lindex $yb 1]) / 2.0}]
+            if {!$gtracks} {
+                wool::pin $n metal1 $ga [lindex $yb 0] [expr {$ga + 0.5}] [lindex $yb 1]
+                continue
+            }
+            for {set c 1} {$c <= $nact} {incr c} {
+                set xg [expr {([lindex $xl $c] + [lindex $xr $c]) / 2.0}]
+                foreach layer {m1 m2} {
+                    wool::rect $layer [expr {$xg - $hp}] [expr {$yg - $hp}] [expr {$xg + $hp}] [expr {$yg + $hp}]
+                }
+                foreach v {via1 via2} {
+                    wool::rect $v [expr {$xg - $hv}] [expr {$yg - $hv}] [expr {$xg + $hv}] [expr {$yg + $hv}]
+                }
+            }
+            set yt($n) $yg
+        }
+
+        # dummies: a met1 plate from the ring over the whole dummy
+        foreach yd $rowy {
+            set y0 $yd
+            set y1 [expr {$yd + $bus1}]
+            set cr [expr {$nact + 1}]
+            wool::rect m1 -0.20 $y0 [expr {$X0 + $dw - ($sx0 - $dx0)}] $y1
+            wool::rect m1 [expr {$X0 + $cr * $P + ($sx0 - $dx0)}] $y0 [expr {$Xright + 0.20}] $y1
+        }
+
+        foreach n $tracks {
+            if {[info exists yt($n)]} { set yband($band,$n) $yt($n) }
+        }
+        set last($band) $nact
+        unset yt
     }
 
     # ---- n-well (pfet) and ring ---------------------------------------------
@@ -472,17 +539,53 @@ proc wool_mirror {args} {
     set outer [wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind $kind -net $b \
         -width $ringw -label 1]
     lassign $outer ox0 oy0 ox1 oy1
+    for {set band 1} {$band < $rows} {incr band} {
+        wool_mirror::tapbar $kind $Xright [expr {$band * $H}]
+    }
 
     # ---- tracks and ports -------------------------------------------------------
+    # The first band's tracks carry the ports on the left.  With more than
+    # one band, every track runs on over the ring on the right to a met2
+    # column of its net, which joins the bands.
     set Xp0 [expr {$ox0 - $wool_mirror::stub}]
-    set Xt1 [expr {[lindex $xr $nunits] + 0.30}]
-    set tracks [concat [list s] $ports [dict keys $gates]]
-    foreach n $tracks {
-        wool::rect m3 $Xp0 [expr {$yt($n) - $htw}] $Xt1 [expr {$yt($n) + $htw}]
+    set used [lmap n $tracks {expr {[info exists yband(0,$n)] ? $n : [continue]}}]
+    set k 0
+    foreach n $used {
+        set xj($n) [expr {$ox1 + $wool_mirror::gpad / 2.0 + 0.5 + $k * $wool_mirror::trk}]
+        incr k
     }
-    foreach n $tracks {
-        wool::pin $n metal3 $Xp0 [expr {$yt($n) - $htw}] [expr {$Xp0 + 0.50}] [expr {$yt($n) + $htw}]
+    for {set band 0} {$band < $rows} {incr band} {
+        set x0 [expr {$band == 0 ? $Xp0 : 0.0}]
+        set x1 [expr {[lindex $xr $last($band)] + 0.30}]
+        foreach n $used {
+            set yc $yband($band,$n)
+            if {$rows > 1} { set x1 [expr {$xj($n) + $wool_mirror::gpad / 2.0}] }
+            wool::rect m3 $x0 [expr {$yc - $htw}] $x1 [expr {$yc + $htw}]
+        }
     }
+    if {$rows > 1} {
+        set hv [expr {$wool_mirror::gv / 2.0}]
+        set hp [expr {$wool_mirror::gpad / 2.0}]
+        foreach n $used {
+            set ys {}
+            for {set band 0} {$band < $rows} {incr band} {
+                set yc $yband($band,$n)
+                lappend ys $yc
+                wool::rect m2 [expr {$xj($n) - $hp}] [expr {$yc - $hp}] [expr {$xj($n) + $hp}] [expr {$yc + $hp}]
+                wool::rect via2 [expr {$xj($n) - $hv}] [expr {$yc - $hv}] [expr {$xj($n) + $hv}] [expr {$yc + $hv}]
+            }
+            wool::rect m2 [expr {$xj($n) - $hp}] [expr {[lindex $ys 0] - $hp}] [expr {$xj($n) + $hp}] [expr {[lindex $ys end] + $hp}]
+        }
+    }
+    foreach n $used {
+        if {$n eq "g" && $diode} continue
+        set yc $yband(0,$n)
+        wool::pin $n metal3 $Xp0 [expr {$yc - $htw}] [expr {$Xp0 + 0.50}] [expr {$yc + $htw}]
+    }
+    if {$rows > 1} { set ox1 [expr {$xj([lindex $used end]) + $wool_mirror::gpad / 2.0}] }
     puts "$me: $flavour w $w l $l, ratio [join $ratio :], cascode $cascode, diode $diode, row order D [join $order { }] D (branch indices, 0 = d_in)"
+    if {$rows > 1} {
+        puts "$me: $rows bands of $per columns: [join [lmap u $bands {join $u { }}] { | }]"
+    }
     return [list $Xp0 $oy0 $ox1 $oy1]
 }

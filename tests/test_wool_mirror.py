@@ -144,3 +144,38 @@ def test_structures_pass(built, args):
                        capture_output=True, text=True, timeout=300)
     assert p.returncode == 0, p.stdout + p.stderr
     assert "PASS wool_mirror" in p.stdout
+
+
+@pytest.mark.parametrize("args, bands", [
+    ("-w 4 -l 8 -ratio {11 11 6 4 4 4} -cascode 1 -diode 0 -rows 4 -b vdd",
+     "0 1 2 3 4 5 0 1 0 1 | 2 0 1 3 4 5 2 0 1 0 | 1 1 0 2 5 4 3 1 0 2 | 1 0 1 0 5 4 3 2 1 0"),
+    ("-w 1 -l 8 -ratio {20 5 8} -cascode 1 -rows 3 -b vdd",
+     "0 2 0 0 1 0 2 0 0 2 0 | 0 1 0 2 0 1 0 2 0 1 0 | 0 2 0 0 2 0 1 0 0 2 0"),
+    ("-flavour nfet_01v8_lvt -w 1 -l 8 -ratio {4 10 9 2} -rows 2 -b vss",
+     "1 2 0 1 2 1 3 2 1 0 2 1 2 | 1 2 0 1 2 3 1 2 1 0 2 1"),
+])
+def test_rows(built, args, bands):
+    # bands k and N-1-k are mirror images, a short last band ends in dummies
+    rc, out, gds = built("wool_mirror", args)
+    assert rc == 0, out
+    assert f"bands of" in out and bands in out, out
+    cut = [b.split() for b in bands.split("|")]
+    assert cut[0] == cut[-1][::-1] or len(cut[-1]) < len(cut[0])
+    net = "vss" if "vss" in args else "vdd"
+    p = subprocess.run([PY, str(ROOT / "checks" / "structures.py"), f"{gds}:wool_mirror:{net}"],
+                       capture_output=True, text=True, timeout=300)
+    assert p.returncode == 0, p.stdout + p.stderr
+
+
+@pytest.mark.parametrize("args, words", [
+    ("-rows 0", ["'rows'", "below"]),
+    ("-rows 5", ["'rows'", "above", "4"]),               # {1 1 2}: 4 units
+    ("-rows 2x", ["'rows'", "not a whole number"]),
+    ("-flavour nfet_01v8_lvt -w 0.42 -l 0.15 -rows 2", ["'rows'", "gate tracks"]),
+])
+def test_bad_rows_fails(build, args, words):
+    rc, out, gds = build("wool_mirror", args)
+    assert rc != 0
+    for w in words:
+        assert w in out, out
+    assert not gds.exists()
