@@ -27,6 +27,14 @@ namespace eval wool_ref {
     variable ptat {eb 11 ea 11 iw 6 ib_comp_p 4 ib_comp_n 4 ib_v2i 4}
     variable ctat {pc 20 iw 5 vref2 8}
     variable copies {nb 4 h 1 vn1 1 vn2 1}
+    # R1, R2 and the Vref2 resistor, res_xhigh_po w 1.41: units, l, ends
+    variable resistors {
+        r1 {2 41.835 eb e8}
+        r2 {21 48.70 ec vss}
+        rv {11 46.85 vref2 vss}
+    }
+    variable comp {10 10 10}         ;# CF: MiM units, w and l of each
+    variable bands {ptat 4 ctat 3 nbias 2}
     variable ports {vdd vss iw vref2 ib_comp_p ib_comp_n ib_v2i}
     variable probes {pg pc f2 h g vcp nb ea eb ec e8}
 }
@@ -36,11 +44,9 @@ namespace eval wool_ref {
 proc wool_ref {args} {
     set me wool_ref
     wool::params $me {} $args
-    set top [cellname list self]
-    set pitch $wool_block::pitch
+    set blocks {}
 
-    # ---- mirrors of the main column, bottom to top
-    set main {}
+    # MIRRORS
     set ratio {}; set map {s vss}; set k 0
     foreach {net n} [concat nb [lindex $wool_ref::nbias 0] t1 [lindex $wool_ref::nbias 1] \
                          t2 [lindex $wool_ref::nbias 2] vcp [lindex $wool_ref::nbias 3]] {
@@ -48,8 +54,8 @@ proc wool_ref {args} {
         lappend map [wool_mirror::port $k] $net
         incr k
     }
-    lappend main [wool_block::mirror wool_ref_nbias \
-        [list -flavour nfet_01v8_lvt -w 1 -l 8 -ratio $ratio -b vss] $map]
+    lappend blocks [wool_block::mirror wool_ref_nbias \
+        [list -flavour nfet_01v8_lvt -w 1 -l 8 -ratio $ratio -b vss -rows [dict get $wool_ref::bands nbias]] $map]
     foreach {name branches extra flags} [list \
             ctat $wool_ref::ctat {vc vcp} {-w 1 -l 8 -cascode 1} \
             ptat $wool_ref::ptat {vc vcp g pg} {-w 4 -l 8 -cascode 1 -diode 0}] {
@@ -59,27 +65,11 @@ proc wool_ref {args} {
             lappend map [wool_mirror::port $k] $net
             incr k
         }
-        lappend main [wool_block::mirror wool_ref_$name [concat $flags [list -ratio $ratio -b vdd]] $map]
-    }
-
-    # ---- blocks of the shelves, in the order they are shelved
-    set shelf {}
-    lappend shelf [wool_block::mim wool_ref_cf -w 10 -l 10 -rows 2 -cols 5 -top f2 -bot vss]
-    lappend shelf [wool_block::resistor wool_ref_r2 {-w 1.41 -l 48.70 -units 21 -per_row 21 -taps {0 21} -sub vss} \
-        {t0 ec t1 vss sub vss}]
-    lappend shelf [wool_block::resistor wool_ref_rv {-w 1.41 -l 46.85 -units 11 -per_row 11 -taps {0 11} -sub vss} \
-        {t0 vref2 t1 vss sub vss}]
-    lappend shelf [wool_block::resistor wool_ref_r1 {-w 1.41 -l 41.835 -units 2 -per_row 2 -taps {0 2} -sub vss} \
-        {t0 eb t1 e8 sub vss}]
-    lappend shelf [wool_block::pnp wool_ref_pnp {e1 ea e8 e8 b vss c vss}]
-    lassign $wool_ref::hold hw hl
-    lappend shelf [wool_block::mim wool_ref_ch -w $hw -l $hl -rows 1 -cols 1 -top h -bot vss]
-    foreach {n ga gb} {1 eb ea 2 ea ec} {
-        lappend shelf [wool_block::diffpair wool_ref_pair$n {-flavour n -w 8 -l 8 -units 2 -b vss} \
-            [list ga $ga gb $gb da a$n db b$n s t$n b vss]]
+        lappend flags -ratio $ratio -b vdd -rows [dict get $wool_ref::bands $name]
+        lappend blocks [wool_block::mirror wool_ref_$name $flags $map]
     }
     foreach {n out} {1 pg 2 f2} {
-        lappend shelf [wool_block::mirror wool_ref_load$n {-w 20 -l 8 -ratio {1 1} -b vdd} \
+        lappend blocks [wool_block::mirror wool_ref_load$n {-w 20 -l 8 -ratio {1 1} -b vdd} \
             [list s vdd d_in x$n d_out0 $out]]
     }
     set ratio {}; set map {s vdd g pg}; set k 0
@@ -88,13 +78,78 @@ proc wool_ref {args} {
         lappend map [wool_mirror::port $k] $net
         incr k
     }
-    lappend shelf [wool_block::mirror wool_ref_copies [list -w 4 -l 8 -ratio $ratio -diode 0 -b vdd] $map]
+    lappend blocks [wool_block::mirror wool_ref_copies [list -w 4 -l 8 -ratio $ratio -diode 0 -b vdd] $map]
+
+    # PAIRS, PNP AND PASSIVES
+    foreach {n ga gb} {1 eb ea 2 ea ec} {
+        lappend blocks [wool_block::diffpair wool_ref_pair$n {-flavour n -w 8 -l 8 -units 2 -b vss} \
+            [list ga $ga gb $gb da a$n db b$n s t$n b vss]]
+    }
+    lappend blocks [wool_block::pnp wool_ref_pnp {e1 ea e8 e8 b vss c vss}]
+    foreach {name spec} $wool_ref::resistors {
+        lassign $spec units l t0 t1
+        lappend blocks [wool_block::resistor wool_ref_$name \
+            [list -w 1.41 -l $l -units $units -per_row $units -taps [list 0 $units] -sub vss] \
+            [list t0 $t0 t1 $t1 sub vss]]
+    }
+    lassign $wool_ref::comp units cw cl
+    lappend blocks [wool_block::mim wool_ref_cf -w $cw -l $cl -rows 2 -cols [expr {$units / 2}] -top f2 -bot vss]
+    lassign $wool_ref::hold hw hl
+    lappend blocks [wool_block::mim wool_ref_ch -w $hw -l $hl -rows 1 -cols 1 -top h -bot vss]
+
+    # SINGLES: LONG ONES UPRIGHT, THE LEAK CHAIN AS ONE UPRIGHT ROW
     set singles $wool_ref::singles
     lassign $wool_ref::leak model w l n
+    set chain {}
     for {set i 1} {$i <= $n} {incr i} {
         set d [expr {$i < $n ? "lk$i" : "nb"}]
         set s [expr {$i > 1 ? "lk[expr {$i - 1}]" : "vdd"}]
-        lappend singles MLK$i $model $w $l $d vss $s
+        # every other unit turned, so that neighbours meet on one side
+        lappend chain MLK$i {*}[expr {$i % 2 ? [list $s vss $d] : [list $d vss $s]}]
     }
-    wool_block::assemble $me $main $shelf $singles $wool_ref::ports $wool_ref::probes
+    lappend blocks [wool_block::upright ${me}_leak $model $w $l $chain]
+    set kinds {}
+    foreach {name model w l d g s} $singles {
+        set key [list $model $w $l]
+        if {$key ni $kinds} { lappend kinds $key }
+        lappend rows($key) $name $d $g $s
+    }
+    set k 0
+    foreach key $kinds {
+        if {[lindex $key 2] >= 10} {
+            lappend blocks [wool_block::upright ${me}_row$k {*}$key $rows($key)]
+        } else {
+            lappend blocks [wool_block::singlerow ${me}_row$k {*}$key $rows($key)]
+        }
+        incr k
+    }
+
+    # SHELVES, THE WIDTH THAT GIVES THE LEAST AREA
+    set wide 0
+    set total 0
+    foreach b $blocks {
+        lassign [dict get $b bb] x0 y0 x1 y1
+        set wide [expr {max($wide, [dict get $b left] + $x1 - $x0)}]
+        set total [expr {$total + ($x1 - $x0) * ($y1 - $y0)}]
+    }
+    set best {}
+    for {set W $wide} {$W < 2.5 * $wide} {set W [expr {$W + 5.0}]} {
+        set shelves [wool_block::shelve $blocks $W]
+        set h 0
+        foreach shelf $shelves {
+            set hs 0
+            set nets {}
+            foreach b $shelf {
+                lassign [dict get $b bb] x0 y0 x1 y1
+                set hs [expr {max($hs, $y1 - $y0)}]
+                foreach e [dict get $b esc] { if {[lindex $e 1] ni $nets} { lappend nets [lindex $e 1] } }
+            }
+            set h [expr {$h + $hs + [llength $nets] * $wool_block::pitch + 3.0}]
+        }
+        set area [expr {($W + 30.0) * $h}]
+        if {$best eq {} || $area < [lindex $best 0]} { set best [list $area $W $shelves] }
+    }
+    lassign $best area W shelves
+    puts "$me: shelves $W um wide, about [format %.0f $area] um2"
+    wool_block::tiers $me $shelves $wool_ref::ports $wool_ref::probes
 }

@@ -1075,3 +1075,438 @@ proc wool_block::cmosstrap {x y yt} {
     wool::rect m2 [expr {$x - $hw}] [expr {min($y, $yt) - 0.16}] [expr {$x + $hw}] [expr {max($y, $yt) + 0.16}]
     wool::rect via1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] [expr {$yt + 0.16}]
 }
+
+# ---- REF: UPRIGHT ROWS, TIERS -------------------------------------------------
+
+# One row of long single devices of one kind turned upright (gate length
+# along y), a dummy at each end, in a guard ring of net BODY.  DEVICES:
+# {name bottom gate top ...}, the nets of each device's lower and upper
+# strip and its gate.  A net on the same side of two neighbours and nowhere
+# else is an inner node of a chain, joined by a met2 link; every other strip
+# takes a met2 strap to its net's met3 track below or above the row, and
+# each gate a stack to its net's met3 track across the middle of the row.
+# Returns {box pins} as devrow does.
+proc wool_block::uprow {model w l body devices} {
+    set gen sky130_fd_pr__$model
+    set top [cellname list self]
+    wool::device $gen U_0 0 0 [list w $w l $l m 1 nf 1 guard 0 topc 1 botc 0]
+    set cell {}
+    foreach c [cellname list children $top] {
+        if {[string match ${gen}_* $c]} { set cell $c }
+    }
+    if {$cell eq {}} { error "wool_block: the kit generator $gen drew no cell" }
+    set geo [wool_mirror::measure $top U_0 $model]
+    dict with geo {}
+
+    # Turned clockwise, a point (x, y) of the unit's box goes to (y, bw - x):
+    # the left strip comes on top, the gate contact right of the diffusion.
+    set margin 1.0
+    set track $wool_block::pitch
+    set half [expr {$wool_block::wire / 2.0}]
+    set sc [expr {($sx0 + $sx1) / 2.0}]
+    set xs [expr {($dy0 + $dy1) / 2.0}]                  ;# strips' centre from the box's left
+    set yb [expr {$bw - ($dx0 + $dx1 - $sc)}]             ;# lower strip's centre from the box's bottom
+    set yt [expr {$bw - $sc}]                             ;# upper strip's centre
+    set xg [expr {$gy0 + 0.19}]                           ;# gate pad's centre
+    set column [expr {0.005 * ceil(($gy0 + 0.38 + 0.35 - $dy0) / 0.005)}]
+
+    # NETS OF THE STRIPS AND GATES, THE BODY FIRST BELOW
+    set n [expr {[llength $devices] / 4}]
+    set link {}
+    set where {}
+    for {set i 0} {$i < $n} {incr i} {
+        foreach side {0 2} {
+            set net [lindex $devices [expr {4 * $i + 1 + $side}]]
+            dict lappend where $net [list $i $side]
+        }
+        dict lappend where [lindex $devices [expr {4 * $i + 2}]] [list $i 1]
+    }
+    dict for {net at} $where {
+        if {[llength $at] == 2 && $net ne $body} {
+            lassign $at a b
+            if {[lindex $a 1] == [lindex $b 1] && [lindex $a 1] != 1 && abs([lindex $a 0] - [lindex $b 0]) == 1} {
+                lappend link $net
+            }
+        }
+    }
+    set low [list $body]
+    set high {}
+    set gates {}
+    foreach {name bottom gate upper} $devices {
+        if {$bottom ni $link && $bottom ni $low} { lappend low $bottom }
+        if {$upper ni $link && $upper ni $high} { lappend high $upper }
+        if {$gate ni $gates} { lappend gates $gate }
+    }
+    set high [lmap net $high {expr {$net eq $body ? [continue] : $net}}]
+    set bodyup [expr {$body in [lmap {a b c d} $devices {set d}]}]
+
+    # VERTICAL PLAN, Y = 0 AT THE RING'S INNER BOTTOM EDGE
+    set i 0
+    foreach net $low { set ylow($net) [expr {$margin + $i * $track}]; incr i }
+    set Yd [expr {$margin + ($i - 1) * $track + $half + $margin}]
+    set Yd [expr {0.005 * round($Yd / 0.005)}]
+    set ymid [expr {$Yd + $bw / 2.0}]
+    set i 0
+    foreach net $gates {
+        set ygate($net) [expr {0.005 * round(($ymid + ($i - ([llength $gates] - 1) / 2.0) * 2.0 * $track) / 0.005)}]
+        incr i
+    }
+    set Ya [expr {$Yd + $bw + $margin + $half}]
+    set i 0
+    foreach net $high { set yhigh($net) [expr {$Ya + $i * $track}]; incr i }
+    if {$bodyup} { set yhigh($body) [expr {$Ya + $i * $track}]; incr i }
+    set Ytop [expr {0.005 * ceil(($Ya + ($i - 1) * $track + $half + $margin) / 0.005)}]
+
+    # DEVICES, COLUMN 0 AND THE LAST ARE THE DUMMIES
+    set ncol [expr {$n + 2}]
+    set X0 1.0
+    set Xright [expr {0.005 * ceil(($X0 + ($ncol - 1) * $column + $bh + 0.6) / 0.005)}]
+    for {set c 0} {$c < $ncol} {incr c} {
+        set inst [expr {$c == 0 ? "U_0" : "D_$c"}]
+        if {$c > 0} { wool_mirror::place $cell $inst 0 0 }
+        select cell $inst
+        clockwise 90
+        select clear
+        wool::moveto $inst [expr {$X0 + $c * $column}] $Yd
+    }
+
+    # STRIPS, LINKS AND GATES
+    set hp [expr {$wool_block::pad / 2.0}]
+    set hv [expr {$wool_block::via / 2.0}]
+    set hm2 [expr {$wool_mirror::m2w / 2.0}]
+    set c 0
+    set xend 0
+    foreach {name bottom gate upper} $devices {
+        incr c
+        set x [expr {$X0 + $c * $column + $xs}]
+        foreach {net y side} [list $bottom [expr {$Yd + $yb}] low $upper [expr {$Yd + $yt}] high] {
+            wool::rect via1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+            if {$net in $link} {
+                # to the neighbour on the right, if it is the other end
+                set next [expr {4 * $c + ($side eq "low" ? 1 : 3)}]
+                if {[lindex $devices $next] eq $net} {
+                    wool::rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + $column + 0.16}] [expr {$y + 0.16}]
+                }
+                continue
+            }
+            set yk [expr {$side eq "low" ? $ylow($net) : $yhigh($net)}]
+            wool::rect m2 [expr {$x - $hm2}] [expr {min($y, $yk) - 0.16}] [expr {$x + $hm2}] [expr {max($y, $yk) + 0.16}]
+            wool::rect via2 [expr {$x - 0.165}] [expr {$yk - 0.2}] [expr {$x + 0.165}] [expr {$yk + 0.2}]
+            set reach($side,$net) $x
+        }
+        set xp [expr {$X0 + $c * $column + $xg}]
+        set y $ygate($gate)
+        wool::rect m1 [expr {$X0 + $c * $column + $gy0}] [expr {$y - $hp}] [expr {$xp + $hp}] [expr {$y + $hp}]
+        foreach m {m2} { wool::rect $m [expr {$xp - $hp}] [expr {$y - $hp}] [expr {$xp + $hp}] [expr {$y + $hp}] }
+        foreach v {via1 via2} { wool::rect $v [expr {$xp - $hv}] [expr {$y - $hv}] [expr {$xp + $hv}] [expr {$y + $hv}] }
+        set reach(gate,$gate) $xp
+        set xend [expr {max($xend, $xp + $hp)}]
+    }
+
+    # DUMMIES: A MET1 PLATE FROM THE RING OVER STRIPS AND GATE CONTACT
+    set y0 [expr {$Yd + $bw - $dx1}]
+    set y1 [expr {$Yd + $bw - $dx0}]
+    wool::rect m1 -0.20 $y0 [expr {$X0 + $gy1}] $y1
+    wool::rect m1 [expr {$X0 + ($ncol - 1) * $column + $dy0}] $y0 [expr {$Xright + 0.20}] $y1
+
+    # WELL AND RING
+    if {[string match p* $model]} {
+        wool::rect nwell 0 0 $Xright $Ytop
+        set kind n
+    } else {
+        set kind p
+    }
+    set outer [wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind $kind -net $body \
+        -width $wool_block::ring -label 0]
+    lassign $outer ox0 oy0 ox1 oy1
+
+    # BODY TRACKS TIED TO THE RING'S LEFT SIDE
+    set xr [expr {-$wool_block::ring / 2.0}]
+    set ties [list $ylow($body)]
+    if {$bodyup} { lappend ties $yhigh($body) }
+    foreach yc $ties {
+        foreach m {m1 m2} { wool::rect $m [expr {$xr - $hp}] [expr {$yc - $hp}] [expr {$xr + $hp}] [expr {$yc + $hp}] }
+        foreach v {via1 via2} { wool::rect $v [expr {$xr - $hv}] [expr {$yc - $hv}] [expr {$xr + $hv}] [expr {$yc + $hv}] }
+    }
+
+    # TRACKS
+    set pins {}
+    set Xp0 [expr {$ox0 - 0.6}]
+    foreach {array nets} [list ylow $low yhigh [concat $high [expr {$bodyup ? $body : ""}]] ygate $gates] {
+        foreach net $nets {
+            set y [set ${array}($net)]
+            set x1 [expr {max($xend, $Xright - 0.5)}]
+            wool::rect m3 $Xp0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+            if {$array eq "yhigh" && $net eq $body} continue
+            lappend pins [list $net $Xp0 [expr {$y - $half}] [expr {$Xp0 + 0.5}] [expr {$y + $half}]]
+        }
+    }
+    puts "wool_block: upright row of $model w $w l $l: [join [lmap {a b c d} $devices {set a}] { }]"
+    return [list [list $Xp0 $oy0 $ox1 $oy1] $pins]
+}
+
+proc wool_block::upright {cell model w l devices} {
+    set body [expr {[string match p* $model] ? "vdd" : "vss"}]
+    set bb [wool_block::sub $cell {
+        lassign [wool_block::uprow $model $w $l $body $devices] box pins
+        set esc {}
+        foreach p $pins { lappend esc [list left3 {*}$p] }
+    }]
+    return [dict create cell $cell bb $bb esc $esc left [wool_block::reserve $esc]]
+}
+
+# Stack SHELVES (a list of shelves from the bottom, each a list of blocks
+# from the left) in pairs around channels: the first shelf of a pair hangs
+# below its channel, the second stands on it.  Each channel carries a met3
+# bus of every net that its two shelves reach, fed by met4 drops from the
+# escapes; a met4 trunk in a band on the left joins the buses of a net that
+# is reached in more than one channel, and pins each of the PORTS on met4 at
+# its top.  The PROBES are labelled, ORDER ranks the trunks from the left,
+# and it is all ringed on vss.
+proc wool_block::tiers {me shelves ports probes {order {}}} {
+    set pitch $wool_block::pitch
+    set nshelf [llength $shelves]
+    set nchan [expr {($nshelf + 1) / 2}]
+
+    # NETS OF EACH SHELF AND CHANNEL
+    set places {}
+    for {set s 0} {$s < $nshelf} {incr s} {
+        set nets($s) {}
+        foreach b [lindex $shelves $s] {
+            foreach e [dict get $b esc] {
+                set net [lindex $e 1]
+                if {$net ni $nets($s)} { lappend nets($s) $net }
+            }
+        }
+        set c [expr {$s / 2}]
+        foreach net $nets($s) {
+            if {![dict exists $places $net] || $c ni [dict get $places $net]} { dict lappend places $net $c }
+        }
+    }
+    set named [lsort [dict keys $places]]
+    set first [lmap n $order {expr {$n in $named ? $n : [continue]}}]
+    set trunks {}
+    foreach net [concat $first [lmap n $named {expr {$n in $first ? [continue] : $n}}]] {
+        if {[llength [dict get $places $net]] > 1 || $net in $ports} { lappend trunks $net }
+    }
+    foreach p $ports {
+        if {![dict exists $places $p]} { error "wool_block: port $p of $me is reached by no block" }
+    }
+    set i 0
+    foreach net $trunks { set xt($net) [expr {2.0 + $i * $pitch}]; incr i }
+    set xband [expr {2.0 + $i * $pitch + 1.0}]
+
+    # VERTICAL PLAN (Y = 0: THE OUTER RING'S INNER EDGE)
+    for {set s 0} {$s < $nshelf} {incr s} {
+        set H($s) 0
+        foreach b [lindex $shelves $s] {
+            lassign [dict get $b bb] x0 y0 x1 y1
+            set H($s) [expr {max($H($s), $y1 - $y0)}]
+        }
+    }
+    set y 2.0
+    for {set c 0} {$c < $nchan} {incr c} {
+        set a [expr {2 * $c}]
+        set b [expr {2 * $c + 1}]
+        set ytop($a) [expr {$y + $H($a)}]
+        set y [expr {$ytop($a) + 1.5}]
+        foreach s [list $a $b] {
+            if {$s >= $nshelf} continue
+            foreach net $nets($s) { set ybus($s,$net) $y; set y [expr {$y + $pitch}] }
+            set y [expr {$y + 1.0}]
+        }
+        set y [expr {$y + 0.5}]
+        if {$b < $nshelf} {
+            set ybot($b) $y
+            set y [expr {$y + $H($b) + $wool_block::gap}]
+        }
+    }
+    set Ytop [expr {$y - $wool_block::gap + 2.0}]
+
+    # PLACEMENT
+    set placed {}
+    set Xright 0
+    for {set s 0} {$s < $nshelf} {incr s} {
+        set x $xband
+        foreach b [lindex $shelves $s] {
+            lassign [dict get $b bb] x0 y0 x1 y1
+            set x [expr {$x + [dict get $b left]}]
+            set yy [expr {$s % 2 ? $ybot($s) : $ytop($s) - ($y1 - $y0)}]
+            set dx [expr {$x - $x0}]
+            set dy [expr {$yy - $y0}]
+            lappend placed [list $b $s $dx $dy]
+            set inst [string map [list ${me}_ {}] [dict get $b cell]]
+            wool::setbox $x $yy $x $yy
+            getcell [dict get $b cell]
+            identify $inst
+            select clear
+            wool::moveto $inst $x $yy
+            set x [expr {$x + $x1 - $x0 + $wool_block::gap}]
+            set Xright [expr {max($Xright, $x1 + $dx + 2.0)}]
+        }
+    }
+
+    # ESCAPES TO DROPS
+    set drops {}
+    foreach p $placed {
+        lassign $p b s dx dy
+        set k 0
+        foreach e [dict get $b esc] {
+            set kind [lindex $e 0]
+            set net [lindex $e 1]
+            switch $kind {
+                left3 - left2 {
+                    lassign [lrange $e 2 5] x0 y0 x1 y1
+                    set x0 [expr {$x0 + $dx}]
+                    set yc [expr {($y0 + $y1) / 2.0 + $dy}]
+                    set layer [expr {$kind eq "left3" ? "m3" : "m2"}]
+                    set from [expr {$kind eq "left3" ? 3 : 2}]
+                    set xd [expr {$x0 - 0.75 - $k * $pitch}]
+                    incr k
+                    wool_block::hwire $layer $xd [expr {$x0 + 0.25}] $yc
+                    wool_block::stack $from $xd $yc
+                    lappend drops [list $s $net $xd $yc]
+                }
+                at {
+                    lassign [lrange $e 2 4] from x yc
+                    set x [expr {$x + $dx}]; set yc [expr {$yc + $dy}]
+                    wool_block::stack $from $x $yc
+                    lappend drops [list $s $net $x $yc]
+                }
+                end {
+                    lassign [lrange $e 2 5] from x ylo yhi
+                    set x [expr {$x + $dx}]
+                    set yc [expr {($s % 2 ? $ylo : $yhi) + $dy}]
+                    if {$from < 4} { wool_block::stack $from $x $yc }
+                    lappend drops [list $s $net $x $yc]
+                }
+                default { error "wool_block: $kind escapes do not go on a shelf" }
+            }
+        }
+    }
+
+    # DROPS, BUSES AND TRUNKS
+    foreach d $drops {
+        lassign $d s net x yc
+        set yb $ybus($s,$net)
+        wool_block::vwire m4 $x $yc $yb
+        wool_block::stack 3 $x $yb
+        lappend bx($s,$net) $x
+    }
+    for {set s 0} {$s < $nshelf} {incr s} {
+        foreach net $nets($s) {
+            set xs $bx($s,$net)
+            if {[info exists xt($net)]} {
+                lappend xs $xt($net)
+                wool_block::stack 3 $xt($net) $ybus($s,$net)
+                lappend tpts($net) $ybus($s,$net)
+            }
+            wool_block::hwire m3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ybus($s,$net)
+        }
+    }
+    lappend tpts(vss) [expr {-$wool_block::ring / 2.0}]
+    wool_block::stack 1 $xt(vss) [expr {-$wool_block::ring / 2.0}]
+    foreach net $trunks {
+        set ys $tpts($net)
+        set y0 [tcl::mathfunc::min {*}$ys]
+        set y1 [tcl::mathfunc::max {*}$ys]
+        if {$net in $ports && $net ne "vss"} { set y1 [expr {$y1 + 1.0}] }
+        wool_block::vwire m4 $xt($net) $y0 $y1
+        if {$net in $ports && $net ne "vss"} {
+            wool::pin $net metal4 [expr {$xt($net) - 0.25}] [expr {$y1 - 0.5}] [expr {$xt($net) + 0.25}] [expr {$y1 + 0.25}]
+        }
+    }
+
+    # PROBES
+    foreach net $probes {
+        if {[info exists xt($net)]} {
+            set y [tcl::mathfunc::max {*}$tpts($net)]
+            wool::setbox [expr {$xt($net) - 0.25}] [expr {$y - 0.25}] [expr {$xt($net) + 0.25}] [expr {$y + 0.25}]
+            label $net c metal4
+            continue
+        }
+        for {set s 0} {$s < $nshelf} {incr s} {
+            if {[info exists ybus($s,$net)]} {
+                set x [tcl::mathfunc::min {*}$bx($s,$net)]
+                wool::setbox [expr {$x - 0.25}] [expr {$ybus($s,$net) - 0.25}] [expr {$x + 0.25}] [expr {$ybus($s,$net) + 0.25}]
+                label $net c metal3
+                break
+            }
+        }
+    }
+
+    wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind p -net vss -width $wool_block::ring -label 1
+    puts "$me: [llength $shelves] shelves in $nchan channels, [llength $trunks] trunks, [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
+}
+
+# The block B turned a quarter clockwise, in a cell of its own: a point
+# (x, y) of B goes to (y - y0, x1 - x) of CELL.  Its pads become stacks
+# where they are ('at' escapes), and a ring's escape a stack at its end that
+# comes last in x.
+proc wool_block::turned {cell b} {
+    lassign [dict get $b bb] x0 y0 x1 y1
+    set inner [dict get $b cell]
+    set bb [wool_block::sub $cell {
+        wool::setbox 0 0 0 0
+        getcell $inner
+        identify body
+        select cell body
+        clockwise 90
+        select clear
+        wool::moveto body 0 0
+        set esc {}
+        foreach e [dict get $b esc] {
+            set kind [lindex $e 0]
+            set net [lindex $e 1]
+            switch $kind {
+                left2 - left3 {
+                    lassign [lrange $e 2 5] ex0 ey0 ex1 ey1
+                    set x [expr {($ey0 + $ey1) / 2.0 - $y0}]
+                    set y [expr {$x1 - ($ex0 + $ex1) / 2.0}]
+                    lappend esc [list at $net [string index $kind end] $x $y]
+                }
+                end {
+                    lassign [lrange $e 2 5] from ex ylo yhi
+                    lappend esc [list at $net $from [expr {$yhi - $y0}] [expr {$x1 - $ex}]]
+                }
+                at {
+                    lassign [lrange $e 2 4] from ex ey
+                    lappend esc [list at $net $from [expr {$ey - $y0}] [expr {$x1 - $ex}]]
+                }
+                default { error "wool_block: a $kind escape cannot be turned" }
+            }
+        }
+    }]
+    return [dict create cell $cell bb $bb esc $esc left 0]
+}
+
+# Shelves of at most WIDTH um from BLOCKS, first fit by decreasing height.
+proc wool_block::shelve {blocks width} {
+    set sorted [lsort -decreasing -command {apply {{a b} {
+        lassign [dict get $a bb] - ay0 - ay1
+        lassign [dict get $b bb] - by0 - by1
+        expr {($ay1 - $ay0) < ($by1 - $by0) ? -1 : ($ay1 - $ay0) > ($by1 - $by0)}
+    }}} $blocks]
+    set shelves {}
+    set used {}
+    foreach b $sorted {
+        lassign [dict get $b bb] x0 y0 x1 y1
+        set need [expr {[dict get $b left] + $x1 - $x0 + $wool_block::gap}]
+        set k 0
+        set put 0
+        foreach u $used {
+            if {$u + $need <= $width + $wool_block::gap} {
+                lset shelves $k [concat [lindex $shelves $k] [list $b]]
+                lset used $k [expr {$u + $need}]
+                set put 1
+                break
+            }
+            incr k
+        }
+        if {!$put} {
+            lappend shelves [list $b]
+            lappend used $need
+        }
+    }
+    return $shelves
+}
