@@ -86,16 +86,20 @@ proc wool_ref {args} {
             [list ga $ga gb $gb da a$n db b$n s t$n b vss]]
     }
     lappend blocks [wool_block::pnp wool_ref_pnp {e1 ea e8 e8 b vss c vss}]
+    # R1, R2 and RV side by side, the tallest first, CF and CH over them
+    set bank {}
     foreach {name spec} $wool_ref::resistors {
         lassign $spec units l t0 t1
-        lappend blocks [wool_block::resistor wool_ref_$name \
+        lappend bank [list $l [wool_block::resistor wool_ref_$name \
             [list -w 1.41 -l $l -units $units -per_row $units -taps [list 0 $units] -sub vss] \
-            [list t0 $t0 t1 $t1 sub vss]]
+            [list t0 $t0 t1 $t1 sub vss]]]
     }
+    set bank [lmap r [lsort -real -decreasing -index 0 $bank] {lindex $r 1}]
     lassign $wool_ref::comp units cw cl
-    lappend blocks [wool_block::mim wool_ref_cf -w $cw -l $cl -rows 2 -cols [expr {$units / 2}] -top f2 -bot vss]
+    set cf [wool_block::mim wool_ref_cf -w $cw -l $cl -rows [expr {$units / 2}] -cols 2 -top f2 -bot vss]
     lassign $wool_ref::hold hw hl
-    lappend blocks [wool_block::mim wool_ref_ch -w $hw -l $hl -rows 1 -cols 1 -top h -bot vss]
+    set ch [wool_block::mim wool_ref_ch -w $hw -l $hl -rows 1 -cols 1 -top h -bot vss]
+    set tower [wool_block::bank wool_ref_bank $bank [list $cf $ch]]
 
     # SINGLES: LONG ONES UPRIGHT, THE LEAK CHAIN AS ONE UPRIGHT ROW
     set singles $wool_ref::singles
@@ -124,32 +128,33 @@ proc wool_ref {args} {
         incr k
     }
 
-    # SHELVES, THE WIDTH THAT GIVES THE LEAST AREA
+    # SHELVES LEFT OF THE BANK, THE WIDTH THAT GIVES THE LEAST AREA
     set wide 0
-    set total 0
     foreach b $blocks {
         lassign [dict get $b bb] x0 y0 x1 y1
         set wide [expr {max($wide, [dict get $b left] + $x1 - $x0)}]
-        set total [expr {$total + ($x1 - $x0) * ($y1 - $y0)}]
     }
     set best {}
-    for {set W $wide} {$W < 2.5 * $wide} {set W [expr {$W + 5.0}]} {
+    for {set W $wide} {$W < 3.0 * $wide} {set W [expr {$W + 4.0}]} {
         set shelves [wool_block::shelve $blocks $W]
-        set h 0
-        foreach shelf $shelves {
-            set hs 0
-            set nets {}
-            foreach b $shelf {
-                lassign [dict get $b bb] x0 y0 x1 y1
-                set hs [expr {max($hs, $y1 - $y0)}]
-                foreach e [dict get $b esc] { if {[lindex $e 1] ni $nets} { lappend nets [lindex $e 1] } }
+        set n [llength $shelves]
+        # the first-fit order, and each swap of two of its shelves
+        set orders [list $shelves]
+        for {set i 0} {$i < $n} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                set o $shelves
+                lset o $i [lindex $shelves $j]
+                lset o $j [lindex $shelves $i]
+                lappend orders $o
             }
-            set h [expr {$h + $hs + [llength $nets] * $wool_block::pitch + 3.0}]
         }
-        set area [expr {($W + 30.0) * $h}]
-        if {$best eq {} || $area < [lindex $best 0]} { set best [list $area $W $shelves] }
+        foreach o $orders {
+            set plan [wool_block::tierplan $o $wool_ref::ports {} $tower]
+            set area [expr {[dict get $plan Xright] * [dict get $plan Ytop]}]
+            if {$best eq {} || $area < [lindex $best 0]} { set best [list $area $W $o] }
+        }
     }
     lassign $best area W shelves
     puts "$me: shelves $W um wide, about [format %.0f $area] um2"
-    wool_block::tiers $me $shelves $wool_ref::ports $wool_ref::probes
+    wool_block::tiers $me $shelves $wool_ref::ports $wool_ref::probes {} $tower
 }

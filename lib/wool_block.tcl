@@ -8,6 +8,7 @@ namespace eval wool_block {
     variable pad   0.50              ;# their metal pads
     variable gap   2.0               ;# between blocks
     variable ring  0.47
+    variable bus   0.8               ;# buses, drops and trunks of wool_block::tiers
 }
 
 # ---- drawing helpers ---------------------------------------------------------
@@ -1263,10 +1264,45 @@ proc wool_block::upright {cell model w l devices} {
 # is reached in more than one channel, and pins each of the PORTS on met4 at
 # its top.  The PROBES are labelled, ORDER ranks the trunks from the left,
 # and it is all ringed on vss.
-proc wool_block::tiers {me shelves ports probes {order {}}} {
-    set pitch $wool_block::pitch
+# Room a block keeps free on its left for its drops on a shelf of tiers.
+proc wool_block::tierleft {b} {
+    set n 0
+    foreach e [dict get $b esc] { if {[string match left* [lindex $e 0]]} { incr n } }
+    return [expr {$n ? $n * $wool_block::bus + 0.5 : 0}]
+}
+
+# The plan of wool_block::tiers: the tower's channel, the nets of each
+# shelf, the trunks and every y.  Returns a dict of them, with the box's
+# width and height.
+proc wool_block::tierplan {shelves ports {order {}} {tower {}}} {
+    set pitch $wool_block::bus
     set nshelf [llength $shelves]
     set nchan [expr {($nshelf + 1) / 2}]
+    set Ht 0
+    # THE TOWER HANGS BELOW THE FIRST CHANNEL THAT CLEARS IT
+    set at -1
+    if {$tower ne {}} {
+        lassign [dict get $tower bb] x0 y0 x1 y1
+        set Ht [expr {$y1 - $y0}]
+        set y 2.0
+        for {set c 0} {$c < $nchan && $at < 0} {incr c} {
+            set h {0 0}
+            set n 0
+            foreach s [list [expr {2 * $c}] [expr {2 * $c + 1}]] {
+                if {$s >= $nshelf} continue
+                set hs 0
+                foreach b [lindex $shelves $s] {
+                    lassign [dict get $b bb] bx0 by0 bx1 by1
+                    set hs [expr {max($hs, $by1 - $by0)}]
+                    incr n [llength [dict get $b esc]]
+                }
+                lset h [expr {$s % 2}] $hs
+            }
+            lassign $h ha hb
+            if {$y + $ha >= 2.0 + $Ht || $c == $nchan - 1} { set at $c }
+            set y [expr {$y + $ha + 3.0 + $n * $pitch + $hb + $wool_block::gap}]
+        }
+    }
 
     # NETS OF EACH SHELF AND CHANNEL
     set places {}
@@ -1278,19 +1314,19 @@ proc wool_block::tiers {me shelves ports probes {order {}}} {
                 if {$net ni $nets($s)} { lappend nets($s) $net }
             }
         }
-        set c [expr {$s / 2}]
-        foreach net $nets($s) {
-            if {![dict exists $places $net] || $c ni [dict get $places $net]} { dict lappend places $net $c }
+        if {$s == 2 * $at} {
+            foreach e [dict get $tower esc] {
+                set net [lindex $e 1]
+                if {$net ni $nets($s)} { lappend nets($s) $net }
+            }
         }
+        foreach net $nets($s) { dict lappend places $net $s }
     }
     set named [lsort [dict keys $places]]
     set first [lmap n $order {expr {$n in $named ? $n : [continue]}}]
     set trunks {}
     foreach net [concat $first [lmap n $named {expr {$n in $first ? [continue] : $n}}]] {
         if {[llength [dict get $places $net]] > 1 || $net in $ports} { lappend trunks $net }
-    }
-    foreach p $ports {
-        if {![dict exists $places $p]} { error "wool_block: port $p of $me is reached by no block" }
     }
     set i 0
     foreach net $trunks { set xt($net) [expr {2.0 + $i * $pitch}]; incr i }
@@ -1309,6 +1345,7 @@ proc wool_block::tiers {me shelves ports probes {order {}}} {
         set a [expr {2 * $c}]
         set b [expr {2 * $c + 1}]
         set ytop($a) [expr {$y + $H($a)}]
+        if {$c == $at} { set ytop($a) [expr {max($ytop($a), 2.0 + $Ht)}] }
         set y [expr {$ytop($a) + 1.5}]
         foreach s [list $a $b] {
             if {$s >= $nshelf} continue
@@ -1323,6 +1360,43 @@ proc wool_block::tiers {me shelves ports probes {order {}}} {
     }
     set Ytop [expr {$y - $wool_block::gap + 2.0}]
 
+
+    # WIDTH
+    set Xright 0
+    for {set s 0} {$s < $nshelf} {incr s} {
+        set x $xband
+        foreach b [lindex $shelves $s] {
+            lassign [dict get $b bb] x0 y0 x1 y1
+            set x [expr {$x + [wool_block::tierleft $b] + $x1 - $x0 + $wool_block::gap}]
+        }
+        set Xright [expr {max($Xright, $x - $wool_block::gap + 2.0)}]
+    }
+    if {$at >= 0} {
+        lassign [dict get $tower bb] x0 y0 x1 y1
+        set Xright [expr {$Xright + $wool_block::gap + $x1 - $x0}]
+    }
+    set plan [dict create at $at trunks $trunks xband $xband Ytop $Ytop Xright $Xright \
+        places $places]
+    foreach v {nets ytop ybot ybus xt} {
+        if {[info exists $v]} { dict set plan $v [array get $v] }
+    }
+    return $plan
+}
+
+proc wool_block::tiers {me shelves ports probes {order {}} {tower {}}} {
+    set pitch $wool_block::bus
+    set nshelf [llength $shelves]
+    set nchan [expr {($nshelf + 1) / 2}]
+
+    set plan [wool_block::tierplan $shelves $ports $order $tower]
+    foreach v {at trunks xband Ytop places} { set $v [dict get $plan $v] }
+    foreach v {nets ytop ybot ybus xt} {
+        if {[dict exists $plan $v]} { array set $v [dict get $plan $v] }
+    }
+    foreach p $ports {
+        if {![dict exists $places $p]} { error "wool_block: port $p of $me is reached by no block" }
+    }
+
     # PLACEMENT
     set placed {}
     set Xright 0
@@ -1330,7 +1404,7 @@ proc wool_block::tiers {me shelves ports probes {order {}}} {
         set x $xband
         foreach b [lindex $shelves $s] {
             lassign [dict get $b bb] x0 y0 x1 y1
-            set x [expr {$x + [dict get $b left]}]
+            set x [expr {$x + [wool_block::tierleft $b]}]
             set yy [expr {$s % 2 ? $ybot($s) : $ytop($s) - ($y1 - $y0)}]
             set dx [expr {$x - $x0}]
             set dy [expr {$yy - $y0}]
@@ -1344,6 +1418,20 @@ proc wool_block::tiers {me shelves ports probes {order {}}} {
             set x [expr {$x + $x1 - $x0 + $wool_block::gap}]
             set Xright [expr {max($Xright, $x1 + $dx + 2.0)}]
         }
+    }
+
+    if {$at >= 0} {
+        lassign [dict get $tower bb] x0 y0 x1 y1
+        set x [expr {$Xright + $wool_block::gap - 2.0}]
+        set yy [expr {$ytop([expr {2 * $at}]) - ($y1 - $y0)}]
+        lappend placed [list $tower [expr {2 * $at}] [expr {$x - $x0}] [expr {$yy - $y0}]]
+        set inst [string map [list ${me}_ {}] [dict get $tower cell]]
+        wool::setbox $x $yy $x $yy
+        getcell [dict get $tower cell]
+        identify $inst
+        select clear
+        wool::moveto $inst $x $yy
+        set Xright [expr {$x + $x1 - $x0 + 2.0}]
     }
 
     # ESCAPES TO DROPS
@@ -1401,7 +1489,8 @@ proc wool_block::tiers {me shelves ports probes {order {}}} {
                 wool_block::stack 3 $xt($net) $ybus($s,$net)
                 lappend tpts($net) $ybus($s,$net)
             }
-            wool_block::hwire m3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ybus($s,$net)
+            wool::rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$ybus($s,$net) - 0.15}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$ybus($s,$net) + 0.15}]
         }
     }
     lappend tpts(vss) [expr {-$wool_block::ring / 2.0}]
@@ -1436,6 +1525,9 @@ proc wool_block::tiers {me shelves ports probes {order {}}} {
     }
 
     wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind p -net vss -width $wool_block::ring -label 1
+    for {set s 0} {$s < $nshelf} {incr s} {
+        puts "$me: shelf $s: [join [lmap b [lindex $shelves $s] {string map [list ${me}_ {}] [dict get $b cell]}] { }], [llength $nets($s)] buses"
+    }
     puts "$me: [llength $shelves] shelves in $nchan channels, [llength $trunks] trunks, [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
 }
 
@@ -1491,7 +1583,7 @@ proc wool_block::shelve {blocks width} {
     set used {}
     foreach b $sorted {
         lassign [dict get $b bb] x0 y0 x1 y1
-        set need [expr {[dict get $b left] + $x1 - $x0 + $wool_block::gap}]
+        set need [expr {[wool_block::tierleft $b] + $x1 - $x0 + $wool_block::gap}]
         set k 0
         set put 0
         foreach u $used {
@@ -1510,3 +1602,115 @@ proc wool_block::shelve {blocks width} {
     }
     return $shelves
 }
+
+# Resistor arrays side by side, their rings bottom-aligned and joined by a
+# met1 bar, with the MiM blocks over them.  RESISTORS and MIMS are blocks
+# of wool_block::resistor and wool_block::mim.  Each tap's met2 track runs
+# on left of its ring to a met2 column in the gap, and every column ends in
+# a stack on the bank's top edge, so that nothing but met1 and met2 runs
+# under the MiMs; the block must hang below its channel.  The MiMs stand
+# one above the other from the bottom, centred on the first.
+proc wool_block::bank {cell resistors mims} {
+    set bb [wool_block::sub $cell {
+        set cols 0.8                 ;# met2 column pitch
+        set xr 0.0
+        set esc {}
+        set Ytop 0
+        set placed {}
+        foreach r $resistors {
+            lassign [dict get $r bb] x0 y0 x1 y1
+            set pads [lsearch -all -inline -index 0 [dict get $r esc] left2]
+            set xr [expr {$xr + [llength $pads] * $cols + 0.5}]
+            lappend placed [list $r [expr {$xr - $x0}] [expr {-$y0}] $pads]
+            set xr [expr {$xr + $x1 - $x0 + 0.4}]
+            set Ytop [expr {max($Ytop, $y1 - $y0)}]
+        }
+        set Hm 3.0
+        foreach m $mims {
+            lassign [dict get $m bb] x0 y0 x1 y1
+            set Hm [expr {$Hm + $y1 - $y0 + 2.0}]
+        }
+        set Ytop [expr {max($Ytop + 1.0, $Hm + 1.0)}]
+
+        # ARRAYS, THEIR TAPS' COLUMNS AND THE RINGS' BAR
+        set k 0
+        set taken {}
+        foreach p $placed {
+            lassign $p r dx dy pads
+            set inst [string map [list wool_ref_ {}] [dict get $r cell]]
+            wool::setbox 0 0 0 0
+            getcell [dict get $r cell]
+            identify $inst
+            select clear
+            lassign [dict get $r bb] x0 y0 x1 y1
+            wool::moveto $inst [expr {$x0 + $dx}] [expr {$y0 + $dy}]
+            # the highest tap takes the column nearest its ring
+            set j 0
+            foreach e [lsort -real -decreasing -index 3 $pads] {
+                lassign $e - net ex0 ey0 ex1 ey1
+                set yc [expr {($ey0 + $ey1) / 2.0 + $dy}]
+                set xc [expr {$ex0 + $dx - 0.35 - $j * $cols}]
+                wool::rect m2 [expr {$xc - 0.15}] [expr {$yc - 0.15}] [expr {$ex0 + $dx + 0.3}] [expr {$yc + 0.15}]
+                wool::rect m2 [expr {$xc - 0.15}] [expr {$yc - 0.15}] [expr {$xc + 0.15}] $Ytop
+                lappend esc [list at $net 2 $xc $Ytop]
+                lappend taken $xc
+                incr j
+            }
+            if {$k == 0} {
+                # the ring's escape on its top left corner, left of the MiMs
+                # (the stack's pad flush with the ring's inner edges, so that
+                # it makes no notch with the dummies' bars)
+                set xs [expr {$ex1 + $dx + 0.3 + $wool_block::ring / 2.0 - 0.075}]
+                lassign [lsearch -inline -index 0 [dict get $r esc] end] - net from ex ylo yhi
+                lappend esc [list end $net $from $xs [expr {$ylo + $dy - 0.075}] [expr {$yhi + $dy + 0.075}]]
+                lappend taken $xs
+                set xm0 [expr {$xs + 1.5}]
+            } else {
+                set yb [expr {$y0 + $dy + 0.235}]
+                wool::rect m1 $xprev [expr {$yb - 0.175}] [expr {$x0 + $dx + 0.8}] [expr {$yb + 0.175}]
+            }
+            set xprev [expr {$x1 + $dx - 0.4}]
+            incr k
+        }
+
+        # MIMS, ONE ABOVE THE OTHER, CENTRED ON THE FIRST; THEIR DROPS
+        # CLEAR OF THE COLUMNS' STACKS
+        set m0 [lindex $mims 0]
+        lassign [dict get $m0 bb] a0 - a1 -
+        for {set x $xm0} {$x < $xm0 + 20.0} {set x [expr {$x + 0.1}]} {
+            set y 3.0
+            set ok 1
+            set plan {}
+            foreach m $mims {
+                lassign [dict get $m bb] x0 y0 x1 y1
+                set xm [expr {$x + (($a1 - $a0) - ($x1 - $x0)) / 2.0}]
+                set xm [expr {0.005 * round($xm / 0.005)}]
+                lappend plan [list $m $xm $y]
+                foreach e [dict get $m esc] {
+                    set xe [expr {[lindex $e 3] - $x0 + $xm}]
+                    foreach xc $taken { if {abs($xe - $xc) < 0.9} { set ok 0 } }
+                }
+                set y [expr {$y + $y1 - $y0 + 2.0}]
+            }
+            if {$ok} break
+        }
+        foreach p $plan {
+            lassign $p m xm y
+            lassign [dict get $m bb] x0 y0 x1 y1
+            set inst [string map [list wool_ref_ {}] [dict get $m cell]]
+            wool::setbox 0 0 0 0
+            getcell [dict get $m cell]
+            identify $inst
+            select clear
+            wool::moveto $inst $xm $y
+            set dx [expr {$xm - $x0}]
+            set dy [expr {$y - $y0}]
+            foreach e [dict get $m esc] {
+                lassign $e kind net from ex ylo yhi
+                lappend esc [list end $net $from [expr {$ex + $dx}] [expr {$ylo + $dy}] [expr {$yhi + $dy}]]
+            }
+        }
+    }]
+    return [dict create cell $cell bb $bb esc $esc left 0]
+}
+
