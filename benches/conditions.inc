@@ -16,6 +16,11 @@
 .param vin_fs = 1.0 slope_fs = 191e3 f_fs = 200k     $ V, V/s, Hz
 .param vin_half = 0.5 slope_half = 95e3 f_half = 100k
 
+* HEADROOM
+* the highest Vref1 over the seven corners, code 63 (1.25 V at ss_hot, ff_hot
+* and fs_hot, DR16), plus 50 mV
+.param vc_top = 1.30
+
 * COMPARATOR LOAD
 * input A of sky130_fd_sc_hd__nor2_1, tt_025C_1v80 Liberty
 .param c_load = 2.373f
@@ -32,3 +37,4 @@
 .csparam vin_half = {vin_half}
 .csparam slope_half = {slope_half}
 .csparam f_half = {f_half}
+.csparam vc_top = {vc_top}

@@ -1,10 +1,13 @@
-wool_ref bench: window on a string load, Vref2, supply and temperature
-* Iw runs through the load into Vref2, as it will through the DAC string.
+wool_ref bench: window on the DAC string, Vref2, supply, temperature and headroom
+* Iw runs through wool_dac6's whole string into Vref2.  Iw enters the string at
+* code 63 whatever the code, so the code set here only picks the tap.  vs lifts
+* Iw's output above the string top for the headroom check.
 * Bias outputs sink into 0.6 V, about a comparator's NMOS diode.
 vdd vdd 0 {vdd}
 xref vdd 0 iwp vref2 ibp ibn ibv wool_ref
 viw iwp iw 0
-xload iw t1 t2 t3 t4 t5 t6 t7 vref2 0 wool_res_array
+vs iw top 0
+xdac vdd 0 top vref2 vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 vref1 wool_dac6
 vbp ibp 0 0.6
 vbn ibn 0 0.6
 vbv ibv 0 0.6
@@ -106,6 +109,44 @@ if $sample eq 0
   end
 end
 
+* HEADROOM
+* Iw at 1.62 V with its output at the string top and 50 mV above it, at both
+* temperature ends; a sweep whose 1.62 V point is off 0 to 1 V is run again
+* from 1.98 V down once, and a second miss leaves the figure unprinted
+setplot const
+let headroom = 0
+let iw0 = 0
+set headroom_bad = 0
+if $sample eq 0
+  foreach t -40 125
+    option temp = $t
+    foreach lift 0 0.05
+      alter vs dc = $lift
+      dc vdd 1.62 1.98 0.18
+      let window = v(iw) - v(vref2)
+      if (window[0] lt 0) | (window[0] gt 1)
+        dc vdd 1.98 1.62 -0.18
+        let window = v(iw) - v(vref2)
+      end
+      if (window[0] lt 0) | (window[0] gt 1)
+        set headroom_bad = 1
+      end
+      let iwv = i(viw)
+      meas dc iwl find iwv at=1.62
+      if $lift eq 0
+        let const.iw0 = iwl
+      else
+        let loss = abs(iwl / const.iw0 - 1) * 100
+        echo headroom T $t Iw $&const.iw0 lifted $&iwl loss $&loss %
+        if loss > const.headroom
+          let const.headroom = loss
+        end
+      end
+    end
+  end
+  alter vs dc = 0
+end
+
 setplot const
 if $corner_bad eq 0
   let ref_window = $ref_window
@@ -127,6 +168,13 @@ if ($temp_bad eq 0) & ($sample eq 0)
 end
 if $temp_bad ne 0
   echo ref: three sweeps at a temperature left 0 to 1 V, so ref_window_tc is not printed
+end
+if ($headroom_bad eq 0) & ($sample eq 0)
+  let ref_iw_compliance = headroom
+  print ref_iw_compliance
+end
+if $headroom_bad ne 0
+  echo ref: a headroom sweep left 0 to 1 V, so ref_iw_compliance is not printed
 end
 .endc
 .end

@@ -5,6 +5,7 @@ wool_v2i bench: copy ratios, match, leakage, supply current, switch charge
 * ib: a bench source stands in for wool_ref's ib_v2i, PTAT as that port is.
 * Switch charge: C dV is the timing array's 5.264 pF (the extraction included)
 * times the nominal window of 0.478 V (sizing/design.json, full_scale).
+* The comparators' bias copies sink into 0.6 V, about a comparator's NMOS diode.
 .include $ROOT/benches/conditions.inc
 .param vhold = 0.75
 vdd vdd 0 {vdd}
@@ -14,7 +15,9 @@ vs1 s1 0 {vdd}
 vs2 s2 0 0
 iib 0 ib {ib_v2i}
 ifr 0 vr 0
-xdut vdd 0 vin vc s1 s2 ib vr wool_v2i
+vbcn ibcn 0 0.6
+vbcp ibcp 0 0.6
+xdut vdd 0 vin vc s1 s2 ib ibcn ibcp vr wool_v2i
 * the simulator's temperature as a voltage
 btemp tk 0 v=temper
 .option method=gear
@@ -23,10 +26,10 @@ btemp tk 0 v=temper
 * Every number the loops keep lives in the const plot, made here first: a
 * vector of another plot can be set there only if it exists already.
 setplot const
-foreach name vnom tcorner vhold ibt rstring m vs bad leak idd1 idd2 q1 q2 vrleak vridd1 vridd2
+foreach name vnom tcorner vhold ibt rstring m vs bad leak idd1 idd2 q1 q2 vrleak vridd1 vridd2 headroom hia hib hva hvb
   let $name = 0
 end
-foreach name ich idis vrch vrdis
+foreach name ich idis vrch vrdis icn icp
   let $name = vector(10) * 0
 end
 foreach name ich05 idis05 vrch05 vrdis05
@@ -67,6 +70,8 @@ repeat 3
   if const.m eq 0
     let const.ich = -i(vcs)
     let const.vrch = v(vr)
+    let const.icn = i(vbcn)
+    let const.icp = i(vbcp)
   end
   alter vs1 dc = 0
   alter vs2 dc = $&const.vs
@@ -89,16 +94,17 @@ op
 let const.leak = abs(i(vcs))
 let const.vrleak = v(vr)
 
-* supply current at Vin = 1.0 V in either state; ib comes from the bench
+* supply current at Vin = 1.0 V in either state, less the bias copies, which
+* are the comparators' current; ib comes from the bench
 alter vin dc = 1.0
 alter vs1 dc = $&const.vnom
 op
-let const.idd1 = -i(vdd)
+let const.idd1 = -i(vdd) - i(vbcn) - i(vbcp)
 let const.vridd1 = v(vr)
 alter vs1 dc = 0
 alter vs2 dc = $&const.vnom
 op
-let const.idd2 = -i(vdd)
+let const.idd2 = -i(vdd) - i(vbcn) - i(vbcp)
 let const.vridd2 = v(vr)
 
 alter vin dc = 0.5
@@ -116,6 +122,39 @@ meas tran qa integ i(vcs) from=1.8u to=5u
 meas tran qb integ i(vcs) from=6.8u to=10u
 let const.q1 = qa
 let const.q2 = qb
+
+* HEADROOM
+* the charge source at 1.62 V and Vin = 1.0 V, Vc held at 0.75 V and then at
+* vc_top, at both temperature ends; the temperature is the corner's again after
+alter @vs1[pwl] = [ 0 1.62 1u 1.62 ]
+alter @vs2[pwl] = [ 0 0 1u 0 ]
+alter vdd dc = 1.62
+alter vin dc = 1.0
+foreach t -40 125
+  option temp = $t
+  let ibt = const.ib_v2i * ($t + 273.15) / const.ib_tnom
+  alter iib dc = $&ibt
+  alter vcs dc = 0.75
+  op
+  let const.hia = -i(vcs)
+  let const.hva = v(vr)
+  alter vcs dc = $&const.vc_top
+  op
+  let const.hib = -i(vcs)
+  let const.hvb = v(vr)
+  if (abs(const.hva - 1.0) > 5e-3) | (abs(const.hvb - 1.0) > 5e-3)
+    let const.bad = 1
+  end
+  let loss = abs(const.hib / const.hia - 1) * 100
+  echo headroom T $t Ich $&const.hia at vc_top $&const.hib loss $&loss %
+  if loss > const.headroom
+    let const.headroom = loss
+  end
+end
+let tnow = const.tcorner
+option temp = $&tnow
+alter iib dc = $&const.ibt
+alter vdd dc = $&const.vnom
 
 setplot const
 * a point whose vr is off Vin by more than 5 mV, in a sweep at any of the
@@ -168,9 +207,20 @@ let v2i_q_fall = (q1 - (abs(ich[4]) * 0.2e-6 - abs(idis[4]) * 3e-6)) / cdv * 100
 let v2i_q_rise = (q2 - (-abs(idis[4]) * 0.2e-6 + abs(ich[4]) * 3e-6)) / cdv * 100
 let v2i_r_kohm = rstring / 1e3
 let v2i_ich05_na = abs(ich[4]) * 1e9
+* the comparators' bias against its design, ib_ratio Vin / R
+let rcn = icn * rstring / vin_pts / ib_ratio
+let rcp = icp * rstring / vin_pts / ib_ratio
+let errcn = abs(rcn - 1)
+let errcp = abs(rcp - 1)
+let v2i_bias_ratio = vecmax(errcn) * 100
+if vecmax(errcp) > vecmax(errcn)
+  let v2i_bias_ratio = vecmax(errcp) * 100
+end
+let v2i_ich_compliance = headroom
 if bad eq 0
   print v2i_ratio_lin v2i_ratio v2i_ratio_diff v2i_ratio_supply v2i_match v2i_leak
   print v2i_idd v2i_idd_peak v2i_q_fall v2i_q_rise v2i_r_kohm v2i_ich05_na
+  print v2i_bias_ratio v2i_ich_compliance
   print rch rdis
 else
   echo v2i bench: the string R or a sweep point's vr was not found, so no figure is printed

@@ -8,7 +8,9 @@ vcs vc 0 {vhold}
 vs1 s1 0 {vdd}
 vs2 s2 0 0
 iib 0 ib {ib_v2i}
-xdut vdd 0 vin vc s1 s2 ib vr wool_v2i
+vbcn ibcn 0 0.6
+vbcp ibcp 0 0.6
+xdut vdd 0 vin vc s1 s2 ib ibcn ibcp vr wool_v2i
 btemp tk 0 v=temper
 
 .control

@@ -9,7 +9,7 @@ namespace eval wool_ref {
         MS1  nfet_01v8_lvt 0.42 4   h    g   ea
         MIN  nfet_01v8_lvt 4    0.5 g    h   vss
         MIP  pfet_01v8_lvt 0.42 20  g    h   vdd
-        MCP1 pfet_01v8_lvt 0.42 20  vcp  vcp vdd
+        MCP1 pfet_01v8_lvt 0.42 4   vcp  vcp vdd
         MK1A nfet_01v8_lvt 4    4   x1   vn1 a1
         MK1B nfet_01v8_lvt 4    4   pg   vn1 b1
         MK2A nfet_01v8_lvt 4    4   x2   vn2 a2
@@ -22,9 +22,16 @@ namespace eval wool_ref {
     variable leak {pfet_01v8 0.42 20 20}
     variable nbias {4 10 10 2}       ;# units of nb, t1, t2, vcp
     variable hold {7 7}              ;# CH, w and l of its one MiM unit
+    # R1, R2 and the Vref2 resistor: devices, l, ends; R2 is 3.3 % over
+    # sizing/design.json for the window's slope
+    variable resistors {
+        r2 7 146.165 ec    vss
+        rv 4 128.895 vref2 vss
+        r1 1 83.705  eb    e8
+    }
 
     # MIRRORS, AMPLIFIERS AND PASSIVES
-    variable ptat {eb 11 ea 11 iw 6 ib_comp_p 4 ib_comp_n 4 ib_v2i 4}
+    variable ptat {eb 11 ea 11 iw 6 ib_comp_p 1 ib_comp_n 1 ib_v2i 4}
     variable ctat {pc 20 iw 5 vref2 8}
     variable copies {nb 4 h 1 vn1 1 vn2 1}
     variable ports {vdd vss iw vref2 ib_comp_p ib_comp_n ib_v2i}
@@ -65,12 +72,10 @@ proc wool_ref {args} {
     # ---- blocks of the shelves, in the order they are shelved
     set shelf {}
     lappend shelf [wool_block::mim wool_ref_cf -w 10 -l 10 -rows 2 -cols 5 -top f2 -bot vss]
-    lappend shelf [wool_block::resistor wool_ref_r2 {-w 1.41 -l 48.70 -units 21 -per_row 21 -taps {0 21} -sub vss} \
-        {t0 ec t1 vss sub vss}]
-    lappend shelf [wool_block::resistor wool_ref_rv {-w 1.41 -l 46.85 -units 11 -per_row 11 -taps {0 11} -sub vss} \
-        {t0 vref2 t1 vss sub vss}]
-    lappend shelf [wool_block::resistor wool_ref_r1 {-w 1.41 -l 41.835 -units 2 -per_row 2 -taps {0 2} -sub vss} \
-        {t0 eb t1 e8 sub vss}]
+    foreach {name n l a b} $wool_ref::resistors {
+        lappend shelf [wool_block::resistor wool_ref_$name [list -w 1.41 -l $l -units $n -per_row $n -taps [list 0 $n] -sub vss] \
+            [list t0 $a t1 $b sub vss]]
+    }
     lappend shelf [wool_block::pnp wool_ref_pnp {e1 ea e8 e8 b vss c vss}]
     lassign $wool_ref::hold hw hl
     lappend shelf [wool_block::mim wool_ref_ch -w $hw -l $hl -rows 1 -cols 1 -top h -bot vss]

@@ -6,6 +6,8 @@ namespace eval wool_v2i {
     # The driver, charge and feed units are plain pfet_01v8 because an lvt
     # unit leaks more at ff, 125 C and Vsg = 0.2 V than the 28 nA it must
     # carry at Vin = 0.1 V.  Their cascodes are lvt, so one vbp serves both.
+    # The core's last two branches, half the charge copy each, bias the
+    # comparators (ib_comp_n, ib_comp_p) on top of wool_ref's PTAT floor.
     variable table {
         mirror fold  {-flavour nfet_01v8_lvt -w 8 -l 16 -ratio {2 2} -diode 0 -b vss}
                      {s vss g ib d_in dl d_out0 dr}
@@ -15,17 +17,17 @@ namespace eval wool_v2i {
                      {s vdd d_in pb d_out0 t d_out1 vbn}
         mirror top   {-flavour pfet_01v8 -w 16 -l 8 -ratio {1 1} -diode 0 -b vdd}
                      {s vdd g xl d_in ul d_out0 ur}
-        mirror core  {-flavour pfet_01v8 -w 4 -l 2 -ratio {4 4 1 1} -diode 0 -b vdd}
-                     {s vdd g gd d_in md d_out0 mq d_out1 mf d_out2 mg}
+        mirror core  {-flavour pfet_01v8 -w 4 -l 2 -ratio {4 4 1 1 2 2} -diode 0 -b vdd}
+                     {s vdd g gd d_in md d_out0 mq d_out1 mf d_out2 mg d_out3 bn d_out4 bp}
         mirror sink  {-flavour nfet_01v8 -w 4 -l 4 -ratio {1 4} -diode 0 -b vss}
                      {s vss g fn d_in mn d_out0 mk}
         pair   pp    {-flavour p -w 8 -l 8 -units 2 -b vdd}
                      {ga vr gb vin da dl db dr s t b vdd}
         pair   pn    {-flavour n -w 8 -l 8 -units 2 -b vss}
                      {ga vr gb vin da ul db ur s tn b vss}
-        res    r     {-w 1.41 -l 21 -units 32 -per_row 8 -taps {0 32} -sub vss}
+        res    r     {-w 1.41 -l 84.1 -units 8 -per_row 8 -taps {0 8} -sub vss}
                      {t0 vr t1 vss sub vss}
-        res    rz    {-w 0.35 -l 11.665 -units 4 -per_row 4 -taps {0 4} -sub vss}
+        res    rz    {-w 0.35 -l 46.66 -units 1 -per_row 1 -taps {0 1} -sub vss}
                      {t0 vr t1 cz sub vss}
         mim    cc    {-w 10 -l 10 -rows 4 -cols 4}
                      {top cz bot gd}
@@ -44,6 +46,10 @@ namespace eval wool_v2i {
         MQC4 pfet_01v8_lvt 8    4    pc  vbp mq
         MFC  pfet_01v8_lvt 8    4    fn  vbp mf
         MGC  pfet_01v8_lvt 8    4    vbk vbp mg
+        MBN1 pfet_01v8_lvt 8    4    ib_comp_n vbp bn
+        MBN2 pfet_01v8_lvt 8    4    ib_comp_n vbp bn
+        MBP1 pfet_01v8_lvt 8    4    ib_comp_p vbp bp
+        MBP2 pfet_01v8_lvt 8    4    ib_comp_p vbp bp
         MTLC pfet_01v8_lvt 4    2    xl  vbp ul
         MTRC pfet_01v8_lvt 4    2    gd  vbp ur
         MS1  pfet_01v8_lvt 0.42 1    vc  s1b pc
@@ -81,13 +87,14 @@ namespace eval wool_v2i {
         inn   {MI1N MI2N}
         pcas  {MTLC MTRC}
         pfeed {MFC MGC}
+        pcomp {MBN1 MBP1 MBP2 MBN2}
         ncas  {MCL MCR MZA MZB}
         pcopy {MDC1 MQC1 MDC2 MQC2 MQC3 MDC3 MQC4 MDC4}
         psw   {MS1 MS1D}
         nsw   {MS2 MS2D MDN}
         ncopy {MKC1 MKC2 MNC MKC3 MKC4}
     }
-    variable ports {vdd vss vin vc s1 s2 ib vr}
+    variable ports {vdd vss vin vc s1 s2 ib vr ib_comp_n ib_comp_p}
     variable probes {gd xl cz pc nc fn md mq t tn dl dr ul ur vbp vbn}
 }
 
@@ -128,7 +135,7 @@ proc wool_v2i {args} {
 
     # main column from the bottom: the copies, switches and sink in a run
     set main {}
-    foreach name {fold nbias pbias top pdiode ndiode kdiode inp inn pcas ncas pfeed core pcopy psw nsw ncopy sink} {
+    foreach name {fold nbias pbias top pdiode ndiode kdiode inp inn pcas ncas pfeed pcomp core pcopy psw nsw ncopy sink} {
         lappend main [dict get $blocks $name]
     }
     set shelf {}

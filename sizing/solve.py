@@ -19,6 +19,7 @@ Q_E = 1.602176634e-19
 F_FS = 200e3          # Hz at Vin = 1.0 V (full_scale)
 VIN_FS = 1.0          # V
 R_UNITS = 32          # V-to-I resistor, units of l = 21 um
+R_DEVICES = 8         # the same resistor as drawn, equal long devices
 C_UNITS = 24          # timing capacitor, MiM units of 10 x 10 um
 C_WIRING_F = 318.5e-15  # top-bot wiring of wool_mim_array's extraction (doc/primitives.md, run R2)
 VREF2 = 0.40          # V, lower threshold
@@ -57,7 +58,7 @@ LIMIT_IDD_FF_HOT = 17.0    # uA, whole core at ff_hot
 # Resistor partition, res_xhigh_po of one width
 RES_W = 1.41          # um
 GRID = 0.005          # um
-L_LONG_MAX = 50.0     # um, longest device drawn
+L_LONG_MAX = 150.0    # um, longest device drawn
 BODY_MIN = 10.0       # um, shortest long device
 HEAD_SHARE_MAX = 0.02
 STEP_MAX = 0.0140     # largest code step
@@ -237,6 +238,10 @@ def older_parts(l, w=RES_W):
     """End and body of the same device in the older set (res_xhigh_po__base):
     one end of rcon(w), no TC, and a body RSHEET l / w."""
     return -46.62 / (w * w) + 331.73 / w + 20.576, RSHEET * l / w
+
+
+def devices_of(n):
+    return "1 device" if n == 1 else f"{n} devices"
 
 
 def r_of_l(l):
@@ -542,7 +547,7 @@ def solve(ex, limits, loop=None):
     # PARTITION
     rc0 = long_resistor("rc0", dv_lo / iw, how=math.floor)
     q, seg_l, taps = tap_string(device_ohm(rc0), dv_hi / iw)
-    rvi = {"name": "rvi", "count": R_UNITS, "l_um": float(ex["units"]["res_l"])}
+    rvi = {"name": "rvi", "count": R_DEVICES, "l_um": ongrid(l_of_r(R / R_DEVICES))}
     longs = [dict(dev, long=True) for dev in (r1, r2, rv, rc0)]
     segments = [{"name": f"seg{k:02d}", "count": 1, "l_um": l} for k, l in enumerate(seg_l, 1)]
     devices = [rvi] + longs + segments
@@ -799,15 +804,15 @@ def report(design, temps, drift, sources, paper_md=None):
     add("| figure | value |")
     add("|---|---:|")
     add(f"| Iw | {w['Iw_a'] * 1e9:.0f} nA |")
-    add(f"| R1 ({devices['r1']['count']} devices of l = {devices['r1']['l_um']:.3f} um) "
+    add(f"| R1 ({devices_of(devices['r1']['count'])} of l = {devices['r1']['l_um']:.3f} um) "
         f"| {w['R1_ohm'] / 1e3:.2f} kOhm |")
-    add(f"| R2 ({devices['r2']['count']} devices of l = {devices['r2']['l_um']:.3f} um) "
+    add(f"| R2 ({devices_of(devices['r2']['count'])} of l = {devices['r2']['l_um']:.3f} um) "
         f"| {w['R2_ohm'] / 1e3:.2f} kOhm |")
     add(f"| PTAT core current dVBE/R1 at 27 C, tt | {w['I_ptat_a'] * 1e9:.1f} nA |")
     add(f"| CTAT current VBE/R2 at 27 C, tt | {w['I_ctat_a'] * 1e9:.1f} nA |")
     add(f"| aP (PTAT mirror ratio into Iw) | {w['aP']:.4f} |")
     add(f"| aC (CTAT mirror ratio into Iw) | {w['aC']:.4f} |")
-    add(f"| Vref2 resistor ({devices['rvref2']['count']} devices of l = "
+    add(f"| Vref2 resistor ({devices_of(devices['rvref2']['count'])} of l = "
         f"{devices['rvref2']['l_um']:.3f} um) | {w['Rvref2_ohm'] / 1e3:.2f} kOhm |")
     add(f"| extra current into it, bP and bC | {w['bP']:.4f} and {w['bC']:.4f} "
         f"({(w['I_vref2_a'] - w['Iw_a']) * 1e9:.1f} nA) |")
@@ -826,7 +831,8 @@ def report(design, temps, drift, sources, paper_md=None):
     add("")
     add("| figure | value |")
     add("|---|---:|")
-    add(f"| R = {fs['R_units']} units of l = {devices['rvi']['l_um']:g} um | {fs['R_ohm'] / 1e3:.2f} kOhm |")
+    add(f"| R ({devices['rvi']['count']} devices of l = {devices['rvi']['l_um']:.3f} um, "
+        f"{fs['R_units']} units of the study) | {fs['R_ohm'] / 1e3:.2f} kOhm |")
     add(f"| C = {fs['C_units']} units and their wiring | {fs['C_f'] * 1e12:.4f} pF "
         f"({fs['C_units_f'] * 1e12:.4f} pF of units) |")
     add(f"| I at Vin = 1.0 V | {fs['I_fs_a'] * 1e6:.4f} uA |")

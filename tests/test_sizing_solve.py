@@ -211,7 +211,7 @@ def test_head_share_is_the_older_sets():
 
 def test_long_resistor_fewest_devices_on_grid():
     dev = solve.long_resistor("r2", 1.463e6)
-    assert dev["count"] == 20                               # 1.463 M / 73.9 k (l = 50 um) = 19.8
+    assert dev["count"] == 7                                # 1.463 M / 221.6 k (l = 150 um) = 6.6
     assert dev["l_um"] <= solve.L_LONG_MAX
     assert round(dev["l_um"] / solve.GRID, 6) == round(dev["l_um"] / solve.GRID)
     assert solve.device_ohm(dev) == pytest.approx(1.463e6, rel=2e-4)

@@ -14,7 +14,7 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 
 FIGURES = ("v2i_ratio_lin", "v2i_ratio", "v2i_ratio_diff", "v2i_ratio_supply", "v2i_match",
            "v2i_leak", "v2i_idd", "v2i_idd_peak", "v2i_q_fall", "v2i_q_rise", "v2i_r_kohm",
-           "v2i_ich05_na")
+           "v2i_ich05_na", "v2i_bias_ratio", "v2i_ich_compliance")
 VHOLDS = [0.38, 1.13]
 VINS = [0.1 * k for k in range(1, 11)]
 CDV = 5.264e-12 * 0.478
@@ -37,7 +37,7 @@ def spread(ratios):
 
 
 def hand(vhold, vdd=1.8, vos=1e-3, rstr=1e6, gain=1.0, ach=0.0, bch=0.0, adis=0.0, bdis=0.0,
-         cdis=0.0, rleak=1e11, cinj=10e-15, ion2=0.0):
+         cdis=0.0, rleak=1e11, cinj=10e-15, ion2=0.0, kvc=0.0, kbn=1.0, kbp=1.0):
     """The stand-in's figures, worked from its elements.
 
     I = (Vin + vos) / rstr, Ich = gain kch I and Idis = gain kdis I.  rleak
@@ -92,6 +92,17 @@ def hand(vhold, vdd=1.8, vos=1e-3, rstr=1e6, gain=1.0, ach=0.0, bch=0.0, adis=0.
 
     f["v2i_r_kohm"] = rstr / 1e3
     f["v2i_ich05_na"] = (charge(0.5) - leak) * 1e9
+
+    # bias copies k (Vin + vos) / (2 rstr) against Vin / (2 R), worst at 0.1 V
+    f["bias_n"] = max(abs(kbn * (v + vos) / v - 1) for v in VINS) * 100
+    f["bias_p"] = max(abs(kbp * (v + vos) / v - 1) for v in VINS) * 100
+    f["v2i_bias_ratio"] = max(f["bias_n"], f["bias_p"])
+
+    # Ich at 1.62 V and Vin = 1.0 V, Vc at 0.75 V and at 1.30 V, rleak's share
+    # read with it; the stand-in has no temperature
+    low = charge(1.0, 1.62) - 0.75 / rleak
+    high = charge(1.0, 1.62) * (1 - kvc * 0.55) - 1.30 / rleak
+    f["v2i_ich_compliance"] = abs(high / low - 1) * 100
     return f
 
 
@@ -161,6 +172,8 @@ LIMITS = [
     ("v2i_ratio_diff", 0.1, "ach=0.0021"),    # 0.5 a / (1 + 0.55 a)
     ("v2i_ratio_supply", 0.1, "bch=0.0028"),  # 0.36 V x b
     ("v2i_match", 1.0, "cdis=0.0102"),
+    ("v2i_bias_ratio", 2.0, "kbn=1.0205"),
+    ("v2i_ich_compliance", 0.05, "kvc=0.00095"),  # 0.55 V x kvc
 ]
 
 
@@ -196,6 +209,8 @@ LARGER = [
     ("v2i_ratio_diff", "diff_ch", "diff_dis", "ach=0.002 adis=0.004"),
     ("v2i_ratio_supply", "supply_ch", "supply_dis", "bch=0.002 bdis=0.001"),
     ("v2i_ratio_supply", "supply_ch", "supply_dis", "bch=0.001 bdis=0.002"),
+    ("v2i_bias_ratio", "bias_n", "bias_p", "kbn=1.01 kbp=0.985"),
+    ("v2i_bias_ratio", "bias_n", "bias_p", "kbn=0.995 kbp=1.012"),
     ("v2i_idd_peak", "idd_ch", "idd_dis", "ion2=0"),
     ("v2i_idd_peak", "idd_ch", "idd_dis", "ion2=2u"),
 ]

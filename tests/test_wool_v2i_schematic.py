@@ -32,15 +32,16 @@ def test_committed_views_match_generator(tmp_path):
 
 
 def test_device_counts_by_hand(views):
-    # Mirrors: fold 2+2, nbias 2+2+1+1, pbias 1+2+1, top 1+1, core 4+4+1+1
-    # and sink 1+4 make 31.  The pairs pp and pn have 2 x 4 units a side, 16
-    # in all.  Singles: the cascodes MDC1-4, MQC1-4, MFC, MGC, MTLC, MTRC,
-    # MCL, MCR, MNC and MKC1-4 (19), the clamps MZA and MZB, the bias diodes
-    # MBP, MBN and MBK, the switches and dumps MS1, MS1D, MDP, MS2, MS2D and
-    # MDN, and the two inverters (4), so 34.  31 + 16 + 34 = 81 MOS.  R is 32
-    # units and Rz 4; the MiM array is 4 x 4 with a ring of 20 dummies, 36.
+    # Mirrors: fold 2+2, nbias 2+2+1+1, pbias 1+2+1, top 1+1, core
+    # 4+4+1+1+2+2 and sink 1+4 make 35.  The pairs pp and pn have 2 x 4 units
+    # a side, 16 in all.  Singles: the cascodes MDC1-4, MQC1-4, MFC, MGC,
+    # MBN1-2, MBP1-2, MTLC, MTRC, MCL, MCR, MNC and MKC1-4 (23), the clamps MZA
+    # and MZB, the bias diodes MBP, MBN and MBK, the switches and dumps MS1,
+    # MS1D, MDP, MS2, MS2D and MDN, and the two inverters (4), so 38.
+    # 35 + 16 + 38 = 89 MOS.  R is 8 devices and Rz 1; the MiM array is 4 x 4
+    # with a ring of 20 dummies, 36.
     mos, res, cap = views
-    assert len(mos) == 81 and len(res) == 36 and len(cap) == 36
+    assert len(mos) == 89 and len(res) == 9 and len(cap) == 36
     models = {}
     for m in mos:
         models[m[1]] = models.get(m[1], 0) + 1

@@ -13,15 +13,15 @@ PAIR_UNIT = (8.0, 8.0)         # nfet_01v8_lvt, 4 units a side
 LOAD_UNIT = (20.0, 8.0)        # pfet_01v8_lvt
 CASC_UNIT = (4.0, 4.0)         # nfet_01v8_lvt
 DIODE_UNIT = (0.42, 20.0)      # nfet_01v8_lvt
-R1_L, R2_L, RV_L = 41.835, 48.70, 46.85   # res_xhigh_po_1p41 lengths; R2 0.66 % over sizing/design.json
+R1_L, R2_L, RV_L = 83.705, 146.165, 128.895   # res_xhigh_po_1p41 lengths; R2 3.3 % over sizing/design.json
 
 # BRANCHES (units)
-PTAT_BRANCHES = [("eb", 11), ("ea", 11), ("iw", 6), ("ib_comp_p", 4), ("ib_comp_n", 4),
+PTAT_BRANCHES = [("eb", 11), ("ea", 11), ("iw", 6), ("ib_comp_p", 1), ("ib_comp_n", 1),
                  ("ib_v2i", 4)]
 CTAT_BRANCHES = [("pc", 20), ("iw", 5), ("vref2", 8)]
 PTAT_PLAIN = [("nb", 4), ("h", 1), ("vn1", 1), ("vn2", 1)]
 NBIAS_BRANCHES = [("nb", 4), ("t1", 10), ("t2", 10), ("vcp", 2)]
-R1_UNITS, R2_UNITS, RV_UNITS = 2, 21, 11
+R1_UNITS, R2_UNITS, RV_UNITS = 1, 7, 4
 LEAK_UNITS = 20
 COMP_CAP_UNITS = 10            # MiM 10 x 10 um each, on f2
 
@@ -63,7 +63,7 @@ def devices():
         fet(f"MLK{i + 1}", "pfet_01v8", (0.42, 20.0), leak[i + 1], "vss", leak[i], "vdd")
 
     # cascode gate
-    fet("MCP1", "pfet_01v8_lvt", (0.42, 20.0), "vcp", "vcp", "vdd", "vdd")
+    fet("MCP1", "pfet_01v8_lvt", (0.42, 4.0), "vcp", "vcp", "vdd", "vdd")
 
     # PTAT op-amp drives the mirror gate; CTAT op-amp drives a follower
     for n, ina, inb, out in ((1, "eb", "ea", "pg"), (2, "ea", "ec", "f2")):

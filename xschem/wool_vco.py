@@ -27,7 +27,7 @@ BLOCKS = [
     ("xcp", "wool_comp_p.sym", {"vdd": "vdd", "vss": "vss", "vc": "vc", "ref": "vref2",
                                 "ib": "ibp", "out": "cp_out"}),
     ("xvi", "wool_v2i.sym", {"vdd": "vdd", "vss": "vss", "vin": "vin", "vc": "vc", "s1": "qb",
-                             "s2": "q", "ib": "ibv", "vr": "vr"}),
+                             "s2": "q", "ib": "ibv", "vr": "vr", "ib_comp_n": "ibn", "ib_comp_p": "ibp"}),
     ("xcap", "wool_mim_array.sym", {"top": "vc", "bot": "vss"}),
 ]
 
