@@ -12,6 +12,15 @@ vdd vdd 0 {vdd}
 vin vin 0 0.5
 vcs vc 0 {vhold}
 vs1 s1 0 {vdd}
+* breakpoints every 0.2 ns over each switch edge of the switch-charge run, so
+* that meas integ sees the edge's current on equal steps
+vgrid grid 0 pwl(0 0 1.9998u 0 2.0000u 0 2.0002u 0 2.0004u 0 2.0006u 0 2.0008u 0 2.0010u
++ 0 2.0012u 0 2.0014u 0 2.0016u 0 2.0018u 0 2.0020u 0 2.0022u 0 2.0024u 0 2.0026u 0
++ 2.0028u 0 2.0030u 0 2.0032u 0 2.0034u 0 2.0036u 0 2.0038u 0 2.0040u 0 2.0042u 0
++ 2.0044u 0 6.9998u 0 7.0000u 0 7.0002u 0 7.0004u 0 7.0006u 0 7.0008u 0 7.0010u 0
++ 7.0012u 0 7.0014u 0 7.0016u 0 7.0018u 0 7.0020u 0 7.0022u 0 7.0024u 0 7.0026u 0
++ 7.0028u 0 7.0030u 0 7.0032u 0 7.0034u 0 7.0036u 0 7.0038u 0 7.0040u 0 7.0042u 0
++ 7.0044u 0 10u 0)
 vs2 s2 0 0
 iib 0 ib {ib_v2i}
 ifr 0 vr 0

@@ -118,9 +118,7 @@ def check(figs, want, log):
     for name in FIGURES:
         assert name in figs, f"{name} not printed\n{log}"
         if name.startswith("v2i_q_"):
-            # meas integ takes trapezoids over the solution's points, and the
-            # first step after each 2 ns edge comes out about 0.5 fC short
-            assert figs[name] == pytest.approx(want[name], abs=0.03), (name, log)
+            assert figs[name] == pytest.approx(want[name], rel=1e-3), (name, log)
         else:
             assert figs[name] == pytest.approx(want[name], rel=1e-4, abs=1e-6), (name, log)
 
@@ -140,8 +138,8 @@ def test_figures_by_hand(tmp_path, vhold):
     # 2 x vhold / 100 GOhm on 501 nA
     assert f["v2i_match"] == pytest.approx(2 * vhold / 1e11 / 501e-9 * 100, rel=1e-3)
     # (10 fF x 1.8 V + 1.002 uA x 1 ns) / (5.264 pF x 0.478 V)
-    assert f["v2i_q_fall"] == pytest.approx(0.7552, abs=0.03)
-    assert f["v2i_q_rise"] == pytest.approx(-0.7552, abs=0.03)
+    assert f["v2i_q_fall"] == pytest.approx(0.7552, rel=0.01)
+    assert f["v2i_q_rise"] == pytest.approx(-0.7552, rel=0.01)
     assert f["v2i_r_kohm"] == pytest.approx(1000.0, rel=1e-6)
 
 
@@ -153,10 +151,6 @@ def test_figures_at_a_corner_supply(tmp_path, vdd):
     assert f["v2i_r_kohm"] == pytest.approx(2000.0, rel=1e-6)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "benches/v2i.sp:112-114: meas integ sums trapezoids over tran 2n 10u 0 2n's points, so the "
-    "first step after each 2 ns switch edge loses about half its current; on the stand-in the "
-    "switch charge reads 0.43 fC (fall) and 0.55 fC (rise) short of its 19 fC, 2.3 and 2.9 %"))
 def test_switch_charge_within_one_percent(tmp_path):
     f, log = run(tmp_path, "v2i.sp", "v2i_standin.spice")
     want = hand(0.38)
