@@ -9,7 +9,7 @@ namespace eval wool_ref {
         MS1  nfet_01v8_lvt 0.42 4   h    g   ea
         MIN  nfet_01v8_lvt 4    0.5 g    h   vss
         MIP  pfet_01v8_lvt 0.42 20  g    h   vdd
-        MCP1 pfet_01v8_lvt 0.42 20  vcp  vcp vdd
+        MCP1 pfet_01v8_lvt 0.42 4   vcp  vcp vdd
         MK1A nfet_01v8_lvt 4    4   x1   vn1 a1
         MK1B nfet_01v8_lvt 4    4   pg   vn1 b1
         MK2A nfet_01v8_lvt 4    4   x2   vn2 a2
@@ -22,17 +22,18 @@ namespace eval wool_ref {
     variable leak {pfet_01v8 0.42 20 20}
     variable nbias {4 10 10 2}       ;# units of nb, t1, t2, vcp
     variable hold {7 7}              ;# CH, w and l of its one MiM unit
+    # R1, R2 and the Vref2 resistor: devices, l, ends; R2 is 3.3 % over
+    # sizing/design.json for the window's slope
+    variable resistors {
+        r2 7 146.165 ec    vss
+        rv 4 128.895 vref2 vss
+        r1 1 83.705  eb    e8
+    }
 
     # MIRRORS, AMPLIFIERS AND PASSIVES
-    variable ptat {eb 11 ea 11 iw 6 ib_comp_p 4 ib_comp_n 4 ib_v2i 4}
+    variable ptat {eb 11 ea 11 iw 6 ib_comp_p 1 ib_comp_n 1 ib_v2i 4}
     variable ctat {pc 20 iw 5 vref2 8}
     variable copies {nb 4 h 1 vn1 1 vn2 1}
-    # R1, R2 and the Vref2 resistor, res_xhigh_po w 1.41: units, l, ends
-    variable resistors {
-        r1 {2 41.835 eb e8}
-        r2 {21 48.70 ec vss}
-        rv {11 46.85 vref2 vss}
-    }
     variable comp {10 10 10}         ;# CF: MiM units, w and l of each
     variable bands {ptat 4 ctat 3 nbias 2}
     variable ports {vdd vss iw vref2 ib_comp_p ib_comp_n ib_v2i}
@@ -88,11 +89,10 @@ proc wool_ref {args} {
     lappend blocks [wool_block::pnp wool_ref_pnp {e1 ea e8 e8 b vss c vss}]
     # R1, R2 and RV side by side, the tallest first, CF and CH over them
     set bank {}
-    foreach {name spec} $wool_ref::resistors {
-        lassign $spec units l t0 t1
+    foreach {name n l a b} $wool_ref::resistors {
         lappend bank [list $l [wool_block::resistor wool_ref_$name \
-            [list -w 1.41 -l $l -units $units -per_row $units -taps [list 0 $units] -sub vss] \
-            [list t0 $t0 t1 $t1 sub vss]]]
+            [list -w 1.41 -l $l -units $n -per_row $n -taps [list 0 $n] -sub vss] \
+            [list t0 $a t1 $b sub vss]]]
     }
     set bank [lmap r [lsort -real -decreasing -index 0 $bank] {lindex $r 1}]
     lassign $wool_ref::comp units cw cl

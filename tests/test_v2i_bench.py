@@ -14,7 +14,7 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 
 FIGURES = ("v2i_ratio_lin", "v2i_ratio", "v2i_ratio_diff", "v2i_ratio_supply", "v2i_match",
            "v2i_leak", "v2i_idd", "v2i_idd_peak", "v2i_q_fall", "v2i_q_rise", "v2i_r_kohm",
-           "v2i_ich05_na")
+           "v2i_ich05_na", "v2i_bias_ratio", "v2i_ich_compliance")
 VHOLDS = [0.38, 1.13]
 VINS = [0.1 * k for k in range(1, 11)]
 CDV = 5.264e-12 * 0.478
@@ -37,7 +37,7 @@ def spread(ratios):
 
 
 def hand(vhold, vdd=1.8, vos=1e-3, rstr=1e6, gain=1.0, ach=0.0, bch=0.0, adis=0.0, bdis=0.0,
-         cdis=0.0, rleak=1e11, cinj=10e-15, ion2=0.0):
+         cdis=0.0, rleak=1e11, cinj=10e-15, ion2=0.0, kvc=0.0, kbn=1.0, kbp=1.0):
     """The stand-in's figures, worked from its elements.
 
     I = (Vin + vos) / rstr, Ich = gain kch I and Idis = gain kdis I.  rleak
@@ -92,6 +92,17 @@ def hand(vhold, vdd=1.8, vos=1e-3, rstr=1e6, gain=1.0, ach=0.0, bch=0.0, adis=0.
 
     f["v2i_r_kohm"] = rstr / 1e3
     f["v2i_ich05_na"] = (charge(0.5) - leak) * 1e9
+
+    # bias copies k (Vin + vos) / (2 rstr) against Vin / (2 R), worst at 0.1 V
+    f["bias_n"] = max(abs(kbn * (v + vos) / v - 1) for v in VINS) * 100
+    f["bias_p"] = max(abs(kbp * (v + vos) / v - 1) for v in VINS) * 100
+    f["v2i_bias_ratio"] = max(f["bias_n"], f["bias_p"])
+
+    # Ich at 1.62 V and Vin = 1.0 V, Vc at 0.75 V and at 1.30 V, rleak's share
+    # read with it; the stand-in has no temperature
+    low = charge(1.0, 1.62) - 0.75 / rleak
+    high = charge(1.0, 1.62) * (1 - kvc * 0.55) - 1.30 / rleak
+    f["v2i_ich_compliance"] = abs(high / low - 1) * 100
     return f
 
 
@@ -107,9 +118,7 @@ def check(figs, want, log):
     for name in FIGURES:
         assert name in figs, f"{name} not printed\n{log}"
         if name.startswith("v2i_q_"):
-            # meas integ takes trapezoids over the solution's points, and the
-            # first step after each 2 ns edge comes out about 0.5 fC short
-            assert figs[name] == pytest.approx(want[name], abs=0.03), (name, log)
+            assert figs[name] == pytest.approx(want[name], rel=1e-3), (name, log)
         else:
             assert figs[name] == pytest.approx(want[name], rel=1e-4, abs=1e-6), (name, log)
 
@@ -129,8 +138,8 @@ def test_figures_by_hand(tmp_path, vhold):
     # 2 x vhold / 100 GOhm on 501 nA
     assert f["v2i_match"] == pytest.approx(2 * vhold / 1e11 / 501e-9 * 100, rel=1e-3)
     # (10 fF x 1.8 V + 1.002 uA x 1 ns) / (5.264 pF x 0.478 V)
-    assert f["v2i_q_fall"] == pytest.approx(0.7552, abs=0.03)
-    assert f["v2i_q_rise"] == pytest.approx(-0.7552, abs=0.03)
+    assert f["v2i_q_fall"] == pytest.approx(0.7552, rel=0.01)
+    assert f["v2i_q_rise"] == pytest.approx(-0.7552, rel=0.01)
     assert f["v2i_r_kohm"] == pytest.approx(1000.0, rel=1e-6)
 
 
@@ -142,10 +151,6 @@ def test_figures_at_a_corner_supply(tmp_path, vdd):
     assert f["v2i_r_kohm"] == pytest.approx(2000.0, rel=1e-6)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "benches/v2i.sp:112-114: meas integ sums trapezoids over tran 2n 10u 0 2n's points, so the "
-    "first step after each 2 ns switch edge loses about half its current; on the stand-in the "
-    "switch charge reads 0.43 fC (fall) and 0.55 fC (rise) short of its 19 fC, 2.3 and 2.9 %"))
 def test_switch_charge_within_one_percent(tmp_path):
     f, log = run(tmp_path, "v2i.sp", "v2i_standin.spice")
     want = hand(0.38)
@@ -161,6 +166,8 @@ LIMITS = [
     ("v2i_ratio_diff", 0.1, "ach=0.0021"),    # 0.5 a / (1 + 0.55 a)
     ("v2i_ratio_supply", 0.1, "bch=0.0028"),  # 0.36 V x b
     ("v2i_match", 1.0, "cdis=0.0102"),
+    ("v2i_bias_ratio", 2.0, "kbn=1.0205"),
+    ("v2i_ich_compliance", 0.05, "kvc=0.00095"),  # 0.55 V x kvc
 ]
 
 
@@ -196,6 +203,8 @@ LARGER = [
     ("v2i_ratio_diff", "diff_ch", "diff_dis", "ach=0.002 adis=0.004"),
     ("v2i_ratio_supply", "supply_ch", "supply_dis", "bch=0.002 bdis=0.001"),
     ("v2i_ratio_supply", "supply_ch", "supply_dis", "bch=0.001 bdis=0.002"),
+    ("v2i_bias_ratio", "bias_n", "bias_p", "kbn=1.01 kbp=0.985"),
+    ("v2i_bias_ratio", "bias_n", "bias_p", "kbn=0.995 kbp=1.012"),
     ("v2i_idd_peak", "idd_ch", "idd_dis", "ion2=0"),
     ("v2i_idd_peak", "idd_ch", "idd_dis", "ion2=2u"),
 ]
