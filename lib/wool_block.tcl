@@ -1320,7 +1320,64 @@ proc wool_block::tierplan {shelves ports {order {}} {tower {}}} {
                 if {$net ni $nets($s)} { lappend nets($s) $net }
             }
         }
-        foreach net $nets($s) { dict lappend places $net $s }
+    }
+
+    # DROPS' X (FROM THE SHELVES' LEFT EDGE) AND THE NETS THAT A CHANNEL'S
+    # TWO SHELVES SHARE ON ONE BUS: the drops of the lower shelf rise into
+    # the shared group and those of the upper one come down into it, so a
+    # net is shared only where no drop of it stands within a drop's pitch of
+    # one of another shared net from the other side.
+    set xmax 0
+    for {set s 0} {$s < $nshelf} {incr s} {
+        set x 0.0
+        set at_x($s) {}
+        foreach b [lindex $shelves $s] {
+            lassign [dict get $b bb] x0 y0 x1 y1
+            set x [expr {$x + [wool_block::tierleft $b]}]
+            set k 0
+            foreach e [dict get $b esc] {
+                switch [lindex $e 0] {
+                    left2 - left3 { set xe [expr {$x - 0.75 - $k * $pitch}]; incr k }
+                    default { set xe [expr {[lindex $e 3] - $x0 + $x}] }
+                }
+                lappend at_x($s) [list [lindex $e 1] $xe]
+            }
+            set x [expr {$x + $x1 - $x0 + $wool_block::gap}]
+        }
+        set xmax [expr {max($xmax, $x)}]
+        if {$s == 2 * $at} { set atshelf $s }
+    }
+    if {$at >= 0} {
+        lassign [dict get $tower bb] x0 y0 x1 y1
+        foreach e [dict get $tower esc] {
+            lappend at_x($atshelf) [list [lindex $e 1] [expr {[lindex $e 3] - $x0 + $xmax}]]
+        }
+    }
+    for {set c 0} {$c < $nchan} {incr c} {
+        set a [expr {2 * $c}]
+        set b [expr {$a + 1}]
+        set shared($c) {}
+        if {$b >= $nshelf} continue
+        foreach n $nets($a) {
+            if {$n ni $nets($b)} continue
+            set ok 1
+            foreach m $shared($c) {
+                foreach {p q} [list $n $m $m $n] {
+                    foreach da [lsearch -all -inline -index 0 $at_x($a) $p] {
+                        foreach db [lsearch -all -inline -index 0 $at_x($b) $q] {
+                            if {abs([lindex $da 1] - [lindex $db 1]) < $pitch + 0.05} { set ok 0 }
+                        }
+                    }
+                }
+            }
+            if {$ok} { lappend shared($c) $n }
+        }
+    }
+    for {set s 0} {$s < $nshelf} {incr s} {
+        foreach net $nets($s) {
+            set place [expr {$net in $shared([expr {$s / 2}]) ? "c[expr {$s / 2}]" : $s}]
+            if {![dict exists $places $net] || $place ni [dict get $places $net]} { dict lappend places $net $place }
+        }
     }
     set named [lsort [dict keys $places]]
     set first [lmap n $order {expr {$n in $named ? $n : [continue]}}]
@@ -1347,11 +1404,17 @@ proc wool_block::tierplan {shelves ports {order {}} {tower {}}} {
         set ytop($a) [expr {$y + $H($a)}]
         if {$c == $at} { set ytop($a) [expr {max($ytop($a), 2.0 + $Ht)}] }
         set y [expr {$ytop($a) + 1.5}]
-        foreach s [list $a $b] {
-            if {$s >= $nshelf} continue
-            foreach net $nets($s) { set ybus($s,$net) $y; set y [expr {$y + $pitch}] }
-            set y [expr {$y + 1.0}]
+        set group [list $a [lmap n $nets($a) {expr {$n in $shared($c) ? [continue] : $n}}] \
+                        [list $a $b] $shared($c)]
+        if {$b < $nshelf} { lappend group $b [lmap n $nets($b) {expr {$n in $shared($c) ? [continue] : $n}}] }
+        foreach {own list} $group {
+            foreach net $list {
+                foreach s $own { set ybus($s,$net) $y }
+                set y [expr {$y + $pitch}]
+            }
+            set y [expr {$y + 0.5}]
         }
+        set y [expr {$y + 0.5}]
         set y [expr {$y + 0.5}]
         if {$b < $nshelf} {
             set ybot($b) $y
@@ -1482,8 +1545,12 @@ proc wool_block::tiers {me shelves ports probes {order {}} {tower {}}} {
         lappend bx($s,$net) $x
     }
     for {set s 0} {$s < $nshelf} {incr s} {
+        set other [expr {$s ^ 1}]
         foreach net $nets($s) {
             set xs $bx($s,$net)
+            if {$other < $nshelf && [info exists ybus($other,$net)] && $ybus($other,$net) == $ybus($s,$net)} {
+                lappend xs {*}$bx($other,$net)
+            }
             if {[info exists xt($net)]} {
                 lappend xs $xt($net)
                 wool_block::stack 3 $xt($net) $ybus($s,$net)
