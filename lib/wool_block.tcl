@@ -1271,6 +1271,16 @@ proc wool_block::tierleft {b} {
     return [expr {$n ? $n * $wool_block::bus + 0.5 : 0}]
 }
 
+# 1 if the first block of SHELF reaches every net by a pad on its left:
+# its tracks then run straight on to the trunks, and it needs no drops.
+proc wool_block::direct {shelf} {
+    if {![llength $shelf]} { return 0 }
+    foreach e [dict get [lindex $shelf 0] esc] {
+        if {![string match left* [lindex $e 0]]} { return 0 }
+    }
+    return 1
+}
+
 # The plan of wool_block::tiers: the tower's channel, the nets of each
 # shelf, the trunks and every y.  Returns a dict of them, with the box's
 # width and height.
@@ -1308,11 +1318,18 @@ proc wool_block::tierplan {shelves ports {order {}} {tower {}}} {
     set places {}
     for {set s 0} {$s < $nshelf} {incr s} {
         set nets($s) {}
+        set direct($s) [wool_block::direct [lindex $shelves $s]]
+        set k 0
         foreach b [lindex $shelves $s] {
             foreach e [dict get $b esc] {
                 set net [lindex $e 1]
+                if {$k == 0 && $direct($s)} {
+                    if {![dict exists $places $net] || "d$s" ni [dict get $places $net]} { dict lappend places $net d$s }
+                    continue
+                }
                 if {$net ni $nets($s)} { lappend nets($s) $net }
             }
+            incr k
         }
         if {$s == 2 * $at} {
             foreach e [dict get $tower esc] {
@@ -1331,8 +1348,14 @@ proc wool_block::tierplan {shelves ports {order {}} {tower {}}} {
     for {set s 0} {$s < $nshelf} {incr s} {
         set x 0.0
         set at_x($s) {}
+        set first $direct($s)
         foreach b [lindex $shelves $s] {
             lassign [dict get $b bb] x0 y0 x1 y1
+            if {$first} {
+                set x [expr {$x + 0.5 + $x1 - $x0 + $wool_block::gap}]
+                set first 0
+                continue
+            }
             set x [expr {$x + [wool_block::tierleft $b]}]
             set k 0
             foreach e [dict get $b esc] {
@@ -1428,9 +1451,12 @@ proc wool_block::tierplan {shelves ports {order {}} {tower {}}} {
     set Xright 0
     for {set s 0} {$s < $nshelf} {incr s} {
         set x $xband
+        set first $direct($s)
         foreach b [lindex $shelves $s] {
             lassign [dict get $b bb] x0 y0 x1 y1
-            set x [expr {$x + [wool_block::tierleft $b] + $x1 - $x0 + $wool_block::gap}]
+            set room [expr {$first ? 0.5 : [wool_block::tierleft $b]}]
+            set x [expr {$x + $room + $x1 - $x0 + $wool_block::gap}]
+            set first 0
         }
         set Xright [expr {max($Xright, $x - $wool_block::gap + 2.0)}]
     }
@@ -1440,7 +1466,7 @@ proc wool_block::tierplan {shelves ports {order {}} {tower {}}} {
     }
     set plan [dict create at $at trunks $trunks xband $xband Ytop $Ytop Xright $Xright \
         places $places]
-    foreach v {nets ytop ybot ybus xt} {
+    foreach v {nets ytop ybot ybus xt direct} {
         if {[info exists $v]} { dict set plan $v [array get $v] }
     }
     return $plan
@@ -1453,7 +1479,7 @@ proc wool_block::tiers {me shelves ports probes {order {}} {tower {}}} {
 
     set plan [wool_block::tierplan $shelves $ports $order $tower]
     foreach v {at trunks xband Ytop places} { set $v [dict get $plan $v] }
-    foreach v {nets ytop ybot ybus xt} {
+    foreach v {nets ytop ybot ybus xt direct} {
         if {[dict exists $plan $v]} { array set $v [dict get $plan $v] }
     }
     foreach p $ports {
@@ -1465,13 +1491,15 @@ proc wool_block::tiers {me shelves ports probes {order {}} {tower {}}} {
     set Xright 0
     for {set s 0} {$s < $nshelf} {incr s} {
         set x $xband
+        set first $direct($s)
         foreach b [lindex $shelves $s] {
             lassign [dict get $b bb] x0 y0 x1 y1
-            set x [expr {$x + [wool_block::tierleft $b]}]
+            set x [expr {$x + ($first ? 0.5 : [wool_block::tierleft $b])}]
             set yy [expr {$s % 2 ? $ybot($s) : $ytop($s) - ($y1 - $y0)}]
             set dx [expr {$x - $x0}]
             set dy [expr {$yy - $y0}]
-            lappend placed [list $b $s $dx $dy]
+            lappend placed [list $b [expr {$first ? "direct" : $s}] $dx $dy]
+            set first 0
             set inst [string map [list ${me}_ {}] [dict get $b cell]]
             wool::setbox $x $yy $x $yy
             getcell [dict get $b cell]
@@ -1512,6 +1540,13 @@ proc wool_block::tiers {me shelves ports probes {order {}} {tower {}}} {
                     set yc [expr {($y0 + $y1) / 2.0 + $dy}]
                     set layer [expr {$kind eq "left3" ? "m3" : "m2"}]
                     set from [expr {$kind eq "left3" ? 3 : 2}]
+                    if {$s eq "direct"} {
+                        # straight on to the trunk
+                        wool_block::hwire $layer $xt($net) [expr {$x0 + 0.25}] $yc
+                        wool_block::stack $from $xt($net) $yc
+                        lappend tpts($net) $yc
+                        continue
+                    }
                     set xd [expr {$x0 - 0.75 - $k * $pitch}]
                     incr k
                     wool_block::hwire $layer $xd [expr {$x0 + 0.25}] $yc
