@@ -135,8 +135,13 @@ proc wool_ref {args} {
         set wide [expr {max($wide, [dict get $b left] + $x1 - $x0)}]
     }
     set best {}
-    for {set W $wide} {$W < 3.0 * $wide} {set W [expr {$W + 4.0}]} {
-        set shelves [wool_block::shelve $blocks $W]
+    lassign [dict get $tower bb] x0 y0 x1 y1
+    set Wt [expr {$x1 - $x0 + $wool_block::gap}]
+    set Ht [expr {$y1 - $y0}]
+    set tries {}
+    for {set W $wide} {$W < 3.0 * $wide} {set W [expr {$W + 4.0}]} { lappend tries $W 0 $W 1 }
+    foreach {W over} $tries {
+        set shelves [wool_block::shelve $blocks $W [expr {$W + $over * $Wt}] $Ht]
         set n [llength $shelves]
         # the first-fit order, and each swap of two of its shelves
         set orders [list $shelves]

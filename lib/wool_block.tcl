@@ -1370,19 +1370,15 @@ proc wool_block::tierplan {shelves ports {order {}} {tower {}}} {
         set xmax [expr {max($xmax, $x)}]
         if {$s == 2 * $at} { set atshelf $s }
     }
-    if {$at >= 0} {
-        lassign [dict get $tower bb] x0 y0 x1 y1
-        foreach e [dict get $tower esc] {
-            lappend at_x($atshelf) [list [lindex $e 1] [expr {[lindex $e 3] - $x0 + $xmax}]]
-        }
-    }
     for {set c 0} {$c < $nchan} {incr c} {
         set a [expr {2 * $c}]
         set b [expr {$a + 1}]
         set shared($c) {}
         if {$b >= $nshelf} continue
+        set towernets {}
+        if {$c == $at} { set towernets [lmap e [dict get $tower esc] {lindex $e 1}] }
         foreach n $nets($a) {
-            if {$n ni $nets($b)} continue
+            if {$n ni $nets($b) || $n in $towernets} continue
             set ok 1
             foreach m $shared($c) {
                 foreach {p q} [list $n $m $m $n] {
@@ -1447,8 +1443,13 @@ proc wool_block::tierplan {shelves ports {order {}} {tower {}}} {
     set Ytop [expr {$y - $wool_block::gap + 2.0}]
 
 
-    # WIDTH
+    # WIDTH: THE TOWER STANDS RIGHT OF THE SHELVES BESIDE IT
     set Xright 0
+    set towerx 0
+    if {$at >= 0} {
+        set t1 $ytop([expr {2 * $at}])
+        set t0 [expr {$t1 - $Ht}]
+    }
     for {set s 0} {$s < $nshelf} {incr s} {
         set x $xband
         set first $direct($s)
@@ -1458,14 +1459,19 @@ proc wool_block::tierplan {shelves ports {order {}} {tower {}}} {
             set x [expr {$x + $room + $x1 - $x0 + $wool_block::gap}]
             set first 0
         }
-        set Xright [expr {max($Xright, $x - $wool_block::gap + 2.0)}]
+        set end [expr {$x - $wool_block::gap + 2.0}]
+        set Xright [expr {max($Xright, $end)}]
+        if {$at >= 0} {
+            set s0 [expr {$s % 2 ? $ybot($s) : $ytop($s) - $H($s)}]
+            if {$s0 < $t1 && $s0 + $H($s) > $t0} { set towerx [expr {max($towerx, $end + $wool_block::gap - 2.0)}] }
+        }
     }
     if {$at >= 0} {
         lassign [dict get $tower bb] x0 y0 x1 y1
-        set Xright [expr {$Xright + $wool_block::gap + $x1 - $x0}]
+        set Xright [expr {max($Xright, $towerx + $x1 - $x0 + 2.0)}]
     }
     set plan [dict create at $at trunks $trunks xband $xband Ytop $Ytop Xright $Xright \
-        places $places]
+        places $places towerx $towerx]
     foreach v {nets ytop ybot ybus xt direct} {
         if {[info exists $v]} { dict set plan $v [array get $v] }
     }
@@ -1478,7 +1484,7 @@ proc wool_block::tiers {me shelves ports probes {order {}} {tower {}}} {
     set nchan [expr {($nshelf + 1) / 2}]
 
     set plan [wool_block::tierplan $shelves $ports $order $tower]
-    foreach v {at trunks xband Ytop places} { set $v [dict get $plan $v] }
+    foreach v {at trunks xband Ytop places towerx} { set $v [dict get $plan $v] }
     foreach v {nets ytop ybot ybus xt direct} {
         if {[dict exists $plan $v]} { array set $v [dict get $plan $v] }
     }
@@ -1513,7 +1519,7 @@ proc wool_block::tiers {me shelves ports probes {order {}} {tower {}}} {
 
     if {$at >= 0} {
         lassign [dict get $tower bb] x0 y0 x1 y1
-        set x [expr {$Xright + $wool_block::gap - 2.0}]
+        set x $towerx
         set yy [expr {$ytop([expr {2 * $at}]) - ($y1 - $y0)}]
         lappend placed [list $tower [expr {2 * $at}] [expr {$x - $x0}] [expr {$yy - $y0}]]
         set inst [string map [list ${me}_ {}] [dict get $tower cell]]
@@ -1522,7 +1528,7 @@ proc wool_block::tiers {me shelves ports probes {order {}} {tower {}}} {
         identify $inst
         select clear
         wool::moveto $inst $x $yy
-        set Xright [expr {$x + $x1 - $x0 + 2.0}]
+        set Xright [expr {max($Xright, $x + $x1 - $x0 + 2.0)}]
     }
 
     # ESCAPES TO DROPS
@@ -1674,8 +1680,11 @@ proc wool_block::turned {cell b} {
     return [dict create cell $cell bb $bb esc $esc left 0]
 }
 
-# Shelves of at most WIDTH um from BLOCKS, first fit by decreasing height.
-proc wool_block::shelve {blocks width} {
+# Shelves of at most WIDTH um from BLOCKS, first fit by decreasing height;
+# a shelf that starts FROM um or higher (8 um a channel counted) may be
+# WIDE um wide.
+proc wool_block::shelve {blocks width {wide {}} {from 0.0}} {
+    if {$wide eq {}} { set wide $width }
     set sorted [lsort -decreasing -command {apply {{a b} {
         lassign [dict get $a bb] - ay0 - ay1
         lassign [dict get $b bb] - by0 - by1
@@ -1683,13 +1692,16 @@ proc wool_block::shelve {blocks width} {
     }}} $blocks]
     set shelves {}
     set used {}
+    set bases {}
+    set height 0.0
     foreach b $sorted {
         lassign [dict get $b bb] x0 y0 x1 y1
         set need [expr {[wool_block::tierleft $b] + $x1 - $x0 + $wool_block::gap}]
         set k 0
         set put 0
-        foreach u $used {
-            if {$u + $need <= $width + $wool_block::gap} {
+        foreach u $used base $bases {
+            set limit [expr {$base >= $from ? $wide : $width}]
+            if {$u + $need <= $limit + $wool_block::gap} {
                 lset shelves $k [concat [lindex $shelves $k] [list $b]]
                 lset used $k [expr {$u + $need}]
                 set put 1
@@ -1700,9 +1712,29 @@ proc wool_block::shelve {blocks width} {
         if {!$put} {
             lappend shelves [list $b]
             lappend used $need
+            lappend bases $height
+            set height [expr {$height + $y1 - $y0 + 8.0}]
         }
     }
-    return $shelves
+
+    # first on each shelf the block with the most pads on its left, if all
+    # its escapes are pads
+    set out {}
+    foreach shelf $shelves {
+        set best -1
+        set most 0
+        set k 0
+        foreach b $shelf {
+            set n [llength [dict get $b esc]]
+            if {[wool_block::direct [list $b]] && $n > $most} { set best $k; set most $n }
+            incr k
+        }
+        if {$best > 0} {
+            set shelf [concat [list [lindex $shelf $best]] [lreplace $shelf $best $best]]
+        }
+        lappend out $shelf
+    }
+    return $out
 }
 
 # Resistor arrays side by side, their rings bottom-aligned and joined by a
