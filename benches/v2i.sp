@@ -29,13 +29,15 @@ vbcp ibcp 0 0.6
 xdut vdd 0 vin vc s1 s2 ib ibcn ibcp vr wool_v2i
 * the simulator's temperature as a voltage
 btemp tk 0 v=temper
-.option method=gear
+* rshunt (1e13 Ohm on every node) keeps the sweeps off a false root of the
+* resistor model that a sweep at fs_hot ran into
+.option method=gear rshunt=1e13
 
 .control
 * Every number the loops keep lives in the const plot, made here first: a
 * vector of another plot can be set there only if it exists already.
 setplot const
-foreach name vnom tcorner vhold ibt rstring m vs bad leak idd1 idd2 q1 q2 vrleak vridd1 vridd2 headroom hia hib hva hvb
+foreach name vnom tcorner vhold ibt rstring m vs bad leak idd1 idd2 q1 q2 vrleak vridd1 vridd2 headroom hbad hia hib hva hvb
   let $name = 0
 end
 foreach name ich idis vrch vrdis icn icp
@@ -104,17 +106,18 @@ let const.leak = abs(i(vcs))
 let const.vrleak = v(vr)
 
 * supply current at Vin = 1.0 V in either state, less the bias copies, which
-* are the comparators' current; ib comes from the bench
-alter vin dc = 1.0
+* are the comparators' current; ib comes from the bench.  Each point at 1.0 V
+* is reached by a sweep from 0.1 V, because a lone op there found a false
+* root of the resistor model (vr at 2.89 V, fs_hot)
 alter vs1 dc = $&const.vnom
-op
-let const.idd1 = -i(vdd) - i(vbcn) - i(vbcp)
-let const.vridd1 = v(vr)
+dc vin 0.1 1.0 0.1
+let const.idd1 = -i(vdd)[9] - i(vbcn)[9] - i(vbcp)[9]
+let const.vridd1 = v(vr)[9]
 alter vs1 dc = 0
 alter vs2 dc = $&const.vnom
-op
-let const.idd2 = -i(vdd) - i(vbcn) - i(vbcp)
-let const.vridd2 = v(vr)
+dc vin 0.1 1.0 0.1
+let const.idd2 = -i(vdd)[9] - i(vbcn)[9] - i(vbcp)[9]
+let const.vridd2 = v(vr)[9]
 
 alter vin dc = 0.5
 alter vs1 dc = $&const.vnom
@@ -138,24 +141,23 @@ let const.q2 = qb
 alter @vs1[pwl] = [ 0 1.62 1u 1.62 ]
 alter @vs2[pwl] = [ 0 0 1u 0 ]
 alter vdd dc = 1.62
-alter vin dc = 1.0
 foreach t -40 125
   option temp = $t
   let ibt = const.ib_v2i * ($t + 273.15) / const.ib_tnom
   alter iib dc = $&ibt
   alter vcs dc = 0.75
-  op
-  let const.hia = -i(vcs)
-  let const.hva = v(vr)
+  dc vin 0.1 1.0 0.1
+  let const.hia = -i(vcs)[9]
+  let const.hva = v(vr)[9]
   alter vcs dc = $&const.vc_top
-  op
-  let const.hib = -i(vcs)
-  let const.hvb = v(vr)
+  dc vin 0.1 1.0 0.1
+  let const.hib = -i(vcs)[9]
+  let const.hvb = v(vr)[9]
   if (abs(const.hva - 1.0) > 5e-3) | (abs(const.hvb - 1.0) > 5e-3)
-    let const.bad = 1
+    let const.hbad = 1
   end
   let loss = abs(const.hib / const.hia - 1) * 100
-  echo headroom T $t Ich $&const.hia at vc_top $&const.hib loss $&loss %
+  echo headroom T $t Ich $&const.hia at vc_top $&const.hib loss $&loss % vr $&const.hva $&const.hvb
   if loss > const.headroom
     let const.headroom = loss
   end
@@ -229,10 +231,16 @@ let v2i_ich_compliance = headroom
 if bad eq 0
   print v2i_ratio_lin v2i_ratio v2i_ratio_diff v2i_ratio_supply v2i_match v2i_leak
   print v2i_idd v2i_idd_peak v2i_q_fall v2i_q_rise v2i_r_kohm v2i_ich05_na
-  print v2i_bias_ratio v2i_ich_compliance
+  print v2i_bias_ratio
   print rch rdis
 else
   echo v2i bench: the string R or a sweep point's vr was not found, so no figure is printed
+end
+if (bad eq 0) & (hbad eq 0)
+  print v2i_ich_compliance
+end
+if hbad ne 0
+  echo v2i bench: vr left Vin in a headroom point, so v2i_ich_compliance is not printed
 end
 .endc
 .end

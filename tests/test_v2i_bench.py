@@ -19,6 +19,7 @@ VHOLDS = [0.38, 1.13]
 VINS = [0.1 * k for k in range(1, 11)]
 CDV = 5.264e-12 * 0.478
 IDEAL = ".param vos=0"
+RSHUNT = 1e13    # the deck's .option rshunt, on vc as on every node
 
 
 def run(tmp_path, deck, standin, params="", vhold=0.38, vdd=1.8, root=ROOT):
@@ -45,7 +46,7 @@ def hand(vhold, vdd=1.8, vos=1e-3, rstr=1e6, gain=1.0, ach=0.0, bch=0.0, adis=0.
     while charging and Idis + L while discharging, and L alone with both
     switches off.  The 0.5 uA forced into vr reads rstr exactly.
     """
-    leak = vhold / rleak
+    leak = vhold / rleak + vhold / RSHUNT
 
     def drive(vin):
         return (vin + vos) / rstr
@@ -94,14 +95,18 @@ def hand(vhold, vdd=1.8, vos=1e-3, rstr=1e6, gain=1.0, ach=0.0, bch=0.0, adis=0.
     f["v2i_ich05_na"] = (charge(0.5) - leak) * 1e9
 
     # bias copies k (Vin + vos) / (2 rstr) against Vin / (2 R), worst at 0.1 V
-    f["bias_n"] = max(abs(kbn * (v + vos) / v - 1) for v in VINS) * 100
-    f["bias_p"] = max(abs(kbp * (v + vos) / v - 1) for v in VINS) * 100
+    # less what rshunt draws from each copy's 0.6 V node
+    def bias(k, v):
+        return abs((k * 0.5 * drive(v) - 0.6 / RSHUNT) * rstr / (0.5 * v) - 1)
+
+    f["bias_n"] = max(bias(kbn, v) for v in VINS) * 100
+    f["bias_p"] = max(bias(kbp, v) for v in VINS) * 100
     f["v2i_bias_ratio"] = max(f["bias_n"], f["bias_p"])
 
     # Ich at 1.62 V and Vin = 1.0 V, Vc at 0.75 V and at 1.30 V, rleak's share
     # read with it; the stand-in has no temperature
-    low = charge(1.0, 1.62) - 0.75 / rleak
-    high = charge(1.0, 1.62) * (1 - kvc * 0.55) - 1.30 / rleak
+    low = charge(1.0, 1.62) - 0.75 / rleak - 0.75 / RSHUNT
+    high = charge(1.0, 1.62) * (1 - kvc * 0.55) - 1.30 / rleak - 1.30 / RSHUNT
     f["v2i_ich_compliance"] = abs(high / low - 1) * 100
     return f
 
@@ -131,12 +136,12 @@ def test_figures_by_hand(tmp_path, vhold):
     check(f, hand(vhold), log)
 
     # vos / Vin: 1 mV x (1/0.1 + 1/0.2 + ... + 1/1.0) / 10 = 2.928968 mV/V; L cancels
-    assert f["v2i_ratio"] == pytest.approx(0.2928968, rel=1e-5)
+    assert f["v2i_ratio"] == pytest.approx(0.2928968, abs=2e-5)    # rshunt on vr: 1e-7 of R
     # 1.8 + 1.001 x 3 uA charging, 1.8 + 1.001 x 2 uA discharging
     assert f["v2i_idd_peak"] == pytest.approx(4.803, rel=1e-5)
     assert f["v2i_idd"] == pytest.approx(4.3025, rel=1e-5)
-    # 2 x vhold / 100 GOhm on 501 nA
-    assert f["v2i_match"] == pytest.approx(2 * vhold / 1e11 / 501e-9 * 100, rel=1e-3)
+    # 2 x vhold / (100 GOhm and rshunt) on 501 nA
+    assert f["v2i_match"] == pytest.approx(2 * vhold * (1 / 1e11 + 1 / RSHUNT) / 501e-9 * 100, rel=1e-3)
     # (10 fF x 1.8 V + 1.002 uA x 1 ns) / (5.264 pF x 0.478 V)
     assert f["v2i_q_fall"] == pytest.approx(0.7552, rel=0.01)
     assert f["v2i_q_rise"] == pytest.approx(-0.7552, rel=0.01)
@@ -184,8 +189,8 @@ def test_just_past_the_limit(tmp_path, vhold, name, limit, knob):
 
 @pytest.mark.parametrize("vhold", VHOLDS)
 def test_leak_just_past_the_limit(tmp_path, vhold):
-    # L = 102 pA on 100 nA at Vin = 0.1 V
-    rleak = vhold / 102e-12
+    # L = 102 pA on 100 nA at Vin = 0.1 V, rshunt's share included
+    rleak = vhold / (102e-12 - vhold / RSHUNT)
     params = f"{IDEAL} rleak={rleak:.6e}"
     want = hand(vhold, vos=0, rleak=rleak)["v2i_leak"]
     assert want == pytest.approx(0.102 / (1 - 0.00102), rel=1e-6)
