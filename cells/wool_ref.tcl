@@ -56,7 +56,7 @@ proc wool_ref {args} {
         incr k
     }
     lappend blocks [wool_block::mirror wool_ref_nbias \
-        [list -flavour nfet_01v8_lvt -w 1 -l 8 -ratio $ratio -b vss -rows [dict get $wool_ref::bands nbias]] $map]
+        [list -flavour nfet_01v8_lvt -w 1 -l 8 -ratio $ratio -b vss -rows [dict get $wool_ref::bands nbias] -margin 0.6] $map]
     foreach {name branches extra flags} [list \
             ctat $wool_ref::ctat {vc vcp} {-w 1 -l 8 -cascode 1} \
             ptat $wool_ref::ptat {vc vcp g pg} {-w 4 -l 8 -cascode 1 -diode 0}] {
@@ -66,11 +66,11 @@ proc wool_ref {args} {
             lappend map [wool_mirror::port $k] $net
             incr k
         }
-        lappend flags -ratio $ratio -b vdd -rows [dict get $wool_ref::bands $name]
+        lappend flags -ratio $ratio -b vdd -rows [dict get $wool_ref::bands $name] -margin 0.6
         lappend blocks [wool_block::mirror wool_ref_$name $flags $map]
     }
     foreach {n out} {1 pg 2 f2} {
-        lappend blocks [wool_block::mirror wool_ref_load$n {-w 20 -l 8 -ratio {1 1} -b vdd} \
+        lappend blocks [wool_block::mirror wool_ref_load$n {-w 20 -l 8 -ratio {1 1} -b vdd -margin 0.6} \
             [list s vdd d_in x$n d_out0 $out]]
     }
     set ratio {}; set map {s vdd g pg}; set k 0
@@ -79,7 +79,7 @@ proc wool_ref {args} {
         lappend map [wool_mirror::port $k] $net
         incr k
     }
-    lappend blocks [wool_block::mirror wool_ref_copies [list -w 4 -l 8 -ratio $ratio -diode 0 -b vdd] $map]
+    lappend blocks [wool_block::mirror wool_ref_copies [list -w 4 -l 8 -ratio $ratio -diode 0 -b vdd -margin 0.6] $map]
 
     # PAIRS, PNP AND PASSIVES
     foreach {n ga gb} {1 eb ea 2 ea ec} {
@@ -138,10 +138,18 @@ proc wool_ref {args} {
     lassign [dict get $tower bb] x0 y0 x1 y1
     set Wt [expr {$x1 - $x0 + $wool_block::gap}]
     set Ht [expr {$y1 - $y0}]
+    set low 0
+    foreach b $blocks {
+        lassign [dict get $b bb] x0 y0 x1 y1
+        set low [expr {max($low, $y1 - $y0)}]
+    }
     set tries {}
-    for {set W $wide} {$W < 3.0 * $wide} {set W [expr {$W + 4.0}]} { lappend tries $W 0 $W 1 }
-    foreach {W over} $tries {
-        set shelves [wool_block::shelve $blocks $W [expr {$W + $over * $Wt}] $Ht]
+    for {set W $wide} {$W < 3.0 * $wide} {set W [expr {$W + 4.0}]} {
+        lappend tries $W 0 0 $W 1 0 $W 1 1
+    }
+    foreach {W over under} $tries {
+        set below [expr {$under * ($low + 1.0)}]
+        set shelves [wool_block::shelve $blocks $W [expr {$W + $over * $Wt}] [expr {$Ht + $below}] $below]
         set n [llength $shelves]
         # the first-fit order, and each swap of two of its shelves
         set orders [list $shelves]

@@ -1281,37 +1281,29 @@ proc wool_block::direct {shelf} {
     return 1
 }
 
-# The plan of wool_block::tiers: the tower's channel, the nets of each
-# shelf, the trunks and every y.  Returns a dict of them, with the box's
-# width and height.
-proc wool_block::tierplan {shelves ports {order {}} {tower {}}} {
+# The plan of wool_block::tiers: the tower's channel (AT, or the one that
+# gives the least area), the nets of each shelf, the trunks and every y.
+# Returns a dict of them, with the box's width and height.
+proc wool_block::tierplan {shelves ports {order {}} {tower {}} {at {}}} {
     set pitch $wool_block::bus
     set nshelf [llength $shelves]
     set nchan [expr {($nshelf + 1) / 2}]
     set Ht 0
-    # THE TOWER HANGS BELOW THE FIRST CHANNEL THAT CLEARS IT
-    set at -1
     if {$tower ne {}} {
+        if {$at eq {}} {
+            # the channel that gives the least area
+            set best {}
+            for {set c 0} {$c < $nchan} {incr c} {
+                set plan [wool_block::tierplan $shelves $ports $order $tower $c]
+                set area [expr {[dict get $plan Xright] * [dict get $plan Ytop]}]
+                if {$best eq {} || $area < [lindex $best 0]} { set best [list $area $plan] }
+            }
+            return [lindex $best 1]
+        }
         lassign [dict get $tower bb] x0 y0 x1 y1
         set Ht [expr {$y1 - $y0}]
-        set y 2.0
-        for {set c 0} {$c < $nchan && $at < 0} {incr c} {
-            set h {0 0}
-            set n 0
-            foreach s [list [expr {2 * $c}] [expr {2 * $c + 1}]] {
-                if {$s >= $nshelf} continue
-                set hs 0
-                foreach b [lindex $shelves $s] {
-                    lassign [dict get $b bb] bx0 by0 bx1 by1
-                    set hs [expr {max($hs, $by1 - $by0)}]
-                    incr n [llength [dict get $b esc]]
-                }
-                lset h [expr {$s % 2}] $hs
-            }
-            lassign $h ha hb
-            if {$y + $ha >= 2.0 + $Ht || $c == $nchan - 1} { set at $c }
-            set y [expr {$y + $ha + 3.0 + $n * $pitch + $hb + $wool_block::gap}]
-        }
+    } else {
+        set at -1
     }
 
     # NETS OF EACH SHELF AND CHANNEL
@@ -1681,9 +1673,9 @@ proc wool_block::turned {cell b} {
 }
 
 # Shelves of at most WIDTH um from BLOCKS, first fit by decreasing height;
-# a shelf that starts FROM um or higher (8 um a channel counted) may be
-# WIDE um wide.
-proc wool_block::shelve {blocks width {wide {}} {from 0.0}} {
+# a shelf that starts FROM um or higher (8 um a channel counted), or ends
+# BELOW um or lower, may be WIDE um wide.
+proc wool_block::shelve {blocks width {wide {}} {from 0.0} {below 0.0}} {
     if {$wide eq {}} { set wide $width }
     set sorted [lsort -decreasing -command {apply {{a b} {
         lassign [dict get $a bb] - ay0 - ay1
@@ -1693,14 +1685,15 @@ proc wool_block::shelve {blocks width {wide {}} {from 0.0}} {
     set shelves {}
     set used {}
     set bases {}
+    set tops {}
     set height 0.0
     foreach b $sorted {
         lassign [dict get $b bb] x0 y0 x1 y1
         set need [expr {[wool_block::tierleft $b] + $x1 - $x0 + $wool_block::gap}]
         set k 0
         set put 0
-        foreach u $used base $bases {
-            set limit [expr {$base >= $from ? $wide : $width}]
+        foreach u $used base $bases top $tops {
+            set limit [expr {$base >= $from || $top <= $below ? $wide : $width}]
             if {$u + $need <= $limit + $wool_block::gap} {
                 lset shelves $k [concat [lindex $shelves $k] [list $b]]
                 lset used $k [expr {$u + $need}]
@@ -1713,6 +1706,7 @@ proc wool_block::shelve {blocks width {wide {}} {from 0.0}} {
             lappend shelves [list $b]
             lappend used $need
             lappend bases $height
+            lappend tops [expr {$height + $y1 - $y0}]
             set height [expr {$height + $y1 - $y0 + 8.0}]
         }
     }

@@ -3,7 +3,7 @@
 # cascode row, and a guard ring that ties the body.
 #
 #   wool_mirror ?-flavour DEV? ?-w UM? ?-l UM? ?-ratio LIST? ?-cascode 0|1?
-#               ?-diode 0|1? ?-b NAME? ?-rows N?
+#               ?-diode 0|1? ?-b NAME? ?-rows N? ?-margin UM?
 #
 #   -flavour  the kit device of every unit: nfet_01v8, nfet_01v8_lvt,
 #             pfet_01v8_lvt or pfet_01v8 (default pfet_01v8_lvt); pfet_01v8
@@ -26,6 +26,8 @@
 #   -rows     bands the row order is cut into, from 1 (default) to the
 #             number of units; needs room for the gate tracks (l >= about
 #             0.8 um)
+#   -margin   um between a row and a channel, and between a channel or a
+#             row and the ring, from 0.6 to 10 (default 1.0)
 #
 # Ports: d_in, d_out0, d_out1, ... (one per entry of -ratio after the
 # first), s (the mirror units' sources), b (body, the ring), and vc with
@@ -104,7 +106,6 @@ namespace eval wool_mirror {
     # Layout constants, in microns.
     variable gap     0.60    ;# diffusion to diffusion between columns
     variable side    1.00    ;# diffusion to the ring's inner edge, left and right
-    variable margin  1.00    ;# device to channel, channel or device to ring
     variable rowsep  0.80    ;# gate bus top to the next row's diffusion
     variable trk     1.00    ;# met3 track pitch
     variable trkw    0.50    ;# met3 track width
@@ -253,6 +254,7 @@ proc wool_mirror {args} {
     set me wool_mirror
     set p [wool::params $me {
         flavour pfet_01v8_lvt w 2 l 4 ratio {1 1 2} cascode 0 diode 1 b b rows 1
+        margin 1.0
     } $args]
 
     # ---- parameter checks ----------------------------------------------
@@ -305,7 +307,8 @@ proc wool_mirror {args} {
 
     set gap    $wool_mirror::gap
     set side   $wool_mirror::side
-    set margin $wool_mirror::margin
+    set margin [wool::range $me margin [dict get $p margin] 0.6 10.0]
+    wool::ongrid $me margin $margin
     set trk    $wool_mirror::trk
     set htw    [expr {$wool_mirror::trkw / 2.0}]
     set ringw  $wool_mirror::ringw

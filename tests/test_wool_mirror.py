@@ -151,7 +151,7 @@ def test_structures_pass(built, args):
      "0 1 2 3 4 5 0 1 0 1 | 2 0 1 3 4 5 2 0 1 0 | 1 1 0 2 5 4 3 1 0 2 | 1 0 1 0 5 4 3 2 1 0"),
     ("-w 1 -l 8 -ratio {20 5 8} -cascode 1 -rows 3 -b vdd",
      "0 2 0 0 1 0 2 0 0 2 0 | 0 1 0 2 0 1 0 2 0 1 0 | 0 2 0 0 2 0 1 0 0 2 0"),
-    ("-flavour nfet_01v8_lvt -w 1 -l 8 -ratio {4 10 9 2} -rows 2 -b vss",
+    ("-flavour nfet_01v8_lvt -w 1 -l 8 -ratio {4 10 9 2} -rows 2 -b vss -margin 0.6",
      "1 2 0 1 2 1 3 2 1 0 2 1 2 | 1 2 0 1 2 3 1 2 1 0 2 1"),
 ])
 def test_rows(built, args, bands):
@@ -172,8 +172,10 @@ def test_rows(built, args, bands):
     ("-rows 5", ["'rows'", "above", "4"]),               # {1 1 2}: 4 units
     ("-rows 2x", ["'rows'", "not a whole number"]),
     ("-flavour nfet_01v8_lvt -w 0.42 -l 0.15 -rows 2", ["'rows'", "gate tracks"]),
+    ("-margin 0.55", ["'margin'", "below", "0.6"]),
+    ("-margin 0.603", ["'margin'", "grid"]),
 ])
-def test_bad_rows_fails(build, args, words):
+def test_bad_rows_or_margin_fails(build, args, words):
     rc, out, gds = build("wool_mirror", args)
     assert rc != 0
     for w in words:
