@@ -162,12 +162,12 @@ proc wool_ref {args} {
             }
         }
         foreach o $orders {
-            set plan [wool_block::tierplan $o $wool_ref::ports {} $tower]
+            set plan [wool_block::tierplan $o $wool_ref::ports $tower]
             set area [expr {[dict get $plan Xright] * [dict get $plan Ytop]}]
             if {$best eq {} || $area < [lindex $best 0]} { set best [list $area $W $o] }
         }
     }
     lassign $best area W shelves
     puts "$me: shelves $W um wide, about [format %.0f $area] um2"
-    wool_block::tiers $me $shelves $wool_ref::ports $wool_ref::probes {} $tower
+    wool_block::tiers $me $shelves $wool_ref::ports $wool_ref::probes $tower
 }

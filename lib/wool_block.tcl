@@ -1256,14 +1256,6 @@ proc wool_block::upright {cell model w l devices} {
     return [dict create cell $cell bb $bb esc $esc left [wool_block::reserve $esc]]
 }
 
-# Stack SHELVES (a list of shelves from the bottom, each a list of blocks
-# from the left) in pairs around channels: the first shelf of a pair hangs
-# below its channel, the second stands on it.  Each channel carries a met3
-# bus of every net that its two shelves reach, fed by met4 drops from the
-# escapes; a met4 trunk in a band on the left joins the buses of a net that
-# is reached in more than one channel, and pins each of the PORTS on met4 at
-# its top.  The PROBES are labelled, ORDER ranks the trunks from the left,
-# and it is all ringed on vss.
 # Room a block keeps free on its left for its drops on a shelf of tiers.
 proc wool_block::tierleft {b} {
     set n 0
@@ -1284,7 +1276,7 @@ proc wool_block::direct {shelf} {
 # The plan of wool_block::tiers: the tower's channel (AT, or the one that
 # gives the least area), the nets of each shelf, the trunks and every y.
 # Returns a dict of them, with the box's width and height.
-proc wool_block::tierplan {shelves ports {order {}} {tower {}} {at {}}} {
+proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
     set pitch $wool_block::bus
     set nshelf [llength $shelves]
     set nchan [expr {($nshelf + 1) / 2}]
@@ -1294,7 +1286,7 @@ proc wool_block::tierplan {shelves ports {order {}} {tower {}} {at {}}} {
             # the channel that gives the least area
             set best {}
             for {set c 0} {$c < $nchan} {incr c} {
-                set plan [wool_block::tierplan $shelves $ports $order $tower $c]
+                set plan [wool_block::tierplan $shelves $ports $tower $c]
                 set area [expr {[dict get $plan Xright] * [dict get $plan Ytop]}]
                 if {$best eq {} || $area < [lindex $best 0]} { set best [list $area $plan] }
             }
@@ -1331,12 +1323,12 @@ proc wool_block::tierplan {shelves ports {order {}} {tower {}} {at {}}} {
         }
     }
 
-    # DROPS' X (FROM THE SHELVES' LEFT EDGE) AND THE NETS THAT A CHANNEL'S
-    # TWO SHELVES SHARE ON ONE BUS: the drops of the lower shelf rise into
-    # the shared group and those of the upper one come down into it, so a
-    # net is shared only where no drop of it stands within a drop's pitch of
-    # one of another shared net from the other side.
-    set xmax 0
+    # DROPS' X AND THE BUSES THAT A CHANNEL'S TWO SHELVES SHARE
+    # The lower shelf's drops rise into the shared group and the upper
+    # one's come down into it, so a net is shared only where none of its
+    # drops stands within a drop's pitch of a drop of another shared net
+    # from the other side.  The tower's nets are never shared, because its
+    # x is known only later.
     for {set s 0} {$s < $nshelf} {incr s} {
         set x 0.0
         set at_x($s) {}
@@ -1359,8 +1351,6 @@ proc wool_block::tierplan {shelves ports {order {}} {tower {}} {at {}}} {
             }
             set x [expr {$x + $x1 - $x0 + $wool_block::gap}]
         }
-        set xmax [expr {max($xmax, $x)}]
-        if {$s == 2 * $at} { set atshelf $s }
     }
     for {set c 0} {$c < $nchan} {incr c} {
         set a [expr {2 * $c}]
@@ -1390,15 +1380,10 @@ proc wool_block::tierplan {shelves ports {order {}} {tower {}} {at {}}} {
             if {![dict exists $places $net] || $place ni [dict get $places $net]} { dict lappend places $net $place }
         }
     }
-    set named [lsort [dict keys $places]]
-    set first [lmap n $order {expr {$n in $named ? $n : [continue]}}]
     set trunks {}
-    foreach net [concat $first [lmap n $named {expr {$n in $first ? [continue] : $n}}]] {
+    foreach net [lsort [dict keys $places]] {
         if {[llength [dict get $places $net]] > 1 || $net in $ports} { lappend trunks $net }
     }
-    set i 0
-    foreach net $trunks { set xt($net) [expr {2.0 + $i * $pitch}]; incr i }
-    set xband [expr {2.0 + $i * $pitch + 1.0}]
 
     # VERTICAL PLAN (Y = 0: THE OUTER RING'S INNER EDGE)
     for {set s 0} {$s < $nshelf} {incr s} {
@@ -1426,7 +1411,6 @@ proc wool_block::tierplan {shelves ports {order {}} {tower {}} {at {}}} {
             set y [expr {$y + 0.5}]
         }
         set y [expr {$y + 0.5}]
-        set y [expr {$y + 0.5}]
         if {$b < $nshelf} {
             set ybot($b) $y
             set y [expr {$y + $H($b) + $wool_block::gap}]
@@ -1434,6 +1418,37 @@ proc wool_block::tierplan {shelves ports {order {}} {tower {}} {at {}}} {
     }
     set Ytop [expr {$y - $wool_block::gap + 2.0}]
 
+    # TRUNKS' COLUMNS: trunks whose spans keep 1 um apart share a column
+    foreach net $trunks { set span($net) {} }
+    for {set s 0} {$s < $nshelf} {incr s} {
+        foreach net $nets($s) {
+            if {[info exists span($net)]} { lappend span($net) $ybus($s,$net) }
+        }
+        if {!$direct($s)} continue
+        set b [lindex $shelves $s 0]
+        lassign [dict get $b bb] x0 y0 x1 y1
+        set yy [expr {$s % 2 ? $ybot($s) : $ytop($s) - ($y1 - $y0)}]
+        foreach e [dict get $b esc] {
+            lassign $e - net ex0 ey0 ex1 ey1
+            lappend span($net) [expr {($ey0 + $ey1) / 2.0 + $yy - $y0}]
+        }
+    }
+    if {[info exists span(vss)]} { lappend span(vss) [expr {-$wool_block::ring / 2.0}] }
+    set columns {}
+    set starts [lmap net $trunks {list $net [tcl::mathfunc::min {*}$span($net)]}]
+    foreach net [lmap p [lsort -real -index 1 $starts] {lindex $p 0}] {
+        set y0 [tcl::mathfunc::min {*}$span($net)]
+        set y1 [tcl::mathfunc::max {*}$span($net)]
+        if {$net in $ports && $net ne "vss"} { set y1 [expr {$y1 + 1.25}] }
+        set k 0
+        foreach end $columns {
+            if {$end < $y0 - 1.0} break
+            incr k
+        }
+        if {$k == [llength $columns]} { lappend columns $y1 } else { lset columns $k $y1 }
+        set xt($net) [expr {2.0 + $k * $pitch}]
+    }
+    set xband [expr {2.0 + [llength $columns] * $pitch + 1.0}]
 
     # WIDTH: THE TOWER STANDS RIGHT OF THE SHELVES BESIDE IT
     set Xright 0
@@ -1470,12 +1485,23 @@ proc wool_block::tierplan {shelves ports {order {}} {tower {}} {at {}}} {
     return $plan
 }
 
-proc wool_block::tiers {me shelves ports probes {order {}} {tower {}}} {
+# Stack SHELVES (a list of shelves from the bottom, each a list of blocks
+# from the left) in pairs around channels: the first shelf of a pair hangs
+# below its channel, the second stands on it.  Each channel carries a met3
+# bus of every net that its two shelves reach, one bus for both where their
+# drops allow, fed by met4 drops from the escapes.  The first block of a
+# shelf whose escapes are all pads on its left runs them straight on to the
+# trunks.  A met4 trunk in a band on the left joins the places that reach a
+# net, and pins each of the PORTS on met4 at its top; trunks whose spans
+# keep apart share a column of the band.  TOWER, a block taller than the
+# shelves with its escapes on top, hangs below a channel right of the
+# shelves beside it.  The PROBES are labelled, and it is all ringed on vss.
+proc wool_block::tiers {me shelves ports probes {tower {}}} {
     set pitch $wool_block::bus
     set nshelf [llength $shelves]
     set nchan [expr {($nshelf + 1) / 2}]
 
-    set plan [wool_block::tierplan $shelves $ports $order $tower]
+    set plan [wool_block::tierplan $shelves $ports $tower]
     foreach v {at trunks xband Ytop places towerx} { set $v [dict get $plan $v] }
     foreach v {nets ytop ybot ybus xt direct} {
         if {[dict exists $plan $v]} { array set $v [dict get $plan $v] }
@@ -1628,7 +1654,7 @@ proc wool_block::tiers {me shelves ports probes {order {}} {tower {}}} {
     for {set s 0} {$s < $nshelf} {incr s} {
         puts "$me: shelf $s: [join [lmap b [lindex $shelves $s] {string map [list ${me}_ {}] [dict get $b cell]}] { }], [llength $nets($s)] buses"
     }
-    puts "$me: [llength $shelves] shelves in $nchan channels, [llength $trunks] trunks, [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
+    puts "$me: [llength $shelves] shelves in $nchan channels, [llength $trunks] trunks ([join $trunks { }]), [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
 }
 
 # The block B turned a quarter clockwise, in a cell of its own: a point
