@@ -9,7 +9,7 @@ namespace eval wool_ref {
         MS1  nfet_01v8_lvt 0.42 4   h    g   ea
         MIN  nfet_01v8_lvt 4    0.5 g    h   vss
         MIP  pfet_01v8_lvt 0.42 20  g    h   vdd
-        MCP1 pfet_01v8_lvt 0.42 4   vcp  vcp vdd
+        MCP1 pfet_01v8_lvt 0.42 6   vcp  vcp vdd
         MK1A nfet_01v8_lvt 4    4   x1   vn1 a1
         MK1B nfet_01v8_lvt 4    4   pg   vn1 b1
         MK2A nfet_01v8_lvt 4    4   x2   vn2 a2

@@ -63,7 +63,7 @@ def devices():
         fet(f"MLK{i + 1}", "pfet_01v8", (0.42, 20.0), leak[i + 1], "vss", leak[i], "vdd")
 
     # cascode gate
-    fet("MCP1", "pfet_01v8_lvt", (0.42, 4.0), "vcp", "vcp", "vdd", "vdd")
+    fet("MCP1", "pfet_01v8_lvt", (0.42, 6.0), "vcp", "vcp", "vdd", "vdd")
 
     # PTAT op-amp drives the mirror gate; CTAT op-amp drives a follower
     for n, ina, inb, out in ((1, "eb", "ea", "pg"), (2, "ea", "ec", "f2")):
