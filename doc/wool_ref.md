@@ -73,6 +73,51 @@ string must stay until the start-up path is mended.
 | R1, R2, RV | res_xhigh_po_1p41 | 41.835, 48.70, 46.85 um | 2, 21, 11 |
 | PNP pair | pnp_05v5_W3p40L3p40 (wool_pnp_cc8) | | 1 : 8 |
 
+## Layout
+
+The block is 266.7 x 186.6 um (49,775 um2) inside its vss ring, against
+100,435 um2 for the single column it replaced and a budget of 14,000 um2.
+It is placed by `wool_block::tiers` from shelves that the cell script picks
+itself. The script tries shelf widths in steps of 4 um and the order of the
+shelves, and keeps the plan of least area, so the floorplan follows the unit
+counts and lengths in the tables of `cells/wool_ref.tcl` without numbers of
+its own.
+
+- The resistors stand on the right as one bank: R2, RV and R1 side by side,
+  bodies vertical, with CF (two columns of five 10 x 10 um units in their
+  dummy ring) and CH over them. The MiMs' bottom plates (met3, vss) face the
+  resistors' poly and their met1 and met2. Every tap runs on met2 to the
+  bank's top edge, so nothing else runs under the MiMs.
+- The PTAT and CTAT mirrors are drawn in two bands each (`-rows 2`) and
+  take the two lowest shelves. Being the first block on their shelf, they
+  run their met3 tracks straight to the trunks and need no channel.
+- The pairs, the loads, the PNP array, the bias mirror, the copies and the
+  single devices fill the shelves above. Single devices of 10 um or more
+  stand upright (`wool_block::uprow`), so the leak chain is one row of 20
+  units 33 x 27 um, its inner nodes joined on met2 between neighbours.
+
+Inside a block the wiring is the primitive's own: met1 gate buses, met2
+straps and met3 tracks. Between blocks a net takes a met4 drop to a met3
+bus in the channel over its shelf, and a met4 trunk on the left joins the
+channels, pins the ports at its top and carries the probes' labels. The
+buses and trunks are 0.8 um apart.
+
+| | area (um2) |
+|---|---:|
+| before, one column of single-row mirrors | 100,435 |
+| now | 49,775 |
+| the blocks' boxes, summed | 31,223 |
+| budget | 14,000 |
+
+The budget is out of reach with these primitives: the blocks' boxes alone
+add up to 31,223 um2, and the PTAT mirror (7,090 um2), the bank (8,444 um2)
+and the CTAT mirror (3,669 um2) take most of it. The high-impedance nodes
+`pg`, `f2`, `x1`, `x2`, `h` and `g` do not stay on met1 and met2 either.
+Each leaves its block on a met3 track (the mirrors' and rows' own) and runs
+on a met4 drop, a met3 bus and a met4 trunk. Keeping them on met1 and met2
+needs mirrors with met2 tracks and each op-amp drawn as one cell with its
+pair, loads and cascodes.
+
 ## Results
 
 The figures below are from `signoff run signoff/wool.toml --only spec` of
