@@ -55,7 +55,7 @@ proc wool_ref {args} {
         lappend map [wool_mirror::port $k] $net
         incr k
     }
-    lappend blocks [wool_block::mirror wool_ref_nbias \
+    lappend blocks [wool_block::bands wool_ref_nbias \
         [list -flavour nfet_01v8_lvt -w 1 -l 8 -ratio $ratio -b vss -rows [dict get $wool_ref::bands nbias] -margin 0.6] $map]
     foreach {name branches extra flags} [list \
             ctat $wool_ref::ctat {vc vcp} {-w 1 -l 8 -cascode 1} \
@@ -67,7 +67,7 @@ proc wool_ref {args} {
             incr k
         }
         lappend flags -ratio $ratio -b vdd -rows [dict get $wool_ref::bands $name] -margin 0.6
-        lappend blocks [wool_block::mirror wool_ref_$name $flags $map]
+        lappend blocks [wool_block::bands wool_ref_$name $flags $map]
     }
     foreach {n out} {1 pg 2 f2} {
         lappend blocks [wool_block::mirror wool_ref_load$n {-w 20 -l 8 -ratio {1 1} -b vdd -margin 0.6} \

@@ -1868,3 +1868,27 @@ proc wool_block::bank {cell resistors mims} {
     return [dict create cell $cell bb $bb esc $esc left 0]
 }
 
+
+# A mirror in bands whose tracks all run out on the left (wool_mirror
+# -join 0), every band's track an escape of its own, and the tie of its ring
+# to the source track.  MAP: port net ...; a diode's gate track is d_in.
+proc wool_block::bands {cell args map} {
+    set bb [wool_block::sub $cell {
+        wool_mirror {*}$args -join 0
+        set ys [wool_block::labelbox s]
+        set ys [expr {([lindex $ys 1] + [lindex $ys 3]) / 2.0}]
+        set xr [expr {-$wool_mirror::ringw / 2.0}]
+        set h [expr {$wool_block::via / 2.0}]
+        set p [expr {$wool_block::pad / 2.0}]
+        foreach m {m1 m2} { wool::rect $m [expr {$xr - $p}] [expr {$ys - $p}] [expr {$xr + $p}] [expr {$ys + $p}] }
+        foreach v {via1 via2} { wool::rect $v [expr {$xr - $h}] [expr {$ys - $h}] [expr {$xr + $h}] [expr {$ys + $h}] }
+        set esc {}
+        foreach pin $wool_mirror::pins {
+            lassign $pin port x0 y0 x1 y1
+            set key [expr {$port eq "g" && ![dict exists $map g] ? "d_in" : $port}]
+            if {![dict exists $map $key]} { error "wool_block: $cell has no net for its port $port" }
+            lappend esc [list left3 [dict get $map $key] $x0 $y0 $x1 $y1]
+        }
+    }]
+    return [dict create cell $cell bb $bb esc $esc left [wool_block::reserve $esc]]
+}

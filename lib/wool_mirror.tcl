@@ -3,7 +3,7 @@
 # cascode row, and a guard ring that ties the body.
 #
 #   wool_mirror ?-flavour DEV? ?-w UM? ?-l UM? ?-ratio LIST? ?-cascode 0|1?
-#               ?-diode 0|1? ?-b NAME? ?-rows N? ?-margin UM?
+#               ?-diode 0|1? ?-b NAME? ?-rows N? ?-margin UM? ?-join 0|1?
 #
 #   -flavour  the kit device of every unit: nfet_01v8, nfet_01v8_lvt,
 #             pfet_01v8_lvt or pfet_01v8 (default pfet_01v8_lvt); pfet_01v8
@@ -28,6 +28,8 @@
 #             0.8 um)
 #   -margin   um between a row and a channel, and between a channel or a
 #             row and the ring, from 0.6 to 10 (default 1.0)
+#   -join     1: the bands' tracks are joined in the cell (default); 0: every
+#             band's tracks run out on the left, for the level above to join
 #
 # Ports: d_in, d_out0, d_out1, ... (one per entry of -ratio after the
 # first), s (the mirror units' sources), b (body, the ring), and vc with
@@ -119,6 +121,7 @@ namespace eval wool_mirror {
     variable ringw   0.47
     variable gv      0.40    ;# gate track stack: via1 and via2 squares
     variable gpad    0.50    ;# and their met1 and met2 pads
+    variable pins    {}      ;# the last cell's track ends: {port x0 y0 x1 y1 ...}
 }
 
 # The unit order of one row: a list of branch indices (see the header).
@@ -254,7 +257,7 @@ proc wool_mirror {args} {
     set me wool_mirror
     set p [wool::params $me {
         flavour pfet_01v8_lvt w 2 l 4 ratio {1 1 2} cascode 0 diode 1 b b rows 1
-        margin 1.0
+        margin 1.0 join 1
     } $args]
 
     # ---- parameter checks ----------------------------------------------
@@ -297,6 +300,10 @@ proc wool_mirror {args} {
         error "$me: flavour pfet_01v8 takes -diode 0 only (a diode-connected PMOS is lvt only)"
     }
     set rows [wool::int $me rows [dict get $p rows] 1 $nunits]
+    set join [dict get $p join]
+    if {$join ni {0 1}} {
+        error "$me: parameter 'join' must be 0 or 1, got '$join'"
+    }
     set b [dict get $p b]
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $b]} {
         error "$me: parameter 'b' is not a port name: '$b'"
@@ -549,24 +556,30 @@ proc wool_mirror {args} {
     # ---- tracks and ports -------------------------------------------------------
     # The first band's tracks carry the ports on the left.  With more than
     # one band, every track runs on over the ring on the right to a met2
-    # column of its net, which joins the bands.
+    # column of its net, which joins the bands; with -join 0 each band's
+    # tracks run out on the left instead, and the level above joins them.
     set Xp0 [expr {$ox0 - $wool_mirror::stub}]
     set used [lmap n $tracks {expr {[info exists yband(0,$n)] ? $n : [continue]}}]
+    set joined [expr {$rows > 1 && $join}]
     set k 0
     foreach n $used {
         set xj($n) [expr {$ox1 + $wool_mirror::gpad / 2.0 + 0.5 + $k * $wool_mirror::trk}]
         incr k
     }
+    set wool_mirror::pins {}
     for {set band 0} {$band < $rows} {incr band} {
-        set x0 [expr {$band == 0 ? $Xp0 : 0.0}]
+        set x0 [expr {$band == 0 || !$join ? $Xp0 : 0.0}]
         set x1 [expr {[lindex $xr $last($band)] + 0.30}]
         foreach n $used {
             set yc $yband($band,$n)
-            if {$rows > 1} { set x1 [expr {$xj($n) + $wool_mirror::gpad / 2.0}] }
+            if {$joined} { set x1 [expr {$xj($n) + $wool_mirror::gpad / 2.0}] }
             wool::rect m3 $x0 [expr {$yc - $htw}] $x1 [expr {$yc + $htw}]
+            if {$band == 0 || !$join} {
+                lappend wool_mirror::pins [list $n $Xp0 [expr {$yc - $htw}] [expr {$Xp0 + 0.50}] [expr {$yc + $htw}]]
+            }
         }
     }
-    if {$rows > 1} {
+    if {$joined} {
         set hv [expr {$wool_mirror::gv / 2.0}]
         set hp [expr {$wool_mirror::gpad / 2.0}]
         foreach n $used {
@@ -585,7 +598,7 @@ proc wool_mirror {args} {
         set yc $yband(0,$n)
         wool::pin $n metal3 $Xp0 [expr {$yc - $htw}] [expr {$Xp0 + 0.50}] [expr {$yc + $htw}]
     }
-    if {$rows > 1} { set ox1 [expr {$xj([lindex $used end]) + $wool_mirror::gpad / 2.0}] }
+    if {$joined} { set ox1 [expr {$xj([lindex $used end]) + $wool_mirror::gpad / 2.0}] }
     puts "$me: $flavour w $w l $l, ratio [join $ratio :], cascode $cascode, diode $diode, row order D [join $order { }] D (branch indices, 0 = d_in)"
     if {$rows > 1} {
         puts "$me: $rows bands of $per columns: [join [lmap u $bands {join $u { }}] { | }]"

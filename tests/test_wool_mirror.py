@@ -173,6 +173,7 @@ def test_rows(built, args, bands):
     ("-rows 2x", ["'rows'", "not a whole number"]),
     ("-flavour nfet_01v8_lvt -w 0.42 -l 0.15 -rows 2", ["'rows'", "gate tracks"]),
     ("-margin 0.55", ["'margin'", "below", "0.6"]),
+    ("-join 2", ["'join'", "0 or 1"]),
     ("-margin 0.603", ["'margin'", "grid"]),
 ])
 def test_bad_rows_or_margin_fails(build, args, words):
@@ -181,3 +182,18 @@ def test_bad_rows_or_margin_fails(build, args, words):
     for w in words:
         assert w in out, out
     assert not gds.exists()
+
+
+def test_rows_unjoined(built):
+    # -join 0: no met2 columns on the right, every band's tracks end on the left
+    args = "-w 1 -l 8 -ratio {20 5 8} -cascode 1 -rows 3 -b vdd"
+    boxes = {}
+    for join in ("1", "0"):
+        rc, out, gds = built("wool_mirror", f"{args} -join {join}")
+        assert rc == 0, out
+        import klayout.db as db
+        layout = db.Layout()
+        layout.read(str(gds))
+        boxes[join] = layout.top_cell().dbbox()
+    assert boxes["0"].width() < boxes["1"].width() - 5.0
+    assert boxes["0"].left == boxes["1"].left
