@@ -8,7 +8,8 @@ namespace eval wool_block {
     variable pad   0.50              ;# their metal pads
     variable gap   2.0               ;# between blocks
     variable ring  0.47
-    variable bus   0.8               ;# buses, drops and trunks of wool_block::tiers
+    variable bus   0.8               ;# drops and trunks of wool_block::tiers
+    variable lane  0.7               ;# its buses, 0.3 um wide
 }
 
 # ---- drawing helpers ---------------------------------------------------------
@@ -1406,7 +1407,7 @@ proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
         foreach {own list} $group {
             foreach net $list {
                 foreach s $own { set ybus($s,$net) $y }
-                set y [expr {$y + $pitch}]
+                set y [expr {$y + $wool_block::lane}]
             }
             set y [expr {$y + 0.5}]
         }
