@@ -136,7 +136,7 @@ proc wool_ref {args} {
     }
     set best {}
     lassign [dict get $tower bb] x0 y0 x1 y1
-    set Wt [expr {$x1 - $x0 + $wool_block::gap}]
+    set Wt [expr {$x1 - $x0 + $wool_block::space}]
     set Ht [expr {$y1 - $y0}]
     set low 0
     foreach b $blocks {

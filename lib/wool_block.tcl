@@ -10,6 +10,7 @@ namespace eval wool_block {
     variable ring  0.47
     variable bus   0.8               ;# drops and trunks of wool_block::tiers
     variable lane  0.7               ;# its buses, 0.3 um wide
+    variable space 1.3               ;# and its blocks, n-well to n-well
 }
 
 # ---- drawing helpers ---------------------------------------------------------
@@ -1337,7 +1338,7 @@ proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
         foreach b [lindex $shelves $s] {
             lassign [dict get $b bb] x0 y0 x1 y1
             if {$first} {
-                set x [expr {$x + 0.5 + $x1 - $x0 + $wool_block::gap}]
+                set x [expr {$x + 0.5 + $x1 - $x0 + $wool_block::space}]
                 set first 0
                 continue
             }
@@ -1350,7 +1351,7 @@ proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
                 }
                 lappend at_x($s) [list [lindex $e 1] $xe]
             }
-            set x [expr {$x + $x1 - $x0 + $wool_block::gap}]
+            set x [expr {$x + $x1 - $x0 + $wool_block::space}]
         }
     }
     for {set c 0} {$c < $nchan} {incr c} {
@@ -1404,20 +1405,22 @@ proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
         set group [list $a [lmap n $nets($a) {expr {$n in $shared($c) ? [continue] : $n}}] \
                         [list $a $b] $shared($c)]
         if {$b < $nshelf} { lappend group $b [lmap n $nets($b) {expr {$n in $shared($c) ? [continue] : $n}}] }
+        set any 0
         foreach {own list} $group {
             foreach net $list {
                 foreach s $own { set ybus($s,$net) $y }
                 set y [expr {$y + $wool_block::lane}]
+                set any 1
             }
-            set y [expr {$y + 0.5}]
+            if {[llength $list]} { set y [expr {$y + 0.5}] }
         }
-        set y [expr {$y + 0.5}]
+        set y [expr {$any ? $y + 0.5 : $ytop($a) + $wool_block::space}]
         if {$b < $nshelf} {
             set ybot($b) $y
-            set y [expr {$y + $H($b) + $wool_block::gap}]
+            set y [expr {$y + $H($b) + $wool_block::space}]
         }
     }
-    set Ytop [expr {$y - $wool_block::gap + 2.0}]
+    set Ytop [expr {$y - $wool_block::space + 2.0}]
 
     # TRUNKS' COLUMNS: trunks whose spans keep 1 um apart share a column
     foreach net $trunks { set span($net) {} }
@@ -1464,14 +1467,14 @@ proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
         foreach b [lindex $shelves $s] {
             lassign [dict get $b bb] x0 y0 x1 y1
             set room [expr {$first ? 0.5 : [wool_block::tierleft $b]}]
-            set x [expr {$x + $room + $x1 - $x0 + $wool_block::gap}]
+            set x [expr {$x + $room + $x1 - $x0 + $wool_block::space}]
             set first 0
         }
-        set end [expr {$x - $wool_block::gap + 2.0}]
+        set end [expr {$x - $wool_block::space + 2.0}]
         set Xright [expr {max($Xright, $end)}]
         if {$at >= 0} {
             set s0 [expr {$s % 2 ? $ybot($s) : $ytop($s) - $H($s)}]
-            if {$s0 < $t1 && $s0 + $H($s) > $t0} { set towerx [expr {max($towerx, $end + $wool_block::gap - 2.0)}] }
+            if {$s0 < $t1 && $s0 + $H($s) > $t0} { set towerx [expr {max($towerx, $end + $wool_block::space - 2.0)}] }
         }
     }
     if {$at >= 0} {
@@ -1531,7 +1534,7 @@ proc wool_block::tiers {me shelves ports probes {tower {}}} {
             identify $inst
             select clear
             wool::moveto $inst $x $yy
-            set x [expr {$x + $x1 - $x0 + $wool_block::gap}]
+            set x [expr {$x + $x1 - $x0 + $wool_block::space}]
             set Xright [expr {max($Xright, $x1 + $dx + 2.0)}]
         }
     }
@@ -1716,12 +1719,12 @@ proc wool_block::shelve {blocks width {wide {}} {from 0.0} {below 0.0}} {
     set height 0.0
     foreach b $sorted {
         lassign [dict get $b bb] x0 y0 x1 y1
-        set need [expr {[wool_block::tierleft $b] + $x1 - $x0 + $wool_block::gap}]
+        set need [expr {[wool_block::tierleft $b] + $x1 - $x0 + $wool_block::space}]
         set k 0
         set put 0
         foreach u $used base $bases top $tops {
             set limit [expr {$base >= $from || $top <= $below ? $wide : $width}]
-            if {$u + $need <= $limit + $wool_block::gap} {
+            if {$u + $need <= $limit + $wool_block::space} {
                 lset shelves $k [concat [lindex $shelves $k] [list $b]]
                 lset used $k [expr {$u + $need}]
                 set put 1
