@@ -1079,7 +1079,7 @@ proc wool_block::cmosstrap {x y yt} {
     wool::rect via1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] [expr {$yt + 0.16}]
 }
 
-# ---- REF: UPRIGHT ROWS, TIERS -------------------------------------------------
+# ---- REF: UPRIGHT ROWS, SHELVES ON CHANNELS, THE RESISTOR BANK -----------------
 
 # One row of long single devices of one kind turned upright (gate length
 # along y), a dummy at each end, in a guard ring of net BODY.  DEVICES:
@@ -1659,47 +1659,6 @@ proc wool_block::tiers {me shelves ports probes {tower {}}} {
         puts "$me: shelf $s: [join [lmap b [lindex $shelves $s] {string map [list ${me}_ {}] [dict get $b cell]}] { }], [llength $nets($s)] buses"
     }
     puts "$me: [llength $shelves] shelves in $nchan channels, [llength $trunks] trunks ([join $trunks { }]), [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
-}
-
-# The block B turned a quarter clockwise, in a cell of its own: a point
-# (x, y) of B goes to (y - y0, x1 - x) of CELL.  Its pads become stacks
-# where they are ('at' escapes), and a ring's escape a stack at its end that
-# comes last in x.
-proc wool_block::turned {cell b} {
-    lassign [dict get $b bb] x0 y0 x1 y1
-    set inner [dict get $b cell]
-    set bb [wool_block::sub $cell {
-        wool::setbox 0 0 0 0
-        getcell $inner
-        identify body
-        select cell body
-        clockwise 90
-        select clear
-        wool::moveto body 0 0
-        set esc {}
-        foreach e [dict get $b esc] {
-            set kind [lindex $e 0]
-            set net [lindex $e 1]
-            switch $kind {
-                left2 - left3 {
-                    lassign [lrange $e 2 5] ex0 ey0 ex1 ey1
-                    set x [expr {($ey0 + $ey1) / 2.0 - $y0}]
-                    set y [expr {$x1 - ($ex0 + $ex1) / 2.0}]
-                    lappend esc [list at $net [string index $kind end] $x $y]
-                }
-                end {
-                    lassign [lrange $e 2 5] from ex ylo yhi
-                    lappend esc [list at $net $from [expr {$yhi - $y0}] [expr {$x1 - $ex}]]
-                }
-                at {
-                    lassign [lrange $e 2 4] from ex ey
-                    lappend esc [list at $net $from [expr {$ey - $y0}] [expr {$x1 - $ex}]]
-                }
-                default { error "wool_block: a $kind escape cannot be turned" }
-            }
-        }
-    }]
-    return [dict create cell $cell bb $bb esc $esc left 0]
 }
 
 # Shelves of at most WIDTH um from BLOCKS, first fit by decreasing height;
