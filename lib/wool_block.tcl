@@ -1754,7 +1754,7 @@ proc wool_block::bank {cell resistors mims} {
         set taken {}
         foreach p $placed {
             lassign $p r dx dy pads
-            set inst [string map [list wool_ref_ {}] [dict get $r cell]]
+            set inst [dict get $r cell]
             wool::setbox 0 0 0 0
             getcell [dict get $r cell]
             identify $inst
@@ -1814,7 +1814,7 @@ proc wool_block::bank {cell resistors mims} {
         foreach p $plan {
             lassign $p m xm y
             lassign [dict get $m bb] x0 y0 x1 y1
-            set inst [string map [list wool_ref_ {}] [dict get $m cell]]
+            set inst [dict get $m cell]
             wool::setbox 0 0 0 0
             getcell [dict get $m cell]
             identify $inst
