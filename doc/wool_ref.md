@@ -75,7 +75,7 @@ string must stay until the start-up path is mended.
 
 ## Layout
 
-The block is 266.7 x 186.6 um (49,775 um2) inside its vss ring, against
+The block is 262.5 x 182.3 um (47,860 um2) over its vss ring, against
 100,435 um2 for the single column it replaced and a budget of 14,000 um2.
 It is placed by `wool_block::tiers` from shelves that the cell script picks
 itself. The script tries shelf widths in steps of 4 um and the order of the
@@ -88,30 +88,33 @@ its own.
   dummy ring) and CH over them. The MiMs' bottom plates (met3, vss) face the
   resistors' poly and their met1 and met2. Every tap runs on met2 to the
   bank's top edge, so nothing else runs under the MiMs.
-- The PTAT and CTAT mirrors are drawn in two bands each (`-rows 2`) and
-  take the two lowest shelves. Being the first block on their shelf, they
-  run their met3 tracks straight to the trunks and need no channel.
-- The pairs, the loads, the PNP array, the bias mirror, the copies and the
-  single devices fill the shelves above. Single devices of 10 um or more
-  stand upright (`wool_block::uprow`), so the leak chain is one row of 20
-  units 33 x 27 um, its inner nodes joined on met2 between neighbours.
+- The PTAT and CTAT mirrors are drawn in two bands each (`-rows 2`,
+  `-join 0`) and take the two lowest shelves. Being the first block on
+  their shelf, they run every band's met3 tracks straight to the trunks,
+  which join the bands, and need no channel.
+- The pairs, the loads, the PNP array, the bias mirror (two bands), the
+  copies and the single devices fill the shelves above. Single devices of
+  10 um or more stand upright (`wool_block::uprow`), so the leak chain is one
+  row of 20 units 33 x 27 um, its inner nodes joined on met2 between
+  neighbours.
 
 Inside a block the wiring is the primitive's own: met1 gate buses, met2
 straps and met3 tracks. Between blocks a net takes a met4 drop to a met3
 bus in the channel over its shelf, and a met4 trunk on the left joins the
-channels, pins the ports at its top and carries the probes' labels. The
-buses and trunks are 0.8 um apart.
+channels, pins the ports at its top and carries the probes' labels. Drops
+and trunks are 0.8 um apart and buses 0.7 um, and trunks whose spans keep
+apart share a column.
 
 | | area (um2) |
 |---|---:|
 | before, one column of single-row mirrors | 100,435 |
-| now | 49,775 |
-| the blocks' boxes, summed | 31,223 |
+| now | 47,860 |
+| the blocks' boxes, summed | 30,665 |
 | budget | 14,000 |
 
 The budget is out of reach with these primitives: the blocks' boxes alone
-add up to 31,223 um2, and the PTAT mirror (7,090 um2), the bank (8,444 um2)
-and the CTAT mirror (3,669 um2) take most of it. The high-impedance nodes
+add up to 30,665 um2, and the bank (8,444 um2), the PTAT mirror (6,748 um2)
+and the CTAT mirror (3,549 um2) take most of it. The high-impedance nodes
 `pg`, `f2`, `x1`, `x2`, `h` and `g` do not stay on met1 and met2 either.
 Each leaves its block on a met3 track (the mirrors' and rows' own) and runs
 on a met4 drop, a met3 bus and a met4 trunk. Keeping them on met1 and met2
