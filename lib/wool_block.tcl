@@ -11,6 +11,7 @@ namespace eval wool_block {
     variable bus   0.8               ;# drops and trunks of wool_block::tiers
     variable lane  0.7               ;# its buses, 0.3 um wide
     variable space 1.3               ;# and its blocks, n-well to n-well
+    variable edge  1.0               ;# and its ring's inner edge
 }
 
 # ---- drawing helpers ---------------------------------------------------------
@@ -1395,12 +1396,12 @@ proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
             set H($s) [expr {max($H($s), $y1 - $y0)}]
         }
     }
-    set y 2.0
+    set y $wool_block::edge
     for {set c 0} {$c < $nchan} {incr c} {
         set a [expr {2 * $c}]
         set b [expr {2 * $c + 1}]
         set ytop($a) [expr {$y + $H($a)}]
-        if {$c == $at} { set ytop($a) [expr {max($ytop($a), 2.0 + $Ht)}] }
+        if {$c == $at} { set ytop($a) [expr {max($ytop($a), $wool_block::edge + $Ht)}] }
         set y [expr {$ytop($a) + 1.5}]
         set group [list $a [lmap n $nets($a) {expr {$n in $shared($c) ? [continue] : $n}}] \
                         [list $a $b] $shared($c)]
@@ -1420,7 +1421,7 @@ proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
             set y [expr {$y + $H($b) + $wool_block::space}]
         }
     }
-    set Ytop [expr {$y - $wool_block::space + 2.0}]
+    set Ytop [expr {$y - $wool_block::space + $wool_block::edge}]
 
     # TRUNKS' COLUMNS: trunks whose spans keep 1 um apart share a column
     foreach net $trunks { set span($net) {} }
@@ -1450,9 +1451,9 @@ proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
             incr k
         }
         if {$k == [llength $columns]} { lappend columns $y1 } else { lset columns $k $y1 }
-        set xt($net) [expr {2.0 + $k * $pitch}]
+        set xt($net) [expr {$wool_block::edge + 0.5 + $k * $pitch}]
     }
-    set xband [expr {2.0 + [llength $columns] * $pitch + 1.0}]
+    set xband [expr {$wool_block::edge + 0.5 + [llength $columns] * $pitch + 0.5}]
 
     # WIDTH: THE TOWER STANDS RIGHT OF THE SHELVES BESIDE IT
     set Xright 0
@@ -1470,16 +1471,16 @@ proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
             set x [expr {$x + $room + $x1 - $x0 + $wool_block::space}]
             set first 0
         }
-        set end [expr {$x - $wool_block::space + 2.0}]
+        set end [expr {$x - $wool_block::space + $wool_block::edge}]
         set Xright [expr {max($Xright, $end)}]
         if {$at >= 0} {
             set s0 [expr {$s % 2 ? $ybot($s) : $ytop($s) - $H($s)}]
-            if {$s0 < $t1 && $s0 + $H($s) > $t0} { set towerx [expr {max($towerx, $end + $wool_block::space - 2.0)}] }
+            if {$s0 < $t1 && $s0 + $H($s) > $t0} { set towerx [expr {max($towerx, $end + $wool_block::space - $wool_block::edge)}] }
         }
     }
     if {$at >= 0} {
         lassign [dict get $tower bb] x0 y0 x1 y1
-        set Xright [expr {max($Xright, $towerx + $x1 - $x0 + 2.0)}]
+        set Xright [expr {max($Xright, $towerx + $x1 - $x0 + $wool_block::edge)}]
     }
     set plan [dict create at $at trunks $trunks xband $xband Ytop $Ytop Xright $Xright \
         places $places towerx $towerx]
@@ -1535,7 +1536,7 @@ proc wool_block::tiers {me shelves ports probes {tower {}}} {
             select clear
             wool::moveto $inst $x $yy
             set x [expr {$x + $x1 - $x0 + $wool_block::space}]
-            set Xright [expr {max($Xright, $x1 + $dx + 2.0)}]
+            set Xright [expr {max($Xright, $x1 + $dx + $wool_block::edge)}]
         }
     }
 
@@ -1550,7 +1551,7 @@ proc wool_block::tiers {me shelves ports probes {tower {}}} {
         identify $inst
         select clear
         wool::moveto $inst $x $yy
-        set Xright [expr {max($Xright, $x + $x1 - $x0 + 2.0)}]
+        set Xright [expr {max($Xright, $x + $x1 - $x0 + $wool_block::edge)}]
     }
 
     # ESCAPES TO DROPS
