@@ -1402,7 +1402,7 @@ proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
         set b [expr {2 * $c + 1}]
         set ytop($a) [expr {$y + $H($a)}]
         if {$c == $at} { set ytop($a) [expr {max($ytop($a), $wool_block::edge + $Ht)}] }
-        set y [expr {$ytop($a) + 1.5}]
+        set y [expr {$ytop($a) + 0.8}]
         set group [list $a [lmap n $nets($a) {expr {$n in $shared($c) ? [continue] : $n}}] \
                         [list $a $b] $shared($c)]
         if {$b < $nshelf} { lappend group $b [lmap n $nets($b) {expr {$n in $shared($c) ? [continue] : $n}}] }
@@ -1413,9 +1413,10 @@ proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
                 set y [expr {$y + $wool_block::lane}]
                 set any 1
             }
-            if {[llength $list]} { set y [expr {$y + 0.5}] }
+            # a drop's pad keeps 0.3 um from the next group's bus
+            if {[llength $list]} { set y [expr {$y + 0.1}] }
         }
-        set y [expr {$any ? $y + 0.5 : $ytop($a) + $wool_block::space}]
+        set y [expr {$any ? $y + 0.1 : $ytop($a) + $wool_block::space}]
         if {$b < $nshelf} {
             set ybot($b) $y
             set y [expr {$y + $H($b) + $wool_block::space}]
