@@ -1266,8 +1266,18 @@ proc wool_block::tierleft {b} {
     return [expr {$n ? $n * $wool_block::bus + 0.5 : 0}]
 }
 
+# Room a block keeps on its left for the drops of its pads whose nets are
+# not in STRAIGHT (those run straight on to their trunks).
+proc wool_block::tierroom {b straight} {
+    set n 0
+    foreach e [dict get $b esc] {
+        if {[string match left* [lindex $e 0]] && [lindex $e 1] ni $straight} { incr n }
+    }
+    return [expr {$n * $wool_block::bus + 0.5}]
+}
+
 # 1 if the first block of SHELF reaches every net by a pad on its left:
-# its tracks then run straight on to the trunks, and it needs no drops.
+# its tracks can then run straight on to the trunks.
 proc wool_block::direct {shelf} {
     if {![llength $shelf]} { return 0 }
     foreach e [dict get [lindex $shelf 0] esc] {
@@ -1302,27 +1312,39 @@ proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
     }
 
     # NETS OF EACH SHELF AND CHANNEL
+    # The first block of a shelf, if all its escapes are pads, runs a net
+    # straight on to its trunk where the net is a port or is reached outside
+    # the shelf's channel, and drops its other nets into the channel.
     set places {}
+    set chans {}
     for {set s 0} {$s < $nshelf} {incr s} {
         set nets($s) {}
         set direct($s) [wool_block::direct [lindex $shelves $s]]
+        set blocks [lindex $shelves $s]
+        if {$s == 2 * $at} { lappend blocks $tower }
+        foreach b $blocks {
+            foreach e [dict get $b esc] { dict lappend chans [lindex $e 1] [expr {$s / 2}] }
+        }
+    }
+    for {set s 0} {$s < $nshelf} {incr s} {
+        set straight($s) {}
         set k 0
-        foreach b [lindex $shelves $s] {
+        set blocks [lindex $shelves $s]
+        if {$s == 2 * $at} { lappend blocks $tower }
+        foreach b $blocks {
             foreach e [dict get $b esc] {
                 set net [lindex $e 1]
                 if {$k == 0 && $direct($s)} {
-                    if {![dict exists $places $net] || "d$s" ni [dict get $places $net]} { dict lappend places $net d$s }
-                    continue
+                    set away [lsort -unique [dict get $chans $net]]
+                    if {$net in $ports || [llength $away] > 1} {
+                        if {$net ni $straight($s)} { lappend straight($s) $net }
+                        if {![dict exists $places $net] || "d$s" ni [dict get $places $net]} { dict lappend places $net d$s }
+                        continue
+                    }
                 }
                 if {$net ni $nets($s)} { lappend nets($s) $net }
             }
             incr k
-        }
-        if {$s == 2 * $at} {
-            foreach e [dict get $tower esc] {
-                set net [lindex $e 1]
-                if {$net ni $nets($s)} { lappend nets($s) $net }
-            }
         }
     }
 
@@ -1338,14 +1360,11 @@ proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
         set first $direct($s)
         foreach b [lindex $shelves $s] {
             lassign [dict get $b bb] x0 y0 x1 y1
-            if {$first} {
-                set x [expr {$x + 0.5 + $x1 - $x0 + $wool_block::space}]
-                set first 0
-                continue
-            }
-            set x [expr {$x + [wool_block::tierleft $b]}]
+            set own [expr {$first ? $straight($s) : {}}]
+            set x [expr {$x + [wool_block::tierroom $b $own]}]
             set k 0
             foreach e [dict get $b esc] {
+                if {[lindex $e 1] in $own} continue
                 switch [lindex $e 0] {
                     left2 - left3 { set xe [expr {$x - 0.75 - $k * $pitch}]; incr k }
                     default { set xe [expr {[lindex $e 3] - $x0 + $x}] }
@@ -1353,6 +1372,7 @@ proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
                 lappend at_x($s) [list [lindex $e 1] $xe]
             }
             set x [expr {$x + $x1 - $x0 + $wool_block::space}]
+            set first 0
         }
     }
     for {set c 0} {$c < $nchan} {incr c} {
@@ -1436,6 +1456,7 @@ proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
         set yy [expr {$s % 2 ? $ybot($s) : $ytop($s) - ($y1 - $y0)}]
         foreach e [dict get $b esc] {
             lassign $e - net ex0 ey0 ex1 ey1
+            if {$net ni $straight($s)} continue
             lappend span($net) [expr {($ey0 + $ey1) / 2.0 + $yy - $y0}]
         }
     }
@@ -1468,7 +1489,7 @@ proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
         set first $direct($s)
         foreach b [lindex $shelves $s] {
             lassign [dict get $b bb] x0 y0 x1 y1
-            set room [expr {$first ? 0.5 : [wool_block::tierleft $b]}]
+            set room [wool_block::tierroom $b [expr {$first ? $straight($s) : {}}]]
             set x [expr {$x + $room + $x1 - $x0 + $wool_block::space}]
             set first 0
         }
@@ -1485,7 +1506,7 @@ proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
     }
     set plan [dict create at $at trunks $trunks xband $xband Ytop $Ytop Xright $Xright \
         places $places towerx $towerx]
-    foreach v {nets ytop ybot ybus xt direct} {
+    foreach v {nets ytop ybot ybus xt direct straight} {
         if {[info exists $v]} { dict set plan $v [array get $v] }
     }
     return $plan
@@ -1509,7 +1530,7 @@ proc wool_block::tiers {me shelves ports probes {tower {}}} {
 
     set plan [wool_block::tierplan $shelves $ports $tower]
     foreach v {at trunks xband Ytop places towerx} { set $v [dict get $plan $v] }
-    foreach v {nets ytop ybot ybus xt direct} {
+    foreach v {nets ytop ybot ybus xt direct straight} {
         if {[dict exists $plan $v]} { array set $v [dict get $plan $v] }
     }
     foreach p $ports {
@@ -1524,11 +1545,12 @@ proc wool_block::tiers {me shelves ports probes {tower {}}} {
         set first $direct($s)
         foreach b [lindex $shelves $s] {
             lassign [dict get $b bb] x0 y0 x1 y1
-            set x [expr {$x + ($first ? 0.5 : [wool_block::tierleft $b])}]
+            set own [expr {$first ? $straight($s) : {}}]
+            set x [expr {$x + [wool_block::tierroom $b $own]}]
             set yy [expr {$s % 2 ? $ybot($s) : $ytop($s) - ($y1 - $y0)}]
             set dx [expr {$x - $x0}]
             set dy [expr {$yy - $y0}]
-            lappend placed [list $b [expr {$first ? "direct" : $s}] $dx $dy]
+            lappend placed [list $b $s $dx $dy $own]
             set first 0
             set inst [string map [list ${me}_ {}] [dict get $b cell]]
             wool::setbox $x $yy $x $yy
@@ -1558,7 +1580,7 @@ proc wool_block::tiers {me shelves ports probes {tower {}}} {
     # ESCAPES TO DROPS
     set drops {}
     foreach p $placed {
-        lassign $p b s dx dy
+        lassign $p b s dx dy own
         set k 0
         foreach e [dict get $b esc] {
             set kind [lindex $e 0]
@@ -1570,7 +1592,7 @@ proc wool_block::tiers {me shelves ports probes {tower {}}} {
                     set yc [expr {($y0 + $y1) / 2.0 + $dy}]
                     set layer [expr {$kind eq "left3" ? "m3" : "m2"}]
                     set from [expr {$kind eq "left3" ? 3 : 2}]
-                    if {$s eq "direct"} {
+                    if {$net in $own} {
                         # straight on to the trunk
                         wool_block::hwire $layer $xt($net) [expr {$x0 + 0.25}] $yc
                         wool_block::stack $from $xt($net) $yc
