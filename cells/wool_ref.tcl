@@ -38,6 +38,7 @@ namespace eval wool_ref {
     variable bands {ptat 2 ctat 2 nbias 2}
     variable ports {vdd vss iw vref2 ib_comp_p ib_comp_n ib_v2i}
     variable probes {pg pc f2 h g vcp nb ea eb ec e8}
+    variable quiet {pg f2 x1 x2 h g}  ;# high-impedance nodes
 }
 
 # ---- the block -------------------------------------------------------------------
@@ -164,6 +165,10 @@ proc wool_ref {args} {
         foreach o $orders {
             set plan [wool_block::tierplan $o $wool_ref::ports $tower]
             set area [expr {[dict get $plan Xright] * [dict get $plan Ytop]}]
+            # a high-impedance node on a trunk counts as 200 um2
+            foreach net [dict get $plan trunks] {
+                if {$net in $wool_ref::quiet} { set area [expr {$area + 200.0}] }
+            }
             if {$best eq {} || $area < [lindex $best 0]} { set best [list $area $W $o] }
         }
     }
