@@ -75,13 +75,14 @@ string must stay until the start-up path is mended.
 
 ## Layout
 
-The block is 262.5 x 182.3 um (47,860 um2) over its vss ring, against
-100,435 um2 for the single column it replaced and a budget of 14,000 um2.
-It is placed by `wool_block::tiers` from shelves that the cell script picks
-itself. The script tries shelf widths in steps of 4 um and the order of the
-shelves, and keeps the plan of least area, so the floorplan follows the unit
-counts and lengths in the tables of `cells/wool_ref.tcl` without numbers of
-its own.
+The block is 259.4 x 178.0 um (46,179 um2) over its vss ring, against
+130,190 um2 for the single column it replaced (100,435 um2 before the
+resistors became few long devices) and a budget of 14,000 um2. It is placed
+by `wool_block::tiers` from shelves that the cell script picks itself. The
+script tries shelf widths in steps of 4 um and the order of the shelves, and
+keeps the plan of least area, a high-impedance node on a trunk counted as
+200 um2. The floorplan therefore follows the unit counts and lengths in the
+tables of `cells/wool_ref.tcl` without numbers of its own.
 
 - The resistors stand on the right as one bank: R2, RV and R1 side by side,
   bodies vertical, with CF (two columns of five 10 x 10 um units in their
@@ -101,25 +102,37 @@ its own.
 Inside a block the wiring is the primitive's own: met1 gate buses, met2
 straps and met3 tracks. Between blocks a net takes a met4 drop to a met3
 bus in the channel over its shelf, and a met4 trunk on the left joins the
-channels, pins the ports at its top and carries the probes' labels. Drops
+channels, pins the ports at its top and carries the probes' labels. The
+two shelves of a channel share a net's bus where their drops allow. Drops
 and trunks are 0.8 um apart and buses 0.7 um, and trunks whose spans keep
-apart share a column.
+apart share a column. `x1` and `x2` stay on one bus of their channel, and
+`pg`, `f2`, `h` and `g` take trunks.
 
 | | area (um2) |
 |---|---:|
-| before, one column of single-row mirrors | 100,435 |
-| now | 47,860 |
+| one column of single-row mirrors, resistors of today | 130,190 |
+| now | 46,179 |
 | the blocks' boxes, summed | 30,665 |
 | budget | 14,000 |
+
+The wiring capacitance of the high-impedance nodes in Magic's extraction
+(the `pex` check, devices not counted) fell with the area:
+
+| node | single column (fF) | now (fF) |
+|---|---:|---:|
+| pg | 316 | 282 |
+| f2 | 281 | 266 |
+| x1, x2 | 69, 76 | 50, 57 |
+| h | 170 | 144 |
+| g | 118 | 106 |
 
 The budget is out of reach with these primitives: the blocks' boxes alone
 add up to 30,665 um2, and the bank (8,444 um2), the PTAT mirror (6,748 um2)
 and the CTAT mirror (3,549 um2) take most of it. The high-impedance nodes
-`pg`, `f2`, `x1`, `x2`, `h` and `g` do not stay on met1 and met2 either.
-Each leaves its block on a met3 track (the mirrors' and rows' own) and runs
-on a met4 drop, a met3 bus and a met4 trunk. Keeping them on met1 and met2
-needs mirrors with met2 tracks and each op-amp drawn as one cell with its
-pair, loads and cascodes.
+do not stay on met1 and met2 either. Each leaves its block on a met3 track
+(the mirrors' and rows' own) and runs on met4 drops and met3 buses. Keeping
+them on met1 and met2 needs mirrors with met2 tracks and each op-amp drawn
+as one cell with its pair, loads and cascodes.
 
 ## Results
 
