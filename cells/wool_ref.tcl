@@ -97,10 +97,12 @@ proc wool_ref {args} {
     }
     set bank [lmap r [lsort -real -decreasing -index 0 $bank] {lindex $r 1}]
     lassign $wool_ref::comp units cw cl
-    set cf [wool_block::mim wool_ref_cf -w $cw -l $cl -rows [expr {$units / 2}] -cols 2 -top f2 -bot vss]
+    set cf [wool_block::mim wool_ref_cf -w $cw -l $cl -rows $units -cols 1 -top f2 -bot vss]
     lassign $wool_ref::hold hw hl
     set ch [wool_block::mim wool_ref_ch -w $hw -l $hl -rows 1 -cols 1 -top h -bot vss]
-    set tower [wool_block::bank wool_ref_bank $bank [list $cf $ch]]
+    dict set ch keep 1.4
+    lappend blocks $ch
+    set tower [wool_block::bank wool_ref_bank $bank [list $cf]]
 
     # SINGLES: LONG ONES UPRIGHT, THE LEAK CHAIN AS ONE UPRIGHT ROW
     set singles $wool_ref::singles

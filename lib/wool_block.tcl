@@ -1266,6 +1266,14 @@ proc wool_block::tierleft {b} {
     return [expr {$n ? $n * $wool_block::bus + 0.5 : 0}]
 }
 
+# The largest gap that a block of SHELF keeps to the buses (its dict's
+# keep, 0 if none).
+proc wool_block::keep {shelf} {
+    set k 0.0
+    foreach b $shelf { if {[dict exists $b keep]} { set k [expr {max($k, [dict get $b keep])}] } }
+    return $k
+}
+
 # Room a block keeps on its left for the drops of its pads whose nets are
 # not in STRAIGHT (those run straight on to their trunks).
 proc wool_block::tierroom {b straight} {
@@ -1422,7 +1430,8 @@ proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
         set b [expr {2 * $c + 1}]
         set ytop($a) [expr {$y + $H($a)}]
         if {$c == $at} { set ytop($a) [expr {max($ytop($a), $wool_block::edge + $Ht)}] }
-        set y [expr {$ytop($a) + 0.8}]
+        # a block's keep (MiMs: 1.4 um, capm.11) is its least gap to a bus
+        set y [expr {$ytop($a) + max(0.8, [wool_block::keep [lindex $shelves $a]] + 0.15)}]
         set group [list $a [lmap n $nets($a) {expr {$n in $shared($c) ? [continue] : $n}}] \
                         [list $a $b] $shared($c)]
         if {$b < $nshelf} { lappend group $b [lmap n $nets($b) {expr {$n in $shared($c) ? [continue] : $n}}] }
@@ -1437,6 +1446,9 @@ proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
             if {[llength $list]} { set y [expr {$y + 0.1}] }
         }
         set y [expr {$any ? $y + 0.1 : $ytop($a) + $wool_block::space}]
+        if {$any && $b < $nshelf} {
+            set y [expr {max($y, $y - $wool_block::lane - 0.2 + 0.15 + [wool_block::keep [lindex $shelves $b]])}]
+        }
         if {$b < $nshelf} {
             set ybot($b) $y
             set y [expr {$y + $H($b) + $wool_block::space}]

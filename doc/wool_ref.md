@@ -75,7 +75,7 @@ string must stay until the start-up path is mended.
 
 ## Layout
 
-The block is 259.4 x 178.0 um (46,179 um2) over its vss ring, against
+The block is 251.6 x 179.5 um (45,166 um2) over its vss ring, against
 130,190 um2 for the single column it replaced (100,435 um2 before the
 resistors became few long devices) and a budget of 14,000 um2. It is placed
 by `wool_block::tiers` from shelves that the cell script picks itself. The
@@ -85,10 +85,11 @@ keeps the plan of least area, a high-impedance node on a trunk counted as
 tables of `cells/wool_ref.tcl` without numbers of its own.
 
 - The resistors stand on the right as one bank: R2, RV and R1 side by side,
-  bodies vertical, with CF (two columns of five 10 x 10 um units in their
-  dummy ring) and CH over them. The MiMs' bottom plates (met3, vss) face the
-  resistors' poly and their met1 and met2. Every tap runs on met2 to the
-  bank's top edge, so nothing else runs under the MiMs.
+  bodies vertical, with CF over them, one column of ten 10 x 10 um units in
+  its dummy ring. Its bottom plates (met3, vss) face the resistors' poly and
+  their met1 and met2. Every tap runs on met2 to the bank's top edge, so
+  nothing else runs under CF. CH, which does not fit over the bank too,
+  stands on a shelf and keeps 1.4 um from the buses (capm.11).
 - The PTAT and CTAT mirrors are drawn in two bands each (`-rows 2`,
   `-join 0`) and take the two lowest shelves. Being the first block on
   their shelf, they run every band's met3 tracks straight to the trunks,
@@ -111,8 +112,8 @@ apart share a column. `x1` and `x2` stay on one bus of their channel, and
 | | area (um2) |
 |---|---:|
 | one column of single-row mirrors, resistors of today | 130,190 |
-| now | 46,179 |
-| the blocks' boxes, summed | 30,665 |
+| now | 45,166 |
+| the blocks' boxes, summed | 30,122 |
 | budget | 14,000 |
 
 The wiring capacitance of the high-impedance nodes in Magic's extraction
@@ -120,14 +121,14 @@ The wiring capacitance of the high-impedance nodes in Magic's extraction
 
 | node | single column (fF) | now (fF) |
 |---|---:|---:|
-| pg | 316 | 282 |
-| f2 | 281 | 266 |
-| x1, x2 | 69, 76 | 50, 57 |
-| h | 170 | 144 |
-| g | 118 | 106 |
+| pg | 316 | 288 |
+| f2 | 281 | 254 |
+| x1, x2 | 69, 76 | 50, 55 |
+| h | 170 | 116 |
+| g | 118 | 81 |
 
 The budget is out of reach with these primitives: the blocks' boxes alone
-add up to 30,665 um2, and the bank (8,444 um2), the PTAT mirror (6,748 um2)
+add up to 30,122 um2, and the bank (7,138 um2), the PTAT mirror (6,748 um2)
 and the CTAT mirror (3,549 um2) take most of it. The high-impedance nodes
 do not stay on met1 and met2 either. Each leaves its block on a met3 track
 (the mirrors' and rows' own) and runs on met4 drops and met3 buses. Keeping
