@@ -54,7 +54,18 @@ def figures(volts, ohm):
     return min(steps), max(abs(x - 1) for x in steps)
 
 
-def deck(header, netlist, vdd, temp, iw, vref2):
+def nodesets(iw, vref2, ohm):
+    """The string's taps at their designed voltages, wrapped as .nodeset lines."""
+    words = [f"v(xdut.t{k})={vref2 + iw * r:.4f}" for k, r in enumerate(ohm)]
+    lines = [".nodeset"]
+    for w in words:
+        if len(lines[-1]) + len(w) > 88:
+            lines.append("+")
+        lines[-1] += " " + w
+    return "\n".join(lines)
+
+
+def deck(header, netlist, vdd, temp, iw, vref2, ohm):
     blocks = []
     for code in range(CODES):
         alters = [f"alter vb{b} dc={vdd if (code >> b) & 1 else 0}" for b in range(6)]
@@ -69,6 +80,11 @@ iiw 0 iw {iw}
 vr2 vref2 0 {vref2}
 {bits}
 xdut vdd 0 iw vref2 b5 b4 b3 b2 b1 b0 bb5 bb4 bb3 bb2 bb1 bb0 vref1 {CELL}
+* The taps' nodesets and rshunt (1e13 Ohm on every node) keep each code's lone
+* operating point off false roots of the resistor model (vref1 at -0.74 V or
+* -0.21 V at one code at ff_hot and at ss_cold without them)
+.option rshunt=1e13
+{nodesets(iw, vref2, ohm)}
 .control
 option temp={temp}
 {chr(10).join(blocks)}
@@ -93,7 +109,7 @@ def main():
             raise BenchError(f"{p}: missing")
     iw, vref2, ohm = design_table()
     d.mkdir(parents=True, exist_ok=True)
-    v = run(d / "dac.sp", deck(header.resolve(), netlist.resolve(), vdd, temp, iw, vref2),
+    v = run(d / "dac.sp", deck(header.resolve(), netlist.resolve(), vdd, temp, iw, vref2, ohm),
             [f"v{k}" for k in range(CODES)])
     volts = [v[f"v{k}"] for k in range(CODES)]
     min_step, dnl = figures(volts, ohm)

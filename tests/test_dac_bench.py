@@ -1,6 +1,7 @@
 import importlib.util
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -91,3 +92,15 @@ def test_bench_without_its_environment_fails():
     p = subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=env, capture_output=True,
                        text=True, timeout=60, stdin=subprocess.DEVNULL)
     assert p.returncode == 1 and "SIGNOFF_HEADER is not set" in p.stderr
+
+
+def test_nodesets_put_each_tap_at_its_design_voltage():
+    ohm = [1e6 + 1e4 * k for k in range(64)]
+    text = dac.nodesets(350e-9, 0.4, ohm)
+    values = dict(re.findall(r"v\(xdut\.t(\d+)\)=(\S+)", text))
+    assert len(values) == 64
+    # 0.4 V + 350 nA x 1.0 MOhm and x 1.63 MOhm
+    assert float(values["0"]) == pytest.approx(0.75, abs=1e-4)
+    assert float(values["63"]) == pytest.approx(0.9705, abs=1e-4)
+    lines = text.splitlines()
+    assert lines[0].startswith(".nodeset ") and all(line.startswith("+ ") for line in lines[1:])

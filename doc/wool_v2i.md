@@ -1,112 +1,133 @@
 # wool_v2i: the V-to-I converter and its switches
 
-An op-amp forces Vin across the string R (the default `wool_res_array`, 32
-units, 994 kOhm), so the driver carries I = Vin / R. Copies of that current
-charge and discharge Vc through two switches that the latch drives: s1 high
-charges, s2 high discharges. The copy that is not on Vc runs into a dump, so it
-never stops. Every error of the copy ratio lands in f one for one.
-
-Ports are `vdd vss vin vc s1 s2 ib vr`. ib is wool_ref's ib_v2i (160 nA at
-27 C, PTAT), and vr is the top of R, a port so that the top cell can label it.
+An op-amp forces Vin across the string R (eight res_xhigh_po devices of
+w 1.41, l 84.1 um, 994 kOhm), so the driver carries I = Vin / R. Copies of that
+current charge and discharge Vc through two switches that the latch drives:
+s1 high charges, s2 high discharges. The copy that is not on Vc runs into a
+dump, so it never stops. Every error of the copy ratio lands in f one for one.
+Two more copies, half of I each, bias the comparators.
 
 Both views come from one table in `cells/wool_v2i.tcl`. The layout script
 draws from it, and `xschem/wool_v2i.py` types the schematic out of it, one
 instance per device.
 
-## Topology
+## Ports
+
+| port | direction | at tt, 27 C |
+|---|---|---|
+| vdd, vss | supply | 3.98 uA mean at Vin = 1.0 V (v2i_idd, bias copies not counted) |
+| vin | input | 0.1 to 1.0 V |
+| vc | current out, onto the timing capacitor | Ich = Idis = Vin / R |
+| s1, s2 | logic in | s1 high charges Vc, s2 high discharges it |
+| ib | current in, from wool_ref's ib_v2i | 160 nA x T / 300.15 K |
+| ib_comp_n, ib_comp_p | current out, into each comparator's ib | 0.5 Vin / R each |
+| vr | the top of R, labelled for the top cell | Vin |
+
+## Circuit
 
 | part | devices |
 |---|---|
 | input stage | two pairs in parallel: pfet_01v8_lvt (body on vdd) and nfet_01v8_lvt, each `wool_diffpair_cc` of 2 x 4 units of w 8, l 8; gates vr (left) and vin (right) |
 | folded cascode | nfet_01v8_lvt sinks of w 8, l 16 (2 units a side, gate ib) at dl, dr; nfet_01v8_lvt cascodes to xl and gd; a pfet_01v8 mirror of w 16, l 8 on top (gate xl, its wide-swing diode), with pfet_01v8_lvt cascodes |
 | bias | ib into an nfet_01v8_lvt mirror (tails of both pairs, pb); a pfet_01v8_lvt mirror from pb (the PMOS tail, vbn's feed); vbp from one pfet_01v8_lvt diode of w 0.42, l 8, vbn from one nfet_01v8_lvt diode of w 0.42, l 20 |
-| driver and copies | a pfet_01v8 mirror of w 4, l 2 on gd: driver 4 units (md), charge copy 4 (mq), feed 1 (mf), bias feed 1 (mg); each unit behind its own pfet_01v8_lvt cascode of w 8, l 4 on vbp, to vr, pc, fn and vbk |
+| driver and copies | a pfet_01v8 mirror of w 4, l 2 on gd: driver 4 units (md), charge copy 4 (mq), feed 1 (mf), bias feed 1 (mg), comparator copies 2 and 2 (bn, bp); each unit behind its own pfet_01v8_lvt cascode of w 8, l 4 on vbp, to vr, pc, fn, vbk, ib_comp_n and ib_comp_p |
 | discharge | fn into an nfet_01v8 mirror of w 4, l 4, diode 1 unit (mn), copy 4 units (mk), each behind an nfet_01v8_lvt cascode of w 2, l 2 on vbk, to fn and nc; vbk is an nfet_01v8 diode of w 0.84, l 8 fed with I/4 from mg |
-| compensation | 16 MiM units of 10 x 10 um (3.9 pF, dummy ring on gd) from gd to cz, and 4 units of res_xhigh_po w 0.35, l 11.665 (about 270 kOhm) from cz to vr |
+| compensation | 16 MiM units of 10 x 10 um (3.9 pF, dummy ring on gd) from gd to cz, and one res_xhigh_po of w 0.35, l 46.66 um (about 270 kOhm) from cz to vr |
 | switches | MS1 (pc to vc, gate s1b) and MS1D (pc to dn, gate s1), pfet_01v8_lvt w 0.42, l 1; MS2 (nc to vc, gate s2) and MS2D (nc to dp, gate s2b), nfet_01v8_lvt w 0.42, l 1 |
 | dumps | dn: an nfet_01v8_lvt diode of w 0.42, l 1; dp: a pfet_01v8 diode of w 0.84, l 0.15 |
 | inverters | s1b and s2b from kit-sized pfet_01v8 0.84/0.15 and nfet_01v8 0.42/0.15 |
 
-**Design choices.**
-- **The input stage.** No single pair covers Vin from 0.1 to 1.0 V at every
-  corner. A PMOS pair with its body on its source has Vsg near 0.18 V at
-  ff, 125 C, so at Vin = 0.1 V its drains would have to sit below 0.28 V
-  while the fold sinks need 0.14 V. At
-  ss, -40 C, 1.62 V the same pair needs Vsg near 0.6 V, so Vin = 1.0 V leaves
-  its tail without headroom. The NMOS pair takes over at the top of the range
-  and the PMOS pair (body on vdd, so the body effect raises its Vsg at low Vin)
-  at the bottom. Both pairs feed the same folded cascode, whose nodes sit at
-  equal voltages on both sides, so neither pair has a systematic offset and
-  the handover shows up only as a change of gain.
-- **No systematic offset.** The output gd drives the driver's gate, at
-  VDD - Vsg of a pfet_01v8. The top mirror is pfet_01v8 too, at the same
-  current density, so its diode xl sits within 70 mV of gd at every corner
-  (extraction). With an lvt top mirror, xl stood 0.5 V above gd at ff,
-  125 C, and the NMOS cascodes' finite output resistance gave 1.2 mV of
-  offset, 1.2 % at Vin = 0.1 V.
-- **Plain pfet_01v8 for the driver and copies.** An lvt unit of w 4, l 2
-  leaks 53 nA at ff, 125 C and Vsg = 0.1 V. The driver needs 28 nA a unit at
-  Vin = 0.1 V there, and gd can rise only to about VDD - 0.25 V. A pfet_01v8
-  unit leaks 35 pA. `wool_mirror` gained `-flavour pfet_01v8`, for
-  `-diode 0` only.
-- **The cascodes.** Each unit of the driver and of both copies has its own
-  cascode of one size on one gate, so the units' drains sit at equal voltages
-  at every Vin and VDD (DR4). The cascodes are lvt, so one vbp from a weak lvt
-  diode leaves the plain mains 0.13 to 0.2 V of Vsd at full scale. They are
-  w 8, l 4: with w 4, l 2 the cascodes' finite gain moved the ratio by 0.12 %
-  between Vin = 0.5 and 1.0 V at sf, -40 C (schematic).
-- **The sink and vbk.** The sink's mains are plain nfet_01v8: an lvt diode of
-  the wide-swing kind has only 0.23 V of Vgs at ff, 125 C, 25 nA, less than
-  its main and its cascode need. At Vc = 0.38 V the main and the cascode share
-  about 0.36 V, and at 125 C each needs 4 kT/q = 0.14 V, so the main's drain
-  mk must stay within 0.14 to 0.22 V. A fixed lvt diode on ib put mk at 0.10
-  V at ff, -40 C and 1.0 V, but 0.33 V at ss, 125 C and 0.1 V. vbk is now a
-  plain nfet_01v8 diode fed with a copy of I, so mk is the difference of a
-  plain and an lvt Vgs at one current density: 0.14 to 0.22 V at all seven
-  corners and over Vin (schematic).
+Design choices:
+- **Two input pairs.** No single pair covers Vin from 0.1 to 1.0 V at every
+  corner. A PMOS pair with its body on its source has Vsg near 0.18 V at ff,
+  125 C, so at Vin = 0.1 V its drains would have to sit below 0.28 V while the
+  fold sinks need 0.14 V. At ss, -40 C, 1.62 V the same pair needs Vsg near
+  0.6 V, so Vin = 1.0 V leaves its tail without headroom. The NMOS pair takes
+  over at the top of the range and the PMOS pair at the bottom. Both feed the
+  same folded cascode, whose nodes sit at equal voltages on both sides, so the
+  handover shows up only as a change of gain.
+- **No systematic offset.** gd sits at VDD - Vsg of a pfet_01v8, and the top
+  mirror is pfet_01v8 at the same current density, so its diode xl stays within
+  70 mV of gd at every corner. An lvt top mirror left 1.2 mV of offset.
+- **Plain pfet_01v8 for the driver and copies.** An lvt unit of w 4, l 2 leaks
+  53 nA at ff, 125 C and Vsg = 0.1 V, against the 28 nA a unit carries at
+  Vin = 0.1 V there. A pfet_01v8 unit leaks 35 pA.
+- **One cascode a unit.** The driver and every copy stand behind cascodes of
+  one size on one gate, so the units' drains sit at equal voltages at every
+  Vin and VDD (DR4). With w 4, l 2 cascodes the ratio moved 0.12 % between
+  Vin = 0.5 and 1.0 V at sf, -40 C, so they are w 8, l 4.
+- **The sink and vbk.** vbk is a plain nfet_01v8 diode fed with a copy of I, so
+  the sink's drain mk is the difference of a plain and an lvt Vgs at one
+  current density, 0.14 to 0.22 V at every corner and Vin.
 - **Compensation.** The driver is the loop's second stage, with a gain gm R
-  that runs from 2.5 at Vin = 0.1 V to 30 at 1.0 V. A Miller capacitor from
-  vr to gd splits the poles, and Rz in series moves the zero. Rz = 270 kOhm
-  is above the driver's 1/gm at Vin = 0.1 V at tt (about 400 kOhm is the
-  edge there), but not at 125 C, where the loop rings (see Results). On the
-  schematic a 10 mV step of Vin settles with at most 12 % overshoot at every
-  corner, in 5 to 13 us.
-- **The clamp MZA, MZB.** cz is joined at DC only through the Rz string. The
-  body of res_xhigh_po grows with the voltage across it, so a solver can
-  balance cz far off with a finite current, and on the extraction the DC
-  solution at 1.62 V landed there (vr at 2.6 V). Two diode-connected
-  nfet_01v8_lvt of w 2, l 2 from cz to vr, one each way, hold cz within a
-  Vt of vr and carry pA while cz follows vr.
-- **The switches** are the smallest the 1 um length allows. A switch that is
-  on puts its whole gate on Vc: with w 4, l 2 switches the port showed 112 fF
-  on the extraction at Vc = 1.13 V.
-- **The dumps.** The charge copy dumps into an NMOS diode (dn near 0.5 V) and
-  the sink draws from a PMOS diode (dp near VDD - 0.8 V), so each copy's
-  drain moves by less than a volt when the switches swap.
+  from 2.5 at Vin = 0.1 V to 30 at 1.0 V. A Miller capacitor from vr to gd
+  splits the poles, and Rz in series moves the zero. Rz is one device: its value
+  matters to within tens of percent, and nothing matches across it.
+- **The clamp MZA, MZB.** cz is joined at DC only through Rz, and the body of
+  res_xhigh_po changes with the voltage across it, so a solver can balance cz far
+  off. Two diode-connected nfet_01v8_lvt from cz to vr, one each way, hold cz
+  within a Vt of vr and carry pA in operation.
+- **Switches** are the smallest that the 1 um length allows, because a switch
+  that is on puts its whole gate on Vc.
+- **Dumps.** The charge copy dumps into an NMOS diode (dn near 0.5 V) and the
+  sink draws from a PMOS diode (dp near VDD - 0.8 V), so each copy's drain
+  moves by less than a volt when the switches swap.
 
-### Layout
+### The comparators' bias
 
-`wool_block` places the table: the mirrors in the main column, the pairs, R,
-Rz and the MiM array on shelves, and the single devices in rows named in the
-table. From the bottom of the main column the core mirror, the PMOS cascode
-row, the PMOS switch row, the NMOS switch row, the NMOS cascode row and the
-sink mirror stand in a run, so md, mq, pc, vc, nc and mk each join
-neighbours. The cell is 149.5 x 496.0 um inside its ring. It passes drc, lvs
-and pex in the sign-off, and `checks/structures.py` (207 devices, a dummy at
-both ends of every row).
+The core mirror's last two branches, 2 units each against the driver's 4,
+source 0.5 Vin / R into ib_comp_n and ib_comp_p, each behind two cascodes like
+the others. wool_ref adds its 40 nA PTAT floor on the same nets in the top, so
+each comparator sees the k Vin / R + floor that it is designed for
+(doc/wool_comp.md, k = 0.5). The copies add 1 uA to the supply at Vin = 1.0 V,
+which the comparators' budget holds, so v2i_idd leaves them out.
+
+### Headroom of the charge source
+
+At the top of its swing Vc sits at the highest Vref1 of any code and corner,
+1.25 V, and the row asks for 50 mV above that at 1.62 V. That leaves 0.32 V
+for the charge copy's main device, its cascode and the on switch. At 125 C
+each device needs about 4 kT/q = 0.14 V to stay saturated, and the switch drops
+44 mV at 1 uA. So the main and its cascode share about 0.28 V where they need
+0.28 V, and every split between them leaves one of the two at its edge.
+
+We measured three levers on the schematic at tt (scratch decks from the
+sign-off's run folder, Vin = 1.0 V, 1.62 V, Vc from 0.75 to 1.30 V):
+
+| change | loss at -40 C | loss at 125 C |
+|---|---:|---:|
+| as built: vbp diode l 8, mains w 4, cascodes w 8, l 4 | 0.107 % | 0.339 % |
+| vbp diode l 4, 6, 10, 12 (the cascode gate moved) | 0.067 to 0.32 % | 0.24 to 0.41 % |
+| mains w 8 or w 16 (lower density), vbp diode l 6 to 12 | 0.053 to 0.086 % | 0.15 to 0.33 % |
+| cascodes w 16, l 8 (more output resistance), vbp diode l 6 | 0.072 % | 0.152 % |
+
+The best of them is three times the limit and doubles the cascodes' area and
+the capacitance on pc. So the design keeps its devices, and v2i_ich_compliance
+stays open. The remaining levers move the levels down: a lower Vref2, or a
+smaller window with a larger timing capacitor. A top Vref1 near 1.12 V would
+give the charge source about 0.45 V at 1.62 V. Both go back through the sizing
+study, so they belong to the converter issue that solves the trim range again.
+
+## Layout
+
+LAYOUT
 
 ## Benches
 
 `benches/v2i.sp` holds Vc with a bench source at `vhold`, 0.38 or 1.13 V
-(`at = {vhold = [0.38, 1.13]}` on every row), and runs:
-- R, the string as extracted, from 0.5 uA forced into vr with Vin = 0, so
-  that the op-amp shuts the driver off;
+(`at = {vhold = [0.38, 1.13]}` on every row). It runs:
+- R, the string as extracted, from 0.5 uA forced into vr with Vin = 0, so that
+  the op-amp shuts the driver off;
 - DC sweeps of Vin from 0.1 to 1.0 V in 0.1 V steps, charging and then
-  discharging, at the corner's supply and at 1.62 and 1.98 V;
+  discharging, at the corner's supply and at 1.62 and 1.98 V, with both bias
+  copies held at 0.6 V (about a comparator's NMOS diode);
 - both switches off at Vin = 0.1 V (leakage);
-- the supply current at Vin = 1.0 V in either state;
-- a transient at Vin = 0.5 V in which s1 and s2 swap at 2 us and back at
-  7 us, the 100 kHz half period, from the solved charging state.
+- the supply current at Vin = 1.0 V in either state, reached by a sweep from
+  0.1 V;
+- a transient at Vin = 0.5 V in which s1 and s2 swap at 2 us and back at 7 us,
+  with breakpoints every 0.2 ns over each 2 ns edge;
+- Ich at 1.62 V and Vin = 1.0 V with Vc at 0.75 V and at 1.30 V, at -40 and
+  125 C.
 
 | figure | definition |
 |---|---|
@@ -116,148 +137,46 @@ both ends of every row).
 | v2i_ratio_supply | change of Ich and of Idis at Vin = 0.5 V from 1.62 to 1.98 V, as % of the value at the corner's supply; the larger |
 | v2i_match | abs(Ich - Idis) / Ich x 100 at Vin = 0.5 V |
 | v2i_leak | current into Vc with both switches off at Vin = 0.1 V, as % of Ich there |
-| v2i_idd | mean VDD current at Vin = 1.0 V, half charging and half discharging (ib is fed from ground, so it is not counted) |
+| v2i_idd | mean VDD current at Vin = 1.0 V, half charging and half discharging, less the bias copies (ib is fed from ground) |
+| v2i_bias_ratio | largest abs(I R / (0.5 Vin) - 1) x 100 of the two bias copies over the ten points |
+| v2i_ich_compliance | abs(Ich(1.30 V) / Ich(0.75 V) - 1) x 100, the larger of -40 and 125 C |
 | v2i_q_fall, v2i_q_rise | charge into Vc over 0.2 us before to 3 us after each edge, less the DC currents, as % of C dV = 5.264 pF x 0.478 V (no row) |
 
 Each ratio includes the op-amp's offset, since Vin, not vr, is in the
-denominator. A sweep point whose vr is off Vin by more than 5 mV, at any of
-the three supplies, voids every figure, so a failed solution can't pass.
-ib is a bench source of 160 nA x T / 300.15 K, wool_ref's design value and
-slope.
+denominator. A sweep point whose vr is off Vin by more than 5 mV voids every
+figure, so a failed solution can't pass, and a headroom point with vr off
+voids v2i_ich_compliance alone. The deck sets rshunt (1e13 Ohm on every node)
+and reaches Vin = 1.0 V by sweeps, because with R as eight long devices a lone
+operating point there, and one sweep at fs_hot, landed on a false root of the
+resistor model with vr at 2.89 V.
 
 `benches/v2i_vos.sp` repeats the operating point at Vin = 0.5 V for the 30
-mismatch samples of v2i_offset (vr less Vin).
+mismatch samples of v2i_offset (vr less Vin). `benches/v2i_cvc.py` runs an AC
+analysis at 100 kHz with s1 on and then s2 on, takes the larger capacitance
+into Vc, and takes off the extracted capacitor lines on vc. What is left is
+the device part that eq. (6) does not carry (v2i_cvc).
 
-`benches/v2i_cvc.py` is a command bench. It runs an AC analysis at 100 kHz
-with s1 on and then s2 on, takes the larger capacitance into Vc, and takes
-off the extracted capacitor lines on vc (those to pc and nc stay in, because
-those nets follow Vc through an on switch). What is left is the device part
-that eq. (6) does not carry, the figure of v2i_cvc. Near 1 MHz the V-to-I
-loop lifts the reading, so the AC runs at the converter's own rate.
-
-**Tests.** `tests/test_v2i_bench.py` runs both decks on ideal stand-ins
+`tests/test_v2i_bench.py` runs both decks on ideal stand-ins
 (`tests/cases/v2i_standin.spice`, `v2i_stuck.spice`) with figures known by
 hand, a case just past each limit, both orders wherever a figure takes the
-larger of two, and failed solutions at each supply. `tests/test_v2i_cvc.py`
-checks the script on a small extracted-style netlist and on bad input. One
-case is a listed miss (strict xfail): the switch charge reads 2 to 3 % low on
-the stand-in, because the trapezoids of `meas integ` at the 2 ns step lose
-half of the first step after each 2 ns edge, about 1 fC or 0.04 % of C dV.
-
-## What was tried
-
-Scratch decks outside the repository (not committed), on the schematic with
-the kit's corner files, then the sign-off on the extraction:
-
-| step | what it showed |
-|---|---|
-| one lvt PMOS pair, body on its source | covers 0.1 to 1.0 V at tt, but at ff, 125 C the pair's drains sit above its source at Vin = 0.1 V (vr 6.9 mV low), and at ss, -40 C, 1.62 V its tail has no headroom at 1.0 V |
-| NMOS mirror on the fold (bottom), lvt top sources | 0.3 to 0.8 mV of systematic offset, 0.8 % at Vin = 0.1 V; the mirror moved to the top |
-| lvt driver and copies | 92 nA of leakage at ff, 125 C with gd at VDD, 30 % of I at Vin = 0.1 V |
-| Ahuja compensation (Cc to the fold node) | ringing and limit cycles at Vin = 1.0 V |
-| Miller Cc with Rz on the gd side | DC solutions with cz at 1e15 V on the schematic |
-| Rz on the vr side, no clamp | the same on the extraction at 1.62 V in the sign-off's own compatibility mode; MZA and MZB fixed it |
-| switches sharing the cascode rows (w 4, l 2) | 112 fF at Vc on the extraction, the switch's gate area |
-| cascodes of the copies w 4, l 2 | v2i_ratio_diff 0.12 % at sf, -40 C (schematic) |
-| op-amp at half the current | sigma of the offset 1.11 mV and the cold corners' ratios off by 0.5 %, because vbp rose |
+larger of two, and failed solutions at each supply. On the stand-in the switch
+charge now reads within 0.001 % of its hand value.
 
 ## Second simulation
 
-`benches/v2i_rsum.py` (`make figures`) reads the extracted netlist, walks the
-one resistor path from vr to vss (32 units; the Rz string also leaves vr but
-ends at cz), sums R from the kit's card by hand, and runs Ich at Vin = 0.5 V
-at tt, 27 C. On the extraction of commit cdc9a1d, R = 994.17 kOhm by hand and
-Ich is 0.50295 uA against 0.50293 uA, +0.004 % (limit 1 %).
-`tests/test_v2i_rsum.py` checks the walk and the hand sum on a small netlist.
+`benches/v2i_rsum.py` (`make figures`) walks the resistor path from vr to vss
+in the extracted netlist, sums R from the kit's card by hand and runs Ich at
+Vin = 0.5 V at tt, 27 C. `tests/test_v2i_rsum.py` checks the walk and the hand
+sum on a small netlist.
 
 ## Results
 
-Each figure is from run **V1**: `.ci/run` on a clean clone of main at commit
-cdc9a1d (2026-12-25, `signoff run signoff/wool.toml` whole, on the
-extraction, SIGNOFF OPEN). Each cell holds Vc = 0.38 V / 1.13 V.
-
-| row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|---|---|
-| v2i_ratio_lin (0.3 %) | 0.036 / 0.073 | 0.066 / 0.083 | 0.146 / 0.196 | 0.087 / 0.055 | 0.107 / 0.148 | 0.106 / 0.079 | 0.139 / 0.183 |
-| v2i_ratio (1 %) | 0.006 / 0.049 | 0.024 / 0.026 | 0.061 / 0.099 | 0.014 / 0.049 | 0.058 / 0.106 | 0.021 / 0.030 | 0.062 / 0.112 |
-| v2i_ratio_diff (0.1 %) | 0.033 / 0.024 | 0.061 / 0.036 | 0.011 / 0.014 | 0.077 / 0.048 | 0.015 / 0.012 | 0.096 / 0.069 | 0.009 / 0.015 |
-| v2i_ratio_supply (0.1 %) | 0.001 / 0.027 | 0.001 / 0.047 | 0.001 / 0.020 | 0.001 / 0.037 | 0.001 / 0.014 | 0.003 / 0.036 | 0.001 / 0.021 |
-| v2i_match (1 %) | 0.021 / 0.114 | 0.032 / 0.101 | 0.006 / 0.107 | 0.029 / 0.147 | 0.005 / 0.115 | 0.005 / 0.133 | 0.012 / 0.111 |
-| v2i_leak (0.1 %) | 0.0010 / 0.0005 | 0.0010 / 0.0007 | 0.0058 / 0.0075 | 0.0010 / 0.0002 | 0.0040 / 0.0053 | 0.0007 / 0.0005 | 0.0054 / 0.0071 |
-| v2i_cvc (60 fF) | 35.4 / 52.4 | 34.6 / 51.2 | 39.4 / **64.9** | 34.0 / 49.8 | 39.3 / 52.1 | 33.4 / 47.6 | 39.3 / 53.2 |
-| v2i_idd (5 uA) | 3.98 | 3.39 | 3.90 | 4.30 | 4.94 | 4.27 | 4.01 |
-
-v2i_offset is **1.19 mV** sigma over the 30 samples at tt against 1 mV.
-Over 100 samples of other seeds (scratch runs, same extraction) it is
-1.00 mV. Every other row is met at all fourteen points.
-
-Notes on the figures:
-- The switch charge is -0.30 to +0.97 % of C dV at the falling edge and -0.81
-  to +0.23 % at the rising one. Most of it is the node pc or nc moving from
-  its dump voltage to Vc, so it is largest with Vc at the far end from the
-  dump. It is printed as v2i_q_fall and v2i_q_rise, with no row.
-- v2i_idd at ff_hot, 4.94 uA, leaves 1.3 % of margin. The most a single state
-  draws there is 5.53 uA (charging, when the sink also draws from vdd
-  through its dump), printed as v2i_idd_peak.
-- v2i_cvc is the device part of the capacitance. The whole capacitance into
-  Vc, wiring included, is 7.4 fF more (the extracted lines on vc).
-- With s1 on at Vc = 1.13 V the PMOS switch is in triode, so Vc sees pc: the
-  drains of the charge copy's four cascodes (w 8, l 4), the switch and pc's
-  wiring. That is the 47.6 to 64.9 fF of the 1.13 V column.
-- The loop is stable at every corner but underdamped at low current and
-  125 C. In scratch transient runs on V1's netlist (not committed), a 10 mV
-  step of Vin settles to 0.1 mV in 4 to 19 us at Vin = 0.5 and 1.0 V. At
-  Vin = 0.1 V and 125 C it first moves the wrong way, overshoots by 41 to
-  70 % and rings at about 90 kHz, worst at fs_hot, where it has not settled
-  to 0.1 mV after 24 us. There the driver's 1/gm, about 550 kOhm, is above
-  Rz (270 kOhm), so the zero is in the right half plane. Rz of 6 units
-  (400 kOhm) cured that on the schematic but made the loop ring at
-  Vin = 1.0 V.
+RESULTS
 
 ## Crossings
 
-`benches/crossings.py` ran the bench from V1's ss_cold folder with Vc at
-1.13 V, the charge copy's least headroom (`make crossings` holds the same
-command):
-
-| crossing | lin | diff | supply | match | leak | idd (uA) |
-|---|---|---|---|---|---|---|
-| ss, -40 C, 1.62 V, R and C low | 0.079 | 0.058 | 0.046 | 0.099 | 0.0005 | 4.32 |
-| ss, 125 C, 1.62 V, R and C low | 0.161 | 0.007 | 0.020 | 0.096 | 0.0056 | 4.82 |
-| ff, 125 C, 1.62 V, R and C low | 0.159 | 0.007 | 0.014 | 0.110 | 0.0056 | 4.85 |
-| ff, -40 C, 1.62 V, R and C low | 0.072 | 0.071 | 0.037 | 0.121 | 0.0005 | 4.28 |
-
-Every row of the deck is met at every crossing. v2i_cvc is a command bench
-and `crossings.py` reruns decks only, so it was not run there.
-
-## CPU cost
-
-On V1's extraction at tt, one thread:
-- the 10 us transient costs 1.03 CPU s per simulated us at a 2 ns maximum
-  step, and 0.40 s per us at 5 ns;
-- a whole v2i bench run takes 28.7 s of ngspice, an offset run 1.0 s.
-
-The transient is a third of the bench run. The rest is the six DC sweeps of
-ten points at three supplies, which the sign-off runs at 14 points.
+CROSSINGS
 
 ## Open
 
-- **v2i_cvc at ss_hot, 64.9 fF.** A switch whose gate swings between vbp and
-  VDD would stay saturated when on and act as the copy's cascode, so Vc would
-  see one drain. A first try of it (scratch, not committed) kept the DC
-  ratios within 0.13 % at tt, ss_hot and sf_cold but was 19.7 % off at
-  ff_hot with Vc at 1.13 V, and its gate edges kicked vbp, and so the driver,
-  for 60 % of C dV of charge. It needs its own bias node, which costs supply
-  current, and a look at ff_hot.
-- **v2i_offset, 1.19 mV.** The top mirror (pfet_01v8, 0.5 mV a device) and
-  the lvt PMOS pair (10.89 mV um) carry most of it. A larger top mirror puts
-  its pole under the loop's crossing, so the next step is a smaller branch
-  current in the fold, which lowers the top mirror's gm against the pairs'.
-- **Supply margin.** v2i_idd leaves 1.3 % at ff_hot. The bias feed mg
-  takes I/4; a feed of I/8 would give back 0.15 uA.
-- **vbp does not track I.** At ss_hot, Vc = 1.13 V and Vin = 0.1 V the
-  charge copy's cascodes keep 0.10 V of Vsd, under the 4 kT/q they need at
-  125 C. A vbp from a copy of I, as vbk is on the NMOS side, would hold them.
-- **Phase margin** at Vin = 0.1 V and 125 C (about 30 degrees at fs_hot):
-  an Rz that tracks 1/gm of the driver, such as a MOS in triode, would keep
-  the zero in the left half plane at every current.
+OPEN
