@@ -47,16 +47,17 @@ def test_device_counts_by_hand(views):
         models[m[1]] = models.get(m[1], 0) + 1
     # nfet_01v8_lvt: fold 4, nbias 6, pn 8, MCL MCR MNC MKC1-4 MZA MZB MBN MS2
     # MS2D MDN 13
-    # pfet_01v8_lvt: pbias 4, pp 8, MDC MQC 8, MFC MGC MTLC MTRC MBP MS1 MS1D 7
-    # pfet_01v8: top 2, core 10, MDP, MI1P, MI2P; nfet_01v8: sink 5, MBK, MI1N
+    # pfet_01v8_lvt: pbias 4, pp 8, MDC MQC 8, MBN1-2 MBP1-2 4, MFC MGC MTLC
+    # MTRC MBP MS1 MS1D 7
+    # pfet_01v8: top 2, core 14, MDP, MI1P, MI2P; nfet_01v8: sink 5, MBK, MI1N
     # MI2N
-    assert models == {"nfet_01v8_lvt": 31, "pfet_01v8_lvt": 27, "pfet_01v8": 15, "nfet_01v8": 8}
+    assert models == {"nfet_01v8_lvt": 31, "pfet_01v8_lvt": 31, "pfet_01v8": 19, "nfet_01v8": 8}
 
 
 def test_every_device_is_one_instance():
     text = (ROOT / "xschem" / "wool_v2i.sch").read_text()
     counts = re.findall(r"^(?:mult|MF)=(\d+)\}?$", text, re.M)
-    assert len(counts) == 81 + 36 + 36
+    assert len(counts) == 89 + 9 + 36
     assert set(counts) == {"1"}
 
 
@@ -64,10 +65,10 @@ def test_resistor_strings(views):
     _, res, _ = views
     r = [u for u in res if u[0].startswith("RR") and not u[0].startswith("RRZ")]
     rz = [u for u in res if u[0].startswith("RRZ")]
-    assert chain(r) == ("vr", "vss", 32)
-    assert chain(rz) == ("vr", "cz", 4)
-    assert {u[1] for u in r} == {1.41} and {u[2] for u in r} == {21.0}
-    assert {u[1] for u in rz} == {0.35} and {u[2] for u in rz} == {11.665}
+    assert chain(r) == ("vr", "vss", 8)
+    assert chain(rz) == ("vr", "cz", 1)
+    assert {u[1] for u in r} == {1.41} and {u[2] for u in r} == {84.1}
+    assert {u[1] for u in rz} == {0.35} and {u[2] for u in rz} == {46.66}
     assert {u[5] for u in res} == {"vss"}
 
 
@@ -92,7 +93,7 @@ def test_mirror_gates_and_bodies(views):
     assert gates == {"FOLD": {"ib"}, "NBIAS": {"ib"}, "PBIAS": {"pb"}, "TOP": {"xl"},
                      "CORE": {"gd"}, "SINK": {"fn"}}
     drains = [m[3] for m in group["CORE"]]
-    assert drains == ["md"] * 4 + ["mq"] * 4 + ["mf", "mg"]
+    assert drains == ["md"] * 4 + ["mq"] * 4 + ["mf", "mg"] + ["bn"] * 2 + ["bp"] * 2
     for units in group.values():
         assert all(m[6] == m[5] for m in units)         # body on the source rail
 
