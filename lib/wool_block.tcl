@@ -1847,6 +1847,7 @@ proc wool_block::bank {cell resistors mims} {
             }
             if {$ok} break
         }
+        if {!$ok} { error "wool_block: no place over $cell keeps the MiMs' drops clear of the taps' columns" }
         foreach p $plan {
             lassign $p m xm y
             lassign [dict get $m bb] x0 y0 x1 y1
