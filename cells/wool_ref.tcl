@@ -57,7 +57,7 @@ proc wool_ref {args} {
         incr k
     }
     lappend blocks [wool_block::bands wool_ref_nbias \
-        [list -flavour nfet_01v8_lvt -w 1 -l 8 -ratio $ratio -b vss -rows [dict get $wool_ref::bands nbias] -margin 0.6] $map]
+        [list -flavour nfet_01v8_lvt -w 1 -l 8 -ratio $ratio -b vss -rows [dict get $wool_ref::bands nbias] -margin 0.6 -fold 1] $map]
     foreach {name branches extra flags} [list \
             ctat $wool_ref::ctat {vc vcp} {-w 1 -l 8 -cascode 1} \
             ptat $wool_ref::ptat {vc vcp g pg} {-w 4 -l 8 -cascode 1 -diode 0}] {
@@ -67,7 +67,7 @@ proc wool_ref {args} {
             lappend map [wool_mirror::port $k] $net
             incr k
         }
-        lappend flags -ratio $ratio -b vdd -rows [dict get $wool_ref::bands $name] -margin 0.6
+        lappend flags -ratio $ratio -b vdd -rows [dict get $wool_ref::bands $name] -margin 0.6 -fold 1
         lappend blocks [wool_block::bands wool_ref_$name $flags $map]
     }
     foreach {n out} {1 pg 2 f2} {

@@ -4,6 +4,7 @@
 #
 #   wool_mirror ?-flavour DEV? ?-w UM? ?-l UM? ?-ratio LIST? ?-cascode 0|1?
 #               ?-diode 0|1? ?-b NAME? ?-rows N? ?-margin UM? ?-join 0|1?
+#               ?-fold 0|1?
 #
 #   -flavour  the kit device of every unit: nfet_01v8, nfet_01v8_lvt,
 #             pfet_01v8_lvt or pfet_01v8 (default pfet_01v8_lvt); pfet_01v8
@@ -30,6 +31,9 @@
 #             row and the ring, from 0.6 to 10 (default 1.0)
 #   -join     1: the bands' tracks are joined in the cell (default); 0: every
 #             band's tracks run out on the left, for the level above to join
+#   -fold     1: the bands go in pairs that share their channel of branch
+#             tracks, one of each pair drawn upside down (default 0); needs
+#             l >= about 3 um
 #
 # Ports: d_in, d_out0, d_out1, ... (one per entry of -ratio after the
 # first), s (the mirror units' sources), b (body, the ring), and vc with
@@ -56,7 +60,11 @@
 # array's centre.  A tap bar between the bands keeps the units within the
 # latch-up distance of a tap.  The mirror gate always gets a gate track
 # then, and each track runs on over the ring on the right to a met2 column
-# of its net that joins the bands; the ports stay on the first band.
+# of its net that joins the bands; the ports stay on the first band.  With
+# -fold 1 the upper band of a pair (cascoded; the lower one without a
+# cascode) is drawn upside down with its branch tracks in reverse, so that
+# they land on the other band's, and its straps into that channel step 1 um
+# in over the gate to pass the other band's.
 #
 # Drawing.  Every unit is one device of Magic's own kit generator (nf 1,
 # gate contact on top only, no guard ring of its own); all units are copies
@@ -122,6 +130,8 @@ namespace eval wool_mirror {
     variable gv      0.40    ;# gate track stack: via1 and via2 squares
     variable gpad    0.50    ;# and their met1 and met2 pads
     variable pins    {}      ;# the last cell's track ends: {port x0 y0 x1 y1 ...}
+    variable flip    {}      ;# while a folded band is drawn: twice its axis
+    variable jog     1.0     ;# a turned band's straps step in by this
 }
 
 # The unit order of one row: a list of branch indices (see the header).
@@ -214,6 +224,17 @@ proc wool_mirror::place {cell inst x y} {
     select clear
 }
 
+# Paint LAYER on a rectangle (um), turned upside down about y = flip / 2
+# while wool_mirror::flip is set (a folded band).
+proc wool_mirror::rect {layer x0 y0 x1 y1} {
+    set f $wool_mirror::flip
+    if {$f eq {}} {
+        wool::rect $layer $x0 $y0 $x1 $y1
+    } else {
+        wool::rect $layer $x0 [expr {$f - $y1}] $x1 [expr {$f - $y0}]
+    }
+}
+
 # A via1 (0.26 x 0.32) centred at x on a strip, bottom-aligned at y0 or
 # top-aligned at y1 (the other given as {}).
 proc wool_mirror::via1 {x y0 y1} {
@@ -223,16 +244,16 @@ proc wool_mirror::via1 {x y0 y1} {
     } else {
         set y0 [expr {$y1 - $wool_mirror::v1y}]
     }
-    wool::rect via1 [expr {$x - $hx}] $y0 [expr {$x + $hx}] $y1
+    wool_mirror::rect via1 [expr {$x - $hx}] $y0 [expr {$x + $hx}] $y1
 }
 
 # A met2 strap at x from y0 to y1 and a via2 onto the track centred at yt.
 proc wool_mirror::totrack {x y0 y1 yt} {
     set hw [expr {$wool_mirror::m2w / 2.0}]
-    wool::rect m2 [expr {$x - $hw}] [expr {min($y0, $yt)}] [expr {$x + $hw}] [expr {max($y1, $yt)}]
+    wool_mirror::rect m2 [expr {$x - $hw}] [expr {min($y0, $yt)}] [expr {$x + $hw}] [expr {max($y1, $yt)}]
     set hx [expr {$wool_mirror::v2x / 2.0}]
     set hy [expr {$wool_mirror::v2y / 2.0}]
-    wool::rect via2 [expr {$x - $hx}] [expr {$yt - $hy}] [expr {$x + $hx}] [expr {$yt + $hy}]
+    wool_mirror::rect via2 [expr {$x - $hx}] [expr {$yt - $hy}] [expr {$x + $hx}] [expr {$yt + $hy}]
 }
 
 # A tap bar across the ring at height yc, from its left side (x = 0) to its
@@ -257,7 +278,7 @@ proc wool_mirror {args} {
     set me wool_mirror
     set p [wool::params $me {
         flavour pfet_01v8_lvt w 2 l 4 ratio {1 1 2} cascode 0 diode 1 b b rows 1
-        margin 1.0 join 1
+        margin 1.0 join 1 fold 0
     } $args]
 
     # ---- parameter checks ----------------------------------------------
@@ -303,6 +324,10 @@ proc wool_mirror {args} {
     set join [dict get $p join]
     if {$join ni {0 1}} {
         error "$me: parameter 'join' must be 0 or 1, got '$join'"
+    }
+    set fold [dict get $p fold]
+    if {$fold ni {0 1}} {
+        error "$me: parameter 'fold' must be 0 or 1, got '$fold'"
     }
     set b [dict get $p b]
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $b]} {
@@ -389,7 +414,26 @@ proc wool_mirror {args} {
         set H [expr {[lindex $ybusM0 1] + ($bh - $gy1) + $margin}]
     }
     set H [expr {0.005 * round($H / 0.005)}]
-    set Ytop [expr {$rows * $H}]
+
+    # Band placement.  Folded, the bands go in pairs that share the channel
+    # of branch tracks between them: with a cascode the upper band of a pair
+    # is drawn upside down (its channel is above its rows), without one the
+    # lower.  A tap bar stands between the pairs, or between all bands
+    # unfolded.
+    set shared [expr {$cascode ? $ports : $below}]
+    set overlap [expr {$cascode ? $H - [lindex $ybusC0 1] : $yM0}]
+    set Y 0.0
+    set bars {}
+    for {set band 0} {$band < $rows} {incr band} {
+        set pair [expr {$fold && $band % 2 == 0 && $band + 1 < $rows}]
+        set second [expr {$fold && $band % 2 == 1}]
+        if {$band > 0 && !$second} { lappend bars $Y }
+        if {$second} { set Y [expr {$Y - $overlap}] }
+        set boff($band) $Y
+        set bflip($band) [expr {$fold && ($cascode ? $second : $pair)}]
+        set Y [expr {$Y + $H}]
+    }
+    set Ytop $Y
 
     # ---- horizontal plan (x = 0 is the ring's inner left edge) ------------
     set X0 $side                              ;# diffusion left edge of column 0
@@ -420,6 +464,9 @@ proc wool_mirror {args} {
     if {$rows > 1 && !$gtracks} {
         error "$me: parameter 'rows' = $rows needs gate tracks, and a unit of l $l has no room for them"
     }
+    if {$fold && $rows > 1 && $room < $wool_mirror::jog + $need + 0.1} {
+        error "$me: parameter 'fold' needs room for the straps' step, and a unit of l $l has none"
+    }
     set gnames {}
     if {!$diode || $rows > 1} { lappend gnames g }
     if {$cascode} { lappend gnames vc }
@@ -428,10 +475,20 @@ proc wool_mirror {args} {
     set nrow [expr {$cascode ? 2 : 1}]
     set tracks [concat [list s] $ports $gnames]
     for {set band 0} {$band < $rows} {incr band} {
-        set yoff [expr {$band * $H}]
+        set yoff $boff($band)
         set units [lindex $bands $band]
         set nact [llength $units]
         foreach n [array names yt0] { set yt($n) [expr {$yt0($n) + $yoff}] }
+        set wool_mirror::flip {}
+        if {$bflip($band)} {
+            # the shared tracks in reverse, so that they meet the other
+            # band's once turned
+            set wool_mirror::flip [expr {2.0 * $yoff + $H}]
+            foreach n $shared {
+                set local [expr {$cascode ? [lindex $ybusC0 1] + $H - $yt0($n) : $yM0 - $yt0($n)}]
+                set yt($n) [expr {$yoff + $local}]
+            }
+        }
         set yM [expr {$yM0 + $yoff}]
         set rowy [list $yM]
         set ybusM [list [expr {[lindex $ybusM0 0] + $yoff}] [expr {[lindex $ybusM0 1] + $yoff}]]
@@ -450,11 +507,15 @@ proc wool_mirror {args} {
             for {set c 0} {$c < $ncol} {incr c} {
                 set x [expr {$X0 + $c * $P - $dx0}]
                 set yb [expr {$yd - $dy0}]
-                if {$name == 0 && $c == 0} {
-                    wool::moveto U_0 $x $yb
-                } else {
-                    wool_mirror::place $cell M${name}_$c $x $yb
+                set inst [expr {$name == 0 && $c == 0 ? "U_0" : "M${name}_$c"}]
+                if {$inst ne "U_0"} { wool_mirror::place $cell $inst $x $yb }
+                if {$wool_mirror::flip ne {}} {
+                    select cell $inst
+                    upsidedown
+                    select clear
+                    set yb [expr {$wool_mirror::flip - $yb - $bh}]
                 }
+                wool::moveto $inst $x $yb
             }
         }
 
@@ -463,9 +524,9 @@ proc wool_mirror {args} {
         # of them)
         set ga [expr {min([lindex $xl 1] - $sw, $X0 + $P + $gcx0)}]
         set gb [expr {max([lindex $xr $nact] + $sw, $X0 + $nact * $P + $gcx1)}]
-        wool::rect m1 $ga {*}[lindex $ybusM 0] $gb [lindex $ybusM 1]
+        wool_mirror::rect m1 $ga {*}[lindex $ybusM 0] $gb [lindex $ybusM 1]
         if {$cascode} {
-            wool::rect m1 $ga [lindex $ybusC 0] $gb [lindex $ybusC 1]
+            wool_mirror::rect m1 $ga [lindex $ybusC 0] $gb [lindex $ybusC 1]
         }
 
         # wiring of the active columns
@@ -474,33 +535,40 @@ proc wool_mirror {args} {
             set net [wool_mirror::port $k]
             set L [lindex $xl $c]
             set R [lindex $xr $c]
+            # In a turned band the straps into the shared channel step a
+            # micron in over the gate, clear of the other band's straps.
+            set jog [expr {$bflip($band) ? $wool_mirror::jog : 0.0}]
             # mirror source (right strip) down to s
             wool_mirror::via1 $R $yM {}
-            wool_mirror::totrack $R $yM [expr {$yM + $v1y}] $yt(s)
+            set Rs [expr {$cascode ? $R : $R - $jog}]
+            wool_mirror::rect m2 [expr {$Rs - $hm2}] $yM [expr {$R + $hm2}] [expr {$yM + $v1y}]
+            wool_mirror::totrack $Rs $yM [expr {$yM + $v1y}] $yt(s)
             if {!$cascode} {
                 # mirror drain (left strip) down to its branch's track
                 wool_mirror::via1 $L $yM {}
-                wool_mirror::totrack $L $yM [expr {$yM + $v1y}] $yt($net)
+                wool_mirror::rect m2 [expr {$L - $hm2}] $yM [expr {$L + $jog + $hm2}] [expr {$yM + $v1y}]
+                wool_mirror::totrack [expr {$L + $jog}] $yM [expr {$yM + $v1y}] $yt($net)
                 if {$k == 0 && $diode} {
                     # diode: the d_in drain strip up into the gate bus (met1)
-                    wool::rect m1 [expr {$L - $sw}] [expr {$yM + $diffh - 0.01}] [expr {$L + $sw}] [lindex $ybusM 0]
+                    wool_mirror::rect m1 [expr {$L - $sw}] [expr {$yM + $diffh - 0.01}] [expr {$L + $sw}] [lindex $ybusM 0]
                 }
             } else {
                 # internal node: mirror left strip (top) to cascode left strip (bottom)
                 set ytopM [expr {$yM + $diffh}]
                 wool_mirror::via1 $L {} $ytopM
                 wool_mirror::via1 $L $yC {}
-                wool::rect m2 [expr {$L - $hm2}] [expr {$ytopM - $v1y}] [expr {$L + $hm2}] [expr {$yC + $v1y}]
+                wool_mirror::rect m2 [expr {$L - $hm2}] [expr {$ytopM - $v1y}] [expr {$L + $hm2}] [expr {$yC + $v1y}]
                 # cascode drain (right strip) up to its branch's track
                 set ytopC [expr {$yC + $diffh}]
                 wool_mirror::via1 $R {} $ytopC
-                wool_mirror::totrack $R [expr {$ytopC - $v1y}] $ytopC $yt($net)
+                wool_mirror::rect m2 [expr {$R - $jog - $hm2}] [expr {$ytopC - $v1y}] [expr {$R + $hm2}] $ytopC
+                wool_mirror::totrack [expr {$R - $jog}] [expr {$ytopC - $v1y}] $ytopC $yt($net)
                 if {$k == 0 && $diode} {
                     # diode: a met2 strap from the d_in drain strip down to a
                     # via1 (0.32 wide, 0.26 tall) inside the mirror gate bus
                     set b1 [lindex $ybusM 1]
-                    wool::rect via1 [expr {$R - 0.16}] [expr {$b1 - 0.26}] [expr {$R + 0.16}] $b1
-                    wool::rect m2 [expr {$R - $hm2}] [expr {$b1 - 0.26}] [expr {$R + $hm2}] $ytopC
+                    wool_mirror::rect via1 [expr {$R - 0.16}] [expr {$b1 - 0.26}] [expr {$R + 0.16}] $b1
+                    wool_mirror::rect m2 [expr {$R - $hm2}] [expr {$b1 - 0.26}] [expr {$R + $hm2}] $ytopC
                 }
             }
         }
@@ -516,10 +584,10 @@ proc wool_mirror {args} {
             for {set c 1} {$c <= $nact} {incr c} {
                 set xg [expr {([lindex $xl $c] + [lindex $xr $c]) / 2.0}]
                 foreach layer {m1 m2} {
-                    wool::rect $layer [expr {$xg - $hp}] [expr {$yg - $hp}] [expr {$xg + $hp}] [expr {$yg + $hp}]
+                    wool_mirror::rect $layer [expr {$xg - $hp}] [expr {$yg - $hp}] [expr {$xg + $hp}] [expr {$yg + $hp}]
                 }
                 foreach v {via1 via2} {
-                    wool::rect $v [expr {$xg - $hv}] [expr {$yg - $hv}] [expr {$xg + $hv}] [expr {$yg + $hv}]
+                    wool_mirror::rect $v [expr {$xg - $hv}] [expr {$yg - $hv}] [expr {$xg + $hv}] [expr {$yg + $hv}]
                 }
             }
             set yt($n) $yg
@@ -530,16 +598,19 @@ proc wool_mirror {args} {
             set y0 $yd
             set y1 [expr {$yd + $bus1}]
             set cr [expr {$nact + 1}]
-            wool::rect m1 -0.20 $y0 [expr {$X0 + $dw - ($sx0 - $dx0)}] $y1
-            wool::rect m1 [expr {$X0 + $cr * $P + ($sx0 - $dx0)}] $y0 [expr {$Xright + 0.20}] $y1
+            wool_mirror::rect m1 -0.20 $y0 [expr {$X0 + $dw - ($sx0 - $dx0)}] $y1
+            wool_mirror::rect m1 [expr {$X0 + $cr * $P + ($sx0 - $dx0)}] $y0 [expr {$Xright + 0.20}] $y1
         }
 
         foreach n $tracks {
-            if {[info exists yt($n)]} { set yband($band,$n) $yt($n) }
+            if {![info exists yt($n)]} continue
+            set f $wool_mirror::flip
+            set yband($band,$n) [expr {$f eq {} ? $yt($n) : $f - $yt($n)}]
         }
         set last($band) $nact
         unset yt
     }
+    set wool_mirror::flip {}
 
     # ---- n-well (pfet) and ring ---------------------------------------------
     set kind [dict get $kit ring]
@@ -549,8 +620,8 @@ proc wool_mirror {args} {
     set outer [wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind $kind -net $b \
         -width $ringw -label 1]
     lassign $outer ox0 oy0 ox1 oy1
-    for {set band 1} {$band < $rows} {incr band} {
-        wool_mirror::tapbar $kind $Xright [expr {$band * $H}]
+    foreach yc $bars {
+        wool_mirror::tapbar $kind $Xright $yc
     }
 
     # ---- tracks and ports -------------------------------------------------------
@@ -574,8 +645,9 @@ proc wool_mirror {args} {
             set yc $yband($band,$n)
             if {$joined} { set x1 [expr {$xj($n) + $wool_mirror::gpad / 2.0}] }
             wool::rect m3 $x0 [expr {$yc - $htw}] $x1 [expr {$yc + $htw}]
-            if {$band == 0 || !$join} {
-                lappend wool_mirror::pins [list $n $Xp0 [expr {$yc - $htw}] [expr {$Xp0 + 0.50}] [expr {$yc + $htw}]]
+            set pin [list $n $Xp0 [expr {$yc - $htw}] [expr {$Xp0 + 0.50}] [expr {$yc + $htw}]]
+            if {($band == 0 || !$join) && $pin ni $wool_mirror::pins} {
+                lappend wool_mirror::pins $pin
             }
         }
     }
@@ -590,7 +662,7 @@ proc wool_mirror {args} {
                 wool::rect m2 [expr {$xj($n) - $hp}] [expr {$yc - $hp}] [expr {$xj($n) + $hp}] [expr {$yc + $hp}]
                 wool::rect via2 [expr {$xj($n) - $hv}] [expr {$yc - $hv}] [expr {$xj($n) + $hv}] [expr {$yc + $hv}]
             }
-            wool::rect m2 [expr {$xj($n) - $hp}] [expr {[lindex $ys 0] - $hp}] [expr {$xj($n) + $hp}] [expr {[lindex $ys end] + $hp}]
+            wool::rect m2 [expr {$xj($n) - $hp}] [expr {[tcl::mathfunc::min {*}$ys] - $hp}] [expr {$xj($n) + $hp}] [expr {[tcl::mathfunc::max {*}$ys] + $hp}]
         }
     }
     foreach n $used {

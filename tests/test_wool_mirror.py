@@ -174,6 +174,8 @@ def test_rows(built, args, bands):
     ("-flavour nfet_01v8_lvt -w 0.42 -l 0.15 -rows 2", ["'rows'", "gate tracks"]),
     ("-margin 0.55", ["'margin'", "below", "0.6"]),
     ("-join 2", ["'join'", "0 or 1"]),
+    ("-fold 2", ["'fold'", "0 or 1"]),
+    ("-w 1 -l 1 -rows 2 -fold 1 -ratio {2 2}", ["'fold'", "room"]),
     ("-margin 0.603", ["'margin'", "grid"]),
 ])
 def test_bad_rows_or_margin_fails(build, args, words):
@@ -197,3 +199,25 @@ def test_rows_unjoined(built):
         boxes[join] = layout.top_cell().dbbox()
     assert boxes["0"].width() < boxes["1"].width() - 5.0
     assert boxes["0"].left == boxes["1"].left
+
+
+@pytest.mark.parametrize("args", [
+    "-w 4 -l 8 -ratio {11 11 6 1 1 4} -cascode 1 -diode 0 -rows 2 -b vdd -margin 0.6",
+    "-w 1 -l 8 -ratio {20 5 8} -cascode 1 -rows 3 -b vdd",
+    "-flavour nfet_01v8_lvt -w 1 -l 8 -ratio {4 10 10 2} -rows 2 -b vss -margin 0.6 -join 0",
+])
+def test_rows_folded(built, args):
+    # a folded pair of bands shares its channel, so the cell is lower
+    import klayout.db as db
+    heights = {}
+    for fold in ("0", "1"):
+        rc, out, gds = built("wool_mirror", f"{args} -fold {fold}")
+        assert rc == 0, out
+        layout = db.Layout()
+        layout.read(str(gds))
+        heights[fold] = layout.top_cell().dbbox().height()
+        net = "vss" if "vss" in args else "vdd"
+        p = subprocess.run([PY, str(ROOT / "checks" / "structures.py"), f"{gds}:wool_mirror:{net}"],
+                           capture_output=True, text=True, timeout=300)
+        assert p.returncode == 0, p.stdout + p.stderr
+    assert heights["1"] < heights["0"] - 2.0
