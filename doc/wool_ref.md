@@ -103,7 +103,7 @@ time (doc/ci.md).
 
 ## Layout
 
-The block is 251.6 x 179.5 um (45,166 um2) over its vss ring, against
+The block is 247.0 x 173.0 um (42,740 um2) over its vss ring, against
 130,190 um2 for the single column it replaced (100,435 um2 before the
 resistors became few long devices) and a budget of 14,000 um2. It is placed
 by `wool_block::tiers` from shelves that the cell script picks itself. The
@@ -118,46 +118,47 @@ tables of `cells/wool_ref.tcl` without numbers of its own.
   their met1 and met2. Every tap runs on met2 to the bank's top edge, so
   nothing else runs under CF. CH, which does not fit over the bank too,
   stands on a shelf and keeps 1.4 um from the buses (capm.11).
-- The PTAT and CTAT mirrors are drawn in two bands each (`-rows 2`,
-  `-join 0`) and take the two lowest shelves. Being the first block on
-  their shelf, they run every band's met3 tracks straight to the trunks,
-  which join the bands, and need no channel.
-- The pairs, the loads, the PNP array, the bias mirror (two bands), the
-  copies and the single devices fill the shelves above. Single devices of
-  10 um or more stand upright (`wool_block::uprow`), so the leak chain is one
-  row of 20 units 33 x 27 um, its inner nodes joined on met2 between
-  neighbours.
+- The mirrors are drawn in bands (PTAT and bias mirror two, CTAT mirror
+  four) that pair up around a shared channel of branch tracks (`-rows`,
+  `-fold 1`, `-join 0`). The band orders keep every branch's centroid at
+  the array's centre. Each band's tracks leave on the left, and the trunks
+  join the bands.
+- The pairs, the loads, the PNP array, the copies and the single devices
+  fill the other shelves. Single devices of 10 um or more stand upright
+  (`wool_block::uprow`), so the leak chain is one row of 20 units
+  33 x 27 um, its inner nodes joined on met2 between neighbours.
 
 Inside a block the wiring is the primitive's own: met1 gate buses, met2
 straps and met3 tracks. Between blocks a net takes a met4 drop to a met3
 bus in the channel over its shelf, and a met4 trunk on the left joins the
 channels, pins the ports at its top and carries the probes' labels. The
-two shelves of a channel share a net's bus where their drops allow. Drops
-and trunks are 0.8 um apart and buses 0.7 um, and trunks whose spans keep
-apart share a column. `x1` and `x2` stay on one bus of their channel, and
-`pg`, `f2`, `h` and `g` take trunks.
+first block of a shelf runs the nets that leave its channel straight on to
+their trunks. The two shelves of a channel share a net's bus where their
+drops allow. Drops and trunks are 0.8 um apart and buses 0.7 um, and trunks
+whose spans keep apart share a column. `x1` and `x2` stay on one bus of
+their channel, and `pg`, `f2`, `h` and `g` take trunks.
 
 | | area (um2) |
 |---|---:|
 | one column of single-row mirrors, resistors of today | 130,190 |
-| now | 45,166 |
-| the blocks' boxes, summed | 30,122 |
+| now | 42,740 |
+| the blocks' boxes, summed | 27,872 |
 | budget | 14,000 |
 
 The wiring capacitance of the high-impedance nodes in Magic's extraction
-(the `pex` check, devices not counted) fell with the area:
+(the `pex` check, devices not counted) is as follows:
 
 | node | single column (fF) | now (fF) |
 |---|---:|---:|
-| pg | 316 | 288 |
-| f2 | 281 | 254 |
-| x1, x2 | 69, 76 | 50, 55 |
-| h | 170 | 116 |
-| g | 118 | 81 |
+| pg | 316 | 302 |
+| f2 | 281 | 245 |
+| x1, x2 | 69, 76 | 43, 52 |
+| h | 170 | 130 |
+| g | 118 | 108 |
 
 The budget is out of reach with these primitives: the blocks' boxes alone
-add up to 30,122 um2, and the bank (7,138 um2), the PTAT mirror (6,748 um2)
-and the CTAT mirror (3,549 um2) take most of it. The high-impedance nodes
+add up to 27,872 um2, and the bank (7,138 um2), the PTAT mirror (5,558 um2)
+and the CTAT mirror (3,257 um2) take most of it. The high-impedance nodes
 do not stay on met1 and met2 either. Each leaves its block on a met3 track
 (the mirrors' and rows' own) and runs on met4 drops and met3 buses. Keeping
 them on met1 and met2 needs mirrors with met2 tracks and each op-amp drawn
