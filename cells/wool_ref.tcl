@@ -35,7 +35,7 @@ namespace eval wool_ref {
     variable ctat {pc 20 iw 5 vref2 8}
     variable copies {nb 4 h 1 vn1 1 vn2 1}
     variable comp {10 10 10}         ;# CF: MiM units, w and l of each
-    variable bands {ptat 2 ctat 4 nbias 2}
+    variable bands {ptat 2 ctat 2 nbias 2}
     variable ports {vdd vss iw vref2 ib_comp_p ib_comp_n ib_v2i}
     variable probes {pg pc f2 h g vcp nb ea eb ec e8}
     variable quiet {pg f2 x1 x2 h g}  ;# high-impedance nodes

@@ -33,7 +33,7 @@
 #             band's tracks run out on the left, for the level above to join
 #   -fold     1: the bands go in pairs that share their channel of branch
 #             tracks, one of each pair drawn upside down (default 0); needs
-#             l >= about 3 um
+#             an even -rows and l >= about 3 um
 #
 # Ports: d_in, d_out0, d_out1, ... (one per entry of -ratio after the
 # first), s (the mirror units' sources), b (body, the ring), and vc with
@@ -55,9 +55,9 @@
 # Bands.  With -rows N the row order is cut into N pieces of equal length,
 # stacked bottom to top in one ring, each a band of its own with the
 # channels and gate buses of a single row, and a short last band is filled
-# with dummies.  The order is its own mirror image, so band k and band
-# N-1-k are mirror images and every even branch keeps its centroid at the
-# array's centre.  A tap bar between the bands keeps the units within the
+# with dummies.  The order is its own mirror image, so where N divides the
+# number of units, or N is 2, band k and band N-1-k are mirror images and
+# every even branch keeps its centroid at the array's centre.  A tap bar between the bands keeps the units within the
 # latch-up distance of a tap.  The mirror gate always gets a gate track
 # then, and each track runs on over the ring on the right to a met2 column
 # of its net that joins the bands; the ports stay on the first band.  With
@@ -463,6 +463,9 @@ proc wool_mirror {args} {
     set gtracks [expr {$room >= $need - 1e-9}]
     if {$rows > 1 && !$gtracks} {
         error "$me: parameter 'rows' = $rows needs gate tracks, and a unit of l $l has no room for them"
+    }
+    if {$fold && $rows % 2} {
+        error "$me: parameter 'fold' needs an even 'rows', got $rows"
     }
     if {$fold && $rows > 1 && $room < $wool_mirror::jog + $need + 0.1} {
         error "$me: parameter 'fold' needs room for the straps' step, and a unit of l $l has none"

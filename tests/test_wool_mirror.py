@@ -175,6 +175,7 @@ def test_rows(built, args, bands):
     ("-margin 0.55", ["'margin'", "below", "0.6"]),
     ("-join 2", ["'join'", "0 or 1"]),
     ("-fold 2", ["'fold'", "0 or 1"]),
+    ("-w 1 -l 8 -rows 3 -fold 1 -ratio {2 2 2}", ["'fold'", "even"]),
     ("-w 1 -l 1 -rows 2 -fold 1 -ratio {2 2}", ["'fold'", "room"]),
     ("-margin 0.603", ["'margin'", "grid"]),
 ])
@@ -203,7 +204,7 @@ def test_rows_unjoined(built):
 
 @pytest.mark.parametrize("args", [
     "-w 4 -l 8 -ratio {11 11 6 1 1 4} -cascode 1 -diode 0 -rows 2 -b vdd -margin 0.6",
-    "-w 1 -l 8 -ratio {20 5 8} -cascode 1 -rows 3 -b vdd",
+    "-w 1 -l 8 -ratio {20 5 8} -cascode 1 -rows 4 -b vdd",
     "-flavour nfet_01v8_lvt -w 1 -l 8 -ratio {4 10 10 2} -rows 2 -b vss -margin 0.6 -join 0",
 ])
 def test_rows_folded(built, args):

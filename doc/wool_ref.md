@@ -103,7 +103,7 @@ time (doc/ci.md).
 
 ## Layout
 
-The block is 247.0 x 173.0 um (42,740 um2) over its vss ring, against
+The block is 251.6 x 173.0 um (43,535 um2) over its vss ring, against
 130,190 um2 for the single column it replaced (100,435 um2 before the
 resistors became few long devices) and a budget of 14,000 um2. It is placed
 by `wool_block::tiers` from shelves that the cell script picks itself. The
@@ -118,11 +118,13 @@ tables of `cells/wool_ref.tcl` without numbers of its own.
   their met1 and met2. Every tap runs on met2 to the bank's top edge, so
   nothing else runs under CF. CH, which does not fit over the bank too,
   stands on a shelf and keeps 1.4 um from the buses (capm.11).
-- The mirrors are drawn in bands (PTAT and bias mirror two, CTAT mirror
-  four) that pair up around a shared channel of branch tracks (`-rows`,
-  `-fold 1`, `-join 0`). The band orders keep every branch's centroid at
-  the array's centre. Each band's tracks leave on the left, and the trunks
-  join the bands.
+- The three mirrors are drawn in two bands each, one of them upside down,
+  around a shared channel of branch tracks (`-rows 2 -fold 1 -join 0`).
+  The second band is the first one's mirror image, so every branch keeps
+  its centroid at the array's centre. More bands would save area (four for
+  the CTAT mirror, 42,740 um2) but cut its 33 units unevenly, so two are
+  kept. Each band's tracks leave on the left, and the trunks join the
+  bands.
 - The pairs, the loads, the PNP array, the copies and the single devices
   fill the other shelves. Single devices of 10 um or more stand upright
   (`wool_block::uprow`), so the leak chain is one row of 20 units
@@ -141,8 +143,8 @@ their channel, and `pg`, `f2`, `h` and `g` take trunks.
 | | area (um2) |
 |---|---:|
 | one column of single-row mirrors, resistors of today | 130,190 |
-| now | 42,740 |
-| the blocks' boxes, summed | 27,872 |
+| now | 43,535 |
+| the blocks' boxes, summed | 27,506 |
 | budget | 14,000 |
 
 The wiring capacitance of the high-impedance nodes in Magic's extraction
@@ -150,15 +152,15 @@ The wiring capacitance of the high-impedance nodes in Magic's extraction
 
 | node | single column (fF) | now (fF) |
 |---|---:|---:|
-| pg | 316 | 302 |
-| f2 | 281 | 245 |
-| x1, x2 | 69, 76 | 43, 52 |
-| h | 170 | 130 |
-| g | 118 | 108 |
+| pg | 316 | 269 |
+| f2 | 281 | 275 |
+| x1, x2 | 69, 76 | 50, 55 |
+| h | 170 | 120 |
+| g | 118 | 81 |
 
 The budget is out of reach with these primitives: the blocks' boxes alone
-add up to 27,872 um2, and the bank (7,138 um2), the PTAT mirror (5,558 um2)
-and the CTAT mirror (3,257 um2) take most of it. The high-impedance nodes
+add up to 27,506 um2, and the bank (7,138 um2), the PTAT mirror (5,558 um2)
+and the CTAT mirror (2,892 um2) take most of it. The high-impedance nodes
 do not stay on met1 and met2 either. Each leaves its block on a met3 track
 (the mirrors' and rows' own) and runs on met4 drops and met3 buses. Keeping
 them on met1 and met2 needs mirrors with met2 tracks and each op-amp drawn
