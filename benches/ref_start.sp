@@ -4,6 +4,9 @@ wool_ref power-up: VDD from 0 V in 1 us and in 1 ms, no .ic or nodeset
 .param tr = 1u
 * Gear integration: the trapezoidal rule rings on the high-impedance output nodes.
 * rshunt (1e13 Ohm on every node) against the resistor model's runaway roots.
+* VDD is 0 V at t = 0, so every node is too: uic starts the transient there.
+* An operating point at t = 0 put e8 at -3.8e8 V in one mismatch sample, a
+* root of the resistor model's body at a field no device can see.
 .option method=gear rshunt=1e13
 vdd vdd 0 pwl(0 0 {tr} {vdd})
 xref vdd 0 iwp vref2 ibp ibn ibv wool_ref
@@ -19,7 +22,7 @@ foreach ramp 1u 1m
   alterparam tr = $ramp
   reset
   let tend = $ramp + 200u
-  tran 0.2u $&tend 0 1u
+  tran 0.2u $&tend 0 1u uic
   let t100 = $ramp + 100u
   let window = v(iw) - v(vref2)
   meas tran vfinal find window at=$&tend
