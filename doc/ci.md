@@ -159,6 +159,30 @@ measurement:
   figure equal to the last digit but comp_share_temp (0.78462 against
   0.78298 %).
 
+## Resistor devices
+
+Every res_xhigh_po instance is a subcircuit with behavioural sources, so the
+converter's transients pay for each one. Issue 19 draws R1, R2 and the Vref2
+resistor of wool_ref as 1, 7 and 4 long devices (34 before), the V-to-I
+resistor as 8 devices and Rz as one (36 before), and the string below the
+DAC's code 0 as 4 devices (12 before). The top's netlist holds 88 resistor
+subcircuits in place of 145. The sizing study solves the long devices with
+L_LONG_MAX at 150 um (doc/sizing.md), and their head share is 0.11 to 0.20 %.
+
+Run T4 measures the saving on the schematic top at tt, with
+`signoff sim signoff/wool.toml transfer --schematic --corner tt`, one thread
+a run, on this machine with the helpers' jobs beside it (2026-12-26):
+
+| commit | resistor subcircuits | transfer cpu_s | tran CPU s per us |
+|---|---:|---:|---:|
+| b0eb52b, before | 145 | 171.3 | 1.036 |
+| 999aad5, after | 88 | 130.9 | 0.765 |
+
+The transient costs 26 % less per simulated microsecond. The second run
+also carries the comparators' tracking bias, which moves f at 1.0 V from
+198.27 to 199.70 kHz, so the two runs do not step through the same
+waveform, and part of the difference may be that.
+
 ## What remains
 
 The run is still above 6,000 CPU s, so `brief:ci:cpu_s` stays listed with
@@ -168,8 +192,8 @@ the figures of C7, C5 and C2. What is left, and the change that takes it:
   transfer, supply and the two converter faults, 6,244 CPU s in C2). About
   1,900 devices and 181 res_xhigh_po subcircuits, each with behavioural
   sources, whose models take most of each transient's CPU (Resistor
-  partitions, below). The redraw of wool_ref and wool_v2i (issue 19)
-  cuts their 70 resistor devices to at most 22; the rebuilt comparators
+  partitions, below). Issue 19 cut the top's resistor subcircuits from
+  145 to 88 (Resistor devices, above); the rebuilt comparators
   (issue 18) took away their 36 load units, and their 160 nA bias in the
   top now asks vco_start for a 20 ns step (8,454 CPU s for the four
   converter benches in C5). The issue that wires their tracking bias should

@@ -19,12 +19,10 @@ sits at Vref2 (0.35 to 0.45 V). Both come from one device table in
 
 The bias is the cell's design current: 0.543 uA at Vin = 1.0 V and 0.291 uA
 at 0.5 V (27 C), with R = 994.17 kOhm the converter's own. The benches set
-it from `benches/conditions.inc`. In the converter we plan to take the floor
-from one PTAT unit of wool_ref (40 nA) and the tracking part from a half copy
-of the charge current in wool_v2i, summed on the ib node; wiring them is the
-converter's issue. Until then `xschem/wool_vco.py` feeds each comparator
-wool_ref's 160 nA PTAT output alone, so the converter's comparators run at
-about a third of their full-scale bias.
+it from `benches/conditions.inc`. In the converter the floor is one PTAT
+unit of wool_ref (40 nA) and the tracking part a half copy of the charge
+current from wool_v2i (ports ib_comp_n and ib_comp_p of both blocks), summed
+on the comparator's ib net in `xschem/wool_vco.py` (run T5, doc/wool_vco.md).
 
 ## Topology
 
@@ -240,6 +238,6 @@ has the totals.
   pb branch adds half a bias current.
 - **comp_area_p** (2,363 um2 against 1,500 um2, stretch). The nine 1/2 units
   of the P cell's PMOS bias stand in one row.
-- **The converter's bias.** Until the tracking bias is wired, the comparators
-  in `xschem/wool_vco.py` run on wool_ref's 160 nA, a third of their
-  full-scale design bias. vco_start then needs a 20 ns step (`doc/wool_vco.md`).
+- **The converter's time step.** vco_start went to a 20 ns step while the
+  comparators ran on wool_ref's 160 nA alone. With the tracking bias wired
+  (run T5) it passes at 20 ns; whether 50 ns serves again was not measured.

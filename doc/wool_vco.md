@@ -91,11 +91,37 @@ one call at commit 6d5d7cc; S2 (vco_start) at commit b97dfdd, whose deck is
 the one in use; A1 (dac) at commit 2aeec7b (the dac bench has no transient).
 The runs before the tolerance change (T1, U1, U2, D1, S1, at 2aeec7b) gave
 figures within 0.15 % of f of these, apart from vco_start. All of these ran
-with the old comparators; the figures with the rebuilt ones, fed wool_ref's
-160 nA until the tracking bias is wired, are those of CI run C5 in
-`signoff/pending` and under "With the rebuilt comparators" below.
+with the old comparators. The figures with the rebuilt comparators on their
+tracking bias are those of run T5 below, which `signoff/pending` quotes.
 
-### With the rebuilt comparators (run C5)
+### With the tracking bias (run T5)
+
+Run T5 (`signoff sim signoff/wool.toml transfer drift supply vco_start` on the
+schematic at commit 4d09177, 2026-12-26, with other jobs beside it) feeds each
+comparator the bias it was designed for: wool_v2i's copy of 0.5 Vin / R on
+wool_ref's 40 nA PTAT floor, both on the comparator's ib net in
+`xschem/wool_vco.py`.
+
+| row | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | fs_hot | limit |
+|---|---|---|---|---|---|---|---|---|
+| full_scale (kHz) | 199.97 | 200.99 | 200.73 | 205.03 | 198.60 | 204.58 | 200.84 | 198 to 202 |
+| trimmed_accuracy (%) | +0.11 | +0.74 | +0.72 | +2.79 | -0.44 | +2.60 | +0.81 | +-1 |
+| supply_sensitivity (%) | 0.043 | 0.165 | 0.018 | 0.266 | 0.099 | 0.161 | 0.289 | 0.5 |
+| linearity (% of FS) | 0.019 | 0.043 | 0.067 | 0.064 | 0.049 | 0.075 | 0.065 | 1 |
+| supply_current (uA) | 13.47 | 10.42 | 12.42 | 15.43 | 18.70 | 13.86 | 14.12 | 20 |
+| eq6_agreement (%) | -0.502 | -0.487 | -0.453 | -0.557 | -0.543 | -0.511 | -0.436 | +-3 |
+| vco_start | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+supply_sensitivity is now met at every corner (0.810 % at fs_hot in C5), and
+linearity fell from 0.12 to 0.20 % to at most 0.075 %, because the
+comparators' delay now scales with 1/f. The comparators draw their design
+current, so supply_current rose by 3.4 to 4.6 uA; ff_hot is at 18.70 uA
+against 20. full_scale and trimmed_accuracy still miss at ff_cold and
+sf_cold, by more than before: the faster comparators raise f, and the trim
+already runs to its top code there (Trim range in the architecture, issue
+20).
+
+### With the rebuilt comparators on 160 nA (run C5)
 
 CI run C5 (commit 85ab3b5, doc/ci.md) ran the converter's benches on the
 schematic with the rebuilt comparators, which `xschem/wool_vco.py` still
