@@ -57,14 +57,16 @@
 # channels and gate buses of a single row, and a short last band is filled
 # with dummies.  The order is its own mirror image, so where N divides the
 # number of units, or N is 2, band k and band N-1-k are mirror images and
-# every even branch keeps its centroid at the array's centre.  A tap bar between the bands keeps the units within the
-# latch-up distance of a tap.  The mirror gate always gets a gate track
-# then, and each track runs on over the ring on the right to a met2 column
-# of its net that joins the bands; the ports stay on the first band.  With
-# -fold 1 the upper band of a pair (cascoded; the lower one without a
-# cascode) is drawn upside down with its branch tracks in reverse, so that
-# they land on the other band's, and its straps into that channel step 1 um
-# in over the gate to pass the other band's.
+# every even branch keeps its centroid at the array's centre.  The mirror
+# gate always gets a gate track then.  Each track runs on over the ring on
+# the right to a met2 column of its net, which joins the bands, and the
+# ports stay on the first band (-join 0: every band's tracks run out on the
+# left instead).  With -fold 1 the upper band of each pair (the lower one
+# without a cascode) is drawn upside down with its branch tracks in
+# reverse, so that they land on the other band's, and its straps into that
+# channel step 1 um in over the gate to pass the other band's.  A tap bar
+# between the bands, or between the pairs, keeps every unit within the
+# latch-up distance of a tap.
 #
 # Drawing.  Every unit is one device of Magic's own kit generator (nf 1,
 # gate contact on top only, no guard ring of its own); all units are copies
