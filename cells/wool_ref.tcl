@@ -21,7 +21,7 @@ namespace eval wool_ref {
     # MLK1 ... MLKn in series from vdd to nb, gates on vss: model w l units
     variable leak {pfet_01v8 0.42 20 20}
     variable nbias {4 10 10 2}       ;# units of nb, t1, t2, vcp
-    variable hold {7 7}              ;# CH, w and l of its one MiM unit
+    variable hold {10 10}            ;# CH, w and l of its one MiM unit
     # R1, R2 and the Vref2 resistor: devices, l, ends; R2 is 3.3 % over
     # sizing/design.json for the window's slope
     variable resistors {

@@ -86,7 +86,7 @@ def devices():
     fet("MS1", "nfet_01v8_lvt", (0.42, 4.0), "h", "g", "ea", "vss")
     fet("MIP", "pfet_01v8_lvt", (0.42, 20.0), "g", "h", "vdd", "vdd")
     fet("MIN", "nfet_01v8_lvt", (4.0, 0.5), "g", "h", "vss", "vss")
-    cap.append(("CH", 7.0, 7.0, "h", "vss"))
+    cap.append(("CH", 10.0, 10.0, "h", "vss"))
 
     # resistors, PNP pair
     def chain(prefix, count, length, top, bottom):
