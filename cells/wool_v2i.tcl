@@ -92,16 +92,36 @@ namespace eval wool_v2i {
 }
 
 proc wool_v2i {args} {
-    set me wool_v2i
-    wool::params $me {} $args
-    set blocks {}
+    wool::params wool_v2i {} $args
+    set keep [list $wool_block::pitch $wool_block::wire $wool_block::gap]
+    set wool_block::pitch 0.6
+    set wool_block::wire 0.3
+    set wool_block::gap 1.4
+    set err [catch {wool_v2i::place wool_v2i} msg opts]
+    lassign $keep wool_block::pitch wool_block::wire wool_block::gap
+    if {$err} { return -options $opts $msg }
+}
+
+proc wool_v2i::place {me} {
+    # the MiM first, since the rows under it must fit its width
+    set mim {}
+    foreach {kind name a map} $wool_v2i::table {
+        if {$kind ne "mim"} continue
+        if {$mim ne {}} { error "$me: the table has more than one MiM array" }
+        set mim [wool_block::mimgaps ${me}_$name {*}$a -top [dict get $map top] -bot [dict get $map bot]]
+    }
+    if {$mim eq {}} { error "$me: the table has no MiM array" }
+    lassign [dict get $mim bb] x0 - x1
+    set most [expr {$x1 - $x0 - 3.0}]
+
+    set groups {}
     foreach {kind name a map} $wool_v2i::table {
         set cell ${me}_$name
         switch $kind {
-            mirror { dict set blocks $name [wool_block::mirror $cell $a $map] }
-            pair   { dict set blocks $name [wool_block::diffpair $cell $a $map] }
-            res    { dict set blocks $name [wool_block::resistor $cell $a $map] }
-            mim    { dict set blocks $name [wool_block::mim $cell {*}$a -top [dict get $map top] -bot [dict get $map bot]] }
+            mirror { lappend groups [wool_block::mirrorrows $cell $a $map $most] }
+            pair   { lappend groups [wool_block::pairrows $cell $a $map] }
+            res    { lappend groups [list [wool_block::resrow $cell $a $map]] }
+            mim    {}
             default { error "$me: the table has an entry of unknown kind '$kind'" }
         }
     }
@@ -122,18 +142,10 @@ proc wool_v2i {args} {
             lappend placed $n
             lappend list $n $d $g $src
         }
-        dict set blocks $row [wool_block::singlerow ${me}_$row {*}$key $list]
+        set body [expr {[string match p* [lindex $key 0]] ? "vdd" : "vss"}]
+        lappend groups [list [wool_block::m1row ${me}_$row {*}$key $body $list]]
     }
     if {[llength $placed] != [array size dev]} { error "$me: a single device is in no row" }
 
-    # main column from the bottom: the copies, switches and sink in a run
-    set main {}
-    foreach name {fold nbias pbias top pdiode ndiode kdiode inp inn pcas ncas pfeed core pcopy psw nsw ncopy sink} {
-        lappend main [dict get $blocks $name]
-    }
-    set shelf {}
-    foreach name {pp pn r rz cc} {
-        lappend shelf [dict get $blocks $name]
-    }
-    wool_block::assemble $me $main $shelf {} $wool_v2i::ports $wool_v2i::probes
+    wool_block::twin $me $groups $mim $wool_v2i::ports $wool_v2i::probes
 }

@@ -1075,3 +1075,315 @@ proc wool_block::cmosstrap {x y yt} {
     wool::rect m2 [expr {$x - $hw}] [expr {min($y, $yt) - 0.16}] [expr {$x + $hw}] [expr {max($y, $yt) + 0.16}]
     wool::rect via1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] [expr {$yt + 0.16}]
 }
+
+# ---- V2I: TABLE ENTRIES AS MET1 ROWS AND A TWO-COLUMN FLOOR ----------------------
+# Each entry of a device table becomes one or more rows whose wiring stays on
+# met1 and met2, each row a block with left1 pads, so that a MiM array can
+# lie over any of them.
+
+# A row of single devices of one kind in a ring of net BODY, tracks on met1.
+proc wool_block::m1row {cell model w l body devices} {
+    set bb [wool_block::sub $cell {
+        lassign [wool_block::devrow $model $w $l $body $devices m1] box pins
+        set esc [lmap p $pins {list left1 {*}$p}]
+    }]
+    return [dict create cell $cell bb $bb esc $esc left 0]
+}
+
+# A mirror of the table as met1 rows in wool_mirror's unit order.  A row
+# wider than MOST um is drawn as two rows of half the units, the second in
+# reverse order, when every branch has an even count.
+proc wool_block::mirrorrows {cell args map {most {}}} {
+    set p [wool::params wool_block::mirrorrows {
+        flavour pfet_01v8_lvt w 2 l 4 ratio {1 1 2} cascode 0 diode 1 b b
+    } $args]
+    dict with p {}
+    if {$cascode} { error "wool_block: mirror $cell has -cascode 1, which met1 rows do not draw" }
+    set body [expr {[dict exists $map $b] ? [dict get $map $b] : $b}]
+    set branches {}
+    for {set k 0} {$k < [llength $ratio]} {incr k} {
+        set port [wool_mirror::port $k]
+        if {![dict exists $map $port]} { error "wool_block: mirror $cell has no net on $port" }
+        lappend branches [dict get $map $port]
+    }
+    set source [dict get $map s]
+    set gate [expr {$diode ? [lindex $branches 0] : [dict get $map g]}]
+    set units {}
+    foreach k [wool_mirror::order $ratio] { lappend units [lindex $branches $k] }
+
+    set devices {}
+    foreach d $units { lappend devices M$d $d $gate $source }
+    set row [wool_block::m1row $cell $flavour $w $l $body $devices]
+    lassign [dict get $row bb] x0 - x1
+    set even [expr {[llength [lmap n $ratio {expr {$n % 2 ? $n : [continue]}}]] == 0}]
+    if {$most eq {} || $x1 - $x0 <= $most || !$even} { return [list $row] }
+
+    cellname delete $cell
+    set half [wool_mirror::order [lmap n $ratio {expr {$n / 2}}]]
+    set rows {}
+    foreach part [list $half [lreverse $half]] tag {a b} {
+        set devices {}
+        foreach k $part {
+            set d [lindex $branches $k]
+            lappend devices M$d $d $gate $source
+        }
+        lappend rows [wool_block::m1row ${cell}_$tag $flavour $w $l $body $devices]
+    }
+    return $rows
+}
+
+# A pair of the table as two met1 rows, A B B A over B A A B.
+proc wool_block::pairrows {cell args map} {
+    set p [wool::params wool_block::pairrows {
+        flavour n vt lvt w 4 l 1 units 2 b b dpitch 0.6
+    } $args]
+    dict with p {}
+    set model ${flavour}fet_01v8[expr {$vt eq "lvt" ? "_lvt" : ""}]
+    foreach side {a b} {
+        set dev($side) [list [dict get $map d$side] [dict get $map g$side] [dict get $map s]]
+    }
+    set rows {}
+    foreach first {a b} second {b a} tag {1 2} {
+        set devices {}
+        for {set k 0} {$k < $units / 2} {incr k} {
+            foreach side [list $first $second $second $first] { lappend devices M$side {*}$dev($side) }
+        }
+        lappend rows [wool_block::m1row ${cell}_$tag $model $w $l [dict get $map b] $devices]
+    }
+    return $rows
+}
+
+# A resistor string whose met2 tap tracks run on over the ring to a via1 and
+# a met1 pad, and whose ring's met1 reaches out to a pad of the sub net.
+proc wool_block::resrow {cell args map} {
+    set bb [wool_block::sub $cell {
+        lassign [wool_res_array {*}$args] ox0 oy0 ox1 oy1
+        set x0 [expr {-$wool_res_array::ringw - 1.0}]
+        set esc {}
+        set ys {}
+        foreach {port net} $map {
+            if {$port eq "sub"} continue
+            lassign [wool_block::labelbox $port] bx0 by0 bx1 by1
+            set yc [expr {($by0 + $by1) / 2.0}]
+            wool::rect m2 [expr {$x0 + 0.09}] [expr {$yc - 0.16}] $bx1 [expr {$yc + 0.16}]
+            wool::rect via1 [expr {$x0 + 0.09}] [expr {$yc - 0.13}] [expr {$x0 + 0.41}] [expr {$yc + 0.13}]
+            wool::rect m1 $x0 [expr {$yc - 0.2}] [expr {$x0 + 0.5}] [expr {$yc + 0.2}]
+            lappend esc [list left1 $net $x0 [expr {$yc - 0.2}] [expr {$x0 + 0.5}] [expr {$yc + 0.2}]]
+            lappend ys $yc
+        }
+        # the ring's pad half way up, clear of the taps
+        set yb [expr {($oy0 + $oy1) / 2.0}]
+        while {[llength [lmap y $ys {expr {abs($y - $yb) < 0.8 ? $y : [continue]}}]]} {
+            set yb [expr {$yb + 0.8}]
+        }
+        wool::rect m1 $x0 [expr {$yb - 0.2}] [expr {-$wool_res_array::ringw / 2.0}] [expr {$yb + 0.2}]
+        lappend esc [list left1 [dict get $map sub] $x0 [expr {$yb - 0.2}] [expr {$x0 + 0.5}] [expr {$yb + 0.2}]]
+    }]
+    return [dict create cell $cell bb $bb esc $esc left 0]
+}
+
+# A MiM array as wool_block::mim draws it, and the centres of the gaps
+# between its unit rows, where its met3 sheet holds no capacitor.
+proc wool_block::mimgaps {cell args} {
+    set b [wool_block::mim $cell {*}$args]
+    set p [dict merge {rows 4 dummy 1} [dict map {k v} $args {set k [string trimleft $k -]; set v}]]
+    set n [expr {[dict get $p rows] + 2 * [dict get $p dummy]}]
+    foreach e [dict get $b esc] {
+        if {[lindex $e 2] == 3} { set height [expr {[lindex $e 5] + 0.4}] }
+    }
+    set gy $wool::mim_gap_y
+    set unit [expr {($height - ($n - 1) * $gy) / $n}]
+    set gaps {}
+    for {set i 1} {$i < $n} {incr i} { lappend gaps [expr {$i * ($unit + $gy) - $gy / 2.0}] }
+    dict set b gaps $gaps
+    return $b
+}
+
+# Two columns of met1 rows about one band of met2 trunks, and a MiM array
+# over the left column.  GROUPS is a list of row lists; the rows of a group
+# stand together, bottom to top.  Each group goes to the lower column, the
+# left one only while its rows are no wider than the MiM leaves room for.
+# The left column is turned sideways, so that every row's pads face the
+# band, and each pad joins its net's trunk by met1.  MIM is a block of
+# wool_block::mim: its met3 bottom plate takes a via2 from its net's trunk in
+# a gap between two unit rows, and its met4 bar a via stack from the trunk
+# of the top plate, which stands under the bar.  The ports are pinned on
+# met2 at the trunks' tops, the PROBES labelled, and it is all ringed on vss.
+proc wool_block::twin {me groups mim ports probes {order {}}} {
+    set pitch $wool_block::pitch
+    set gap $wool_block::gap
+    set half [expr {$wool_block::wire / 2.0}]
+
+    # MIM PORTS: THE BAR'S CENTRE AND THE SHEET'S RIGHT EDGE
+    foreach e [dict get $mim esc] {
+        lassign $e kind net m x ylo yhi
+        if {$m == 4} { set top $net; set xbar $x; set ybar [list $ylo $yhi] } else { set bot $net }
+    }
+    lassign [dict get $mim bb] mx0 my0 mx1 my1
+    set mwidth [expr {$xbar - $mx0}]
+
+    # TRUNKS: THE BOTTOM PLATE'S FIRST, THE TOP PLATE'S TWO PITCHES ON
+    set places {}
+    set k 0
+    foreach g $groups {
+        foreach b $g {
+            foreach e [dict get $b esc] {
+                lassign $e kind net
+                if {$kind ne "left1"} { error "wool_block: [dict get $b cell] has a $kind escape; twin takes left1 pads only" }
+                if {![dict exists $places $net] || "r$k" ni [dict get $places $net]} { dict lappend places $net r$k }
+            }
+            incr k
+        }
+    }
+    dict lappend places $bot mim
+    dict lappend places $top mim
+    foreach p $ports {
+        if {![dict exists $places $p]} { error "wool_block: port $p of $me is reached by no row" }
+    }
+    set named [lsort [dict keys $places]]
+    set first [lmap n $order {expr {$n in $named ? $n : [continue]}}]
+    set trunks {}
+    foreach net [concat $first [lmap n $named {expr {$n in $first ? [continue] : $n}}]] {
+        if {$net in [list $bot $top]} continue
+        if {[llength [dict get $places $net]] > 1 || $net in $ports} { lappend trunks $net }
+    }
+    set trunks [concat [list $bot] [lrange $trunks 0 0] [list $top] [lrange $trunks 1 end]]
+
+    # COLUMNS: EACH GROUP TO THE LOWER ONE
+    set room [expr {$mwidth - 0.6 - 2 * $pitch - 0.1}]
+    foreach side {left right} { set col($side) {}; set height($side) 0; set width($side) 0 }
+    foreach g $groups {
+        set w 0
+        set h [expr {-$gap}]
+        foreach b $g {
+            lassign [dict get $b bb] x0 y0 x1 y1
+            set w [expr {max($w, $x1 - $x0)}]
+            set h [expr {$h + $y1 - $y0 + $gap}]
+        }
+        set side [expr {$height(left) <= $height(right) && $w <= $room ? "left" : "right"}]
+        lappend col($side) {*}$g
+        set height($side) [expr {$height($side) + $h + $gap}]
+        set width($side) [expr {max($width($side), $w)}]
+    }
+
+    puts "$me: columns [format %.1f $height(left)] and [format %.1f $height(right)] um tall, [format %.1f $width(left)] and [format %.1f $width(right)] um wide"
+
+    # HORIZONTAL PLAN: THE MIM'S LEFT EDGE OR THE LEFT COLUMN'S, AT 1 UM
+    set xb0 [expr {max($width(left), $mwidth - 0.6 - 2 * $pitch) + 1.0}]
+    set i 0
+    foreach net $trunks { set xt($net) [expr {$xb0 + 0.6 + $i * $pitch}]; incr i }
+    set xb1 [expr {$xb0 + 0.6 + ($i - 1) * $pitch + 0.6}]
+    set mdx [expr {$xt($top) - $xbar}]
+
+    # PLACEMENT, THE LEFT COLUMN TURNED; A RIGHT ROW MOVES UP UNTIL ITS
+    # WIRES CLEAR THE LEFT ONES
+    set wires {}
+    set Ytop 0
+    foreach side {left right} {
+        set y 1.0
+        foreach b $col($side) {
+            lassign [dict get $b bb] x0 y0 x1 y1
+            set pads {}
+            foreach e [dict get $b esc] {
+                lassign $e kind net ex0 ey0 ex1 ey1
+                if {![info exists xt($net)]} continue
+                lappend pads $net [expr {($ey0 + $ey1) / 2.0 - $y0}] $ex0 $ex1
+            }
+            while 1 {
+                set clash 0
+                foreach {net yc ex0 ex1} $pads {
+                    set yc [expr {$y + $yc}]
+                    if {$side eq "left"} {
+                        set span [list [expr {$xb0 - 0.5}] [expr {$xt($net) + 0.2}]]
+                    } else {
+                        set span [list [expr {$xt($net) - 0.2}] [expr {$xb1 + 0.5}]]
+                    }
+                    foreach {wn wy wa wb} $wires {
+                        if {$wn ne $net && abs($wy - $yc) < 0.55 && $wa < [lindex $span 1] + 0.15 && $wb > [lindex $span 0] - 0.15} {
+                            set clash 1
+                        }
+                    }
+                }
+                if {!$clash} break
+                set y [expr {$y + 0.1}]
+            }
+            set inst [string map [list ${me}_ {}] [dict get $b cell]]
+            set X [expr {$side eq "left" ? $xb0 - ($x1 - $x0) : $xb1}]
+            wool::setbox $X $y $X $y
+            getcell [dict get $b cell]
+            identify $inst
+            if {$side eq "left"} {
+                select cell $inst
+                sideways
+                select clear
+            }
+            wool::moveto $inst $X $y
+            foreach {net yc ex0 ex1} $pads {
+                set yc [expr {$y + $yc}]
+                if {$side eq "left"} {
+                    set xa [expr {$X + $x1 - $ex0 - 0.3}]
+                    set xb [expr {$xt($net) + 0.2}]
+                } else {
+                    set xa [expr {$xt($net) - 0.2}]
+                    set xb [expr {$X + $ex0 - $x0 + 0.3}]
+                }
+                wool::rect m1 $xa [expr {$yc - 0.2}] $xb [expr {$yc + 0.2}]
+                wool::rect via1 [expr {$xt($net) - 0.13}] [expr {$yc - 0.16}] [expr {$xt($net) + 0.13}] [expr {$yc + 0.16}]
+                lappend tpts($net) $yc
+                lappend wires $net $yc $xa $xb
+            }
+            set y [expr {$y + $y1 - $y0 + $gap}]
+        }
+        set Ytop [expr {max($Ytop, $y - $gap)}]
+    }
+
+    # MIM: BOTTOM EDGE AT 1 UM, ITS LEFT AT 1 UM OR MORE
+    set mdy [expr {1.0 - $my0}]
+    wool::setbox [expr {$mx0 + $mdx}] [expr {$my0 + $mdy}] [expr {$mx0 + $mdx}] [expr {$my0 + $mdy}]
+    getcell [dict get $mim cell]
+    identify [string map [list ${me}_ {}] [dict get $mim cell]]
+    select clear
+    wool::moveto [string map [list ${me}_ {}] [dict get $mim cell]] [expr {$mx0 + $mdx}] [expr {$my0 + $mdy}]
+    set Ytop [expr {max($Ytop, $my1 + $mdy)}]
+    # the bottom plate's via2 in the row gap nearest the trunk's middle
+    set ys $tpts($bot)
+    set want [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+    set best {}
+    foreach yg [dict get $mim gaps] {
+        set yg [expr {$yg + $mdy}]
+        if {$best eq {} || abs($yg - $want) < abs($best - $want)} { set best $yg }
+    }
+    wool::rect via2 [expr {$xt($bot) - 0.2}] [expr {$best - 0.2}] [expr {$xt($bot) + 0.2}] [expr {$best + 0.2}]
+    lappend tpts($bot) $best
+    # the top plate's stack under the bar, at the middle of the bar
+    set yb [expr {([lindex $ybar 0] + [lindex $ybar 1]) / 2.0 + $mdy}]
+    wool_block::stack 2 $xt($top) $yb
+    lappend tpts($top) $yb
+
+    # RING TIE, TRUNKS, PORTS AND PROBES
+    set yr [expr {-$wool_block::ring / 2.0}]
+    wool::rect via1 [expr {$xt(vss) - 0.13}] [expr {$yr - 0.16}] [expr {$xt(vss) + 0.13}] [expr {$yr + 0.16}]
+    lappend tpts(vss) $yr
+    foreach net $trunks {
+        set y0 [tcl::mathfunc::min {*}$tpts($net)]
+        set y1 [tcl::mathfunc::max {*}$tpts($net)]
+        if {$net in $ports && $y1 - $y0 < 1.0} { set y1 [expr {$y0 + 1.0}] }
+        wool::rect m2 [expr {$xt($net) - 0.2}] [expr {$y0 - 0.2}] [expr {$xt($net) + 0.2}] [expr {$y1 + 0.2}]
+        if {$net in $ports && $net ne "vss"} {
+            wool::pin $net metal2 [expr {$xt($net) - 0.2}] [expr {$y1 - 0.5}] [expr {$xt($net) + 0.2}] [expr {$y1 + 0.2}]
+        }
+        if {$net in $probes} {
+            set yl [expr {($y0 + $y1) / 2.0}]
+            wool::setbox [expr {$xt($net) - 0.2}] [expr {$yl - 0.2}] [expr {$xt($net) + 0.2}] [expr {$yl + 0.2}]
+            label $net c metal2
+        }
+    }
+    foreach net $probes {
+        if {![info exists xt($net)]} { puts "$me: probe $net has no trunk, so no label" }
+    }
+
+    set Xright [expr {$xb1 + $width(right) + 1.0}]
+    set Ytop [expr {$Ytop + 1.0}]
+    wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind p -net vss -width $wool_block::ring -label 1
+    puts "$me: left column [llength $col(left)] rows, right [llength $col(right)], [llength $trunks] trunks, [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
+}
