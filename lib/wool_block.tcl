@@ -1249,90 +1249,163 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
     }
     set trunks [concat [list $bot] [lrange $trunks 0 0] [list $top] [lrange $trunks 1 end]]
 
-    # COLUMNS: EACH GROUP TO THE LOWER ONE
+    # SHELVES: THE LEFT SIDE UP TO A HEIGHT, THE REST ON THE RIGHT, THE
+    # SPLIT AND THE RIGHT SIDE'S WIDTH THAT GIVE THE LEAST AREA
     set room [expr {$mwidth - 0.6 - 2 * $pitch - 0.1}]
-    foreach side {left right} { set col($side) {}; set height($side) 0; set width($side) 0 }
     foreach g $groups {
-        set w 0
-        set h [expr {-$gap}]
         foreach b $g {
-            lassign [dict get $b bb] x0 y0 x1 y1
-            set w [expr {max($w, $x1 - $x0)}]
-            set h [expr {$h + $y1 - $y0 + $gap}]
+            set n 0
+            foreach e [dict get $b esc] { if {[lindex $e 1] in $trunks} { incr n } }
+            dict set pads [dict get $b cell] $n
         }
-        set side [expr {$height(left) <= $height(right) && $w <= $room ? "left" : "right"}]
-        lappend col($side) {*}$g
-        set height($side) [expr {$height($side) + $h + $gap}]
-        set width($side) [expr {max($width($side), $w)}]
     }
+    set pool $groups
+    set band [expr {1.2 + ([llength $trunks] - 1) * $pitch}]
+    set xleft [expr {max($room, $mwidth - 0.6 - 2 * $pitch)}]
+    set best {}
+    for {set H [expr {$my1 - $my0}]} {$H < 400} {set H [expr {$H + 2.0}]} {
+        lassign [wool_block::shelve $pool $room $H $pads] left hl rest
+        if {[llength $rest] == 0} { set right {}; set hr 0; set wr 0 } else {
+            set wr [tcl::mathfunc::max {*}[lmap g $rest {lindex [wool_block::gsize $g] 0}]]
+            set right {}
+        }
+        for {set W $wr} {$W < $wr + 60.0 && [llength $rest]} {set W [expr {$W + 2.0}]} {
+            lassign [wool_block::shelve $rest $W {} $pads] sh hr -
+            set area [expr {($xleft + $band + $W + 3.0) * (max($hl, $hr, $my1 - $my0) + 2.0)}]
+            if {$best eq {} || $area < [lindex $best 0]} { set best [list $area $left $hl $sh $hr $W] }
+        }
+        if {[llength $rest] == 0} {
+            set area [expr {($xleft + $band + 3.0) * (max($hl, $my1 - $my0) + 2.0)}]
+            if {$best eq {} || $area < [lindex $best 0]} { set best [list $area $left $hl {} 0 0] }
+            break
+        }
+    }
+    lassign $best - shelf(left) height(left) shelf(right) height(right) width(right)
+    puts "$me: shelves [llength $shelf(left)] left and [llength $shelf(right)] right, [format %.1f $height(left)] and [format %.1f $height(right)] um tall"
 
-    puts "$me: columns [format %.1f $height(left)] and [format %.1f $height(right)] um tall, [format %.1f $width(left)] and [format %.1f $width(right)] um wide"
+    # TRUNKS BY SIDE: THE LEFT SIDE'S NETS, THE NETS OF BOTH, THE RIGHT
+    # SIDE'S, SO THAT A LEFT AND A RIGHT WIRE MEET ONLY ON A NET OF BOTH
+    foreach side {left right} {
+        set on($side) {}
+        foreach sh $shelf($side) {
+            foreach b [concat [lindex $sh 0] [lrange $sh 1 1]] {
+                if {$b eq {}} continue
+                foreach e [dict get $b esc] { lappend on($side) [lindex $e 1] }
+            }
+        }
+    }
+    lappend on(left) $bot $top
+    set rank {}
+    foreach net [lrange $trunks 3 end] {
+        set l [expr {$net in $on(left)}]
+        set r [expr {$net in $on(right)}]
+        lappend rank [list [expr {$l && !$r ? 0 : $l && $r ? 1 : 2}] $net]
+    }
+    set trunks [concat [lrange $trunks 0 2] [lmap p [lsort -integer -index 0 $rank] {lindex $p 1}]]
 
     # HORIZONTAL PLAN: THE MIM'S LEFT EDGE OR THE LEFT COLUMN'S, AT 1 UM
-    set xb0 [expr {max($width(left), $mwidth - 0.6 - 2 * $pitch) + 1.0}]
+    set xb0 [expr {$xleft + 1.0}]
     set i 0
     foreach net $trunks { set xt($net) [expr {$xb0 + 0.6 + $i * $pitch}]; incr i }
     set xb1 [expr {$xb0 + 0.6 + ($i - 1) * $pitch + 0.6}]
     set mdx [expr {$xt($top) - $xbar}]
 
-    # PLACEMENT, THE LEFT COLUMN TURNED; A RIGHT ROW MOVES UP UNTIL ITS
-    # WIRES CLEAR THE LEFT ONES
+    # PLACEMENT, THE LEFT SIDE TURNED; A SHELF MOVES UP UNTIL ITS WIRES
+    # CLEAR THOSE ALREADY DRAWN
     set wires {}
     set Ytop 0
-    foreach side {left right} {
+    foreach side {left right} sgn {-1 1} edge [list $xb0 $xb1] {
         set y 1.0
-        foreach b $col($side) {
-            lassign [dict get $b bb] x0 y0 x1 y1
-            set pads {}
-            foreach e [dict get $b esc] {
-                lassign $e kind net ex0 ey0 ex1 ey1
-                if {![info exists xt($net)]} continue
-                lappend pads $net [expr {($ey0 + $ey1) / 2.0 - $y0}] $ex0 $ex1
+        foreach sh $shelf($side) {
+            lassign $sh inner outer
+            # blocks {block u dy}, u from the band, dy above the shelf's foot
+            set n [expr {$outer eq {} ? 0 : [dict get $pads [dict get $outer cell]]}]
+            set ch [expr {$n ? 0.6 + ($n - 1) * $pitch + 0.8 : 0}]
+            set blocks {}
+            set dy $ch
+            set wi 0
+            foreach b $inner {
+                lassign [dict get $b bb] x0 y0 x1 y1
+                lappend blocks [list $b 0 $dy]
+                set dy [expr {$dy + $y1 - $y0 + $gap}]
+                set wi [expr {max($wi, $x1 - $x0)}]
+            }
+            set hs [expr {$dy - $gap}]
+            if {$outer ne {}} {
+                set uo [expr {$wi + $n * $pitch + 0.8}]
+                lappend blocks [list $outer $uo $ch]
+                lassign [dict get $outer bb] x0 y0 x1 y1
+                set hs [expr {max($hs, $ch + $y1 - $y0)}]
+            }
+            # wires {net y xa xb}, relative to the shelf's foot; vias and
+            # drops {x y0 y1} likewise
+            set plan {}
+            set drops {}
+            foreach blk $blocks {
+                lassign $blk b u dy
+                lassign [dict get $b bb] x0 y0 x1 y1
+                set k 0
+                foreach e [dict get $b esc] {
+                    lassign $e kind net ex0 ey0 ex1 ey1
+                    if {![info exists xt($net)]} continue
+                    set yc [expr {$dy + ($ey0 + $ey1) / 2.0 - $y0}]
+                    set xtip [expr {$edge + $sgn * ($u + $ex0 - $x0 + 0.3)}]
+                    if {$u == 0} {
+                        lappend plan [list $net $yc $xtip $xt($net)]
+                        continue
+                    }
+                    set xd [expr {$edge + $sgn * ($u - 0.7 - $k * $pitch)}]
+                    set yk [expr {0.6 + $k * $pitch}]
+                    lappend plan [list $net $yc $xtip $xd] [list $net $yk $xd $xt($net)]
+                    lappend drops [list $xd $yk $yc]
+                    incr k
+                }
             }
             while 1 {
                 set clash 0
-                foreach {net yc ex0 ex1} $pads {
+                foreach p $plan {
+                    lassign $p net yc xa xb
                     set yc [expr {$y + $yc}]
-                    if {$side eq "left"} {
-                        set span [list [expr {$xb0 - 0.5}] [expr {$xt($net) + 0.2}]]
-                    } else {
-                        set span [list [expr {$xt($net) - 0.2}] [expr {$xb1 + 0.5}]]
-                    }
+                    set a [expr {min($xa, $xb)}]
+                    set b [expr {max($xa, $xb)}]
                     foreach {wn wy wa wb} $wires {
-                        if {$wn ne $net && abs($wy - $yc) < 0.55 && $wa < [lindex $span 1] + 0.15 && $wb > [lindex $span 0] - 0.15} {
-                            set clash 1
-                        }
+                        if {$wn ne $net && abs($wy - $yc) < 0.55 && $wa < $b + 0.55 && $wb > $a - 0.55} { set clash 1; break }
                     }
+                    if {$clash} break
                 }
                 if {!$clash} break
                 set y [expr {$y + 0.1}]
             }
-            set inst [string map [list ${me}_ {}] [dict get $b cell]]
-            set X [expr {$side eq "left" ? $xb0 - ($x1 - $x0) : $xb1}]
-            wool::setbox $X $y $X $y
-            getcell [dict get $b cell]
-            identify $inst
-            if {$side eq "left"} {
-                select cell $inst
-                sideways
-                select clear
-            }
-            wool::moveto $inst $X $y
-            foreach {net yc ex0 ex1} $pads {
-                set yc [expr {$y + $yc}]
-                if {$side eq "left"} {
-                    set xa [expr {$X + $x1 - $ex0 - 0.3}]
-                    set xb [expr {$xt($net) + 0.2}]
-                } else {
-                    set xa [expr {$xt($net) - 0.2}]
-                    set xb [expr {$X + $ex0 - $x0 + 0.3}]
+            foreach blk $blocks {
+                lassign $blk b u dy
+                lassign [dict get $b bb] x0 y0 x1 y1
+                set inst [string map [list ${me}_ {}] [dict get $b cell]]
+                set X [expr {$sgn > 0 ? $edge + $u : $edge - $u - ($x1 - $x0)}]
+                set Y [expr {$y + $dy}]
+                wool::setbox $X $Y $X $Y
+                getcell [dict get $b cell]
+                identify $inst
+                if {$sgn < 0} {
+                    select cell $inst
+                    sideways
+                    select clear
                 }
-                wool::rect m1 $xa [expr {$yc - 0.2}] $xb [expr {$yc + 0.2}]
-                wool::rect via1 [expr {$xt($net) - 0.13}] [expr {$yc - 0.16}] [expr {$xt($net) + 0.13}] [expr {$yc + 0.16}]
-                lappend tpts($net) $yc
-                lappend wires $net $yc $xa $xb
+                wool::moveto $inst $X $Y
             }
-            set y [expr {$y + $y1 - $y0 + $gap}]
+            foreach p $plan {
+                lassign $p net yc xa xb
+                set yc [expr {$y + $yc}]
+                wool::rect m1 [expr {min($xa, $xb) - 0.2}] [expr {$yc - 0.2}] [expr {max($xa, $xb) + 0.2}] [expr {$yc + 0.2}]
+                wool::rect via1 [expr {$xb - 0.13}] [expr {$yc - 0.16}] [expr {$xb + 0.13}] [expr {$yc + 0.16}]
+                if {$xb == $xt($net)} { lappend tpts($net) $yc }
+                lappend wires $net $yc [expr {min($xa, $xb)}] [expr {max($xa, $xb)}]
+            }
+            foreach d $drops {
+                lassign $d xd ya yb
+                wool::rect m2 [expr {$xd - 0.15}] [expr {$y + $ya - 0.16}] [expr {$xd + 0.15}] [expr {$y + $yb + 0.16}]
+                wool::rect via1 [expr {$xd - 0.13}] [expr {$y + $ya - 0.16}] [expr {$xd + 0.13}] [expr {$y + $ya + 0.16}]
+            }
+            set y [expr {$y + $hs + $gap}]
         }
         set Ytop [expr {max($Ytop, $y - $gap)}]
     }
@@ -1383,7 +1456,83 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
     }
 
     set Xright [expr {$xb1 + $width(right) + 1.0}]
+    set Xright [expr {0.005 * ceil($Xright / 0.005)}]
+    set Ytop [expr {0.005 * ceil($Ytop / 0.005)}]
     set Ytop [expr {$Ytop + 1.0}]
     wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind p -net vss -width $wool_block::ring -label 1
-    puts "$me: left column [llength $col(left)] rows, right [llength $col(right)], [llength $trunks] trunks, [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
+    puts "$me: [llength $trunks] trunks, [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
+}
+
+# Width and height of a group, its rows stacked.
+proc wool_block::gsize {group} {
+    set w 0
+    set h [expr {-$wool_block::gap}]
+    foreach b $group {
+        lassign [dict get $b bb] x0 y0 x1 y1
+        set w [expr {max($w, $x1 - $x0)}]
+        set h [expr {$h + $y1 - $y0 + $wool_block::gap}]
+    }
+    return [list $w $h]
+}
+
+# Shelve GROUPS, widest first, on a side W um wide until it is H um tall
+# (no limit if H is empty).  A shelf is a stack of groups on the band and
+# at most one single-row group beyond it, the tallest that fits; PADS gives
+# each row's count of pads on trunks, which sets the gap for its drops.
+# Returns {shelves height rest}, each shelf {rows outer}.
+proc wool_block::shelve {pool W H pads} {
+    set gap $wool_block::gap
+    set pitch $wool_block::pitch
+    set pool [lmap p [lsort -real -decreasing -index 0 [lmap g $pool {list [lindex [wool_block::gsize $g] 0] $g}]] {lindex $p 1}]
+    set shelves {}
+    set height [expr {-$gap}]
+    set rest {}
+    while {[llength $pool]} {
+        set g [lindex $pool 0]
+        set pool [lrange $pool 1 end]
+        lassign [wool_block::gsize $g] w h
+        if {$w > $W || ($H ne {} && $height + $gap + $h > $H)} { lappend rest $g; continue }
+        set outer {}
+        set oh 0
+        foreach c $pool {
+            if {[llength $c] != 1} continue
+            lassign [wool_block::gsize $c] cw chh
+            set n [dict get $pads [dict get [lindex $c 0] cell]]
+            if {$w + $n * $pitch + 0.8 + $cw <= $W && $chh > $oh} { set outer $c; set oh $chh; set ow $cw; set on $n }
+        }
+        set rows $g
+        set added {}
+        set hs $h
+        set ch 0
+        if {$outer ne {}} {
+            set k [lsearch -exact $pool $outer]
+            set pool [lreplace $pool $k $k]
+            set ch [expr {$on ? 0.6 + ($on - 1) * $pitch + 0.8 : 0}]
+            set limit [expr {$W - $on * $pitch - 0.8 - $ow}]
+            set keep {}
+            foreach c $pool {
+                lassign [wool_block::gsize $c] cw chh
+                if {$cw <= $limit && $hs + $gap + $chh <= $oh} {
+                    lappend rows {*}$c
+                    lappend added $c
+                    set hs [expr {$hs + $gap + $chh}]
+                } else {
+                    lappend keep $c
+                }
+            }
+            set pool $keep
+            set outer [lindex $outer 0]
+        }
+        set hs [expr {$ch + max($hs, $oh)}]
+        if {$H ne {} && $height + $gap + $hs > $H} {
+            # the shelf came out too tall: its groups wait for the other side
+            lappend rest $g
+            if {$outer ne {}} { lappend rest [list $outer] }
+            lappend rest {*}$added
+            continue
+        }
+        lappend shelves [list $rows $outer]
+        set height [expr {$height + $gap + $hs}]
+    }
+    return [list $shelves [expr {max(0, $height)}] $rest]
 }
