@@ -1212,8 +1212,7 @@ proc wool_block::mimgaps {cell args} {
 proc wool_block::twin {me groups mim ports probes {order {}}} {
     set pitch $wool_block::pitch
     set gap $wool_block::gap
-    set half [expr {$wool_block::wire / 2.0}]
-
+    
     # MIM PORTS: THE BAR'S CENTRE AND THE SHEET'S RIGHT EDGE
     foreach e [dict get $mim esc] {
         lassign $e kind net m x ylo yhi
@@ -1257,58 +1256,72 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
             set n 0
             foreach e [dict get $b esc] { if {[lindex $e 1] in $trunks} { incr n } }
             dict set pads [dict get $b cell] $n
+            dict set nets [dict get $b cell] [lsort -unique [lmap e [dict get $b esc] {expr {[lindex $e 1] in $trunks ? [lindex $e 1] : [continue]}}]]
         }
     }
     set pool $groups
     set band [expr {1.2 + ([llength $trunks] - 1) * $pitch}]
     set xleft [expr {max($room, $mwidth - 0.6 - 2 * $pitch)}]
+    # Groups go widest first; the later tries shuffle that order a little,
+    # with a fixed seed, so that a narrow group can find a wider one's side.
     set best {}
-    for {set H [expr {$my1 - $my0}]} {$H < 400} {set H [expr {$H + 2.0}]} {
-        lassign [wool_block::shelve $pool $room $H $pads] left hl rest
-        if {[llength $rest] == 0} { set right {}; set hr 0; set wr 0 } else {
+    expr {srand(7)}
+    for {set t 0} {$t < 24} {incr t} {
+        set keyed [lmap g $groups {list [expr {[lindex [wool_block::gsize $g] 0] * ($t ? 0.6 + 0.8 * rand() : 1.0)}] $g}]
+        set pool [lmap p [lsort -real -decreasing -index 0 $keyed] {lindex $p 1}]
+        for {set H [expr {$my1 - $my0}]} {$H < 300} {set H [expr {$H + 3.0}]} {
+            lassign [wool_block::shelve $pool $room $H $pads] left hl rest
+            if {[llength $rest] == 0} {
+                set area [expr {($xleft + $band + 3.0) * (max($hl, $my1 - $my0) + 2.0)}]
+                if {$best eq {} || $area < [lindex $best 0]} { set best [list $area $left $hl {} 0 0] }
+                break
+            }
             set wr [tcl::mathfunc::max {*}[lmap g $rest {lindex [wool_block::gsize $g] 0}]]
-            set right {}
-        }
-        for {set W $wr} {$W < $wr + 60.0 && [llength $rest]} {set W [expr {$W + 2.0}]} {
-            lassign [wool_block::shelve $rest $W {} $pads] sh hr -
-            set area [expr {($xleft + $band + $W + 3.0) * (max($hl, $hr, $my1 - $my0) + 2.0)}]
-            if {$best eq {} || $area < [lindex $best 0]} { set best [list $area $left $hl $sh $hr $W] }
-        }
-        if {[llength $rest] == 0} {
-            set area [expr {($xleft + $band + 3.0) * (max($hl, $my1 - $my0) + 2.0)}]
-            if {$best eq {} || $area < [lindex $best 0]} { set best [list $area $left $hl {} 0 0] }
-            break
+            # each net of both sides takes a second trunk
+            set lnets [list $bot $top]
+            foreach sh $left { foreach b [concat {*}$sh] { lappend lnets {*}[dict get $nets [dict get $b cell]] } }
+            set rnets {}
+            foreach g $rest { foreach b $g { lappend rnets {*}[dict get $nets [dict get $b cell]] } }
+            set shared [llength [lmap n [lsort -unique $rnets] {expr {$n in $lnets ? $n : [continue]}}]]
+            set wide [expr {$band + $shared * $pitch}]
+            for {set W $wr} {$W < $wr + 45.0} {set W [expr {$W + 3.0}]} {
+                lassign [wool_block::shelve $rest $W {} $pads] sh hr -
+                set area [expr {($xleft + $wide + $W + 3.0) * (max($hl, $hr, $my1 - $my0) + 2.0)}]
+                if {$best eq {} || $area < [lindex $best 0]} { set best [list $area $left $hl $sh $hr $W] }
+            }
         }
     }
     lassign $best - shelf(left) height(left) shelf(right) height(right) width(right)
     puts "$me: shelves [llength $shelf(left)] left and [llength $shelf(right)] right, [format %.1f $height(left)] and [format %.1f $height(right)] um tall"
 
-    # TRUNKS BY SIDE: THE LEFT SIDE'S NETS, THE NETS OF BOTH, THE RIGHT
-    # SIDE'S, SO THAT A LEFT AND A RIGHT WIRE MEET ONLY ON A NET OF BOTH
+    # TRUNKS BY SIDE: EACH SIDE'S NETS ON ITS OWN HALF OF THE BAND, SO THAT
+    # NO LEFT WIRE MEETS A RIGHT ONE; A NET OF BOTH SIDES HAS A TRUNK IN EACH
+    # HALF AND A MET1 BRIDGE BETWEEN THEM
     foreach side {left right} {
         set on($side) {}
         foreach sh $shelf($side) {
-            foreach b [concat [lindex $sh 0] [lrange $sh 1 1]] {
-                if {$b eq {}} continue
+            foreach b [concat {*}$sh] {
                 foreach e [dict get $b esc] { lappend on($side) [lindex $e 1] }
             }
         }
     }
     lappend on(left) $bot $top
-    set rank {}
-    foreach net [lrange $trunks 3 end] {
-        set l [expr {$net in $on(left)}]
-        set r [expr {$net in $on(right)}]
-        lappend rank [list [expr {$l && !$r ? 0 : $l && $r ? 1 : 2}] $net]
-    }
-    set trunks [concat [lrange $trunks 0 2] [lmap p [lsort -integer -index 0 $rank] {lindex $p 1}]]
+    set rest [lrange $trunks 3 end]
+    set lonly [lmap n $rest {expr {$n in $on(left) && $n ni $on(right) ? $n : [continue]}}]
+    set both [lmap n $trunks {expr {$n in $on(left) && $n in $on(right) ? $n : [continue]}}]
+    set ronly [lmap n $rest {expr {$n ni $on(left) ? $n : [continue]}}]
+    set fill [concat $lonly [lmap n $both {expr {$n in [list $bot $top] ? [continue] : $n}}]]
+    set part(left) [concat [list $bot] [lrange $fill 0 0] [list $top] [lrange $fill 1 end]]
+    set part(right) [concat $both $ronly]
 
     # HORIZONTAL PLAN: THE MIM'S LEFT EDGE OR THE LEFT COLUMN'S, AT 1 UM
     set xb0 [expr {$xleft + 1.0}]
     set i 0
-    foreach net $trunks { set xt($net) [expr {$xb0 + 0.6 + $i * $pitch}]; incr i }
+    foreach side {left right} {
+        foreach net $part($side) { set xs($side,$net) [expr {$xb0 + 0.6 + $i * $pitch}]; incr i }
+    }
     set xb1 [expr {$xb0 + 0.6 + ($i - 1) * $pitch + 0.6}]
-    set mdx [expr {$xt($top) - $xbar}]
+    set mdx [expr {$xs(left,$top) - $xbar}]
 
     # PLACEMENT, THE LEFT SIDE TURNED; A SHELF MOVES UP UNTIL ITS WIRES
     # CLEAR THOSE ALREADY DRAWN
@@ -1317,9 +1330,15 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
     foreach side {left right} sgn {-1 1} edge [list $xb0 $xb1] {
         set y 1.0
         foreach sh $shelf($side) {
-            lassign $sh inner outer
+            lassign $sh inner outers
             # blocks {block u dy}, u from the band, dy above the shelf's foot
-            set n [expr {$outer eq {} ? 0 : [dict get $pads [dict get $outer cell]]}]
+            set n 0
+            set wo 0
+            foreach b $outers {
+                incr n [dict get $pads [dict get $b cell]]
+                lassign [dict get $b bb] x0 y0 x1 y1
+                set wo [expr {max($wo, $x1 - $x0)}]
+            }
             set ch [expr {$n ? 0.6 + ($n - 1) * $pitch + 0.8 : 0}]
             set blocks {}
             set dy $ch
@@ -1331,32 +1350,34 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
                 set wi [expr {max($wi, $x1 - $x0)}]
             }
             set hs [expr {$dy - $gap}]
-            if {$outer ne {}} {
-                set uo [expr {$wi + $n * $pitch + 0.8}]
-                lappend blocks [list $outer $uo $ch]
-                lassign [dict get $outer bb] x0 y0 x1 y1
-                set hs [expr {max($hs, $ch + $y1 - $y0)}]
+            set uo [expr {$wi + $n * $pitch + 0.8}]
+            set dy $ch
+            foreach b $outers {
+                lassign [dict get $b bb] x0 y0 x1 y1
+                lappend blocks [list $b $uo $dy]
+                set dy [expr {$dy + $y1 - $y0 + $gap}]
             }
+            set hs [expr {max($hs, $dy - $gap)}]
             # wires {net y xa xb}, relative to the shelf's foot; vias and
             # drops {x y0 y1} likewise
             set plan {}
             set drops {}
+            set k 0
             foreach blk $blocks {
                 lassign $blk b u dy
                 lassign [dict get $b bb] x0 y0 x1 y1
-                set k 0
                 foreach e [dict get $b esc] {
                     lassign $e kind net ex0 ey0 ex1 ey1
-                    if {![info exists xt($net)]} continue
+                    if {![info exists xs($side,$net)]} continue
                     set yc [expr {$dy + ($ey0 + $ey1) / 2.0 - $y0}]
                     set xtip [expr {$edge + $sgn * ($u + $ex0 - $x0 + 0.3)}]
                     if {$u == 0} {
-                        lappend plan [list $net $yc $xtip $xt($net)]
+                        lappend plan [list $net $yc $xtip $xs($side,$net)]
                         continue
                     }
                     set xd [expr {$edge + $sgn * ($u - 0.7 - $k * $pitch)}]
                     set yk [expr {0.6 + $k * $pitch}]
-                    lappend plan [list $net $yc $xtip $xd] [list $net $yk $xd $xt($net)]
+                    lappend plan [list $net $yc $xtip $xd] [list $net $yk $xd $xs($side,$net)]
                     lappend drops [list $xd $yk $yc]
                     incr k
                 }
@@ -1397,7 +1418,7 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
                 set yc [expr {$y + $yc}]
                 wool::rect m1 [expr {min($xa, $xb) - 0.2}] [expr {$yc - 0.2}] [expr {max($xa, $xb) + 0.2}] [expr {$yc + 0.2}]
                 wool::rect via1 [expr {$xb - 0.13}] [expr {$yc - 0.16}] [expr {$xb + 0.13}] [expr {$yc + 0.16}]
-                if {$xb == $xt($net)} { lappend tpts($net) $yc }
+                if {$xb == $xs($side,$net)} { lappend tpts($side,$net) $yc }
                 lappend wires $net $yc [expr {min($xa, $xb)}] [expr {max($xa, $xb)}]
             }
             foreach d $drops {
@@ -1419,40 +1440,73 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
     wool::moveto [string map [list ${me}_ {}] [dict get $mim cell]] [expr {$mx0 + $mdx}] [expr {$my0 + $mdy}]
     set Ytop [expr {max($Ytop, $my1 + $mdy)}]
     # the bottom plate's via2 in the row gap nearest the trunk's middle
-    set ys $tpts($bot)
+    set ys $tpts(left,$bot)
     set want [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
     set best {}
     foreach yg [dict get $mim gaps] {
         set yg [expr {$yg + $mdy}]
         if {$best eq {} || abs($yg - $want) < abs($best - $want)} { set best $yg }
     }
-    wool::rect via2 [expr {$xt($bot) - 0.2}] [expr {$best - 0.2}] [expr {$xt($bot) + 0.2}] [expr {$best + 0.2}]
-    lappend tpts($bot) $best
+    wool::rect via2 [expr {$xs(left,$bot) - 0.2}] [expr {$best - 0.2}] [expr {$xs(left,$bot) + 0.2}] [expr {$best + 0.2}]
+    lappend tpts(left,$bot) $best
     # the top plate's stack under the bar, at the middle of the bar
     set yb [expr {([lindex $ybar 0] + [lindex $ybar 1]) / 2.0 + $mdy}]
-    wool_block::stack 2 $xt($top) $yb
-    lappend tpts($top) $yb
+    wool_block::stack 2 $xs(left,$top) $yb
+    lappend tpts(left,$top) $yb
+
+    # BRIDGES, EACH AT THE FREE HEIGHT NEAREST THE MIDDLE OF ITS NET
+    foreach net $both {
+        set xa $xs(left,$net)
+        set xb $xs(right,$net)
+        set ys [concat $tpts(left,$net) $tpts(right,$net)]
+        set mid [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+        set yb {}
+        for {set k 0} {$k < 4000} {incr k} {
+            set yc [expr {0.005 * round(($mid + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.1) / 0.005)}]
+            if {$yc < 1.0} continue
+            set clash 0
+            foreach {wn wy wa wb} $wires {
+                if {$wn ne $net && abs($wy - $yc) < 0.55 && $wa < $xb + 0.55 && $wb > $xa - 0.55} { set clash 1; break }
+            }
+            if {!$clash} { set yb $yc; break }
+        }
+        if {$yb eq {}} { error "wool_block: no free height for the bridge of $net" }
+        wool::rect m1 [expr {$xa - 0.2}] [expr {$yb - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}]
+        foreach x [list $xa $xb] {
+            wool::rect via1 [expr {$x - 0.13}] [expr {$yb - 0.16}] [expr {$x + 0.13}] [expr {$yb + 0.16}]
+        }
+        lappend tpts(left,$net) $yb
+        lappend tpts(right,$net) $yb
+        lappend wires $net $yb $xa $xb
+    }
 
     # RING TIE, TRUNKS, PORTS AND PROBES
     set yr [expr {-$wool_block::ring / 2.0}]
-    wool::rect via1 [expr {$xt(vss) - 0.13}] [expr {$yr - 0.16}] [expr {$xt(vss) + 0.13}] [expr {$yr + 0.16}]
-    lappend tpts(vss) $yr
-    foreach net $trunks {
-        set y0 [tcl::mathfunc::min {*}$tpts($net)]
-        set y1 [tcl::mathfunc::max {*}$tpts($net)]
-        if {$net in $ports && $y1 - $y0 < 1.0} { set y1 [expr {$y0 + 1.0}] }
-        wool::rect m2 [expr {$xt($net) - 0.2}] [expr {$y0 - 0.2}] [expr {$xt($net) + 0.2}] [expr {$y1 + 0.2}]
-        if {$net in $ports && $net ne "vss"} {
-            wool::pin $net metal2 [expr {$xt($net) - 0.2}] [expr {$y1 - 0.5}] [expr {$xt($net) + 0.2}] [expr {$y1 + 0.2}]
-        }
-        if {$net in $probes} {
-            set yl [expr {($y0 + $y1) / 2.0}]
-            wool::setbox [expr {$xt($net) - 0.2}] [expr {$yl - 0.2}] [expr {$xt($net) + 0.2}] [expr {$yl + 0.2}]
-            label $net c metal2
+    set vs [expr {[info exists xs(left,vss)] ? "left" : "right"}]
+    wool::rect via1 [expr {$xs($vs,vss) - 0.13}] [expr {$yr - 0.16}] [expr {$xs($vs,vss) + 0.13}] [expr {$yr + 0.16}]
+    lappend tpts($vs,vss) $yr
+    set labelled {}
+    foreach side {left right} {
+        foreach net $part($side) {
+            set x $xs($side,$net)
+            set y0 [tcl::mathfunc::min {*}$tpts($side,$net)]
+            set y1 [tcl::mathfunc::max {*}$tpts($side,$net)]
+            if {$net in $ports && $y1 - $y0 < 1.0} { set y1 [expr {$y0 + 1.0}] }
+            wool::rect m2 [expr {$x - 0.2}] [expr {$y0 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]
+            if {$net in $labelled} continue
+            lappend labelled $net
+            if {$net in $ports && $net ne "vss"} {
+                wool::pin $net metal2 [expr {$x - 0.2}] [expr {$y1 - 0.5}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]
+            }
+            if {$net in $probes} {
+                set yl [expr {($y0 + $y1) / 2.0}]
+                wool::setbox [expr {$x - 0.2}] [expr {$yl - 0.2}] [expr {$x + 0.2}] [expr {$yl + 0.2}]
+                label $net c metal2
+            }
         }
     }
     foreach net $probes {
-        if {![info exists xt($net)]} { puts "$me: probe $net has no trunk, so no label" }
+        if {$net ni $labelled} { puts "$me: probe $net has no trunk, so no label" }
     }
 
     set Xright [expr {$xb1 + $width(right) + 1.0}]
@@ -1460,7 +1514,7 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
     set Ytop [expr {0.005 * ceil($Ytop / 0.005)}]
     set Ytop [expr {$Ytop + 1.0}]
     wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind p -net vss -width $wool_block::ring -label 1
-    puts "$me: [llength $trunks] trunks, [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
+    puts "$me: [llength $trunks] nets on trunks, [llength $both] of both sides, [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
 }
 
 # Width and height of a group, its rows stacked.
@@ -1477,13 +1531,12 @@ proc wool_block::gsize {group} {
 
 # Shelve GROUPS, widest first, on a side W um wide until it is H um tall
 # (no limit if H is empty).  A shelf is a stack of groups on the band and
-# at most one single-row group beyond it, the tallest that fits; PADS gives
+# a stack of single-row groups beyond it, the tallest that fits first; PADS gives
 # each row's count of pads on trunks, which sets the gap for its drops.
 # Returns {shelves height rest}, each shelf {rows outer}.
 proc wool_block::shelve {pool W H pads} {
     set gap $wool_block::gap
     set pitch $wool_block::pitch
-    set pool [lmap p [lsort -real -decreasing -index 0 [lmap g $pool {list [lindex [wool_block::gsize $g] 0] $g}]] {lindex $p 1}]
     set shelves {}
     set height [expr {-$gap}]
     set rest {}
@@ -1492,6 +1545,8 @@ proc wool_block::shelve {pool W H pads} {
         set pool [lrange $pool 1 end]
         lassign [wool_block::gsize $g] w h
         if {$w > $W || ($H ne {} && $height + $gap + $h > $H)} { lappend rest $g; continue }
+        # beyond it: the tallest single row that fits, then more stacked on
+        # it up to the taller of the two
         set outer {}
         set oh 0
         foreach c $pool {
@@ -1504,9 +1559,28 @@ proc wool_block::shelve {pool W H pads} {
         set added {}
         set hs $h
         set ch 0
+        set outers {}
         if {$outer ne {}} {
             set k [lsearch -exact $pool $outer]
             set pool [lreplace $pool $k $k]
+            lappend outers [lindex $outer 0]
+            set cap [expr {max($h, $oh)}]
+            set keep {}
+            foreach c $pool {
+                if {[llength $c] == 1} {
+                    lassign [wool_block::gsize $c] cw chh
+                    set n [dict get $pads [dict get [lindex $c 0] cell]]
+                    if {$w + ($on + $n) * $pitch + 0.8 + max($ow, $cw) <= $W && $oh + $gap + $chh <= $cap} {
+                        lappend outers [lindex $c 0]
+                        set oh [expr {$oh + $gap + $chh}]
+                        set ow [expr {max($ow, $cw)}]
+                        incr on $n
+                        continue
+                    }
+                }
+                lappend keep $c
+            }
+            set pool $keep
             set ch [expr {$on ? 0.6 + ($on - 1) * $pitch + 0.8 : 0}]
             set limit [expr {$W - $on * $pitch - 0.8 - $ow}]
             set keep {}
@@ -1521,17 +1595,14 @@ proc wool_block::shelve {pool W H pads} {
                 }
             }
             set pool $keep
-            set outer [lindex $outer 0]
         }
         set hs [expr {$ch + max($hs, $oh)}]
         if {$H ne {} && $height + $gap + $hs > $H} {
             # the shelf came out too tall: its groups wait for the other side
-            lappend rest $g
-            if {$outer ne {}} { lappend rest [list $outer] }
-            lappend rest {*}$added
+            lappend rest $g {*}[lmap b $outers {list $b}] {*}$added
             continue
         }
-        lappend shelves [list $rows $outer]
+        lappend shelves [list $rows $outers]
         set height [expr {$height + $gap + $hs}]
     }
     return [list $shelves [expr {max(0, $height)}] $rest]
