@@ -1390,7 +1390,7 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
                     set a [expr {min($xa, $xb)}]
                     set b [expr {max($xa, $xb)}]
                     foreach {wn wy wa wb} $wires {
-                        if {$wn ne $net && abs($wy - $yc) < 0.55 && $wa < $b + 0.55 && $wb > $a - 0.55} { set clash 1; break }
+                        if {[wool_block::near $wn $wy $wa $wb $net $yc $a $b]} { set clash 1; break }
                     }
                     if {$clash} break
                 }
@@ -1466,7 +1466,7 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
             if {$yc < 1.0} continue
             set clash 0
             foreach {wn wy wa wb} $wires {
-                if {$wn ne $net && abs($wy - $yc) < 0.55 && $wa < $xb + 0.55 && $wb > $xa - 0.55} { set clash 1; break }
+                if {[wool_block::near $wn $wy $wa $wb $net $yc $xa $xb]} { set clash 1; break }
             }
             if {!$clash} { set yb $yc; break }
         }
@@ -1515,6 +1515,15 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
     set Ytop [expr {$Ytop + 1.0}]
     wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind p -net vss -width $wool_block::ring -label 1
     puts "$me: [llength $trunks] nets on trunks, [llength $both] of both sides, [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
+}
+
+# Whether two met1 wires of the band, each 0.4 um wide from xa to xb at y,
+# stand too close: wires of one net may overlap, but not nearly touch.
+proc wool_block::near {net1 y1 xa1 xb1 net2 y2 xa2 xb2} {
+    if {$xa1 >= $xb2 + 0.55 || $xb1 <= $xa2 - 0.55} { return 0 }
+    set dy [expr {abs($y1 - $y2)}]
+    if {$net1 eq $net2} { return [expr {$dy > 0.4 && $dy < 0.55}] }
+    return [expr {$dy < 0.55}]
 }
 
 # Width and height of a group, its rows stacked.
