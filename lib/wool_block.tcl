@@ -8,6 +8,7 @@ namespace eval wool_block {
     variable pad   0.50              ;# their metal pads
     variable gap   2.0               ;# between blocks
     variable ring  0.47
+    variable trunk 0.5               ;# met2 trunks of wool_block::twin
 }
 
 # ---- drawing helpers ---------------------------------------------------------
@@ -1260,7 +1261,7 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
         }
     }
     set pool $groups
-    set band [expr {1.2 + ([llength $trunks] - 1) * $pitch}]
+    set band [expr {1.2 + ([llength $trunks] - 1) * $wool_block::trunk}]
     set xleft [expr {max($room, $mwidth - 0.6 - 2 * $pitch)}]
     # Groups go widest first; the later tries shuffle that order a little,
     # with a fixed seed, so that a narrow group can find a wider one's side.
@@ -1277,13 +1278,13 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
                 break
             }
             set wr [tcl::mathfunc::max {*}[lmap g $rest {lindex [wool_block::gsize $g] 0}]]
-            # each net of both sides takes a second trunk
+            # about half the nets of both sides take a second trunk
             set lnets [list $bot $top]
             foreach sh $left { foreach b [concat {*}$sh] { lappend lnets {*}[dict get $nets [dict get $b cell]] } }
             set rnets {}
             foreach g $rest { foreach b $g { lappend rnets {*}[dict get $nets [dict get $b cell]] } }
             set shared [llength [lmap n [lsort -unique $rnets] {expr {$n in $lnets ? $n : [continue]}}]]
-            set wide [expr {$band + $shared * $pitch}]
+            set wide [expr {$band + $shared * $wool_block::trunk / 2.0}]
             for {set W $wr} {$W < $wr + 45.0} {set W [expr {$W + 3.0}]} {
                 lassign [wool_block::shelve $rest $W {} $pads] sh hr -
                 set area [expr {($xleft + $wide + $W + 3.0) * (max($hl, $hr, $my1 - $my0) + 2.0)}]
@@ -1294,51 +1295,20 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
     lassign $best - shelf(left) height(left) shelf(right) height(right) width(right)
     puts "$me: shelves [llength $shelf(left)] left and [llength $shelf(right)] right, [format %.1f $height(left)] and [format %.1f $height(right)] um tall"
 
-    # TRUNKS BY SIDE: EACH SIDE'S NETS ON ITS OWN HALF OF THE BAND, SO THAT
-    # NO LEFT WIRE MEETS A RIGHT ONE; A NET OF BOTH SIDES HAS A TRUNK IN EACH
-    # HALF AND A MET1 BRIDGE BETWEEN THEM
-    foreach side {left right} {
-        set on($side) {}
-        foreach sh $shelf($side) {
-            foreach b [concat {*}$sh] {
-                foreach e [dict get $b esc] { lappend on($side) [lindex $e 1] }
-            }
-        }
-    }
-    lappend on(left) $bot $top
-    set rest [lrange $trunks 3 end]
-    set lonly [lmap n $rest {expr {$n in $on(left) && $n ni $on(right) ? $n : [continue]}}]
-    set both [lmap n $trunks {expr {$n in $on(left) && $n in $on(right) ? $n : [continue]}}]
-    set ronly [lmap n $rest {expr {$n ni $on(left) ? $n : [continue]}}]
-    set fill [concat $lonly [lmap n $both {expr {$n in [list $bot $top] ? [continue] : $n}}]]
-    set part(left) [concat [list $bot] [lrange $fill 0 0] [list $top] [lrange $fill 1 end]]
-    set part(right) [concat $both $ronly]
-
-    # HORIZONTAL PLAN: THE MIM'S LEFT EDGE OR THE LEFT COLUMN'S, AT 1 UM
-    set xb0 [expr {$xleft + 1.0}]
-    set i 0
-    foreach side {left right} {
-        foreach net $part($side) { set xs($side,$net) [expr {$xb0 + 0.6 + $i * $pitch}]; incr i }
-    }
-    set xb1 [expr {$xb0 + 0.6 + ($i - 1) * $pitch + 0.6}]
-    set mdx [expr {$xs(left,$top) - $xbar}]
-
-    # PLACEMENT, THE LEFT SIDE TURNED; A SHELF MOVES UP UNTIL ITS WIRES
-    # CLEAR THOSE ALREADY DRAWN
-    set wires {}
+    # SHELVES TO BLOCKS AND WIRES.  x is kept as u, the distance from the
+    # band's edge on the block's side; a wire is {net y u} to its trunk, or
+    # a stub {net y u0 u1} to a drop, and a drop {u y0 y1} on met2.
     set Ytop 0
-    foreach side {left right} sgn {-1 1} edge [list $xb0 $xb1] {
+    foreach side {left right} {
         set y 1.0
+        set place($side) {}
+        set plan($side) {}
+        set stubs($side) {}
+        set drops($side) {}
         foreach sh $shelf($side) {
             lassign $sh inner outers
-            # blocks {block u dy}, u from the band, dy above the shelf's foot
             set n 0
-            set wo 0
-            foreach b $outers {
-                incr n [dict get $pads [dict get $b cell]]
-                lassign [dict get $b bb] x0 y0 x1 y1
-                set wo [expr {max($wo, $x1 - $x0)}]
-            }
+            foreach b $outers { incr n [dict get $pads [dict get $b cell]] }
             set ch [expr {$n ? 0.6 + ($n - 1) * $pitch + 0.8 : 0}]
             set blocks {}
             set dy $ch
@@ -1353,160 +1323,197 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
             set uo [expr {$wi + $n * $pitch + 0.8}]
             set dy $ch
             foreach b $outers {
-                lassign [dict get $b bb] x0 y0 x1 y1
                 lappend blocks [list $b $uo $dy]
+                lassign [dict get $b bb] x0 y0 x1 y1
                 set dy [expr {$dy + $y1 - $y0 + $gap}]
             }
             set hs [expr {max($hs, $dy - $gap)}]
-            # wires {net y xa xb}, relative to the shelf's foot; vias and
-            # drops {x y0 y1} likewise
-            set plan {}
-            set drops {}
             set k 0
             foreach blk $blocks {
                 lassign $blk b u dy
                 lassign [dict get $b bb] x0 y0 x1 y1
+                lappend place($side) [list $b $u [expr {$y + $dy}]]
                 foreach e [dict get $b esc] {
                     lassign $e kind net ex0 ey0 ex1 ey1
-                    if {![info exists xs($side,$net)]} continue
-                    set yc [expr {$dy + ($ey0 + $ey1) / 2.0 - $y0}]
-                    set xtip [expr {$edge + $sgn * ($u + $ex0 - $x0 + 0.3)}]
+                    if {$net ni $trunks} continue
+                    set yc [expr {$y + $dy + ($ey0 + $ey1) / 2.0 - $y0}]
+                    set tip [expr {$u + $ex0 - $x0 + 0.3}]
                     if {$u == 0} {
-                        lappend plan [list $net $yc $xtip $xs($side,$net)]
+                        lappend plan($side) [list $net $yc $tip]
                         continue
                     }
-                    set xd [expr {$edge + $sgn * ($u - 0.7 - $k * $pitch)}]
-                    set yk [expr {0.6 + $k * $pitch}]
-                    lappend plan [list $net $yc $xtip $xd] [list $net $yk $xd $xs($side,$net)]
-                    lappend drops [list $xd $yk $yc]
+                    set ud [expr {$u - 0.7 - $k * $pitch}]
+                    set yk [expr {$y + 0.6 + $k * $pitch}]
+                    lappend stubs($side) [list $net $yc $tip $ud]
+                    lappend plan($side) [list $net $yk $ud]
+                    lappend drops($side) [list $ud $yk $yc]
                     incr k
                 }
-            }
-            while 1 {
-                set clash 0
-                foreach p $plan {
-                    lassign $p net yc xa xb
-                    set yc [expr {$y + $yc}]
-                    set a [expr {min($xa, $xb)}]
-                    set b [expr {max($xa, $xb)}]
-                    foreach {wn wy wa wb} $wires {
-                        if {[wool_block::near $wn $wy $wa $wb $net $yc $a $b]} { set clash 1; break }
-                    }
-                    if {$clash} break
-                }
-                if {!$clash} break
-                set y [expr {$y + 0.1}]
-            }
-            foreach blk $blocks {
-                lassign $blk b u dy
-                lassign [dict get $b bb] x0 y0 x1 y1
-                set inst [string map [list ${me}_ {}] [dict get $b cell]]
-                set X [expr {$sgn > 0 ? $edge + $u : $edge - $u - ($x1 - $x0)}]
-                set Y [expr {$y + $dy}]
-                wool::setbox $X $Y $X $Y
-                getcell [dict get $b cell]
-                identify $inst
-                if {$sgn < 0} {
-                    select cell $inst
-                    sideways
-                    select clear
-                }
-                wool::moveto $inst $X $Y
-            }
-            foreach p $plan {
-                lassign $p net yc xa xb
-                set yc [expr {$y + $yc}]
-                wool::rect m1 [expr {min($xa, $xb) - 0.2}] [expr {$yc - 0.2}] [expr {max($xa, $xb) + 0.2}] [expr {$yc + 0.2}]
-                wool::rect via1 [expr {$xb - 0.13}] [expr {$yc - 0.16}] [expr {$xb + 0.13}] [expr {$yc + 0.16}]
-                if {$xb == $xs($side,$net)} { lappend tpts($side,$net) $yc }
-                lappend wires $net $yc [expr {min($xa, $xb)}] [expr {max($xa, $xb)}]
-            }
-            foreach d $drops {
-                lassign $d xd ya yb
-                wool::rect m2 [expr {$xd - 0.15}] [expr {$y + $ya - 0.16}] [expr {$xd + 0.15}] [expr {$y + $yb + 0.16}]
-                wool::rect via1 [expr {$xd - 0.13}] [expr {$y + $ya - 0.16}] [expr {$xd + 0.13}] [expr {$y + $ya + 0.16}]
             }
             set y [expr {$y + $hs + $gap}]
         }
         set Ytop [expr {max($Ytop, $y - $gap)}]
     }
 
+    # TRUNKS: THE LEFT SIDE'S NETS, THE NETS OF BOTH, THE RIGHT SIDE'S, SO
+    # THAT A LEFT AND A RIGHT WIRE MEET ONLY ON A NET OF BOTH.  A RIGHT WIRE
+    # THAT WOULD MEET A LEFT ONE GOES TO A COPY OF ITS TRUNK AT THE RIGHT,
+    # WHICH A MET1 BRIDGE JOINS TO THE NET'S TRUNK.
+    foreach side {left right} { set on($side) [lsort -unique [lmap w $plan($side) {lindex $w 0}]] }
+    lappend on(left) $bot $top
+    set rest [concat [lrange $trunks 1 1] [lrange $trunks 3 end]]
+    set lonly [lmap n $rest {expr {$n in $on(left) && $n ni $on(right) ? $n : [continue]}}]
+    set both [lmap n $rest {expr {$n in $on(left) && $n in $on(right) ? $n : [continue]}}]
+    set ronly [lmap n $rest {expr {$n ni $on(left) ? $n : [continue]}}]
+    set fill [concat $lonly $both]
+    set order [concat [list $bot] [lrange $fill 0 0] [list $top] [lrange $fill 1 end] $ronly]
+    set tp $wool_block::trunk
+    set xb0 [expr {$xleft + 1.0}]
+    set i 0
+    foreach net $order { set xs($net) [expr {$xb0 + 0.6 + $i * $tp}]; incr i }
+    set mdx [expr {$xs($top) - $xbar}]
+
+    set wires {}
+    foreach w $plan(left) {
+        lassign $w net yc u
+        lappend wires [list $net [expr {$xb0 - $u - 0.2}] [expr {$yc - 0.2}] [expr {$xs($net) + 0.2}] [expr {$yc + 0.2}]]
+    }
+    set copies {}
+    set route {}
+    foreach w $plan(right) {
+        lassign $w net yc u
+        set r [list $net [expr {$xs($net) - 0.2}] [expr {$yc - 0.2}] 1e9 [expr {$yc + 0.2}]]
+        set to $net
+        foreach v $wires {
+            if {[wool_block::near $v $r]} {
+                set to ${net}+
+                if {$net ni $copies} { lappend copies $net }
+                break
+            }
+        }
+        lappend route $to
+    }
+    foreach net $copies { set xs(${net}+) [expr {$xb0 + 0.6 + $i * $tp}]; incr i }
+    set xb1 [expr {$xb0 + 0.6 + ($i - 1) * $tp + 0.6}]
+    foreach w $plan(right) to $route {
+        lassign $w net yc u
+        lappend wires [list $net [expr {$xs($to) - 0.2}] [expr {$yc - 0.2}] [expr {$xb1 + $u + 0.2}] [expr {$yc + 0.2}]]
+    }
+
+    # BLOCKS, THE LEFT SIDE TURNED
+    foreach side {left right} sgn {-1 1} edge [list $xb0 $xb1] {
+        foreach p $place($side) {
+            lassign $p b u Y
+            lassign [dict get $b bb] x0 y0 x1 y1
+            set inst [string map [list ${me}_ {}] [dict get $b cell]]
+            set X [expr {$sgn > 0 ? $edge + $u : $edge - $u - ($x1 - $x0)}]
+            wool::setbox $X $Y $X $Y
+            getcell [dict get $b cell]
+            identify $inst
+            if {$sgn < 0} {
+                select cell $inst
+                sideways
+                select clear
+            }
+            wool::moveto $inst $X $Y
+        }
+        foreach s $stubs($side) {
+            lassign $s net yc u0 u1
+            set xa [expr {$edge + $sgn * $u0}]
+            set xd [expr {$edge + $sgn * $u1}]
+            wool::rect m1 [expr {min($xa, $xd) - 0.2}] [expr {$yc - 0.2}] [expr {max($xa, $xd) + 0.2}] [expr {$yc + 0.2}]
+            wool::rect via1 [expr {$xd - 0.13}] [expr {$yc - 0.16}] [expr {$xd + 0.13}] [expr {$yc + 0.16}]
+        }
+        foreach d $drops($side) {
+            lassign $d u ya yb
+            set xd [expr {$edge + $sgn * $u}]
+            wool::rect m2 [expr {$xd - 0.15}] [expr {$ya - 0.16}] [expr {$xd + 0.15}] [expr {$yb + 0.16}]
+            wool::rect via1 [expr {$xd - 0.13}] [expr {$ya - 0.16}] [expr {$xd + 0.13}] [expr {$ya + 0.16}]
+        }
+    }
+    foreach w $wires to [concat [lmap w $plan(left) {lindex $w 0}] $route] {
+        lassign $w net xa ya xb yb
+        wool::rect m1 $xa $ya $xb $yb
+        set yc [expr {($ya + $yb) / 2.0}]
+        wool::rect via1 [expr {$xs($to) - 0.13}] [expr {$yc - 0.16}] [expr {$xs($to) + 0.13}] [expr {$yc + 0.16}]
+        lappend tpts($to) $yc
+    }
+
     # MIM: BOTTOM EDGE AT 1 UM, ITS LEFT AT 1 UM OR MORE
     set mdy [expr {1.0 - $my0}]
+    set inst [string map [list ${me}_ {}] [dict get $mim cell]]
     wool::setbox [expr {$mx0 + $mdx}] [expr {$my0 + $mdy}] [expr {$mx0 + $mdx}] [expr {$my0 + $mdy}]
     getcell [dict get $mim cell]
-    identify [string map [list ${me}_ {}] [dict get $mim cell]]
+    identify $inst
     select clear
-    wool::moveto [string map [list ${me}_ {}] [dict get $mim cell]] [expr {$mx0 + $mdx}] [expr {$my0 + $mdy}]
+    wool::moveto $inst [expr {$mx0 + $mdx}] [expr {$my0 + $mdy}]
     set Ytop [expr {max($Ytop, $my1 + $mdy)}]
     # the bottom plate's via2 in the row gap nearest the trunk's middle
-    set ys $tpts(left,$bot)
+    set ys $tpts($bot)
     set want [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
     set best {}
     foreach yg [dict get $mim gaps] {
         set yg [expr {$yg + $mdy}]
         if {$best eq {} || abs($yg - $want) < abs($best - $want)} { set best $yg }
     }
-    wool::rect via2 [expr {$xs(left,$bot) - 0.2}] [expr {$best - 0.2}] [expr {$xs(left,$bot) + 0.2}] [expr {$best + 0.2}]
-    lappend tpts(left,$bot) $best
-    # the top plate's stack under the bar, at the middle of the bar
+    wool::rect via2 [expr {$xs($bot) - 0.2}] [expr {$best - 0.2}] [expr {$xs($bot) + 0.2}] [expr {$best + 0.2}]
+    lappend tpts($bot) $best
+    # the top plate's stack under the bar, its met2 no wider than the via
     set yb [expr {([lindex $ybar 0] + [lindex $ybar 1]) / 2.0 + $mdy}]
-    wool_block::stack 2 $xs(left,$top) $yb
-    lappend tpts(left,$top) $yb
+    set x $xs($top)
+    foreach {layer h} {via2 0.2 m3 0.25 via3 0.2 m4 0.25} {
+        wool::rect $layer [expr {$x - $h}] [expr {$yb - $h}] [expr {$x + $h}] [expr {$yb + $h}]
+    }
+    lappend tpts($top) $yb
 
     # BRIDGES, EACH AT THE FREE HEIGHT NEAREST THE MIDDLE OF ITS NET
-    foreach net $both {
-        set xa $xs(left,$net)
-        set xb $xs(right,$net)
-        set ys [concat $tpts(left,$net) $tpts(right,$net)]
+    foreach net $copies {
+        set xa $xs($net)
+        set xb $xs(${net}+)
+        set ys [concat $tpts($net) $tpts(${net}+)]
         set mid [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
         set yb {}
         for {set k 0} {$k < 4000} {incr k} {
             set yc [expr {0.005 * round(($mid + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.1) / 0.005)}]
             if {$yc < 1.0} continue
+            set r [list $net [expr {$xa - 0.2}] [expr {$yc - 0.2}] [expr {$xb + 0.2}] [expr {$yc + 0.2}]]
             set clash 0
-            foreach {wn wy wa wb} $wires {
-                if {[wool_block::near $wn $wy $wa $wb $net $yc $xa $xb]} { set clash 1; break }
-            }
+            foreach v $wires { if {[wool_block::near $v $r]} { set clash 1; break } }
             if {!$clash} { set yb $yc; break }
         }
         if {$yb eq {}} { error "wool_block: no free height for the bridge of $net" }
-        wool::rect m1 [expr {$xa - 0.2}] [expr {$yb - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}]
+        wool::rect m1 {*}[lrange $r 1 4]
         foreach x [list $xa $xb] {
             wool::rect via1 [expr {$x - 0.13}] [expr {$yb - 0.16}] [expr {$x + 0.13}] [expr {$yb + 0.16}]
         }
-        lappend tpts(left,$net) $yb
-        lappend tpts(right,$net) $yb
-        lappend wires $net $yb $xa $xb
+        lappend tpts($net) $yb
+        lappend tpts(${net}+) $yb
+        lappend wires $r
     }
 
     # RING TIE, TRUNKS, PORTS AND PROBES
     set yr [expr {-$wool_block::ring / 2.0}]
-    set vs [expr {[info exists xs(left,vss)] ? "left" : "right"}]
-    wool::rect via1 [expr {$xs($vs,vss) - 0.13}] [expr {$yr - 0.16}] [expr {$xs($vs,vss) + 0.13}] [expr {$yr + 0.16}]
-    lappend tpts($vs,vss) $yr
-    set labelled {}
-    foreach side {left right} {
-        foreach net $part($side) {
-            set x $xs($side,$net)
-            set y0 [tcl::mathfunc::min {*}$tpts($side,$net)]
-            set y1 [tcl::mathfunc::max {*}$tpts($side,$net)]
-            if {$net in $ports && $y1 - $y0 < 1.0} { set y1 [expr {$y0 + 1.0}] }
-            wool::rect m2 [expr {$x - 0.2}] [expr {$y0 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]
-            if {$net in $labelled} continue
-            lappend labelled $net
-            if {$net in $ports && $net ne "vss"} {
-                wool::pin $net metal2 [expr {$x - 0.2}] [expr {$y1 - 0.5}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]
-            }
-            if {$net in $probes} {
-                set yl [expr {($y0 + $y1) / 2.0}]
-                wool::setbox [expr {$x - 0.2}] [expr {$yl - 0.2}] [expr {$x + 0.2}] [expr {$yl + 0.2}]
-                label $net c metal2
-            }
+    wool::rect via1 [expr {$xs(vss) - 0.13}] [expr {$yr - 0.16}] [expr {$xs(vss) + 0.13}] [expr {$yr + 0.16}]
+    lappend tpts(vss) $yr
+    foreach key [concat $order [lmap n $copies {string cat $n +}]] {
+        set net [string trimright $key +]
+        set x $xs($key)
+        set y0 [tcl::mathfunc::min {*}$tpts($key)]
+        set y1 [tcl::mathfunc::max {*}$tpts($key)]
+        if {$net in $ports && $y1 - $y0 < 1.0} { set y1 [expr {$y0 + 1.0}] }
+        wool::rect m2 [expr {$x - 0.15}] [expr {$y0 - 0.2}] [expr {$x + 0.15}] [expr {$y1 + 0.2}]
+        if {$key ne $net} continue
+        if {$net in $ports && $net ne "vss"} {
+            wool::pin $net metal2 [expr {$x - 0.15}] [expr {$y1 - 0.5}] [expr {$x + 0.15}] [expr {$y1 + 0.2}]
+        }
+        if {$net in $probes} {
+            set yl [expr {($y0 + $y1) / 2.0}]
+            wool::setbox [expr {$x - 0.15}] [expr {$yl - 0.15}] [expr {$x + 0.15}] [expr {$yl + 0.15}]
+            label $net c metal2
         }
     }
     foreach net $probes {
-        if {$net ni $labelled} { puts "$me: probe $net has no trunk, so no label" }
+        if {$net ni $order} { puts "$me: probe $net has no trunk, so no label" }
     }
 
     set Xright [expr {$xb1 + $width(right) + 1.0}]
@@ -1514,16 +1521,18 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
     set Ytop [expr {0.005 * ceil($Ytop / 0.005)}]
     set Ytop [expr {$Ytop + 1.0}]
     wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind p -net vss -width $wool_block::ring -label 1
-    puts "$me: [llength $trunks] nets on trunks, [llength $both] of both sides, [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
+    puts "$me: [llength $trunks] nets on trunks, [llength $both] of both sides, [llength $copies] copied, [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
 }
 
-# Whether two met1 wires of the band, each 0.4 um wide from xa to xb at y,
-# stand too close: wires of one net may overlap, but not nearly touch.
-proc wool_block::near {net1 y1 xa1 xb1 net2 y2 xa2 xb2} {
-    if {$xa1 >= $xb2 + 0.55 || $xb1 <= $xa2 - 0.55} { return 0 }
-    set dy [expr {abs($y1 - $y2)}]
-    if {$net1 eq $net2} { return [expr {$dy > 0.4 && $dy < 0.55}] }
-    return [expr {$dy < 0.55}]
+# Whether two met1 rectangles {net x0 y0 x1 y1} break the spacing rule:
+# they stand apart by less than 0.14 um, or touch while on different nets.
+proc wool_block::near {r1 r2} {
+    lassign $r1 n1 a0 b0 a1 b1
+    lassign $r2 n2 c0 d0 c1 d1
+    set dx [expr {max($c0 - $a1, $a0 - $c1)}]
+    set dy [expr {max($d0 - $b1, $b0 - $d1)}]
+    if {$dx <= 0 && $dy <= 0} { return [expr {$n1 ne $n2}] }
+    return [expr {$dx < 0.14 && $dy < 0.14}]
 }
 
 # Width and height of a group, its rows stacked.
