@@ -126,7 +126,7 @@ proc wool_v2i::place {me} {
         set cell ${me}_$name
         switch $kind {
             mirror { lappend groups [wool_block::mirrorrows $cell $a $map $most] }
-            pair   { lappend groups [wool_block::pairrows $cell $a $map] }
+            pair   { lappend groups [list [wool_block::pairpads $cell $a $map]] }
             res    { lappend groups [list [wool_block::resrow $cell $a $map]] }
             mim    {}
             default { error "$me: the table has an entry of unknown kind '$kind'" }

@@ -1154,6 +1154,40 @@ proc wool_block::pairrows {cell args map} {
     return $rows
 }
 
+# A pair of the table on wool_diffpair_cc, whose met2 tracks of ga, s, da,
+# db and gb run on over the ring to a via1 and a met1 pad each, like
+# wool_block::pairleft, but each from its own track's left end, which lies
+# far in for gb.  The pair's met3 columns keep it out from under a MiM.
+proc wool_block::pairpads {cell args map} {
+    set bb [wool_block::sub $cell {
+        lassign [wool_diffpair_cc {*}$args] ox0 oy0 ox1 oy1
+        set edge $wool_diffpair_cc::edge
+        set gp $wool_diffpair_cc::gpitch
+        lassign [wool_block::labelbox da] - y0 - y1
+        set yda [expr {($y0 + $y1) / 2.0}]
+        lassign [wool_block::labelbox db] - y0 - y1
+        set ydb [expr {($y0 + $y1) / 2.0}]
+        set yga [expr {$edge + $gp}]
+        set y [dict create ga $yga gb [expr {$yda + $ydb - $yga}] da $yda db $ydb \
+            s [expr {$yda - $wool_diffpair_cc::mpitch}]]
+        set x0 [expr {$ox0 - 1.0}]
+        set esc {}
+        foreach port {ga s da db gb} {
+            set yc [dict get $y $port]
+            set track [wool_mirror::paintbox metal2 [list 0 [expr {$yc - 0.01}] $ox1 [expr {$yc + 0.01}]]]
+            if {$track eq {}} { error "wool_block: $cell has no met2 track of $port at y $yc" }
+            wool::rect m2 [expr {$x0 + 0.09}] [expr {$yc - 0.16}] [expr {[lindex $track 0] + 0.3}] [expr {$yc + 0.16}]
+            wool::rect via1 [expr {$x0 + 0.09}] [expr {$yc - 0.13}] [expr {$x0 + 0.41}] [expr {$yc + 0.13}]
+            wool::rect m1 $x0 [expr {$yc - 0.2}] [expr {$x0 + 0.5}] [expr {$yc + 0.2}]
+            lappend esc [list left1 [dict get $map $port] $x0 [expr {$yc - 0.2}] [expr {$x0 + 0.5}] [expr {$yc + 0.2}]]
+        }
+        set yb [expr {([dict get $y ga] + [dict get $y s]) / 2.0}]
+        wool::rect m1 $x0 [expr {$yb - 0.2}] [expr {-$wool_diffpair_cc::ringw / 2.0}] [expr {$yb + 0.2}]
+        lappend esc [list left1 [dict get $map b] $x0 [expr {$yb - 0.2}] [expr {$x0 + 0.5}] [expr {$yb + 0.2}]]
+    }]
+    return [dict create cell $cell bb $bb esc $esc left 0 m3 1]
+}
+
 # A resistor string whose met2 tap tracks run on over the ring to a via1 and
 # a met1 pad, and whose ring's met1 reaches out to a pad of the sub net.
 proc wool_block::resrow {cell args map} {
@@ -1271,7 +1305,7 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
         set keyed [lmap g $groups {list [expr {[lindex [wool_block::gsize $g] 0] * ($t ? 0.6 + 0.8 * rand() : 1.0)}] $g}]
         set pool [lmap p [lsort -real -decreasing -index 0 $keyed] {lindex $p 1}]
         for {set H [expr {$my1 - $my0}]} {$H < 300} {set H [expr {$H + 3.0}]} {
-            lassign [wool_block::shelve $pool $room $H $pads] left hl rest
+            lassign [wool_block::shelve $pool $room $H $pads [expr {$my1 - $my0 + 0.5}]] left hl rest
             if {[llength $rest] == 0} {
                 set area [expr {($xleft + $band + 3.0) * (max($hl, $my1 - $my0) + 2.0)}]
                 if {$best eq {} || $area < [lindex $best 0]} { set best [list $area $left $hl {} 0 0] }
@@ -1535,6 +1569,12 @@ proc wool_block::near {r1 r2} {
     return [expr {$dx < 0.14 && $dy < 0.14}]
 }
 
+# Whether a block of GROUP has met3 of its own.
+proc wool_block::m3 {group} {
+    foreach b $group { if {[dict exists $b m3]} { return 1 } }
+    return 0
+}
+
 # Width and height of a group, its rows stacked.
 proc wool_block::gsize {group} {
     set w 0
@@ -1550,9 +1590,10 @@ proc wool_block::gsize {group} {
 # Shelve GROUPS, widest first, on a side W um wide until it is H um tall
 # (no limit if H is empty).  A shelf is a stack of groups on the band and
 # a stack of single-row groups beyond it, the tallest that fits first; PADS gives
-# each row's count of pads on trunks, which sets the gap for its drops.
+# each row's count of pads on trunks, which sets the gap for its drops.  A
+# group with met3 (m3 in a block's dict) stands no lower than FLOOR.
 # Returns {shelves height rest}, each shelf {rows outer}.
-proc wool_block::shelve {pool W H pads} {
+proc wool_block::shelve {pool W H pads {floor 0}} {
     set gap $wool_block::gap
     set pitch $wool_block::pitch
     set shelves {}
@@ -1562,13 +1603,14 @@ proc wool_block::shelve {pool W H pads} {
         set g [lindex $pool 0]
         set pool [lrange $pool 1 end]
         lassign [wool_block::gsize $g] w h
-        if {$w > $W || ($H ne {} && $height + $gap + $h > $H)} { lappend rest $g; continue }
+        set low [expr {$height + $gap < $floor}]
+        if {$w > $W || ($H ne {} && $height + $gap + $h > $H) || ($low && [wool_block::m3 $g])} { lappend rest $g; continue }
         # beyond it: the tallest single row that fits, then more stacked on
         # it up to the taller of the two
         set outer {}
         set oh 0
         foreach c $pool {
-            if {[llength $c] != 1} continue
+            if {[llength $c] != 1 || ($low && [wool_block::m3 $c])} continue
             lassign [wool_block::gsize $c] cw chh
             set n [dict get $pads [dict get [lindex $c 0] cell]]
             if {$w + $n * $pitch + 0.8 + $cw <= $W && $chh > $oh} { set outer $c; set oh $chh; set ow $cw; set on $n }
@@ -1585,7 +1627,7 @@ proc wool_block::shelve {pool W H pads} {
             set cap [expr {max($h, $oh)}]
             set keep {}
             foreach c $pool {
-                if {[llength $c] == 1} {
+                if {[llength $c] == 1 && !($low && [wool_block::m3 $c])} {
                     lassign [wool_block::gsize $c] cw chh
                     set n [dict get $pads [dict get [lindex $c 0] cell]]
                     if {$w + ($on + $n) * $pitch + 0.8 + max($ow, $cw) <= $W && $oh + $gap + $chh <= $cap} {
@@ -1604,7 +1646,7 @@ proc wool_block::shelve {pool W H pads} {
             set keep {}
             foreach c $pool {
                 lassign [wool_block::gsize $c] cw chh
-                if {$cw <= $limit && $hs + $gap + $chh <= $oh} {
+                if {$cw <= $limit && $hs + $gap + $chh <= $oh && !($low && [wool_block::m3 $c])} {
                     lappend rows {*}$c
                     lappend added $c
                     set hs [expr {$hs + $gap + $chh}]
