@@ -1301,7 +1301,7 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
     # with a fixed seed, so that a narrow group can find a wider one's side.
     set best {}
     expr {srand(7)}
-    for {set t 0} {$t < 24} {incr t} {
+    for {set t 0} {$t < 40} {incr t} {
         set keyed [lmap g $groups {list [expr {[lindex [wool_block::gsize $g] 0] * ($t ? 0.6 + 0.8 * rand() : 1.0)}] $g}]
         set pool [lmap p [lsort -real -decreasing -index 0 $keyed] {lindex $p 1}]
         for {set H [expr {$my1 - $my0}]} {$H < 300} {set H [expr {$H + 3.0}]} {
@@ -1314,7 +1314,7 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
             set wr [tcl::mathfunc::max {*}[lmap g $rest {lindex [wool_block::gsize $g] 0}]]
             # about half the nets of both sides take a second trunk
             set lnets [list $bot $top]
-            foreach sh $left { foreach b [concat {*}$sh] { lappend lnets {*}[dict get $nets [dict get $b cell]] } }
+            foreach sh $left { foreach b [concat [lindex $sh 0] {*}[lindex $sh 1]] { lappend lnets {*}[dict get $nets [dict get $b cell]] } }
             set rnets {}
             foreach g $rest { foreach b $g { lappend rnets {*}[dict get $nets [dict get $b cell]] } }
             set shared [llength [lmap n [lsort -unique $rnets] {expr {$n in $lnets ? $n : [continue]}}]]
@@ -1340,9 +1340,9 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
         set stubs($side) {}
         set drops($side) {}
         foreach sh $shelf($side) {
-            lassign $sh inner outers
+            lassign $sh inner cols
             set n 0
-            foreach b $outers { incr n [dict get $pads [dict get $b cell]] }
+            foreach b [concat {*}$cols] { incr n [dict get $pads [dict get $b cell]] }
             set ch [expr {$n ? 0.6 + ($n - 1) * $pitch + 0.8 : 0}]
             set blocks {}
             set dy $ch
@@ -1354,15 +1354,28 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
                 set wi [expr {max($wi, $x1 - $x0)}]
             }
             set hs [expr {$dy - $gap}]
-            set uo [expr {$wi + $n * $pitch + 0.8}]
-            set dy $ch
-            foreach b $outers {
-                lappend blocks [list $b $uo $dy]
-                lassign [dict get $b bb] x0 y0 x1 y1
-                set dy [expr {$dy + $y1 - $y0 + $gap}]
+            set u $wi
+            foreach col $cols {
+                set nk 0
+                set wk 0
+                foreach b $col {
+                    incr nk [dict get $pads [dict get $b cell]]
+                    lassign [dict get $b bb] x0 y0 x1 y1
+                    set wk [expr {max($wk, $x1 - $x0)}]
+                }
+                set u [expr {$u + $nk * $pitch + 0.8}]
+                set dy $ch
+                foreach b $col {
+                    lappend blocks [list $b $u $dy]
+                    lassign [dict get $b bb] x0 y0 x1 y1
+                    set dy [expr {$dy + $y1 - $y0 + $gap}]
+                }
+                set hs [expr {max($hs, $dy - $gap)}]
+                set u [expr {$u + $wk}]
             }
-            set hs [expr {max($hs, $dy - $gap)}]
+            set reach($side) [expr {max([expr {[info exists reach($side)] ? $reach($side) : 0}], $u)}]
             set k 0
+            array unset drop
             foreach blk $blocks {
                 lassign $blk b u dy
                 lassign [dict get $b bb] x0 y0 x1 y1
@@ -1376,7 +1389,9 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
                         lappend plan($side) [list $net $yc $tip]
                         continue
                     }
-                    set ud [expr {$u - 0.7 - $k * $pitch}]
+                    set j [expr {[info exists drop($u)] ? $drop($u) : 0}]
+                    set drop($u) [expr {$j + 1}]
+                    set ud [expr {$u - 0.7 - $j * $pitch}]
                     set yk [expr {$y + 0.6 + $k * $pitch}]
                     lappend stubs($side) [list $net $yc $tip $ud]
                     lappend plan($side) [list $net $yk $ud]
@@ -1550,7 +1565,7 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
         if {$net ni $order} { puts "$me: probe $net has no trunk, so no label" }
     }
 
-    set Xright [expr {$xb1 + $width(right) + 1.0}]
+    set Xright [expr {$xb1 + ([info exists reach(right)] ? $reach(right) : 0) + 1.0}]
     set Xright [expr {0.005 * ceil($Xright / 0.005)}]
     set Ytop [expr {0.005 * ceil($Ytop / 0.005)}]
     set Ytop [expr {$Ytop + 1.0}]
@@ -1605,64 +1620,73 @@ proc wool_block::shelve {pool W H pads {floor 0}} {
         lassign [wool_block::gsize $g] w h
         set low [expr {$height + $gap < $floor}]
         if {$w > $W || ($H ne {} && $height + $gap + $h > $H) || ($low && [wool_block::m3 $g])} { lappend rest $g; continue }
-        # beyond it: the tallest single row that fits, then more stacked on
-        # it up to the taller of the two
-        set outer {}
-        set oh 0
-        foreach c $pool {
-            if {[llength $c] != 1 || ($low && [wool_block::m3 $c])} continue
-            lassign [wool_block::gsize $c] cw chh
-            set n [dict get $pads [dict get [lindex $c 0] cell]]
-            if {$w + $n * $pitch + 0.8 + $cw <= $W && $chh > $oh} { set outer $c; set oh $chh; set ow $cw; set on $n }
-        }
-        set rows $g
-        set added {}
-        set hs $h
-        set ch 0
-        set outers {}
-        if {$outer ne {}} {
-            set k [lsearch -exact $pool $outer]
+
+        # columns beyond it, each started by the tallest single row that
+        # fits and stacked up to the shelf's height
+        set cols {}
+        set used $w
+        set on 0
+        set cap $h
+        while 1 {
+            set pick {}
+            set ph 0
+            foreach c $pool {
+                if {[llength $c] != 1 || ($low && [wool_block::m3 $c])} continue
+                lassign [wool_block::gsize $c] cw chh
+                set n [dict get $pads [dict get [lindex $c 0] cell]]
+                if {$used + $n * $pitch + 0.8 + $cw <= $W && $chh > $ph} { set pick $c; set ph $chh; set pw $cw; set pn $n }
+            }
+            if {$pick eq {}} break
+            set k [lsearch -exact $pool $pick]
             set pool [lreplace $pool $k $k]
-            lappend outers [lindex $outer 0]
-            set cap [expr {max($h, $oh)}]
+            set cap [expr {max($cap, $ph)}]
+            set col [list [lindex $pick 0]]
             set keep {}
             foreach c $pool {
                 if {[llength $c] == 1 && !($low && [wool_block::m3 $c])} {
                     lassign [wool_block::gsize $c] cw chh
                     set n [dict get $pads [dict get [lindex $c 0] cell]]
-                    if {$w + ($on + $n) * $pitch + 0.8 + max($ow, $cw) <= $W && $oh + $gap + $chh <= $cap} {
-                        lappend outers [lindex $c 0]
-                        set oh [expr {$oh + $gap + $chh}]
-                        set ow [expr {max($ow, $cw)}]
-                        incr on $n
+                    if {$used + ($pn + $n) * $pitch + 0.8 + max($pw, $cw) <= $W && $ph + $gap + $chh <= $cap} {
+                        lappend col [lindex $c 0]
+                        set ph [expr {$ph + $gap + $chh}]
+                        set pw [expr {max($pw, $cw)}]
+                        incr pn $n
                         continue
                     }
                 }
                 lappend keep $c
             }
             set pool $keep
-            set ch [expr {$on ? 0.6 + ($on - 1) * $pitch + 0.8 : 0}]
-            set limit [expr {$W - $on * $pitch - 0.8 - $ow}]
-            set keep {}
-            foreach c $pool {
-                lassign [wool_block::gsize $c] cw chh
-                if {$cw <= $limit && $hs + $gap + $chh <= $oh && !($low && [wool_block::m3 $c])} {
-                    lappend rows {*}$c
-                    lappend added $c
-                    set hs [expr {$hs + $gap + $chh}]
-                } else {
-                    lappend keep $c
-                }
-            }
-            set pool $keep
+            lappend cols $col
+            set used [expr {$used + $pn * $pitch + 0.8 + $pw}]
+            incr on $pn
         }
-        set hs [expr {$ch + max($hs, $oh)}]
+
+        # the band's stack filled up to the same height
+        set rows $g
+        set added {}
+        set hs $h
+        set limit [expr {$W - ($used - $w)}]
+        set keep {}
+        foreach c $pool {
+            lassign [wool_block::gsize $c] cw chh
+            if {$cw <= $limit && $hs + $gap + $chh <= $cap && !($low && [wool_block::m3 $c])} {
+                lappend rows {*}$c
+                lappend added $c
+                set hs [expr {$hs + $gap + $chh}]
+            } else {
+                lappend keep $c
+            }
+        }
+        set pool $keep
+        set ch [expr {$on ? 0.6 + ($on - 1) * $pitch + 0.8 : 0}]
+        set hs [expr {$ch + max($hs, $cap)}]
         if {$H ne {} && $height + $gap + $hs > $H} {
             # the shelf came out too tall: its groups wait for the other side
-            lappend rest $g {*}[lmap b $outers {list $b}] {*}$added
+            lappend rest $g {*}[lmap b [concat {*}$cols] {list $b}] {*}$added
             continue
         }
-        lappend shelves [list $rows $outers]
+        lappend shelves [list $rows $cols]
         set height [expr {$height + $gap + $hs}]
     }
     return [list $shelves [expr {max(0, $height)}] $rest]
