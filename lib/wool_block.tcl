@@ -1414,12 +1414,56 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
     set lonly [lmap n $rest {expr {$n in $on(left) && $n ni $on(right) ? $n : [continue]}}]
     set both [lmap n $rest {expr {$n in $on(left) && $n in $on(right) ? $n : [continue]}}]
     set ronly [lmap n $rest {expr {$n ni $on(left) ? $n : [continue]}}]
-    set fill [concat $lonly $both]
-    set order [concat [list $bot] [lrange $fill 0 0] [list $top] [lrange $fill 1 end] $ronly]
+    set order [concat [list $bot] [lrange $lonly 0 0] [list $top] [lrange $lonly 1 end] $both $ronly]
+
+    # The MiM's points: the bottom plate's via2 in the row gap nearest the
+    # middle of its net, the top plate's stack at the middle of the bar.
+    foreach side {left right} { foreach w $plan($side) { lappend span([lindex $w 0]) [lindex $w 1] } }
+    set mdy [expr {1.0 - $my0}]
+    set want [expr {[info exists span($bot)] ? ([tcl::mathfunc::min {*}$span($bot)] + [tcl::mathfunc::max {*}$span($bot)]) / 2.0 : 0}]
+    set ygd {}
+    foreach yg [dict get $mim gaps] {
+        set yg [expr {$yg + $mdy}]
+        if {$ygd eq {} || abs($yg - $want) < abs($ygd - $want)} { set ygd $yg }
+    }
+    lappend span($bot) $ygd
+    set ycz [expr {([lindex $ybar 0] + [lindex $ybar 1]) / 2.0 + $mdy}]
+    lappend span($top) $ycz
+    lappend span(vss) [expr {-$wool_block::ring / 2.0}]
+
+    # Nets whose spans do not meet share a column of the band, each section
+    # apart (the first three stand alone, for the MiM); a bridge stays in
+    # its net's span.
+    foreach net $trunks {
+        set lo($net) [tcl::mathfunc::min {*}$span($net)]
+        set hi($net) [tcl::mathfunc::max {*}$span($net)]
+        if {$net in $ports && $hi($net) - $lo($net) < 1.0} { set hi($net) [expr {$lo($net) + 1.0}] }
+    }
+    set column 0
+    foreach net [lrange $order 0 2] { set slot($net) $column; incr column }
+    foreach part [list [lrange $lonly 1 end] $both $ronly] share {1 1 1} {
+        set tops {}
+        foreach net [lsort -command [list wool_block::bylow [array get lo]] $part] {
+            set found -1
+            if {$share} {
+                for {set c 0} {$c < [llength $tops]} {incr c} {
+                    if {[lindex $tops $c] + 1.0 < $lo($net)} { set found $c; break }
+                }
+            }
+            if {$found < 0} {
+                lappend tops $hi($net)
+                set slot($net) [expr {$column + [llength $tops] - 1}]
+            } else {
+                lset tops $found $hi($net)
+                set slot($net) [expr {$column + $found}]
+            }
+        }
+        incr column [llength $tops]
+    }
     set tp $wool_block::trunk
     set xb0 [expr {$xleft + 1.0}]
-    set i 0
-    foreach net $order { set xs($net) [expr {$xb0 + 0.6 + $i * $tp}]; incr i }
+    foreach net $order { set xs($net) [expr {$xb0 + 0.6 + $slot($net) * $tp}] }
+    set i $column
     set mdx [expr {$xs($top) - $xbar}]
 
     set wires {}
@@ -1489,7 +1533,6 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
     }
 
     # MIM: BOTTOM EDGE AT 1 UM, ITS LEFT AT 1 UM OR MORE
-    set mdy [expr {1.0 - $my0}]
     set inst [string map [list ${me}_ {}] [dict get $mim cell]]
     wool::setbox [expr {$mx0 + $mdx}] [expr {$my0 + $mdy}] [expr {$mx0 + $mdx}] [expr {$my0 + $mdy}]
     getcell [dict get $mim cell]
@@ -1497,34 +1540,24 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
     select clear
     wool::moveto $inst [expr {$mx0 + $mdx}] [expr {$my0 + $mdy}]
     set Ytop [expr {max($Ytop, $my1 + $mdy)}]
-    # the bottom plate's via2 in the row gap nearest the trunk's middle
-    set ys $tpts($bot)
-    set want [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
-    set best {}
-    foreach yg [dict get $mim gaps] {
-        set yg [expr {$yg + $mdy}]
-        if {$best eq {} || abs($yg - $want) < abs($best - $want)} { set best $yg }
-    }
-    wool::rect via2 [expr {$xs($bot) - 0.2}] [expr {$best - 0.2}] [expr {$xs($bot) + 0.2}] [expr {$best + 0.2}]
-    lappend tpts($bot) $best
-    # the top plate's stack under the bar, its met2 no wider than the via
-    set yb [expr {([lindex $ybar 0] + [lindex $ybar 1]) / 2.0 + $mdy}]
+    wool::rect via2 [expr {$xs($bot) - 0.2}] [expr {$ygd - 0.2}] [expr {$xs($bot) + 0.2}] [expr {$ygd + 0.2}]
+    lappend tpts($bot) $ygd
+    # the top plate's stack, its met2 no wider than the via
     set x $xs($top)
     foreach {layer h} {via2 0.2 m3 0.25 via3 0.2 m4 0.25} {
-        wool::rect $layer [expr {$x - $h}] [expr {$yb - $h}] [expr {$x + $h}] [expr {$yb + $h}]
+        wool::rect $layer [expr {$x - $h}] [expr {$ycz - $h}] [expr {$x + $h}] [expr {$ycz + $h}]
     }
-    lappend tpts($top) $yb
+    lappend tpts($top) $ycz
 
     # BRIDGES, EACH AT THE FREE HEIGHT NEAREST THE MIDDLE OF ITS NET
     foreach net $copies {
         set xa $xs($net)
         set xb $xs(${net}+)
-        set ys [concat $tpts($net) $tpts(${net}+)]
-        set mid [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+        set mid [expr {($lo($net) + $hi($net)) / 2.0}]
         set yb {}
         for {set k 0} {$k < 4000} {incr k} {
             set yc [expr {0.005 * round(($mid + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.1) / 0.005)}]
-            if {$yc < 1.0} continue
+            if {$yc < max(1.0, $lo($net)) || $yc > $hi($net)} continue
             set r [list $net [expr {$xa - 0.2}] [expr {$yc - 0.2}] [expr {$xb + 0.2}] [expr {$yc + 0.2}]]
             set clash 0
             foreach v $wires { if {[wool_block::near $v $r]} { set clash 1; break } }
@@ -1544,6 +1577,7 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
     set yr [expr {-$wool_block::ring / 2.0}]
     wool::rect via1 [expr {$xs(vss) - 0.13}] [expr {$yr - 0.16}] [expr {$xs(vss) + 0.13}] [expr {$yr + 0.16}]
     lappend tpts(vss) $yr
+    foreach net $trunks { lappend tpts($net) $lo($net) $hi($net) }
     foreach key [concat $order [lmap n $copies {string cat $n +}]] {
         set net [string trimright $key +]
         set x $xs($key)
@@ -1582,6 +1616,12 @@ proc wool_block::near {r1 r2} {
     set dy [expr {max($d0 - $b1, $b0 - $d1)}]
     if {$dx <= 0 && $dy <= 0} { return [expr {$n1 ne $n2}] }
     return [expr {$dx < 0.14 && $dy < 0.14}]
+}
+
+# Order of two nets by the low ends of their spans, LOWS a dict.
+proc wool_block::bylow {lows a b} {
+    set d [expr {[dict get $lows $a] - [dict get $lows $b]}]
+    return [expr {$d < 0 ? -1 : $d > 0 ? 1 : [string compare $a $b]}]
 }
 
 # Whether a block of GROUP has met3 of its own.
