@@ -103,7 +103,7 @@ proc wool_v2i {args} {
     set keep [list $wool_block::pitch $wool_block::wire $wool_block::gap]
     set wool_block::pitch 0.6
     set wool_block::wire 0.3
-    set wool_block::gap 1.4
+    set wool_block::gap 0.4
     set err [catch {wool_v2i::place wool_v2i} msg opts]
     lassign $keep wool_block::pitch wool_block::wire wool_block::gap
     if {$err} { return -options $opts $msg }

@@ -1088,7 +1088,7 @@ proc wool_block::m1row {cell model w l body devices} {
         lassign [wool_block::devrow $model $w $l $body $devices m1] box pins
         set esc [lmap p $pins {list left1 {*}$p}]
     }]
-    return [dict create cell $cell bb $bb esc $esc left 0]
+    return [dict create cell $cell bb $bb esc $esc left 0 well [string match p* $model]]
 }
 
 # A mirror of the table as met1 rows in wool_mirror's unit order.  A row
@@ -1185,7 +1185,7 @@ proc wool_block::pairpads {cell args map} {
         wool::rect m1 $x0 [expr {$yb - 0.2}] [expr {-$wool_diffpair_cc::ringw / 2.0}] [expr {$yb + 0.2}]
         lappend esc [list left1 [dict get $map b] $x0 [expr {$yb - 0.2}] [expr {$x0 + 0.5}] [expr {$yb + 0.2}]]
     }]
-    return [dict create cell $cell bb $bb esc $esc left 0 m3 1]
+    return [dict create cell $cell bb $bb esc $esc left 0 m3 1 well [expr {[dict get $args -flavour] eq "p"}]]
 }
 
 # A resistor string whose met2 tap tracks run on over the ring to a via1 and
@@ -1335,6 +1335,7 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
     set Ytop 0
     foreach side {left right} {
         set y 1.0
+        set lastwell 0
         set place($side) {}
         set plan($side) {}
         set stubs($side) {}
@@ -1345,15 +1346,12 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
             foreach b [concat {*}$cols] { incr n [dict get $pads [dict get $b cell]] }
             set ch [expr {$n ? 0.6 + ($n - 1) * $pitch + 0.8 : 0}]
             set blocks {}
-            set dy $ch
             set wi 0
+            set hs [wool_block::pile $inner $ch blocks 0]
             foreach b $inner {
                 lassign [dict get $b bb] x0 y0 x1 y1
-                lappend blocks [list $b 0 $dy]
-                set dy [expr {$dy + $y1 - $y0 + $gap}]
                 set wi [expr {max($wi, $x1 - $x0)}]
             }
-            set hs [expr {$dy - $gap}]
             set u $wi
             foreach col $cols {
                 set nk 0
@@ -1363,16 +1361,16 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
                     lassign [dict get $b bb] x0 y0 x1 y1
                     set wk [expr {max($wk, $x1 - $x0)}]
                 }
-                set u [expr {$u + $nk * $pitch + 0.8}]
-                set dy $ch
-                foreach b $col {
-                    lappend blocks [list $b $u $dy]
-                    lassign [dict get $b bb] x0 y0 x1 y1
-                    set dy [expr {$dy + $y1 - $y0 + $gap}]
-                }
-                set hs [expr {max($hs, $dy - $gap)}]
+                set u [expr {$u + [wool_block::hgap $nk]}]
+                set hs [expr {max($hs, [wool_block::pile $col $ch blocks $u])}]
                 set u [expr {$u + $wk}]
             }
+            # two n-wells stand 1.27 um apart or touch
+            set well [wool_block::wells [concat $inner {*}$cols]]
+            if {$well && $lastwell} {
+                set y [expr {$y + max(0.0, 1.3 - $ch - $gap)}]
+            }
+            set lastwell $well
             set reach($side) [expr {max([expr {[info exists reach($side)] ? $reach($side) : 0}], $u)}]
             set k 0
             array unset drop
@@ -1618,6 +1616,36 @@ proc wool_block::near {r1 r2} {
     return [expr {$dx < 0.14 && $dy < 0.14}]
 }
 
+# Stack BLOCKS upward from DY, at U from the band, onto the caller's list
+# LISTVAR of {block u dy}; two n-well blocks touch, so that their wells
+# merge, others stand wool_block::gap apart.  Returns the top's dy.
+proc wool_block::pile {blocks dy listvar u} {
+    upvar $listvar list
+    set last {}
+    foreach b $blocks {
+        if {$last ne {}} {
+            set dy [expr {$dy + ([wool_block::wells [list $last]] && [wool_block::wells [list $b]] ? 0.0 : $wool_block::gap)}]
+        }
+        lappend list [list $b $u $dy]
+        lassign [dict get $b bb] x0 y0 x1 y1
+        set dy [expr {$dy + $y1 - $y0}]
+        set last $b
+    }
+    return $dy
+}
+
+# Whether a block of BLOCKS is bounded by an n-well.
+proc wool_block::wells {blocks} {
+    foreach b $blocks { if {[dict exists $b well] && [dict get $b well]} { return 1 } }
+    return 0
+}
+
+# The gap from a shelf's stack to a column with N pads: their drops, and
+# no less than two n-wells must stand apart.
+proc wool_block::hgap {n} {
+    return [expr {max($n * $wool_block::pitch + 0.8, 1.3)}]
+}
+
 # Order of two nets by the low ends of their spans, LOWS a dict.
 proc wool_block::bylow {lows a b} {
     set d [expr {[dict get $lows $a] - [dict get $lows $b]}]
@@ -1674,7 +1702,7 @@ proc wool_block::shelve {pool W H pads {floor 0}} {
                 if {[llength $c] != 1 || ($low && [wool_block::m3 $c])} continue
                 lassign [wool_block::gsize $c] cw chh
                 set n [dict get $pads [dict get [lindex $c 0] cell]]
-                if {$used + $n * $pitch + 0.8 + $cw <= $W && $chh > $ph} { set pick $c; set ph $chh; set pw $cw; set pn $n }
+                if {$used + [wool_block::hgap $n] + $cw <= $W && $chh > $ph} { set pick $c; set ph $chh; set pw $cw; set pn $n }
             }
             if {$pick eq {}} break
             set k [lsearch -exact $pool $pick]
@@ -1686,7 +1714,7 @@ proc wool_block::shelve {pool W H pads {floor 0}} {
                 if {[llength $c] == 1 && !($low && [wool_block::m3 $c])} {
                     lassign [wool_block::gsize $c] cw chh
                     set n [dict get $pads [dict get [lindex $c 0] cell]]
-                    if {$used + ($pn + $n) * $pitch + 0.8 + max($pw, $cw) <= $W && $ph + $gap + $chh <= $cap} {
+                    if {$used + [wool_block::hgap [expr {$pn + $n}]] + max($pw, $cw) <= $W && $ph + $gap + $chh <= $cap} {
                         lappend col [lindex $c 0]
                         set ph [expr {$ph + $gap + $chh}]
                         set pw [expr {max($pw, $cw)}]
@@ -1698,7 +1726,7 @@ proc wool_block::shelve {pool W H pads {floor 0}} {
             }
             set pool $keep
             lappend cols $col
-            set used [expr {$used + $pn * $pitch + 0.8 + $pw}]
+            set used [expr {$used + [wool_block::hgap $pn] + $pw}]
             incr on $pn
         }
 
@@ -1720,7 +1748,7 @@ proc wool_block::shelve {pool W H pads {floor 0}} {
         }
         set pool $keep
         set ch [expr {$on ? 0.6 + ($on - 1) * $pitch + 0.8 : 0}]
-        set hs [expr {$ch + max($hs, $cap)}]
+        set hs [expr {$ch + max($hs, $cap) + max(0.0, 1.3 - $ch - $gap)}]
         if {$H ne {} && $height + $gap + $hs > $H} {
             # the shelf came out too tall: its groups wait for the other side
             lappend rest $g {*}[lmap b [concat {*}$cols] {list $b}] {*}$added
