@@ -1602,7 +1602,7 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
     set Ytop [expr {0.005 * ceil($Ytop / 0.005)}]
     set Ytop [expr {$Ytop + 1.0}]
     wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind p -net vss -width $wool_block::ring -label 1
-    puts "$me: [llength $trunks] nets on trunks, [llength $both] of both sides, [llength $copies] copied, [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
+    puts "$me: [llength $trunks] nets on $i columns, [llength $both] of both sides, [llength $copies] copied, [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
 }
 
 # Whether two met1 rectangles {net x0 y0 x1 y1} break the spacing rule:
