@@ -62,9 +62,11 @@ proc wool_block::sub {cell script} {
 # sources go down to tracks below the row, gates up to tracks above it; the
 # body's track is tied to the ring.  LAYER is the tracks' metal: m3 (the
 # tracks run out over the ring) or m1 (each track leaves the ring on a met2
-# jumper and ends on a met1 pad left of it).  Returns {box pins}, each pin
-# {net x0 y0 x1 y1}: a track's left end on LAYER.
-proc wool_block::devrow {model w l body devices {layer m3}} {
+# jumper and ends on a met1 pad left of it).  TIGHT 1 draws an m1 row with
+# half the room at its ends, 0.4 um margins at its tracks and its pads 0.8
+# um out.  Returns {box pins}, each pin {net x0 y0 x1 y1}: a track's left
+# end on LAYER.
+proc wool_block::devrow {model w l body devices {layer m3} {tight 0}} {
     set gen sky130_fd_pr__$model
     set top [cellname list self]
     wool::device $gen U_0 0 0 [list w $w l $l m 1 nf 1 guard 0 topc 1 botc 0]
@@ -76,7 +78,7 @@ proc wool_block::devrow {model w l body devices {layer m3}} {
     set geo [wool_mirror::measure $top U_0 $model]
     dict with geo {}
 
-    set margin [expr {$layer eq "m1" ? 0.6 : 1.0}]
+    set margin [expr {$layer eq "m1" ? ($tight ? 0.4 : 0.6) : 1.0}]
     set track $wool_block::pitch
     set half [expr {$wool_block::wire / 2.0}]
     set width [expr {$dx1 - $dx0}]
@@ -120,8 +122,8 @@ proc wool_block::devrow {model w l body devices {layer m3}} {
     # DEVICES, COLUMN 0 AND THE LAST ARE THE DUMMIES
     set n [expr {[llength $devices] / 4}]
     set ncol [expr {$n + 2}]
-    set X0 1.0
-    set Xright [expr {$X0 + ($ncol - 1) * $column + $width + 1.0}]
+    set X0 [expr {$tight ? 0.5 : 1.0}]
+    set Xright [expr {$X0 + ($ncol - 1) * $column + $width + $X0}]
     for {set c 0} {$c < $ncol} {incr c} {
         set x [expr {$X0 + $c * $column - $dx0}]
         if {$c == 0} {
@@ -183,7 +185,7 @@ proc wool_block::devrow {model w l body devices {layer m3}} {
     # TRACKS
     set pins {}
     if {$layer eq "m1"} {
-        set Xp0 [expr {$ox0 - 1.0}]
+        set Xp0 [expr {$ox0 - ($tight ? 0.8 : 1.0)}]
         foreach {array nets} [list ylow $low yhigh $high] {
             foreach net $nets {
                 set y [set ${array}($net)]
@@ -1085,7 +1087,7 @@ proc wool_block::cmosstrap {x y yt} {
 # A row of single devices of one kind in a ring of net BODY, tracks on met1.
 proc wool_block::m1row {cell model w l body devices} {
     set bb [wool_block::sub $cell {
-        lassign [wool_block::devrow $model $w $l $body $devices m1] box pins
+        lassign [wool_block::devrow $model $w $l $body $devices m1 1] box pins
         set esc [lmap p $pins {list left1 {*}$p}]
     }]
     return [dict create cell $cell bb $bb esc $esc left 0 well [string match p* $model]]
