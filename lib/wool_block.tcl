@@ -685,10 +685,8 @@ proc wool_block::column {me rows ports probes {order {}}} {
         }
         incr k
     }
-    set named [lsort [dict keys $places]]
-    set first [lmap n $order {expr {$n in $named ? $n : [continue]}}]
     set trunks {}
-    foreach net [concat $first [lmap n $named {expr {$n in $first ? [continue] : $n}}]] {
+    foreach net [lsort [dict keys $places]] {
         if {[llength [dict get $places $net]] > 1 || $net in $ports} { lappend trunks $net }
     }
     foreach p $ports {
@@ -1079,10 +1077,10 @@ proc wool_block::cmosstrap {x y yt} {
     wool::rect via1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] [expr {$yt + 0.16}]
 }
 
-# ---- V2I: TABLE ENTRIES AS MET1 ROWS AND A TWO-COLUMN FLOOR ----------------------
-# Each entry of a device table becomes one or more rows whose wiring stays on
-# met1 and met2, each row a block with left1 pads, so that a MiM array can
-# lie over any of them.
+# ---- V2I: TABLE ENTRIES AS ROWS WITH PADS, AND A TWO-SIDED FLOOR -----------------
+# Each entry of a device table becomes one or more blocks with left1 pads.
+# The rows' wiring stays on met1 and met2, so that a MiM array can lie over
+# them; only the pairs keep their primitive's met3 columns.
 
 # A row of single devices of one kind in a ring of net BODY, tracks on met1.
 proc wool_block::m1row {cell model w l body devices} {
@@ -1135,27 +1133,6 @@ proc wool_block::mirrorrows {cell args map {most {}}} {
     return $rows
 }
 
-# A pair of the table as two met1 rows, A B B A over B A A B.
-proc wool_block::pairrows {cell args map} {
-    set p [wool::params wool_block::pairrows {
-        flavour n vt lvt w 4 l 1 units 2 b b dpitch 0.6
-    } $args]
-    dict with p {}
-    set model ${flavour}fet_01v8[expr {$vt eq "lvt" ? "_lvt" : ""}]
-    foreach side {a b} {
-        set dev($side) [list [dict get $map d$side] [dict get $map g$side] [dict get $map s]]
-    }
-    set rows {}
-    foreach first {a b} second {b a} tag {1 2} {
-        set devices {}
-        for {set k 0} {$k < $units / 2} {incr k} {
-            foreach side [list $first $second $second $first] { lappend devices M$side {*}$dev($side) }
-        }
-        lappend rows [wool_block::m1row ${cell}_$tag $model $w $l [dict get $map b] $devices]
-    }
-    return $rows
-}
-
 # A pair of the table on wool_diffpair_cc, whose met2 tracks of ga, s, da,
 # db and gb run on over the ring to a via1 and a met1 pad each, like
 # wool_block::pairleft, but each from its own track's left end, which lies
@@ -1187,7 +1164,8 @@ proc wool_block::pairpads {cell args map} {
         wool::rect m1 $x0 [expr {$yb - 0.2}] [expr {-$wool_diffpair_cc::ringw / 2.0}] [expr {$yb + 0.2}]
         lappend esc [list left1 [dict get $map b] $x0 [expr {$yb - 0.2}] [expr {$x0 + 0.5}] [expr {$yb + 0.2}]]
     }]
-    return [dict create cell $cell bb $bb esc $esc left 0 m3 1 well [expr {[dict get $args -flavour] eq "p"}]]
+    set well [expr {[dict exists $args -flavour] && [dict get $args -flavour] eq "p"}]
+    return [dict create cell $cell bb $bb esc $esc left 0 m3 1 well $well]
 }
 
 # A resistor string whose met2 tap tracks run on over the ring to a via1 and
@@ -1236,20 +1214,21 @@ proc wool_block::mimgaps {cell args} {
     return $b
 }
 
-# Two columns of met1 rows about one band of met2 trunks, and a MiM array
-# over the left column.  GROUPS is a list of row lists; the rows of a group
-# stand together, bottom to top.  Each group goes to the lower column, the
-# left one only while its rows are no wider than the MiM leaves room for.
-# The left column is turned sideways, so that every row's pads face the
-# band, and each pad joins its net's trunk by met1.  MIM is a block of
-# wool_block::mim: its met3 bottom plate takes a via2 from its net's trunk in
-# a gap between two unit rows, and its met4 bar a via stack from the trunk
-# of the top plate, which stands under the bar.  The ports are pinned on
-# met2 at the trunks' tops, the PROBES labelled, and it is all ringed on vss.
-proc wool_block::twin {me groups mim ports probes {order {}}} {
+# Rows on two sides of one band of met2 trunks, and a MiM array over the
+# left side.  GROUPS is a list of row lists; the rows of a group stand
+# together, bottom to top.  The rows are shelved (wool_block::shelve), and a
+# search with a fixed seed picks the split between the sides and the right
+# side's width.  The left side is turned sideways, so that every row's pads
+# face the band; each pad joins its net's trunk by a met1 wire.  MIM is a
+# block of wool_block::mimgaps: its met3 bottom plate takes a via2 from its
+# net's trunk in a gap between two unit rows, and its met4 bar a via stack
+# from the trunk of the top plate, which stands under the bar.  The ports
+# are pinned on met2 at the trunks' tops, the PROBES labelled, and it is all
+# ringed on vss.
+proc wool_block::twin {me groups mim ports probes} {
     set pitch $wool_block::pitch
     set gap $wool_block::gap
-    
+
     # MIM PORTS: THE BAR'S CENTRE AND THE SHEET'S RIGHT EDGE
     foreach e [dict get $mim esc] {
         lassign $e kind net m x ylo yhi
@@ -1258,7 +1237,7 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
     lassign [dict get $mim bb] mx0 my0 mx1 my1
     set mwidth [expr {$xbar - $mx0}]
 
-    # TRUNKS: THE BOTTOM PLATE'S FIRST, THE TOP PLATE'S TWO PITCHES ON
+    # NETS ON TRUNKS: THOSE OF MORE THAN ONE BLOCK, AND THE PORTS
     set places {}
     set k 0
     foreach g $groups {
@@ -1276,10 +1255,8 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
     foreach p $ports {
         if {![dict exists $places $p]} { error "wool_block: port $p of $me is reached by no row" }
     }
-    set named [lsort [dict keys $places]]
-    set first [lmap n $order {expr {$n in $named ? $n : [continue]}}]
     set trunks {}
-    foreach net [concat $first [lmap n $named {expr {$n in $first ? [continue] : $n}}]] {
+    foreach net [lsort [dict keys $places]] {
         if {$net in [list $bot $top]} continue
         if {[llength [dict get $places $net]] > 1 || $net in $ports} { lappend trunks $net }
     }
@@ -1287,7 +1264,7 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
 
     # SHELVES: THE LEFT SIDE UP TO A HEIGHT, THE REST ON THE RIGHT, THE
     # SPLIT AND THE RIGHT SIDE'S WIDTH THAT GIVE THE LEAST AREA
-    set room [expr {$mwidth - 0.6 - 2 * $pitch - 0.1}]
+    set room [expr {$mwidth - 0.6 - 2 * $wool_block::trunk - 0.1}]
     foreach g $groups {
         foreach b $g {
             set n 0
@@ -1296,9 +1273,8 @@ proc wool_block::twin {me groups mim ports probes {order {}}} {
             dict set nets [dict get $b cell] [lsort -unique [lmap e [dict get $b esc] {expr {[lindex $e 1] in $trunks ? [lindex $e 1] : [continue]}}]]
         }
     }
-    set pool $groups
     set band [expr {1.2 + ([llength $trunks] - 1) * $wool_block::trunk}]
-    set xleft [expr {max($room, $mwidth - 0.6 - 2 * $pitch)}]
+    set xleft [expr {$mwidth - 0.6 - 2 * $wool_block::trunk}]
     # Groups go widest first; the later tries shuffle that order a little,
     # with a fixed seed, so that a narrow group can find a wider one's side.
     set best {}
