@@ -1309,15 +1309,10 @@ proc wool_block::twin {me groups mim ports probes} {
 
     # SHELVES TO BLOCKS AND WIRES.  x is kept as u, the distance from the
     # band's edge on the block's side; a wire is {net y u} to its trunk, or
-    # a stub {net y u0 u1} to a drop, and a drop {u y0 y1} on met2.
-    set Ytop 0
+    # a stub {net y u0 u1} to a drop, and a drop {u y0 y1} on met2.  Each
+    # shelf is first drawn up from its own foot.
     foreach side {left right} {
-        set y 1.0
-        set lastwell 0
-        set place($side) {}
-        set plan($side) {}
-        set stubs($side) {}
-        set drops($side) {}
+        set recs($side) {}
         foreach sh $shelf($side) {
             lassign $sh inner cols
             set n 0
@@ -1343,41 +1338,97 @@ proc wool_block::twin {me groups mim ports probes} {
                 set hs [expr {max($hs, [wool_block::pile $col $ch blocks $u])}]
                 set u [expr {$u + $wk}]
             }
-            # two n-wells stand 1.27 um apart or touch
-            set well [wool_block::wells [concat $inner {*}$cols]]
-            if {$well && $lastwell} {
-                set y [expr {$y + max(0.0, 1.3 - $ch - $gap)}]
-            }
-            set lastwell $well
             set reach($side) [expr {max([expr {[info exists reach($side)] ? $reach($side) : 0}], $u)}]
+            set all [concat $inner {*}$cols]
+            set r [dict create hs $hs ch $ch well [wool_block::wells $all] m3 [wool_block::m3 $all] \
+                blocks {} plan {} stubs {} drops {}]
             set k 0
             array unset drop
             foreach blk $blocks {
                 lassign $blk b u dy
                 lassign [dict get $b bb] x0 y0 x1 y1
-                lappend place($side) [list $b $u [expr {$y + $dy}]]
+                dict lappend r blocks [list $b $u $dy]
                 foreach e [dict get $b esc] {
                     lassign $e kind net ex0 ey0 ex1 ey1
                     if {$net ni $trunks} continue
-                    set yc [expr {$y + $dy + ($ey0 + $ey1) / 2.0 - $y0}]
+                    set yc [expr {$dy + ($ey0 + $ey1) / 2.0 - $y0}]
                     set tip [expr {$u + $ex0 - $x0 + 0.3}]
                     if {$u == 0} {
-                        lappend plan($side) [list $net $yc $tip]
+                        dict lappend r plan [list $net $yc $tip]
                         continue
                     }
                     set j [expr {[info exists drop($u)] ? $drop($u) : 0}]
                     set drop($u) [expr {$j + 1}]
                     set ud [expr {$u - 0.7 - $j * $pitch}]
-                    set yk [expr {$y + 0.6 + $k * $pitch}]
-                    lappend stubs($side) [list $net $yc $tip $ud]
-                    lappend plan($side) [list $net $yk $ud]
-                    lappend drops($side) [list $ud $yk $yc]
+                    set yk [expr {0.6 + $k * $pitch}]
+                    dict lappend r stubs [list $net $yc $tip $ud]
+                    dict lappend r plan [list $net $yk $ud]
+                    dict lappend r drops [list $ud $yk $yc]
                     incr k
                 }
             }
-            set y [expr {$y + $hs + $gap}]
+            lappend recs($side) $r
         }
-        set Ytop [expr {max($Ytop, $y - $gap)}]
+    }
+
+    # The shelves of a side trade places, annealed with a fixed seed, so
+    # that the nets' spans and with them the band's columns are fewest; a
+    # shelf with met3 stays clear of the MiM.
+    set floor [expr {$my1 - $my0 + 1.5}]
+    foreach side {left right} {
+        set perm($side) {}
+        for {set i 0} {$i < [llength $recs($side)]} {incr i} { lappend perm($side) $i }
+    }
+    set cost [wool_block::spancost recs perm $floor]
+    set keep [array get perm]
+    set least $cost
+    for {set k 0} {$k < 1500} {incr k} {
+        set side [expr {rand() < 0.5 ? "left" : "right"}]
+        set n [llength $perm($side)]
+        if {$n < 2} continue
+        set i [expr {int(rand() * $n)}]
+        set j [expr {int(rand() * $n)}]
+        set was $perm($side)
+        set a [lindex $perm($side) $i]
+        lset perm($side) $i [lindex $perm($side) $j]
+        lset perm($side) $j $a
+        set c [wool_block::spancost recs perm $floor]
+        set temp [expr {4.0 * pow(0.996, $k)}]
+        if {$c <= $cost || rand() < exp(($cost - $c) / $temp)} {
+            set cost $c
+            if {$c < $least} { set least $c; set keep [array get perm] }
+        } else {
+            set perm($side) $was
+        }
+    }
+    array set perm $keep
+
+    set Ytop 0
+    foreach side {left right} {
+        set place($side) {}
+        set plan($side) {}
+        set stubs($side) {}
+        set drops($side) {}
+        foreach i $perm($side) foot [wool_block::feet $recs($side) $perm($side)] {
+            set r [lindex $recs($side) $i]
+            foreach blk [dict get $r blocks] {
+                lassign $blk b u dy
+                lappend place($side) [list $b $u [expr {$foot + $dy}]]
+            }
+            foreach w [dict get $r plan] {
+                lassign $w net yc u
+                lappend plan($side) [list $net [expr {$foot + $yc}] $u]
+            }
+            foreach w [dict get $r stubs] {
+                lassign $w net yc u0 u1
+                lappend stubs($side) [list $net [expr {$foot + $yc}] $u0 $u1]
+            }
+            foreach d [dict get $r drops] {
+                lassign $d u ya yb
+                lappend drops($side) [list $u [expr {$foot + $ya}] [expr {$foot + $yb}]]
+            }
+            set Ytop [expr {max($Ytop, $foot + [dict get $r hs])}]
+        }
     }
 
     # TRUNKS: THE LEFT SIDE'S NETS, THE NETS OF BOTH, THE RIGHT SIDE'S, SO
@@ -1628,6 +1679,58 @@ proc wool_block::hgap {n} {
 proc wool_block::bylow {lows a b} {
     set d [expr {[dict get $lows $a] - [dict get $lows $b]}]
     return [expr {$d < 0 ? -1 : $d > 0 ? 1 : [string compare $a $b]}]
+}
+
+# The feet of a side's shelves RECS stacked in the order PERM, from 1 um:
+# shelves stand wool_block::gap apart, and two n-wells 1.3 um or more.
+proc wool_block::feet {recs perm} {
+    set y 1.0
+    set lastwell 0
+    set feet {}
+    foreach i $perm {
+        set r [lindex $recs $i]
+        if {[dict get $r well] && $lastwell} {
+            set y [expr {$y + max(0.0, 1.3 - [dict get $r ch] - $wool_block::gap)}]
+        }
+        lappend feet $y
+        set lastwell [dict get $r well]
+        set y [expr {$y + [dict get $r hs] + $wool_block::gap}]
+    }
+    return $feet
+}
+
+# The band's columns that the nets' spans need, for the shelves of both
+# sides (arrays RECSVAR and PERMVAR of the caller, by side), and a little
+# of the spans' total length; huge when a shelf with met3 stands below
+# FLOOR on the left.
+proc wool_block::spancost {recsvar permvar floor} {
+    upvar $recsvar recs $permvar perm
+    foreach side {left right} {
+        foreach i $perm($side) foot [wool_block::feet $recs($side) $perm($side)] {
+            set r [lindex $recs($side) $i]
+            if {$side eq "left" && [dict get $r m3] && $foot < $floor} { return 1e9 }
+            foreach w [dict get $r plan] {
+                set net [lindex $w 0]
+                set y [expr {$foot + [lindex $w 1]}]
+                if {![info exists lo($net)]} { set lo($net) $y; set hi($net) $y; continue }
+                if {$y < $lo($net)} { set lo($net) $y }
+                if {$y > $hi($net)} { set hi($net) $y }
+            }
+        }
+    }
+    set spans [lsort -real -index 0 [lmap net [array names lo] {list $lo($net) $hi($net)}]]
+    set tops {}
+    set length 0.0
+    foreach s $spans {
+        lassign $s a b
+        set length [expr {$length + $b - $a}]
+        set found -1
+        for {set c 0} {$c < [llength $tops]} {incr c} {
+            if {[lindex $tops $c] + 1.0 < $a} { set found $c; break }
+        }
+        if {$found < 0} { lappend tops $b } else { lset tops $found $b }
+    }
+    return [expr {[llength $tops] + 0.001 * $length}]
 }
 
 # Whether a block of GROUP has met3 of its own.
