@@ -1581,10 +1581,18 @@ proc wool_block::twin {me groups mim ports probes} {
         set xa $xs($net)
         set xb $xs(${net}+)
         set mid [expr {($lo($net) + $hi($net)) / 2.0}]
+        # the trunk may grow only as far as the nets that share its column
+        set floor 1.0
+        set ceiling 1e9
+        foreach other $order {
+            if {$other eq $net || $slot($other) != $slot($net)} continue
+            if {$hi($other) < $lo($net)} { set floor [expr {max($floor, $hi($other) + 1.0)}] }
+            if {$lo($other) > $hi($net)} { set ceiling [expr {min($ceiling, $lo($other) - 1.0)}] }
+        }
         set yb {}
         for {set k 0} {$k < 4000} {incr k} {
             set yc [expr {0.005 * round(($mid + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.1) / 0.005)}]
-            if {$yc < max(1.0, $lo($net)) || $yc > $hi($net)} continue
+            if {$yc < $floor || $yc > $ceiling} continue
             set r [list $net [expr {$xa - 0.2}] [expr {$yc - 0.2}] [expr {$xb + 0.2}] [expr {$yc + 0.2}]]
             set clash 0
             foreach v $wires { if {[wool_block::near $v $r]} { set clash 1; break } }
@@ -1598,6 +1606,8 @@ proc wool_block::twin {me groups mim ports probes} {
         lappend tpts($net) $yb
         lappend tpts(${net}+) $yb
         lappend wires $r
+        set lo($net) [expr {min($lo($net), $yb)}]
+        set hi($net) [expr {max($hi($net), $yb)}]
     }
 
     # RING TIE, TRUNKS, PORTS AND PROBES
