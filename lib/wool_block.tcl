@@ -1644,14 +1644,16 @@ proc wool_block::twin {me groups mim ports probes} {
     puts "$me: [llength $trunks] nets on $i columns, [llength $both] of both sides, [llength $copies] copied, [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
 }
 
-# Whether two met1 rectangles {net x0 y0 x1 y1} break the spacing rule:
-# they stand apart by less than 0.14 um, or touch while on different nets.
+# Whether two met1 wires {net x0 y0 x1 y1} break the spacing rules: they
+# stand apart by less than 0.14 um, or touch while on different nets or,
+# on one net, at different heights, where two via1 on one trunk could
+# come closer than 0.17 um.
 proc wool_block::near {r1 r2} {
     lassign $r1 n1 a0 b0 a1 b1
     lassign $r2 n2 c0 d0 c1 d1
     set dx [expr {max($c0 - $a1, $a0 - $c1)}]
     set dy [expr {max($d0 - $b1, $b0 - $d1)}]
-    if {$dx <= 0 && $dy <= 0} { return [expr {$n1 ne $n2}] }
+    if {$dx <= 0 && $dy <= 0} { return [expr {$n1 ne $n2 || abs($b0 + $b1 - $d0 - $d1) > 0.01}] }
     return [expr {$dx < 0.14 && $dy < 0.14}]
 }
 
