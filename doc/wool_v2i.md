@@ -91,38 +91,47 @@ Every entry of the table is drawn as rows whose wiring stays on met1 and met2
 which keep `wool_diffpair_cc` with its met3 columns (`wool_block::pairpads`).
 A mirror keeps the unit order of `wool_mirror`. A mirror row that would be
 wider than the MiM array is split into two rows of half the units, the second
-in reverse order, so the fold sinks stand as A B over B A.
+in reverse order, so the fold sinks stand as A B over B A. The rows are drawn
+tight (`wool_block::devrow` with half the room at the row ends and 0.4 um
+margins at the tracks).
 
 `wool_block::twin` places the rows on two sides of a band of vertical met2
-trunks. The rows on the left are turned, so that every row's pads face the
-band, and each pad joins its net's trunk by a met1 wire. A shelf holds a stack
-of rows on the band and columns of rows beyond it, whose pads drop on met2
-to a channel of met1 tracks under the shelf. The nets of the left side, the
-nets of both sides and the nets of the right side stand in that order across
-the band, so a left and a right wire can only meet on a net of both sides.
-Where they would, the right wire goes to a copy of the trunk, which a met1
-bridge joins to the net's trunk. Nets whose spans do not overlap share a
-column of the band. The split of the rows between the sides and the order of
-the shelves come from a search with a fixed seed, so a build is repeatable.
+trunks at a 0.5 um pitch. The rows on the left are turned, so that every
+row's pads face the band, and each pad joins its net's trunk by a met1 wire.
+A shelf holds a stack of rows on the band and columns of rows beyond it,
+whose pads drop on met2 to a channel of met1 tracks under the shelf. The
+split of the rows between the sides, the shelves and the right side's width
+come from a search with a fixed seed, so a build is repeatable. The shelves
+of each side are then reordered by annealing, so that the nets' spans are
+short and need few columns of the band.
+
+The nets of the left side, the nets of both sides and the nets of the right
+side stand in that order across the band, so a left and a right wire can
+only meet on a net of both sides. Where they would, the right wire goes to a
+copy of the trunk, which a met1 bridge joins to the net's trunk. Nets whose
+spans do not overlap share a column.
 
 The compensation array `cc` lies over the left side with its bottom plate
-(gd, met3) facing the rows. It covers the fold sinks, the top mirror, the
-sink mirror, the vbn diode and parts of R and Rz, and the band's first
-columns, all on met1 and met2. The bottom plate takes a via2 from the gd
-trunk in a gap between two unit rows, and the top plate's bar takes a via
-stack from the cz trunk, which stands under the bar. The pairs, whose met3
-columns carry vr, vin and the tails, stand outside the array.
+(gd, met3) facing the rows. It covers both fold rows, the top mirror, the
+sink mirror, two thirds of the comparator bias copies (pcomp), about half of
+R, most of Rz, and the band's first columns, all on met1 and met2. The bottom
+plate takes a via2 from the gd trunk in a gap between two unit rows, and the
+top plate's bar takes a via stack from the cz trunk, which stands under the
+bar. The pairs, whose met3 columns carry vr, vin and the tails, stand
+outside the array.
 
 Every signal runs on met1 and met2 inside the cell, and met3 and met4 hold
-only the array and the pairs' columns. Rows stand 0.4 um apart, and two
-n-well rows touch, so their wells merge. The ports are pinned on met2 at the
+only the array and the pairs' columns. Rows stand 0.4 um apart, two n-well
+rows touch, so their wells merge, and n-wells that face each other across a
+shelf or a column stand 1.3 um apart. The ports are pinned on met2 at the
 tops of their trunks.
 
-The cell is 152.1 x 132.9 um (20 212 um2), against 74 930 um2 for the
-single column it replaces. It passes drc, lvs and pex in the sign-off, and
+The cell is 150.3 x 130.5 um (19 601 um2), against 74 930 um2 for the
+single column it replaced. It passes drc, lvs and pex in the sign-off, and
 `checks/structures.py`. The area budget of 10 000 um2 is not met. The rows
-themselves take about 13 000 um2, because each row has its own ring, two
-dummies and its own tracks, and the band takes about 2 500 um2.
+take about 12 300 um2 by themselves, because each row has its own ring, two
+dummies and its own tracks, and the band takes about 2 300 um2. R, 92 um
+tall, and the two fold rows, 71 um wide, set the height of the left side.
 
 ## Benches
 
