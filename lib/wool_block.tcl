@@ -1317,7 +1317,7 @@ proc wool_block::twin {me groups mim ports probes} {
             lassign $sh inner cols
             set n 0
             foreach b [concat {*}$cols] { incr n [dict get $pads [dict get $b cell]] }
-            set ch [expr {$n ? 0.6 + ($n - 1) * $pitch + 0.8 : 0}]
+            set ch [expr {$n ? 0.35 + ($n - 1) * $pitch + 0.55 : 0}]
             set blocks {}
             set wi 0
             set hs [wool_block::pile $inner $ch blocks 0]
@@ -1360,7 +1360,7 @@ proc wool_block::twin {me groups mim ports probes} {
                     set j [expr {[info exists drop($u)] ? $drop($u) : 0}]
                     set drop($u) [expr {$j + 1}]
                     set ud [expr {$u - 0.7 - $j * $pitch}]
-                    set yk [expr {0.6 + $k * $pitch}]
+                    set yk [expr {0.35 + $k * $pitch}]
                     dict lappend r stubs [list $net $yc $tip $ud]
                     dict lappend r plan [list $net $yk $ud]
                     dict lappend r drops [list $ud $yk $yc]
@@ -1371,34 +1371,39 @@ proc wool_block::twin {me groups mim ports probes} {
         }
     }
 
-    # The shelves of a side trade places, annealed with a fixed seed, so
-    # that the nets' spans and with them the band's columns are fewest; a
-    # shelf with met3 stays clear of the MiM.
+    # The shelves of a side trade places, annealed three times with a fixed
+    # seed, so that the nets' spans need few columns of the band and the
+    # n-wells few wide gaps; a shelf with met3 stays clear of the MiM.
     set floor [expr {$my1 - $my0 + 1.5}]
     foreach side {left right} {
         set perm($side) {}
         for {set i 0} {$i < [llength $recs($side)]} {incr i} { lappend perm($side) $i }
     }
-    set cost [wool_block::spancost recs perm $floor]
-    set keep [array get perm]
-    set least $cost
-    for {set k 0} {$k < 1500} {incr k} {
-        set side [expr {rand() < 0.5 ? "left" : "right"}]
-        set n [llength $perm($side)]
-        if {$n < 2} continue
-        set i [expr {int(rand() * $n)}]
-        set j [expr {int(rand() * $n)}]
-        set was $perm($side)
-        set a [lindex $perm($side) $i]
-        lset perm($side) $i [lindex $perm($side) $j]
-        lset perm($side) $j $a
-        set c [wool_block::spancost recs perm $floor]
-        set temp [expr {4.0 * pow(0.996, $k)}]
-        if {$c <= $cost || rand() < exp(($cost - $c) / $temp)} {
-            set cost $c
-            if {$c < $least} { set least $c; set keep [array get perm] }
-        } else {
-            set perm($side) $was
+    set edge [expr {$xleft + 4.2 + [expr {[info exists reach(right)] ? $reach(right) : 0}]}]
+    set start [array get perm]
+    set least {}
+    for {set run 0} {$run < 3} {incr run} {
+        array set perm $start
+        set cost [wool_block::spancost recs perm $floor $edge]
+        if {$least eq {}} { set least $cost; set keep [array get perm] }
+        for {set k 0} {$k < 1500} {incr k} {
+            set side [expr {rand() < 0.5 ? "left" : "right"}]
+            set n [llength $perm($side)]
+            if {$n < 2} continue
+            set i [expr {int(rand() * $n)}]
+            set j [expr {int(rand() * $n)}]
+            set was $perm($side)
+            set a [lindex $perm($side) $i]
+            lset perm($side) $i [lindex $perm($side) $j]
+            lset perm($side) $j $a
+            set c [wool_block::spancost recs perm $floor $edge]
+            set temp [expr {200.0 * pow(0.996, $k)}]
+            if {$c <= $cost || rand() < exp(($cost - $c) / $temp)} {
+                set cost $c
+                if {$c < $least} { set least $c; set keep [array get perm] }
+            } else {
+                set perm($side) $was
+            }
         }
     }
     array set perm $keep
@@ -1711,38 +1716,51 @@ proc wool_block::feet {recs perm} {
     return $feet
 }
 
-# The band's columns that the nets' spans need, for the shelves of both
-# sides (arrays RECSVAR and PERMVAR of the caller, by side), and a little
-# of the spans' total length; huge when a shelf with met3 stands below
-# FLOOR on the left.
-proc wool_block::spancost {recsvar permvar floor} {
+# The area of the floor for the shelves of both sides in their order
+# (arrays RECSVAR and PERMVAR of the caller, by side), EDGE um wide beside
+# the band's columns that the nets' spans need, and a little of the spans'
+# total length; huge when a shelf with met3 stands below FLOOR on the left.
+proc wool_block::spancost {recsvar permvar floor edge} {
     upvar $recsvar recs $permvar perm
+    set top 0.0
     foreach side {left right} {
         foreach i $perm($side) foot [wool_block::feet $recs($side) $perm($side)] {
             set r [lindex $recs($side) $i]
             if {$side eq "left" && [dict get $r m3] && $foot < $floor} { return 1e9 }
+            set top [expr {max($top, $foot + [dict get $r hs])}]
             foreach w [dict get $r plan] {
                 set net [lindex $w 0]
                 set y [expr {$foot + [lindex $w 1]}]
+                set on($net,$side) 1
                 if {![info exists lo($net)]} { set lo($net) $y; set hi($net) $y; continue }
                 if {$y < $lo($net)} { set lo($net) $y }
                 if {$y > $hi($net)} { set hi($net) $y }
             }
         }
     }
-    set spans [lsort -real -index 0 [lmap net [array names lo] {list $lo($net) $hi($net)}]]
-    set tops {}
+    # each section of the band packed apart, as twin packs it
+    set columns 3
     set length 0.0
-    foreach s $spans {
-        lassign $s a b
-        set length [expr {$length + $b - $a}]
-        set found -1
-        for {set c 0} {$c < [llength $tops]} {incr c} {
-            if {[lindex $tops $c] + 1.0 < $a} { set found $c; break }
+    foreach part {1 2 3} {
+        set spans {}
+        foreach net [array names lo] {
+            set l [info exists on($net,left)]
+            set r [info exists on($net,right)]
+            if {($l && !$r ? 1 : $l && $r ? 2 : 3) == $part} { lappend spans [list $lo($net) $hi($net)] }
         }
-        if {$found < 0} { lappend tops $b } else { lset tops $found $b }
+        set tops {}
+        foreach s [lsort -real -index 0 $spans] {
+            lassign $s a b
+            set length [expr {$length + $b - $a}]
+            set found -1
+            for {set c 0} {$c < [llength $tops]} {incr c} {
+                if {[lindex $tops $c] + 1.0 < $a} { set found $c; break }
+            }
+            if {$found < 0} { lappend tops $b } else { lset tops $found $b }
+        }
+        incr columns [llength $tops]
     }
-    return [expr {[llength $tops] + 0.001 * $length}]
+    return [expr {($edge + $columns * $wool_block::trunk) * ($top + 2.0) + 0.01 * $length}]
 }
 
 # Whether a block of GROUP has met3 of its own.
@@ -1840,7 +1858,7 @@ proc wool_block::shelve {pool W H pads {floor 0}} {
             }
         }
         set pool $keep
-        set ch [expr {$on ? 0.6 + ($on - 1) * $pitch + 0.8 : 0}]
+        set ch [expr {$on ? 0.35 + ($on - 1) * $pitch + 0.55 : 0}]
         set hs [expr {$ch + max($hs, $cap) + max(0.0, 1.3 - $ch - $gap)}]
         if {$H ne {} && $height + $gap + $hs > $H} {
             # the shelf came out too tall: its groups wait for the other side
