@@ -1471,26 +1471,55 @@ proc wool_block::twin {me groups mim ports probes} {
         set hi($net) [tcl::mathfunc::max {*}$span($net)]
         if {$net in $ports && $hi($net) - $lo($net) < 1.0} { set hi($net) [expr {$lo($net) + 1.0}] }
     }
+    # A net of both sides stands right of every net of both sides whose left
+    # wire would meet one of its right wires, as far as these claims do not
+    # go round in a circle; a right wire that still meets a left one takes a
+    # copy below.
+    foreach w $plan(left) {
+        lassign $w a ya
+        if {$a ni $both} continue
+        foreach v $plan(right) {
+            lassign $v b yb
+            if {$b ni $both || $b eq $a || abs($ya - $yb) >= 0.6} continue
+            if {![info exists after($b)] || $a ni $after($b)} { lappend after($b) $a }
+        }
+    }
     set column 0
     foreach net [lrange $order 0 2] { set slot($net) $column; incr column }
-    foreach part [list [lrange $lonly 1 end] $both $ronly] share {1 1 1} {
-        set tops {}
-        foreach net [lsort -command [list wool_block::bylow [array get lo]] $part] {
-            set found -1
-            if {$share} {
-                for {set c 0} {$c < [llength $tops]} {incr c} {
-                    if {[lindex $tops $c] + 1.0 < $lo($net)} { set found $c; break }
+    foreach part [list [lrange $lonly 1 end] $both $ronly] {
+        set cols {}
+        set left [lsort -command [list wool_block::bylow [array get lo]] $part]
+        while {[llength $left]} {
+            # the first net whose claims are met, else the one with fewest open
+            set pick {}
+            set open 1e9
+            foreach net $left {
+                set n 0
+                if {[info exists after($net)]} {
+                    foreach a $after($net) { if {$a in $left} { incr n } }
+                }
+                if {$n < $open} { set pick $net; set open $n }
+                if {$n == 0} break
+            }
+            set left [lsearch -all -inline -not -exact $left $pick]
+            set least 0
+            if {[info exists after($pick)]} {
+                foreach a $after($pick) {
+                    if {[info exists slot($a)] && $a ni $left} { set least [expr {max($least, $slot($a) - $column + 1)}] }
                 }
             }
-            if {$found < 0} {
-                lappend tops $hi($net)
-                set slot($net) [expr {$column + [llength $tops] - 1}]
-            } else {
-                lset tops $found $hi($net)
-                set slot($net) [expr {$column + $found}]
+            for {set c $least} {1} {incr c} {
+                if {$c >= [llength $cols]} { lappend cols {}; break }
+                set free 1
+                foreach {a b} [lindex $cols $c] {
+                    if {$lo($pick) < $b + 1.0 && $hi($pick) > $a - 1.0} { set free 0; break }
+                }
+                if {$free} break
             }
+            lset cols $c [concat [lindex $cols $c] $lo($pick) $hi($pick)]
+            set slot($pick) [expr {$column + $c}]
         }
-        incr column [llength $tops]
+        incr column [llength $cols]
     }
     set tp $wool_block::trunk
     set xb0 [expr {$xleft + 1.0}]
@@ -1501,13 +1530,13 @@ proc wool_block::twin {me groups mim ports probes} {
     set wires {}
     foreach w $plan(left) {
         lassign $w net yc u
-        lappend wires [list $net [expr {$xb0 - $u - 0.2}] [expr {$yc - 0.2}] [expr {$xs($net) + 0.2}] [expr {$yc + 0.2}]]
+        lappend wires [list $net [expr {$xb0 - $u - 0.2}] [expr {$yc - 0.2}] [expr {$xs($net) + 0.13}] [expr {$yc + 0.2}]]
     }
     set copies {}
     set route {}
     foreach w $plan(right) {
         lassign $w net yc u
-        set r [list $net [expr {$xs($net) - 0.2}] [expr {$yc - 0.2}] 1e9 [expr {$yc + 0.2}]]
+        set r [list $net [expr {$xs($net) - 0.13}] [expr {$yc - 0.2}] 1e9 [expr {$yc + 0.2}]]
         set to $net
         foreach v $wires {
             if {[wool_block::near $v $r]} {
@@ -1522,7 +1551,7 @@ proc wool_block::twin {me groups mim ports probes} {
     set xb1 [expr {$xb0 + 0.6 + ($i - 1) * $tp + 0.6}]
     foreach w $plan(right) to $route {
         lassign $w net yc u
-        lappend wires [list $net [expr {$xs($to) - 0.2}] [expr {$yc - 0.2}] [expr {$xb1 + $u + 0.2}] [expr {$yc + 0.2}]]
+        lappend wires [list $net [expr {$xs($to) - 0.13}] [expr {$yc - 0.2}] [expr {$xb1 + $u + 0.2}] [expr {$yc + 0.2}]]
     }
 
     # BLOCKS, THE LEFT SIDE TURNED
@@ -1598,7 +1627,7 @@ proc wool_block::twin {me groups mim ports probes} {
         for {set k 0} {$k < 4000} {incr k} {
             set yc [expr {0.005 * round(($mid + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.1) / 0.005)}]
             if {$yc < $floor || $yc > $ceiling} continue
-            set r [list $net [expr {$xa - 0.2}] [expr {$yc - 0.2}] [expr {$xb + 0.2}] [expr {$yc + 0.2}]]
+            set r [list $net [expr {$xa - 0.13}] [expr {$yc - 0.2}] [expr {$xb + 0.13}] [expr {$yc + 0.2}]]
             set clash 0
             foreach v $wires { if {[wool_block::near $v $r]} { set clash 1; break } }
             if {!$clash} { set yb $yc; break }
@@ -1646,7 +1675,7 @@ proc wool_block::twin {me groups mim ports probes} {
     set Ytop [expr {0.005 * ceil($Ytop / 0.005)}]
     set Ytop [expr {$Ytop + 1.0}]
     wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind p -net vss -width $wool_block::ring -label 1
-    puts "$me: [llength $trunks] nets on $i columns, [llength $both] of both sides, [llength $copies] copied, [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
+    puts "$me: [llength $trunks] nets on $i columns, [llength $both] of both sides, copies of [join $copies {, }], [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
 }
 
 # Whether two met1 wires {net x0 y0 x1 y1} break the spacing rules: they
