@@ -1318,6 +1318,22 @@ proc wool_block::twin {me groups mim ports probes} {
             set n 0
             foreach b [concat {*}$cols] { incr n [dict get $pads [dict get $b cell]] }
             set ch [expr {$n ? 0.35 + ($n - 1) * $pitch + 0.55 : 0}]
+            # The tallest column goes outermost.  When the stack and the
+            # other columns stay low enough, the channel runs over them,
+            # beside the tallest column, and the shelf needs no room below.
+            set base 0.35
+            if {[llength $cols]} {
+                set heights [lmap col $cols {set scratch {}; wool_block::pile $col 0 scratch 0}]
+                set tall [lsearch -exact -real $heights [tcl::mathfunc::max {*}$heights]]
+                set cols [concat [lreplace $cols $tall $tall] [list [lindex $cols $tall]]]
+                set scratch {}
+                set low [wool_block::pile $inner 0 scratch 0]
+                foreach h [lreplace $heights $tall $tall] { set low [expr {max($low, $h)}] }
+                if {$low + $ch <= [lindex $heights $tall]} {
+                    set base [expr {$low + 0.35}]
+                    set ch 0
+                }
+            }
             set blocks {}
             set wi 0
             set hs [wool_block::pile $inner $ch blocks 0]
@@ -1360,7 +1376,7 @@ proc wool_block::twin {me groups mim ports probes} {
                     set j [expr {[info exists drop($u)] ? $drop($u) : 0}]
                     set drop($u) [expr {$j + 1}]
                     set ud [expr {$u - 0.7 - $j * $pitch}]
-                    set yk [expr {0.35 + $k * $pitch}]
+                    set yk [expr {$base + $k * $pitch}]
                     dict lappend r stubs [list $net $yc $tip $ud]
                     dict lappend r plan [list $net $yk $ud]
                     dict lappend r drops [list $ud $yk $yc]
@@ -1832,6 +1848,7 @@ proc wool_block::shelve {pool W H pads {floor 0}} {
         # columns beyond it, each started by the tallest single row that
         # fits and stacked up to the shelf's height
         set cols {}
+        set colh {}
         set used $w
         set on 0
         set cap $h
@@ -1866,8 +1883,24 @@ proc wool_block::shelve {pool W H pads {floor 0}} {
             }
             set pool $keep
             lappend cols $col
+            lappend colh $ph
             set used [expr {$used + [wool_block::hgap $pn] + $pw}]
             incr on $pn
+        }
+        set ch [expr {$on ? 0.35 + ($on - 1) * $pitch + 0.55 : 0}]
+
+        # the channel over the stack, beside the tallest column, where both
+        # the stack and the other columns leave it room
+        set roof $cap
+        set over 0
+        if {[llength $cols]} {
+            set tall [tcl::mathfunc::max {*}$colh]
+            set k [lsearch -exact -real $colh $tall]
+            set others [concat 0 [lreplace $colh $k $k]]
+            if {$h + $ch <= $tall && [tcl::mathfunc::max {*}$others] + $ch <= $tall} {
+                set roof [expr {$tall - $ch}]
+                set over 1
+            }
         }
 
         # the band's stack filled up to the same height
@@ -1878,7 +1911,7 @@ proc wool_block::shelve {pool W H pads {floor 0}} {
         set keep {}
         foreach c $pool {
             lassign [wool_block::gsize $c] cw chh
-            if {$cw <= $limit && $hs + $gap + $chh <= $cap && !($low && [wool_block::m3 $c])} {
+            if {$cw <= $limit && $hs + $gap + $chh <= $roof && !($low && [wool_block::m3 $c])} {
                 lappend rows {*}$c
                 lappend added $c
                 set hs [expr {$hs + $gap + $chh}]
@@ -1887,8 +1920,11 @@ proc wool_block::shelve {pool W H pads {floor 0}} {
             }
         }
         set pool $keep
-        set ch [expr {$on ? 0.35 + ($on - 1) * $pitch + 0.55 : 0}]
-        set hs [expr {$ch + max($hs, $cap) + max(0.0, 1.3 - $ch - $gap)}]
+        if {$over} {
+            set hs [expr {$cap + 0.9}]
+        } else {
+            set hs [expr {$ch + max($hs, $cap) + max(0.0, 1.3 - $ch - $gap)}]
+        }
         if {$H ne {} && $height + $gap + $hs > $H} {
             # the shelf came out too tall: its groups wait for the other side
             lappend rest $g {*}[lmap b [concat {*}$cols] {list $b}] {*}$added
