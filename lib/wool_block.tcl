@@ -1387,7 +1387,7 @@ proc wool_block::twin {me groups mim ports probes} {
         }
     }
 
-    # The shelves of a side trade places, annealed three times with a fixed
+    # The shelves of a side trade places, annealed five times with a fixed
     # seed, so that the nets' spans need few columns of the band and the
     # n-wells few wide gaps; a shelf with met3 stays clear of the MiM.
     set floor [expr {$my1 - $my0 + 1.5}]
@@ -1398,11 +1398,12 @@ proc wool_block::twin {me groups mim ports probes} {
     set edge [expr {$xleft + 4.2 + [expr {[info exists reach(right)] ? $reach(right) : 0}]}]
     set start [array get perm]
     set least {}
-    for {set run 0} {$run < 3} {incr run} {
+    expr {srand(11)}
+    for {set run 0} {$run < 5} {incr run} {
         array set perm $start
         set cost [wool_block::spancost recs perm $floor $edge]
         if {$least eq {}} { set least $cost; set keep [array get perm] }
-        for {set k 0} {$k < 1500} {incr k} {
+        for {set k 0} {$k < 2000} {incr k} {
             set side [expr {rand() < 0.5 ? "left" : "right"}]
             set n [llength $perm($side)]
             if {$n < 2} continue
