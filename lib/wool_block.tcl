@@ -1329,9 +1329,29 @@ proc wool_block::twin {me groups mim ports probes} {
                 set scratch {}
                 set low [wool_block::pile $inner 0 scratch 0]
                 foreach h [lreplace $heights $tall $tall] { set low [expr {max($low, $h)}] }
-                if {$low + $ch <= [lindex $heights $tall]} {
-                    set base [expr {$low + 0.35}]
-                    set ch 0
+                # the tallest column's stubs cross the channel's height
+                set scratch {}
+                wool_block::pile [lindex $cols end] 0 scratch 0
+                set ys {}
+                foreach blk $scratch {
+                    lassign $blk b - dy
+                    lassign [dict get $b bb] - y0
+                    foreach e [dict get $b esc] {
+                        if {[lindex $e 1] in $trunks} { lappend ys [expr {$dy + ([lindex $e 3] + [lindex $e 5]) / 2.0 - $y0}] }
+                    }
+                }
+                set y [expr {$low + 0.35}]
+                set last [expr {($n - 1) * $pitch}]
+                while {$y + $last + 0.55 <= [lindex $heights $tall]} {
+                    set clear 1
+                    foreach yp $ys {
+                        if {$yp > $y - 0.6 && $yp < $y + $last + 0.6} { set clear 0; set y [expr {$yp + 0.6}]; break }
+                    }
+                    if {$clear} {
+                        set base $y
+                        set ch 0
+                        break
+                    }
                 }
             }
             set blocks {}
