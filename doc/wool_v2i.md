@@ -123,26 +123,29 @@ margins at the tracks).
 trunks at a 0.5 um pitch. The rows on the left are turned, so that every
 row's pads face the band, and each pad joins its net's trunk by a met1 wire.
 A shelf holds a stack of rows on the band and columns of rows beyond it,
-whose pads drop on met2 to a channel of met1 tracks under the shelf. The
-split of the rows between the sides, the shelves and the right side's width
-come from a search with a fixed seed, so a build is repeatable. The shelves
-of each side are then reordered by annealing, so that the nets' spans are
-short and need few columns of the band.
+whose pads drop on met2 to a channel of met1 tracks. The tallest column
+stands outermost, and the channel runs over the stack beside it where there
+is room, else under the shelf. The split of the rows between the sides, the
+shelves and the right side's width come from a search with a fixed seed, so
+a build is repeatable. The shelves of each side are then reordered by
+annealing, on a seed of their own, for the least area of band and height.
 
 The nets of the left side, the nets of both sides and the nets of the right
 side stand in that order across the band, so a left and a right wire can
-only meet on a net of both sides. Where they would, the right wire goes to a
-copy of the trunk, which a met1 bridge joins to the net's trunk. Nets whose
-spans do not overlap share a column.
+only meet on a net of both sides. A net of both sides stands right of every
+such net whose left wire would meet one of its right wires. Where that order
+goes round in a circle, the right wire goes to a copy of the trunk, which a
+met1 bridge joins to the net's trunk (gd and dr today). Nets whose spans do
+not overlap share a column, so 38 nets take 25 columns.
 
 The compensation array `cc` lies over the left side with its bottom plate
-(gd, met3) facing the rows. It covers both fold rows, the top mirror, the
-sink mirror, two thirds of the comparator bias copies (pcomp), about half of
-R, most of Rz, and the band's first columns, all on met1 and met2. The bottom
-plate takes a via2 from the gd trunk in a gap between two unit rows, and the
-top plate's bar takes a via stack from the cz trunk, which stands under the
-bar. The pairs, whose met3 columns carry vr, vin and the tails, stand
-outside the array.
+(gd, met3) facing the rows. Under it are most of R, Rz, the top mirror, the
+sink mirror, the comparator bias copies (pcomp), pbias, the vbp and vbk
+diodes, two thirds of the NMOS cascodes (ncas) and the band's first
+columns, all on met1 and met2. The bottom plate takes a via2 from the gd
+trunk in a gap between two unit rows, and the top plate's bar takes a via
+stack from the cz trunk, which stands under the bar. The pairs, whose met3
+columns carry vr, vin and the tails, stand outside the array.
 
 Every signal runs on met1 and met2 inside the cell, and met3 and met4 hold
 only the array and the pairs' columns. Rows stand 0.4 um apart, two n-well
@@ -150,12 +153,18 @@ rows touch, so their wells merge, and n-wells that face each other across a
 shelf or a column stand 1.3 um apart. The ports are pinned on met2 at the
 tops of their trunks.
 
-The cell is 150.3 x 130.5 um (19 601 um2), against 74 930 um2 for the
+The cell is 146.3 x 126.1 um (18 436 um2), against 74 930 um2 for the
 single column it replaced. It passes drc, lvs and pex in the sign-off, and
-`checks/structures.py`. The area budget of 10 000 um2 is not met. The rows
-take about 12 300 um2 by themselves, because each row has its own ring, two
-dummies and its own tracks, and the band takes about 2 300 um2. R, 92 um
-tall, and the two fold rows, 71 um wide, set the height of the left side.
+`checks/structures.py`. On the extraction at tt the wiring puts 67 fF on dl
+and dr, 48 fF on ul, ur and xl and 13 fF on vc, against 98 to 104, 81 to 85,
+40 and 12 fF before, and 476 fF on gd against 389 fF, because the array's
+bottom plate now faces rows. The v2i bench at tt reads the same figures as
+before.
+
+The area budget of 10 000 um2 is not met. The rows take about 12 300 um2 by
+themselves, because each row has its own ring, two dummies and its own
+tracks, and the band takes about 1 700 um2. R, 92 um tall, sets the height
+of the left side with the two fold rows, 71 um wide, above it.
 
 ## Benches
 
