@@ -1410,7 +1410,7 @@ proc wool_block::twin {me groups mim ports probes} {
     # The shelves of a side trade places, annealed five times with a fixed
     # seed, so that the nets' spans need few columns of the band and the
     # n-wells few wide gaps; a shelf with met3 stays clear of the MiM.
-    set floor [expr {$my1 - $my0 + 1.5}]
+    set floor [expr {$my1 - $my0 + 1.0}]
     foreach side {left right} {
         set perm($side) {}
         for {set i 0} {$i < [llength $recs($side)]} {incr i} { lappend perm($side) $i }
@@ -1488,7 +1488,7 @@ proc wool_block::twin {me groups mim ports probes} {
     # The MiM's points: the bottom plate's via2 in the row gap nearest the
     # middle of its net, the top plate's stack at the middle of the bar.
     foreach side {left right} { foreach w $plan($side) { lappend span([lindex $w 0]) [lindex $w 1] } }
-    set mdy [expr {1.0 - $my0}]
+    set mdy [expr {0.5 - $my0}]
     set want [expr {[info exists span($bot)] ? ([tcl::mathfunc::min {*}$span($bot)] + [tcl::mathfunc::max {*}$span($bot)]) / 2.0 : 0}]
     set ygd {}
     foreach yg [dict get $mim gaps] {
@@ -1559,7 +1559,7 @@ proc wool_block::twin {me groups mim ports probes} {
         incr column [llength $cols]
     }
     set tp $wool_block::trunk
-    set xb0 [expr {$xleft + 1.0}]
+    set xb0 [expr {$xleft + 0.5}]
     foreach net $order { set xs($net) [expr {$xb0 + 0.6 + $slot($net) * $tp}] }
     set i $column
     set mdx [expr {$xs($top) - $xbar}]
@@ -1630,7 +1630,7 @@ proc wool_block::twin {me groups mim ports probes} {
         lappend tpts($to) $yc
     }
 
-    # MIM: BOTTOM EDGE AT 1 UM, ITS LEFT AT 1 UM OR MORE
+    # MIM: BOTTOM AND LEFT EDGES 0.5 UM IN FROM THE RING
     set inst [string map [list ${me}_ {}] [dict get $mim cell]]
     wool::setbox [expr {$mx0 + $mdx}] [expr {$my0 + $mdy}] [expr {$mx0 + $mdx}] [expr {$my0 + $mdy}]
     getcell [dict get $mim cell]
@@ -1653,7 +1653,7 @@ proc wool_block::twin {me groups mim ports probes} {
         set xb $xs(${net}+)
         set mid [expr {($lo($net) + $hi($net)) / 2.0}]
         # the trunk may grow only as far as the nets that share its column
-        set floor 1.0
+        set floor 0.5
         set ceiling 1e9
         foreach other $order {
             if {$other eq $net || $slot($other) != $slot($net)} continue
@@ -1707,10 +1707,10 @@ proc wool_block::twin {me groups mim ports probes} {
         if {$net ni $order} { puts "$me: probe $net has no trunk, so no label" }
     }
 
-    set Xright [expr {$xb1 + ([info exists reach(right)] ? $reach(right) : 0) + 1.0}]
+    set Xright [expr {$xb1 + ([info exists reach(right)] ? $reach(right) : 0) + 0.5}]
     set Xright [expr {0.005 * ceil($Xright / 0.005)}]
     set Ytop [expr {0.005 * ceil($Ytop / 0.005)}]
-    set Ytop [expr {$Ytop + 1.0}]
+    set Ytop [expr {$Ytop + 0.5}]
     wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind p -net vss -width $wool_block::ring -label 1
     puts "$me: [llength $trunks] nets on $i columns, [llength $both] of both sides, copies of [join $copies {, }], [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
 }
@@ -1764,10 +1764,10 @@ proc wool_block::bylow {lows a b} {
     return [expr {$d < 0 ? -1 : $d > 0 ? 1 : [string compare $a $b]}]
 }
 
-# The feet of a side's shelves RECS stacked in the order PERM, from 1 um:
+# The feet of a side's shelves RECS stacked in the order PERM, from 0.5 um:
 # shelves stand wool_block::gap apart, and two n-wells 1.3 um or more.
 proc wool_block::feet {recs perm} {
-    set y 1.0
+    set y 0.5
     set lastwell 0
     set feet {}
     foreach i $perm {
