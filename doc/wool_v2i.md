@@ -153,17 +153,18 @@ rows touch, so their wells merge, and n-wells that face each other across a
 shelf or a column stand 1.3 um apart. The ports are pinned on met2 at the
 tops of their trunks.
 
-The cell is 146.3 x 126.1 um (18 436 um2), against 74 930 um2 for the
+The cell is 145.3 x 125.1 um (18 164 um2), against 74 930 um2 for the
 single column it replaced. It passes drc, lvs and pex in the sign-off, and
 `checks/structures.py`. On the extraction the wiring puts 51 fF on dl and
 dr, 50 fF on ul and ur, 44 fF on xl and 12 fF on vc, against 98 to 104, 81
 to 85, 40 and 12 fF before. gd carries 461 fF against 389 fF, because the
-array's bottom plate now faces rows. The v2i bench at tt reads the same
+array's bottom plate now faces rows. Rows and the array stand 0.5 um in
+from the outer ring. The v2i bench at tt reads the same
 figures as before (v2i_ich_compliance stays open at 0.34 %).
 
 The area budget of 10 000 um2 is not met. The rows take about 12 300 um2 by
 themselves, because each row has its own ring, two dummies and its own
-tracks, and the band takes about 1 700 um2. R, 92 um tall, sets the height
+tracks, and the band takes about 1 600 um2. R, 92 um tall, sets the height
 of the left side with the two fold rows, 71 um wide, above it.
 
 ## Benches
