@@ -9,6 +9,10 @@ namespace eval wool_block {
     variable gap   2.0               ;# between blocks
     variable ring  0.47
     variable trunk 0.5               ;# met2 trunks of wool_block::twin
+    variable bus   0.8               ;# drops and trunks of wool_block::tiers
+    variable lane  0.7               ;# its buses, 0.3 um wide
+    variable space 1.3               ;# and its blocks, n-well to n-well
+    variable edge  1.0               ;# and its ring's inner edge
 }
 
 # ---- drawing helpers ---------------------------------------------------------
@@ -685,8 +689,10 @@ proc wool_block::column {me rows ports probes {order {}}} {
         }
         incr k
     }
+    set named [lsort [dict keys $places]]
+    set first [lmap n $order {expr {$n in $named ? $n : [continue]}}]
     set trunks {}
-    foreach net [lsort [dict keys $places]] {
+    foreach net [concat $first [lmap n $named {expr {$n in $first ? [continue] : $n}}]] {
         if {[llength [dict get $places $net]] > 1 || $net in $ports} { lappend trunks $net }
     }
     foreach p $ports {
@@ -1075,6 +1081,819 @@ proc wool_block::cmosstrap {x y yt} {
     set hw [expr {$wool_mirror::m2w / 2.0}]
     wool::rect m2 [expr {$x - $hw}] [expr {min($y, $yt) - 0.16}] [expr {$x + $hw}] [expr {max($y, $yt) + 0.16}]
     wool::rect via1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] [expr {$yt + 0.16}]
+}
+
+# ---- REF: UPRIGHT ROWS, SHELVES ON CHANNELS, THE RESISTOR BANK -----------------
+
+# One row of long single devices of one kind turned upright (gate length
+# along y), a dummy at each end, in a guard ring of net BODY.  DEVICES:
+# {name bottom gate top ...}, the nets of each device's lower and upper
+# strip and its gate.  A net on the same side of two neighbours and nowhere
+# else is an inner node of a chain, joined by a met2 link; every other strip
+# takes a met2 strap to its net's met3 track below or above the row, and
+# each gate a stack to its net's met3 track across the middle of the row.
+# Returns {box pins} as devrow does.
+proc wool_block::uprow {model w l body devices} {
+    set gen sky130_fd_pr__$model
+    set top [cellname list self]
+    wool::device $gen U_0 0 0 [list w $w l $l m 1 nf 1 guard 0 topc 1 botc 0]
+    set cell {}
+    foreach c [cellname list children $top] {
+        if {[string match ${gen}_* $c]} { set cell $c }
+    }
+    if {$cell eq {}} { error "wool_block: the kit generator $gen drew no cell" }
+    set geo [wool_mirror::measure $top U_0 $model]
+    dict with geo {}
+
+    # Turned clockwise, a point (x, y) of the unit's box goes to (y, bw - x):
+    # the left strip comes on top, the gate contact right of the diffusion.
+    set margin 1.0
+    set track $wool_block::pitch
+    set half [expr {$wool_block::wire / 2.0}]
+    set sc [expr {($sx0 + $sx1) / 2.0}]
+    set xs [expr {($dy0 + $dy1) / 2.0}]                  ;# strips' centre from the box's left
+    set yb [expr {$bw - ($dx0 + $dx1 - $sc)}]             ;# lower strip's centre from the box's bottom
+    set yt [expr {$bw - $sc}]                             ;# upper strip's centre
+    set xg [expr {$gy0 + 0.19}]                           ;# gate pad's centre
+    set column [expr {0.005 * ceil(($gy0 + 0.38 + 0.35 - $dy0) / 0.005)}]
+
+    # NETS OF THE STRIPS AND GATES, THE BODY FIRST BELOW
+    set n [expr {[llength $devices] / 4}]
+    set link {}
+    set where {}
+    for {set i 0} {$i < $n} {incr i} {
+        foreach side {0 2} {
+            set net [lindex $devices [expr {4 * $i + 1 + $side}]]
+            dict lappend where $net [list $i $side]
+        }
+        dict lappend where [lindex $devices [expr {4 * $i + 2}]] [list $i 1]
+    }
+    dict for {net at} $where {
+        if {[llength $at] == 2 && $net ne $body} {
+            lassign $at a b
+            if {[lindex $a 1] == [lindex $b 1] && [lindex $a 1] != 1 && abs([lindex $a 0] - [lindex $b 0]) == 1} {
+                lappend link $net
+            }
+        }
+    }
+    set low [list $body]
+    set high {}
+    set gates {}
+    foreach {name bottom gate upper} $devices {
+        if {$bottom ni $link && $bottom ni $low} { lappend low $bottom }
+        if {$upper ni $link && $upper ni $high} { lappend high $upper }
+        if {$gate ni $gates} { lappend gates $gate }
+    }
+    set high [lmap net $high {expr {$net eq $body ? [continue] : $net}}]
+    set bodyup [expr {$body in [lmap {a b c d} $devices {set d}]}]
+
+    # VERTICAL PLAN, Y = 0 AT THE RING'S INNER BOTTOM EDGE
+    set i 0
+    foreach net $low { set ylow($net) [expr {$margin + $i * $track}]; incr i }
+    set Yd [expr {$margin + ($i - 1) * $track + $half + $margin}]
+    set Yd [expr {0.005 * round($Yd / 0.005)}]
+    set ymid [expr {$Yd + $bw / 2.0}]
+    set i 0
+    foreach net $gates {
+        set ygate($net) [expr {0.005 * round(($ymid + ($i - ([llength $gates] - 1) / 2.0) * 2.0 * $track) / 0.005)}]
+        incr i
+    }
+    set Ya [expr {$Yd + $bw + $margin + $half}]
+    set i 0
+    foreach net $high { set yhigh($net) [expr {$Ya + $i * $track}]; incr i }
+    if {$bodyup} { set yhigh($body) [expr {$Ya + $i * $track}]; incr i }
+    set Ytop [expr {0.005 * ceil(($Ya + ($i - 1) * $track + $half + $margin) / 0.005)}]
+
+    # DEVICES, COLUMN 0 AND THE LAST ARE THE DUMMIES
+    set ncol [expr {$n + 2}]
+    set X0 1.0
+    set Xright [expr {0.005 * ceil(($X0 + ($ncol - 1) * $column + $bh + 0.6) / 0.005)}]
+    for {set c 0} {$c < $ncol} {incr c} {
+        set inst [expr {$c == 0 ? "U_0" : "D_$c"}]
+        if {$c > 0} { wool_mirror::place $cell $inst 0 0 }
+        select cell $inst
+        clockwise 90
+        select clear
+        wool::moveto $inst [expr {$X0 + $c * $column}] $Yd
+    }
+
+    # STRIPS, LINKS AND GATES
+    set hp [expr {$wool_block::pad / 2.0}]
+    set hv [expr {$wool_block::via / 2.0}]
+    set hm2 [expr {$wool_mirror::m2w / 2.0}]
+    set c 0
+    set xend 0
+    foreach {name bottom gate upper} $devices {
+        incr c
+        set x [expr {$X0 + $c * $column + $xs}]
+        foreach {net y side} [list $bottom [expr {$Yd + $yb}] low $upper [expr {$Yd + $yt}] high] {
+            wool::rect via1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+            if {$net in $link} {
+                # to the neighbour on the right, if it is the other end
+                set next [expr {4 * $c + ($side eq "low" ? 1 : 3)}]
+                if {[lindex $devices $next] eq $net} {
+                    wool::rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + $column + 0.16}] [expr {$y + 0.16}]
+                }
+                continue
+            }
+            set yk [expr {$side eq "low" ? $ylow($net) : $yhigh($net)}]
+            wool::rect m2 [expr {$x - $hm2}] [expr {min($y, $yk) - 0.16}] [expr {$x + $hm2}] [expr {max($y, $yk) + 0.16}]
+            wool::rect via2 [expr {$x - 0.165}] [expr {$yk - 0.2}] [expr {$x + 0.165}] [expr {$yk + 0.2}]
+            set reach($side,$net) $x
+        }
+        set xp [expr {$X0 + $c * $column + $xg}]
+        set y $ygate($gate)
+        wool::rect m1 [expr {$X0 + $c * $column + $gy0}] [expr {$y - $hp}] [expr {$xp + $hp}] [expr {$y + $hp}]
+        foreach m {m2} { wool::rect $m [expr {$xp - $hp}] [expr {$y - $hp}] [expr {$xp + $hp}] [expr {$y + $hp}] }
+        foreach v {via1 via2} { wool::rect $v [expr {$xp - $hv}] [expr {$y - $hv}] [expr {$xp + $hv}] [expr {$y + $hv}] }
+        set reach(gate,$gate) $xp
+        set xend [expr {max($xend, $xp + $hp)}]
+    }
+
+    # DUMMIES: A MET1 PLATE FROM THE RING OVER STRIPS AND GATE CONTACT
+    set y0 [expr {$Yd + $bw - $dx1}]
+    set y1 [expr {$Yd + $bw - $dx0}]
+    wool::rect m1 -0.20 $y0 [expr {$X0 + $gy1}] $y1
+    wool::rect m1 [expr {$X0 + ($ncol - 1) * $column + $dy0}] $y0 [expr {$Xright + 0.20}] $y1
+
+    # WELL AND RING
+    if {[string match p* $model]} {
+        wool::rect nwell 0 0 $Xright $Ytop
+        set kind n
+    } else {
+        set kind p
+    }
+    set outer [wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind $kind -net $body \
+        -width $wool_block::ring -label 0]
+    lassign $outer ox0 oy0 ox1 oy1
+
+    # BODY TRACKS TIED TO THE RING'S LEFT SIDE
+    set xr [expr {-$wool_block::ring / 2.0}]
+    set ties [list $ylow($body)]
+    if {$bodyup} { lappend ties $yhigh($body) }
+    foreach yc $ties {
+        foreach m {m1 m2} { wool::rect $m [expr {$xr - $hp}] [expr {$yc - $hp}] [expr {$xr + $hp}] [expr {$yc + $hp}] }
+        foreach v {via1 via2} { wool::rect $v [expr {$xr - $hv}] [expr {$yc - $hv}] [expr {$xr + $hv}] [expr {$yc + $hv}] }
+    }
+
+    # TRACKS
+    set pins {}
+    set Xp0 [expr {$ox0 - 0.6}]
+    foreach {array nets} [list ylow $low yhigh [concat $high [expr {$bodyup ? $body : ""}]] ygate $gates] {
+        foreach net $nets {
+            set y [set ${array}($net)]
+            set x1 [expr {max($xend, $Xright - 0.5)}]
+            wool::rect m3 $Xp0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+            if {$array eq "yhigh" && $net eq $body} continue
+            lappend pins [list $net $Xp0 [expr {$y - $half}] [expr {$Xp0 + 0.5}] [expr {$y + $half}]]
+        }
+    }
+    puts "wool_block: upright row of $model w $w l $l: [join [lmap {a b c d} $devices {set a}] { }]"
+    return [list [list $Xp0 $oy0 $ox1 $oy1] $pins]
+}
+
+proc wool_block::upright {cell model w l devices} {
+    set body [expr {[string match p* $model] ? "vdd" : "vss"}]
+    set bb [wool_block::sub $cell {
+        lassign [wool_block::uprow $model $w $l $body $devices] box pins
+        set esc {}
+        foreach p $pins { lappend esc [list left3 {*}$p] }
+    }]
+    return [dict create cell $cell bb $bb esc $esc left [wool_block::reserve $esc]]
+}
+
+# Room a block keeps free on its left for its drops on a shelf of tiers.
+proc wool_block::tierleft {b} {
+    set n 0
+    foreach e [dict get $b esc] { if {[string match left* [lindex $e 0]]} { incr n } }
+    return [expr {$n ? $n * $wool_block::bus + 0.5 : 0}]
+}
+
+# The largest gap that a block of SHELF keeps to the buses (its dict's
+# keep, 0 if none).
+proc wool_block::keep {shelf} {
+    set k 0.0
+    foreach b $shelf { if {[dict exists $b keep]} { set k [expr {max($k, [dict get $b keep])}] } }
+    return $k
+}
+
+# Room a block keeps on its left for the drops of its pads whose nets are
+# not in STRAIGHT (those run straight on to their trunks).
+proc wool_block::tierroom {b straight} {
+    set n 0
+    foreach e [dict get $b esc] {
+        if {[string match left* [lindex $e 0]] && [lindex $e 1] ni $straight} { incr n }
+    }
+    return [expr {$n * $wool_block::bus + 0.5}]
+}
+
+# 1 if the first block of SHELF reaches every net by a pad on its left:
+# its tracks can then run straight on to the trunks.
+proc wool_block::direct {shelf} {
+    if {![llength $shelf]} { return 0 }
+    foreach e [dict get [lindex $shelf 0] esc] {
+        if {![string match left* [lindex $e 0]]} { return 0 }
+    }
+    return 1
+}
+
+# The plan of wool_block::tiers: the tower's channel (AT, or the one that
+# gives the least area), the nets of each shelf, the trunks and every y.
+# Returns a dict of them, with the box's width and height.
+proc wool_block::tierplan {shelves ports {tower {}} {at {}}} {
+    set pitch $wool_block::bus
+    set nshelf [llength $shelves]
+    set nchan [expr {($nshelf + 1) / 2}]
+    set Ht 0
+    if {$tower ne {}} {
+        if {$at eq {}} {
+            # the channel that gives the least area
+            set best {}
+            for {set c 0} {$c < $nchan} {incr c} {
+                set plan [wool_block::tierplan $shelves $ports $tower $c]
+                set area [expr {[dict get $plan Xright] * [dict get $plan Ytop]}]
+                if {$best eq {} || $area < [lindex $best 0]} { set best [list $area $plan] }
+            }
+            return [lindex $best 1]
+        }
+        lassign [dict get $tower bb] x0 y0 x1 y1
+        set Ht [expr {$y1 - $y0}]
+    } else {
+        set at -1
+    }
+
+    # NETS OF EACH SHELF AND CHANNEL
+    # The first block of a shelf, if all its escapes are pads, runs a net
+    # straight on to its trunk where the net is a port or is reached outside
+    # the shelf's channel, and drops its other nets into the channel.
+    set places {}
+    set chans {}
+    for {set s 0} {$s < $nshelf} {incr s} {
+        set nets($s) {}
+        set direct($s) [wool_block::direct [lindex $shelves $s]]
+        set blocks [lindex $shelves $s]
+        if {$s == 2 * $at} { lappend blocks $tower }
+        foreach b $blocks {
+            foreach e [dict get $b esc] { dict lappend chans [lindex $e 1] [expr {$s / 2}] }
+        }
+    }
+    for {set s 0} {$s < $nshelf} {incr s} {
+        set straight($s) {}
+        set k 0
+        set blocks [lindex $shelves $s]
+        if {$s == 2 * $at} { lappend blocks $tower }
+        foreach b $blocks {
+            foreach e [dict get $b esc] {
+                set net [lindex $e 1]
+                if {$k == 0 && $direct($s)} {
+                    set away [lsort -unique [dict get $chans $net]]
+                    if {$net in $ports || [llength $away] > 1} {
+                        if {$net ni $straight($s)} { lappend straight($s) $net }
+                        if {![dict exists $places $net] || "d$s" ni [dict get $places $net]} { dict lappend places $net d$s }
+                        continue
+                    }
+                }
+                if {$net ni $nets($s)} { lappend nets($s) $net }
+            }
+            incr k
+        }
+    }
+
+    # DROPS' X AND THE BUSES THAT A CHANNEL'S TWO SHELVES SHARE
+    # The lower shelf's drops rise into the shared group and the upper
+    # one's come down into it, so a net is shared only where none of its
+    # drops stands within a drop's pitch of a drop of another shared net
+    # from the other side.  The tower's nets are never shared, because its
+    # x is known only later.
+    for {set s 0} {$s < $nshelf} {incr s} {
+        set x 0.0
+        set at_x($s) {}
+        set first $direct($s)
+        foreach b [lindex $shelves $s] {
+            lassign [dict get $b bb] x0 y0 x1 y1
+            set own [expr {$first ? $straight($s) : {}}]
+            set x [expr {$x + [wool_block::tierroom $b $own]}]
+            set k 0
+            foreach e [dict get $b esc] {
+                if {[lindex $e 1] in $own} continue
+                switch [lindex $e 0] {
+                    left2 - left3 { set xe [expr {$x - 0.75 - $k * $pitch}]; incr k }
+                    default { set xe [expr {[lindex $e 3] - $x0 + $x}] }
+                }
+                lappend at_x($s) [list [lindex $e 1] $xe]
+            }
+            set x [expr {$x + $x1 - $x0 + $wool_block::space}]
+            set first 0
+        }
+    }
+    for {set c 0} {$c < $nchan} {incr c} {
+        set a [expr {2 * $c}]
+        set b [expr {$a + 1}]
+        set shared($c) {}
+        if {$b >= $nshelf} continue
+        set towernets {}
+        if {$c == $at} { set towernets [lmap e [dict get $tower esc] {lindex $e 1}] }
+        foreach n $nets($a) {
+            if {$n ni $nets($b) || $n in $towernets} continue
+            set ok 1
+            foreach m $shared($c) {
+                foreach {p q} [list $n $m $m $n] {
+                    foreach da [lsearch -all -inline -index 0 $at_x($a) $p] {
+                        foreach db [lsearch -all -inline -index 0 $at_x($b) $q] {
+                            if {abs([lindex $da 1] - [lindex $db 1]) < $pitch + 0.05} { set ok 0 }
+                        }
+                    }
+                }
+            }
+            if {$ok} { lappend shared($c) $n }
+        }
+    }
+    for {set s 0} {$s < $nshelf} {incr s} {
+        foreach net $nets($s) {
+            set place [expr {$net in $shared([expr {$s / 2}]) ? "c[expr {$s / 2}]" : $s}]
+            if {![dict exists $places $net] || $place ni [dict get $places $net]} { dict lappend places $net $place }
+        }
+    }
+    set trunks {}
+    foreach net [lsort [dict keys $places]] {
+        if {[llength [dict get $places $net]] > 1 || $net in $ports} { lappend trunks $net }
+    }
+
+    # VERTICAL PLAN (Y = 0: THE OUTER RING'S INNER EDGE)
+    for {set s 0} {$s < $nshelf} {incr s} {
+        set H($s) 0
+        foreach b [lindex $shelves $s] {
+            lassign [dict get $b bb] x0 y0 x1 y1
+            set H($s) [expr {max($H($s), $y1 - $y0)}]
+        }
+    }
+    set y $wool_block::edge
+    for {set c 0} {$c < $nchan} {incr c} {
+        set a [expr {2 * $c}]
+        set b [expr {2 * $c + 1}]
+        set ytop($a) [expr {$y + $H($a)}]
+        if {$c == $at} { set ytop($a) [expr {max($ytop($a), $wool_block::edge + $Ht)}] }
+        # a block's keep (MiMs: 1.4 um, capm.11) is its least gap to a bus
+        set y [expr {$ytop($a) + max(0.8, [wool_block::keep [lindex $shelves $a]] + 0.15)}]
+        set group [list $a [lmap n $nets($a) {expr {$n in $shared($c) ? [continue] : $n}}] \
+                        [list $a $b] $shared($c)]
+        if {$b < $nshelf} { lappend group $b [lmap n $nets($b) {expr {$n in $shared($c) ? [continue] : $n}}] }
+        set any 0
+        foreach {own list} $group {
+            foreach net $list {
+                foreach s $own { set ybus($s,$net) $y }
+                set y [expr {$y + $wool_block::lane}]
+                set any 1
+            }
+            # a drop's pad keeps 0.3 um from the next group's bus
+            if {[llength $list]} { set y [expr {$y + 0.1}] }
+        }
+        set y [expr {$any ? $y + 0.1 : $ytop($a) + $wool_block::space}]
+        if {$any && $b < $nshelf} {
+            set y [expr {max($y, $y - $wool_block::lane - 0.2 + 0.15 + [wool_block::keep [lindex $shelves $b]])}]
+        }
+        if {$b < $nshelf} {
+            set ybot($b) $y
+            set y [expr {$y + $H($b) + $wool_block::space}]
+        }
+    }
+    set Ytop [expr {$y - $wool_block::space + $wool_block::edge}]
+
+    # TRUNKS' COLUMNS: trunks whose spans keep 1 um apart share a column
+    foreach net $trunks { set span($net) {} }
+    for {set s 0} {$s < $nshelf} {incr s} {
+        foreach net $nets($s) {
+            if {[info exists span($net)]} { lappend span($net) $ybus($s,$net) }
+        }
+        if {!$direct($s)} continue
+        set b [lindex $shelves $s 0]
+        lassign [dict get $b bb] x0 y0 x1 y1
+        set yy [expr {$s % 2 ? $ybot($s) : $ytop($s) - ($y1 - $y0)}]
+        foreach e [dict get $b esc] {
+            lassign $e - net ex0 ey0 ex1 ey1
+            if {$net ni $straight($s)} continue
+            lappend span($net) [expr {($ey0 + $ey1) / 2.0 + $yy - $y0}]
+        }
+    }
+    if {[info exists span(vss)]} { lappend span(vss) [expr {-$wool_block::ring / 2.0}] }
+    set columns {}
+    set starts [lmap net $trunks {list $net [tcl::mathfunc::min {*}$span($net)]}]
+    foreach net [lmap p [lsort -real -index 1 $starts] {lindex $p 0}] {
+        set y0 [tcl::mathfunc::min {*}$span($net)]
+        set y1 [tcl::mathfunc::max {*}$span($net)]
+        if {$net in $ports && $net ne "vss"} { set y1 [expr {$y1 + 1.25}] }
+        set k 0
+        foreach end $columns {
+            if {$end < $y0 - 1.0} break
+            incr k
+        }
+        if {$k == [llength $columns]} { lappend columns $y1 } else { lset columns $k $y1 }
+        set xt($net) [expr {$wool_block::edge + 0.5 + $k * $pitch}]
+    }
+    set xband [expr {$wool_block::edge + 0.5 + [llength $columns] * $pitch + 0.5}]
+
+    # WIDTH: THE TOWER STANDS RIGHT OF THE SHELVES BESIDE IT
+    set Xright 0
+    set towerx 0
+    if {$at >= 0} {
+        set t1 $ytop([expr {2 * $at}])
+        set t0 [expr {$t1 - $Ht}]
+    }
+    for {set s 0} {$s < $nshelf} {incr s} {
+        set x $xband
+        set first $direct($s)
+        foreach b [lindex $shelves $s] {
+            lassign [dict get $b bb] x0 y0 x1 y1
+            set room [wool_block::tierroom $b [expr {$first ? $straight($s) : {}}]]
+            set x [expr {$x + $room + $x1 - $x0 + $wool_block::space}]
+            set first 0
+        }
+        set end [expr {$x - $wool_block::space + $wool_block::edge}]
+        set Xright [expr {max($Xright, $end)}]
+        if {$at >= 0} {
+            set s0 [expr {$s % 2 ? $ybot($s) : $ytop($s) - $H($s)}]
+            if {$s0 < $t1 && $s0 + $H($s) > $t0} { set towerx [expr {max($towerx, $end + $wool_block::space - $wool_block::edge)}] }
+        }
+    }
+    if {$at >= 0} {
+        lassign [dict get $tower bb] x0 y0 x1 y1
+        set Xright [expr {max($Xright, $towerx + $x1 - $x0 + $wool_block::edge)}]
+    }
+    set plan [dict create at $at trunks $trunks xband $xband Ytop $Ytop Xright $Xright \
+        places $places towerx $towerx]
+    foreach v {nets ytop ybot ybus xt direct straight} {
+        if {[info exists $v]} { dict set plan $v [array get $v] }
+    }
+    return $plan
+}
+
+# Stack SHELVES (a list of shelves from the bottom, each a list of blocks
+# from the left) in pairs around channels: the first shelf of a pair hangs
+# below its channel, the second stands on it.  Each channel carries a met3
+# bus of every net that its two shelves reach, one bus for both where their
+# drops allow, fed by met4 drops from the escapes.  The first block of a
+# shelf whose escapes are all pads on its left runs them straight on to the
+# trunks.  A met4 trunk in a band on the left joins the places that reach a
+# net, and pins each of the PORTS on met4 at its top; trunks whose spans
+# keep apart share a column of the band.  TOWER, a block taller than the
+# shelves with its escapes on top, hangs below a channel right of the
+# shelves beside it.  The PROBES are labelled, and it is all ringed on vss.
+proc wool_block::tiers {me shelves ports probes {tower {}}} {
+    set pitch $wool_block::bus
+    set nshelf [llength $shelves]
+    set nchan [expr {($nshelf + 1) / 2}]
+
+    set plan [wool_block::tierplan $shelves $ports $tower]
+    foreach v {at trunks xband Ytop places towerx} { set $v [dict get $plan $v] }
+    foreach v {nets ytop ybot ybus xt direct straight} {
+        if {[dict exists $plan $v]} { array set $v [dict get $plan $v] }
+    }
+    foreach p $ports {
+        if {![dict exists $places $p]} { error "wool_block: port $p of $me is reached by no block" }
+    }
+
+    # PLACEMENT
+    set placed {}
+    set Xright 0
+    for {set s 0} {$s < $nshelf} {incr s} {
+        set x $xband
+        set first $direct($s)
+        foreach b [lindex $shelves $s] {
+            lassign [dict get $b bb] x0 y0 x1 y1
+            set own [expr {$first ? $straight($s) : {}}]
+            set x [expr {$x + [wool_block::tierroom $b $own]}]
+            set yy [expr {$s % 2 ? $ybot($s) : $ytop($s) - ($y1 - $y0)}]
+            set dx [expr {$x - $x0}]
+            set dy [expr {$yy - $y0}]
+            lappend placed [list $b $s $dx $dy $own]
+            set first 0
+            set inst [string map [list ${me}_ {}] [dict get $b cell]]
+            wool::setbox $x $yy $x $yy
+            getcell [dict get $b cell]
+            identify $inst
+            select clear
+            wool::moveto $inst $x $yy
+            set x [expr {$x + $x1 - $x0 + $wool_block::space}]
+            set Xright [expr {max($Xright, $x1 + $dx + $wool_block::edge)}]
+        }
+    }
+
+    if {$at >= 0} {
+        lassign [dict get $tower bb] x0 y0 x1 y1
+        set x $towerx
+        set yy [expr {$ytop([expr {2 * $at}]) - ($y1 - $y0)}]
+        lappend placed [list $tower [expr {2 * $at}] [expr {$x - $x0}] [expr {$yy - $y0}]]
+        set inst [string map [list ${me}_ {}] [dict get $tower cell]]
+        wool::setbox $x $yy $x $yy
+        getcell [dict get $tower cell]
+        identify $inst
+        select clear
+        wool::moveto $inst $x $yy
+        set Xright [expr {max($Xright, $x + $x1 - $x0 + $wool_block::edge)}]
+    }
+
+    # ESCAPES TO DROPS
+    set drops {}
+    foreach p $placed {
+        lassign $p b s dx dy own
+        set k 0
+        foreach e [dict get $b esc] {
+            set kind [lindex $e 0]
+            set net [lindex $e 1]
+            switch $kind {
+                left3 - left2 {
+                    lassign [lrange $e 2 5] x0 y0 x1 y1
+                    set x0 [expr {$x0 + $dx}]
+                    set yc [expr {($y0 + $y1) / 2.0 + $dy}]
+                    set layer [expr {$kind eq "left3" ? "m3" : "m2"}]
+                    set from [expr {$kind eq "left3" ? 3 : 2}]
+                    if {$net in $own} {
+                        # straight on to the trunk
+                        wool_block::hwire $layer $xt($net) [expr {$x0 + 0.25}] $yc
+                        wool_block::stack $from $xt($net) $yc
+                        lappend tpts($net) $yc
+                        continue
+                    }
+                    set xd [expr {$x0 - 0.75 - $k * $pitch}]
+                    incr k
+                    wool_block::hwire $layer $xd [expr {$x0 + 0.25}] $yc
+                    wool_block::stack $from $xd $yc
+                    lappend drops [list $s $net $xd $yc]
+                }
+                at {
+                    lassign [lrange $e 2 4] from x yc
+                    set x [expr {$x + $dx}]; set yc [expr {$yc + $dy}]
+                    wool_block::stack $from $x $yc
+                    lappend drops [list $s $net $x $yc]
+                }
+                end {
+                    lassign [lrange $e 2 5] from x ylo yhi
+                    set x [expr {$x + $dx}]
+                    set yc [expr {($s % 2 ? $ylo : $yhi) + $dy}]
+                    if {$from < 4} { wool_block::stack $from $x $yc }
+                    lappend drops [list $s $net $x $yc]
+                }
+                default { error "wool_block: $kind escapes do not go on a shelf" }
+            }
+        }
+    }
+
+    # DROPS, BUSES AND TRUNKS
+    foreach d $drops {
+        lassign $d s net x yc
+        set yb $ybus($s,$net)
+        wool_block::vwire m4 $x $yc $yb
+        wool_block::stack 3 $x $yb
+        lappend bx($s,$net) $x
+    }
+    for {set s 0} {$s < $nshelf} {incr s} {
+        set other [expr {$s ^ 1}]
+        foreach net $nets($s) {
+            set xs $bx($s,$net)
+            if {$other < $nshelf && [info exists ybus($other,$net)] && $ybus($other,$net) == $ybus($s,$net)} {
+                lappend xs {*}$bx($other,$net)
+            }
+            if {[info exists xt($net)]} {
+                lappend xs $xt($net)
+                wool_block::stack 3 $xt($net) $ybus($s,$net)
+                lappend tpts($net) $ybus($s,$net)
+            }
+            wool::rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$ybus($s,$net) - 0.15}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$ybus($s,$net) + 0.15}]
+        }
+    }
+    lappend tpts(vss) [expr {-$wool_block::ring / 2.0}]
+    wool_block::stack 1 $xt(vss) [expr {-$wool_block::ring / 2.0}]
+    foreach net $trunks {
+        set ys $tpts($net)
+        set y0 [tcl::mathfunc::min {*}$ys]
+        set y1 [tcl::mathfunc::max {*}$ys]
+        if {$net in $ports && $net ne "vss"} { set y1 [expr {$y1 + 1.0}] }
+        wool_block::vwire m4 $xt($net) $y0 $y1
+        if {$net in $ports && $net ne "vss"} {
+            wool::pin $net metal4 [expr {$xt($net) - 0.25}] [expr {$y1 - 0.5}] [expr {$xt($net) + 0.25}] [expr {$y1 + 0.25}]
+        }
+    }
+
+    # PROBES
+    foreach net $probes {
+        if {[info exists xt($net)]} {
+            set y [tcl::mathfunc::max {*}$tpts($net)]
+            wool::setbox [expr {$xt($net) - 0.25}] [expr {$y - 0.25}] [expr {$xt($net) + 0.25}] [expr {$y + 0.25}]
+            label $net c metal4
+            continue
+        }
+        for {set s 0} {$s < $nshelf} {incr s} {
+            if {[info exists ybus($s,$net)]} {
+                set x [tcl::mathfunc::min {*}$bx($s,$net)]
+                wool::setbox [expr {$x - 0.25}] [expr {$ybus($s,$net) - 0.25}] [expr {$x + 0.25}] [expr {$ybus($s,$net) + 0.25}]
+                label $net c metal3
+                break
+            }
+        }
+    }
+
+    wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind p -net vss -width $wool_block::ring -label 1
+    for {set s 0} {$s < $nshelf} {incr s} {
+        puts "$me: shelf $s: [join [lmap b [lindex $shelves $s] {string map [list ${me}_ {}] [dict get $b cell]}] { }], [llength $nets($s)] buses"
+    }
+    puts "$me: [llength $shelves] shelves in $nchan channels, [llength $trunks] trunks ([join $trunks { }]), [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
+}
+
+# Shelves of at most WIDTH um from BLOCKS, first fit by decreasing height;
+# a shelf that starts FROM um or higher (8 um a channel counted), or ends
+# BELOW um or lower, may be WIDE um wide.
+proc wool_block::shelve {blocks width {wide {}} {from 0.0} {below 0.0}} {
+    if {$wide eq {}} { set wide $width }
+    set sorted [lsort -decreasing -command {apply {{a b} {
+        lassign [dict get $a bb] - ay0 - ay1
+        lassign [dict get $b bb] - by0 - by1
+        expr {($ay1 - $ay0) < ($by1 - $by0) ? -1 : ($ay1 - $ay0) > ($by1 - $by0)}
+    }}} $blocks]
+    set shelves {}
+    set used {}
+    set bases {}
+    set tops {}
+    set height 0.0
+    foreach b $sorted {
+        lassign [dict get $b bb] x0 y0 x1 y1
+        set need [expr {[wool_block::tierleft $b] + $x1 - $x0 + $wool_block::space}]
+        set k 0
+        set put 0
+        foreach u $used base $bases top $tops {
+            set limit [expr {$base >= $from || $top <= $below ? $wide : $width}]
+            if {$u + $need <= $limit + $wool_block::space} {
+                lset shelves $k [concat [lindex $shelves $k] [list $b]]
+                lset used $k [expr {$u + $need}]
+                set put 1
+                break
+            }
+            incr k
+        }
+        if {!$put} {
+            lappend shelves [list $b]
+            lappend used $need
+            lappend bases $height
+            lappend tops [expr {$height + $y1 - $y0}]
+            set height [expr {$height + $y1 - $y0 + 8.0}]
+        }
+    }
+
+    # first on each shelf the block with the most pads on its left, if all
+    # its escapes are pads
+    set out {}
+    foreach shelf $shelves {
+        set best -1
+        set most 0
+        set k 0
+        foreach b $shelf {
+            set n [llength [dict get $b esc]]
+            if {[wool_block::direct [list $b]] && $n > $most} { set best $k; set most $n }
+            incr k
+        }
+        if {$best > 0} {
+            set shelf [concat [list [lindex $shelf $best]] [lreplace $shelf $best $best]]
+        }
+        lappend out $shelf
+    }
+    return $out
+}
+
+# Resistor arrays side by side, their rings bottom-aligned and joined by a
+# met1 bar, with the MiM blocks over them.  RESISTORS and MIMS are blocks
+# of wool_block::resistor and wool_block::mim.  Each tap's met2 track runs
+# on left of its ring to a met2 column in the gap, and every column ends in
+# a stack on the bank's top edge, so that nothing but met1 and met2 runs
+# under the MiMs; the block must hang below its channel.  The MiMs stand
+# one above the other from the bottom, centred on the first.
+proc wool_block::bank {cell resistors mims} {
+    set bb [wool_block::sub $cell {
+        set cols 0.8                 ;# met2 column pitch
+        set xr 0.0
+        set esc {}
+        set Ytop 0
+        set placed {}
+        foreach r $resistors {
+            lassign [dict get $r bb] x0 y0 x1 y1
+            set pads [lsearch -all -inline -index 0 [dict get $r esc] left2]
+            set xr [expr {$xr + [llength $pads] * $cols + 0.5}]
+            lappend placed [list $r [expr {$xr - $x0}] [expr {-$y0}] $pads]
+            set xr [expr {$xr + $x1 - $x0 + 0.4}]
+            set Ytop [expr {max($Ytop, $y1 - $y0)}]
+        }
+        set Hm 3.0
+        foreach m $mims {
+            lassign [dict get $m bb] x0 y0 x1 y1
+            set Hm [expr {$Hm + $y1 - $y0 + 2.0}]
+        }
+        set Ytop [expr {max($Ytop + 1.0, $Hm + 1.0)}]
+
+        # ARRAYS, THEIR TAPS' COLUMNS AND THE RINGS' BAR
+        set k 0
+        set taken {}
+        foreach p $placed {
+            lassign $p r dx dy pads
+            set inst [dict get $r cell]
+            wool::setbox 0 0 0 0
+            getcell [dict get $r cell]
+            identify $inst
+            select clear
+            lassign [dict get $r bb] x0 y0 x1 y1
+            wool::moveto $inst [expr {$x0 + $dx}] [expr {$y0 + $dy}]
+            # the highest tap takes the column nearest its ring
+            set j 0
+            foreach e [lsort -real -decreasing -index 3 $pads] {
+                lassign $e - net ex0 ey0 ex1 ey1
+                set yc [expr {($ey0 + $ey1) / 2.0 + $dy}]
+                set xc [expr {$ex0 + $dx - 0.35 - $j * $cols}]
+                wool::rect m2 [expr {$xc - 0.15}] [expr {$yc - 0.15}] [expr {$ex0 + $dx + 0.3}] [expr {$yc + 0.15}]
+                wool::rect m2 [expr {$xc - 0.15}] [expr {$yc - 0.15}] [expr {$xc + 0.15}] $Ytop
+                lappend esc [list at $net 2 $xc $Ytop]
+                lappend taken $xc
+                incr j
+            }
+            if {$k == 0} {
+                # the ring's escape on its top left corner, left of the MiMs
+                # (the stack's pad flush with the ring's inner edges, so that
+                # it makes no notch with the dummies' bars)
+                set xs [expr {$ex1 + $dx + 0.3 + $wool_block::ring / 2.0 - 0.075}]
+                lassign [lsearch -inline -index 0 [dict get $r esc] end] - net from ex ylo yhi
+                lappend esc [list end $net $from $xs [expr {$ylo + $dy - 0.075}] [expr {$yhi + $dy + 0.075}]]
+                lappend taken $xs
+                set xm0 [expr {$xs + 1.5}]
+            } else {
+                set yb [expr {$y0 + $dy + 0.235}]
+                wool::rect m1 $xprev [expr {$yb - 0.175}] [expr {$x0 + $dx + 0.8}] [expr {$yb + 0.175}]
+            }
+            set xprev [expr {$x1 + $dx - 0.4}]
+            incr k
+        }
+
+        # MIMS, ONE ABOVE THE OTHER, CENTRED ON THE FIRST; THEIR DROPS
+        # CLEAR OF THE COLUMNS' STACKS
+        set m0 [lindex $mims 0]
+        lassign [dict get $m0 bb] a0 - a1 -
+        for {set x $xm0} {$x < $xm0 + 20.0} {set x [expr {$x + 0.1}]} {
+            set y 3.0
+            set ok 1
+            set plan {}
+            foreach m $mims {
+                lassign [dict get $m bb] x0 y0 x1 y1
+                set xm [expr {$x + (($a1 - $a0) - ($x1 - $x0)) / 2.0}]
+                set xm [expr {0.005 * round($xm / 0.005)}]
+                lappend plan [list $m $xm $y]
+                foreach e [dict get $m esc] {
+                    set xe [expr {[lindex $e 3] - $x0 + $xm}]
+                    foreach xc $taken { if {abs($xe - $xc) < 0.9} { set ok 0 } }
+                }
+                set y [expr {$y + $y1 - $y0 + 2.0}]
+            }
+            if {$ok} break
+        }
+        if {!$ok} { error "wool_block: no place over $cell keeps the MiMs' drops clear of the taps' columns" }
+        foreach p $plan {
+            lassign $p m xm y
+            lassign [dict get $m bb] x0 y0 x1 y1
+            set inst [dict get $m cell]
+            wool::setbox 0 0 0 0
+            getcell [dict get $m cell]
+            identify $inst
+            select clear
+            wool::moveto $inst $xm $y
+            set dx [expr {$xm - $x0}]
+            set dy [expr {$y - $y0}]
+            foreach e [dict get $m esc] {
+                lassign $e kind net from ex ylo yhi
+                lappend esc [list end $net $from [expr {$ex + $dx}] [expr {$ylo + $dy}] [expr {$yhi + $dy}]]
+            }
+        }
+    }]
+    return [dict create cell $cell bb $bb esc $esc left 0]
+}
+
+
+# A mirror in bands whose tracks all run out on the left (wool_mirror
+# -join 0), every band's track an escape of its own, and the tie of its ring
+# to the source track.  MAP: port net ...; a diode's gate track is d_in.
+proc wool_block::bands {cell args map} {
+    set bb [wool_block::sub $cell {
+        wool_mirror {*}$args -join 0
+        set ys [wool_block::labelbox s]
+        set ys [expr {([lindex $ys 1] + [lindex $ys 3]) / 2.0}]
+        set xr [expr {-$wool_mirror::ringw / 2.0}]
+        set h [expr {$wool_block::via / 2.0}]
+        set p [expr {$wool_block::pad / 2.0}]
+        foreach m {m1 m2} { wool::rect $m [expr {$xr - $p}] [expr {$ys - $p}] [expr {$xr + $p}] [expr {$ys + $p}] }
+        foreach v {via1 via2} { wool::rect $v [expr {$xr - $h}] [expr {$ys - $h}] [expr {$xr + $h}] [expr {$ys + $h}] }
+        set esc {}
+        foreach pin $wool_mirror::pins {
+            lassign $pin port x0 y0 x1 y1
+            set key [expr {$port eq "g" && ![dict exists $map g] ? "d_in" : $port}]
+            if {![dict exists $map $key]} { error "wool_block: $cell has no net for its port $port" }
+            lappend esc [list left3 [dict get $map $key] $x0 $y0 $x1 $y1]
+        }
+    }]
+    return [dict create cell $cell bb $bb esc $esc left [wool_block::reserve $esc]]
 }
 
 # ---- V2I: TABLE ENTRIES AS ROWS WITH PADS, AND A TWO-SIDED FLOOR -----------------

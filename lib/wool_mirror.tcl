@@ -3,7 +3,8 @@
 # cascode row, and a guard ring that ties the body.
 #
 #   wool_mirror ?-flavour DEV? ?-w UM? ?-l UM? ?-ratio LIST? ?-cascode 0|1?
-#               ?-diode 0|1? ?-b NAME?
+#               ?-diode 0|1? ?-b NAME? ?-rows N? ?-margin UM? ?-join 0|1?
+#               ?-fold 0|1?
 #
 #   -flavour  the kit device of every unit: nfet_01v8, nfet_01v8_lvt,
 #             pfet_01v8_lvt or pfet_01v8 (default pfet_01v8_lvt); pfet_01v8
@@ -23,6 +24,16 @@
 #             is port g, driven from outside (d_in is then one more output)
 #   -b        port name of the body (default b): the guard ring's net, which
 #             also holds every dummy off
+#   -rows     bands the row order is cut into, from 1 (default) to the
+#             number of units; needs room for the gate tracks (l >= about
+#             0.8 um)
+#   -margin   um between a row and a channel, and between a channel or a
+#             row and the ring, from 0.6 to 10 (default 1.0)
+#   -join     1: the bands' tracks are joined in the cell (default); 0: every
+#             band's tracks run out on the left, for the level above to join
+#   -fold     1: the bands go in pairs that share their channel of branch
+#             tracks, one of each pair drawn upside down (default 0); needs
+#             an even -rows and l >= about 3 um
 #
 # Ports: d_in, d_out0, d_out1, ... (one per entry of -ratio after the
 # first), s (the mirror units' sources), b (body, the ring), and vc with
@@ -40,6 +51,22 @@
 # middle exactly; an odd one is off by at most half the middle group.
 # E.g. {1 1 2}: C A B C (A = d_in, B = d_out0, C = d_out1); {2 2 4}:
 # C A B C C B A C.  Then one dummy at each end: D C A B C D for {1 1 2}.
+#
+# Bands.  With -rows N the row order is cut into N pieces of equal length,
+# stacked bottom to top in one ring, each a band of its own with the
+# channels and gate buses of a single row, and a short last band is filled
+# with dummies.  The order is its own mirror image, so where N divides the
+# number of units, or N is 2, band k and band N-1-k are mirror images and
+# every even branch keeps its centroid at the array's centre.  The mirror
+# gate always gets a gate track then.  Each track runs on over the ring on
+# the right to a met2 column of its net, which joins the bands, and the
+# ports stay on the first band (-join 0: every band's tracks run out on the
+# left instead).  With -fold 1 the upper band of each pair (the lower one
+# without a cascode) is drawn upside down with its branch tracks in
+# reverse, so that they land on the other band's, and its straps into that
+# channel step 1 um in over the gate to pass the other band's.  A tap bar
+# between the bands, or between the pairs, keeps every unit within the
+# latch-up distance of a tap.
 #
 # Drawing.  Every unit is one device of Magic's own kit generator (nf 1,
 # gate contact on top only, no guard ring of its own); all units are copies
@@ -91,7 +118,6 @@ namespace eval wool_mirror {
     # Layout constants, in microns.
     variable gap     0.60    ;# diffusion to diffusion between columns
     variable side    1.00    ;# diffusion to the ring's inner edge, left and right
-    variable margin  1.00    ;# device to channel, channel or device to ring
     variable rowsep  0.80    ;# gate bus top to the next row's diffusion
     variable trk     1.00    ;# met3 track pitch
     variable trkw    0.50    ;# met3 track width
@@ -105,6 +131,9 @@ namespace eval wool_mirror {
     variable ringw   0.47
     variable gv      0.40    ;# gate track stack: via1 and via2 squares
     variable gpad    0.50    ;# and their met1 and met2 pads
+    variable pins    {}      ;# the last cell's track ends: {port x0 y0 x1 y1 ...}
+    variable flip    {}      ;# while a folded band is drawn: twice its axis
+    variable jog     1.0     ;# a turned band's straps step in by this
 }
 
 # The unit order of one row: a list of branch indices (see the header).
@@ -197,6 +226,17 @@ proc wool_mirror::place {cell inst x y} {
     select clear
 }
 
+# Paint LAYER on a rectangle (um), turned upside down about y = flip / 2
+# while wool_mirror::flip is set (a folded band).
+proc wool_mirror::rect {layer x0 y0 x1 y1} {
+    set f $wool_mirror::flip
+    if {$f eq {}} {
+        wool::rect $layer $x0 $y0 $x1 $y1
+    } else {
+        wool::rect $layer $x0 [expr {$f - $y1}] $x1 [expr {$f - $y0}]
+    }
+}
+
 # A via1 (0.26 x 0.32) centred at x on a strip, bottom-aligned at y0 or
 # top-aligned at y1 (the other given as {}).
 proc wool_mirror::via1 {x y0 y1} {
@@ -206,22 +246,41 @@ proc wool_mirror::via1 {x y0 y1} {
     } else {
         set y0 [expr {$y1 - $wool_mirror::v1y}]
     }
-    wool::rect via1 [expr {$x - $hx}] $y0 [expr {$x + $hx}] $y1
+    wool_mirror::rect via1 [expr {$x - $hx}] $y0 [expr {$x + $hx}] $y1
 }
 
 # A met2 strap at x from y0 to y1 and a via2 onto the track centred at yt.
 proc wool_mirror::totrack {x y0 y1 yt} {
     set hw [expr {$wool_mirror::m2w / 2.0}]
-    wool::rect m2 [expr {$x - $hw}] [expr {min($y0, $yt)}] [expr {$x + $hw}] [expr {max($y1, $yt)}]
+    wool_mirror::rect m2 [expr {$x - $hw}] [expr {min($y0, $yt)}] [expr {$x + $hw}] [expr {max($y1, $yt)}]
     set hx [expr {$wool_mirror::v2x / 2.0}]
     set hy [expr {$wool_mirror::v2y / 2.0}]
-    wool::rect via2 [expr {$x - $hx}] [expr {$yt - $hy}] [expr {$x + $hx}] [expr {$yt + $hy}]
+    wool_mirror::rect via2 [expr {$x - $hx}] [expr {$yt - $hy}] [expr {$x + $hx}] [expr {$yt + $hy}]
+}
+
+# A tap bar across the ring at height yc, from its left side (x = 0) to its
+# right side (x = x1), drawn as the ring is: tap, li and met1 bands, and
+# contact strips that stop 0.4 um short of the ring's own.  With -rows it
+# keeps every unit within the latch-up distance of a tap (LU.2, LU.3).
+proc wool_mirror::tapbar {kind x1 yc} {
+    set w $wool_mirror::ringw
+    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set cont [expr {$kind eq "p" ? "psc" : "nsc"}]
+    wool::rect $diff 0 [expr {$yc - $w / 2.0}] $x1 [expr {$yc + $w / 2.0}]
+    foreach {layer hw} {li 0.165 m1 0.175} {
+        wool::rect $layer [expr {-$w / 2.0}] [expr {$yc - $hw}] [expr {$x1 + $w / 2.0}] [expr {$yc + $hw}]
+    }
+    set hc 0.085
+    foreach c [list $cont mcon] {
+        wool::rect $c [expr {-$w / 2.0 + $hc + 0.4}] [expr {$yc - $hc}] [expr {$x1 + $w / 2.0 - $hc - 0.4}] [expr {$yc + $hc}]
+    }
 }
 
 proc wool_mirror {args} {
     set me wool_mirror
     set p [wool::params $me {
-        flavour pfet_01v8_lvt w 2 l 4 ratio {1 1 2} cascode 0 diode 1 b b
+        flavour pfet_01v8_lvt w 2 l 4 ratio {1 1 2} cascode 0 diode 1 b b rows 1
+        margin 1.0 join 1 fold 0
     } $args]
 
     # ---- parameter checks ----------------------------------------------
@@ -263,6 +322,15 @@ proc wool_mirror {args} {
     if {$diode && $flavour eq "pfet_01v8"} {
         error "$me: flavour pfet_01v8 takes -diode 0 only (a diode-connected PMOS is lvt only)"
     }
+    set rows [wool::int $me rows [dict get $p rows] 1 $nunits]
+    set join [dict get $p join]
+    if {$join ni {0 1}} {
+        error "$me: parameter 'join' must be 0 or 1, got '$join'"
+    }
+    set fold [dict get $p fold]
+    if {$fold ni {0 1}} {
+        error "$me: parameter 'fold' must be 0 or 1, got '$fold'"
+    }
     set b [dict get $p b]
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $b]} {
         error "$me: parameter 'b' is not a port name: '$b'"
@@ -273,7 +341,8 @@ proc wool_mirror {args} {
 
     set gap    $wool_mirror::gap
     set side   $wool_mirror::side
-    set margin $wool_mirror::margin
+    set margin [wool::range $me margin [dict get $p margin] 0.6 10.0]
+    wool::ongrid $me margin $margin
     set trk    $wool_mirror::trk
     set htw    [expr {$wool_mirror::trkw / 2.0}]
     set ringw  $wool_mirror::ringw
@@ -282,8 +351,16 @@ proc wool_mirror {args} {
     set v1y    $wool_mirror::v1y
     set hm2    [expr {$wool_mirror::m2w / 2.0}]
 
+    # Units per band: with -rows N the row order is cut into N bands of
+    # equal length, bottom to top, and a short last band is filled with
+    # dummies on its right.
     set order [wool_mirror::order $ratio]
-    set ncol [expr {$nunits + 2}]
+    set per [expr {($nunits + $rows - 1) / $rows}]
+    set ncol [expr {$per + 2}]
+    set bands {}
+    for {set i 0} {$i < $rows} {incr i} {
+        lappend bands [lrange $order [expr {$i * $per}] [expr {($i + 1) * $per - 1}]]
+    }
 
     # ---- the unit cell and its geometry --------------------------------
     set top [cellname list self]
@@ -307,7 +384,7 @@ proc wool_mirror {args} {
     set bus1 [expr {$gy1 - $dy0 + $busx}]
     set diffh [expr {$dy1 - $dy0}]
 
-    # ---- vertical plan (y = 0 is the ring's inner bottom edge) ------------
+    # ---- vertical plan of one band (y = 0 is the ring's inner bottom edge) -
     set nbr [llength $ratio]
     set ports {}
     for {set k 0} {$k < $nbr} {incr k} { lappend ports [wool_mirror::port $k] }
@@ -317,51 +394,52 @@ proc wool_mirror {args} {
     if {!$cascode} { set below [concat [list s] [lreverse $ports]] }
     set i 0
     foreach n $below {
-        set yt($n) [expr {$y + $margin + $i * $trk}]
+        set yt0($n) [expr {$y + $margin + $i * $trk}]
         incr i
     }
-    set yM [expr {$yt([lindex $below end]) + $htw + $margin}]   ;# mirror diffusion bottom
-    set yM [expr {0.005 * round($yM / 0.005)}]
-    set rows [list $yM]
-    set ybusM [list [expr {$yM + $bus0}] [expr {$yM + $bus1}]]
+    set yM0 [expr {$yt0([lindex $below end]) + $htw + $margin}]   ;# mirror diffusion bottom
+    set yM0 [expr {0.005 * round($yM0 / 0.005)}]
+    set ybusM0 [list [expr {$yM0 + $bus0}] [expr {$yM0 + $bus1}]]
     if {$cascode} {
         # the cascode row's diffusion bottom: rowsep above the bus, plus the
         # unit's own reach below its diffusion
-        set yC [expr {[lindex $ybusM 1] + $wool_mirror::rowsep + $dy0}]
-        set yC [expr {0.005 * round($yC / 0.005)}]
-        lappend rows $yC
-        set ybusC [list [expr {$yC + $bus0}] [expr {$yC + $bus1}]]
+        set yC0 [expr {[lindex $ybusM0 1] + $wool_mirror::rowsep + $dy0}]
+        set yC0 [expr {0.005 * round($yC0 / 0.005)}]
+        set ybusC0 [list [expr {$yC0 + $bus0}] [expr {$yC0 + $bus1}]]
         set i 0
         foreach n $ports {
-            set yt($n) [expr {[lindex $ybusC 1] + $margin + $htw + $i * $trk}]
+            set yt0($n) [expr {[lindex $ybusC0 1] + $margin + $htw + $i * $trk}]
             incr i
         }
-        set Ytop [expr {$yt([lindex $ports end]) + $htw + $margin}]
+        set H [expr {$yt0([lindex $ports end]) + $htw + $margin}]
     } else {
-        set Ytop [expr {[lindex $ybusM 1] + ($bh - $gy1) + $margin}]
+        set H [expr {[lindex $ybusM0 1] + ($bh - $gy1) + $margin}]
     }
-    set Ytop [expr {0.005 * round($Ytop / 0.005)}]
+    set H [expr {0.005 * round($H / 0.005)}]
+
+    # Band placement.  Folded, the bands go in pairs that share the channel
+    # of branch tracks between them: with a cascode the upper band of a pair
+    # is drawn upside down (its channel is above its rows), without one the
+    # lower.  A tap bar stands between the pairs, or between all bands
+    # unfolded.
+    set shared [expr {$cascode ? $ports : $below}]
+    set overlap [expr {$cascode ? $H - [lindex $ybusC0 1] : $yM0}]
+    set Y 0.0
+    set bars {}
+    for {set band 0} {$band < $rows} {incr band} {
+        set pair [expr {$fold && $band % 2 == 0 && $band + 1 < $rows}]
+        set second [expr {$fold && $band % 2 == 1}]
+        if {$band > 0 && !$second} { lappend bars $Y }
+        if {$second} { set Y [expr {$Y - $overlap}] }
+        set boff($band) $Y
+        set bflip($band) [expr {$fold && ($cascode ? $second : $pair)}]
+        set Y [expr {$Y + $H}]
+    }
+    set Ytop $Y
 
     # ---- horizontal plan (x = 0 is the ring's inner left edge) ------------
     set X0 $side                              ;# diffusion left edge of column 0
     set Xright [expr {$X0 + ($ncol - 1) * $P + $dw + $side}]
-
-    # ---- devices ---------------------------------------------------------
-    # Column c's diffusion spans X0 + c P .. + dw; columns 0 and ncol-1 are
-    # the dummies.  Unit names: M<row>_<col> (U_0 becomes M0_0, a dummy).
-    set nrow [llength $rows]
-    for {set rw 0} {$rw < $nrow} {incr rw} {
-        set yd [lindex $rows $rw]
-        for {set c 0} {$c < $ncol} {incr c} {
-            set x [expr {$X0 + $c * $P - $dx0}]
-            set yb [expr {$yd - $dy0}]
-            if {$rw == 0 && $c == 0} {
-                wool::moveto U_0 $x $yb
-            } else {
-                wool_mirror::place $cell M${rw}_$c $x $yb
-            }
-        }
-    }
 
     # x of column c's left and right strip centres, and its gate contact
     set xl {}; set xr {}
@@ -372,97 +450,172 @@ proc wool_mirror {args} {
     }
     set gcx0 [expr {$gx0 - $dx0}]
     set gcx1 [expr {$gx1 - $dx0}]
-
-    # ---- gate buses ---------------------------------------------------------
-    # over every active column from its left strip's outer edge to the right
-    # strip's (the bus passes above the strips, clear of them)
     set sw [expr {($sx1 - $sx0) / 2.0}]
-    set ga [expr {min([lindex $xl 1] - $sw, $X0 + $P + $gcx0)}]
-    set gb [expr {max([lindex $xr $nunits] + $sw, $X0 + $nunits * $P + $gcx1)}]
-    wool::rect m1 $ga {*}[lindex $ybusM 0] $gb [lindex $ybusM 1]
-    if {$cascode} {
-        wool::rect m1 $ga [lindex $ybusC 0] $gb [lindex $ybusC 1]
-    }
-
-    # ---- wiring of the active columns -----------------------------------------
     set hx [expr {$v1x / 2.0}]
-    for {set c 1} {$c <= $nunits} {incr c} {
-        set k [lindex $order [expr {$c - 1}]]
-        set net [wool_mirror::port $k]
-        set L [lindex $xl $c]
-        set R [lindex $xr $c]
-        # mirror source (right strip) down to s
-        wool_mirror::via1 $R $yM {}
-        wool_mirror::totrack $R $yM [expr {$yM + $v1y}] $yt(s)
-        if {!$cascode} {
-            # mirror drain (left strip) down to its branch's track
-            wool_mirror::via1 $L $yM {}
-            wool_mirror::totrack $L $yM [expr {$yM + $v1y}] $yt($net)
-            if {$k == 0 && $diode} {
-                # diode: the d_in drain strip up into the gate bus (met1)
-                wool::rect m1 [expr {$L - $sw}] [expr {$yM + $diffh - 0.01}] [expr {$L + $sw}] [lindex $ybusM 0]
-            }
-        } else {
-            # internal node: mirror left strip (top) to cascode left strip (bottom)
-            set ytopM [expr {$yM + $diffh}]
-            wool_mirror::via1 $L {} $ytopM
-            wool_mirror::via1 $L $yC {}
-            wool::rect m2 [expr {$L - $hm2}] [expr {$ytopM - $v1y}] [expr {$L + $hm2}] [expr {$yC + $v1y}]
-            # cascode drain (right strip) up to its branch's track
-            set ytopC [expr {$yC + $diffh}]
-            wool_mirror::via1 $R {} $ytopC
-            wool_mirror::totrack $R [expr {$ytopC - $v1y}] $ytopC $yt($net)
-            if {$k == 0 && $diode} {
-                # diode: a met2 strap from the d_in drain strip down to a
-                # via1 (0.32 wide, 0.26 tall) inside the mirror gate bus
-                set b1 [lindex $ybusM 1]
-                wool::rect via1 [expr {$R - 0.16}] [expr {$b1 - 0.26}] [expr {$R + 0.16}] $b1
-                wool::rect m2 [expr {$R - $hm2}] [expr {$b1 - 0.26}] [expr {$R + $hm2}] $ytopC
-            }
-        }
-    }
 
-    # ---- gate tracks ---------------------------------------------------------
-    # The stack sits half way between the unit's strips; the met2 straps on
-    # the strips (the internal node under g, the cascode drain under vc) must
-    # clear its met2 pad.
-    set gates {}
-    if {!$diode} { lappend gates g [expr {([lindex $ybusM 0] + [lindex $ybusM 1]) / 2.0}] }
-    if {$cascode} { lappend gates vc [expr {([lindex $ybusC 0] + [lindex $ybusC 1]) / 2.0}] }
+    # Gate tracks: the stack sits half way between the unit's strips; the
+    # met2 straps on the strips (the internal node under g, the cascode
+    # drain under vc) must clear its met2 pad.  With more than one band the
+    # diode's gate bus gets a track too, so that the bands' buses can be
+    # joined.
     set hv [expr {$wool_mirror::gv / 2.0}]
     set hp [expr {$wool_mirror::gpad / 2.0}]
     set room [expr {($sxr - $sxl) / 2.0}]
     set need [expr {$hp + 0.14 + $hm2}]
     set gtracks [expr {$room >= $need - 1e-9}]
-    if {!$gtracks} {
-        foreach {n yg} $gates {
-            set yb [expr {$n eq "g" ? $ybusM : $ybusC}]
-            wool::pin $n metal1 $ga [lindex $yb 0] [expr {$ga + 0.5}] [lindex $yb 1]
-        }
-        set gates {}
+    if {$rows > 1 && !$gtracks} {
+        error "$me: parameter 'rows' = $rows needs gate tracks, and a unit of l $l has no room for them"
     }
-    foreach {n yg} $gates {
-        for {set c 1} {$c <= $nunits} {incr c} {
-            set xg [expr {([lindex $xl $c] + [lindex $xr $c]) / 2.0}]
-            foreach layer {m1 m2} {
-                wool::rect $layer [expr {$xg - $hp}] [expr {$yg - $hp}] [expr {$xg + $hp}] [expr {$yg + $hp}]
-            }
-            foreach v {via1 via2} {
-                wool::rect $v [expr {$xg - $hv}] [expr {$yg - $hv}] [expr {$xg + $hv}] [expr {$yg + $hv}]
-            }
-        }
-        set yt($n) $yg
+    if {$fold && $rows % 2} {
+        error "$me: parameter 'fold' needs an even 'rows', got $rows"
     }
+    if {$fold && $rows > 1 && $room < $wool_mirror::jog + $need + 0.1} {
+        error "$me: parameter 'fold' needs room for the straps' step, and a unit of l $l has none"
+    }
+    set gnames {}
+    if {!$diode || $rows > 1} { lappend gnames g }
+    if {$cascode} { lappend gnames vc }
 
-    # ---- dummies: a met1 plate from the ring over the whole dummy ------------
-    foreach yd $rows {
-        set y0 $yd
-        set y1 [expr {$yd + $bus1}]
-        set cl 0
-        set cr [expr {$ncol - 1}]
-        wool::rect m1 -0.20 $y0 [expr {$X0 + $cl * $P + $dw - ($sx0 - $dx0)}] $y1
-        wool::rect m1 [expr {$X0 + $cr * $P + ($sx0 - $dx0)}] $y0 [expr {$Xright + 0.20}] $y1
+    # ---- bands ------------------------------------------------------------
+    set nrow [expr {$cascode ? 2 : 1}]
+    set tracks [concat [list s] $ports $gnames]
+    for {set band 0} {$band < $rows} {incr band} {
+        set yoff $boff($band)
+        set units [lindex $bands $band]
+        set nact [llength $units]
+        foreach n [array names yt0] { set yt($n) [expr {$yt0($n) + $yoff}] }
+        set wool_mirror::flip {}
+        if {$bflip($band)} {
+            # the shared tracks in reverse, so that they meet the other
+            # band's once turned
+            set wool_mirror::flip [expr {2.0 * $yoff + $H}]
+            foreach n $shared {
+                set local [expr {$cascode ? [lindex $ybusC0 1] + $H - $yt0($n) : $yM0 - $yt0($n)}]
+                set yt($n) [expr {$yoff + $local}]
+            }
+        }
+        set yM [expr {$yM0 + $yoff}]
+        set rowy [list $yM]
+        set ybusM [list [expr {[lindex $ybusM0 0] + $yoff}] [expr {[lindex $ybusM0 1] + $yoff}]]
+        if {$cascode} {
+            set yC [expr {$yC0 + $yoff}]
+            lappend rowy $yC
+            set ybusC [list [expr {[lindex $ybusC0 0] + $yoff}] [expr {[lindex $ybusC0 1] + $yoff}]]
+        }
+
+        # devices: column c's diffusion spans X0 + c P .. + dw; column 0 and
+        # every column right of the band's units are dummies.  Unit names:
+        # M<row>_<col>, rows counted over all bands (U_0 becomes M0_0).
+        for {set rw 0} {$rw < $nrow} {incr rw} {
+            set yd [lindex $rowy $rw]
+            set name [expr {$band * $nrow + $rw}]
+            for {set c 0} {$c < $ncol} {incr c} {
+                set x [expr {$X0 + $c * $P - $dx0}]
+                set yb [expr {$yd - $dy0}]
+                set inst [expr {$name == 0 && $c == 0 ? "U_0" : "M${name}_$c"}]
+                if {$inst ne "U_0"} { wool_mirror::place $cell $inst $x $yb }
+                if {$wool_mirror::flip ne {}} {
+                    select cell $inst
+                    upsidedown
+                    select clear
+                    set yb [expr {$wool_mirror::flip - $yb - $bh}]
+                }
+                wool::moveto $inst $x $yb
+            }
+        }
+
+        # gate buses: over every active column from its left strip's outer
+        # edge to the right strip's (the bus passes above the strips, clear
+        # of them)
+        set ga [expr {min([lindex $xl 1] - $sw, $X0 + $P + $gcx0)}]
+        set gb [expr {max([lindex $xr $nact] + $sw, $X0 + $nact * $P + $gcx1)}]
+        wool_mirror::rect m1 $ga {*}[lindex $ybusM 0] $gb [lindex $ybusM 1]
+        if {$cascode} {
+            wool_mirror::rect m1 $ga [lindex $ybusC 0] $gb [lindex $ybusC 1]
+        }
+
+        # wiring of the active columns
+        for {set c 1} {$c <= $nact} {incr c} {
+            set k [lindex $units [expr {$c - 1}]]
+            set net [wool_mirror::port $k]
+            set L [lindex $xl $c]
+            set R [lindex $xr $c]
+            # In a turned band the straps into the shared channel step a
+            # micron in over the gate, clear of the other band's straps.
+            set jog [expr {$bflip($band) ? $wool_mirror::jog : 0.0}]
+            # mirror source (right strip) down to s
+            wool_mirror::via1 $R $yM {}
+            set Rs [expr {$cascode ? $R : $R - $jog}]
+            wool_mirror::rect m2 [expr {$Rs - $hm2}] $yM [expr {$R + $hm2}] [expr {$yM + $v1y}]
+            wool_mirror::totrack $Rs $yM [expr {$yM + $v1y}] $yt(s)
+            if {!$cascode} {
+                # mirror drain (left strip) down to its branch's track
+                wool_mirror::via1 $L $yM {}
+                wool_mirror::rect m2 [expr {$L - $hm2}] $yM [expr {$L + $jog + $hm2}] [expr {$yM + $v1y}]
+                wool_mirror::totrack [expr {$L + $jog}] $yM [expr {$yM + $v1y}] $yt($net)
+                if {$k == 0 && $diode} {
+                    # diode: the d_in drain strip up into the gate bus (met1)
+                    wool_mirror::rect m1 [expr {$L - $sw}] [expr {$yM + $diffh - 0.01}] [expr {$L + $sw}] [lindex $ybusM 0]
+                }
+            } else {
+                # internal node: mirror left strip (top) to cascode left strip (bottom)
+                set ytopM [expr {$yM + $diffh}]
+                wool_mirror::via1 $L {} $ytopM
+                wool_mirror::via1 $L $yC {}
+                wool_mirror::rect m2 [expr {$L - $hm2}] [expr {$ytopM - $v1y}] [expr {$L + $hm2}] [expr {$yC + $v1y}]
+                # cascode drain (right strip) up to its branch's track
+                set ytopC [expr {$yC + $diffh}]
+                wool_mirror::via1 $R {} $ytopC
+                wool_mirror::rect m2 [expr {$R - $jog - $hm2}] [expr {$ytopC - $v1y}] [expr {$R + $hm2}] $ytopC
+                wool_mirror::totrack [expr {$R - $jog}] [expr {$ytopC - $v1y}] $ytopC $yt($net)
+                if {$k == 0 && $diode} {
+                    # diode: a met2 strap from the d_in drain strip down to a
+                    # via1 (0.32 wide, 0.26 tall) inside the mirror gate bus
+                    set b1 [lindex $ybusM 1]
+                    wool_mirror::rect via1 [expr {$R - 0.16}] [expr {$b1 - 0.26}] [expr {$R + 0.16}] $b1
+                    wool_mirror::rect m2 [expr {$R - $hm2}] [expr {$b1 - 0.26}] [expr {$R + $hm2}] $ytopC
+                }
+            }
+        }
+
+        # gate tracks: a via1 and via2 stack on every active unit's gate
+        foreach n $gnames {
+            set yb [expr {$n eq "g" ? $ybusM : $ybusC}]
+            set yg [expr {([lindex $yb 0] + [lindex $yb 1]) / 2.0}]
+            if {!$gtracks} {
+                wool::pin $n metal1 $ga [lindex $yb 0] [expr {$ga + 0.5}] [lindex $yb 1]
+                continue
+            }
+            for {set c 1} {$c <= $nact} {incr c} {
+                set xg [expr {([lindex $xl $c] + [lindex $xr $c]) / 2.0}]
+                foreach layer {m1 m2} {
+                    wool_mirror::rect $layer [expr {$xg - $hp}] [expr {$yg - $hp}] [expr {$xg + $hp}] [expr {$yg + $hp}]
+                }
+                foreach v {via1 via2} {
+                    wool_mirror::rect $v [expr {$xg - $hv}] [expr {$yg - $hv}] [expr {$xg + $hv}] [expr {$yg + $hv}]
+                }
+            }
+            set yt($n) $yg
+        }
+
+        # dummies: a met1 plate from the ring over the whole dummy
+        foreach yd $rowy {
+            set y0 $yd
+            set y1 [expr {$yd + $bus1}]
+            set cr [expr {$nact + 1}]
+            wool_mirror::rect m1 -0.20 $y0 [expr {$X0 + $dw - ($sx0 - $dx0)}] $y1
+            wool_mirror::rect m1 [expr {$X0 + $cr * $P + ($sx0 - $dx0)}] $y0 [expr {$Xright + 0.20}] $y1
+        }
+
+        foreach n $tracks {
+            if {![info exists yt($n)]} continue
+            set f $wool_mirror::flip
+            set yband($band,$n) [expr {$f eq {} ? $yt($n) : $f - $yt($n)}]
+        }
+        set last($band) $nact
+        unset yt
     }
+    set wool_mirror::flip {}
 
     # ---- n-well (pfet) and ring ---------------------------------------------
     set kind [dict get $kit ring]
@@ -472,17 +625,60 @@ proc wool_mirror {args} {
     set outer [wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind $kind -net $b \
         -width $ringw -label 1]
     lassign $outer ox0 oy0 ox1 oy1
+    foreach yc $bars {
+        wool_mirror::tapbar $kind $Xright $yc
+    }
 
     # ---- tracks and ports -------------------------------------------------------
+    # The first band's tracks carry the ports on the left.  With more than
+    # one band, every track runs on over the ring on the right to a met2
+    # column of its net, which joins the bands; with -join 0 each band's
+    # tracks run out on the left instead, and the level above joins them.
     set Xp0 [expr {$ox0 - $wool_mirror::stub}]
-    set Xt1 [expr {[lindex $xr $nunits] + 0.30}]
-    set tracks [concat [list s] $ports [dict keys $gates]]
-    foreach n $tracks {
-        wool::rect m3 $Xp0 [expr {$yt($n) - $htw}] $Xt1 [expr {$yt($n) + $htw}]
+    set used [lmap n $tracks {expr {[info exists yband(0,$n)] ? $n : [continue]}}]
+    set joined [expr {$rows > 1 && $join}]
+    set k 0
+    foreach n $used {
+        set xj($n) [expr {$ox1 + $wool_mirror::gpad / 2.0 + 0.5 + $k * $wool_mirror::trk}]
+        incr k
     }
-    foreach n $tracks {
-        wool::pin $n metal3 $Xp0 [expr {$yt($n) - $htw}] [expr {$Xp0 + 0.50}] [expr {$yt($n) + $htw}]
+    set wool_mirror::pins {}
+    for {set band 0} {$band < $rows} {incr band} {
+        set x0 [expr {$band == 0 || !$join ? $Xp0 : 0.0}]
+        set x1 [expr {[lindex $xr $last($band)] + 0.30}]
+        foreach n $used {
+            set yc $yband($band,$n)
+            if {$joined} { set x1 [expr {$xj($n) + $wool_mirror::gpad / 2.0}] }
+            wool::rect m3 $x0 [expr {$yc - $htw}] $x1 [expr {$yc + $htw}]
+            set pin [list $n $Xp0 [expr {$yc - $htw}] [expr {$Xp0 + 0.50}] [expr {$yc + $htw}]]
+            if {($band == 0 || !$join) && $pin ni $wool_mirror::pins} {
+                lappend wool_mirror::pins $pin
+            }
+        }
     }
+    if {$joined} {
+        set hv [expr {$wool_mirror::gv / 2.0}]
+        set hp [expr {$wool_mirror::gpad / 2.0}]
+        foreach n $used {
+            set ys {}
+            for {set band 0} {$band < $rows} {incr band} {
+                set yc $yband($band,$n)
+                lappend ys $yc
+                wool::rect m2 [expr {$xj($n) - $hp}] [expr {$yc - $hp}] [expr {$xj($n) + $hp}] [expr {$yc + $hp}]
+                wool::rect via2 [expr {$xj($n) - $hv}] [expr {$yc - $hv}] [expr {$xj($n) + $hv}] [expr {$yc + $hv}]
+            }
+            wool::rect m2 [expr {$xj($n) - $hp}] [expr {[tcl::mathfunc::min {*}$ys] - $hp}] [expr {$xj($n) + $hp}] [expr {[tcl::mathfunc::max {*}$ys] + $hp}]
+        }
+    }
+    foreach n $used {
+        if {$n eq "g" && $diode} continue
+        set yc $yband(0,$n)
+        wool::pin $n metal3 $Xp0 [expr {$yc - $htw}] [expr {$Xp0 + 0.50}] [expr {$yc + $htw}]
+    }
+    if {$joined} { set ox1 [expr {$xj([lindex $used end]) + $wool_mirror::gpad / 2.0}] }
     puts "$me: $flavour w $w l $l, ratio [join $ratio :], cascode $cascode, diode $diode, row order D [join $order { }] D (branch indices, 0 = d_in)"
+    if {$rows > 1} {
+        puts "$me: $rows bands of $per columns: [join [lmap u $bands {join $u { }}] { | }]"
+    }
     return [list $Xp0 $oy0 $ox1 $oy1]
 }

@@ -144,3 +144,81 @@ def test_structures_pass(built, args):
                        capture_output=True, text=True, timeout=300)
     assert p.returncode == 0, p.stdout + p.stderr
     assert "PASS wool_mirror" in p.stdout
+
+
+@pytest.mark.parametrize("args, bands", [
+    ("-w 4 -l 8 -ratio {11 11 6 4 4 4} -cascode 1 -diode 0 -rows 4 -b vdd",
+     "0 1 2 3 4 5 0 1 0 1 | 2 0 1 3 4 5 2 0 1 0 | 1 1 0 2 5 4 3 1 0 2 | 1 0 1 0 5 4 3 2 1 0"),
+    ("-w 1 -l 8 -ratio {20 5 8} -cascode 1 -rows 3 -b vdd",
+     "0 2 0 0 1 0 2 0 0 2 0 | 0 1 0 2 0 1 0 2 0 1 0 | 0 2 0 0 2 0 1 0 0 2 0"),
+    ("-flavour nfet_01v8_lvt -w 1 -l 8 -ratio {4 10 9 2} -rows 2 -b vss -margin 0.6",
+     "1 2 0 1 2 1 3 2 1 0 2 1 2 | 1 2 0 1 2 3 1 2 1 0 2 1"),
+])
+def test_rows(built, args, bands):
+    # bands k and N-1-k are mirror images, a short last band ends in dummies
+    rc, out, gds = built("wool_mirror", args)
+    assert rc == 0, out
+    assert f"bands of" in out and bands in out, out
+    cut = [b.split() for b in bands.split("|")]
+    assert cut[0] == cut[-1][::-1] or len(cut[-1]) < len(cut[0])
+    net = "vss" if "vss" in args else "vdd"
+    p = subprocess.run([PY, str(ROOT / "checks" / "structures.py"), f"{gds}:wool_mirror:{net}"],
+                       capture_output=True, text=True, timeout=300)
+    assert p.returncode == 0, p.stdout + p.stderr
+
+
+@pytest.mark.parametrize("args, words", [
+    ("-rows 0", ["'rows'", "below"]),
+    ("-rows 5", ["'rows'", "above", "4"]),               # {1 1 2}: 4 units
+    ("-rows 2x", ["'rows'", "not a whole number"]),
+    ("-flavour nfet_01v8_lvt -w 0.42 -l 0.15 -rows 2", ["'rows'", "gate tracks"]),
+    ("-margin 0.55", ["'margin'", "below", "0.6"]),
+    ("-join 2", ["'join'", "0 or 1"]),
+    ("-fold 2", ["'fold'", "0 or 1"]),
+    ("-w 1 -l 8 -rows 3 -fold 1 -ratio {2 2 2}", ["'fold'", "even"]),
+    ("-w 1 -l 1 -rows 2 -fold 1 -ratio {2 2}", ["'fold'", "room"]),
+    ("-margin 0.603", ["'margin'", "grid"]),
+])
+def test_bad_rows_or_margin_fails(build, args, words):
+    rc, out, gds = build("wool_mirror", args)
+    assert rc != 0
+    for w in words:
+        assert w in out, out
+    assert not gds.exists()
+
+
+def test_rows_unjoined(built):
+    # -join 0: no met2 columns on the right, every band's tracks end on the left
+    args = "-w 1 -l 8 -ratio {20 5 8} -cascode 1 -rows 3 -b vdd"
+    boxes = {}
+    for join in ("1", "0"):
+        rc, out, gds = built("wool_mirror", f"{args} -join {join}")
+        assert rc == 0, out
+        import klayout.db as db
+        layout = db.Layout()
+        layout.read(str(gds))
+        boxes[join] = layout.top_cell().dbbox()
+    assert boxes["0"].width() < boxes["1"].width() - 5.0
+    assert boxes["0"].left == boxes["1"].left
+
+
+@pytest.mark.parametrize("args", [
+    "-w 4 -l 8 -ratio {11 11 6 1 1 4} -cascode 1 -diode 0 -rows 2 -b vdd -margin 0.6",
+    "-w 1 -l 8 -ratio {20 5 8} -cascode 1 -rows 4 -b vdd",
+    "-flavour nfet_01v8_lvt -w 1 -l 8 -ratio {4 10 10 2} -rows 2 -b vss -margin 0.6 -join 0",
+])
+def test_rows_folded(built, args):
+    # a folded pair of bands shares its channel, so the cell is lower
+    import klayout.db as db
+    heights = {}
+    for fold in ("0", "1"):
+        rc, out, gds = built("wool_mirror", f"{args} -fold {fold}")
+        assert rc == 0, out
+        layout = db.Layout()
+        layout.read(str(gds))
+        heights[fold] = layout.top_cell().dbbox().height()
+        net = "vss" if "vss" in args else "vdd"
+        p = subprocess.run([PY, str(ROOT / "checks" / "structures.py"), f"{gds}:wool_mirror:{net}"],
+                           capture_output=True, text=True, timeout=300)
+        assert p.returncode == 0, p.stdout + p.stderr
+    assert heights["1"] < heights["0"] - 2.0
