@@ -2035,7 +2035,7 @@ proc wool_block::mimgaps {cell args} {
 
 # Rows on two sides of one band of met2 trunks, and a MiM array over the
 # left side.  GROUPS is a list of row lists; the rows of a group stand
-# together, bottom to top.  The rows are shelved (wool_block::shelve), and a
+# together, bottom to top.  The rows are shelved (wool_block::twinshelve), and a
 # search with a fixed seed picks the split between the sides and the right
 # side's width.  The left side is turned sideways, so that every row's pads
 # face the band; each pad joins its net's trunk by a met1 wire.  MIM is a
@@ -2102,7 +2102,7 @@ proc wool_block::twin {me groups mim ports probes} {
         set keyed [lmap g $groups {list [expr {[lindex [wool_block::gsize $g] 0] * ($t ? 0.6 + 0.8 * rand() : 1.0)}] $g}]
         set pool [lmap p [lsort -real -decreasing -index 0 $keyed] {lindex $p 1}]
         for {set H [expr {$my1 - $my0}]} {$H < 300} {set H [expr {$H + 3.0}]} {
-            lassign [wool_block::shelve $pool $room $H $pads [expr {$my1 - $my0 + 0.5}]] left hl rest
+            lassign [wool_block::twinshelve $pool $room $H $pads [expr {$my1 - $my0 + 0.5}]] left hl rest
             if {[llength $rest] == 0} {
                 set area [expr {($xleft + $band + 3.0) * (max($hl, $my1 - $my0) + 2.0)}]
                 if {$best eq {} || $area < [lindex $best 0]} { set best [list $area $left $hl {} 0 0] }
@@ -2117,7 +2117,7 @@ proc wool_block::twin {me groups mim ports probes} {
             set shared [llength [lmap n [lsort -unique $rnets] {expr {$n in $lnets ? $n : [continue]}}]]
             set wide [expr {$band + $shared * $wool_block::trunk / 2.0}]
             for {set W $wr} {$W < $wr + 45.0} {set W [expr {$W + 3.0}]} {
-                lassign [wool_block::shelve $rest $W {} $pads] sh hr -
+                lassign [wool_block::twinshelve $rest $W {} $pads] sh hr -
                 set area [expr {($xleft + $wide + $W + 3.0) * (max($hl, $hr, $my1 - $my0) + 2.0)}]
                 if {$best eq {} || $area < [lindex $best 0]} { set best [list $area $left $hl $sh $hr $W] }
             }
@@ -2672,7 +2672,7 @@ proc wool_block::gsize {group} {
 # each row's count of pads on trunks, which sets the gap for its drops.  A
 # group with met3 (m3 in a block's dict) stands no lower than FLOOR.
 # Returns {shelves height rest}, each shelf {rows outer}.
-proc wool_block::shelve {pool W H pads {floor 0}} {
+proc wool_block::twinshelve {pool W H pads {floor 0}} {
     set gap $wool_block::gap
     set pitch $wool_block::pitch
     set shelves {}
