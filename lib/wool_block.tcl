@@ -8,6 +8,7 @@ namespace eval wool_block {
     variable pad   0.50              ;# their metal pads
     variable gap   2.0               ;# between blocks
     variable ring  0.47
+    variable trunk 0.5               ;# met2 trunks of wool_block::twin
     variable bus   0.8               ;# drops and trunks of wool_block::tiers
     variable lane  0.7               ;# its buses, 0.3 um wide
     variable space 1.3               ;# and its blocks, n-well to n-well
@@ -65,9 +66,11 @@ proc wool_block::sub {cell script} {
 # sources go down to tracks below the row, gates up to tracks above it; the
 # body's track is tied to the ring.  LAYER is the tracks' metal: m3 (the
 # tracks run out over the ring) or m1 (each track leaves the ring on a met2
-# jumper and ends on a met1 pad left of it).  Returns {box pins}, each pin
-# {net x0 y0 x1 y1}: a track's left end on LAYER.
-proc wool_block::devrow {model w l body devices {layer m3}} {
+# jumper and ends on a met1 pad left of it).  TIGHT 1 draws an m1 row with
+# half the room at its ends, 0.4 um margins at its tracks and its pads 0.8
+# um out.  Returns {box pins}, each pin {net x0 y0 x1 y1}: a track's left
+# end on LAYER.
+proc wool_block::devrow {model w l body devices {layer m3} {tight 0}} {
     set gen sky130_fd_pr__$model
     set top [cellname list self]
     wool::device $gen U_0 0 0 [list w $w l $l m 1 nf 1 guard 0 topc 1 botc 0]
@@ -79,7 +82,7 @@ proc wool_block::devrow {model w l body devices {layer m3}} {
     set geo [wool_mirror::measure $top U_0 $model]
     dict with geo {}
 
-    set margin [expr {$layer eq "m1" ? 0.6 : 1.0}]
+    set margin [expr {$layer eq "m1" ? ($tight ? 0.4 : 0.6) : 1.0}]
     set track $wool_block::pitch
     set half [expr {$wool_block::wire / 2.0}]
     set width [expr {$dx1 - $dx0}]
@@ -123,8 +126,8 @@ proc wool_block::devrow {model w l body devices {layer m3}} {
     # DEVICES, COLUMN 0 AND THE LAST ARE THE DUMMIES
     set n [expr {[llength $devices] / 4}]
     set ncol [expr {$n + 2}]
-    set X0 1.0
-    set Xright [expr {$X0 + ($ncol - 1) * $column + $width + 1.0}]
+    set X0 [expr {$tight ? 0.5 : 1.0}]
+    set Xright [expr {$X0 + ($ncol - 1) * $column + $width + $X0}]
     for {set c 0} {$c < $ncol} {incr c} {
         set x [expr {$X0 + $c * $column - $dx0}]
         if {$c == 0} {
@@ -186,7 +189,7 @@ proc wool_block::devrow {model w l body devices {layer m3}} {
     # TRACKS
     set pins {}
     if {$layer eq "m1"} {
-        set Xp0 [expr {$ox0 - 1.0}]
+        set Xp0 [expr {$ox0 - ($tight ? 0.8 : 1.0)}]
         foreach {array nets} [list ylow $low yhigh $high] {
             foreach net $nets {
                 set y [set ${array}($net)]
@@ -1891,4 +1894,884 @@ proc wool_block::bands {cell args map} {
         }
     }]
     return [dict create cell $cell bb $bb esc $esc left [wool_block::reserve $esc]]
+}
+
+# ---- V2I: TABLE ENTRIES AS ROWS WITH PADS, AND A TWO-SIDED FLOOR -----------------
+# Each entry of a device table becomes one or more blocks with left1 pads.
+# The rows' wiring stays on met1 and met2, so that a MiM array can lie over
+# them; only the pairs keep their primitive's met3 columns.
+
+# A row of single devices of one kind in a ring of net BODY, tracks on met1.
+proc wool_block::m1row {cell model w l body devices} {
+    set bb [wool_block::sub $cell {
+        lassign [wool_block::devrow $model $w $l $body $devices m1 1] box pins
+        set esc [lmap p $pins {list left1 {*}$p}]
+    }]
+    return [dict create cell $cell bb $bb esc $esc left 0 well [string match p* $model]]
+}
+
+# A mirror of the table as met1 rows in wool_mirror's unit order.  A row
+# wider than MOST um is drawn as two rows of half the units, the second in
+# reverse order, when every branch has an even count.
+proc wool_block::mirrorrows {cell args map {most {}}} {
+    set p [wool::params wool_block::mirrorrows {
+        flavour pfet_01v8_lvt w 2 l 4 ratio {1 1 2} cascode 0 diode 1 b b
+    } $args]
+    dict with p {}
+    if {$cascode} { error "wool_block: mirror $cell has -cascode 1, which met1 rows do not draw" }
+    set body [expr {[dict exists $map $b] ? [dict get $map $b] : $b}]
+    set branches {}
+    for {set k 0} {$k < [llength $ratio]} {incr k} {
+        set port [wool_mirror::port $k]
+        if {![dict exists $map $port]} { error "wool_block: mirror $cell has no net on $port" }
+        lappend branches [dict get $map $port]
+    }
+    set source [dict get $map s]
+    set gate [expr {$diode ? [lindex $branches 0] : [dict get $map g]}]
+    set units {}
+    foreach k [wool_mirror::order $ratio] { lappend units [lindex $branches $k] }
+
+    set devices {}
+    foreach d $units { lappend devices M$d $d $gate $source }
+    set row [wool_block::m1row $cell $flavour $w $l $body $devices]
+    lassign [dict get $row bb] x0 - x1
+    set even [expr {[llength [lmap n $ratio {expr {$n % 2 ? $n : [continue]}}]] == 0}]
+    if {$most eq {} || $x1 - $x0 <= $most || !$even} { return [list $row] }
+
+    cellname delete $cell
+    set half [wool_mirror::order [lmap n $ratio {expr {$n / 2}}]]
+    set rows {}
+    foreach part [list $half [lreverse $half]] tag {a b} {
+        set devices {}
+        foreach k $part {
+            set d [lindex $branches $k]
+            lappend devices M$d $d $gate $source
+        }
+        lappend rows [wool_block::m1row ${cell}_$tag $flavour $w $l $body $devices]
+    }
+    return $rows
+}
+
+# A pair of the table on wool_diffpair_cc, whose met2 tracks of ga, s, da,
+# db and gb run on over the ring to a via1 and a met1 pad each, like
+# wool_block::pairleft, but each from its own track's left end, which lies
+# far in for gb.  The pair's met3 columns keep it out from under a MiM.
+proc wool_block::pairpads {cell args map} {
+    set bb [wool_block::sub $cell {
+        lassign [wool_diffpair_cc {*}$args] ox0 oy0 ox1 oy1
+        set edge $wool_diffpair_cc::edge
+        set gp $wool_diffpair_cc::gpitch
+        lassign [wool_block::labelbox da] - y0 - y1
+        set yda [expr {($y0 + $y1) / 2.0}]
+        lassign [wool_block::labelbox db] - y0 - y1
+        set ydb [expr {($y0 + $y1) / 2.0}]
+        set yga [expr {$edge + $gp}]
+        set y [dict create ga $yga gb [expr {$yda + $ydb - $yga}] da $yda db $ydb \
+            s [expr {$yda - $wool_diffpair_cc::mpitch}]]
+        set x0 [expr {$ox0 - 1.0}]
+        set esc {}
+        foreach port {ga s da db gb} {
+            set yc [dict get $y $port]
+            set track [wool_mirror::paintbox metal2 [list 0 [expr {$yc - 0.01}] $ox1 [expr {$yc + 0.01}]]]
+            if {$track eq {}} { error "wool_block: $cell has no met2 track of $port at y $yc" }
+            wool::rect m2 [expr {$x0 + 0.09}] [expr {$yc - 0.16}] [expr {[lindex $track 0] + 0.3}] [expr {$yc + 0.16}]
+            wool::rect via1 [expr {$x0 + 0.09}] [expr {$yc - 0.13}] [expr {$x0 + 0.41}] [expr {$yc + 0.13}]
+            wool::rect m1 $x0 [expr {$yc - 0.2}] [expr {$x0 + 0.5}] [expr {$yc + 0.2}]
+            lappend esc [list left1 [dict get $map $port] $x0 [expr {$yc - 0.2}] [expr {$x0 + 0.5}] [expr {$yc + 0.2}]]
+        }
+        set yb [expr {([dict get $y ga] + [dict get $y s]) / 2.0}]
+        wool::rect m1 $x0 [expr {$yb - 0.2}] [expr {-$wool_diffpair_cc::ringw / 2.0}] [expr {$yb + 0.2}]
+        lappend esc [list left1 [dict get $map b] $x0 [expr {$yb - 0.2}] [expr {$x0 + 0.5}] [expr {$yb + 0.2}]]
+    }]
+    set well [expr {[dict exists $args -flavour] && [dict get $args -flavour] eq "p"}]
+    return [dict create cell $cell bb $bb esc $esc left 0 m3 1 well $well]
+}
+
+# A resistor string whose met2 tap tracks run on over the ring to a via1 and
+# a met1 pad, and whose ring's met1 reaches out to a pad of the sub net.
+proc wool_block::resrow {cell args map} {
+    set bb [wool_block::sub $cell {
+        lassign [wool_res_array {*}$args] ox0 oy0 ox1 oy1
+        set x0 [expr {-$wool_res_array::ringw - 1.0}]
+        set esc {}
+        set ys {}
+        foreach {port net} $map {
+            if {$port eq "sub"} continue
+            lassign [wool_block::labelbox $port] bx0 by0 bx1 by1
+            set yc [expr {($by0 + $by1) / 2.0}]
+            wool::rect m2 [expr {$x0 + 0.09}] [expr {$yc - 0.16}] $bx1 [expr {$yc + 0.16}]
+            wool::rect via1 [expr {$x0 + 0.09}] [expr {$yc - 0.13}] [expr {$x0 + 0.41}] [expr {$yc + 0.13}]
+            wool::rect m1 $x0 [expr {$yc - 0.2}] [expr {$x0 + 0.5}] [expr {$yc + 0.2}]
+            lappend esc [list left1 $net $x0 [expr {$yc - 0.2}] [expr {$x0 + 0.5}] [expr {$yc + 0.2}]]
+            lappend ys $yc
+        }
+        # the ring's pad half way up, clear of the taps
+        set yb [expr {($oy0 + $oy1) / 2.0}]
+        while {[llength [lmap y $ys {expr {abs($y - $yb) < 0.8 ? $y : [continue]}}]]} {
+            set yb [expr {$yb + 0.8}]
+        }
+        wool::rect m1 $x0 [expr {$yb - 0.2}] [expr {-$wool_res_array::ringw / 2.0}] [expr {$yb + 0.2}]
+        lappend esc [list left1 [dict get $map sub] $x0 [expr {$yb - 0.2}] [expr {$x0 + 0.5}] [expr {$yb + 0.2}]]
+    }]
+    return [dict create cell $cell bb $bb esc $esc left 0]
+}
+
+# A MiM array as wool_block::mim draws it, and the centres of the gaps
+# between its unit rows, where its met3 sheet holds no capacitor.
+proc wool_block::mimgaps {cell args} {
+    set b [wool_block::mim $cell {*}$args]
+    set p [dict merge {rows 4 dummy 1} [dict map {k v} $args {set k [string trimleft $k -]; set v}]]
+    set n [expr {[dict get $p rows] + 2 * [dict get $p dummy]}]
+    foreach e [dict get $b esc] {
+        if {[lindex $e 2] == 3} { set height [expr {[lindex $e 5] + 0.4}] }
+    }
+    set gy $wool::mim_gap_y
+    set unit [expr {($height - ($n - 1) * $gy) / $n}]
+    set gaps {}
+    for {set i 1} {$i < $n} {incr i} { lappend gaps [expr {$i * ($unit + $gy) - $gy / 2.0}] }
+    dict set b gaps $gaps
+    return $b
+}
+
+# Rows on two sides of one band of met2 trunks, and a MiM array over the
+# left side.  GROUPS is a list of row lists; the rows of a group stand
+# together, bottom to top.  The rows are shelved (wool_block::twinshelve), and a
+# search with a fixed seed picks the split between the sides and the right
+# side's width.  The left side is turned sideways, so that every row's pads
+# face the band; each pad joins its net's trunk by a met1 wire.  MIM is a
+# block of wool_block::mimgaps: its met3 bottom plate takes a via2 from its
+# net's trunk in a gap between two unit rows, and its met4 bar a via stack
+# from the trunk of the top plate, which stands under the bar.  The ports
+# are pinned on met2 at the trunks' tops, the PROBES labelled, and it is all
+# ringed on vss.
+proc wool_block::twin {me groups mim ports probes} {
+    set pitch $wool_block::pitch
+    set gap $wool_block::gap
+
+    # MIM PORTS: THE BAR'S CENTRE AND THE SHEET'S RIGHT EDGE
+    foreach e [dict get $mim esc] {
+        lassign $e kind net m x ylo yhi
+        if {$m == 4} { set top $net; set xbar $x; set ybar [list $ylo $yhi] } else { set bot $net }
+    }
+    lassign [dict get $mim bb] mx0 my0 mx1 my1
+    set mwidth [expr {$xbar - $mx0}]
+
+    # NETS ON TRUNKS: THOSE OF MORE THAN ONE BLOCK, AND THE PORTS
+    set places {}
+    set k 0
+    foreach g $groups {
+        foreach b $g {
+            foreach e [dict get $b esc] {
+                lassign $e kind net
+                if {$kind ne "left1"} { error "wool_block: [dict get $b cell] has a $kind escape; twin takes left1 pads only" }
+                if {![dict exists $places $net] || "r$k" ni [dict get $places $net]} { dict lappend places $net r$k }
+            }
+            incr k
+        }
+    }
+    dict lappend places $bot mim
+    dict lappend places $top mim
+    foreach p $ports {
+        if {![dict exists $places $p]} { error "wool_block: port $p of $me is reached by no row" }
+    }
+    set trunks {}
+    foreach net [lsort [dict keys $places]] {
+        if {$net in [list $bot $top]} continue
+        if {[llength [dict get $places $net]] > 1 || $net in $ports} { lappend trunks $net }
+    }
+    set trunks [concat [list $bot] [lrange $trunks 0 0] [list $top] [lrange $trunks 1 end]]
+
+    # SHELVES: THE LEFT SIDE UP TO A HEIGHT, THE REST ON THE RIGHT, THE
+    # SPLIT AND THE RIGHT SIDE'S WIDTH THAT GIVE THE LEAST AREA
+    set room [expr {$mwidth - 0.6 - 2 * $wool_block::trunk - 0.1}]
+    foreach g $groups {
+        foreach b $g {
+            set n 0
+            foreach e [dict get $b esc] { if {[lindex $e 1] in $trunks} { incr n } }
+            dict set pads [dict get $b cell] $n
+            dict set nets [dict get $b cell] [lsort -unique [lmap e [dict get $b esc] {expr {[lindex $e 1] in $trunks ? [lindex $e 1] : [continue]}}]]
+        }
+    }
+    set band [expr {1.2 + ([llength $trunks] - 1) * $wool_block::trunk}]
+    set xleft [expr {$mwidth - 0.6 - 2 * $wool_block::trunk}]
+    # Groups go widest first; the later tries shuffle that order a little,
+    # with a fixed seed, so that a narrow group can find a wider one's side.
+    set best {}
+    expr {srand(7)}
+    for {set t 0} {$t < 40} {incr t} {
+        set keyed [lmap g $groups {list [expr {[lindex [wool_block::gsize $g] 0] * ($t ? 0.6 + 0.8 * rand() : 1.0)}] $g}]
+        set pool [lmap p [lsort -real -decreasing -index 0 $keyed] {lindex $p 1}]
+        for {set H [expr {$my1 - $my0}]} {$H < 300} {set H [expr {$H + 3.0}]} {
+            lassign [wool_block::twinshelve $pool $room $H $pads [expr {$my1 - $my0 + 0.5}]] left hl rest
+            if {[llength $rest] == 0} {
+                set area [expr {($xleft + $band + 3.0) * (max($hl, $my1 - $my0) + 2.0)}]
+                if {$best eq {} || $area < [lindex $best 0]} { set best [list $area $left $hl {} 0 0] }
+                break
+            }
+            set wr [tcl::mathfunc::max {*}[lmap g $rest {lindex [wool_block::gsize $g] 0}]]
+            # about half the nets of both sides take a second trunk
+            set lnets [list $bot $top]
+            foreach sh $left { foreach b [concat [lindex $sh 0] {*}[lindex $sh 1]] { lappend lnets {*}[dict get $nets [dict get $b cell]] } }
+            set rnets {}
+            foreach g $rest { foreach b $g { lappend rnets {*}[dict get $nets [dict get $b cell]] } }
+            set shared [llength [lmap n [lsort -unique $rnets] {expr {$n in $lnets ? $n : [continue]}}]]
+            set wide [expr {$band + $shared * $wool_block::trunk / 2.0}]
+            for {set W $wr} {$W < $wr + 45.0} {set W [expr {$W + 3.0}]} {
+                lassign [wool_block::twinshelve $rest $W {} $pads] sh hr -
+                set area [expr {($xleft + $wide + $W + 3.0) * (max($hl, $hr, $my1 - $my0) + 2.0)}]
+                if {$best eq {} || $area < [lindex $best 0]} { set best [list $area $left $hl $sh $hr $W] }
+            }
+        }
+    }
+    lassign $best - shelf(left) height(left) shelf(right) height(right) width(right)
+    puts "$me: shelves [llength $shelf(left)] left and [llength $shelf(right)] right, [format %.1f $height(left)] and [format %.1f $height(right)] um tall"
+
+    # SHELVES TO BLOCKS AND WIRES.  x is kept as u, the distance from the
+    # band's edge on the block's side; a wire is {net y u} to its trunk, or
+    # a stub {net y u0 u1} to a drop, and a drop {u y0 y1} on met2.  Each
+    # shelf is first drawn up from its own foot.
+    foreach side {left right} {
+        set recs($side) {}
+        foreach sh $shelf($side) {
+            lassign $sh inner cols
+            set n 0
+            foreach b [concat {*}$cols] { incr n [dict get $pads [dict get $b cell]] }
+            set ch [expr {$n ? 0.35 + ($n - 1) * $pitch + 0.55 : 0}]
+            # The tallest column goes outermost.  When the stack and the
+            # other columns stay low enough, the channel runs over them,
+            # beside the tallest column, and the shelf needs no room below.
+            set base 0.35
+            if {[llength $cols]} {
+                set heights [lmap col $cols {set scratch {}; wool_block::pile $col 0 scratch 0}]
+                set tall [lsearch -exact -real $heights [tcl::mathfunc::max {*}$heights]]
+                set cols [concat [lreplace $cols $tall $tall] [list [lindex $cols $tall]]]
+                set scratch {}
+                set low [wool_block::pile $inner 0 scratch 0]
+                foreach h [lreplace $heights $tall $tall] { set low [expr {max($low, $h)}] }
+                # the tallest column's stubs cross the channel's height
+                set scratch {}
+                wool_block::pile [lindex $cols end] 0 scratch 0
+                set ys {}
+                foreach blk $scratch {
+                    lassign $blk b - dy
+                    lassign [dict get $b bb] - y0
+                    foreach e [dict get $b esc] {
+                        if {[lindex $e 1] in $trunks} { lappend ys [expr {$dy + ([lindex $e 3] + [lindex $e 5]) / 2.0 - $y0}] }
+                    }
+                }
+                set y [expr {$low + 0.35}]
+                set last [expr {($n - 1) * $pitch}]
+                while {$y + $last + 0.55 <= [lindex $heights $tall]} {
+                    set clear 1
+                    foreach yp $ys {
+                        if {$yp > $y - 0.6 && $yp < $y + $last + 0.6} { set clear 0; set y [expr {$yp + 0.6}]; break }
+                    }
+                    if {$clear} {
+                        set base $y
+                        set ch 0
+                        break
+                    }
+                }
+            }
+            set blocks {}
+            set wi 0
+            set hs [wool_block::pile $inner $ch blocks 0]
+            foreach b $inner {
+                lassign [dict get $b bb] x0 y0 x1 y1
+                set wi [expr {max($wi, $x1 - $x0)}]
+            }
+            set u $wi
+            foreach col $cols {
+                set nk 0
+                set wk 0
+                foreach b $col {
+                    incr nk [dict get $pads [dict get $b cell]]
+                    lassign [dict get $b bb] x0 y0 x1 y1
+                    set wk [expr {max($wk, $x1 - $x0)}]
+                }
+                set u [expr {$u + [wool_block::hgap $nk]}]
+                set hs [expr {max($hs, [wool_block::pile $col $ch blocks $u])}]
+                set u [expr {$u + $wk}]
+            }
+            set reach($side) [expr {max([expr {[info exists reach($side)] ? $reach($side) : 0}], $u)}]
+            set all [concat $inner {*}$cols]
+            set r [dict create hs $hs ch $ch well [wool_block::wells $all] m3 [wool_block::m3 $all] \
+                blocks {} plan {} stubs {} drops {}]
+            set k 0
+            array unset drop
+            foreach blk $blocks {
+                lassign $blk b u dy
+                lassign [dict get $b bb] x0 y0 x1 y1
+                dict lappend r blocks [list $b $u $dy]
+                foreach e [dict get $b esc] {
+                    lassign $e kind net ex0 ey0 ex1 ey1
+                    if {$net ni $trunks} continue
+                    set yc [expr {$dy + ($ey0 + $ey1) / 2.0 - $y0}]
+                    set tip [expr {$u + $ex0 - $x0 + 0.3}]
+                    if {$u == 0} {
+                        dict lappend r plan [list $net $yc $tip]
+                        continue
+                    }
+                    set j [expr {[info exists drop($u)] ? $drop($u) : 0}]
+                    set drop($u) [expr {$j + 1}]
+                    set ud [expr {$u - 0.7 - $j * $pitch}]
+                    set yk [expr {$base + $k * $pitch}]
+                    dict lappend r stubs [list $net $yc $tip $ud]
+                    dict lappend r plan [list $net $yk $ud]
+                    dict lappend r drops [list $ud $yk $yc]
+                    incr k
+                }
+            }
+            lappend recs($side) $r
+        }
+    }
+
+    # The shelves of a side trade places, annealed five times with a fixed
+    # seed, so that the nets' spans need few columns of the band and the
+    # n-wells few wide gaps; a shelf with met3 stays clear of the MiM.
+    set floor [expr {$my1 - $my0 + 1.0}]
+    foreach side {left right} {
+        set perm($side) {}
+        for {set i 0} {$i < [llength $recs($side)]} {incr i} { lappend perm($side) $i }
+    }
+    set edge [expr {$xleft + 4.2 + [expr {[info exists reach(right)] ? $reach(right) : 0}]}]
+    set start [array get perm]
+    set least {}
+    expr {srand(11)}
+    for {set run 0} {$run < 5} {incr run} {
+        array set perm $start
+        set cost [wool_block::spancost recs perm $floor $edge]
+        if {$least eq {}} { set least $cost; set keep [array get perm] }
+        for {set k 0} {$k < 2000} {incr k} {
+            set side [expr {rand() < 0.5 ? "left" : "right"}]
+            set n [llength $perm($side)]
+            if {$n < 2} continue
+            set i [expr {int(rand() * $n)}]
+            set j [expr {int(rand() * $n)}]
+            set was $perm($side)
+            set a [lindex $perm($side) $i]
+            lset perm($side) $i [lindex $perm($side) $j]
+            lset perm($side) $j $a
+            set c [wool_block::spancost recs perm $floor $edge]
+            set temp [expr {200.0 * pow(0.996, $k)}]
+            if {$c <= $cost || rand() < exp(($cost - $c) / $temp)} {
+                set cost $c
+                if {$c < $least} { set least $c; set keep [array get perm] }
+            } else {
+                set perm($side) $was
+            }
+        }
+    }
+    array set perm $keep
+
+    set Ytop 0
+    foreach side {left right} {
+        set place($side) {}
+        set plan($side) {}
+        set stubs($side) {}
+        set drops($side) {}
+        foreach i $perm($side) foot [wool_block::feet $recs($side) $perm($side)] {
+            set r [lindex $recs($side) $i]
+            foreach blk [dict get $r blocks] {
+                lassign $blk b u dy
+                lappend place($side) [list $b $u [expr {$foot + $dy}]]
+            }
+            foreach w [dict get $r plan] {
+                lassign $w net yc u
+                lappend plan($side) [list $net [expr {$foot + $yc}] $u]
+            }
+            foreach w [dict get $r stubs] {
+                lassign $w net yc u0 u1
+                lappend stubs($side) [list $net [expr {$foot + $yc}] $u0 $u1]
+            }
+            foreach d [dict get $r drops] {
+                lassign $d u ya yb
+                lappend drops($side) [list $u [expr {$foot + $ya}] [expr {$foot + $yb}]]
+            }
+            set Ytop [expr {max($Ytop, $foot + [dict get $r hs])}]
+        }
+    }
+
+    # TRUNKS: THE LEFT SIDE'S NETS, THE NETS OF BOTH, THE RIGHT SIDE'S, SO
+    # THAT A LEFT AND A RIGHT WIRE MEET ONLY ON A NET OF BOTH.  A RIGHT WIRE
+    # THAT WOULD MEET A LEFT ONE GOES TO A COPY OF ITS TRUNK AT THE RIGHT,
+    # WHICH A MET1 BRIDGE JOINS TO THE NET'S TRUNK.
+    foreach side {left right} { set on($side) [lsort -unique [lmap w $plan($side) {lindex $w 0}]] }
+    lappend on(left) $bot $top
+    set rest [concat [lrange $trunks 1 1] [lrange $trunks 3 end]]
+    set lonly [lmap n $rest {expr {$n in $on(left) && $n ni $on(right) ? $n : [continue]}}]
+    set both [lmap n $rest {expr {$n in $on(left) && $n in $on(right) ? $n : [continue]}}]
+    set ronly [lmap n $rest {expr {$n ni $on(left) ? $n : [continue]}}]
+    set order [concat [list $bot] [lrange $lonly 0 0] [list $top] [lrange $lonly 1 end] $both $ronly]
+
+    # The MiM's points: the bottom plate's via2 in the row gap nearest the
+    # middle of its net, the top plate's stack at the middle of the bar.
+    foreach side {left right} { foreach w $plan($side) { lappend span([lindex $w 0]) [lindex $w 1] } }
+    set mdy [expr {0.5 - $my0}]
+    set want [expr {[info exists span($bot)] ? ([tcl::mathfunc::min {*}$span($bot)] + [tcl::mathfunc::max {*}$span($bot)]) / 2.0 : 0}]
+    set ygd {}
+    foreach yg [dict get $mim gaps] {
+        set yg [expr {$yg + $mdy}]
+        if {$ygd eq {} || abs($yg - $want) < abs($ygd - $want)} { set ygd $yg }
+    }
+    lappend span($bot) $ygd
+    set ycz [expr {([lindex $ybar 0] + [lindex $ybar 1]) / 2.0 + $mdy}]
+    lappend span($top) $ycz
+    lappend span(vss) [expr {-$wool_block::ring / 2.0}]
+
+    # Nets whose spans do not meet share a column of the band, each section
+    # apart (the first three stand alone, for the MiM); a bridge stays in
+    # its net's span.
+    foreach net $trunks {
+        set lo($net) [tcl::mathfunc::min {*}$span($net)]
+        set hi($net) [tcl::mathfunc::max {*}$span($net)]
+        if {$net in $ports && $hi($net) - $lo($net) < 1.0} { set hi($net) [expr {$lo($net) + 1.0}] }
+    }
+    # A net of both sides stands right of every net of both sides whose left
+    # wire would meet one of its right wires, as far as these claims do not
+    # go round in a circle; a right wire that still meets a left one takes a
+    # copy below.
+    foreach w $plan(left) {
+        lassign $w a ya
+        if {$a ni $both} continue
+        foreach v $plan(right) {
+            lassign $v b yb
+            if {$b ni $both || $b eq $a || abs($ya - $yb) >= 0.6} continue
+            if {![info exists after($b)] || $a ni $after($b)} { lappend after($b) $a }
+        }
+    }
+    set column 0
+    foreach net [lrange $order 0 2] { set slot($net) $column; incr column }
+    foreach part [list [lrange $lonly 1 end] $both $ronly] {
+        set cols {}
+        set left [lsort -command [list wool_block::bylow [array get lo]] $part]
+        while {[llength $left]} {
+            # the first net whose claims are met, else the one with fewest open
+            set pick {}
+            set open 1e9
+            foreach net $left {
+                set n 0
+                if {[info exists after($net)]} {
+                    foreach a $after($net) { if {$a in $left} { incr n } }
+                }
+                if {$n < $open} { set pick $net; set open $n }
+                if {$n == 0} break
+            }
+            set left [lsearch -all -inline -not -exact $left $pick]
+            set least 0
+            if {[info exists after($pick)]} {
+                foreach a $after($pick) {
+                    if {[info exists slot($a)] && $a ni $left} { set least [expr {max($least, $slot($a) - $column + 1)}] }
+                }
+            }
+            for {set c $least} {1} {incr c} {
+                if {$c >= [llength $cols]} { lappend cols {}; break }
+                set free 1
+                foreach {a b} [lindex $cols $c] {
+                    if {$lo($pick) < $b + 1.0 && $hi($pick) > $a - 1.0} { set free 0; break }
+                }
+                if {$free} break
+            }
+            lset cols $c [concat [lindex $cols $c] $lo($pick) $hi($pick)]
+            set slot($pick) [expr {$column + $c}]
+        }
+        incr column [llength $cols]
+    }
+    set tp $wool_block::trunk
+    set xb0 [expr {$xleft + 0.5}]
+    foreach net $order { set xs($net) [expr {$xb0 + 0.6 + $slot($net) * $tp}] }
+    set i $column
+    set mdx [expr {$xs($top) - $xbar}]
+
+    set wires {}
+    foreach w $plan(left) {
+        lassign $w net yc u
+        lappend wires [list $net [expr {$xb0 - $u - 0.2}] [expr {$yc - 0.2}] [expr {$xs($net) + 0.13}] [expr {$yc + 0.2}]]
+    }
+    set copies {}
+    set route {}
+    foreach w $plan(right) {
+        lassign $w net yc u
+        set r [list $net [expr {$xs($net) - 0.13}] [expr {$yc - 0.2}] 1e9 [expr {$yc + 0.2}]]
+        set to $net
+        foreach v $wires {
+            if {[wool_block::near $v $r]} {
+                set to ${net}+
+                if {$net ni $copies} { lappend copies $net }
+                break
+            }
+        }
+        lappend route $to
+    }
+    foreach net $copies { set xs(${net}+) [expr {$xb0 + 0.6 + $i * $tp}]; incr i }
+    set xb1 [expr {$xb0 + 0.6 + ($i - 1) * $tp + 0.6}]
+    foreach w $plan(right) to $route {
+        lassign $w net yc u
+        lappend wires [list $net [expr {$xs($to) - 0.13}] [expr {$yc - 0.2}] [expr {$xb1 + $u + 0.2}] [expr {$yc + 0.2}]]
+    }
+
+    # BLOCKS, THE LEFT SIDE TURNED
+    foreach side {left right} sgn {-1 1} edge [list $xb0 $xb1] {
+        foreach p $place($side) {
+            lassign $p b u Y
+            lassign [dict get $b bb] x0 y0 x1 y1
+            set inst [string map [list ${me}_ {}] [dict get $b cell]]
+            set X [expr {$sgn > 0 ? $edge + $u : $edge - $u - ($x1 - $x0)}]
+            wool::setbox $X $Y $X $Y
+            getcell [dict get $b cell]
+            identify $inst
+            if {$sgn < 0} {
+                select cell $inst
+                sideways
+                select clear
+            }
+            wool::moveto $inst $X $Y
+        }
+        foreach s $stubs($side) {
+            lassign $s net yc u0 u1
+            set xa [expr {$edge + $sgn * $u0}]
+            set xd [expr {$edge + $sgn * $u1}]
+            wool::rect m1 [expr {min($xa, $xd) - 0.2}] [expr {$yc - 0.2}] [expr {max($xa, $xd) + 0.2}] [expr {$yc + 0.2}]
+            wool::rect via1 [expr {$xd - 0.13}] [expr {$yc - 0.16}] [expr {$xd + 0.13}] [expr {$yc + 0.16}]
+        }
+        foreach d $drops($side) {
+            lassign $d u ya yb
+            set xd [expr {$edge + $sgn * $u}]
+            wool::rect m2 [expr {$xd - 0.15}] [expr {$ya - 0.16}] [expr {$xd + 0.15}] [expr {$yb + 0.16}]
+            wool::rect via1 [expr {$xd - 0.13}] [expr {$ya - 0.16}] [expr {$xd + 0.13}] [expr {$ya + 0.16}]
+        }
+    }
+    foreach w $wires to [concat [lmap w $plan(left) {lindex $w 0}] $route] {
+        lassign $w net xa ya xb yb
+        wool::rect m1 $xa $ya $xb $yb
+        set yc [expr {($ya + $yb) / 2.0}]
+        wool::rect via1 [expr {$xs($to) - 0.13}] [expr {$yc - 0.16}] [expr {$xs($to) + 0.13}] [expr {$yc + 0.16}]
+        lappend tpts($to) $yc
+    }
+
+    # MIM: BOTTOM AND LEFT EDGES 0.5 UM IN FROM THE RING
+    set inst [string map [list ${me}_ {}] [dict get $mim cell]]
+    wool::setbox [expr {$mx0 + $mdx}] [expr {$my0 + $mdy}] [expr {$mx0 + $mdx}] [expr {$my0 + $mdy}]
+    getcell [dict get $mim cell]
+    identify $inst
+    select clear
+    wool::moveto $inst [expr {$mx0 + $mdx}] [expr {$my0 + $mdy}]
+    set Ytop [expr {max($Ytop, $my1 + $mdy)}]
+    wool::rect via2 [expr {$xs($bot) - 0.2}] [expr {$ygd - 0.2}] [expr {$xs($bot) + 0.2}] [expr {$ygd + 0.2}]
+    lappend tpts($bot) $ygd
+    # the top plate's stack, its met2 no wider than the via
+    set x $xs($top)
+    foreach {layer h} {via2 0.2 m3 0.25 via3 0.2 m4 0.25} {
+        wool::rect $layer [expr {$x - $h}] [expr {$ycz - $h}] [expr {$x + $h}] [expr {$ycz + $h}]
+    }
+    lappend tpts($top) $ycz
+
+    # BRIDGES, EACH AT THE FREE HEIGHT NEAREST THE MIDDLE OF ITS NET
+    foreach net $copies {
+        set xa $xs($net)
+        set xb $xs(${net}+)
+        set mid [expr {($lo($net) + $hi($net)) / 2.0}]
+        # the trunk may grow only as far as the nets that share its column
+        set floor 0.5
+        set ceiling 1e9
+        foreach other $order {
+            if {$other eq $net || $slot($other) != $slot($net)} continue
+            if {$hi($other) < $lo($net)} { set floor [expr {max($floor, $hi($other) + 1.0)}] }
+            if {$lo($other) > $hi($net)} { set ceiling [expr {min($ceiling, $lo($other) - 1.0)}] }
+        }
+        set yb {}
+        for {set k 0} {$k < 4000} {incr k} {
+            set yc [expr {0.005 * round(($mid + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.1) / 0.005)}]
+            if {$yc < $floor || $yc > $ceiling} continue
+            set r [list $net [expr {$xa - 0.13}] [expr {$yc - 0.2}] [expr {$xb + 0.13}] [expr {$yc + 0.2}]]
+            set clash 0
+            foreach v $wires { if {[wool_block::near $v $r]} { set clash 1; break } }
+            if {!$clash} { set yb $yc; break }
+        }
+        if {$yb eq {}} { error "wool_block: no free height for the bridge of $net" }
+        wool::rect m1 {*}[lrange $r 1 4]
+        foreach x [list $xa $xb] {
+            wool::rect via1 [expr {$x - 0.13}] [expr {$yb - 0.16}] [expr {$x + 0.13}] [expr {$yb + 0.16}]
+        }
+        lappend tpts($net) $yb
+        lappend tpts(${net}+) $yb
+        lappend wires $r
+        set lo($net) [expr {min($lo($net), $yb)}]
+        set hi($net) [expr {max($hi($net), $yb)}]
+    }
+
+    # RING TIE, TRUNKS, PORTS AND PROBES
+    set yr [expr {-$wool_block::ring / 2.0}]
+    wool::rect via1 [expr {$xs(vss) - 0.13}] [expr {$yr - 0.16}] [expr {$xs(vss) + 0.13}] [expr {$yr + 0.16}]
+    lappend tpts(vss) $yr
+    foreach net $trunks { lappend tpts($net) $lo($net) $hi($net) }
+    foreach key [concat $order [lmap n $copies {string cat $n +}]] {
+        set net [string trimright $key +]
+        set x $xs($key)
+        set y0 [tcl::mathfunc::min {*}$tpts($key)]
+        set y1 [tcl::mathfunc::max {*}$tpts($key)]
+        if {$net in $ports && $y1 - $y0 < 1.0} { set y1 [expr {$y0 + 1.0}] }
+        wool::rect m2 [expr {$x - 0.15}] [expr {$y0 - 0.2}] [expr {$x + 0.15}] [expr {$y1 + 0.2}]
+        if {$key ne $net} continue
+        if {$net in $ports && $net ne "vss"} {
+            wool::pin $net metal2 [expr {$x - 0.15}] [expr {$y1 - 0.5}] [expr {$x + 0.15}] [expr {$y1 + 0.2}]
+        }
+        if {$net in $probes} {
+            set yl [expr {($y0 + $y1) / 2.0}]
+            wool::setbox [expr {$x - 0.15}] [expr {$yl - 0.15}] [expr {$x + 0.15}] [expr {$yl + 0.15}]
+            label $net c metal2
+        }
+    }
+    foreach net $probes {
+        if {$net ni $order} { puts "$me: probe $net has no trunk, so no label" }
+    }
+
+    set Xright [expr {$xb1 + ([info exists reach(right)] ? $reach(right) : 0) + 0.5}]
+    set Xright [expr {0.005 * ceil($Xright / 0.005)}]
+    set Ytop [expr {0.005 * ceil($Ytop / 0.005)}]
+    set Ytop [expr {$Ytop + 0.5}]
+    wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind p -net vss -width $wool_block::ring -label 1
+    puts "$me: [llength $trunks] nets on $i columns, [llength $both] of both sides, copies of [join $copies {, }], [format %.2f $Xright] x [format %.2f $Ytop] um inside the ring"
+}
+
+# Whether two met1 wires {net x0 y0 x1 y1} break the spacing rules: they
+# stand apart by less than 0.14 um, or touch while on different nets or,
+# on one net, at different heights, where two via1 on one trunk could
+# come closer than 0.17 um.
+proc wool_block::near {r1 r2} {
+    lassign $r1 n1 a0 b0 a1 b1
+    lassign $r2 n2 c0 d0 c1 d1
+    set dx [expr {max($c0 - $a1, $a0 - $c1)}]
+    set dy [expr {max($d0 - $b1, $b0 - $d1)}]
+    if {$dx <= 0 && $dy <= 0} { return [expr {$n1 ne $n2 || abs($b0 + $b1 - $d0 - $d1) > 0.01}] }
+    return [expr {$dx < 0.14 && $dy < 0.14}]
+}
+
+# Stack BLOCKS upward from DY, at U from the band, onto the caller's list
+# LISTVAR of {block u dy}; two n-well blocks touch, so that their wells
+# merge, others stand wool_block::gap apart.  Returns the top's dy.
+proc wool_block::pile {blocks dy listvar u} {
+    upvar $listvar list
+    set last {}
+    foreach b $blocks {
+        if {$last ne {}} {
+            set dy [expr {$dy + ([wool_block::wells [list $last]] && [wool_block::wells [list $b]] ? 0.0 : $wool_block::gap)}]
+        }
+        lappend list [list $b $u $dy]
+        lassign [dict get $b bb] x0 y0 x1 y1
+        set dy [expr {$dy + $y1 - $y0}]
+        set last $b
+    }
+    return $dy
+}
+
+# Whether a block of BLOCKS is bounded by an n-well.
+proc wool_block::wells {blocks} {
+    foreach b $blocks { if {[dict exists $b well] && [dict get $b well]} { return 1 } }
+    return 0
+}
+
+# The gap from a shelf's stack to a column with N pads: their drops, and
+# no less than two n-wells must stand apart.
+proc wool_block::hgap {n} {
+    return [expr {max($n * $wool_block::pitch + 0.8, 1.3)}]
+}
+
+# Order of two nets by the low ends of their spans, LOWS a dict.
+proc wool_block::bylow {lows a b} {
+    set d [expr {[dict get $lows $a] - [dict get $lows $b]}]
+    return [expr {$d < 0 ? -1 : $d > 0 ? 1 : [string compare $a $b]}]
+}
+
+# The feet of a side's shelves RECS stacked in the order PERM, from 0.5 um:
+# shelves stand wool_block::gap apart, and two n-wells 1.3 um or more.
+proc wool_block::feet {recs perm} {
+    set y 0.5
+    set lastwell 0
+    set feet {}
+    foreach i $perm {
+        set r [lindex $recs $i]
+        if {[dict get $r well] && $lastwell} {
+            set y [expr {$y + max(0.0, 1.3 - [dict get $r ch] - $wool_block::gap)}]
+        }
+        lappend feet $y
+        set lastwell [dict get $r well]
+        set y [expr {$y + [dict get $r hs] + $wool_block::gap}]
+    }
+    return $feet
+}
+
+# The area of the floor for the shelves of both sides in their order
+# (arrays RECSVAR and PERMVAR of the caller, by side), EDGE um wide beside
+# the band's columns that the nets' spans need, and a little of the spans'
+# total length; huge when a shelf with met3 stands below FLOOR on the left.
+proc wool_block::spancost {recsvar permvar floor edge} {
+    upvar $recsvar recs $permvar perm
+    set top 0.0
+    foreach side {left right} {
+        foreach i $perm($side) foot [wool_block::feet $recs($side) $perm($side)] {
+            set r [lindex $recs($side) $i]
+            if {$side eq "left" && [dict get $r m3] && $foot < $floor} { return 1e9 }
+            set top [expr {max($top, $foot + [dict get $r hs])}]
+            foreach w [dict get $r plan] {
+                set net [lindex $w 0]
+                set y [expr {$foot + [lindex $w 1]}]
+                set on($net,$side) 1
+                if {![info exists lo($net)]} { set lo($net) $y; set hi($net) $y; continue }
+                if {$y < $lo($net)} { set lo($net) $y }
+                if {$y > $hi($net)} { set hi($net) $y }
+            }
+        }
+    }
+    # each section of the band packed apart, as twin packs it
+    set columns 3
+    set length 0.0
+    foreach part {1 2 3} {
+        set spans {}
+        foreach net [array names lo] {
+            set l [info exists on($net,left)]
+            set r [info exists on($net,right)]
+            if {($l && !$r ? 1 : $l && $r ? 2 : 3) == $part} { lappend spans [list $lo($net) $hi($net)] }
+        }
+        set tops {}
+        foreach s [lsort -real -index 0 $spans] {
+            lassign $s a b
+            set length [expr {$length + $b - $a}]
+            set found -1
+            for {set c 0} {$c < [llength $tops]} {incr c} {
+                if {[lindex $tops $c] + 1.0 < $a} { set found $c; break }
+            }
+            if {$found < 0} { lappend tops $b } else { lset tops $found $b }
+        }
+        incr columns [llength $tops]
+    }
+    return [expr {($edge + $columns * $wool_block::trunk) * ($top + 2.0) + 0.01 * $length}]
+}
+
+# Whether a block of GROUP has met3 of its own.
+proc wool_block::m3 {group} {
+    foreach b $group { if {[dict exists $b m3]} { return 1 } }
+    return 0
+}
+
+# Width and height of a group, its rows stacked.
+proc wool_block::gsize {group} {
+    set w 0
+    set h [expr {-$wool_block::gap}]
+    foreach b $group {
+        lassign [dict get $b bb] x0 y0 x1 y1
+        set w [expr {max($w, $x1 - $x0)}]
+        set h [expr {$h + $y1 - $y0 + $wool_block::gap}]
+    }
+    return [list $w $h]
+}
+
+# Shelve GROUPS, widest first, on a side W um wide until it is H um tall
+# (no limit if H is empty).  A shelf is a stack of groups on the band and
+# a stack of single-row groups beyond it, the tallest that fits first; PADS gives
+# each row's count of pads on trunks, which sets the gap for its drops.  A
+# group with met3 (m3 in a block's dict) stands no lower than FLOOR.
+# Returns {shelves height rest}, each shelf {rows outer}.
+proc wool_block::twinshelve {pool W H pads {floor 0}} {
+    set gap $wool_block::gap
+    set pitch $wool_block::pitch
+    set shelves {}
+    set height [expr {-$gap}]
+    set rest {}
+    while {[llength $pool]} {
+        set g [lindex $pool 0]
+        set pool [lrange $pool 1 end]
+        lassign [wool_block::gsize $g] w h
+        set low [expr {$height + $gap < $floor}]
+        if {$w > $W || ($H ne {} && $height + $gap + $h > $H) || ($low && [wool_block::m3 $g])} { lappend rest $g; continue }
+
+        # columns beyond it, each started by the tallest single row that
+        # fits and stacked up to the shelf's height
+        set cols {}
+        set colh {}
+        set used $w
+        set on 0
+        set cap $h
+        while 1 {
+            set pick {}
+            set ph 0
+            foreach c $pool {
+                if {[llength $c] != 1 || ($low && [wool_block::m3 $c])} continue
+                lassign [wool_block::gsize $c] cw chh
+                set n [dict get $pads [dict get [lindex $c 0] cell]]
+                if {$used + [wool_block::hgap $n] + $cw <= $W && $chh > $ph} { set pick $c; set ph $chh; set pw $cw; set pn $n }
+            }
+            if {$pick eq {}} break
+            set k [lsearch -exact $pool $pick]
+            set pool [lreplace $pool $k $k]
+            set cap [expr {max($cap, $ph)}]
+            set col [list [lindex $pick 0]]
+            set keep {}
+            foreach c $pool {
+                if {[llength $c] == 1 && !($low && [wool_block::m3 $c])} {
+                    lassign [wool_block::gsize $c] cw chh
+                    set n [dict get $pads [dict get [lindex $c 0] cell]]
+                    if {$used + [wool_block::hgap [expr {$pn + $n}]] + max($pw, $cw) <= $W && $ph + $gap + $chh <= $cap} {
+                        lappend col [lindex $c 0]
+                        set ph [expr {$ph + $gap + $chh}]
+                        set pw [expr {max($pw, $cw)}]
+                        incr pn $n
+                        continue
+                    }
+                }
+                lappend keep $c
+            }
+            set pool $keep
+            lappend cols $col
+            lappend colh $ph
+            set used [expr {$used + [wool_block::hgap $pn] + $pw}]
+            incr on $pn
+        }
+        set ch [expr {$on ? 0.35 + ($on - 1) * $pitch + 0.55 : 0}]
+
+        # the channel over the stack, beside the tallest column, where both
+        # the stack and the other columns leave it room
+        set roof $cap
+        set over 0
+        if {[llength $cols]} {
+            set tall [tcl::mathfunc::max {*}$colh]
+            set k [lsearch -exact -real $colh $tall]
+            set others [concat 0 [lreplace $colh $k $k]]
+            if {$h + $ch <= $tall && [tcl::mathfunc::max {*}$others] + $ch <= $tall} {
+                set roof [expr {$tall - $ch}]
+                set over 1
+            }
+        }
+
+        # the band's stack filled up to the same height
+        set rows $g
+        set added {}
+        set hs $h
+        set limit [expr {$W - ($used - $w)}]
+        set keep {}
+        foreach c $pool {
+            lassign [wool_block::gsize $c] cw chh
+            if {$cw <= $limit && $hs + $gap + $chh <= $roof && !($low && [wool_block::m3 $c])} {
+                lappend rows {*}$c
+                lappend added $c
+                set hs [expr {$hs + $gap + $chh}]
+            } else {
+                lappend keep $c
+            }
+        }
+        set pool $keep
+        if {$over} {
+            set hs [expr {$cap + 0.9}]
+        } else {
+            set hs [expr {$ch + max($hs, $cap) + max(0.0, 1.3 - $ch - $gap)}]
+        }
+        if {$H ne {} && $height + $gap + $hs > $H} {
+            # the shelf came out too tall: its groups wait for the other side
+            lappend rest $g {*}[lmap b [concat {*}$cols] {list $b}] {*}$added
+            continue
+        }
+        lappend shelves [list $rows $cols]
+        set height [expr {$height + $gap + $hs}]
+    }
+    return [list $shelves [expr {max(0, $height)}] $rest]
 }
