@@ -23,7 +23,9 @@ vcs vc 0 dc {vhold} ac 1
 vs1 s1 0 0
 vs2 s2 0 {vdd}
 iib 0 ib {ib}
-xdut vdd 0 vin vc s1 s2 ib vr {cell}
+vbcn ibcn 0 0.6
+vbcp ibcp 0 0.6
+xdut vdd 0 vin vc s1 s2 ib ibcn ibcp vr {cell}
 .control
 ac lin 1 {freq} {freq}
 let cvc_dis = abs(imag(i(vcs))) / (2 * pi * {freq})

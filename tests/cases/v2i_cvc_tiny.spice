@@ -2,7 +2,7 @@
 * wiring capacitors on vc (4.1 + 3 + 1.5 + 0.4 = 9 fF), two more to the
 * followers pc and nc, one off vc, and a device of 10 fF that grows by 20 fF
 * while s2 is on.
-.subckt wool_v2i vdd vss vin vc s1 s2 ib vr
+.subckt wool_v2i vdd vss vin vc s1 s2 ib ib_comp_n ib_comp_p vr
 X0 vc vss s2 v2i_device
 Epc pc vss vc vss 1
 Enc nc vss vc vss 1
