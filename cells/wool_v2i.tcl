@@ -77,8 +77,7 @@ namespace eval wool_v2i {
     }
     # Rows of the layout, each of one model and size.  The switches are the
     # smallest the 1 um length allows, because a switch that is on puts its
-    # whole gate on Vc; their rows stand between the cascode rows, so pc, vc
-    # and nc each join neighbours.
+    # whole gate on Vc.
     variable rows {
         pdiode {MBP}
         ndiode {MBN}
