@@ -61,6 +61,18 @@ proc wool_block::sub {cell script} {
 
 # ---- single devices ----------------------------------------------------------
 
+# The n-well of a PMOS row and the guard ring of net BODY round the box
+# 0 0 XRIGHT YTOP; returns the ring's outer box.
+proc wool_block::wellring {model body Xright Ytop} {
+    set kind p
+    if {[string match p* $model]} {
+        wool::rect nwell 0 0 $Xright $Ytop
+        set kind n
+    }
+    return [wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind $kind -net $body \
+        -width $wool_block::ring -label 0]
+}
+
 # One row of single devices of one kind, a dummy at each end, in a guard
 # ring of net BODY.  DEVICES: {name drain gate source ...}.  Drains and
 # sources go down to tracks below the row, gates up to tracks above it; the
@@ -165,15 +177,7 @@ proc wool_block::devrow {model w l body devices {layer m3} {tight 0}} {
     wool::rect m1 [expr {$X0 + $cr * $column + ($sx0 - $dx0)}] $yM [expr {$Xright + 0.20}] $ytp
 
     # WELL AND RING
-    if {[string match p* $model]} {
-        wool::rect nwell 0 0 $Xright $Ytop
-        set kind n
-    } else {
-        set kind p
-    }
-    set outer [wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind $kind -net $body \
-        -width $wool_block::ring -label 0]
-    lassign $outer ox0 oy0 ox1 oy1
+    lassign [wool_block::wellring $model $body $Xright $Ytop] ox0 oy0 ox1 oy1
 
     # BODY TRACK TIED TO THE RING'S LEFT SIDE
     set xr [expr {-$wool_block::ring / 2.0}]
@@ -952,15 +956,7 @@ proc wool_block::uprow {model w l body devices} {
     wool::rect m1 [expr {$X0 + ($ncol - 1) * $column + $dy0}] $y0 [expr {$Xright + 0.20}] $y1
 
     # WELL AND RING
-    if {[string match p* $model]} {
-        wool::rect nwell 0 0 $Xright $Ytop
-        set kind n
-    } else {
-        set kind p
-    }
-    set outer [wool_guard_ring -inner [list 0 0 $Xright $Ytop] -kind $kind -net $body \
-        -width $wool_block::ring -label 0]
-    lassign $outer ox0 oy0 ox1 oy1
+    lassign [wool_block::wellring $model $body $Xright $Ytop] ox0 oy0 ox1 oy1
 
     # BODY TRACKS TIED TO THE RING'S LEFT SIDE
     set xr [expr {-$wool_block::ring / 2.0}]
