@@ -20,6 +20,10 @@ TEMP_C = 27.0
 IB = 160e-9
 TOL_PCT = 1.0
 VALUES = ("ich", "vr")
+# The node of each port of wool_v2i in the deck; the bias copies to the
+# comparators sit at 0.6 V, as in the v2i sign-off deck.
+PORT_NODES = {"vdd": "vdd", "vss": "0", "vin": "vin", "vc": "vc", "s1": "s1", "s2": "s2",
+              "ib": "ib", "ib_comp_n": "ibcn", "ib_comp_p": "ibcp", "vr": "vr"}
 
 
 def chain(net, start, end):
@@ -53,6 +57,19 @@ def string_r(net):
     return sum(hand_r(r["w"], r["l"]) / r["m"] for r in units), len(units)
 
 
+def instance_nodes(net):
+    """The deck's nodes in the order of the .subckt's ports; a port the deck
+    does not know, or one it needs and does not find, is an error."""
+    unknown = [p for p in net["ports"] if p not in PORT_NODES]
+    if unknown:
+        raise BenchError(f"{net['path']}: .subckt {net['subckt']} has ports the deck does not "
+                         f"know: {' '.join(unknown)}")
+    missing = [p for p in PORT_NODES if p not in net["ports"]]
+    if missing:
+        raise BenchError(f"{net['path']}: .subckt {net['subckt']} has no port {' '.join(missing)}")
+    return " ".join(PORT_NODES[p] for p in net["ports"])
+
+
 def write_deck(net, rundir, pdk_root):
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / ".spiceinit").write_text(SPICEINIT)
@@ -69,7 +86,9 @@ vcs vc 0 0.75
 vs1 s1 0 1.8
 vs2 s2 0 0
 iib 0 ib {IB:g}
-xdut vdd 0 vin vc s1 s2 ib vr {net['subckt']}
+vbcn ibcn 0 0.6
+vbcp ibcp 0 0.6
+xdut {instance_nodes(net)} {net['subckt']}
 .control
 op
 let ich = i(vcs)

@@ -42,7 +42,7 @@ def test_no_path_fails(tmp_path):
 
 def test_missing_port_fails(tmp_path):
     bad = tmp_path / "noport.spice"
-    bad.write_text(CASE.read_text().replace("ib vr\n", "ib\n"))
+    bad.write_text(CASE.read_text().replace("ib_comp_p vr\n", "ib_comp_p\n"))
     net = v2i_rsum.parse_netlist(bad, "wool_v2i")
     with pytest.raises(v2i_rsum.BenchError, match="no port vr"):
         v2i_rsum.string_r(net)
@@ -52,3 +52,26 @@ def test_missing_netlist_fails(tmp_path, capsys):
     assert v2i_rsum.main(["--netlist", str(tmp_path / "none.spice"), "--rundir", str(tmp_path)]) == 1
     err = capsys.readouterr()
     assert "none.spice" in err.err and "Ich" not in err.out
+
+
+def test_deck_follows_the_port_order():
+    net = v2i_rsum.parse_netlist(CASE, "wool_v2i")
+    assert v2i_rsum.instance_nodes(net) == "vdd 0 vin vc s1 s2 ib ibcn ibcp vr"
+    net["ports"] = ["vr"] + [p for p in net["ports"] if p != "vr"]
+    assert v2i_rsum.instance_nodes(net) == "vr vdd 0 vin vc s1 s2 ib ibcn ibcp"
+
+
+def test_a_missing_bias_copy_fails(tmp_path):
+    bad = tmp_path / "eight.spice"
+    bad.write_text(CASE.read_text().replace(" ib_comp_n ib_comp_p vr\n", " vr\n"))
+    net = v2i_rsum.parse_netlist(bad, "wool_v2i")
+    with pytest.raises(v2i_rsum.BenchError, match="no port ib_comp_n ib_comp_p"):
+        v2i_rsum.instance_nodes(net)
+
+
+def test_an_unknown_port_fails(tmp_path):
+    bad = tmp_path / "extra.spice"
+    bad.write_text(CASE.read_text().replace(" vr\n", " vr trim\n", 1))
+    net = v2i_rsum.parse_netlist(bad, "wool_v2i")
+    with pytest.raises(v2i_rsum.BenchError, match="does not know: trim"):
+        v2i_rsum.instance_nodes(net)
