@@ -2,6 +2,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -61,6 +62,10 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         body = body.replace(".include cells.spice", f".include {(a.run / 'cells.spice').resolve()}")
         (folder / "run.sp").write_text(body)
+        # ngspice-45 reads .spiceinit from the working folder and not from
+        # SPICE_USERINIT_DIR, and without the sign-off's (ng_nomodcheck, hsa) the
+        # kit's pfet_01v8 of l 20 um stops on a model check at ss, -40 C
+        shutil.copy(a.init / ".spiceinit", folder / ".spiceinit")
         r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
                            capture_output=True, text=True, timeout=1800)
         (folder / "run.log").write_text(r.stdout + r.stderr)

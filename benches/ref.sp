@@ -24,6 +24,8 @@ vmc mc 0 {MC_MM_SWITCH}
 + v(xref.ea)=0.65 v(xref.eb)=0.65 v(xref.ec)=0.65 v(xref.f2)=1.15
 
 .control
+* the sum of a vector's elements
+define vsum(x) (mean(x) * length(x))
 * older model set's resistor TC (sizing/design.json, tc.older)
 set tc1 = -1.45862e-3
 set tc2 = 2.67911e-6
@@ -32,35 +34,49 @@ set vnom = $&vnom
 
 * Every figure comes from a sweep of VDD over 1.62, 1.80 and 1.98 V.  Single ops
 * still found false roots in some mismatch samples (a window of -0.14 V, or a node
-* at -3e8 V), and a sweep through the same point mostly did not.  A sweep with a
-* point off 0 to 1 V is run again from 1.98 V down, then in 20 mV steps; a third
-* miss leaves the figures of that point unprinted, which voids the run.
+* at -3e8 V), and a sweep through the same point mostly did not.  A point is good
+* when the window is within 0 to 1 V and ea, eb, ec and vref2 within 2.5 V of
+* ground: one false root put eb at -2.6e8 V with Iw 60 % high and the window at
+* 1.06 V.  A figure reads the points it uses by their VDD, so a sweep run
+* downwards reads the same points.  Where a point used is not good, the sweep is
+* run again from 1.98 V down, then in 20 mV steps; a third miss leaves the
+* figures of that point unprinted, which voids the run.
 
 * AT THE CORNER
 dc vdd 1.62 1.98 0.18
 let window = v(iw) - v(vref2)
-if (vecmin(window) lt 0) | (vecmax(window) gt 1)
+let good = (window ge 0) & (window le 1) & (abs(v(xref.ea)) lt 2.5) & (abs(v(xref.eb)) lt 2.5) & (abs(v(xref.ec)) lt 2.5) & (abs(v(vref2)) lt 2.5)
+let used = (abs(v(vdd) - 1.62) lt 1e-4) | (abs(v(vdd) - 1.8) lt 1e-4) | (abs(v(vdd) - 1.98) lt 1e-4)
+let miss = vsum(used * (1 - good))
+if miss gt 0
   dc vdd 1.98 1.62 -0.18
   let window = v(iw) - v(vref2)
+  let good = (window ge 0) & (window le 1) & (abs(v(xref.ea)) lt 2.5) & (abs(v(xref.eb)) lt 2.5) & (abs(v(xref.ec)) lt 2.5) & (abs(v(vref2)) lt 2.5)
+  let used = (abs(v(vdd) - 1.62) lt 1e-4) | (abs(v(vdd) - 1.8) lt 1e-4) | (abs(v(vdd) - 1.98) lt 1e-4)
+  let miss = vsum(used * (1 - good))
 end
-if (vecmin(window) lt 0) | (vecmax(window) gt 1)
+if miss gt 0
   dc vdd 1.62 1.98 0.02
   let window = v(iw) - v(vref2)
+  let good = (window ge 0) & (window le 1) & (abs(v(xref.ea)) lt 2.5) & (abs(v(xref.eb)) lt 2.5) & (abs(v(xref.ec)) lt 2.5) & (abs(v(vref2)) lt 2.5)
+  let used = (abs(v(vdd) - 1.62) lt 1e-4) | (abs(v(vdd) - 1.8) lt 1e-4) | (abs(v(vdd) - 1.98) lt 1e-4)
+  let miss = vsum(used * (1 - good))
 end
-let bad = (vecmin(window) lt 0) | (vecmax(window) gt 1)
+let bad = miss gt 0
 set corner_bad = $&bad
 let idd = -i(vdd) - i(viw) - i(vbp) - i(vbn) - i(vbv)
 let iw = i(viw)
 let ib = i(vbp)
 let vr2 = v(vref2)
-meas dc w_corner find window at=$vnom
-meas dc vr2_corner find vr2 at=$vnom
-meas dc idd_corner find idd at=$vnom
-meas dc iw_corner find iw at=$vnom
-meas dc ib_corner find ib at=$vnom
-meas dc vlow find window at=1.62
-meas dc vmid find window at=1.8
-meas dc vhigh find window at=1.98
+let atnom = abs(v(vdd) - $vnom) lt 1e-4
+let w_corner = vsum(window * atnom)
+let vr2_corner = vsum(vr2 * atnom)
+let idd_corner = vsum(idd * atnom)
+let iw_corner = vsum(iw * atnom)
+let ib_corner = vsum(ib * atnom)
+let vlow = vsum(window * (abs(v(vdd) - 1.62) lt 1e-4))
+let vmid = vsum(window * (abs(v(vdd) - 1.8) lt 1e-4))
+let vhigh = vsum(window * (abs(v(vdd) - 1.98) lt 1e-4))
 set ref_window = $&w_corner
 set ref_vref2 = $&vr2_corner
 set ref_idd = $&idd_corner
@@ -83,18 +99,27 @@ if $sample eq 0
     option temp = $t
     dc vdd 1.62 1.98 0.18
     let window = v(iw) - v(vref2)
-    if (vecmin(window) lt 0) | (vecmax(window) gt 1)
+    let good = (window ge 0) & (window le 1) & (abs(v(xref.ea)) lt 2.5) & (abs(v(xref.eb)) lt 2.5) & (abs(v(xref.ec)) lt 2.5) & (abs(v(vref2)) lt 2.5)
+    let atnom = abs(v(vdd) - $vnom) lt 1e-4
+    let miss = vsum(atnom * (1 - good))
+    if miss gt 0
       dc vdd 1.98 1.62 -0.18
       let window = v(iw) - v(vref2)
+      let good = (window ge 0) & (window le 1) & (abs(v(xref.ea)) lt 2.5) & (abs(v(xref.eb)) lt 2.5) & (abs(v(xref.ec)) lt 2.5) & (abs(v(vref2)) lt 2.5)
+      let atnom = abs(v(vdd) - $vnom) lt 1e-4
+      let miss = vsum(atnom * (1 - good))
     end
-    if (vecmin(window) lt 0) | (vecmax(window) gt 1)
+    if miss gt 0
       dc vdd 1.62 1.98 0.02
       let window = v(iw) - v(vref2)
+      let good = (window ge 0) & (window le 1) & (abs(v(xref.ea)) lt 2.5) & (abs(v(xref.eb)) lt 2.5) & (abs(v(xref.ec)) lt 2.5) & (abs(v(vref2)) lt 2.5)
+      let atnom = abs(v(vdd) - $vnom) lt 1e-4
+      let miss = vsum(atnom * (1 - good))
     end
-    if (vecmin(window) lt 0) | (vecmax(window) gt 1)
+    if miss gt 0
       set temp_bad = 1
     end
-    meas dc wt find window at=$vnom
+    let wt = vsum(window * atnom)
     if $t eq 27
       set v27 = $&wt
     else
@@ -111,8 +136,9 @@ end
 
 * HEADROOM
 * Iw at 1.62 V with its output at the string top and 50 mV above it, at both
-* temperature ends; a sweep whose 1.62 V point is off 0 to 1 V is run again
-* from 1.98 V down once, and a second miss leaves the figure unprinted
+* temperature ends; a sweep whose 1.62 V point is not good is run again from
+* 1.98 V down, then down in 20 mV steps, and a third miss leaves the figure
+* unprinted
 setplot const
 let headroom = 0
 let iw0 = 0
@@ -124,15 +150,27 @@ if $sample eq 0
       alter vs dc = $lift
       dc vdd 1.62 1.98 0.18
       let window = v(iw) - v(vref2)
-      if (window[0] lt 0) | (window[0] gt 1)
+      let good = (window ge 0) & (window le 1) & (abs(v(xref.ea)) lt 2.5) & (abs(v(xref.eb)) lt 2.5) & (abs(v(xref.ec)) lt 2.5) & (abs(v(vref2)) lt 2.5)
+      let atlow = abs(v(vdd) - 1.62) lt 1e-4
+      let miss = vsum(atlow * (1 - good))
+      if miss gt 0
         dc vdd 1.98 1.62 -0.18
         let window = v(iw) - v(vref2)
+        let good = (window ge 0) & (window le 1) & (abs(v(xref.ea)) lt 2.5) & (abs(v(xref.eb)) lt 2.5) & (abs(v(xref.ec)) lt 2.5) & (abs(v(vref2)) lt 2.5)
+        let atlow = abs(v(vdd) - 1.62) lt 1e-4
+        let miss = vsum(atlow * (1 - good))
       end
-      if (window[0] lt 0) | (window[0] gt 1)
+      if miss gt 0
+        dc vdd 1.98 1.62 -0.02
+        let window = v(iw) - v(vref2)
+        let good = (window ge 0) & (window le 1) & (abs(v(xref.ea)) lt 2.5) & (abs(v(xref.eb)) lt 2.5) & (abs(v(xref.ec)) lt 2.5) & (abs(v(vref2)) lt 2.5)
+        let atlow = abs(v(vdd) - 1.62) lt 1e-4
+        let miss = vsum(atlow * (1 - good))
+      end
+      if miss gt 0
         set headroom_bad = 1
       end
-      let iwv = i(viw)
-      meas dc iwl find iwv at=1.62
+      let iwl = vsum(i(viw) * atlow)
       if $lift eq 0
         let const.iw0 = iwl
       else
@@ -157,7 +195,7 @@ if $corner_bad eq 0
   let ref_window_supply = abs($vhigh - $vlow) / $vmid * 100
   print ref_window ref_vref2 ref_idd ref_iw ref_ib ref_window_supply
 else
-  echo ref: three sweeps at the corner left 0 to 1 V, so its figures are not printed
+  echo ref: three sweeps at the corner missed a good point, so its figures are not printed
 end
 if $sample ne 0
   echo ref: a mismatch sample, so ref_window_tc is not measured
@@ -167,14 +205,14 @@ if ($temp_bad eq 0) & ($sample eq 0)
   print ref_window_tc
 end
 if $temp_bad ne 0
-  echo ref: three sweeps at a temperature left 0 to 1 V, so ref_window_tc is not printed
+  echo ref: three sweeps at a temperature missed a good point, so ref_window_tc is not printed
 end
 if ($headroom_bad eq 0) & ($sample eq 0)
   let ref_iw_compliance = headroom
   print ref_iw_compliance
 end
 if $headroom_bad ne 0
-  echo ref: a headroom sweep left 0 to 1 V, so ref_iw_compliance is not printed
+  echo ref: three headroom sweeps missed a good point, so ref_iw_compliance is not printed
 end
 .endc
 .end

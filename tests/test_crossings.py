@@ -51,3 +51,23 @@ def test_rewrite_lin_line_first():
     lines[a], lines[a + 1] = lines[a + 1], lines[a]
     out = crossings.rewrite("".join(lines), "deck", "ss", -40, 1.62, "low")
     assert "rescap/res_low__cap_low__lin.spice" in out and "rescap/res_low__cap_low.spice" in out
+
+
+def test_each_crossing_folder_gets_the_spiceinit(tmp_path):
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "run.sp").write_text(DECK)
+    (run / "cells.spice").write_text("* none\n")
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    out = tmp_path / "out"
+    r = subprocess.run([sys.executable, str(ROOT / "benches" / "crossings.py"), str(run),
+                        "--init", str(init), "--out", str(out)], capture_output=True, text=True)
+    # the kit paths of DECK do not exist, so every run fails, but each folder
+    # holds the sign-off's .spiceinit
+    assert r.returncode != 0
+    folders = [f for f in out.iterdir() if f.is_dir()]
+    assert len(folders) == len(crossings.CROSSINGS)
+    for f in folders:
+        assert (f / ".spiceinit").read_text() == "set ngbehavior=hsa\n"

@@ -31,7 +31,8 @@ def loss(kout, kt=0.0, temp=125.0):
 
 def test_ideal_source_loses_nothing(tmp_path):
     f, log = run(tmp_path)
-    assert f["ref_iw_compliance"] == pytest.approx(0, abs=1e-6), log
+    # all it loses is the deck's rshunt (1e13 Ohm) at iw: 50 mV / 1e13 of 350 nA
+    assert f["ref_iw_compliance"] == pytest.approx(0.05 / 1e13 / 350e-9 * 100, rel=1e-2), log
     # 350 nA x 2.09 MOhm
     assert f["ref_window"] == pytest.approx(0.7315, rel=1e-5), log
 
@@ -57,3 +58,23 @@ def test_window_off_range_prints_no_compliance(tmp_path):
     f, log = run(tmp_path, ".param rstr=3.2meg")
     assert "ref_iw_compliance" not in f, log
     assert "not printed" in log
+
+
+def test_a_point_off_at_the_low_end_voids_what_uses_it(tmp_path):
+    # Iw 1.5 x below 1.7 V: the window at 1.62 V is 1.10 V in every sweep, up or
+    # down, so the corner's figures and the compliance (both read at 1.62 V)
+    # are not printed, while the temperature row, read at 1.8 V, is; the deck
+    # before this test read a downward sweep's first point as 1.62 V
+    f, log = run(tmp_path, ".param kbad=0.5")
+    assert "ref_window" not in f and "ref_iw_compliance" not in f, log
+    # the stand-in's window is flat in T, so the row reads the older set's r(T)
+    # at 125 C: 1 - 1.45862e-3 x 98 + 2.67911e-6 x 98^2
+    flat = abs(-1.45862e-3 * 98 + 2.67911e-6 * 98 ** 2) * 100
+    assert f["ref_window_tc"] == pytest.approx(flat, rel=1e-4), log
+
+
+def test_a_wild_node_voids_a_good_window(tmp_path):
+    # eb at 3 V, as on a false root, with the window itself in range
+    f, log = run(tmp_path, ".param veb=3")
+    assert f == {}, log
+    assert "missed a good point" in log
