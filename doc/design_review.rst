@@ -6,7 +6,8 @@ DR20) and every case of the second review of issue 6 (C1 to C3) is listed
 here with its severity, its fix and the run that covers it. Where that run is not built yet, the issue part that
 builds it is named. Figures marked run S come from ``make sizing`` and are
 in doc/sizing.md; runs X7, H1 and K1 are the comparator runs of
-doc/wool_comp.md.
+doc/wool_comp.md; runs X8, C8, P2, P3 and K2 are issue 19's, in doc/wool_ref.md
+and doc/wool_v2i.md.
 
 .. list-table::
    :header-rows: 1
@@ -69,10 +70,10 @@ doc/wool_comp.md.
        counted and the ss_cold value of each bias beside it. Run S gives
        15.0 uA at ff_hot, 13.9 uA at tt and 13.1 uA at ss_cold, of which
        8.5 uA are the comparator, op-amp and logic limits.
-     - ``make sizing`` (doc/sizing.md, "Supply budget"); row ref_idd, 2.04
-       to 3.77 uA against 4 uA (doc/wool_ref.md); rows comp_idd (met) and
-       v2i_idd (3.39 to 4.94 uA against 5 uA, met, the most at ff_hot;
-       doc/wool_v2i.md)
+     - ``make sizing`` (doc/sizing.md, "Supply budget"); row ref_idd, 2.06
+       to 3.80 uA against 4 uA (run X8, doc/wool_ref.md); rows comp_idd (met) and
+       v2i_idd (3.39 to 4.93 uA against 5 uA, met, the most at ff_hot, run
+       C8; doc/wool_v2i.md)
    * - DR6
      - 72 runs of about 90 s each put CI at 70 to 76 minutes against the 60
        allowed on 2 cores.
@@ -91,9 +92,10 @@ doc/wool_comp.md.
        extra capacitance to 2 % of C. In the window that cancels the applied
        TC the offset moves f by 1.264 % per mV (run S).
      - ``make sizing`` (doc/sizing.md, "The window"); row ref_window_sigma,
-       0.0188 against 0.005 and pending (doc/wool_ref.md); rows comp_offset
-       (10.6 mV N and 56.3 mV P sigma, pending, run X7) and v2i_offset, 1.19 mV against 1 mV, pending
-       (doc/wool_v2i.md)
+       0.0208 against 0.005 and pending (run X8, doc/wool_ref.md); rows
+       comp_offset (10.6 mV N and 56.3 mV P sigma, pending, run X7) and
+       v2i_offset, 0.959 mV against 1 mV, met in the compact layout (run C8,
+       doc/wool_v2i.md)
    * - DR8
      - ``$SIGNOFF_HEADER`` exists only for command benches, so a post script
        that includes it fails and voids every transfer row at every corner.
@@ -160,8 +162,9 @@ doc/wool_comp.md.
      - Transfer bench, row eq6_agreement: every capacitor line on ``vc``
        (on the schematic the 24 MiM units), -0.82 to -1.02 % (run T2); the
        extraction's lines come with wool_vco's layout; rows v2i_cvc
-       (the device part, the extracted lines on vc taken off: 33.4 to
-       64.9 fF against 60 fF, pending at ss_hot; doc/wool_v2i.md) and
+       (the device part, the extracted lines on vc taken off: 32.7 to
+       55.8 fF against 60 fF, met in the compact layout, run C8;
+       doc/wool_v2i.md) and
        comp_cin_n, _p (charge per volt over Vc's range;
        N 17.2 to 18.9 fF and P 16.3 to 17.6 fF against 20 fF on the
        extraction, met, run X7)
@@ -173,8 +176,8 @@ doc/wool_comp.md.
        window, copy-ratio and delay shares to 0.1 % each. Run S sums them to
        0.393 % at the smallest window, 0.3223 V.
      - ``make sizing`` (doc/sizing.md, "Budget sums"); row
-       ref_window_supply, 0.043 to 0.066 % and 0.190 % at fs_hot, pending
-       (doc/wool_ref.md); rows comp_vth_supply_n and _p (0.27 to 1.20 mV and
+       ref_window_supply with the DAC string as load, 0.072 to 0.226 %, four
+       of seven corners outside, pending (run X8, doc/wool_ref.md); rows comp_vth_supply_n and _p (0.27 to 1.20 mV and
        0.22 to 0.39 mV, pending, run X7) and comp_share_supply_n, _p (up to
        0.29 and 0.22 %, pending; doc/wool_comp.md); v2i_ratio_supply, at most 0.047 % with the
        op-amp's offset change inside it, met (doc/wool_v2i.md)
@@ -207,8 +210,8 @@ doc/wool_comp.md.
      - high
      - The window cancels the TC that the older set applies, and the drift row
        stays pending under a ``tool:`` row with an own check in its place.
-     - ``make kit-res-tc``; row ref_window_tc, 0.42 to 0.54 % and 1.74 % at
-       fs_hot against 0.5 %, pending (doc/wool_ref.md); ``make
+     - ``make kit-res-tc``; row ref_window_tc, 0.41 to 0.50001 % and
+       2.00 % at fs_hot against 0.5 %, pending (run X8, doc/wool_ref.md); ``make
        drift-applied``: 0.41 to 0.59 % at six corners and 1.18 % at fs_hot
        in the older set, met (runs DA2, DA3, doc/wool_vco.md); in the
        sign-off's set the drift bench reads 11.6 to 12.8 % under the
@@ -219,8 +222,9 @@ doc/wool_comp.md.
      - medium
      - VDD is ramped from 0 V with no ``.ic`` or nodeset, on wool_ref over
        mismatch samples and on the whole converter.
-     - Rows ref_start (1 at all seven corners and at four crossings) and
-       ref_start_mc (1 in all 30 samples at tt), doc/wool_ref.md; row
+     - Rows ref_start (1 at all seven corners, run C8, and at four
+       crossings, run K2) and ref_start_mc (1 in all 30 samples at tt, C8),
+       doc/wool_ref.md; row
        vco_start on the schematic (run S8, the windows placed after
        wool_ref's measured settling, run P1, and a 20 ns step): 1 at all
        seven corners with the rebuilt comparators, whose MOS loads took away
@@ -241,8 +245,15 @@ doc/wool_comp.md.
      - high
      - Every source into the string top or Vc holds its current at 1.62 V
        with its output at the highest level any code reaches plus 50 mV.
-     - Not built yet: rows ref_iw_compliance and v2i_ich_compliance (issue
-       19); meanwhile supply_sensitivity on the schematic, pending (C3)
+     - Rows ref_iw_compliance and v2i_ich_compliance, each with an own
+       bench step (the ref bench lifts Iw's output over the DAC string top,
+       the v2i bench holds Vc at 1.30 V). ref: 0.040 to 0.111 %, four of
+       seven corners outside, with MCP1 at l 6 um from the length study
+       (runs P2 and X8); v2i: 0.336 to 0.429 % at all fourteen points (run
+       C8), where the device levers reach 0.072 and 0.152 % at best (run P3);
+       both pending, the levels to come down through the sizing study (issue
+       20). supply_sensitivity on the schematic was met at every corner in
+       run T5 and gave no value at sf_cold in C8 (doc/wool_vco.md)
    * - DR17
      - CI can't hold 6,000 CPU seconds with the planned levers: 7,047 to
        9,413 CPU s on the schematic top before the top's extraction.
@@ -264,20 +275,28 @@ doc/wool_comp.md.
        (``benches/conditions.inc``). Run X7 on the extraction: comp_share_diff
        0.17 to 0.32 % (N) and 0.22 to 0.35 % (P) against 0.25 %, pending; the
        crossings of run K1, slow transistors with low R and C included, 0.20
-       to 0.34 %. The converter does not carry the tracking bias yet (issue
-       20), so no Rz was needed or tried here
+       to 0.34 %. Since issue 19 the converter carries it (wool_v2i's two
+       copies of 0.5 Vin / R on wool_ref's 40 nA floor); on the schematic top
+       (run T5, doc/wool_vco.md) trimmed_accuracy is -0.44 to +0.81 % at five
+       corners and +2.79 and +2.60 % at ff_cold and sf_cold, where the trim
+       range ends (issue 20). No Rz was tried
    * - DR19
      - The plan's window current was 500 nA, but wool_ref gives 349 nA, so a
        string solved for 500 nA tops out at 0.506 V.
      - medium
      - The string is solved for the 350 nA that wool_ref gives.
-     - ``make sizing`` (sizing/design.json); the trim range solved again from
-       measured data is issue 20
+     - ``make sizing`` (sizing/design.json); Iw 349 nA at tt, 275 to 468 nA
+       over the corners on the extraction with the DAC string as load (run
+       X8, doc/wool_ref.md); the trim range solved again from measured data
+       is issue 20
    * - DR20
      - The area budgets did not fit the plan's own devices.
      - low
      - The block area rows are stretch rows of the project's own, and MiM may
        lie over devices.
      - Rows comp_area_n (1,433 um2, met) and comp_area_p (2,363 um2 against
-       1,500 um2), stretch, in ``signoff/wool.toml`` (run X7); not built yet:
-       ref_area, v2i_area and dac6_area (issues 19 and 21)
+       1,500 um2), stretch, in ``signoff/wool.toml`` (run X7); ref_area
+       44,097 um2 against 14,000 um2 and v2i_area 18,164 um2 against
+       10,000 um2, stretch (run C8; the single columns were 100,435 and
+       74,930 um2, doc/wool_ref.md and doc/wool_v2i.md); not built yet:
+       dac6_area (issue 21)

@@ -14,7 +14,7 @@ wired from the primitives.
 
 | port | direction | at tt, 27 C |
 |---|---|---|
-| vdd, vss | supply | 2.76 uA (ref_idd, outputs not counted) |
+| vdd, vss | supply | 2.74 uA (ref_idd, outputs not counted, run X8) |
 | iw | current out, into the top of the DAC string | 350 nA |
 | vref2 | output, the bottom of the string | 0.40 V |
 | ib_comp_p, ib_comp_n | current out, the comparators' floor (1 PTAT unit each) | 40 nA each |
@@ -91,7 +91,7 @@ capacitor), and both go back through the sizing study.
 | start-up MST, MIP | nfet / pfet_01v8_lvt | 0.42 / 20 | 1 each |
 | start-up MS1, MS2 | nfet_01v8_lvt | 0.42 / 4 | 1 each |
 | start-up MIN | nfet_01v8_lvt | 4 / 0.5 | 1 |
-| start-up CH | cap_mim_m3_1 | 7 / 7 | 1 |
+| start-up CH | cap_mim_m3_1 | 10 / 10 | 1 |
 | tail floor MLK | pfet_01v8 | 0.42 / 20 | 20 in series |
 | R1, R2, RV | res_xhigh_po_1p41 | 83.705, 146.165, 128.895 um | 1, 7, 4 |
 | PNP pair | pnp_05v5_W3p40L3p40 (wool_pnp_cc8) | | 1 : 8 |
@@ -103,7 +103,7 @@ time (doc/ci.md).
 
 ## Layout
 
-The block is 251.6 x 173.0 um (43,535 um2) over its vss ring, against
+The block is 254.9 x 173.0 um (44,097 um2) over its vss ring, against
 130,190 um2 for the single column it replaced (100,435 um2 before the
 resistors became few long devices) and a budget of 14,000 um2. It is placed
 by `wool_block::tiers` from shelves that the cell script picks itself. The
@@ -143,8 +143,8 @@ their channel, and `pg`, `f2`, `h` and `g` take trunks.
 | | area (um2) |
 |---|---:|
 | one column of single-row mirrors, resistors of today | 130,190 |
-| now | 43,535 |
-| the blocks' boxes, summed | 27,506 |
+| now | 44,097 |
+| the blocks' boxes, summed | 28,086 |
 | budget | 14,000 |
 
 The wiring capacitance of the high-impedance nodes in Magic's extraction
@@ -159,7 +159,7 @@ The wiring capacitance of the high-impedance nodes in Magic's extraction
 | g | 118 | 81 |
 
 The budget is out of reach with these primitives: the blocks' boxes alone
-add up to 27,506 um2, and the bank (7,138 um2), the PTAT mirror (5,558 um2)
+add up to 28,086 um2, and the bank (7,138 um2), the PTAT mirror (5,558 um2)
 and the CTAT mirror (2,892 um2) take most of it. The high-impedance nodes
 do not stay on met1 and met2 either. Each leaves its block on a met3 track
 (the mirrors' and rows' own) and runs on met4 drops and met3 buses. Keeping
@@ -198,7 +198,43 @@ figure.
 
 ## Results
 
-RESULTS
+Run **X8** is `signoff sim signoff/wool.toml ref` on the extraction of
+commit 64d83d6 (2026-12-26), with the deck of commit b6a82ee: seven corners
+and 30 mismatch samples at tt. The sign-off judges these rows as
+`/schematic`, because the DAC string in the load is wool_dac6's schematic.
+ref_start and ref_start_mc come from run **C8**, `.ci/run` on a clean clone
+at 64d83d6 (the same extraction).
+
+| row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | fs_hot |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| ref_window (V) | 0.729 | 0.661 | 0.827 | 0.660 | 0.830 | 0.659 | 0.844 |
+| ref_window_tc (0.5 %) | 0.499 | **0.50001** | **0.50001** | 0.484 | 0.484 | 0.409 | **1.996** |
+| ref_window_supply (0.1 %) | 0.072 | **0.111** | 0.080 | 0.097 | **0.117** | **0.105** | **0.226** |
+| ref_iw_compliance (0.05 %) | **0.0502** | 0.040 | 0.040 | **0.079** | **0.079** | 0.047 | **0.111** |
+| ref_vref2 (0.35 to 0.45 V) | 0.399 | 0.399 | 0.396 | 0.399 | 0.398 | 0.397 | 0.410 |
+| ref_idd (4 uA) | 2.74 | 2.06 | 2.69 | 2.97 | 3.80 | 2.75 | 2.87 |
+| Iw (nA) | 349 | 275 | 344 | 372 | 468 | 371 | 352 |
+| ref_start (C8) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+The temperature and headroom rows sweep temperature inside the deck, so the
+cold and hot corner of one process read the same. The compliance's worse end
+is 125 C at every corner (-40 C reads 0.008 to 0.009 %).
+
+Over the 30 samples ref_window_sigma is **0.0208** against 0.005 (windows
+0.710 to 0.769 V), and ref_start_mc is 1 in every sample (C8).
+
+Against the earlier column layout with the output held at 0.75 V (spec run
+of 2026-12-25), the DAC string as load moved the supply row from 0.043 to
+0.066 % (0.190 % at fs_hot) to the figures above, and the temperature row at
+fs_hot from 1.74 to 2.00 %. The sigma moved from 0.0188 to 0.0208.
+
+In C8 the deck itself gave no ref_window_tc at tt and read the compliance as
+3.45 %. A sweep at -40 C, run from 1.98 V down after a miss, ended on a false
+root at 1.62 V (eb at -2.6e8 V, Iw 508 nA), and the deck took that sweep's
+first point as its 1.62 V point. The deck now reads each figure's points by
+their VDD value, counts a point only with ea, eb, ec and vref2 within 2.5 V
+of ground, and tries the headroom sweep a third time, down in 20 mV steps.
+`tests/test_ref_bench.py` holds both cases on the stand-in.
 
 ## Crossings
 

@@ -221,12 +221,45 @@ charge now reads within 0.001 % of its hand value.
 
 `benches/v2i_rsum.py` (`make figures`) walks the resistor path from vr to vss
 in the extracted netlist, sums R from the kit's card by hand and runs Ich at
-Vin = 0.5 V at tt, 27 C. `tests/test_v2i_rsum.py` checks the walk and the hand
-sum on a small netlist.
+Vin = 0.5 V at tt, 27 C. The deck joins the extracted cell by its port names,
+with the bias copies at 0.6 V, so a port it does not know or does not find is
+an error. `tests/test_v2i_rsum.py` checks the walk, the hand sum and the port
+order on a small netlist.
 
 ## Results
 
-RESULTS
+Each figure is from run **C8**: `.ci/run` on a clean clone of main at
+commit 64d83d6 (2026-12-26, `signoff run signoff/wool.toml` whole, on the
+extraction of this layout). Each cell holds Vc = 0.38 V / 1.13 V.
+
+| row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|
+| v2i_ratio_lin (0.3 %) | 0.037 / 0.073 | 0.066 / 0.083 | 0.145 / 0.196 | 0.087 / 0.055 | 0.106 / 0.148 | 0.106 / 0.079 | 0.139 / 0.183 |
+| v2i_ratio (1 %) | 0.006 / 0.048 | 0.024 / 0.026 | 0.061 / 0.098 | 0.014 / 0.049 | 0.057 / 0.106 | 0.022 / 0.030 | 0.061 / 0.112 |
+| v2i_ratio_diff (0.1 %) | 0.033 / 0.024 | 0.061 / 0.036 | 0.011 / 0.014 | 0.077 / 0.048 | 0.015 / 0.013 | 0.097 / 0.069 | 0.009 / 0.015 |
+| v2i_ratio_supply (0.1 %) | 0.001 / 0.027 | 0.001 / 0.047 | 0.001 / 0.020 | 0.001 / 0.037 | 0.001 / 0.014 | 0.003 / 0.036 | 0.001 / 0.021 |
+| v2i_match (1 %) | 0.021 / 0.114 | 0.032 / 0.101 | 0.006 / 0.107 | 0.029 / 0.147 | 0.005 / 0.115 | 0.005 / 0.133 | 0.012 / 0.111 |
+| v2i_leak (0.1 %) | 0.0009 / 0.0008 | 0.0009 / 0.0011 | 0.0060 / 0.0079 | 0.0009 / 0.0005 | 0.0041 / 0.0056 | 0.0006 / 0.0008 | 0.0055 / 0.0075 |
+| v2i_cvc (60 fF) | 34.6 / 43.7 | 33.8 / 43.0 | 38.5 / 55.8 | 33.3 / 41.4 | 39.1 / 43.2 | 32.7 / 40.2 | 39.1 / 43.7 |
+| v2i_idd (5 uA) | 3.98 | 3.39 | 3.89 | 4.30 | 4.93 | 4.27 | 4.01 |
+| v2i_bias_ratio (2 %) | 0.036 | 0.057 | 0.148 | 0.075 | 0.113 | 0.093 | 0.144 |
+| v2i_ich_compliance (0.05 %) | **0.340** | **0.367** | **0.367** | **0.358** | **0.358** | **0.429** | **0.336** |
+
+v2i_offset is **0.959 mV** sigma over the 30 samples at tt, against 1 mV, met
+(1.19 mV on the single column). v2i_cvc is met at every point: 55.8 fF at
+ss_hot with Vc at 1.13 V, against 64.9 fF on the single column, since pc's
+wiring is shorter. v2i_ich_compliance misses at every point, as the headroom
+study above says it must at these levels. The headroom row sweeps
+temperature inside the deck, so the two ends of Vc and the cold and hot
+corner of one process read the same.
+
+The switch charge is -0.17 to +1.12 % of C dV at the falling edge and -1.01
+to -0.17 % at the rising one (v2i_q_fall, v2i_q_rise, no row). v2i_idd at
+ff_hot, 4.93 uA, leaves 1.3 % of margin.
+
+`benches/v2i_rsum.py` on the same extraction (`make figures`) reads Ich
+0.50295 uA against Vin / R = 0.50292 uA by hand (+0.004 %, R = 994.19 kOhm
+from 8 devices).
 
 ## Crossings
 

@@ -121,6 +121,34 @@ sf_cold, by more than before: the faster comparators raise f, and the trim
 already runs to its top code there (Trim range in the architecture, issue
 20).
 
+### With wool_ref's CH at 10 x 10 um (runs C8 and S10)
+
+Issue 19 grew wool_ref's start-up capacitor CH from 7 x 7 to 10 x 10 um,
+which the compact layout needs (doc/wool_ref.md); nothing else changed in
+the schematic top. CI run C8 (a clean clone at commit 64d83d6, 2026-12-26)
+reads the same extremes as T5 for full_scale (198.60 to 205.03 kHz),
+trimmed_accuracy (-0.45 to +2.79 %), linearity (at most 0.075 %),
+supply_current (10.42 to 18.70 uA), eq6_agreement (-0.557 to -0.436 %) and
+two_ways (at most 0.0112 %). Two rows changed:
+
+- vco_start is 0 at ss_cold. After the 1 us ramp f reads 179.85 kHz in the
+  first window (81 to 131 us) and 177.95 kHz in the second, 1.07 % apart.
+  Run S10 ran that corner's deck from C8's folder with the 1 us ramp alone
+  to 300 us and f in 25 us spans: 182.05 kHz up to 80 us, then 177.6 to
+  178.0 kHz from 105 us on. With CH at 7 x 7 um in the same netlist the step
+  comes between 55 and 80 us (182.11, then 177.7 to 178.0 kHz). So the
+  larger CH moves a late step of f at ss_cold past the window's start; at
+  ff_hot run P1 saw wool_ref's core fall back to the floor string's trickle
+  and restart (run P1, under "DAC (run A1) and power-up" above), and this step is likely the same, not
+  traced here. The 20 us ramp gives 1 there.
+- supply_sensitivity has no value at sf_cold. At one supply point the latch
+  falls and rises again within 1 ns at the bottom turn in each of the four
+  runs of the point, so its edges never sit a period apart (the double
+  toggle under Open). The other six corners are met as in T5.
+
+Both stay in `signoff/pending` for issue 20, which reworks the converter's
+windows and trim.
+
 ### With the rebuilt comparators on 160 nA (run C5)
 
 CI run C5 (commit 85ab3b5, doc/ci.md) ran the converter's benches on the
@@ -574,16 +602,15 @@ needs steps of 10 ns or less at the latch edges.
 
 ## Open
 
-- full_scale on the schematic at ss_cold and ss_hot (the comparators' delay
-  share differs between 0.5 and 1.0 V), trimmed_accuracy at ff_cold and
-  sf_cold (the top code's window is short with R low), supply_sensitivity at
-  ff_hot and fs_hot (Vc's swing shrinks at 1.62 V, 125 C); drift reads the window's TC against a flat R in the
-  sign-off's set (a `tool:` row; `make drift-applied` meets it).
+- full_scale and trimmed_accuracy on the schematic at ff_cold and sf_cold
+  (the trim runs to its top code, whose window is short with R low; runs T5
+  and C8); drift reads the window's TC against a flat R in the sign-off's
+  set (a `tool:` row; `make drift-applied` meets it).
+- vco_start at ss_cold and supply_sensitivity at sf_cold in run C8 (above).
 - Every row still wants wool_vco's layout and its extraction; eq. (6) then
   takes the extraction's lines on `vc`.
 - The faults timing_array_half and v2i_resistor_half run against the own row
-  vco_full_scale_tt and are caught (doc/ci.md). full_scale itself still
-  fails at ss_cold and ss_hot on the clean design.
+  vco_full_scale_tt and are caught (doc/ci.md).
 - The time step of the transient points misses 0.05 % at ss_cold and ff_hot
   (run Y5, above).
 - In the power-up runs of P1 the latch (q, qb) often changes state within one
@@ -595,4 +622,6 @@ needs steps of 10 ns or less at the latch edges.
   integration. It may set the period jitter of about 1 % seen there and the
   1 % fall of f from 61 to 140 us at tt while Iw, Vref2, the window and the
   bias outputs hold within 0.003 %. It is not yet understood, and it bears
-  on every f figure of the converter's benches.
+  on every f figure of the converter's benches. The supply point at sf_cold
+  in C8 (a fall and a rise within 1 ns at the bottom turn) is the same kind
+  of event.
