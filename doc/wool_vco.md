@@ -137,10 +137,10 @@ two_ways (at most 0.0112 %). Two rows changed:
   to 300 us and f in 25 us spans: 182.05 kHz up to 80 us, then 177.6 to
   178.0 kHz from 105 us on. With CH at 7 x 7 um in the same netlist the step
   comes between 55 and 80 us (182.11, then 177.7 to 178.0 kHz). So the
-  larger CH moves a late step of f at ss_cold past the window's start; at
+  larger CH moves a late step of f at ss_cold past the window's start. At
   ff_hot run P1 saw wool_ref's core fall back to the floor string's trickle
-  and restart (run P1, under "DAC (run A1) and power-up" above), and this step is likely the same, not
-  traced here. The 20 us ramp gives 1 there.
+  and restart ("DAC (run A1) and power-up", above). This step is likely the
+  same, but it was not traced. The 20 us ramp gives 1 there.
 - supply_sensitivity has no value at sf_cold. At one supply point the latch
   falls and rises again within 1 ns at the bottom turn in each of the four
   runs of the point, so its edges never sit a period apart (the double
