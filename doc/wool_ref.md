@@ -171,10 +171,14 @@ as one cell with its pair, loads and cascodes.
 `benches/ref.sp` loads iw with wool_dac6's whole string into vref2 (the
 schematic's string, since wool_dac6 has no layout yet). The string top is the
 same at every code, so the code only picks the tap. The bias outputs sink into
-0.6 V. Every figure comes from DC sweeps of VDD over 1.62, 1.80 and 1.98 V, and
-a sweep that lands on a false root of the resistor model (a window outside 0
-to 1 V) is run again from the other end, then in 20 mV steps; a third miss
-leaves the figures of that point unprinted, which voids the run.
+0.6 V. Every figure comes from DC sweeps of VDD over 1.62, 1.80 and 1.98 V.
+A point counts when the window is within 0 to 1 V and ea, eb, ec and vref2
+lie within 2.5 V of ground, since a false root of the resistor model can
+leave the window in range with a node at -2.6e8 V. Each figure reads the
+points it uses by their VDD value. Where one of them does not count, the
+sweep is run again from 1.98 V down, then in 20 mV steps (up for the corner
+and the temperatures, down for the headroom); a third miss leaves the
+figures of that point unprinted, which voids the run.
 
 | figure | definition |
 |---|---|
@@ -188,9 +192,11 @@ A mismatch sample sweeps VDD at the corner's temperature only, because
 ref_window is the one figure judged on a sample. `tests/test_ref_bench.py`
 runs the deck on ideal stand-ins of wool_ref and wool_dac6
 (`tests/cases/ref_standin.spice`), whose Iw falls by a set fraction per volt:
-an ideal source, cases just inside and just past the compliance limit, the
-worse temperature picked in both orders, and a window off its range, which
-prints no figure.
+an ideal source (it loses only the deck's rshunt), cases just inside and
+just past the compliance limit, the worse temperature picked in both orders,
+a window off its range, which prints no figure, a point off range at 1.62 V
+alone, which voids the figures read there and keeps the temperature row, and
+a node far off with the window in range, which voids every figure.
 
 The hand check of `make figures` (`benches/ref_iptat.py`) compares
 (V(eb) - V(e8)) / R1 on the extraction with dVBE / R1 from the wool_pnp_cc8
@@ -238,8 +244,89 @@ of ground, and tries the headroom sweep a third time, down in 20 mV steps.
 
 ## Crossings
 
-CROSSINGS
+Run **K2** ran the ref bench once more outside CI with the commands of
+`make crossings`, from run X8's ss_cold folder (the ref deck of commit
+b6a82ee) and from run C8's for ref_start. `benches/crossings.py` changes the
+process, R, C, temperature and supply of the deck. Slow and cold at 1.62 V
+with high R and C is the ss_cold corner itself (above).
+
+| crossing | window (V) | ref_window_tc (%) | ref_window_supply (%) | ref_iw_compliance (%) | ref_idd (uA) | ref_start |
+|---|---:|---:|---:|---:|---:|---:|
+| ss, -40 C, 1.62 V, R and C low | 0.660 | 0.456 | 0.099 | **0.065** | 2.74 | 1 |
+| ss, 125 C, 1.62 V, R and C low | 0.826 | 0.456 | 0.080 | **0.065** | 3.58 | 1 |
+| ff, 125 C, 1.62 V, R and C low | 0.829 | 0.456 | **0.117** | **0.079** | 3.66 | 1 |
+| ff, -40 C, 1.62 V, R and C low | 0.660 | 0.456 | 0.097 | **0.079** | 2.78 | 1 |
+
+Every crossing starts on both ramps. The compliance and supply misses are
+those of the corners, and they stay in `signoff/pending` under
+`brief:crossings:ref`. The first try of K2 stopped on a model check of the
+leak chain's pfet_01v8 (l 20 um) at ss, -40 C: ngspice-45 did not read the
+sign-off's `.spiceinit` through `SPICE_USERINIT_DIR`, so `crossings.py` now
+copies it into each run folder.
+
+## Attempts on the open rows
+
+Each attempt below was measured with the sign-off's own benches, on the
+schematic (`signoff sim --schematic`) or on the extraction. The first four
+ran on 2026-12-25 on the earlier single-column layout with the output held
+at 0.75 V, before the DAC string became the load.
+
+- **ref_window_sigma, 0.0208 (X8).** With the pairs at 8/8, four units a
+  side, 0.0166 and 0.0188 on the single column. The 30 samples of the first
+  run split as the PTAT op-amp's input difference (0.61 mV sigma, 0.83 % of
+  the window through 1.264 % per mV of Iptat) and the copy ratios of the
+  weak-inversion units (about 1.4 %). Pairs of 16/8, eight units a side,
+  with loads of 10/20 found no DC solution at fs_hot (gmin and source
+  stepping failed), so that attempt stopped there. The compact layout keeps
+  every mirror branch's centroid at its array's centre, and the sigma is
+  0.0208. A factor of 4 needs about 16 times the area of the pairs and the
+  mirror units.
+- **ref_window_tc at fs_hot, 2.00 % (X8).** At fs_hot the CTAT reference
+  unit is the odd one out. Its gate sits 0.14 V below VDD at 125 C, and since
+  the diode is taken through the cascode, the unit has under 0.14 V across
+  it and leaves saturation, so the copies into iw carry about 6.5 % more
+  than the reference (single column). Driving the CTAT mirror's gate
+  directly from the op-amp, with no diode, brought fs_hot to 0.55 % and the
+  other corners to 0.46 to 0.55 %, but that loop has two high-impedance
+  nodes and rang after the 1 us ramp at every corner; a Miller capacitor of
+  25 MiM units settled it at tt, ss_cold and ff_cold only. The follower
+  stays. At the other corners the residue is the part of the older set's
+  tc2 that the VBE curvature does not cancel, about 5e-7 per K squared, so
+  no slope brings it under about 0.35 %; ss reads 0.50001 %.
+- **ref_window_supply, 0.072 to 0.226 % (X8).** Without the floor string
+  the row was met at all seven corners on the single column, but at ss_cold
+  the window after the 1 us ramp had not settled 100 us later. With the
+  string's top unit gated by h the row was met as well, but the core stayed
+  off after the 1 us ramp at tt, ff_cold and sf_cold and in all 30 samples.
+  With the DAC string as load the row reads higher at four corners, since
+  the window now carries Iw's own change with VDD through the string.
+- **ref_window_tc slope.** R2 at 49.17 um gave 0.40 % at tt and 0.41 % at
+  ss but 0.63 % at ff on the schematic, so R2 was kept.
+- **ref_iw_compliance, 0.040 to 0.111 % (X8).** Run P2 (above) swept MCP1's
+  length; l 6 um is the one length that keeps ref_window_tc at tt. No
+  length meets the row at every corner.
 
 ## Open
 
-OPEN
+- The five rows above stay in `signoff/pending` with these figures:
+  ref_window_tc, ref_window_supply, ref_window_sigma, ref_iw_compliance, and
+  the crossings' misses.
+- The string top is the lever that the compliance and the window's supply
+  row share. A lower Vref2, or a smaller window with a larger timing
+  capacitor, goes back through the sizing study (issue 20).
+- The floor string causes the supply miss, and it is also what starts the
+  core on a fast ramp. A floor current that does not grow with VDD would
+  serve both, and the h and g start-up path needs a node that a fast ramp
+  cannot lift. CH grew to 10 x 10 um because h picks up 12.6 fF from vdd in
+  this layout; with 7 x 7 um the core stayed off at tt, ff_cold, sf_cold and
+  in every sample. The larger CH moves a late step of the converter's f at
+  ss_cold past vco_start's first window (run S10, doc/wool_vco.md).
+- The area is 44,097 um2 against 14,000 um2 (stretch row ref_area); the
+  layout section gives the blocks' share.
+- pg, f2, h and g run on met4 trunks and met3 buses between blocks, not on
+  met1 and met2 as the floorplan asks.
+- The DC solution has false roots in the kit's resistor model (a node at
+  -3e8 V, or eb at -2.6e8 V). The ref bench judges every point it uses
+  (Bench, above), and ref_start starts from the all-zero state at VDD = 0
+  (`uic`).
+- ref_start_mc runs at tt only, as the sign-off's mismatch samples do.

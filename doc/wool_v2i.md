@@ -263,8 +263,53 @@ from 8 devices).
 
 ## Crossings
 
-CROSSINGS
+Run **K2** ran the v2i bench from run C8's ss_cold folder with Vc at 1.13 V,
+the charge copy's least headroom, with the command of `make crossings`:
+
+| crossing | lin | diff | supply | match | leak | idd (uA) | bias_ratio | ich_compliance |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| ss, -40 C, 1.62 V, R and C low | 0.079 | 0.058 | 0.046 | 0.099 | 0.0008 | 4.32 | 0.083 | **0.499** |
+| ss, 125 C, 1.62 V, R and C low | - | - | - | - | - | - | - | - |
+| ff, 125 C, 1.62 V, R and C low | 0.159 | 0.007 | 0.014 | 0.110 | 0.0059 | 4.85 | 0.119 | **0.358** |
+| ff, -40 C, 1.62 V, R and C low | 0.072 | 0.071 | 0.037 | 0.121 | 0.0008 | 4.28 | 0.094 | **0.358** |
+
+At ss, 125 C, 1.62 V with R and C low the deck printed no figure. Both
+sweeps of Vin at 1.62 V land on a false root at Vin = 0.2 V, with vr at
+-1.0 V, and a point off Vin voids every figure. The headroom part of that
+run reads 0.499 %. Every other row is met at the other three crossings, and
+v2i_ich_compliance misses as at the corners. The case stays in
+`signoff/pending` as `brief:crossings:v2i`. A second sweep from the other
+end, as the ref bench has, is the likely mend; it was not tried here.
+v2i_cvc is a command bench, and `crossings.py` reruns decks only, so it was
+not run there.
 
 ## Open
 
-OPEN
+- **v2i_ich_compliance, 0.336 to 0.429 % (C8).** The device levers of run
+  P3 reach 0.072 % at -40 C and 0.152 % at 125 C at best. The levels must
+  come down: a lower Vref2, or a smaller window with a larger timing
+  capacitor, through the sizing study (issue 20).
+- **Area.** 18,164 um2 against 10,000 um2 (stretch row v2i_area). The rows'
+  own rings, dummies and tracks take about 12,300 um2 (Layout, above).
+- **v2i_offset, 0.959 mV (C8)**, 4 % under the limit. The top mirror
+  (pfet_01v8) and the lvt PMOS pair carry most of it. A larger top mirror
+  puts its pole under the loop's crossing, so the next step, if the margin
+  must grow, is a smaller branch current in the fold.
+- **Supply margin.** v2i_idd leaves 1.3 % at ff_hot (4.93 uA). The bias
+  feed mg takes I/4; a feed of I/8 would give back about 0.15 uA.
+- **vbp does not track I.** At ss_hot, Vc = 1.13 V and Vin = 0.1 V the
+  charge copy's cascodes keep about 0.10 V of Vsd, under the 4 kT/q they
+  need at 125 C (single column). A vbp from a copy of I, as vbk is on the
+  NMOS side, would hold them.
+- **Phase margin** at Vin = 0.1 V and 125 C, about 30 degrees at fs_hot on
+  the single column. In scratch transients (not committed) a 10 mV step of
+  Vin there overshot by 41 to 70 % and rang at about 90 kHz, because the
+  driver's 1/gm (about 550 kOhm) is above Rz (270 kOhm), so the zero is in
+  the right half plane. An Rz that tracks 1/gm of the driver, such as a MOS
+  in triode, would keep the zero in the left half plane at every current.
+  The compact layout was not run for this.
+- **The crossing at ss, 125 C with R and C low** gives no figure (above).
+- **The layout is a search.** `wool_block::twin` takes its floor from a
+  fixed-seed search and annealing, so a change of any row's size can move
+  every row; the build is repeatable, but the floorplan is not written down
+  anywhere but in the GDS.
