@@ -278,8 +278,11 @@ sweeps of Vin at 1.62 V land on a false root at Vin = 0.2 V, with vr at
 -1.0 V, and a point off Vin voids every figure. The headroom part of that
 run reads 0.499 %. Every other row is met at the other three crossings, and
 v2i_ich_compliance misses as at the corners. The case stays in
-`signoff/pending` as `brief:crossings:v2i`. A second sweep from the other
-end, as the ref bench has, is the likely mend; it was not tried here.
+`signoff/pending` as `brief:crossings:v2i`. Scratch copies of that run's
+deck show that the point itself holds the root: a second sweep in 50 mV
+steps reads 0.15 and 0.25 V right and 0.2 V at vr = -1.0 V again, and a
+sweep from 1.0 V down lands on it at 0.2 and 0.1 V. So a retry in the deck
+would not mend it, and none was committed.
 v2i_cvc is a command bench, and `crossings.py` reruns decks only, so it was
 not run there.
 
