@@ -24,28 +24,21 @@ def test_string_skips_the_rz_branch_and_the_dummy():
     assert 77.5e3 < r < 77.9e3
 
 
-def test_two_paths_fail(tmp_path):
-    bad = tmp_path / "loop.spice"
-    bad.write_text(CASE.read_text().replace("X4 vr cz vss", "X4 vr b vss"))
+@pytest.mark.parametrize("old, new, check, match", [
+    ("X4 vr cz vss", "X4 vr b vss", "string_r", "2 resistor paths from vr to vss"),
+    ("X3 b vss vss", "X3 b c vss", "string_r", "0 resistor paths"),
+    ("ib_comp_p vr\n", "ib_comp_p\n", "string_r", "no port vr"),
+    (" ib_comp_n ib_comp_p vr\n", " vr\n", "instance_nodes", "no port ib_comp_n ib_comp_p"),
+    (" vr\n", " vr trim\n", "instance_nodes", "does not know: trim"),
+])
+def test_an_edited_netlist_fails(tmp_path, old, new, check, match):
+    bad = tmp_path / "edited.spice"
+    text = CASE.read_text()
+    assert old in text
+    bad.write_text(text.replace(old, new, 1))
     net = v2i_rsum.parse_netlist(bad, "wool_v2i")
-    with pytest.raises(v2i_rsum.BenchError, match="2 resistor paths from vr to vss"):
-        v2i_rsum.string_r(net)
-
-
-def test_no_path_fails(tmp_path):
-    bad = tmp_path / "open.spice"
-    bad.write_text(CASE.read_text().replace("X3 b vss vss", "X3 b c vss"))
-    net = v2i_rsum.parse_netlist(bad, "wool_v2i")
-    with pytest.raises(v2i_rsum.BenchError, match="0 resistor paths"):
-        v2i_rsum.string_r(net)
-
-
-def test_missing_port_fails(tmp_path):
-    bad = tmp_path / "noport.spice"
-    bad.write_text(CASE.read_text().replace("ib_comp_p vr\n", "ib_comp_p\n"))
-    net = v2i_rsum.parse_netlist(bad, "wool_v2i")
-    with pytest.raises(v2i_rsum.BenchError, match="no port vr"):
-        v2i_rsum.string_r(net)
+    with pytest.raises(v2i_rsum.BenchError, match=match):
+        getattr(v2i_rsum, check)(net)
 
 
 def test_missing_netlist_fails(tmp_path, capsys):
@@ -59,19 +52,3 @@ def test_deck_follows_the_port_order():
     assert v2i_rsum.instance_nodes(net) == "vdd 0 vin vc s1 s2 ib ibcn ibcp vr"
     net["ports"] = ["vr"] + [p for p in net["ports"] if p != "vr"]
     assert v2i_rsum.instance_nodes(net) == "vr vdd 0 vin vc s1 s2 ib ibcn ibcp"
-
-
-def test_a_missing_bias_copy_fails(tmp_path):
-    bad = tmp_path / "eight.spice"
-    bad.write_text(CASE.read_text().replace(" ib_comp_n ib_comp_p vr\n", " vr\n"))
-    net = v2i_rsum.parse_netlist(bad, "wool_v2i")
-    with pytest.raises(v2i_rsum.BenchError, match="no port ib_comp_n ib_comp_p"):
-        v2i_rsum.instance_nodes(net)
-
-
-def test_an_unknown_port_fails(tmp_path):
-    bad = tmp_path / "extra.spice"
-    bad.write_text(CASE.read_text().replace(" vr\n", " vr trim\n", 1))
-    net = v2i_rsum.parse_netlist(bad, "wool_v2i")
-    with pytest.raises(v2i_rsum.BenchError, match="does not know: trim"):
-        v2i_rsum.instance_nodes(net)

@@ -101,6 +101,23 @@ more CPU than C5's (transfer 1,824, drift 1,772, supply 956 and vco_start
 5,274 s), though the netlists are the same: the two runs differ by what ran
 beside them, so the comparison of parts above uses C5.
 
+Run C8 is the same at commit 64d83d6, issue 19's compact wool_ref and
+wool_v2i with the comparators' tracking bias wired in the top (2026-12-26,
+12:59 to 13:33 UTC). It took **10,479 CPU s** and 2,047 s of wall time and
+failed: `make test` stopped at exit 2 because the spec group had failures
+with no pending row (the ref deck's false root at tt, vco_start at ss_cold,
+supply at sf_cold and the rows of the ref bench now judged as `/schematic`;
+doc/wool_ref.md and doc/wool_vco.md). The parts that moved against C5:
+
+| part | CPU s, C8 | CPU s, C5 | why |
+|---|---:|---:|---|
+| bench vco_start | 4,542 | 5,139 | the comparators on their design bias, 88 resistor subcircuits in place of 145 |
+| bench transfer | 1,161 | 1,428 | the same |
+| bench drift | 1,116 | 1,225 | the same |
+| bench supply | 939 | 662 | sf_cold ran its point four times before it gave up |
+| bench ref | 544 | 159 (C4) | the DAC string's 64 taps as load, and the headroom sweeps |
+| bench v2i | 373 | 341 (C2) | the headroom sweeps and the bias copies |
+
 ## What was cut
 
 The changes of issue 17, in the order the issue gives, each with its
@@ -210,10 +227,11 @@ the figures of C7, C5 and C2. What is left, and the change that takes it:
   from run X7's folders at tt, doc/wool_comp.md). The offset decks now sweep
   +-200 mV, since a sample's offset reaches 150 mV; the CI total of the four
   benches is in the table of the last run below.
-- **wool_ref's benches** (ref and ref_start, 377 CPU s in C4), and the PNP
-  faults (577 CPU s in C2). The ref bench sweeps VDD at seven temperatures in each of 37
-  runs. Issue 19's redraw, with at most 12 resistor devices, takes this.
-- **wool_v2i's benches** (v2i, v2i_vos and v2i_cvc, 367 CPU s), also issue 19.
+- **wool_ref's benches** (ref and ref_start, 801 CPU s in C8), and the PNP
+  faults (357 CPU s in C8). The ref bench now loads iw with the DAC string's
+  schematic, 64 taps of resistor subcircuits, which took it from 159 to 544
+  CPU s. Its own resistors are 12 devices since issue 19.
+- **wool_v2i's benches** (v2i, v2i_vos and v2i_cvc, 395 CPU s in C8).
 
 ## Two cores
 
