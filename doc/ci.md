@@ -102,8 +102,8 @@ more CPU than C5's (transfer 1,824, drift 1,772, supply 956 and vco_start
 beside them, so the comparison of parts above uses C5.
 
 Run C8 is the same at commit 64d83d6, issue 19's compact wool_ref and
-wool_v2i with the comparators' tracking bias wired in the top (2026-12-26,
-12:59 to 13:33 UTC). It took **10,479 CPU s** and 2,047 s of wall time and
+wool_v2i with the comparators' tracking bias wired in the top
+(2026-12-26). It took **10,479 CPU s** and 2,047 s of wall time and
 failed: `make test` stopped at exit 2 because the spec group had failures
 with no pending row (the ref deck's false root at tt, vco_start at ss_cold,
 supply at sf_cold and the rows of the ref bench now judged as `/schematic`;
@@ -117,6 +117,15 @@ doc/wool_ref.md and doc/wool_vco.md). The parts that moved against C5:
 | bench supply | 939 | 662 | sf_cold ran its point four times before it gave up |
 | bench ref | 544 | 159 (C4) | the DAC string's 64 taps as load, and the headroom sweeps |
 | bench v2i | 373 | 341 (C2) | the headroom sweeps and the bias copies |
+
+Run C9, the final run of issue 19, is the same at commit 4b8031b (the ref
+deck's fix and pending rows on top of C8's netlists, 2026-12-26). Exit 0,
+lock PASS, SIGNOFF OPEN, faults 4 of 4, pytest 756 passed. It took
+**9,005 CPU s** and 1,840 s of wall time, with every spec figure equal to
+C8's where C8 gave one. Its converter benches took less CPU than C8's on the
+same netlists (vco_start 3,560, transfer 1,082, drift 1,024 and supply
+797 s); as between C5 and C7, we did not trace the difference. The ref bench
+took 470 s and the v2i bench 343 s.
 
 ## What was cut
 
