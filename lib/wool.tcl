@@ -60,6 +60,14 @@ proc wool::int {procname name value lo {hi {}}} {
     return $value
 }
 
+# 0 or 1.
+proc wool::flag {procname name value} {
+    if {$value ni {0 1}} {
+        error "$procname: parameter '$name' must be 0 or 1, got '$value'"
+    }
+    return $value
+}
+
 # A number from lo to hi (either may be {}).
 proc wool::range {procname name value lo hi {why {}}} {
     wool::num $procname $name $value

@@ -84,14 +84,7 @@ proc wool_block::wellring {model body Xright Ytop} {
 # end on LAYER.
 proc wool_block::devrow {model w l body devices {layer m3} {tight 0}} {
     set gen sky130_fd_pr__$model
-    set top [cellname list self]
-    wool::device $gen U_0 0 0 [list w $w l $l m 1 nf 1 guard 0 topc 1 botc 0]
-    set cell {}
-    foreach c [cellname list children $top] {
-        if {[string match ${gen}_* $c]} { set cell $c }
-    }
-    if {$cell eq {}} { error "wool_block: the kit generator $gen drew no cell" }
-    set geo [wool_mirror::measure $top U_0 $model]
+    lassign [wool_mirror::unit wool_block $gen $model $w $l] cell geo
     dict with geo {}
 
     set margin [expr {$layer eq "m1" ? ($tight ? 0.4 : 0.6) : 1.0}]
@@ -256,17 +249,22 @@ proc wool_block::jumper {x0 x1 y} {
 #   end NET M x ylo yhi      the same at ylo or yhi, the end facing the channel
 # (M 4: the met4 is there already, no stack).
 
+# The tie of a mirror's ring to its source track s, in the cell being drawn.
+proc wool_block::ringtie {} {
+    set ys [wool_block::labelbox s]
+    set ys [expr {([lindex $ys 1] + [lindex $ys 3]) / 2.0}]
+    set xr [expr {-$wool_mirror::ringw / 2.0}]
+    set h [expr {$wool_block::via / 2.0}]
+    set p [expr {$wool_block::pad / 2.0}]
+    foreach m {m1 m2} { wool::rect $m [expr {$xr - $p}] [expr {$ys - $p}] [expr {$xr + $p}] [expr {$ys + $p}] }
+    foreach v {via1 via2} { wool::rect $v [expr {$xr - $h}] [expr {$ys - $h}] [expr {$xr + $h}] [expr {$ys + $h}] }
+}
+
 # A mirror and the tie of its ring to its source track.  MAP: port net ...
 proc wool_block::mirror {cell args map} {
     set bb [wool_block::sub $cell {
         wool_mirror {*}$args
-        set ys [wool_block::labelbox s]
-        set ys [expr {([lindex $ys 1] + [lindex $ys 3]) / 2.0}]
-        set xr [expr {-$wool_mirror::ringw / 2.0}]
-        set h [expr {$wool_block::via / 2.0}]
-        set p [expr {$wool_block::pad / 2.0}]
-        foreach m {m1 m2} { wool::rect $m [expr {$xr - $p}] [expr {$ys - $p}] [expr {$xr + $p}] [expr {$ys + $p}] }
-        foreach v {via1 via2} { wool::rect $v [expr {$xr - $h}] [expr {$ys - $h}] [expr {$xr + $h}] [expr {$ys + $h}] }
+        wool_block::ringtie
         set esc {}
         foreach {port net} $map {
             set b [wool_block::labelbox $port]
@@ -312,8 +310,10 @@ proc wool_block::diffpair {cell args map} {
 
 # A pair whose tracks leave on the left: each port's met2 track runs on
 # over the ring to a via1 and a met1 pad, and the ring's met1 reaches out to
-# a pad of the body's net.
-proc wool_block::pairleft {cell args map} {
+# a pad of the body's net.  REACH fixed runs each extension to x = 4 um,
+# past the left end of every track; REACH track runs it from its own
+# track's left end, which lies far in for gb.  Returns {bb esc}.
+proc wool_block::pairwires {cell args map reach} {
     set bb [wool_block::sub $cell {
         lassign [wool_diffpair_cc {*}$args] ox0 oy0 ox1 oy1
         set edge $wool_diffpair_cc::edge
@@ -330,12 +330,17 @@ proc wool_block::pairleft {cell args map} {
             gb [expr {$yda + $ydb - $yga}] \
             da $yda db $ydb \
             s [expr {$yda - $wool_diffpair_cc::mpitch}]]
-        # each extension runs to x = 4 um, past the left end of its track
         set x0 [expr {$ox0 - 1.0}]
         set esc {}
         foreach port {ga s da db gb} {
             set yc [dict get $y $port]
-            wool::rect m2 [expr {$x0 + 0.09}] [expr {$yc - 0.16}] 4.0 [expr {$yc + 0.16}]
+            set xend 4.0
+            if {$reach eq "track"} {
+                set track [wool_mirror::paintbox metal2 [list 0 [expr {$yc - 0.01}] $ox1 [expr {$yc + 0.01}]]]
+                if {$track eq {}} { error "wool_block: $cell has no met2 track of $port at y $yc" }
+                set xend [expr {[lindex $track 0] + 0.3}]
+            }
+            wool::rect m2 [expr {$x0 + 0.09}] [expr {$yc - 0.16}] $xend [expr {$yc + 0.16}]
             wool::rect via1 [expr {$x0 + 0.09}] [expr {$yc - 0.13}] [expr {$x0 + 0.41}] [expr {$yc + 0.13}]
             wool::rect m1 $x0 [expr {$yc - 0.2}] [expr {$x0 + 0.5}] [expr {$yc + 0.2}]
             lappend esc [list left1 [dict get $map $port] $x0 [expr {$yc - 0.2}] [expr {$x0 + 0.5}] [expr {$yc + 0.2}]]
@@ -344,6 +349,11 @@ proc wool_block::pairleft {cell args map} {
         wool::rect m1 $x0 [expr {$yb - 0.2}] [expr {-$wool_diffpair_cc::ringw / 2.0}] [expr {$yb + 0.2}]
         lappend esc [list left1 [dict get $map b] $x0 [expr {$yb - 0.2}] [expr {$x0 + 0.5}] [expr {$yb + 0.2}]]
     }]
+    return [list $bb $esc]
+}
+
+proc wool_block::pairleft {cell args map} {
+    lassign [wool_block::pairwires $cell $args $map fixed] bb esc
     return [dict create cell $cell bb $bb esc $esc left 0]
 }
 
@@ -408,6 +418,31 @@ proc wool_block::singlerow {cell model w l devices {layer m3}} {
 
 # ---- assembly ------------------------------------------------------------------
 
+# An instance of block CELL, named without the prefix ME_, its box's lower
+# left at (x, y).
+proc wool_block::put {me cell x y} {
+    set inst [string map [list ${me}_ {}] $cell]
+    wool_mirror::place $cell $inst $x $y
+    wool::moveto $inst $x $y
+    return $inst
+}
+
+# The blocks r0, r1 ... that each net's left1 pads are on, over BLOCKS in
+# their order; WHO names the floor in the error for any other escape.
+proc wool_block::places {blocks who} {
+    set places {}
+    set k 0
+    foreach b $blocks {
+        foreach e [dict get $b esc] {
+            lassign $e kind net
+            if {$kind ne "left1"} { error "wool_block: [dict get $b cell] has a $kind escape; $who takes left1 pads only" }
+            if {![dict exists $places $net] || "r$k" ni [dict get $places $net]} { dict lappend places $net r$k }
+        }
+        incr k
+    }
+    return $places
+}
+
 # Stack ROWS (blocks whose escapes are all left1 pads) from the bottom up,
 # left-aligned on a band of met2 trunks, one for each net reached in more
 # than one place or named in PORTS.  Each pad joins its trunk by met1, so a
@@ -418,16 +453,7 @@ proc wool_block::column {me rows ports probes {order {}}} {
     set pitch $wool_block::pitch
 
     # TRUNKS
-    set places {}
-    set k 0
-    foreach b $rows {
-        foreach e [dict get $b esc] {
-            lassign $e kind net
-            if {$kind ne "left1"} { error "wool_block: [dict get $b cell] has a $kind escape; a column takes left1 pads only" }
-            if {![dict exists $places $net] || "r$k" ni [dict get $places $net]} { dict lappend places $net r$k }
-        }
-        incr k
-    }
+    set places [wool_block::places $rows "a column"]
     set named [lsort [dict keys $places]]
     set first [lmap n $order {expr {$n in $named ? $n : [continue]}}]
     set trunks {}
@@ -448,12 +474,7 @@ proc wool_block::column {me rows ports probes {order {}}} {
         lassign [dict get $b bb] x0 y0 x1 y1
         set dx [expr {$xband - $x0}]
         set dy [expr {$y - $y0}]
-        set inst [string map [list ${me}_ {}] [dict get $b cell]]
-        wool::setbox $xband $y $xband $y
-        getcell [dict get $b cell]
-        identify $inst
-        select clear
-        wool::moveto $inst $xband $y
+        wool_block::put $me [dict get $b cell] $xband $y
         foreach e [dict get $b esc] {
             lassign $e kind net ex0 ey0 ex1 ey1
             if {![info exists xt($net)]} continue
@@ -834,14 +855,7 @@ proc wool_block::cmosstrap {x y yt} {
 # Returns {box pins} as devrow does.
 proc wool_block::uprow {model w l body devices} {
     set gen sky130_fd_pr__$model
-    set top [cellname list self]
-    wool::device $gen U_0 0 0 [list w $w l $l m 1 nf 1 guard 0 topc 1 botc 0]
-    set cell {}
-    foreach c [cellname list children $top] {
-        if {[string match ${gen}_* $c]} { set cell $c }
-    }
-    if {$cell eq {}} { error "wool_block: the kit generator $gen drew no cell" }
-    set geo [wool_mirror::measure $top U_0 $model]
+    lassign [wool_mirror::unit wool_block $gen $model $w $l] cell geo
     dict with geo {}
 
     # Turned clockwise, a point (x, y) of the unit's box goes to (y, bw - x):
@@ -1298,12 +1312,7 @@ proc wool_block::tiers {me shelves ports probes {tower {}}} {
             set dy [expr {$yy - $y0}]
             lappend placed [list $b $s $dx $dy $own]
             set first 0
-            set inst [string map [list ${me}_ {}] [dict get $b cell]]
-            wool::setbox $x $yy $x $yy
-            getcell [dict get $b cell]
-            identify $inst
-            select clear
-            wool::moveto $inst $x $yy
+            wool_block::put $me [dict get $b cell] $x $yy
             set x [expr {$x + $x1 - $x0 + $wool_block::space}]
             set Xright [expr {max($Xright, $x1 + $dx + $wool_block::edge)}]
         }
@@ -1314,12 +1323,7 @@ proc wool_block::tiers {me shelves ports probes {tower {}}} {
         set x $towerx
         set yy [expr {$ytop([expr {2 * $at}]) - ($y1 - $y0)}]
         lappend placed [list $tower [expr {2 * $at}] [expr {$x - $x0}] [expr {$yy - $y0}]]
-        set inst [string map [list ${me}_ {}] [dict get $tower cell]]
-        wool::setbox $x $yy $x $yy
-        getcell [dict get $tower cell]
-        identify $inst
-        select clear
-        wool::moveto $inst $x $yy
+        wool_block::put $me [dict get $tower cell] $x $yy
         set Xright [expr {max($Xright, $x + $x1 - $x0 + $wool_block::edge)}]
     }
 
@@ -1602,20 +1606,13 @@ proc wool_block::bank {cell resistors mims} {
     return [dict create cell $cell bb $bb esc $esc left 0]
 }
 
-
 # A mirror in bands whose tracks all run out on the left (wool_mirror
 # -join 0), every band's track an escape of its own, and the tie of its ring
 # to the source track.  MAP: port net ...; a diode's gate track is d_in.
 proc wool_block::bands {cell args map} {
     set bb [wool_block::sub $cell {
         wool_mirror {*}$args -join 0
-        set ys [wool_block::labelbox s]
-        set ys [expr {([lindex $ys 1] + [lindex $ys 3]) / 2.0}]
-        set xr [expr {-$wool_mirror::ringw / 2.0}]
-        set h [expr {$wool_block::via / 2.0}]
-        set p [expr {$wool_block::pad / 2.0}]
-        foreach m {m1 m2} { wool::rect $m [expr {$xr - $p}] [expr {$ys - $p}] [expr {$xr + $p}] [expr {$ys + $p}] }
-        foreach v {via1 via2} { wool::rect $v [expr {$xr - $h}] [expr {$ys - $h}] [expr {$xr + $h}] [expr {$ys + $h}] }
+        wool_block::ringtie
         set esc {}
         foreach pin $wool_mirror::pins {
             lassign $pin port x0 y0 x1 y1
@@ -1683,37 +1680,10 @@ proc wool_block::mirrorrows {cell args map {most {}}} {
     return $rows
 }
 
-# A pair of the table on wool_diffpair_cc, whose met2 tracks of ga, s, da,
-# db and gb run on over the ring to a via1 and a met1 pad each, like
-# wool_block::pairleft, but each from its own track's left end, which lies
-# far in for gb.  The pair's met3 columns keep it out from under a MiM.
+# A pair of the table, its tracks out as pairwires draws them, each from its
+# own track's left end.  The pair's met3 columns keep it out from under a MiM.
 proc wool_block::pairpads {cell args map} {
-    set bb [wool_block::sub $cell {
-        lassign [wool_diffpair_cc {*}$args] ox0 oy0 ox1 oy1
-        set edge $wool_diffpair_cc::edge
-        set gp $wool_diffpair_cc::gpitch
-        lassign [wool_block::labelbox da] - y0 - y1
-        set yda [expr {($y0 + $y1) / 2.0}]
-        lassign [wool_block::labelbox db] - y0 - y1
-        set ydb [expr {($y0 + $y1) / 2.0}]
-        set yga [expr {$edge + $gp}]
-        set y [dict create ga $yga gb [expr {$yda + $ydb - $yga}] da $yda db $ydb \
-            s [expr {$yda - $wool_diffpair_cc::mpitch}]]
-        set x0 [expr {$ox0 - 1.0}]
-        set esc {}
-        foreach port {ga s da db gb} {
-            set yc [dict get $y $port]
-            set track [wool_mirror::paintbox metal2 [list 0 [expr {$yc - 0.01}] $ox1 [expr {$yc + 0.01}]]]
-            if {$track eq {}} { error "wool_block: $cell has no met2 track of $port at y $yc" }
-            wool::rect m2 [expr {$x0 + 0.09}] [expr {$yc - 0.16}] [expr {[lindex $track 0] + 0.3}] [expr {$yc + 0.16}]
-            wool::rect via1 [expr {$x0 + 0.09}] [expr {$yc - 0.13}] [expr {$x0 + 0.41}] [expr {$yc + 0.13}]
-            wool::rect m1 $x0 [expr {$yc - 0.2}] [expr {$x0 + 0.5}] [expr {$yc + 0.2}]
-            lappend esc [list left1 [dict get $map $port] $x0 [expr {$yc - 0.2}] [expr {$x0 + 0.5}] [expr {$yc + 0.2}]]
-        }
-        set yb [expr {([dict get $y ga] + [dict get $y s]) / 2.0}]
-        wool::rect m1 $x0 [expr {$yb - 0.2}] [expr {-$wool_diffpair_cc::ringw / 2.0}] [expr {$yb + 0.2}]
-        lappend esc [list left1 [dict get $map b] $x0 [expr {$yb - 0.2}] [expr {$x0 + 0.5}] [expr {$yb + 0.2}]]
-    }]
+    lassign [wool_block::pairwires $cell $args $map track] bb esc
     set well [expr {[dict exists $args -flavour] && [dict get $args -flavour] eq "p"}]
     return [dict create cell $cell bb $bb esc $esc left 0 m3 1 well $well]
 }
@@ -1788,18 +1758,7 @@ proc wool_block::twin {me groups mim ports probes} {
     set mwidth [expr {$xbar - $mx0}]
 
     # NETS ON TRUNKS: THOSE OF MORE THAN ONE BLOCK, AND THE PORTS
-    set places {}
-    set k 0
-    foreach g $groups {
-        foreach b $g {
-            foreach e [dict get $b esc] {
-                lassign $e kind net
-                if {$kind ne "left1"} { error "wool_block: [dict get $b cell] has a $kind escape; twin takes left1 pads only" }
-                if {![dict exists $places $net] || "r$k" ni [dict get $places $net]} { dict lappend places $net r$k }
-            }
-            incr k
-        }
-    }
+    set places [wool_block::places [concat {*}$groups] twin]
     dict lappend places $bot mim
     dict lappend places $top mim
     foreach p $ports {
@@ -2181,12 +2140,7 @@ proc wool_block::twin {me groups mim ports probes} {
     }
 
     # MIM: BOTTOM AND LEFT EDGES 0.5 UM IN FROM THE RING
-    set inst [string map [list ${me}_ {}] [dict get $mim cell]]
-    wool::setbox [expr {$mx0 + $mdx}] [expr {$my0 + $mdy}] [expr {$mx0 + $mdx}] [expr {$my0 + $mdy}]
-    getcell [dict get $mim cell]
-    identify $inst
-    select clear
-    wool::moveto $inst [expr {$mx0 + $mdx}] [expr {$my0 + $mdy}]
+    wool_block::put $me [dict get $mim cell] [expr {$mx0 + $mdx}] [expr {$my0 + $mdy}]
     set Ytop [expr {max($Ytop, $my1 + $mdy)}]
     wool::rect via2 [expr {$xs($bot) - 0.2}] [expr {$ygd - 0.2}] [expr {$xs($bot) + 0.2}] [expr {$ygd + 0.2}]
     lappend tpts($bot) $ygd

@@ -174,6 +174,20 @@ proc wool_mirror::paintbox {layers bx} {
     return $um
 }
 
+# One unit U_0 of GEN (w W, l L) in the cell being drawn, from the kit's
+# generator.  Returns {cell geometry}: the generator's cell and what measure
+# reads of U_0.
+proc wool_mirror::unit {me gen flavour w l} {
+    set top [cellname list self]
+    wool::device $gen U_0 0 0 [list w $w l $l m 1 nf 1 guard 0 topc 1 botc 0]
+    set cell {}
+    foreach c [cellname list children $top] {
+        if {[string match ${gen}_* $c]} { set cell $c }
+    }
+    if {$cell eq {}} { error "$me: the kit generator $gen drew no cell" }
+    return [list $cell [wool_mirror::measure $top U_0 $flavour]]
+}
+
 # Measure a placed unit: flatten it into a scratch cell and read its
 # diffusion, left strip and gate contact.  Returns a dict of offsets in um
 # from the unit's bounding box's lower left corner.
@@ -311,26 +325,14 @@ proc wool_mirror {args} {
     if {$nunits > $wool_mirror::maxunits} {
         error "$me: parameter 'ratio' asks for $nunits units, above the most allowed $wool_mirror::maxunits"
     }
-    set cascode [dict get $p cascode]
-    if {$cascode ni {0 1}} {
-        error "$me: parameter 'cascode' must be 0 or 1, got '$cascode'"
-    }
-    set diode [dict get $p diode]
-    if {$diode ni {0 1}} {
-        error "$me: parameter 'diode' must be 0 or 1, got '$diode'"
-    }
+    set cascode [wool::flag $me cascode [dict get $p cascode]]
+    set diode [wool::flag $me diode [dict get $p diode]]
     if {$diode && $flavour eq "pfet_01v8"} {
         error "$me: flavour pfet_01v8 takes -diode 0 only (a diode-connected PMOS is lvt only)"
     }
     set rows [wool::int $me rows [dict get $p rows] 1 $nunits]
-    set join [dict get $p join]
-    if {$join ni {0 1}} {
-        error "$me: parameter 'join' must be 0 or 1, got '$join'"
-    }
-    set fold [dict get $p fold]
-    if {$fold ni {0 1}} {
-        error "$me: parameter 'fold' must be 0 or 1, got '$fold'"
-    }
+    set join [wool::flag $me join [dict get $p join]]
+    set fold [wool::flag $me fold [dict get $p fold]]
     set b [dict get $p b]
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $b]} {
         error "$me: parameter 'b' is not a port name: '$b'"
@@ -363,15 +365,7 @@ proc wool_mirror {args} {
     }
 
     # ---- the unit cell and its geometry --------------------------------
-    set top [cellname list self]
-    set params [list w $w l $l m 1 nf 1 guard 0 topc 1 botc 0]
-    wool::device $gen U_0 0 0 $params
-    set cell {}
-    foreach c [cellname list children $top] {
-        if {[string match ${gen}_* $c]} { set cell $c }
-    }
-    if {$cell eq {}} { error "$me: the kit generator $gen drew no cell" }
-    set g [wool_mirror::measure $top U_0 $flavour]
+    lassign [wool_mirror::unit $me $gen $flavour $w $l] cell g
     dict with g {}
     # dx0 dx1 dy0 dy1: diffusion; sx0 sx1: left strip's met1; gx0 gx1 gy0
     # gy1: gate contact's met1; bw bh: the unit's box (all from its box's

@@ -86,3 +86,12 @@ def run_ngspice(folder, text, spiceinit):
     p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                        timeout=300, stdin=subprocess.DEVNULL)
     return p.stdout + p.stderr
+
+
+def run_magic(folder, text):
+    """Run TEXT as case.tcl in Magic in FOLDER; the finished process."""
+    script = folder / "case.tcl"
+    script.write_text(text)
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", magicrc(), str(script)],
+                          cwd=folder, capture_output=True, text=True, timeout=120,
+                          stdin=subprocess.DEVNULL)

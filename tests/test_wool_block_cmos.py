@@ -1,10 +1,9 @@
 """wool_block::cmos on an inverter: the strap check of its one-channel mode."""
 import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT, magicrc
+from conftest import ROOT, run_magic
 
 pytestmark = pytest.mark.skipif(shutil.which("magic") is None, reason="magic is not installed")
 
@@ -12,20 +11,16 @@ pytestmark = pytest.mark.skipif(shutil.which("magic") is None, reason="magic is 
 def draw(tmp_path, order, shift):
     lower = "{{MN nfet_01v8 0.42 1 y x vss}}"
     upper = "{{MP pfet_01v8 0.84 0.15 y x vdd}}"
-    script = tmp_path / "case.tcl"
-    script.write_text(
-        f"source {ROOT / 'lib' / 'wool.tcl'}\n"
-        f"foreach f [glob {ROOT / 'lib'}/wool_*.tcl] {{ source $f }}\n"
-        "wool::newcell inv\n"
-        f"if {{[catch {{wool_block::cmos inv_core {lower} {upper} {{{order}}} {{x y}} {shift}}} msg]}} {{\n"
-        "    puts \"CASE ERROR: $msg\"\n"
-        "} else {\n"
-        "    puts \"CASE BUILT\"\n"
-        "}\n"
-        "quit -noprompt\n")
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", magicrc(), str(script)],
-                       cwd=tmp_path, capture_output=True, text=True, timeout=120,
-                       stdin=subprocess.DEVNULL)
+    p = run_magic(tmp_path,
+                  f"source {ROOT / 'lib' / 'wool.tcl'}\n"
+                  f"foreach f [glob {ROOT / 'lib'}/wool_*.tcl] {{ source $f }}\n"
+                  "wool::newcell inv\n"
+                  f"if {{[catch {{wool_block::cmos inv_core {lower} {upper} {{{order}}} {{x y}} {shift}}} msg]}} {{\n"
+                  "    puts \"CASE ERROR: $msg\"\n"
+                  "} else {\n"
+                  "    puts \"CASE BUILT\"\n"
+                  "}\n"
+                  "quit -noprompt\n")
     return p.stdout + p.stderr
 
 

@@ -2,11 +2,10 @@
 devices, each read back from Magic's extraction."""
 import re
 import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT, magicrc
+from conftest import ROOT, run_magic
 
 pytestmark = pytest.mark.skipif(shutil.which("magic") is None, reason="magic is not installed")
 
@@ -14,20 +13,16 @@ pytestmark = pytest.mark.skipif(shutil.which("magic") is None, reason="magic is 
 def extract(tmp_path, model, body, devices):
     """Draw DEVICES ({name bottom gate top ...}) upright, label the tracks,
     and return {instance: (d, g, s, b)} from ext2spice."""
-    script = tmp_path / "case.tcl"
-    script.write_text(
-        f"source {ROOT / 'lib' / 'wool.tcl'}\n"
-        "wool::newcell row\n"
-        f"lassign [wool_block::uprow {model} 0.42 20 {body} {{{devices}}}] box pins\n"
-        "foreach p $pins { lassign $p net x0 y0 x1 y1; wool::pin $net metal3 $x0 $y0 $x1 $y1 }\n"
-        "select top cell\n"
-        "extract all\n"
-        "ext2spice lvs\n"
-        "ext2spice\n"
-        "quit -noprompt\n")
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", magicrc(), str(script)],
-                       cwd=tmp_path, capture_output=True, text=True, timeout=120,
-                       stdin=subprocess.DEVNULL)
+    p = run_magic(tmp_path,
+                  f"source {ROOT / 'lib' / 'wool.tcl'}\n"
+                  "wool::newcell row\n"
+                  f"lassign [wool_block::uprow {model} 0.42 20 {body} {{{devices}}}] box pins\n"
+                  "foreach p $pins { lassign $p net x0 y0 x1 y1; wool::pin $net metal3 $x0 $y0 $x1 $y1 }\n"
+                  "select top cell\n"
+                  "extract all\n"
+                  "ext2spice lvs\n"
+                  "ext2spice\n"
+                  "quit -noprompt\n")
     deck = (tmp_path / "row.spice").read_text()
     ports = None
     for line in deck.splitlines():

@@ -85,6 +85,16 @@ def test_limits_build(built, args):
     ("-diode", ["'-diode'", "no value"]),
     ("-b", ["'-b'", "no value"]),
     ("-size 3", ["'-size'", "unknown"]),
+    ("-rows 0", ["'rows'", "below"]),
+    ("-rows 5", ["'rows'", "above", "4"]),               # {1 1 2}: 4 units
+    ("-rows 2x", ["'rows'", "not a whole number"]),
+    ("-flavour nfet_01v8_lvt -w 0.42 -l 0.15 -rows 2", ["'rows'", "gate tracks"]),
+    ("-margin 0.55", ["'margin'", "below", "0.6"]),
+    ("-join 2", ["'join'", "0 or 1"]),
+    ("-fold 2", ["'fold'", "0 or 1"]),
+    ("-w 1 -l 8 -rows 3 -fold 1 -ratio {2 2 2}", ["'fold'", "even"]),
+    ("-w 1 -l 1 -rows 2 -fold 1 -ratio {2 2}", ["'fold'", "room"]),
+    ("-margin 0.603", ["'margin'", "grid"]),
 ])
 def test_bad_parameter_fails(build, args, words):
     rc, out, gds = build("wool_mirror", args)
@@ -167,37 +177,20 @@ def test_rows(built, args, bands):
     assert p.returncode == 0, p.stdout + p.stderr
 
 
-@pytest.mark.parametrize("args, words", [
-    ("-rows 0", ["'rows'", "below"]),
-    ("-rows 5", ["'rows'", "above", "4"]),               # {1 1 2}: 4 units
-    ("-rows 2x", ["'rows'", "not a whole number"]),
-    ("-flavour nfet_01v8_lvt -w 0.42 -l 0.15 -rows 2", ["'rows'", "gate tracks"]),
-    ("-margin 0.55", ["'margin'", "below", "0.6"]),
-    ("-join 2", ["'join'", "0 or 1"]),
-    ("-fold 2", ["'fold'", "0 or 1"]),
-    ("-w 1 -l 8 -rows 3 -fold 1 -ratio {2 2 2}", ["'fold'", "even"]),
-    ("-w 1 -l 1 -rows 2 -fold 1 -ratio {2 2}", ["'fold'", "room"]),
-    ("-margin 0.603", ["'margin'", "grid"]),
-])
-def test_bad_rows_or_margin_fails(build, args, words):
-    rc, out, gds = build("wool_mirror", args)
-    assert rc != 0
-    for w in words:
-        assert w in out, out
-    assert not gds.exists()
+def cell_box(built, args):
+    """(box of the built cell's top, its GDS path); the build must pass."""
+    import klayout.db as db
+    rc, out, gds = built("wool_mirror", args)
+    assert rc == 0, out
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout.top_cell().dbbox(), gds
 
 
 def test_rows_unjoined(built):
     # -join 0: no met2 columns on the right, every band's tracks end on the left
     args = "-w 1 -l 8 -ratio {20 5 8} -cascode 1 -rows 3 -b vdd"
-    boxes = {}
-    for join in ("1", "0"):
-        rc, out, gds = built("wool_mirror", f"{args} -join {join}")
-        assert rc == 0, out
-        import klayout.db as db
-        layout = db.Layout()
-        layout.read(str(gds))
-        boxes[join] = layout.top_cell().dbbox()
+    boxes = {join: cell_box(built, f"{args} -join {join}")[0] for join in ("1", "0")}
     assert boxes["0"].width() < boxes["1"].width() - 5.0
     assert boxes["0"].left == boxes["1"].left
 
@@ -209,14 +202,10 @@ def test_rows_unjoined(built):
 ])
 def test_rows_folded(built, args):
     # a folded pair of bands shares its channel, so the cell is lower
-    import klayout.db as db
     heights = {}
     for fold in ("0", "1"):
-        rc, out, gds = built("wool_mirror", f"{args} -fold {fold}")
-        assert rc == 0, out
-        layout = db.Layout()
-        layout.read(str(gds))
-        heights[fold] = layout.top_cell().dbbox().height()
+        box, gds = cell_box(built, f"{args} -fold {fold}")
+        heights[fold] = box.height()
         net = "vss" if "vss" in args else "vdd"
         p = subprocess.run([PY, str(ROOT / "checks" / "structures.py"), f"{gds}:wool_mirror:{net}"],
                            capture_output=True, text=True, timeout=300)
