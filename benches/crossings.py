@@ -51,7 +51,7 @@ def main():
         if not f.is_file():
             sys.exit(f"crossings: {f}: no such file")
     text = deck.read_text()
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(a.init), PDK="sky130A")
+    env = dict(os.environ, PDK="sky130A")
     failed = 0
     for name, (process, temp, vdd, rc) in CROSSINGS.items():
         try:
@@ -62,9 +62,9 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         body = body.replace(".include cells.spice", f".include {(a.run / 'cells.spice').resolve()}")
         (folder / "run.sp").write_text(body)
-        # ngspice-45 reads .spiceinit from the working folder and not from
-        # SPICE_USERINIT_DIR, and without the sign-off's (ng_nomodcheck, hsa) the
-        # kit's pfet_01v8 of l 20 um stops on a model check at ss, -40 C
+        # ngspice-45 reads .spiceinit from the working folder; without the
+        # sign-off's (ng_nomodcheck, hsa) the kit's pfet_01v8 of l 20 um stops
+        # on a model check at ss, -40 C
         shutil.copy(a.init / ".spiceinit", folder / ".spiceinit")
         r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
                            capture_output=True, text=True, timeout=1800)

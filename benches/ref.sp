@@ -26,6 +26,9 @@ vmc mc 0 {MC_MM_SWITCH}
 .control
 * the sum of a vector's elements
 define vsum(x) (mean(x) * length(x))
+* counts of good points, in the const plot
+let tgood = 0
+let hgood = 0
 * older model set's resistor TC (sizing/design.json, tc.older)
 set tc1 = -1.45862e-3
 set tc2 = 2.67911e-6
@@ -92,8 +95,10 @@ echo supply $vlow $vmid $vhigh
 * judged on ref_window alone, so it skips this part.
 let sample = v(mc)[0]
 set sample = $&sample
+* A flag clears only when every point was counted good, so a control line
+* that fails (a node the netlist lacks) leaves the figure unprinted.
 set worst = 0
-set temp_bad = 0
+set temp_bad = 1
 if $sample eq 0
   foreach t 27 -40 -10 60 90 125
     option temp = $t
@@ -116,9 +121,7 @@ if $sample eq 0
       let atnom = abs(v(vdd) - $vnom) lt 1e-4
       let miss = vsum(atnom * (1 - good))
     end
-    if miss gt 0
-      set temp_bad = 1
-    end
+    let const.tgood = const.tgood + (miss eq 0)
     let wt = vsum(window * atnom)
     if $t eq 27
       set v27 = $&wt
@@ -142,7 +145,7 @@ end
 setplot const
 let headroom = 0
 let iw0 = 0
-set headroom_bad = 0
+set headroom_bad = 1
 if $sample eq 0
   foreach t -40 125
     option temp = $t
@@ -167,9 +170,7 @@ if $sample eq 0
         let atlow = abs(v(vdd) - 1.62) lt 1e-4
         let miss = vsum(atlow * (1 - good))
       end
-      if miss gt 0
-        set headroom_bad = 1
-      end
+      let const.hgood = const.hgood + (miss eq 0)
       let iwl = vsum(i(viw) * atlow)
       if $lift eq 0
         let const.iw0 = iwl
@@ -186,6 +187,12 @@ if $sample eq 0
 end
 
 setplot const
+if tgood eq 6
+  set temp_bad = 0
+end
+if hgood eq 4
+  set headroom_bad = 0
+end
 if $corner_bad eq 0
   let ref_window = $ref_window
   let ref_vref2 = $ref_vref2
@@ -204,14 +211,14 @@ if ($temp_bad eq 0) & ($sample eq 0)
   let ref_window_tc = $worst
   print ref_window_tc
 end
-if $temp_bad ne 0
+if ($temp_bad ne 0) & ($sample eq 0)
   echo ref: three sweeps at a temperature missed a good point, so ref_window_tc is not printed
 end
 if ($headroom_bad eq 0) & ($sample eq 0)
   let ref_iw_compliance = headroom
   print ref_iw_compliance
 end
-if $headroom_bad ne 0
+if ($headroom_bad ne 0) & ($sample eq 0)
   echo ref: three headroom sweeps missed a good point, so ref_iw_compliance is not printed
 end
 .endc

@@ -105,18 +105,18 @@ op
 let const.leak = abs(i(vcs))
 let const.vrleak = v(vr)
 
-* supply current at Vin = 1.0 V in either state, less the bias copies, which
-* are the comparators' current; ib comes from the bench.  Each point at 1.0 V
-* is reached by a sweep from 0.1 V, because a lone op there found a false
-* root of the resistor model (vr at 2.89 V, fs_hot)
+* supply current at Vin = 1.0 V in either state, the comparators' bias copies
+* included; ib comes from the bench.  Each point at 1.0 V is reached by a
+* sweep from 0.1 V, because a lone op there found a false root of the
+* resistor model (vr at 2.89 V, fs_hot)
 alter vs1 dc = $&const.vnom
 dc vin 0.1 1.0 0.1
-let const.idd1 = -i(vdd)[9] - i(vbcn)[9] - i(vbcp)[9]
+let const.idd1 = -i(vdd)[9]
 let const.vridd1 = v(vr)[9]
 alter vs1 dc = 0
 alter vs2 dc = $&const.vnom
 dc vin 0.1 1.0 0.1
-let const.idd2 = -i(vdd)[9] - i(vbcn)[9] - i(vbcp)[9]
+let const.idd2 = -i(vdd)[9]
 let const.vridd2 = v(vr)[9]
 
 alter vin dc = 0.5

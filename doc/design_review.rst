@@ -6,7 +6,7 @@ DR20) and every case of the second review of issue 6 (C1 to C3) is listed
 here with its severity, its fix and the run that covers it. Where that run is not built yet, the issue part that
 builds it is named. Figures marked run S come from ``make sizing`` and are
 in doc/sizing.md; runs X7, H1 and K1 are the comparator runs of
-doc/wool_comp.md; runs X8, C8, P2, P3 and K2 are issue 19's, in doc/wool_ref.md
+doc/wool_comp.md; runs X8, X9, C8, P2, P3, K2 and K3 are issue 19's, in doc/wool_ref.md
 and doc/wool_v2i.md.
 
 .. list-table::
@@ -72,8 +72,9 @@ and doc/wool_v2i.md.
        8.5 uA are the comparator, op-amp and logic limits.
      - ``make sizing`` (doc/sizing.md, "Supply budget"); row ref_idd, 2.06
        to 3.80 uA against 4 uA (run X8, doc/wool_ref.md); rows comp_idd (met) and
-       v2i_idd (3.39 to 4.93 uA against 5 uA, met, the most at ff_hot, run
-       C8; doc/wool_v2i.md)
+       v2i_idd with the comparators' bias copies counted (4.27 to 6.12 uA
+       against 5 uA, pending at ff_cold, ff_hot and sf_cold, run X9;
+       doc/wool_v2i.md); the copies' Vin / R is in no supply budget line yet
    * - DR6
      - 72 runs of about 90 s each put CI at 70 to 76 minutes against the 60
        allowed on 2 cores.

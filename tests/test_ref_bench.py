@@ -78,3 +78,14 @@ def test_a_wild_node_voids_a_good_window(tmp_path):
     f, log = run(tmp_path, ".param veb=3")
     assert f == {}, log
     assert "missed a good point" in log
+
+
+def test_a_node_the_netlist_lacks_prints_nothing(tmp_path):
+    # no node ea in the stand-in: every line that reads v(xref.ea) fails, and
+    # no figure may come out of the flags' first values
+    title, body = bench_parts((ROOT / "benches" / "ref.sp").read_text())
+    standin = (CASES / "ref_standin.spice").read_text().replace("rea ea vss 1meg\n", "")
+    assert "rea ea" not in standin
+    text = f"{title}\n.param vdd=1.8\n.temp 27\n{standin}\n{body}\n.end\n"
+    log = run_ngspice(tmp_path, text, SPICEINIT)
+    assert not re.findall(r"^ref_\w+ = ", log, re.M), log

@@ -196,7 +196,8 @@ an ideal source (it loses only the deck's rshunt), cases just inside and
 just past the compliance limit, the worse temperature picked in both orders,
 a window off its range, which prints no figure, a point off range at 1.62 V
 alone, which voids the figures read there and keeps the temperature row, and
-a node far off with the window in range, which voids every figure.
+a node far off with the window in range, which voids every figure, and a
+node that the netlist lacks, which prints nothing.
 
 The hand check of `make figures` (`benches/ref_iptat.py`) compares
 (V(eb) - V(e8)) / R1 on the extraction with dVBE / R1 from the wool_pnp_cc8

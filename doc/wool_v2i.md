@@ -15,7 +15,7 @@ instance per device.
 
 | port | direction | at tt, 27 C |
 |---|---|---|
-| vdd, vss | supply | 3.98 uA mean at Vin = 1.0 V (v2i_idd, bias copies not counted) |
+| vdd, vss | supply | 4.99 uA mean at Vin = 1.0 V (v2i_idd, bias copies included, run X9) |
 | vin | input | 0.1 to 1.0 V |
 | vc | current out, onto the timing capacitor | Ich = Idis = Vin / R |
 | s1, s2 | logic in | s1 high charges Vc, s2 high discharges it |
@@ -80,7 +80,8 @@ source 0.5 Vin / R into ib_comp_n and ib_comp_p, each behind two cascodes like
 the others. wool_ref adds its 40 nA PTAT floor on the same nets in the top, so
 each comparator sees the k Vin / R + floor that it is designed for
 (doc/wool_comp.md, k = 0.5). The copies add 1 uA to the supply at Vin = 1.0 V,
-which the comparators' budget holds, so v2i_idd leaves them out.
+and v2i_idd counts them. The comparators' own row comp_idd leaves its ib out, so
+this is the one block row that carries their bias.
 
 ### Headroom of the charge source
 
@@ -192,7 +193,7 @@ of the left side with the two fold rows, 71 um wide, above it.
 | v2i_ratio_supply | change of Ich and of Idis at Vin = 0.5 V from 1.62 to 1.98 V, as % of the value at the corner's supply; the larger |
 | v2i_match | abs(Ich - Idis) / Ich x 100 at Vin = 0.5 V |
 | v2i_leak | current into Vc with both switches off at Vin = 0.1 V, as % of Ich there |
-| v2i_idd | mean VDD current at Vin = 1.0 V, half charging and half discharging, less the bias copies (ib is fed from ground) |
+| v2i_idd | mean VDD current at Vin = 1.0 V, half charging and half discharging, the bias copies included (ib is fed from ground) |
 | v2i_bias_ratio | largest abs(I R / (0.5 Vin) - 1) x 100 of the two bias copies over the ten points |
 | v2i_ich_compliance | abs(Ich(1.30 V) / Ich(0.75 V) - 1) x 100, the larger of -40 and 125 C |
 | v2i_q_fall, v2i_q_rise | charge into Vc over 0.2 us before to 3 us after each edge, less the DC currents, as % of C dV = 5.264 pF x 0.478 V (no row) |
@@ -241,7 +242,7 @@ extraction of this layout). Each cell holds Vc = 0.38 V / 1.13 V.
 | v2i_match (1 %) | 0.021 / 0.114 | 0.032 / 0.101 | 0.006 / 0.107 | 0.029 / 0.147 | 0.005 / 0.115 | 0.005 / 0.133 | 0.012 / 0.111 |
 | v2i_leak (0.1 %) | 0.0009 / 0.0008 | 0.0009 / 0.0011 | 0.0060 / 0.0079 | 0.0009 / 0.0005 | 0.0041 / 0.0056 | 0.0006 / 0.0008 | 0.0055 / 0.0075 |
 | v2i_cvc (60 fF) | 34.6 / 43.7 | 33.8 / 43.0 | 38.5 / 55.8 | 33.3 / 41.4 | 39.1 / 43.2 | 32.7 / 40.2 | 39.1 / 43.7 |
-| v2i_idd (5 uA) | 3.98 | 3.39 | 3.89 | 4.30 | 4.93 | 4.27 | 4.01 |
+| v2i_idd (5 uA), run X9 | 4.99 | 4.27 | 4.77 | **5.49** | **6.12** | **5.46** | 4.88 |
 | v2i_bias_ratio (2 %) | 0.036 | 0.057 | 0.148 | 0.075 | 0.113 | 0.093 | 0.144 |
 | v2i_ich_compliance (0.05 %) | **0.340** | **0.367** | **0.367** | **0.358** | **0.358** | **0.429** | **0.336** |
 
@@ -254,8 +255,13 @@ temperature inside the deck, so the two ends of Vc and the cold and hot
 corner of one process read the same.
 
 The switch charge is -0.17 to +1.12 % of C dV at the falling edge and -1.01
-to -0.17 % at the rising one (v2i_q_fall, v2i_q_rise, no row). v2i_idd at
-ff_hot, 4.93 uA, leaves 1.3 % of margin.
+to -0.17 % at the rising one (v2i_q_fall, v2i_q_rise, no row).
+
+C8's bench left the bias copies out of v2i_idd (3.39 to 4.93 uA). Since
+nothing else counts them, the deck now takes them in. Run **X9**
+(`signoff sim signoff/wool.toml v2i` on the same extraction, 2026-12-26) reads
+v2i_idd as 4.27 to 6.12 uA, over 5 uA at ff_cold, ff_hot and sf_cold, where R
+is low; every other figure of the table is unchanged.
 
 `benches/v2i_rsum.py` on the same extraction (`make figures`) reads Ich
 0.50295 uA against Vin / R = 0.50292 uA by hand (+0.004 %, R = 994.19 kOhm
@@ -263,21 +269,24 @@ from 8 devices).
 
 ## Crossings
 
-Run **K2** ran the v2i bench from run C8's ss_cold folder with Vc at 1.13 V,
-the charge copy's least headroom, with the command of `make crossings`:
+Run **K3** ran the v2i bench from run X9's ss_cold folder with Vc at 1.13 V,
+the charge copy's least headroom, with the command of `make crossings` (K2,
+from C8's folder, gave the same figures but v2i_idd, which that deck read
+without the bias copies):
 
 | crossing | lin | diff | supply | match | leak | idd (uA) | bias_ratio | ich_compliance |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| ss, -40 C, 1.62 V, R and C low | 0.079 | 0.058 | 0.046 | 0.099 | 0.0008 | 4.32 | 0.083 | **0.499** |
+| ss, -40 C, 1.62 V, R and C low | 0.079 | 0.058 | 0.046 | 0.099 | 0.0008 | **5.50** | 0.083 | **0.499** |
 | ss, 125 C, 1.62 V, R and C low | - | - | - | - | - | - | - | - |
-| ff, 125 C, 1.62 V, R and C low | 0.159 | 0.007 | 0.014 | 0.110 | 0.0059 | 4.85 | 0.119 | **0.358** |
-| ff, -40 C, 1.62 V, R and C low | 0.072 | 0.071 | 0.037 | 0.121 | 0.0008 | 4.28 | 0.094 | **0.358** |
+| ff, 125 C, 1.62 V, R and C low | 0.159 | 0.007 | 0.014 | 0.110 | 0.0059 | **6.03** | 0.119 | **0.358** |
+| ff, -40 C, 1.62 V, R and C low | 0.072 | 0.071 | 0.037 | 0.121 | 0.0008 | **5.47** | 0.094 | **0.358** |
 
 At ss, 125 C, 1.62 V with R and C low the deck printed no figure. Both
 sweeps of Vin at 1.62 V land on a false root at Vin = 0.2 V, with vr at
 -1.0 V, and a point off Vin voids every figure. The headroom part of that
-run reads 0.499 %. Every other row is met at the other three crossings, and
-v2i_ich_compliance misses as at the corners. The case stays in
+run reads 0.499 %. At the other three crossings v2i_idd misses as at the
+low-R corners and v2i_ich_compliance as at every corner, and every other row
+is met. The case stays in
 `signoff/pending` as `brief:crossings:v2i`. Scratch copies of that run's
 deck show that the point itself holds the root: a second sweep in 50 mV
 steps reads 0.15 and 0.25 V right and 0.2 V at vr = -1.0 V again, and a
@@ -298,8 +307,14 @@ not run there.
   (pfet_01v8) and the lvt PMOS pair carry most of it. A larger top mirror
   puts its pole under the loop's crossing, so the next step, if the margin
   must grow, is a smaller branch current in the fold.
-- **Supply margin.** v2i_idd leaves 1.3 % at ff_hot (4.93 uA). The bias
-  feed mg takes I/4; a feed of I/8 would give back about 0.15 uA.
+- **v2i_idd, 4.27 to 6.12 uA (X9).** The 5 uA share was set before the
+  comparators' bias copies existed, and the copies add Vin / R, 1.0 to 1.2 uA
+  at 1.0 V. The bias feed mg takes I/4; a feed of I/8 would give back about
+  0.15 uA, which is not enough. Where the comparators' bias is budgeted (the
+  copies' k, or a share moved from the comparators' row) goes back to the
+  supply budget of the sizing study (issue 20). The converter's
+  supply_current on the schematic, which counts everything, is 18.70 uA at
+  ff_hot against 20 uA (C9).
 - **vbp does not track I.** At ss_hot, Vc = 1.13 V and Vin = 0.1 V the
   charge copy's cascodes keep about 0.10 V of Vsd, under the 4 kT/q they
   need at 125 C (single column). A vbp from a copy of I, as vbk is on the
