@@ -127,6 +127,15 @@ same netlists (vco_start 3,560, transfer 1,082, drift 1,024 and supply
 797 s); as between C5 and C7, we did not trace the difference. The ref bench
 took 470 s and the v2i bench 343 s.
 
+Run C10 is the final run of issue 19, at commit 9afbb70, after a second
+reading of the change (v2i_idd with the comparators' bias copies, the ref
+deck's fail-safe flags, the layout procs written once with the GDS
+unchanged; 2026-12-26). Exit 0, lock PASS, SIGNOFF OPEN, faults 4 of 4,
+pytest 757 passed. It took **10,143 CPU s** and 2,021 s of wall time. Every
+spec verdict equals C9's but v2i_idd, which now misses and is pending. The
+spread of CPU against C9 on the same netlists (vco_start 3,971 against 3,560
+s, the ref bench 658 against 470 s) is again not traced.
+
 ## What was cut
 
 The changes of issue 17, in the order the issue gives, each with its
