@@ -1,4 +1,4 @@
-wool_vco power-up: VDD from 0 V in 1 us and in 20 us, no .ic or nodeset
+wool_vco power-up: VDD from 0 V in 1 us and in 20 us, no .ic or nodeset, and a supply cut after the 1 us ramp
 * Code 32, untrimmed.  f is taken over eight periods, and a span without nine
 * edges leaves f at 0.  The step is held to 20 ns: at 50 ns the comparators,
 * on wool_ref's 160 nA until the tracking bias is wired, saw Vc's turning
@@ -14,8 +14,10 @@ wool_vco power-up: VDD from 0 V in 1 us and in 20 us, no .ic or nodeset
 * bound resolves each latch edge (doc/wool_vco.md, vco_start).
 .option trtol=1 reltol=1e-4
 .param tr = 1u
-vdd vdd 0 pwl(0 0 {tr} {vdd})
-vt5 t5 0 pwl(0 0 {tr} {vdd})
+* the cut: VDD falls in 1 us from tc, stays at 0 V for 20 us and returns in 1 us
+.param tc = 1
+vdd vdd 0 pwl(0 0 {tr} {vdd} {tc} {vdd} {tc + 1u} 0 {tc + 21u} 0 {tc + 22u} {vdd})
+vt5 t5 0 pwl(0 0 {tr} {vdd} {tc} {vdd} {tc + 1u} 0 {tc + 21u} 0 {tc + 22u} {vdd})
 vt4 t4 0 0
 vt3 t3 0 0
 vt2 t2 0 0
@@ -26,17 +28,24 @@ xdut vdd 0 vin t5 t4 t3 t2 t1 t0 fout wool_vco
 
 .control
 set ok = 1
+set again = 0
 set fprev = 0
 foreach ramp 1u 20u
   alterparam tr = $ramp
-  reset
   let ta = $ramp + 80u
   if $ramp = 20u
     let ta = $ramp + 65u
   end
   let tb = ta + 50u
   let tend = ta + 115u
-  tran 10n $&tend 0 20n
+  alterparam tc = 1
+  let tstop = tend
+  if $ramp = 1u
+    alterparam tc = $&tend
+    let tstop = tend + 167u
+  end
+  reset
+  tran 10n $&tstop 0 20n
   meas tran a1 when v(fout)=0.8 rise=1 td=$&ta
   meas tran a9 when v(fout)=0.8 rise=9 td=$&ta
   meas tran b1 when v(fout)=0.8 rise=1 td=$&tb
@@ -58,10 +67,28 @@ foreach ramp 1u 20u
     end
   end
   set fprev = "$&fb"
+
+  * after the cut: f over eight periods from 80 us after VDD is back, within
+  * 1 % of f before it
+  if $ramp = 1u
+    let tc1 = tend + 102u
+    meas tran c1 when v(fout)=0.8 rise=1 td=$&tc1
+    meas tran c9 when v(fout)=0.8 rise=9 td=$&tc1
+    let fc = 0
+    let fc = 8 / (c9 - c1)
+    echo cut fc $&fc
+    let good = 0
+    let good = fb ge 100k and abs(fc / fb - 1) le 0.01
+    if good
+      set again = 1
+    end
+  end
 end
 setplot const
 let vco_start = $ok
+let vco_restart = $again
 print vco_start
+print vco_restart
 shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

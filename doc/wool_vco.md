@@ -57,7 +57,10 @@ All are `command` benches with `cell = "wool_vco"` in `benches/vco.py`
   80 us after the 1 us ramp (65 us after the 20 us ramp) lies within 1 % of f
   over eight periods from 50 us later, the two ramps' settled f within 1 % of
   each other, and both above 100 kHz. The windows start 13 us after wool_ref
-  settles at its slowest corner (run P1, below).
+  settles at its slowest corner (run P1, below). The 1 us ramp's run then
+  cuts VDD and trim5 (1 us down, 20 us at 0 V, 1 us up), and vco_restart is 1
+  when f over eight periods from 80 us after the return lies within 1 % of
+  the second window's f before the cut.
 - **dac.** wool_dac6 alone, Iw of the design into the top, Vref2 at its design
   value, Vref1 at all 64 codes. Each step is held against the designed tap
   table, both over their whole range, so Iw and the sheet resistance drop out.
