@@ -134,6 +134,8 @@ crossings:
 	  --out build/crossings/comp_p --print '^comp_\w+ '
 	$(PYTHON) benches/crossings.py $(SIGNOFF_RUNS)/spec/v2i/ss_cold_vhold_1.13 --init $(SIGNOFF_RUNS)/spice \
 	  --out build/crossings/v2i --print '^v2i_\w+ '
+	$(PYTHON) benches/crossings.py $(SIGNOFF_RUNS)/spec/vco_start/ss_cold --init $(SIGNOFF_RUNS)/spice \
+	  --out build/crossings/vco_start --print '^(vco_\w+|ramp|cut) '
 
 # Issue 6 case 1: R(T) of one res_xhigh_po unit in the kit's two model sets.
 kit-res-tc:

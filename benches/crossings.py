@@ -67,7 +67,7 @@ def main():
         # on a model check at ss, -40 C
         shutil.copy(a.init / ".spiceinit", folder / ".spiceinit")
         r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                           capture_output=True, text=True, timeout=1800)
+                           capture_output=True, text=True, timeout=3600)
         (folder / "run.log").write_text(r.stdout + r.stderr)
         lines = [l for l in r.stdout.splitlines() if re.match(a.print, l)]
         if r.returncode != 0 or not lines or re.search(r"^Error", r.stdout + r.stderr, re.M):

@@ -20,7 +20,7 @@ namespace eval wool_ref {
     }
     # MLK1 ... MLKn in series from vdd to nb, gates on vss: model w l units
     variable leak {pfet_01v8 0.42 20 20}
-    variable nbias {4 10 10 2}       ;# units of nb, t1, t2, vcp
+    variable nbias {4 10 10 2 1}     ;# units of nb, t1, t2, vcp, h
     variable hold {10 10}            ;# CH, w and l of its one MiM unit
     # R1, R2 and the Vref2 resistor: devices, l, ends; R2 is 3.3 % over
     # sizing/design.json for the window's slope
@@ -33,7 +33,7 @@ namespace eval wool_ref {
     # MIRRORS, AMPLIFIERS AND PASSIVES
     variable ptat {eb 11 ea 11 iw 6 ib_comp_p 1 ib_comp_n 1 ib_v2i 4}
     variable ctat {pc 20 iw 5 vref2 8}
-    variable copies {nb 4 h 1 vn1 1 vn2 1}
+    variable copies {nb 4 h 2 vn1 1 vn2 1}
     variable comp {10 10 10}         ;# CF: MiM units, w and l of each
     variable bands {ptat 2 ctat 2 nbias 2}
     variable ports {vdd vss iw vref2 ib_comp_p ib_comp_n ib_v2i}
@@ -51,7 +51,8 @@ proc wool_ref {args} {
     # MIRRORS
     set ratio {}; set map {s vss}; set k 0
     foreach {net n} [concat nb [lindex $wool_ref::nbias 0] t1 [lindex $wool_ref::nbias 1] \
-                         t2 [lindex $wool_ref::nbias 2] vcp [lindex $wool_ref::nbias 3]] {
+                         t2 [lindex $wool_ref::nbias 2] vcp [lindex $wool_ref::nbias 3] \
+                         h [lindex $wool_ref::nbias 4]] {
         lappend ratio $n
         lappend map [wool_mirror::port $k] $net
         incr k

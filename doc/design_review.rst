@@ -2,12 +2,13 @@ Design review findings
 ======================
 
 Every finding against the plan (DR1 to DR15 and the later round's DR16 to
-DR20) and every case of the second review of issue 6 (C1 to C3) is listed
+DR20), every case of the second review of issue 6 (C1 to C3) and the fault
+of issue 27 (I27) is listed
 here with its severity, its fix and the run that covers it. Where that run is not built yet, the issue part that
 builds it is named. Figures marked run S come from ``make sizing`` and are
 in doc/sizing.md; runs X7, H1 and K1 are the comparator runs of
 doc/wool_comp.md; runs X8, X9, C8, P2, P3, K2 and K3 are issue 19's, in doc/wool_ref.md
-and doc/wool_v2i.md.
+and doc/wool_v2i.md; runs L1, R2 and S13 are in doc/wool_ref.md and doc/wool_vco.md.
 
 .. list-table::
    :header-rows: 1
@@ -297,7 +298,13 @@ and doc/wool_v2i.md.
        lie over devices.
      - Rows comp_area_n (1,433 um2, met) and comp_area_p (2,363 um2 against
        1,500 um2), stretch, in ``signoff/wool.toml`` (run X7); ref_area
-       44,097 um2 against 14,000 um2 and v2i_area 18,164 um2 against
-       10,000 um2, stretch (run C8; the single columns were 100,435 and
+       43,664 um2 against 14,000 um2 (run L1) and v2i_area 18,164 um2 against
+       10,000 um2 (run C8), stretch (the single columns were 100,435 and
        74,930 um2, doc/wool_ref.md and doc/wool_v2i.md); not built yet:
        dac6_area (issue 21)
+   * - I27
+     - A 20 us supply cut leaves h charged at ss_cold and sf_cold, and
+       wool_ref stays off.
+     - high
+     - h compares two PTAT units with one nbias unit.
+     - Rows ref_restart, ref_restart_mc and vco_restart (runs R2, S13)

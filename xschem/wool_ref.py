@@ -19,8 +19,8 @@ R1_L, R2_L, RV_L = 83.705, 146.165, 128.895   # res_xhigh_po_1p41 lengths; R2 3.
 PTAT_BRANCHES = [("eb", 11), ("ea", 11), ("iw", 6), ("ib_comp_p", 1), ("ib_comp_n", 1),
                  ("ib_v2i", 4)]
 CTAT_BRANCHES = [("pc", 20), ("iw", 5), ("vref2", 8)]
-PTAT_PLAIN = [("nb", 4), ("h", 1), ("vn1", 1), ("vn2", 1)]
-NBIAS_BRANCHES = [("nb", 4), ("t1", 10), ("t2", 10), ("vcp", 2)]
+PTAT_PLAIN = [("nb", 4), ("h", 2), ("vn1", 1), ("vn2", 1)]
+NBIAS_BRANCHES = [("nb", 4), ("t1", 10), ("t2", 10), ("vcp", 2), ("h", 1)]
 R1_UNITS, R2_UNITS, RV_UNITS = 1, 7, 4
 LEAK_UNITS = 20
 COMP_CAP_UNITS = 10            # MiM 10 x 10 um each, on f2

@@ -14,7 +14,7 @@ wired from the primitives.
 
 | port | direction | at tt, 27 C |
 |---|---|---|
-| vdd, vss | supply | 2.74 uA (ref_idd, outputs not counted, run X8) |
+| vdd, vss | supply | 2.80 uA (ref_idd, outputs not counted, run X10) |
 | iw | current out, into the top of the DAC string | 350 nA |
 | vref2 | output, the bottom of the string | 0.40 V |
 | ib_comp_p, ib_comp_n | current out, the comparators' floor (1 PTAT unit each) | 40 nA each |
@@ -36,13 +36,18 @@ The CTAT share is set by the unit counts (5 of 20 units) and by R2. R2 is seven
 devices of 146.165 um, 3.3 % more than the sizing study's R2, which tilts the
 window's temperature slope towards its cold end.
 
-Start-up works as follows. While node `h` is low, MIP pulls `g` high, and MST,
-MS2 and MS1 pull pg and vcp low and feed ea, so the PTAT core leaves its
-zero-current state. One PTAT unit then charges CH on h, MIN pulls g to ground,
-and the start-up devices turn off. A string of 20 long PMOS from VDD to `nb`
-gives the op-amp tails a floor current while the core is off, and on a 1 us
-ramp it is this string, not the h and g path, that starts the core. It keeps
-drawing a few nA once the core runs.
+Start-up works as follows. Node `h` compares two PTAT units, which charge
+it and CH, with one unit of the nbias mirror, which discharges it. While the
+core is off, the nbias mirror still carries the floor string's current (a
+string of 20 long PMOS from VDD to `nb`), so h is pulled low, MIP pulls `g`
+high, and MST, MS2 and MS1 pull pg and vcp low and feed ea. The PTAT core
+then leaves its zero-current state. Once it runs, the PTAT units outweigh
+the nbias unit about two to one, h rises to within 0.1 V of VDD, MIN pulls g
+to ground and the start-up devices turn off. Because h follows the core's
+current and not a stored charge, the start-up fires again whenever the core
+falls back, whatever a supply interruption leaves on h. On a 1 us ramp the
+floor string alone starts the core. It keeps drawing a few nA once the core
+runs.
 
 ### The cascode gate and headroom
 
@@ -78,9 +83,9 @@ capacitor), and both go back through the sizing study.
 | group | device | W / L (um) | units |
 |---|---|---|---|
 | PTAT mirror, cascoded | pfet_01v8_lvt | 4 / 8 | eb 11, ea 11, iw 6, ib_comp_p 1, ib_comp_n 1, ib_v2i 4 |
-| PTAT copies, plain | pfet_01v8_lvt | 4 / 8 | nb 4, h 1, vn1 1, vn2 1 |
+| PTAT copies, plain | pfet_01v8_lvt | 4 / 8 | nb 4, h 2, vn1 1, vn2 1 |
 | CTAT mirror, cascoded | pfet_01v8_lvt | 1 / 8 | pc 20 (diode), iw 5, vref2 8 |
-| bias mirror | nfet_01v8_lvt | 1 / 8 | nb 4 (diode), t1 10, t2 10, vcp 2 |
+| bias mirror | nfet_01v8_lvt | 1 / 8 | nb 4 (diode), t1 10, t2 10, vcp 2, h 1 |
 | cascode gate diode MCP1 | pfet_01v8_lvt | 0.42 / 6 | 1 |
 | op-amp pairs (2) | nfet_01v8_lvt | 8 / 8 | 4 a side, common centroid |
 | pair cascodes MK | nfet_01v8_lvt | 4 / 4 | 2 per op-amp |
@@ -103,7 +108,8 @@ time (doc/ci.md).
 
 ## Layout
 
-The block is 254.9 x 173.0 um (44,097 um2) over its vss ring, against
+The block is 248.8 x 175.5 um (43,664 um2) over its vss ring in run L1
+(`signoff run signoff/wool.toml --only drc,lvs,pex`, 2026-12-27), against
 130,190 um2 for the single column it replaced (100,435 um2 before the
 resistors became few long devices) and a budget of 14,000 um2. It is placed
 by `wool_block::tiers` from shelves that the cell script picks itself. The
@@ -137,29 +143,30 @@ channels, pins the ports at its top and carries the probes' labels. The
 first block of a shelf runs the nets that leave its channel straight on to
 their trunks. The two shelves of a channel share a net's bus where their
 drops allow. Drops and trunks are 0.8 um apart and buses 0.7 um, and trunks
-whose spans keep apart share a column. `x1` and `x2` stay on one bus of
-their channel, and `pg`, `f2`, `h` and `g` take trunks.
+whose spans keep apart share a column. `x2` stays on one bus of its
+channel, and `x1`, `pg`, `f2`, `h` and `g` take trunks (23 trunks in all).
 
 | | area (um2) |
 |---|---:|
 | one column of single-row mirrors, resistors of today | 130,190 |
-| now | 44,097 |
-| the blocks' boxes, summed | 28,086 |
+| now | 43,664 |
+| the blocks' boxes, summed | 28,446 |
 | budget | 14,000 |
 
-The wiring capacitance of the high-impedance nodes in Magic's extraction
-(the `pex` check, devices not counted) is as follows:
+The wiring capacitance of the high-impedance nodes, summed over every
+capacitor on the node in the `pex` check's netlist (ground and coupling,
+devices not counted, run L1), is as follows:
 
-| node | single column (fF) | now (fF) |
+| node | C (fF) | of it to vdd (fF) |
 |---|---:|---:|
-| pg | 316 | 269 |
-| f2 | 281 | 275 |
-| x1, x2 | 69, 76 | 50, 55 |
-| h | 170 | 120 |
-| g | 118 | 81 |
+| pg | 303 | 152 |
+| f2 | 222 | 20 |
+| x1, x2 | 79, 38 | 18, 17 |
+| h | 172 | 13 |
+| g | 107 | 14 |
 
 The budget is out of reach with these primitives: the blocks' boxes alone
-add up to 28,086 um2, and the bank (7,138 um2), the PTAT mirror (5,558 um2)
+add up to 28,446 um2, and the bank (7,138 um2), the PTAT mirror (5,558 um2)
 and the CTAT mirror (2,892 um2) take most of it. The high-impedance nodes
 do not stay on met1 and met2 either. Each leaves its block on a met3 track
 (the mirrors' and rows' own) and runs on met4 drops and met3 buses. Keeping
@@ -199,36 +206,50 @@ alone, which voids the figures read there and keeps the temperature row, and
 a node far off with the window in range, which voids every figure, and a
 node that the netlist lacks, which prints nothing.
 
+`benches/ref_start.sp` loads iw with a `wool_res_array` into Vref2 and ramps
+VDD from 0 V in 1 us and in 1 ms with no `.ic` or nodeset. ref_start is 1
+when the window stays within 1 % of its final value from 100 us after each
+ramp. The 1 us run then cuts VDD (1 us down, 20 us at 0 V, 1 us up), and
+ref_restart is 1 when the window from 100 us after the return stays within
+1 % of the window before the cut. `tests/test_start_benches.py` runs it on
+ideal stand-ins (`tests/cases/start_standin.spice`).
+
 The hand check of `make figures` (`benches/ref_iptat.py`) compares
 (V(eb) - V(e8)) / R1 on the extraction with dVBE / R1 from the wool_pnp_cc8
 figure.
 
 ## Results
 
-Run **X8** is `signoff sim signoff/wool.toml ref` on the extraction of
-commit 64d83d6 (2026-12-26), with the deck of commit b6a82ee: seven corners
-and 30 mismatch samples at tt. The sign-off judges these rows as
-`/schematic`, because the DAC string in the load is wool_dac6's schematic.
-ref_start and ref_start_mc come from run **C8**, `.ci/run` on a clean clone
-at 64d83d6 (the same extraction).
+Run **X10** is `signoff sim signoff/wool.toml ref` on the extraction of the
+layout with the start-up of this note (2026-12-27): seven corners and 30
+mismatch samples at tt. The sign-off judges these rows as `/schematic`,
+because the DAC string in the load is wool_dac6's schematic. ref_start,
+ref_restart and their mismatch rows come from run **R2**, `signoff sim
+signoff/wool.toml ref_start` on the same extraction.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | fs_hot |
 |---|---:|---:|---:|---:|---:|---:|---:|
 | ref_window (V) | 0.729 | 0.661 | 0.827 | 0.660 | 0.830 | 0.659 | 0.844 |
-| ref_window_tc (0.5 %) | 0.499 | **0.50001** | **0.50001** | 0.484 | 0.484 | 0.409 | **1.996** |
+| ref_window_tc (0.5 %) | 0.499 | 0.499999 | 0.499999 | 0.484 | 0.484 | 0.409 | **1.996** |
 | ref_window_supply (0.1 %) | 0.072 | **0.111** | 0.080 | 0.097 | **0.117** | **0.105** | **0.226** |
 | ref_iw_compliance (0.05 %) | **0.0502** | 0.040 | 0.040 | **0.079** | **0.079** | 0.047 | **0.111** |
 | ref_vref2 (0.35 to 0.45 V) | 0.399 | 0.399 | 0.396 | 0.399 | 0.398 | 0.397 | 0.410 |
-| ref_idd (4 uA) | 2.74 | 2.06 | 2.69 | 2.97 | 3.80 | 2.75 | 2.87 |
-| Iw (nA) | 349 | 275 | 344 | 372 | 468 | 371 | 352 |
-| ref_start (C8) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| ref_idd (4 uA) | 2.80 | 2.10 | 2.75 | 3.03 | 3.89 | 2.80 | 2.94 |
+| Iw (nA) | 349 | 275 | 345 | 372 | 468 | 371 | 352 |
+| ref_start (R2) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| ref_restart (R2) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 
 The temperature and headroom rows sweep temperature inside the deck, so the
 cold and hot corner of one process read the same. The compliance's worse end
 is 125 C at every corner (-40 C reads 0.008 to 0.009 %).
 
-Over the 30 samples ref_window_sigma is **0.0208** against 0.005 (windows
-0.710 to 0.769 V), and ref_start_mc is 1 in every sample (C8).
+Over the 30 samples ref_window_sigma is **0.0173** against 0.005 (windows
+0.705 to 0.756 V), and ref_start_mc and ref_restart_mc are 1 in every sample
+(R2). Run P4 ran scratch decks on R2's netlists at tt, ss_cold, sf_cold and
+ff_hot. After the cut the window is back within 1 % by 29 us after VDD
+returns at ss_cold and 39 us at sf_cold, the slowest two. With h set to 0.6
+or 1.0 V at the first ramp, it settles by 152 us. In normal operation h sits
+40 to 70 mV below VDD.
 
 Against the earlier column layout with the output held at 0.75 V (spec run
 of 2026-12-25), the DAC string as load moved the supply row from 0.043 to
@@ -322,7 +343,7 @@ at 0.75 V, before the DAC string became the load.
   this layout; with 7 x 7 um the core stayed off at tt, ff_cold, sf_cold and
   in every sample. The larger CH moves a late step of the converter's f at
   ss_cold past vco_start's first window (run S10, doc/wool_vco.md).
-- The area is 44,097 um2 against 14,000 um2 (stretch row ref_area); the
+- The area is 43,664 um2 against 14,000 um2 (stretch row ref_area); the
   layout section gives the blocks' share.
 - pg, f2, h and g run on met4 trunks and met3 buses between blocks, not on
   met1 and met2 as the floorplan asks.

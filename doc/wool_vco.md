@@ -134,23 +134,35 @@ trimmed_accuracy (-0.45 to +2.79 %), linearity (at most 0.075 %),
 supply_current (10.42 to 18.70 uA), eq6_agreement (-0.557 to -0.436 %) and
 two_ways (at most 0.0112 %). Two rows changed:
 
-- vco_start is 0 at ss_cold. After the 1 us ramp f reads 179.85 kHz in the
-  first window (81 to 131 us) and 177.95 kHz in the second, 1.07 % apart.
-  Run S10 ran that corner's deck from C8's folder with the 1 us ramp alone
-  to 300 us and f in 25 us spans: 182.05 kHz up to 80 us, then 177.6 to
-  178.0 kHz from 105 us on. With CH at 7 x 7 um in the same netlist the step
-  comes between 55 and 80 us (182.11, then 177.7 to 178.0 kHz). So the
-  larger CH moves a late step of f at ss_cold past the window's start. At
-  ff_hot run P1 saw wool_ref's core fall back to the floor string's trickle
-  and restart ("DAC (run A1) and power-up", above). This step is likely the
-  same, but it was not traced. The 20 us ramp gives 1 there.
+- vco_start was 0 at ss_cold in C8. After the 1 us ramp f read 179.85 kHz
+  in the first window and 177.95 kHz in the second, 1.07 % apart, and run
+  S10 (the same deck to 300 us) held f at 182.05 kHz up to 80 us. With the
+  start-up of issue 27 (doc/wool_ref.md) run S13 reads 177.70 and 177.95
+  kHz there, and vco_start is 1 at every corner.
 - supply_sensitivity has no value at sf_cold. At one supply point the latch
   falls and rises again within 1 ns at the bottom turn in each of the four
   runs of the point, so its edges never sit a period apart (the double
   toggle under Open). The other six corners are met as in T5.
 
-Both stay in `signoff/pending` for issue 20, which reworks the converter's
-windows and trim.
+supply_sensitivity stays in `signoff/pending`.
+
+### Power-up and supply cut (run S13)
+
+Run S13 is `signoff sim signoff/wool.toml vco_start --schematic` at the
+commit that gives wool_ref its present start-up (2026-12-27). f is in kHz,
+fa and fb over the two windows after the 1 us ramp and fc over eight periods
+from 80 us after VDD returns from the cut.
+
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | fs_hot |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| fa | 211.19 | 177.70 | 142.91 | 314.43 | 251.36 | 312.28 | 140.82 |
+| fb | 211.21 | 177.95 | 142.94 | 314.41 | 251.20 | 312.28 | 140.83 |
+| fc | 211.17 | 177.75 | 142.84 | 314.40 | 251.46 | 312.28 | 140.82 |
+| vco_start | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| vco_restart | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+The seven runs took 1,015, 815, 911, 1,377, 1,309, 1,248 and 1,085 CPU s
+(the deck's `cpu_s`) on a loaded machine.
 
 ### With the rebuilt comparators on 160 nA (run C5)
 
@@ -609,7 +621,7 @@ needs steps of 10 ns or less at the latch edges.
   (the trim runs to its top code, whose window is short with R low; runs T5
   and C8); drift reads the window's TC against a flat R in the sign-off's
   set (a `tool:` row; `make drift-applied` meets it).
-- vco_start at ss_cold and supply_sensitivity at sf_cold in run C8 (above).
+- supply_sensitivity at sf_cold in run C8 (above).
 - Every row still wants wool_vco's layout and its extraction; eq. (6) then
   takes the extraction's lines on `vc`.
 - The faults timing_array_half and v2i_resistor_half run against the own row
