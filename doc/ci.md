@@ -136,6 +136,16 @@ spec verdict equals C9's but v2i_idd, which now misses and is pending. The
 spread of CPU against C9 on the same netlists (vco_start 3,971 against 3,560
 s, the ref bench 658 against 470 s) is again not traced.
 
+Run C11 is the same at commit e3d5708, issue 27's supply cut in ref_start
+and vco_start and wool_ref's new start-up (2026-12-27), on a clean clone
+with four scratch ngspice runs beside it for most of its length. It took
+**17,952 CPU s** and 3,992 s of wall time and failed at exit 2: the spec
+group found nothing failing under supply_sensitivity's pending row, since
+sf_cold now gives a value. pytest 775 passed. vco_start took 8,908 CPU s
+against 3,971 s in C10; the cut adds 167 us to the 1 us ramp's 196 us, about
+43 % more simulated time, and the runs beside it slowed every bench
+(transfer 1,781 against 1,082 s in C9, with two devices more in the top).
+
 ## What was cut
 
 The changes of issue 17, in the order the issue gives, each with its

@@ -228,7 +228,7 @@ ref_restart and their mismatch rows come from run **R2**, `signoff sim
 signoff/wool.toml ref_start` on the same extraction.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | fs_hot |
-|---|---:|---:|---:|---:|---:|---:|---:|
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
 | ref_window (V) | 0.729 | 0.661 | 0.827 | 0.660 | 0.830 | 0.659 | 0.844 |
 | ref_window_tc (0.5 %) | 0.499 | 0.499999 | 0.499999 | 0.484 | 0.484 | 0.409 | **1.996** |
 | ref_window_supply (0.1 %) | 0.072 | **0.111** | 0.080 | 0.097 | **0.117** | **0.105** | **0.226** |
@@ -272,14 +272,16 @@ b6a82ee) and from run C8's for ref_start. `benches/crossings.py` changes the
 process, R, C, temperature and supply of the deck. Slow and cold at 1.62 V
 with high R and C is the ss_cold corner itself (above).
 
-| crossing | window (V) | ref_window_tc (%) | ref_window_supply (%) | ref_iw_compliance (%) | ref_idd (uA) | ref_start |
-|---|---:|---:|---:|---:|---:|---:|
-| ss, -40 C, 1.62 V, R and C low | 0.660 | 0.456 | 0.099 | **0.065** | 2.74 | 1 |
-| ss, 125 C, 1.62 V, R and C low | 0.826 | 0.456 | 0.080 | **0.065** | 3.58 | 1 |
-| ff, 125 C, 1.62 V, R and C low | 0.829 | 0.456 | **0.117** | **0.079** | 3.66 | 1 |
-| ff, -40 C, 1.62 V, R and C low | 0.660 | 0.456 | 0.097 | **0.079** | 2.78 | 1 |
+| crossing | window (V) | ref_window_tc (%) | ref_window_supply (%) | ref_iw_compliance (%) | ref_idd (uA) | ref_start | ref_restart (K4) |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| ss, -40 C, 1.62 V, R and C low | 0.660 | 0.456 | 0.099 | **0.065** | 2.74 | 1 | 1 |
+| ss, 125 C, 1.62 V, R and C low | 0.826 | 0.456 | 0.080 | **0.065** | 3.58 | 1 | 1 |
+| ff, 125 C, 1.62 V, R and C low | 0.829 | 0.456 | **0.117** | **0.079** | 3.66 | 1 | 1 |
+| ff, -40 C, 1.62 V, R and C low | 0.660 | 0.456 | 0.097 | **0.079** | 2.78 | 1 | 1 |
 
-Every crossing starts on both ramps. The compliance and supply misses are
+Run K4 ran the ref_start deck of this note the same way, from run R2's
+ss_cold folder. Every crossing starts on both ramps and again after the cut.
+The compliance and supply misses are
 those of the corners, and they stay in `signoff/pending` under
 `brief:crossings:ref`. The first try of K2 stopped on a model check of the
 leak chain's pfet_01v8 (l 20 um) at ss, -40 C: ngspice-45 did not read the

@@ -139,12 +139,11 @@ two_ways (at most 0.0112 %). Two rows changed:
   S10 (the same deck to 300 us) held f at 182.05 kHz up to 80 us. With the
   start-up of issue 27 (doc/wool_ref.md) run S13 reads 177.70 and 177.95
   kHz there, and vco_start is 1 at every corner.
-- supply_sensitivity has no value at sf_cold. At one supply point the latch
-  falls and rises again within 1 ns at the bottom turn in each of the four
-  runs of the point, so its edges never sit a period apart (the double
-  toggle under Open). The other six corners are met as in T5.
-
-supply_sensitivity stays in `signoff/pending`.
+- supply_sensitivity had no value at sf_cold in C8. At one supply point the
+  latch fell and rose again within 1 ns at the bottom turn in each of the
+  four runs of the point, so its edges never sat a period apart (the double
+  toggle under Open). In run C11, with the start-up of issue 27, it reads
+  0.168 % there and 0.043 to 0.266 % over the seven corners, met.
 
 ### Power-up and supply cut (run S13)
 
@@ -163,6 +162,11 @@ from 80 us after VDD returns from the cut.
 
 The seven runs took 1,015, 815, 911, 1,377, 1,309, 1,248 and 1,085 CPU s
 (the deck's `cpu_s`) on a loaded machine.
+
+Run S14 ran the same deck at ss_cold and sf_cold on the schematic top with the
+extractions of wool_ref, both comparators and wool_v2i in place of their
+schematics (a scratch netlist outside the repository). fc equals fb within
+0.001 % at both, 174.79 and 305.76 kHz.
 
 ### With the rebuilt comparators on 160 nA (run C5)
 
@@ -526,6 +530,21 @@ with Iw held the window at code 63 is 0.6212 to 0.6217 V (R low at all four).
 wool_vco's shortest bench is supply; transfer ran at the crossings in its
 place, as it holds the trim and five of the rows.
 
+Run K5 ran the power-up deck (`benches/vco_start.sp`) at the same four
+crossings, on run S13's ss_cold netlist with the decks of `make crossings`
+(2026-12-27, four at once). f is in kHz, as in the table of run S13.
+
+| crossing | fa | fb | fc | vco_start | vco_restart | CPU s |
+|---|---:|---:|---:|---:|---:|---:|
+| ss, -40 C, 1.62 V, R and C low | 311.18 | 311.18 | 311.18 | 1 | 1 | 1,683 |
+| ss, 125 C, 1.62 V, R and C low | 249.91 | 250.02 | 249.91 | 1 | 1 | 4,057 |
+| ff, 125 C, 1.62 V, R and C low | 251.11 | 251.54 | 251.10 | 1 | 1 | 1,286 |
+| ff, -40 C, 1.62 V, R and C low | 313.34 | 314.05 | 313.22 | 1 | 1 | 1,571 |
+
+At ss, 125 C with R and C low the 1 us ramp's run took about 3,500 CPU s,
+against 468 s for the same run without the cut, and most of the extra time
+falls in the first 30 us after the cut starts.
+
 ## Time step
 
 The point's time step is T/800, at most 10 ns, inside windows round each
@@ -621,7 +640,8 @@ needs steps of 10 ns or less at the latch edges.
   (the trim runs to its top code, whose window is short with R low; runs T5
   and C8); drift reads the window's TC against a flat R in the sign-off's
   set (a `tool:` row; `make drift-applied` meets it).
-- supply_sensitivity at sf_cold in run C8 (above).
+- The latch's double toggle, which voided supply_sensitivity at sf_cold in
+  run C8 (above), is not understood; C11 did not meet it.
 - Every row still wants wool_vco's layout and its extraction; eq. (6) then
   takes the extraction's lines on `vc`.
 - The faults timing_array_half and v2i_resistor_half run against the own row
