@@ -146,6 +146,15 @@ against 3,971 s in C10; the cut adds 167 us to the 1 us ramp's 196 us, about
 43 % more simulated time, and the runs beside it slowed every bench
 (transfer 1,781 against 1,082 s in C9, with two devices more in the top).
 
+Run C12, the final run of issue 27, is the same at the tree of commit 554c600 (the
+pending row removed, 2026-12-27), with one scratch ngspice run beside it
+for its first 20 minutes. Exit 0, lock PASS, SIGNOFF OPEN, faults 4 of 4,
+pytest 775 passed. It took **16,270 CPU s** and 3,297 s of wall time.
+vco_start took 9,156 CPU s (its seven `cpu_s` 943 to 1,603 s). Run alone
+on this machine, the tt deck's 1 us ramp with the cut took 569 CPU s and
+33,800 time points: 18,300 up to the cut, 1,300 in the cut and 14,200 in
+the 145 us after VDD returns (run G1, a scratch copy of run S13's deck).
+
 ## What was cut
 
 The changes of issue 17, in the order the issue gives, each with its

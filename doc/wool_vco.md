@@ -542,8 +542,10 @@ crossings, on run S13's ss_cold netlist with the decks of `make crossings`
 | ff, -40 C, 1.62 V, R and C low | 313.34 | 314.05 | 313.22 | 1 | 1 | 1,571 |
 
 At ss, 125 C with R and C low the 1 us ramp's run took about 3,500 CPU s,
-against 468 s for the same run without the cut, and most of the extra time
-falls in the first 30 us after the cut starts.
+against 468 s for the same run without the cut. A copy stopped 30 us after
+the cut starts shows where: in the last 5 us of the 20 us at 0 V, with pg
+at -0.19 V, ngspice took steps of about 0.3 ns, against 20 ns in the rest of
+the cut. The cause is not traced.
 
 ## Time step
 
