@@ -254,7 +254,9 @@ or 1.0 V at the first ramp, it settles by 152 us. In normal operation h sits
 Against the earlier column layout with the output held at 0.75 V (spec run
 of 2026-12-25), the DAC string as load moved the supply row from 0.043 to
 0.066 % (0.190 % at fs_hot) to the figures above, and the temperature row at
-fs_hot from 1.74 to 2.00 %. The sigma moved from 0.0188 to 0.0208.
+fs_hot from 1.74 to 2.00 %. The sigma moved from 0.0188 to 0.0208 (X8), and
+the two start-up units of X10 change every sample's draws, which give
+0.0173.
 
 In C8 the deck itself gave no ref_window_tc at tt and read the compliance as
 3.45 %. A sweep at -40 C, run from 1.98 V down after a miss, ended on a false
@@ -295,7 +297,7 @@ schematic (`signoff sim --schematic`) or on the extraction. The first four
 ran on 2026-12-25 on the earlier single-column layout with the output held
 at 0.75 V, before the DAC string became the load.
 
-- **ref_window_sigma, 0.0208 (X8).** With the pairs at 8/8, four units a
+- **ref_window_sigma, 0.0173 (X10).** With the pairs at 8/8, four units a
   side, 0.0166 and 0.0188 on the single column. The 30 samples of the first
   run split as the PTAT op-amp's input difference (0.61 mV sigma, 0.83 % of
   the window through 1.264 % per mV of Iptat) and the copy ratios of the
@@ -303,9 +305,9 @@ at 0.75 V, before the DAC string became the load.
   with loads of 10/20 found no DC solution at fs_hot (gmin and source
   stepping failed), so that attempt stopped there. The compact layout keeps
   every mirror branch's centroid at its array's centre, and the sigma is
-  0.0208. A factor of 4 needs about 16 times the area of the pairs and the
+  0.0208 and 0.0173 in two sets of draws (X8, X10). A factor of 4 needs about 16 times the area of the pairs and the
   mirror units.
-- **ref_window_tc at fs_hot, 2.00 % (X8).** At fs_hot the CTAT reference
+- **ref_window_tc at fs_hot, 2.00 % (X8, X10).** At fs_hot the CTAT reference
   unit is the odd one out. Its gate sits 0.14 V below VDD at 125 C, and since
   the diode is taken through the cascode, the unit has under 0.14 V across
   it and leaves saturation, so the copies into iw carry about 6.5 % more
@@ -316,8 +318,8 @@ at 0.75 V, before the DAC string became the load.
   25 MiM units settled it at tt, ss_cold and ff_cold only. The follower
   stays. At the other corners the residue is the part of the older set's
   tc2 that the VBE curvature does not cancel, about 5e-7 per K squared, so
-  no slope brings it under about 0.35 %; ss reads 0.50001 %.
-- **ref_window_supply, 0.072 to 0.226 % (X8).** Without the floor string
+  no slope brings it under about 0.35 %; ss reads 0.499999 % (X10).
+- **ref_window_supply, 0.072 to 0.226 % (X8, X10).** Without the floor string
   the row was met at all seven corners on the single column, but at ss_cold
   the window after the 1 us ramp had not settled 100 us later. With the
   string's top unit gated by h the row was met as well, but the core stayed
@@ -326,7 +328,7 @@ at 0.75 V, before the DAC string became the load.
   the window now carries Iw's own change with VDD through the string.
 - **ref_window_tc slope.** R2 at 49.17 um gave 0.40 % at tt and 0.41 % at
   ss but 0.63 % at ff on the schematic, so R2 was kept.
-- **ref_iw_compliance, 0.040 to 0.111 % (X8).** Run P2 (above) swept MCP1's
+- **ref_iw_compliance, 0.040 to 0.111 % (X8, X10).** Run P2 (above) swept MCP1's
   length; l 6 um is the one length that keeps ref_window_tc at tt. No
   length meets the row at every corner.
 
@@ -338,13 +340,9 @@ at 0.75 V, before the DAC string became the load.
 - The string top is the lever that the compliance and the window's supply
   row share. A lower Vref2, or a smaller window with a larger timing
   capacitor, goes back through the sizing study (issue 20).
-- The floor string causes the supply miss, and it is also what starts the
-  core on a fast ramp. A floor current that does not grow with VDD would
-  serve both, and the h and g start-up path needs a node that a fast ramp
-  cannot lift. CH grew to 10 x 10 um because h picks up 12.6 fF from vdd in
-  this layout; with 7 x 7 um the core stayed off at tt, ff_cold, sf_cold and
-  in every sample. The larger CH moves a late step of the converter's f at
-  ss_cold past vco_start's first window (run S10, doc/wool_vco.md).
+- The floor string causes the supply miss. It also starts the core on a
+  fast ramp and keeps the nbias unit on h alive while the core is off. A
+  floor current that does not grow with VDD would serve all three.
 - The area is 43,664 um2 against 14,000 um2 (stretch row ref_area); the
   layout section gives the blocks' share.
 - pg, f2, h and g run on met4 trunks and met3 buses between blocks, not on
