@@ -155,6 +155,10 @@ on this machine, the tt deck's 1 us ramp with the cut took 569 CPU s and
 33,800 time points: 18,300 up to the cut, 1,300 in the cut and 14,200 in
 the 145 us after VDD returns (run G1, a scratch copy of run S13's deck).
 
+Run C13 repeats it alone on this machine at commit c1058f5 (2026-12-27).
+Exit 0, lock PASS, SIGNOFF OPEN, faults 4 of 4, pytest 775 passed. It took
+**13,162 CPU s** and 2,690 s of wall time, vco_start 6,612 s of it.
+
 ## What was cut
 
 The changes of issue 17, in the order the issue gives, each with its
