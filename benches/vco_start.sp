@@ -54,6 +54,10 @@ foreach ramp 1u 20u
   let fb = 0
   let fa = 8 / (a9 - a1)
   let fb = 8 / (b9 - b1)
+  * the 1 us ramp's run goes on past tend, so an edge after it is not counted
+  if b9 gt tend
+    let fb = 0
+  end
   echo ramp $ramp fa $&fa fb $&fb
   if abs(fa / fb - 1) > 0.01
     set ok = 0

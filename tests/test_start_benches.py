@@ -53,3 +53,12 @@ class TestCut:
 def test_late_settling(tmp_path, deck, again, late, good):
     f, log = run(tmp_path, deck, f".param klate=0.05 tlate={late}u")
     assert f[again] == good, log
+
+
+# The converter deck's second span holds 65 us, a period to its first edge and
+# eight more: 145 kHz fits (62 us), 130 kHz does not (69 us), and the edges
+# after the cut must not stand in for the missing ones.
+@pytest.mark.parametrize("f0, good", [("145k", 1), ("130k", 0)])
+def test_slow_converter_and_the_span(tmp_path, f0, good):
+    f, log = run(tmp_path, "vco_start.sp", f".param f0={f0}")
+    assert f["vco_start"] == good and f["vco_restart"] == good, log
