@@ -110,9 +110,11 @@ sizing-check: sizing
 	git diff --exit-code -- $(SIZING_OUT) || { echo "make sizing changed committed files"; exit 1; }
 
 # Figures of doc/primitives.md: R and C of the arrays from the netlists that
-# signoff extracts (build/extracted/), by ngspice, against hand values.
+# signoff extracts (build/extracted/), by ngspice, against hand values.  The
+# sign-off's transfer_blocks bench reads the blocks' netlists there too.
 figures: gds netlists
-	signoff extract signoff/wool.toml wool_res_array wool_mim_array wool_pnp_cc8 wool_ref wool_v2i
+	signoff extract signoff/wool.toml wool_res_array wool_mim_array wool_pnp_cc8 wool_ref wool_v2i \
+	  wool_comp_n wool_comp_p
 	$(PYTHON) benches/res_array_r.py
 	$(PYTHON) benches/mim_array_c.py
 	$(PYTHON) benches/pnp_dvbe.py
@@ -166,8 +168,9 @@ drift-applied-%: build/netlist/wool_vco.spice
 	$(PYTHON) benches/vco.py drift-applied $*
 
 # Outside CI, after `signoff sim signoff/wool.toml transfer --schematic` (and
-# dac): the transfer bench with ten points of Vin at each corner; the transfer
-# and dac benches at the crossings that no corner holds; the time-step study.
+# dac and transfer_blocks): the transfer bench with ten points of Vin at each
+# corner; the transfer, dac and transfer_blocks benches at the crossings that
+# no corner holds; the time-step study.
 VCO_RUNS ?= build/signoff/wool.sim.transfer/spec/transfer
 transfer-full:
 	@for c in $(VCO_CORNERS); do d=build/transfer_full/$$c; mkdir -p $$d; \
@@ -176,9 +179,11 @@ transfer-full:
 	  SIGNOFF_TEMP=$$(sed -n 's/^.temp //p' $(VCO_RUNS)/$$c/header.spice) \
 	  $(PYTHON) benches/vco.py transfer --full | sed "s/^/$$c /" || exit 1; done
 DAC_RUNS ?= build/signoff/wool.sim.dac/spec/dac
+BLOCK_RUNS ?= build/signoff/wool.sim.transfer_blocks/spec/transfer_blocks
 vco-crossings:
 	$(PYTHON) benches/vco_crossings.py $(VCO_RUNS)/tt build/vco_crossings
 	$(PYTHON) benches/vco_crossings.py $(DAC_RUNS)/tt build/dac_crossings dac
+	$(PYTHON) benches/vco_crossings.py $(BLOCK_RUNS)/tt build/vco_crossings_blocks blocks build/extracted
 vco-study:
 	@mkdir -p build/vco_study
 	SIGNOFF_HEADER=$(VCO_RUNS)/tt/header.spice SIGNOFF_NETLIST=$(VCO_RUNS)/tt/cells.spice \

@@ -14,7 +14,7 @@ HERE = str(Path(__file__).resolve().parent)
 if HERE not in sys.path:
     sys.path.insert(0, HERE)
 from spice import (SPICEINIT, BenchError, logical_lines, need as spice_need,  # noqa: E402
-                   netlist_text, spice_number)
+                   netlist_text, spice_number, subckt_body)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "wool_vco"
@@ -53,7 +53,8 @@ TIMEOUT = 900                         # seconds an ngspice run may take
 EDGES = (("q", "rise", 1), ("q", "fall", 1), ("q", "rise", 2),
          ("qb", "fall", 1), ("qb", "rise", 1), ("qb", "fall", 2),
          ("fout", "rise", 1), ("fout", "rise", 2))
-PROBE = {"q": "v(xdut.q)", "qb": "v(xdut.qb)", "fout": "v(fout)", "vc": "v(xdut.vc)"}
+PROBE = {"q": "v(xdut.q)", "qb": "v(xdut.qb)", "fout": "v(fout)", "vc": "v(xdut.vc)",
+         "vref1": "v(xdut.vref1)", "vref2": "v(xdut.vref2)"}
 
 
 # ---- the netlist -----------------------------------------------------------------
@@ -316,6 +317,38 @@ def read_raw_point(path, keep, rails=None):
     return out
 
 
+BLOCKS = ("wool_ref", "wool_comp_n", "wool_comp_p", "wool_v2i", "wool_mim_array")
+
+
+def with_blocks(netlist, folder, out):
+    """Write OUT: NETLIST with the .subckt of each of BLOCKS taken from
+    FOLDER/CELL.spice (an extraction), which must have the same ports in the
+    same order."""
+    netlist, folder = Path(netlist), Path(folder)
+    cells = read_subckts(netlist)
+    bodies = []
+    for cell in BLOCKS:
+        if cell not in cells:
+            raise BenchError(f"{netlist}: no .subckt {cell} to take the extraction's place")
+        path = folder / f"{cell}.spice"
+        name, ports, body = subckt_body(path, cell, how="make figures")
+        if [w.lower() for w in ports] != cells[cell][0]:
+            raise BenchError(f"{path}: .subckt {cell} has ports {' '.join(ports)}, "
+                             f"{netlist} {' '.join(cells[cell][0])}")
+        bodies += [f".subckt {name} {' '.join(ports)}"] + [line for _, line, _ in body] + [f".ends {name}"]
+    kept, skip = [], False
+    for line in netlist_text(netlist, "the netlist is missing").splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in BLOCKS:
+            skip = True
+        if not skip:
+            kept.append(line)
+        if skip and words and words[0].lower().startswith(".ends"):
+            skip = False
+    Path(out).write_text("\n".join(kept + bodies) + "\n")
+    return Path(out)
+
+
 # ---- the decks -------------------------------------------------------------------
 
 def trim_sources(code, vdd):
@@ -326,9 +359,12 @@ def circuit(env, vin, code, vdd):
     return f""".include {env['header']}
 .include {env['netlist']}
 vdd vdd 0 {vdd}
-vin vin 0 {vin}
+vin vin_source 0 {vin}
+rvin vin_source vin 10k
+cvin vin 0 1p
 {trim_sources(code, vdd)}
 xdut vdd 0 vin t5 t4 t3 t2 t1 t0 fout {CELL}
+cfout fout 0 20f
 """
 
 
@@ -480,10 +516,13 @@ def point_deck(env, init, code, tag, vin, vdd, temp, period, edges, margin, dt_d
         lines.append(f"meas tran {n} when {PROBE[vec]}={vh} {d}={k}")
         names.append(n)
     q_r1, q_r2 = f"{tag}_q_r1", f"{tag}_q_r2"
+    f_r1, f_r2 = f"{tag}_fout_r1", f"{tag}_fout_r2"
     lines += [f"meas tran {tag}_vpk max {PROBE['vc']} from=0 to={tstop:.6e}",
               f"meas tran {tag}_vvl min {PROBE['vc']} from=0 to={tstop:.6e}",
+              f"meas tran {tag}_vr1 avg {PROBE['vref1']} from=$&{f_r1} to=$&{f_r2}",
+              f"meas tran {tag}_vr2 avg {PROBE['vref2']} from=$&{f_r1} to=$&{f_r2}",
               f"meas tran {tag}_ivdd avg i(vdd) from=$&{q_r1} to=$&{q_r2}"]
-    names += [f"{tag}_vpk", f"{tag}_vvl", f"{tag}_ivdd"]
+    names += [f"{tag}_vpk", f"{tag}_vvl", f"{tag}_vr1", f"{tag}_vr2", f"{tag}_ivdd"]
     lines += [f"print {n}" for n in names]
     text = f"""wool_vco transient point {tag}: code {code}, Vin {vin} V, VDD {vdd} V, {temp} C
 {circuit(env, vin, code, vdd)}vbp bp 0 pwl(
@@ -517,7 +556,8 @@ def point_figures(m, tag):
                          f"{g('fout_r2'):g}; q {g('q_r1'):g}, {g('q_f1'):g}; qb {g('qb_r1'):g}, {g('qb_f2'):g})")
     return {"f": 1.0 / t_count, "f2": 1.0 / (t_dis + t_chg),
             "edges": [g("q_r1"), g("q_f1"), g("q_r2")],
-            "vpk": g("vpk"), "vvl": g("vvl"), "idd": -g("ivdd")}
+            "vpk": g("vpk"), "vvl": g("vvl"), "vr1": g("vr1"), "vr2": g("vr2"),
+            "idd": -g("ivdd")}
 
 
 def twoway_pct(points):
@@ -548,6 +588,12 @@ def eq6_freq(vin, r, c, vpk, vvl):
     if not (r > 0 and c > 0 and vpk > vvl):
         raise BenchError(f"eq. (6) with R {r:g}, C {c:g}, thresholds {vpk:g} / {vvl:g}")
     return vin / (2.0 * r * c * (vpk - vvl))
+
+
+def overshoot_mv(point):
+    """Vc's mean run past the two thresholds of one point, in mV: (peak -
+    Vref1 + Vref2 - valley) / 2, the thresholds averaged over the period."""
+    return (point["vpk"] - point["vr1"] + point["vr2"] - point["vvl"]) / 2 * 1e3
 
 
 def signed_largest(values):
@@ -602,7 +648,7 @@ def need(name):
     return spice_need(name, "vco.py")
 
 
-def environment():
+def environment(blocks=None):
     env = {"header": Path(need("SIGNOFF_HEADER")).resolve(),
            "netlist": Path(need("SIGNOFF_NETLIST")).resolve(),
            "dir": Path(need("SIGNOFF_DIR")).resolve()}
@@ -614,6 +660,8 @@ def environment():
     if not env["header"].is_file():
         raise BenchError(f"{env['header']}: the model header is missing")
     env["dir"].mkdir(parents=True, exist_ok=True)
+    if blocks is not None:
+        env["netlist"] = with_blocks(env["netlist"], blocks, env["dir"] / "blocks.spice")
     return env
 
 
@@ -746,7 +794,7 @@ def bench_transfer(env, full):
     figs = dict(done, **transient(env, init, code, specs, "s"))
     pts = [dict(figs[f"v{v}"], vin=v) for v in vins]
     f05, f10 = figs["v0.5"]["f"], figs["v1.0"]["f"]
-    eq6 = [(p["f"] / eq6_freq(p["vin"], init["r"][p["vin"]], init["c"], p["vpk"], p["vvl"]) - 1) * 100
+    eq6 = [(p["f"] / eq6_freq(p["vin"], init["r"][p["vin"]], init["c"], p["vr1"], p["vr2"]) - 1) * 100
            for p in pts]
     print(f"code = {code}")
     print(f"pair_code = {first}")
@@ -766,6 +814,9 @@ def bench_transfer(env, full):
     print(f"eq6_err_pct = {signed_largest(eq6):.6f}")
     print(f"vc_peak = {figs['v1.0']['vpk']:.6f}")
     print(f"vc_valley = {figs['v1.0']['vvl']:.6f}")
+    print(f"vref1_avg = {figs['v1.0']['vr1']:.6f}")
+    print(f"vref2_avg = {figs['v1.0']['vr2']:.6f}")
+    print(f"overshoot_mv = {overshoot_mv(figs['v1.0']):.4f}")
     print(f"idd_ua = {figs['v1.0']['idd'] * 1e6:.6f}")
     return 0
 
@@ -969,9 +1020,16 @@ def print_cpu():
 def main(argv):
     if len(argv) == 3 and argv[1] == "drift-applied":
         return bench_drift_applied(argv[2])
+    usage = "usage: vco.py transfer [--full] [--blocks FOLDER] | drift | supply | study | drift-applied CORNER"
     if len(argv) < 2 or argv[1] not in ("transfer", "drift", "supply", "study"):
-        raise BenchError("usage: vco.py transfer [--full] | drift | supply | study | drift-applied CORNER")
-    env = environment()
+        raise BenchError(usage)
+    blocks = None
+    if "--blocks" in argv[2:]:
+        k = argv.index("--blocks")
+        if argv[1] != "transfer" or k + 1 >= len(argv):
+            raise BenchError(usage)
+        blocks = argv[k + 1]
+    env = environment(blocks)
     if argv[1] == "study":
         return bench_study(env)
     if argv[1] == "transfer":

@@ -13,11 +13,14 @@ from crossings import CROSSINGS, rewrite  # noqa: E402
 
 
 def main(argv):
-    if len(argv) not in (3, 4) or (len(argv) == 4 and argv[3] != "dac"):
-        sys.exit("usage: vco_crossings.py RUN OUT [dac]")
+    if not (len(argv) == 3 or (len(argv) == 4 and argv[3] == "dac")
+            or (len(argv) == 5 and argv[3] == "blocks")):
+        sys.exit("usage: vco_crossings.py RUN OUT [dac | blocks FOLDER]")
     run, out = Path(argv[1]), Path(argv[2])
     dac = len(argv) == 4
     command = [sys.executable, str(HERE / ("dac.py" if dac else "vco.py"))] + ([] if dac else ["transfer"])
+    if len(argv) == 5:
+        command += ["--blocks", str(Path(argv[4]).resolve())]
     shown = r"^(min_step_lsb|dnl_lsb|window_\d+) = " if dac else \
         r"^(code|fs_khz|f05_err_pct|lin_pct_fs|twoway_pct|eq6_err_pct|idd_ua) = "
     header, cells = run / "header.spice", run / "cells.spice"

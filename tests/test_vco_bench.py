@@ -73,7 +73,8 @@ def measures(tag="p", t0=1e-6, tdis=2e-6, tchg=3e-6, lag=1e-9):
     return {f"{tag}_q_r1": r1, f"{tag}_q_f1": f1, f"{tag}_q_r2": r2,
             f"{tag}_qb_f1": r1 + lag, f"{tag}_qb_r1": f1 + lag, f"{tag}_qb_f2": r2 + lag,
             f"{tag}_fout_r1": r1 + 2 * lag, f"{tag}_fout_r2": r2 + 2 * lag,
-            f"{tag}_vpk": 0.9, f"{tag}_vvl": 0.4, f"{tag}_ivdd": -12e-6}
+            f"{tag}_vpk": 0.9, f"{tag}_vvl": 0.4, f"{tag}_vr1": 0.89, f"{tag}_vr2": 0.41,
+            f"{tag}_ivdd": -12e-6}
 
 
 def test_point_figures_by_hand():
@@ -82,6 +83,7 @@ def test_point_figures_by_hand():
     assert fig["f2"] == pytest.approx(1 / 5e-6, rel=1e-12)
     assert fig["idd"] == pytest.approx(12e-6)        # the source's current is negative
     assert fig["edges"] == [1e-6, 3e-6, 6e-6]
+    assert (fig["vr1"], fig["vr2"]) == (0.89, 0.41)
 
 
 def test_point_figures_two_ways_differ_when_qb_lags_on_one_edge():
@@ -121,6 +123,15 @@ def test_eq6_against_the_tt_schematic_run():
     # 1 / (2 x 0.9939e6 x 4.9451e-12 x 0.50671) = 200.77 kHz
     assert vco.eq6_freq(1.0, 0.9939e6, 4.9451e-12, 0.90074, 0.39403) / 1e3 == \
         pytest.approx(200.77, abs=0.02)
+
+
+def test_overshoot_by_hand_and_its_sense():
+    # Vc turns 10 mV over Vref1 and 6 mV under Vref2: 8 mV on average
+    point = {"vpk": 0.91, "vr1": 0.90, "vr2": 0.40, "vvl": 0.394}
+    assert vco.overshoot_mv(point) == pytest.approx(8.0, abs=1e-9)
+    # turning before the thresholds reads negative
+    point = {"vpk": 0.89, "vr1": 0.90, "vr2": 0.40, "vvl": 0.406}
+    assert vco.overshoot_mv(point) == pytest.approx(-8.0, abs=1e-9)
 
 
 def test_eq6_swapped_thresholds_fail():
@@ -548,3 +559,78 @@ def test_pwl_times_rise_and_start_once_at_zero():
     times = [float(w) for line in text.splitlines() for w in line[1:].split()[0::2]]
     assert times[0] == 0 and times.count(0.0) == 1
     assert all(b > a for a, b in zip(times, times[1:]))
+
+
+# ---- the blocks' extractions in the schematic top ---------------------------------
+
+TOP = """* top
+.subckt wool_ref vdd vss iw vref2 ib_comp_p ib_comp_n ib_v2i
+rs vdd iw 1k
+.ends
+.subckt wool_dac6 vdd vss iw vref1
+rd iw vref1 1k
+.ends
+.subckt wool_comp_n vdd vss vc ref ib out
+rs vc out 1k
+.ends
+.subckt wool_comp_p vdd vss vc ref ib out
+rs vc out 1k
+.ends
+.subckt wool_v2i vdd vss vin vc s1 s2 ib ib_comp_n ib_comp_p vr
++ extra
+rs vin vr 1k
+.ends
+.subckt wool_mim_array top bot
+cs top bot 1p
+.ends
+.subckt wool_vco vdd vss vin fout
+xcap vc vss wool_mim_array
+.ends
+"""
+
+
+def blocks(tmp_path, skip=(), edit=None):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    for cell, ports in re.findall(r"^\.subckt (wool_(?:ref|comp_n|comp_p|v2i|mim_array)) (.*)$", TOP, re.M):
+        if cell in skip:
+            continue
+        if cell == "wool_v2i":
+            ports += " extra"
+        text = f"* {cell}, extracted\n.subckt {cell} {ports}\nrx{cell[5:]} vdd vss 7k\n.ends {cell}\n"
+        if edit and cell == edit[0]:
+            text = text.replace(edit[1], edit[2])
+        (folder / f"{cell}.spice").write_text(text)
+    top = tmp_path / "top.spice"
+    top.write_text(TOP)
+    return top, folder
+
+
+def test_blocks_take_the_extractions_place(tmp_path):
+    top, folder = blocks(tmp_path)
+    out = vco.with_blocks(top, folder, tmp_path / "out.spice")
+    cells = vco.read_subckts(out)
+    for cell in vco.BLOCKS:
+        assert [w[0] for _, w in cells[cell][1]] == [f"rx{cell[5:]}"]
+    assert [w[0] for _, w in cells["wool_dac6"][1]] == ["rd"]
+    assert cells["wool_v2i"][0][-1] == "extra"          # the continuation line's port
+    assert "wool_vco" in cells
+
+
+@pytest.mark.parametrize("skip, edit, what", [
+    (("wool_comp_p",), None, "missing"),
+    ((), ("wool_comp_n", " ib out", " out ib"), "ports"),
+    ((), ("wool_ref", ".subckt wool_ref", ".subckt wool_ref2"), "no .subckt wool_ref"),
+])
+def test_blocks_missing_or_garbled_extraction_fails(tmp_path, skip, edit, what):
+    top, folder = blocks(tmp_path, skip, edit)
+    with pytest.raises(vco.BenchError, match=what):
+        vco.with_blocks(top, folder, tmp_path / "out.spice")
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_blocks_missing_in_the_top_fails(tmp_path):
+    top, folder = blocks(tmp_path)
+    top.write_text(TOP.replace("wool_mim_array top bot", "wool_mim top bot"))
+    with pytest.raises(vco.BenchError, match="no .subckt wool_mim_array"):
+        vco.with_blocks(top, folder, tmp_path / "out.spice")

@@ -44,9 +44,18 @@ All are `command` benches with `cell = "wool_vco"` in `benches/vco.py`
   it; the runs at 0.5 and 1.0 V are the confirmation (the pair's own runs when
   the search keeps the pair's code). f is 1 / (time between
   fout's rising edges); the switch-edge frequency is 1 / (q high + qb high)
-  (DR3). Eq. (6) takes R at that Vin, C, and Vc's peak and valley of the same
-  run. idd is the mean VDD current over the whole period at 1.0 V.
+  (DR3). Eq. (6) takes R at that Vin, C, and Vref1 and Vref2 averaged over
+  the period that f counts (between fout's two rising edges). Vc's peak and
+  valley are printed beside them, and `overshoot_mv` is Vc's mean run past
+  the two. idd is the mean VDD current over the whole period at 1.0 V. Vin
+  comes through 10 kOhm with 1 pF on `vin`, and fout carries 20 fF.
   `make transfer-full` runs ten points.
+- **transfer_blocks.** The transfer bench on the schematic top with the
+  extractions of wool_ref, wool_comp_n, wool_comp_p, wool_v2i and
+  wool_mim_array (`build/extracted/`, from `make figures`) in place of their
+  schematics. Each extraction must have its schematic's ports in the same
+  order. Its eq. (6) figure is the row vco_eq6_blocks, and C holds the
+  blocks' wiring on the plate too.
 - **drift.** The code trimmed at 27 C and 1.80 V, f(0.5 V) at -40, -10, 27,
   60, 90 and 125 C at the corner's process, R and C, VDD 1.80 V. Each point's
   period is first guessed from the sizing study's drift at that corner.
