@@ -53,7 +53,8 @@ TIMEOUT = 900                         # seconds an ngspice run may take
 EDGES = (("q", "rise", 1), ("q", "fall", 1), ("q", "rise", 2),
          ("qb", "fall", 1), ("qb", "rise", 1), ("qb", "fall", 2),
          ("fout", "rise", 1), ("fout", "rise", 2))
-PROBE = {"q": "v(xdut.q)", "qb": "v(xdut.qb)", "fout": "v(fout)", "vc": "v(xdut.vc)",
+TIMING = ("vcap", "vc")               # the timing plate and, across Rz, the comparators' node
+PROBE = {"q": "v(xdut.q)", "qb": "v(xdut.qb)", "fout": "v(fout)", "plate": "v(xdut.vcap)",
          "vref1": "v(xdut.vref1)", "vref2": "v(xdut.vref2)"}
 
 
@@ -180,17 +181,18 @@ def resistor_lines(leaves, start="vr", ground="vss"):
     return lines
 
 
-def capacitor_lines(leaves, net="vc"):
-    """Every capacitor line with a terminal on NET, as lines of a deck where
-    NET is node 'ctop' and every other node 0; a capacitor with both ends on
-    NET holds no charge and is left out."""
+def capacitor_lines(leaves, nets):
+    """Every capacitor line with a terminal on one of NETS, as lines of a deck
+    where NETS are node 'ctop' and every other node 0; a capacitor with both
+    ends on NETS holds no charge and is left out."""
+    nets = (nets,) if isinstance(nets, str) else tuple(nets)
     lines = []
     for i, leaf in enumerate(l for l in leaves if l[0] == "c"):
         ends = leaf[2][:2]
-        if net in ends and ends[0] != ends[1]:
-            lines.append(device_line(leaf, lambda n: "ctop" if n == net else "0", i))
+        if (ends[0] in nets) != (ends[1] in nets):
+            lines.append(device_line(leaf, lambda n: "ctop" if n in nets else "0", i))
     if not lines:
-        raise BenchError(f"no capacitor on {net} in {CELL}")
+        raise BenchError(f"no capacitor on {' or '.join(nets)} in {CELL}")
     return lines
 
 
@@ -423,7 +425,7 @@ print vref2
 def rc_deck(env, rlines, clines, vins, temp):
     sweep = "\n".join(
         f"alter vrq dc={v}\nop\nlet r{k} = {v} / abs(i(vrq))\nprint r{k}" for k, v in enumerate(vins))
-    return f"""wool_vco R on vr and C on vc, copied out of the netlist
+    return f"""wool_vco R on vr and C on the plate, copied out of the netlist
 .include {env['header']}
 vrq rtop 0 1.0
 vcq ctop 0 dc 0 ac 1
@@ -493,8 +495,9 @@ def point_deck(env, init, code, tag, vin, vdd, temp, period, edges, margin, dt_d
     """The deck of one transient point at CODE: breakpoints every step in a
     window round each predicted edge, Vc from V_ABOVE over Vref2 with the
     latch set to charge, one and a half periods; it measures the latch edges,
-    Vc's peak and valley and the mean VDD current over the whole period and
-    prints each as TAG_NAME.  Returns (text, names, tstop)."""
+    the plate's peak and valley, Vref1 and Vref2 averaged over the period and
+    the mean VDD current over the whole period, and prints each as TAG_NAME.
+    Returns (text, names, tstop)."""
     pts = windows(edges, period, margin, dt_div, dt_cap)
     dt = min(period / dt_div, dt_cap)
     tstop = max(pts[-1], 1.5 * period * (1 + 2 * margin)) + 0.01 * period
@@ -517,8 +520,8 @@ def point_deck(env, init, code, tag, vin, vdd, temp, period, edges, margin, dt_d
         names.append(n)
     q_r1, q_r2 = f"{tag}_q_r1", f"{tag}_q_r2"
     f_r1, f_r2 = f"{tag}_fout_r1", f"{tag}_fout_r2"
-    lines += [f"meas tran {tag}_vpk max {PROBE['vc']} from=0 to={tstop:.6e}",
-              f"meas tran {tag}_vvl min {PROBE['vc']} from=0 to={tstop:.6e}",
+    lines += [f"meas tran {tag}_vpk max {PROBE['plate']} from=0 to={tstop:.6e}",
+              f"meas tran {tag}_vvl min {PROBE['plate']} from=0 to={tstop:.6e}",
               f"meas tran {tag}_vr1 avg {PROBE['vref1']} from=$&{f_r1} to=$&{f_r2}",
               f"meas tran {tag}_vr2 avg {PROBE['vref2']} from=$&{f_r1} to=$&{f_r2}",
               f"meas tran {tag}_ivdd avg i(vdd) from=$&{q_r1} to=$&{q_r2}"]
@@ -546,7 +549,8 @@ rbp bp 0 1k
 def point_figures(m, tag):
     """The figures of one transient point from its measures M: the period from
     fout's rising edges (edge count), the one from switch edges (q high plus
-    qb high), the q edges, Vc's peak and valley and the mean VDD current."""
+    qb high), the q edges, the plate's peak and valley, the averaged
+    thresholds and the mean VDD current."""
     g = lambda n: m[f"{tag}_{n}"]
     t_count = g("fout_r2") - g("fout_r1")
     t_dis = g("q_f1") - g("q_r1")
@@ -591,8 +595,9 @@ def eq6_freq(vin, r, c, vpk, vvl):
 
 
 def overshoot_mv(point):
-    """Vc's mean run past the two thresholds of one point, in mV: (peak -
-    Vref1 + Vref2 - valley) / 2, the thresholds averaged over the period."""
+    """The timing plate's mean run past the two thresholds of one point, in
+    mV: (peak - Vref1 + Vref2 - valley) / 2, the thresholds averaged over the
+    period.  vc itself carries the switches' kicks, up to about 15 mV."""
     return (point["vpk"] - point["vr1"] + point["vr2"] - point["vvl"]) / 2 * 1e3
 
 
@@ -669,7 +674,7 @@ def init_step(env, vdd, temp, vins, tag):
     """Nodesets, taps, references, R(Vin) and C of one supply and temperature."""
     leaves = flatten(env["netlist"])
     nets = {n for l in leaves for n in l[2]}
-    rlines, clines = resistor_lines(leaves), capacitor_lines(leaves)
+    rlines, clines = resistor_lines(leaves), capacitor_lines(leaves, TIMING)
     d = env["dir"]
     names = ["vref1", "vref2"] + [f"tap{k}" for k in range(CODES)]
     keep = {f"xdut.{n}" for n in nets} | {"vdd", "vin", "fout"}
@@ -803,7 +808,7 @@ def bench_transfer(env, full):
     print(f"vref1 = {init['taps'][code]:.6f}")
     print(f"vref2 = {init['vref2']:.6f}")
     print(f"r_vr_mohm = {init['r'][1.0] / 1e6:.6f}")
-    print(f"c_vc_pf = {init['c'] * 1e12:.6f}")
+    print(f"c_plate_pf = {init['c'] * 1e12:.6f}")
     for p in pts:
         t = f"{p['vin']:g}".replace(".", "p")
         print(f"f_khz_{t} = {p['f'] / 1e3:.6f}")
@@ -812,8 +817,8 @@ def bench_transfer(env, full):
     print(f"lin_pct_fs = {linearity_pct_fs([p['vin'] for p in pts], [p['f'] for p in pts]):.6f}")
     print(f"twoway_pct = {twoway_pct(pts):.6f}")
     print(f"eq6_err_pct = {signed_largest(eq6):.6f}")
-    print(f"vc_peak = {figs['v1.0']['vpk']:.6f}")
-    print(f"vc_valley = {figs['v1.0']['vvl']:.6f}")
+    print(f"plate_peak = {figs['v1.0']['vpk']:.6f}")
+    print(f"plate_valley = {figs['v1.0']['vvl']:.6f}")
     print(f"vref1_avg = {figs['v1.0']['vr1']:.6f}")
     print(f"vref2_avg = {figs['v1.0']['vr2']:.6f}")
     print(f"overshoot_mv = {overshoot_mv(figs['v1.0']):.4f}")

@@ -2,13 +2,13 @@ Design review findings
 ======================
 
 Every finding against the plan (DR1 to DR15 and the later round's DR16 to
-DR20), every case of the second review of issue 6 (C1 to C3) and the fault
-of issue 27 (I27) is listed
+DR20), every case of the second review of issue 6 (C1 to C3) and the faults
+of issues 27 and 28 (I27, I28) are listed
 here with its severity, its fix and the run that covers it. Where that run is not built yet, the issue part that
 builds it is named. Figures marked run S come from ``make sizing`` and are
 in doc/sizing.md; runs X7, H1 and K1 are the comparator runs of
 doc/wool_comp.md; runs X8, X9, C8, P2, P3, K2 and K3 are issue 19's, in doc/wool_ref.md
-and doc/wool_v2i.md; runs L1, R2 and S13 are in doc/wool_ref.md and doc/wool_vco.md.
+and doc/wool_v2i.md; runs L1, R2 and S13 are in doc/wool_ref.md and doc/wool_vco.md, and runs T8 and B3 in doc/wool_vco.md.
 
 .. list-table::
    :header-rows: 1
@@ -159,11 +159,11 @@ and doc/wool_v2i.md; runs L1, R2 and S13 are in doc/wool_ref.md and doc/wool_vco
        5.26 pF, so eq. (6) from the device lines alone is 6.05 % off against
        3 %.
      - high
-     - Eq. (6) takes every capacitance the extraction puts on ``vc``, and the
-       MiM top plate is placed on Vc.
-     - Transfer bench, row eq6_agreement: every capacitor line on ``vc``
-       (on the schematic the 24 MiM units), -0.82 to -1.02 % (run T2); the
-       extraction's lines come with wool_vco's layout; rows v2i_cvc
+     - Eq. (6) takes every capacitance the extraction puts on ``vcap`` (the
+       MiM top plate) and ``vc``, the two ends of Rz.
+     - Transfer bench, row eq6_agreement: every capacitor line on ``vcap``
+       and ``vc`` (on the schematic the 24 MiM units), -1.16 to +0.43 %
+       (run T8); the extraction's lines come with wool_vco's layout; rows v2i_cvc
        (the device part, the extracted lines on vc taken off: 32.7 to
        55.8 fF against 60 fF, met in the compact layout, run C8;
        doc/wool_v2i.md) and
@@ -281,7 +281,9 @@ and doc/wool_v2i.md; runs L1, R2 and S13 are in doc/wool_ref.md and doc/wool_vco
        copies of 0.5 Vin / R on wool_ref's 40 nA floor); on the schematic top
        (run T5, doc/wool_vco.md) trimmed_accuracy is -0.44 to +0.81 % at five
        corners and +2.79 and +2.60 % at ff_cold and sf_cold, where the trim
-       range ends (issue 20). No Rz was tried
+       range ends (issue 20). Since issue 28 a small Rz (2.2 kOhm) holds
+       f(1.0 V) within -0.21 to +0.05 % of twice f(0.5 V) with the blocks'
+       extractions (run B3); its crossings are in doc/wool_vco.md
    * - DR19
      - The plan's window current was 500 nA, but wool_ref gives 349 nA, so a
        string solved for 500 nA tops out at 0.506 V.
@@ -308,3 +310,10 @@ and doc/wool_v2i.md; runs L1, R2 and S13 are in doc/wool_ref.md and doc/wool_vco
      - high
      - h compares two PTAT units with one nbias unit.
      - Rows ref_restart, ref_restart_mc and vco_restart (runs R2, S13)
+   * - I28
+     - Overshoot past the thresholds and device capacitance on vc put eq. (6)
+       from Vref1 and Vref2 past 3 % at ss_cold and ss_hot with extracted
+       blocks.
+     - high
+     - Rz of 2.2 kOhm (res_high_po) from vc to the timing plate.
+     - Row vco_eq6_blocks, run B3

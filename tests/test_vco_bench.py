@@ -263,9 +263,18 @@ def test_resistor_lines_follow_vr_to_vss():
 
 
 def test_capacitor_lines_on_vc():
-    lines = vco.capacitor_lines(vco.flatten(TINY))
+    lines = vco.capacitor_lines(vco.flatten(TINY), "vc")
     values = sorted(l.split()[3] for l in lines)
     assert values == ["0.5p", "2p"]                   # c2 has both ends on vc
+
+
+def test_capacitor_lines_on_both_sides_of_rz(tmp_path):
+    # a line across the two nets holds no charge; with one net it counts
+    path = variant(tmp_path, "cx vr vss 3p", "cx vr vss 3p\ncq vc vr 1p")
+    both = vco.capacitor_lines(vco.flatten(path), ("vc", "vr"))
+    assert sorted(l.split()[3] for l in both) == ["0.5p", "2p", "3p"]
+    one = vco.capacitor_lines(vco.flatten(path), "vc")
+    assert sorted(l.split()[3] for l in one) == ["0.5p", "1p", "2p"]
 
 
 def variant(tmp_path, old, new):
@@ -286,7 +295,7 @@ def test_no_capacitor_on_vc_fails(tmp_path):
     path = variant(tmp_path, "xcap vc vss tiny_cap", "xcap vr vss tiny_cap")
     path.write_text(path.read_text().replace("cw vc fout", "cw vr fout"))
     with pytest.raises(vco.BenchError, match="no capacitor"):
-        vco.capacitor_lines(vco.flatten(path))
+        vco.capacitor_lines(vco.flatten(path), "vc")
 
 
 @pytest.mark.parametrize("old, new, what", [
@@ -313,7 +322,7 @@ def test_rc_deck_by_hand(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* no models\n")
     env = {"header": header, "netlist": TINY, "dir": tmp_path}
-    deck = vco.rc_deck(env, vco.resistor_lines(leaves), vco.capacitor_lines(leaves), (0.5, 1.0), 27)
+    deck = vco.rc_deck(env, vco.resistor_lines(leaves), vco.capacitor_lines(leaves, "vc"), (0.5, 1.0), 27)
     got = vco.run(tmp_path / "rc.sp", deck, ["r0", "r1", "cvc"])
     assert got["r0"] == pytest.approx(1e6, rel=1e-6)
     assert got["r1"] == pytest.approx(1e6, rel=1e-6)

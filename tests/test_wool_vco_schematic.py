@@ -86,7 +86,17 @@ def test_vco_holds_every_block_and_no_ideal_element():
     assert sum(s.startswith("sky130_stdcells/") for s in symbols) == 9
     assert not [s for s in symbols if s.startswith("devices/") and "pin" not in s and "lab" not in s]
     labels = set(re.findall(r"lab=(\w+)", text))
-    assert {"vc", "vr", "vref1", "vref2", "q", "qb", "fout"} <= labels
+    assert {"vc", "vcap", "vr", "vref1", "vref2", "q", "qb", "fout"} <= labels
+
+
+def test_vco_rz_joins_vc_to_the_timing_plate():
+    blocks = {name: nets for name, _, nets in wool_vco.BLOCKS}
+    assert blocks["xcap"]["top"] == "vcap"
+    assert blocks["xcn"]["vc"] == blocks["xcp"]["vc"] == blocks["xvi"]["vc"] == "vc"
+    (name, w, length, p, m, body), = wool_vco.RZ
+    assert {p, m} == {"vc", "vcap"} and body == "vss" and w == 1.41
+    text = (ROOT / "xschem" / "wool_vco.sch").read_text()
+    assert "sky130_fd_pr/res_high_po_1p41.sym" in text and f"L={length:g}" in text
 
 
 def test_vco_latch_sets_discharge_at_vref1():

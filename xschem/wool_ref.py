@@ -142,11 +142,11 @@ def place_mos(out, mos, cols):
     return n
 
 
-def place_res(out, res, cols, y0, n):
-    """Append res_xhigh_po units (name, w, l, p, m, sub) in rows of COLS from
+def place_res(out, res, cols, y0, n, kind="xhigh_po"):
+    """Append res_KIND units (name, w, l, p, m, sub) in rows of COLS from
     y0, a label on each terminal numbered on from N; returns the count."""
     for i, (name, w, length, p, m, sub) in enumerate(res):
-        sym = "res_xhigh_po_" + f"{w:.2f}".replace(".", "p")
+        sym = f"res_{kind}_" + f"{w:.2f}".replace(".", "p")
         x, y = 200 * (i % cols), y0 + 160 * (i // cols)
         out.append(f"C {{sky130_fd_pr/{sym}.sym}} {x} {y} 0 0 {{name={name}\n"
                    f"L={length:g}\nmodel={sym}\nspiceprefix=X\nmult=1}}\n")

@@ -7,7 +7,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 CELL = "wool_vco"
 sys.path.insert(0, str(HERE))
-from wool_ref import box_symbol, write_views, head, label  # noqa: E402
+from wool_ref import box_symbol, write_views, head, label, place_res  # noqa: E402
 from wool_dac6 import BITS  # noqa: E402
 
 TRIM = [f"trim{i}" for i in reversed(range(BITS))]
@@ -28,8 +28,17 @@ BLOCKS = [
                                 "ib": "ibp", "out": "cp_out"}),
     ("xvi", "wool_v2i.sym", {"vdd": "vdd", "vss": "vss", "vin": "vin", "vc": "vc", "s1": "qb",
                              "s2": "q", "ib": "ibv", "vr": "vr", "ib_comp_n": "ibn", "ib_comp_p": "ibp"}),
-    ("xcap", "wool_mim_array.sym", {"top": "vc", "bot": "vss"}),
+    ("xcap", "wool_mim_array.sym", {"top": "vcap", "bot": "vss"}),
 ]
+
+# Rz between the comparators' node and the timing plate: vc runs I Rz ahead of
+# the plate, so each comparator trips early by about Rz C.  Sized so that
+# f(1.0 V) stays twice f(0.5 V), which the trim needs.  res_high_po, not
+# res_xhigh_po: the latter's body resistance turns negative at large voltage
+# across it, and the power-up transient at sf_cold fell onto that branch
+# (vcap at -25 kV) even with the widest unit.
+RZ_L = 8.3
+RZ = [("RZ", 1.41, RZ_L, "vc", "vcap", "vss")]
 
 # Set (Vc at Vref1) turns the discharge on, reset (Vc at Vref2) the charge
 LOGIC = [
@@ -86,6 +95,7 @@ def schematic():
     for i, (name, cell, nets) in enumerate(LOGIC):
         n = place(out, f"sky130_stdcells/{cell}.sym", stdcells / f"{cell}.sym", 200 * i, 600,
                   f"name={name} {CELL_SUPPLY}", nets, n)
+    place_res(out, RZ, 1, 1000, n, kind="high_po")
     return "".join(out)
 
 

@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 1700.0 0.0 0 1 {name=l44 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 1500.0 90.0 0 0 {name=l45 sig_type=std_logic lab=ibn}
 C {devices/lab_pin.sym} 1500.0 120.0 0 0 {name=l46 sig_type=std_logic lab=ibp}
 C {wool_mim_array.sym} 2000 0 0 0 {name=xcap}
-C {devices/lab_pin.sym} 2000.0 -60.0 0 1 {name=l47 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 2000.0 -60.0 0 1 {name=l47 sig_type=std_logic lab=vcap}
 C {devices/lab_pin.sym} 2000.0 60.0 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sky130_stdcells/nor2_1.sym} 0 600 0 0 {name=xnq VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -60.0 580.0 0 0 {name=l49 sig_type=std_logic lab=cp_out}
@@ -98,3 +98,11 @@ C {devices/lab_pin.sym} 1440.0 600.0 0 1 {name=l66 sig_type=std_logic lab=trimb4
 C {sky130_stdcells/inv_1.sym} 1600 600 0 0 {name=xinv5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1560.0 600.0 0 0 {name=l67 sig_type=std_logic lab=trim5}
 C {devices/lab_pin.sym} 1640.0 600.0 0 1 {name=l68 sig_type=std_logic lab=trimb5}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 1000 0 0 {name=RZ
+L=8.3
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 970 0 0 {name=l69 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 0 1030 0 0 {name=l70 sig_type=std_logic lab=vcap}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l71 sig_type=std_logic lab=vss}
