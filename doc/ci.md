@@ -159,6 +159,13 @@ Run C13 repeats it alone on this machine at commit c1058f5 (2026-12-27).
 Exit 0, lock PASS, SIGNOFF OPEN, faults 4 of 4, pytest 775 passed. It took
 **13,162 CPU s** and 2,690 s of wall time, vco_start 6,612 s of it.
 
+Run C14, the final run of issue 28, is the same at commit 07e970d (Rz in
+the top, the transfer_blocks bench, 2026-12-27), alone on this machine.
+Exit 0, lock PASS, SIGNOFF OPEN, faults 4 of 4, pytest 785 passed. It took
+**13,705 CPU s** and 2,467 s of wall time. vco_start took 5,941 CPU s (698
+to 985 s a corner), transfer_blocks 1,622 s, transfer 1,006 s, drift
+1,401 s and supply 676 s.
+
 ## What was cut
 
 The changes of issue 17, in the order the issue gives, each with its

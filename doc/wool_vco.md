@@ -2,17 +2,18 @@
 
 The whole converter is one schematic, typed out by `xschem/wool_vco.py`:
 wool_ref, wool_dac6, wool_comp_n, wool_comp_p, wool_v2i and the timing array
-wool_mim_array (24 units, top plate on `vc`), with the latch and the output
-buffer in sky130_fd_sc_hd cells. Ports are `vdd vss vin trim5 .. trim0 fout`.
-The trim code comes in on ports until the trim register exists; six inv_1
-cells make the DAC's `bb` inputs. Nets `vc`, `vr`, `vref1`, `vref2`, `q` and
-`qb` are labelled. There is no ideal element. wool_vco has no layout yet, so
+wool_mim_array (24 units, top plate on `vcap`) behind Rz, with the latch and
+the output buffer in sky130_fd_sc_hd cells. Ports are `vdd vss vin trim5 ..
+trim0 fout`. The trim code comes in on ports until the trim register exists;
+six inv_1 cells make the DAC's `bb` inputs. Nets `vc`, `vcap`, `vr`, `vref1`,
+`vref2`, `q` and `qb` are labelled. There is no ideal element. wool_vco has no layout yet, so
 the sign-off judges every row on this schematic (the items `ROW/schematic`).
 
 | part | what it is |
 |---|---|
 | latch | two nor2_1: q = NOR(cp_out, qb), qb = NOR(cn_out, q). Vc at Vref1 sets q (discharge, s2 = q); Vc at Vref2 resets it (charge, s1 = qb) |
 | fout | buf_2 on q |
+| Rz | one res_high_po_1p41, l 8.3 um (2.19 kOhm at tt), from `vc` (switches and both comparator inputs) to `vcap` (the timing plate) |
 | wool_dac6 | the string of `sizing/design.json` fed by Iw on top of Vref2: 12 devices of 49.32 um below code 0, then one device a tap segment of its solved length (DR11); a binary tree of 126 lvt transmission gates, w 1, l 0.5, to `vref1`. Typed out by `xschem/wool_dac6.py`. Code 63 is the top of the string, where Iw comes in |
 
 ## The benches
@@ -32,9 +33,10 @@ All are `command` benches with `cell = "wool_vco"` in `benches/vco.py`
   kit devices. The resistor lines that reach `vr` through resistors (the 32
   units to vss, and the compensation string that ends on MiM plates) are
   copied into a deck of their own, `vr` driven at each Vin: R = Vin / I. Every
-  capacitor line with a terminal on `vc` is copied with its other end on
-  ground: C from AC at 100 kHz. On the schematic that is the 24 MiM units;
-  on an extraction it will hold every wiring capacitance too (DR13).
+  capacitor line with a terminal on `vcap` or `vc` (the two ends of Rz, which
+  ramp together) is copied with its other end on ground: C from AC at
+  100 kHz. On the schematic that is the 24 MiM units; on an extraction it
+  holds every wiring capacitance on both nets too (DR13).
 - **transfer.** A first code comes from the DC taps and eq. (6), lifted by
   3 % for the comparators' delay and the capacitance on `vc` that no line
   carries. The pair f(0.5 V), f(1.0 V) at that code gives T(Vin) = A / Vin
@@ -45,9 +47,10 @@ All are `command` benches with `cell = "wool_vco"` in `benches/vco.py`
   the search keeps the pair's code). f is 1 / (time between
   fout's rising edges); the switch-edge frequency is 1 / (q high + qb high)
   (DR3). Eq. (6) takes R at that Vin, C, and Vref1 and Vref2 averaged over
-  the period that f counts (between fout's two rising edges). Vc's peak and
-  valley are printed beside them, and `overshoot_mv` is Vc's mean run past
-  the two. idd is the mean VDD current over the whole period at 1.0 V. Vin
+  the period that f counts (between fout's two rising edges). The timing
+  plate's peak and valley are printed beside them, and `overshoot_mv` is the
+  plate's mean run past the two, what Rz leaves of the comparators' overshoot
+  (`vc` itself carries the switches' kicks of up to about 15 mV). idd is the mean VDD current over the whole period at 1.0 V. Vin
   comes through 10 kOhm with 1 pF on `vin`, and fout carries 20 fF.
   `make transfer-full` runs ten points.
 - **transfer_blocks.** The transfer bench on the schematic top with the
@@ -93,6 +96,87 @@ neither comparator output high (the older set at ff, 90 C, where DA3 ran a
 point four times, and sf_cold at 1.98 V in U4, twice before a clean run).
 Windows on such edges made a 3 ns period and a deck of 668 000 lines in run
 DA2 before the change.
+
+## Delay compensation
+
+The comparators and the latch take td to act, so Vc runs past each threshold
+by td times its slope before it turns, and the comparators' inputs, the
+switches and the charge copy's cascode drains add device capacitance on `vc`
+that no capacitor line holds. Both lengthen the period against eq. (6) with
+the thresholds as they stand on `vref1` and `vref2`.
+
+Rz lies between `vc` and the timing plate `vcap`. The current through it
+keeps `vc` I Rz ahead of the plate, so each comparator trips Rz C early.
+With the tracking bias the overshoot has a part that grows with Vin and a
+part that does not. Rz takes back the growing part, because I Rz grows with
+Vin too, and it is sized so that f(1.0 V) stays twice f(0.5 V), which the
+trim needs. The part that does not grow, and the device capacitance, is a
+gain error that the trim takes out and eq. (6) still sees.
+
+Rz is res_high_po, a plain resistor in the kit's model. The architecture
+names res_xhigh_po, like R, so that I Rz / Vin follows 1 / R at every
+corner, but that model's body resistance falls with the voltage across it
+and turns negative past 13 V for a 1.41 um unit of 2.2 kOhm and past 45 V
+for a 5.73 um one. With either, the power-up transient of vco_start at
+sf_cold fell onto that branch (`vcap` at -13 kV at 61 us with the narrow
+unit, -25 kV at 191 us with the wide one), and the converter stopped. Both
+poly types move by about 14 % at the resistor corners, in the same
+direction. res_high_po's TC (0.51e-3 per K) is applied in the sign-off's
+set, so Rz moves by -3.4 to +5.0 % from -40 to 125 C, about 0.02 % of f at
+0.5 V.
+
+Runs T8, B3 and V2 are one call of `signoff sim signoff/wool.toml
+transfer_blocks transfer vco_start supply drift --schematic` at the seven
+corners, at the commit that adds Rz (2026-12-27). B3 is transfer_blocks, with
+the blocks' extractions in the top, T8 the transfer bench on their
+schematics. eq6 in % at each Vin, B3:
+
+| corner | code | C (pF) | fs_khz | f05_err_pct | 0.1 V | 0.3 V | 0.5 V | 0.75 V | 1.0 V |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | 31 | 5.295 | 199.27 | -0.37 | -1.21 | -1.56 | -1.68 | -1.70 | -1.68 |
+| ss_cold | 19 | 5.967 | 199.49 | -0.31 | -1.57 | -2.03 | -2.17 | -2.17 | -2.14 |
+| ss_hot | 3 | 5.967 | 199.00 | -0.54 | -1.23 | -1.87 | -2.06 | -2.10 | -2.05 |
+| ff_cold | 59 | 4.669 | 199.94 | +0.09 | -1.02 | -1.27 | -1.29 | -1.36 | -1.39 |
+| ff_hot | 43 | 4.669 | 198.65 | -0.59 | -0.69 | -1.12 | -1.23 | -1.34 | -1.31 |
+| sf_cold | 59 | 4.669 | 199.23 | -0.17 | -1.26 | -1.64 | -1.84 | -1.92 | -2.04 |
+| fs_hot | 2 | 5.967 | 198.95 | -0.52 | -0.42 | -1.14 | -1.33 | -1.39 | -1.37 |
+
+vco_eq6_blocks is met at every corner, -1.34 to -2.17 %. In B3 the plate runs
+1.4 to 4.5 mV past the thresholds at 1.0 V (`overshoot_mv`), and f(1.0 V)
+lies within -0.21 to +0.05 % of twice f(0.5 V). T8 and V2 on the schematic:
+
+| row | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | fs_hot | limit |
+|---|---|---|---|---|---|---|---|---|
+| full_scale (kHz) | 201.55 | 200.19 | 200.26 | 206.30 | 200.00 | 205.76 | 200.35 | 198 to 202 |
+| trimmed_accuracy (%) | +0.56 | -0.09 | -0.09 | +3.14 | -0.13 | +2.91 | +0.05 | +-1 |
+| linearity (% of FS) | 0.105 | 0.049 | 0.061 | 0.008 | 0.043 | 0.010 | 0.065 | 1 |
+| supply_current (uA) | 13.48 | 10.47 | 12.46 | 15.44 | 18.60 | 13.91 | 13.96 | 20 |
+| eq6_agreement (%) | -0.74 | -1.16 | -0.78 | -0.55 | -0.27 | -1.10 | +0.43 | +-3 |
+| two_ways (%) | 0.0071 | 0.0092 | 0.0081 | 0.0069 | 0.0064 | 0.0102 | 0.0065 | 0.5 |
+| supply_sensitivity (%) | 0.096 | 0.095 | 0.050 | 0.115 | 0.0005 | 0.157 | 0.337 | 0.5 |
+| drift, sign-off's set (%) | 11.70 | 11.62 | 11.62 | 11.93 | 11.93 | 11.70 | 12.83 | 1.5 |
+| vco_start | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| vco_restart | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+In V2 the vco_start runs at ff_cold, ff_hot and sf_cold passed the sign-off's
+30 minutes a run beside other jobs (since then the bench may take 60), so
+their two figures come from CI run C14 (doc/ci.md), whose 1 us ramp read
+the same f as V2's to the Hz at all three. In C14 vco_start took 698 to 985
+CPU s a corner.
+
+`make drift-applied` (run DA6, the same commit) reads 0.519 to 0.609 % at
+six corners and 1.122 % at fs_hot, against 1.5 %.
+
+Rz shortens the period, so ff_cold and sf_cold, already at the top code,
+read higher than in run T6, the same bench without Rz (205.26 and
+204.53 kHz, +2.80 and +2.58 %; trim range, issue 20). With the blocks'
+slower extractions both trim within range.
+
+A larger Rz moves eq. (6) nearer zero at the upper Vin but breaks the
+ratio. With 8.9 kOhm (C then on the plate alone) eq6 read -1.6 to +1.7 %
+on the blocks, but f(1.0 V) ran 1.4 % ahead of twice f(0.5 V), and
+trimmed_accuracy on the schematic missed at five corners (-1.18 to
+-1.49 %).
 
 ## Figures on the schematic
 
@@ -469,7 +553,7 @@ worst case where it gives one.
 | full_scale | 198 to 202 kHz | 200.48 kHz at code 32, tt (f_vin_tt); trim budget 0.871 % | 197.84 (ss_cold) to 201.40 kHz (ff_cold), T2 | no: ss_cold, ss_hot |
 | trimmed_accuracy | -1 to 1 % | at most 0.871 % (budget: half the step 0.696, delay share 0.125, copy ratio 0.05) | -0.10 to +1.57 %, T2 | no: ff_cold, sf_cold |
 | linearity | 1 % of FS | 0 (behavioural loop) | 0.15 to 0.21 %, T2 | yes |
-| eq6_agreement | -3 to 3 % | -0.00007 % (loop against its own eq. (6)); -6.05 % from device lines alone on an extraction (DR13) | -0.82 to -1.02 %, T2 | yes |
+| eq6_agreement | -3 to 3 % | -0.00007 % (loop against its own eq. (6)); -6.05 % from device lines alone on an extraction (DR13) | -1.16 to +0.43 %, T8; -1.34 to -2.17 % with the blocks' extractions, B3 | yes |
 | two_ways | 0.5 % | 0.00002 % (loop) | at most 0.0069 %, T2 | yes |
 | supply_current | 20 uA | 13.88 uA tt, 15.00 uA ff_hot, 13.08 uA ss_cold (budget table) | 8.46 (ss_cold) to 16.99 uA (ff_hot), T2 | yes |
 | supply_sensitivity | 0.5 % | at most 0.393 % (budget at the 0.3223 V window) | 0.009 to 0.701 %, U3, U5 | no: ff_hot, fs_hot |
@@ -517,21 +601,25 @@ ss_cold, ss_hot, ff_cold, ff_hot and fs_hot, against the clean design's
 
 ## Crossings
 
-`make vco-crossings` (2026-12-25, commit 6d5d7cc, on run T2's tt netlist):
-the transfer bench at the four crossings of `benches/crossings.py` (slow and
-cold, slow and hot, fast and hot at 1.62 V, fast and cold at 1.62 V, all
-with R and C low).
+`make vco-crossings` runs the transfer bench at the four crossings of
+`benches/crossings.py` (slow and cold, slow and hot, fast and hot at 1.62 V,
+fast and cold at 1.62 V, all with R and C low), on the schematic (run K8)
+and with the blocks' extractions (run K9), both on run T8's tt netlist,
+2026-12-27, with Rz.
 
-| crossing | code | fs_khz | f05_err_pct | lin_pct_fs | twoway_pct | eq6_err_pct | idd_ua |
-|---|---:|---:|---:|---:|---:|---:|---:|
-| ss, -40 C, 1.62 V, R and C low | 63 | 200.95 | +1.39 | 0.191 | 0.0093 | -0.97 | 11.37 |
-| ss, 125 C, 1.62 V, R and C low | 48 | 198.91 | +0.24 | 0.157 | 0.0035 | -1.03 | 15.85 |
-| ff, 125 C, 1.62 V, R and C low | 48 | 198.49 | +0.01 | 0.158 | 0.0068 | -1.05 | 16.36 |
-| ff, -40 C, 1.62 V, R and C low | 63 | 201.25 | +1.55 | 0.181 | 0.0070 | -0.99 | 11.51 |
+| crossing | K8 code | K8 fs_khz | K8 f05_err_pct | K8 eq6_err_pct | K9 code | K9 fs_khz | K9 f05_err_pct | K9 eq6_err_pct |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| ss, -40 C, 1.62 V | 63 | 205.16 | +2.61 | -1.19 | 59 | 198.55 | -0.55 | -2.17 |
+| ss, 125 C, 1.62 V | 49 | 199.29 | -0.32 | -0.96 | 42 | 200.53 | +0.42 | -2.20 |
+| ff, 125 C, 1.62 V | 49 | 199.74 | -0.18 | -0.47 | 42 | 201.30 | +0.74 | -1.49 |
+| ff, -40 C, 1.62 V | 63 | 205.98 | +3.04 | -0.80 | 59 | 199.51 | -0.15 | -1.72 |
 
-Both cold crossings with R low trim to code 63 and miss trimmed_accuracy as
+linearity reads at most 0.034 % and two_ways at most 0.063 % in both runs.
+eq6 holds at all four crossings in both. On the schematic both cold crossings
+with R low trim to code 63 and miss full_scale and trimmed_accuracy as
 ff_cold and sf_cold do; the cases are kept in `make vco-crossings` and listed
-with the row. The hot ones hold every row.
+with the rows. With the blocks' slower extractions every crossing trims
+within range.
 
 The same target runs wool_dac6's dac bench at the four crossings (on run
 A1's tt netlist): min_step_lsb 0.9989 to 0.9993 and dnl_lsb at most 0.0014,
@@ -654,7 +742,8 @@ needs steps of 10 ns or less at the latch edges.
 - The latch's double toggle, which voided supply_sensitivity at sf_cold in
   run C8 (above), is not understood; C11 did not meet it.
 - Every row still wants wool_vco's layout and its extraction; eq. (6) then
-  takes the extraction's lines on `vc`.
+  takes the extraction's lines on `vc` and `vcap`, and Rz and `vc` must be
+  drawn short beside the timing array.
 - The faults timing_array_half and v2i_resistor_half run against the own row
   vco_full_scale_tt and are caught (doc/ci.md).
 - The time step of the transient points misses 0.05 % at ss_cold and ff_hot
